@@ -1,0 +1,32 @@
+wake: whole macro from zero, supplies up by 0.2 us, EN rising at 1 us, 4 MHz clock
+.include circuits/nr_analog.sp
+.include circuits/nr_top.sp
+
+* supplies rise from zero in 200 ns, EN held low
+vdda VDDA 0 pwl(0 0 200n {vdd})
+vddd VDDD 0 pwl(0 0 200n {vddd})
+
+* logic through 1 kohm with 1 ns edges
+ven en_src 0 pwl(0 0 1u 0 1.001u {vddd})
+ren en_src EN 1k
+vclk clk_src 0 pulse(0 {vddd} 100n 1n 1n 124n 250n)
+rclk clk_src CLK 1k
+
+xtop VDDA 0 VDDD 0 EN CLK READY VREF nr_top
+
+* adc reference load, 10 pF
+xcload VREF 0 cap_cmim w=81.6u l=81.6u
+
+.save v(VREF) v(EN) v(READY) i(vdda) @n.xtop.xana.xcore.xmp2.nsg13_hv_pmos[ids]
+
+.control
+set num_threads=1
+tran 5n 30u
+let ileg = 1e6*abs(@n.xtop.xana.xcore.xmp2.nsg13_hv_pmos[ids])
+meas tran ileg_ua avg ileg from=28u to=30u
+echo "ileg_ua = $&ileg_ua"
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(VREF) v(EN) v(READY) i(vdda)
+.endc
+.end

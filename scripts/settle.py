@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+"""Settling figures of the wake and ramp benches from ngspice wrdata tables.
+
+wake FILE: VREF's last entry into +-0.5 % of its final value after EN rises, READY's edge and the
+active supply current. ramp REF RAMP: the same last entry on a supply ramp, against the final value
+of a started, settled run at the same corner.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+BAND = 0.005
+WINDOW = 2e-6
+VREF_RANGE = (1.15, 1.30)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, names):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: a row does not match the header's {len(header)} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    time = table[:, 0]
+    if len(time) < 3 or np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return time, {name: columns[name.lower()] for name in names}
+
+
+def final_value(time, value, window=WINDOW):
+    """Mean over the last window, weighted by the time steps."""
+    if time[-1] - time[0] <= window:
+        raise MeasureError("run shorter than the final-value window")
+    start = time[-1] - window
+    grid = np.linspace(start, time[-1], 401)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def last_entry(time, value, final, band=BAND):
+    """Time at which value last enters final +- band * |final|."""
+    tolerance = band * abs(final)
+    outside = np.abs(value - final) > tolerance
+    if outside[-1]:
+        raise MeasureError("the waveform ends outside the band")
+    if not outside.any():
+        return float(time[0])
+    index = int(np.flatnonzero(outside)[-1])
+    edge = final + np.sign(value[index] - final) * tolerance
+    before, after = value[index] - edge, value[index + 1] - edge
+    share = before / (before - after) if before != after else 1.0
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def rising_edge(time, value, level, after=None):
+    """First time value crosses level upward, at or after the given time."""
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    if start < len(value) and value[start] >= level:
+        return float(time[start]) if after is None else float(after)
+    above = np.flatnonzero(value[start:] >= level)
+    if not above.size:
+        raise MeasureError(f"no rising crossing of {level:g}")
+    index = start + int(above[0])
+    lower, upper = value[index - 1], value[index]
+    share = (level - lower) / (upper - lower)
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def wake(path):
+    time, data = load(path, ["v(vref)", "v(en)", "v(ready)", "i(vdda)"])
+    vref, enable, ready = data["v(vref)"], data["v(en)"], data["v(ready)"]
+    logic_high = float(np.max(enable))
+    if logic_high < 0.5:
+        raise MeasureError("EN never rises")
+    if enable[0] > logic_high / 2:
+        raise MeasureError("EN starts high")
+    t_enable = rising_edge(time, enable, logic_high / 2)
+    final = final_value(time, vref)
+    t_settled = last_entry(time, vref, final)
+    t_ready = rising_edge(time, ready, logic_high / 2, after=t_enable)
+    supply = -final_value(time, data["i(vdda)"])
+    if supply <= 0:
+        raise MeasureError("the analog supply delivers no current")
+    return {
+        "vref_v": final,
+        "t_vref_us": (t_settled - t_enable) * 1e6,
+        "t_ready_us": (t_ready - t_enable) * 1e6,
+        "ready_margin_us": (t_ready - t_settled) * 1e6,
+        "idda_ua": supply * 1e6,
+    }
+
+
+def ramp(reference_path, ramp_path):
+    ref_time, ref = load(reference_path, ["v(vref)"])
+    reference = final_value(ref_time, ref["v(vref)"])
+    if not VREF_RANGE[0] <= reference <= VREF_RANGE[1]:
+        raise MeasureError(f"the started run settles at {reference:.4f} V, outside {VREF_RANGE}")
+    time, data = load(ramp_path, ["v(vref)", "v(vdda)"])
+    vref, supply = data["v(vref)"], data["v(vdda)"]
+    end = final_value(time, vref)
+    if abs(end - reference) > BAND * reference:
+        raise MeasureError(f"the ramp ends at {end:.4f} V, not within 0.5 % of the started {reference:.4f} V")
+    crossing = min(3.0, float(np.max(supply)) - 1e-3)
+    t_zero = rising_edge(time, supply, crossing)
+    t_settled = last_entry(time, vref, reference)
+    return {
+        "vref_ref_v": reference,
+        "vref_end_v": end,
+        "t_vref_us": max(0.0, t_settled - t_zero) * 1e6,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="mode", required=True)
+    sub.add_parser("wake").add_argument("table")
+    ramp_parser = sub.add_parser("ramp")
+    ramp_parser.add_argument("reference")
+    ramp_parser.add_argument("table")
+    args = parser.parse_args(argv)
+    try:
+        figures = wake(args.table) if args.mode == "wake" else ramp(args.reference, args.table)
+    except MeasureError as error:
+        print(f"settle.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import settle  # noqa: E402
+
+TAU = 1e-6
+T_EN = 1e-6
+FINAL = 1.22
+
+
+def write(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{x:.12e}" for x in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def wake_table(tmp_path, tau=TAU, t_ready=12e-6, current=30e-6):
+    time = np.linspace(0, 30e-6, 30001)
+    rise = np.clip(time - T_EN, 0, None)
+    vref = FINAL * (1 - np.exp(-rise / tau))
+    enable = np.where(time >= T_EN, 1.2, 0.0)
+    ready = np.where(time >= t_ready, 1.2, 0.0)
+    return write(tmp_path / "wake.dat", {
+        "time": time, "v(vref)": vref, "v(en)": enable, "v(ready)": ready,
+        "i(vdda)": np.full_like(time, -current),
+    })
+
+
+def test_wake_exponential(tmp_path):
+    figures = settle.wake(wake_table(tmp_path))
+    expected = TAU * np.log(1 / settle.BAND) * 1e6
+    assert figures["t_vref_us"] == pytest.approx(expected, rel=1e-3)
+    assert figures["t_ready_us"] == pytest.approx(11.0, abs=2e-3)
+    assert figures["ready_margin_us"] == pytest.approx(11.0 - expected, abs=5e-3)
+    assert figures["vref_v"] == pytest.approx(FINAL, rel=1e-6)
+    assert figures["idda_ua"] == pytest.approx(30.0)
+
+
+def test_wake_doubled_tau_doubles_time(tmp_path):
+    single = settle.wake(wake_table(tmp_path, tau=TAU))["t_vref_us"]
+    double = settle.wake(wake_table(tmp_path, tau=2 * TAU))["t_vref_us"]
+    assert double == pytest.approx(2 * single, rel=1e-3)
+
+
+def test_wake_early_ready_gives_negative_margin(tmp_path):
+    figures = settle.wake(wake_table(tmp_path, tau=2 * TAU, t_ready=3e-6))
+    assert figures["ready_margin_us"] < 0
+
+
+def test_wake_falling_enable_fails(tmp_path):
+    time = np.linspace(0, 30e-6, 3001)
+    path = write(tmp_path / "wake.dat", {
+        "time": time, "v(vref)": np.full_like(time, FINAL),
+        "v(en)": np.where(time >= T_EN, 0.0, 1.2), "v(ready)": np.zeros_like(time),
+        "i(vdda)": np.full_like(time, -1e-6),
+    })
+    with pytest.raises(settle.MeasureError):
+        settle.wake(path)
+
+
+@pytest.mark.parametrize("first,second", [(0.05, 0.02), (0.02, 0.05)])
+def test_last_entry_takes_the_later_excursion(first, second):
+    time = np.linspace(0, 10, 10001)
+    value = np.ones_like(time)
+    value[(time > 2) & (time < 3)] += first
+    value[(time > 6) & (time < 7)] -= second
+    assert settle.last_entry(time, value, 1.0) == pytest.approx(7.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("first,second", [(0.3, 0.7), (0.7, 0.3)])
+def test_rising_edge_takes_the_first_crossing(first, second):
+    time = np.linspace(0, 10, 1001)
+    value = np.where((time >= 2) & (time < 4), first, 0.0) + np.where(time >= 6, second, 0.0)
+    level = 0.5
+    expected = 2.0 if first > level else 6.0
+    assert settle.rising_edge(time, value, level) == pytest.approx(expected, abs=0.02)
+
+
+def test_last_entry_fails_when_never_settled():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(settle.MeasureError):
+        settle.last_entry(time, time, 5.0)
+
+
+def ramp_tables(tmp_path, end, tramp=100e-6, vdd=3.3, delay=5e-6):
+    ref_time = np.linspace(0, 30e-6, 3001)
+    reference = write(tmp_path / "ref.dat", {"time": ref_time, "v(vref)": np.full_like(ref_time, FINAL)})
+    time = np.linspace(0, tramp + 40e-6, 20001)
+    supply = np.clip(time / tramp, 0, 1) * vdd
+    t_zero = tramp * 3.0 / vdd
+    vref = np.where(time < t_zero + delay, 0.5 * end, end)
+    table = write(tmp_path / "ramp.dat", {"time": time, "v(vref)": vref, "v(vdda)": supply})
+    return reference, table, t_zero
+
+
+def test_ramp_delay_from_three_volts(tmp_path):
+    reference, table, _ = ramp_tables(tmp_path, FINAL)
+    assert settle.ramp(reference, table)["t_vref_us"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_ramp_crossing_at_low_supply(tmp_path):
+    reference, table, _ = ramp_tables(tmp_path, FINAL, vdd=3.0)
+    figures = settle.ramp(reference, table)
+    assert figures["t_vref_us"] == pytest.approx(5.0 + 1e-3 / 3.0 * 100, abs=0.05)
+
+
+def test_ramp_stuck_core_fails(tmp_path):
+    reference, table, _ = ramp_tables(tmp_path, 0.1)
+    with pytest.raises(settle.MeasureError):
+        settle.ramp(reference, table)
+
+
+def test_ramp_reference_out_of_range_fails(tmp_path):
+    time = np.linspace(0, 30e-6, 301)
+    reference = write(tmp_path / "ref.dat", {"time": time, "v(vref)": np.full_like(time, 0.1)})
+    _, table, _ = ramp_tables(tmp_path, 0.1)
+    with pytest.raises(settle.MeasureError):
+        settle.ramp(reference, table)
+
+
+def test_missing_file_fails(tmp_path):
+    assert settle.main(["wake", str(tmp_path / "none.dat")]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    time = np.linspace(0, 30e-6, 301)
+    path = write(tmp_path / "wake.dat", {"time": time, "v(vref)": time})
+    with pytest.raises(settle.MeasureError):
+        settle.wake(path)
+
+
+def test_garbled_number_fails(tmp_path):
+    path = Path(wake_table(tmp_path))
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert settle.main(["wake", str(path)]) == 1
