@@ -53,6 +53,7 @@ def main() -> None:
     parser.add_argument("--out", default="circuits", help="folder for the two netlists")
     args = parser.parse_args()
     out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
     (out / "nr_qarray.sp").write_text(qarray())
     (out / "nr_rarray.sp").write_text(rarray())
 

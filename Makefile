@@ -1,0 +1,27 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/needref.toml
+
+include mk/seq.mk
+
+.PHONY: build arrays wake test check clean
+
+build: arrays seq
+
+# the unit arrays are committed; rebuilding them must not change them
+arrays:
+	$(PYTHON) scripts/gen_arrays.py --out build/arrays
+	diff -q build/arrays/nr_qarray.sp circuits/nr_qarray.sp
+	diff -q build/arrays/nr_rarray.sp circuits/nr_rarray.sp
+
+wake: build
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build
