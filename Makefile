@@ -13,6 +13,7 @@ arrays:
 	$(PYTHON) scripts/gen_arrays.py --out build/arrays
 	diff -q build/arrays/nr_qarray.sp circuits/nr_qarray.sp
 	diff -q build/arrays/nr_rarray.sp circuits/nr_rarray.sp
+	diff -q build/arrays/nr_divider.sp circuits/nr_divider.sp
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt

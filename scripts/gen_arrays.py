@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the unit arrays of nr_core: circuits/nr_qarray.sp and circuits/nr_rarray.sp."""
+"""Type out the unit arrays: nr_qarray and nr_rarray of nr_core, nr_divider of nr_buffer."""
 
 import argparse
 from pathlib import Path
@@ -10,6 +10,9 @@ Q3_UNITS = Q1_UNITS
 R_UNITS = 16
 LR_UNITS = 127
 RPPD_UNIT = "w=2u l=8.5u b=0"
+RF_UNITS = 7
+RG_UNITS = 40
+DIVIDER_UNIT = "w=1u l=50u b=0"
 
 
 def qarray() -> str:
@@ -28,10 +31,10 @@ def qarray() -> str:
     return "\n".join(lines) + "\n"
 
 
-def series(prefix: str, top: str, bottom: str, count: int) -> list[str]:
+def series(prefix: str, top: str, bottom: str, count: int, unit: str = RPPD_UNIT) -> list[str]:
     nodes = [top] + [f"{prefix}{index}" for index in range(1, count)] + [bottom]
     return [
-        f"x{prefix}_{index:03d} {nodes[index]} {nodes[index + 1]} VSSA rppd {RPPD_UNIT}"
+        f"x{prefix}_{index:03d} {nodes[index]} {nodes[index + 1]} VSSA rppd {unit}"
         for index in range(count)
     ]
 
@@ -48,6 +51,18 @@ def rarray() -> str:
     return "\n".join(lines) + "\n"
 
 
+def divider() -> str:
+    lines = [
+        "* nr_divider: feedback divider of nr_buffer (written by scripts/gen_arrays.py, do not edit)",
+        f"* gain 1 + {RF_UNITS}/{RG_UNITS} = {1 + RF_UNITS / RG_UNITS:.4f}, about 13 kOhm a unit",
+        ".subckt nr_divider OUT FB VSSA",
+    ]
+    lines += series("rf", "OUT", "FB", RF_UNITS, DIVIDER_UNIT)
+    lines += series("rg", "FB", "VSSA", RG_UNITS, DIVIDER_UNIT)
+    lines.append(".ends nr_divider")
+    return "\n".join(lines) + "\n"
+
+
 def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="circuits", help="folder for the two netlists")
@@ -56,6 +71,7 @@ def main() -> None:
     out.mkdir(parents=True, exist_ok=True)
     (out / "nr_qarray.sp").write_text(qarray())
     (out / "nr_rarray.sp").write_text(rarray())
+    (out / "nr_divider.sp").write_text(divider())
 
 
 if __name__ == "__main__":

@@ -1,0 +1,57 @@
+nr_analog supply rejection: ac from VDDA to VREF, loop closed
+.include circuits/nr_analog.sp
+
+* supplies, ac on vdda only
+vdda VDDA 0 dc {vdd} ac 1
+vssa VSSA 0 0
+vddd VDDD 0 {vddd}
+
+* logic through 1 kohm: en high, kick and boost low
+ven en_src 0 {vddd}
+ren en_src EN 1k
+vkick kick_src 0 0
+rkick kick_src KICK 1k
+vboost boost_src 0 0
+rboost boost_src BOOST 1k
+
+* fb and inn joined, as in nr_top
+xana VDDA VSSA VDDD EN KICK BOOST VREF FB FB nr_analog
+
+* adc reference load, 10 pF
+xcload VREF VSSA cap_cmim w=81.6u l=81.6u
+
+.save v(VREF) @n.xana.xcore.xmp2.nsg13_hv_pmos[ids]
+
+.control
+set num_threads=1
+
+* leg current of the operating point that the ac run linearizes
+op
+let ileg_ua = 1e6*abs(@n.xana.xcore.xmp2.nsg13_hv_pmos[ids])
+let vref_op = v(VREF)
+set ileg = "$&ileg_ua"
+set vref = "$&vref_op"
+
+ac dec 20 1 10meg
+meas ac gain_10 find vdb(VREF) at=10
+meas ac gain_1k find vdb(VREF) at=1k
+meas ac gain_100k find vdb(VREF) at=100k
+meas ac gain_worst max vdb(VREF) from=1 to=10meg
+let psrr_1k = -gain_1k
+let psrr_10 = -gain_10
+let psrr_100k = -gain_100k
+let psrr_min = -gain_worst
+
+if $ileg > 1
+  echo "psrr_1k_db = $&psrr_1k"
+else
+  echo "psrr: core not started at the operating point, no rejection figure"
+end
+echo "psrr_10_db = $&psrr_10"
+echo "psrr_100k_db = $&psrr_100k"
+echo "psrr_min_db = $&psrr_min"
+echo "ileg_ua = $ileg"
+echo "vref_op_v = $vref"
+.endc
+
+.end

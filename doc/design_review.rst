@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand.
+A second reading of the plan and the specification added cases S1 and S2. Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. The coverage
+that stands today, with figures, is kept in ``docs/review.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The kit's npn13G2 puts the zero-TC bandgap voltage near 1.04 V, so a unity-gain follower
+       leaves VREF under 1.15 V; L = 11 instead costs about 480 ppm/C.
+     - High
+     - L set for zero TC in simulation (127 units of R/16), buffer gain of about 1.175 from rppd units.
+     - wake and tempco at every corner
+   * - R2
+     - Settling times measured against a 3.0 V crossing that a 3.0 V ramp never makes, or negative
+       when VREF settles before the crossing.
+     - High
+     - The crossing comes from the ramp's own end value, min(3.0 V, vdd - 1 mV); the figure is
+       max(0, t_in - t0) with t_in the last entry into +-0.5 %.
+     - tests/test_settle.py, ramp at every corner
+   * - R3
+     - A start-up that pulls PG turns on the mirror but not the cascodes, and a sense sharing PG trips
+       while the legs carry nothing.
+     - High
+     - Injection into NG; the sense is a cascoded copy of a leg through a bipolar unit.
+     - ramp and mc, both with KICK low from zero
+   * - R4
+     - On a supply ramp the start-up runs without KICK; the unkicked path was the slow one.
+     - High
+     - The always-on injector alone starts the core; KICK only adds a second injector.
+     - ramp, 1 us to 1 ms, every corner
+   * - R5
+     - READY counts clock cycles and does not watch VDDA, so it stays high through a supply dip.
+     - Medium
+     - None inside the specification, which scopes READY to a supply in range; the contract is
+       stated in the README.
+     - none binding
+   * - R6
+     - The level shifter's weakest case (VDDD 1.08 V against VDDA 3.6 V, -40 C, ss or sf) lies
+       between the corners.
+     - Medium
+     - Pull-downs sized for that crossing with twice the needed strength.
+     - ls_cross, run once at the crossing outside CI
+   * - R7
+     - The kit's default HBT self-heating stalls the 320-unit core at zero current and cold.
+     - High
+     - selft=0 on every unit, with the reason beside it.
+     - ramp and tempco at ss_cold
+   * - R8
+     - With VDDD absent the level shifters have no defined state and may turn on the buffer boost.
+     - High
+     - Unequal latch pMOS and a keeper that settle OUT low.
+     - ls_vddd_off
+   * - R9
+     - FB and INN joined inside the macro leave no way to open the buffer's loop.
+     - Medium
+     - FB and INN are ports; the loop bench opens them with a Tian probe.
+     - loop at every corner, normal and boost bias
+   * - R10
+     - A 1 ms ramp with a clocked transistor-level sequencer runs far past the CI time.
+     - Medium
+     - The ramp bench has no logic; each bench run's wall time is printed by CI.
+     - CI log
+   * - R11
+     - With R = 8 units one unit of L R moves the TC by about 21 ppm/C.
+     - Medium
+     - R = 16 units, about 11 ppm/C a unit.
+     - tempco at every corner
+   * - R12
+     - A ramp bench with a running sequencer never exercises the unkicked start-up.
+     - Medium
+     - As R10: no logic in the ramp bench, KICK low.
+     - ramp
+   * - R13
+     - The mismatch budget used L where the sensitivity is L + 0.47, which could put a 30-sample
+       sigma over 10 mV.
+     - High
+     - nMOS pair 1200 um2 each, mirror devices 250 um2 or more.
+     - mc at tt, 30 samples
+   * - S1
+     - The ramp figure is taken against the run's own end, so a core that never starts reads 0 us.
+     - High
+     - The ramp bench first runs a started, settled wake at the same corner, checks it lies within
+       1.15 to 1.30 V, and fails when the ramp does not end within 0.5 % of it.
+     - ramp; tests/test_settle.py (a stuck core must fail)
+   * - S2
+     - VDDD rising with EN already high never resets the sequencer, so READY may rise at once.
+     - High
+     - EN must be held low for a stated time after VDDD is in range (port table); the gate-level
+       netlist is simulated at transistor level for that case.
+     - seq_por
