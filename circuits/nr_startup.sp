@@ -25,4 +25,8 @@ xqk4 X S2 VSSA VSSA npn13G2 Nx=1 selft=0
 
 * power-down clamp on X
 xmdx X ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+
+* wire loads, about 10 fF each
+xcwx X VSSA cap_cmim w=2.6u l=2.6u
+xcws S2 VSSA cap_cmim w=2.6u l=2.6u
 .ends nr_startup

@@ -29,3 +29,39 @@ and the level-shifter latches has no unique solution; ngspice's gmin and source 
 transient fallback all failed and left NaN on the flop nodes. Fix: every transient bench that powers
 the macro ramps VDDA and VDDD from 0 V in 200 ns with EN low, so the operating point at t = 0 is the
 all-zero state and the latches and flops power up through their own dynamics.
+
+## Buffer: first cut short of phase margin
+
+The first buffer gave 47.5 deg at tt with the 10 pF load. Cause: the nMOS mirror load (400 um2) put a
+pole near 1.2 MHz and the 80u/2u second stage (122 uS) its output pole at 1.9 MHz, both too close to
+the unity-gain frequency. Fix: mirror load 10u/20u, second stage 160u/1u in weak inversion (about
+200 uS), Miller capacitor 6.3 pF with a 15.6 kOhm nulling resistor (zero in the left half plane) and
+4.5 pF across Rf; Cf adds about 8 deg in normal and 20 deg in boost bias. Run: scratch buffer with an
+ideal 1.04 V input and 3 uA bias, then the loop bench on nr_analog (74.7 deg normal, 94.1 deg boost at tt).
+
+## Buffer: margin lost to the source impedance of VBG
+
+On the whole macro the margin fell from 75.3 deg (ideal input) to 64.6 deg at tt. Cause: VBG is
+driven from about 150 kOhm with 1.35 pF; the tail node follows INN and couples through the input
+pair's gate-source capacitance, moving INP by about a third of INN near the unity-gain frequency.
+A tail capacitor did not help and tying the pair's well to VDDA helped only in part. Fix: 3.75 pF
+cap_cmim from INP to VSSA inside the buffer, 74.7 deg at tt on the loop bench.
+
+## Buffer: output stage starved by the divider
+
+The divider's 2 uA comes out of the output pMOS, so an 8 uA source left 6 uA in the nMOS and moved
+its pole down. Fix: five 2 uA units (10 uA), which keeps the buffer within its 16 uA budget.
+
+## Buffer: offset of the divider
+
+Divider units of 0.5u x 25u alone gave 0.5 mV sigma at VREF. Fix: 1u x 50u units (same resistance,
+about half the ratio error) and a 900 um2 input pair, 0.54 mV sigma of the buffer alone over 30 fixed
+seeds at tt (scratch run with an ideal input).
+
+## Wake bench stalled on a clock edge at ff_hot
+
+At ff_hot the wake run stopped at 3.35 us, on a clock edge, with 'timestep too small' (the device
+named moved between the start-up's sense npn and a core unit as the options changed). Gear with
+reltol 1e-3 failed earlier still; trapezoidal integration or a 4 ns step limit both ran through. Fix:
+the wake and pd benches, the two with the clocked gate-level sequencer, limit the step to 4 ns. The
+10 fF wire loads now on the start-up's X and sense nodes were added first and did not cure it alone.
