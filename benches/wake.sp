@@ -1,4 +1,4 @@
-wake: whole macro from zero, supplies up by 0.2 us, EN rising at 1 us, 4 MHz clock, 20 us
+wake: whole macro from zero, supplies up by 0.2 us, EN rising at 1 us, 4 MHz clock, 16 us
 .include circuits/nr_analog.sp
 .include circuits/nr_top.sp
 
@@ -22,9 +22,9 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 .control
 set num_threads=1
 * a 4 ns step limit: gear stalled on a clock edge at ff_hot without it
-tran 5n 20u 0 4n
+tran 5n 16u 0 4n
 let ileg = 1e6*abs(@n.xtop.xana.xcore.xmp2.nsg13_hv_pmos[ids])
-meas tran ileg_ua avg ileg from=18u to=20u
+meas tran ileg_ua avg ileg from=14u to=16u
 echo "ileg_ua = $&ileg_ua"
 set wr_singlescale
 set wr_vecnames

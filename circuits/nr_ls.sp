@@ -1,0 +1,31 @@
+* level shifter, vddd logic to vdda
+.subckt nr_ls VDDA VSSA VDDD IN OUT OUTB
+
+* input inverter on vddd
+XINN INB IN VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+XINP INB IN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* pull-downs, gates at vddd level
+* 2.8x the lb-side pmos at vddd 1.08 v, vdda 3.6 v, -40 c, ss (3.0x sf)
+XDNB LB IN VSSA VSSA sg13_hv_nmos w=10u l=0.45u ng=2
+* same as the lb side, so leakage cannot tip the latch toward out high
+XDN OUT INB VSSA VSSA sg13_hv_nmos w=10u l=0.45u ng=2
+
+* cross-coupled loads, long l to stay weak
+* lb side 4x wider and half the length: 8x w/l, so lb wins when vdda rises without vddd
+XUPB LB OUT VDDA VDDA sg13_hv_pmos w=1.6u l=2u ng=1
+XUP OUT LB VDDA VDDA sg13_hv_pmos w=0.4u l=4u ng=1
+
+* keeper holds out low once lb is up
+XKEEP OUT LB VSSA VSSA sg13_hv_nmos w=0.5u l=1u ng=1
+
+* power-up preset: below threshold only capacitance divides vdda onto the latch,
+* and the wide pmos gate couples out toward vdda, so lb is tied up and out down
+XCPB LB VDDA cap_cmim w=4.5u l=4.5u
+XCP OUT VSSA cap_cmim w=4.5u l=4.5u
+
+* outb buffered from out, so no outside load sits on lb
+* a load on out only slows out at power-up
+XOBN OUTB OUT VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1
+XOBP OUTB OUT VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
+.ends nr_ls

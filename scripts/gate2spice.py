@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""Write a yosys JSON gate netlist as a SPICE subcircuit of kit standard cells.
+
+Each instance lists its pins in the order of the cell's own .subckt line in the
+kit's transistor-level SPICE, with the cell's VDD and VSS on the given supplies.
+"""
+
+import argparse
+import json
+import re
+import sys
+
+POWER_PINS = ("VDD", "VSS")
+
+
+class Gate2SpiceError(Exception):
+    pass
+
+
+def read_cell_pins(text):
+    """Map each .subckt name in a SPICE text to its list of pins."""
+    cells = {}
+    lines = text.splitlines()
+    index = 0
+    while index < len(lines):
+        line = lines[index].strip()
+        index += 1
+        if not line.lower().startswith(".subckt"):
+            continue
+
+        # continuation lines start with '+'
+        while index < len(lines) and lines[index].lstrip().startswith("+"):
+            line += " " + lines[index].lstrip()[1:]
+            index += 1
+
+        words = [word for word in line.split()[1:] if "=" not in word]
+        if not words:
+            raise Gate2SpiceError(f"empty .subckt line: {line!r}")
+        cells[words[0]] = words[1:]
+    return cells
+
+
+def spice_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_") or "net"
+
+
+def bit_names(module, ports, power):
+    """Name every net bit: ports by the given upper-case names, then public wires, then n<bit>."""
+    names = {}
+    taken = {name.lower() for name in power}
+
+    module_ports = module.get("ports", {})
+    if sorted(name.upper() for name in module_ports) != sorted(ports):
+        raise Gate2SpiceError(
+            f"ports {ports} do not match the module's ports {list(module_ports)}")
+    for port_name, port in module_ports.items():
+        bits = port["bits"]
+        if len(bits) != 1:
+            raise Gate2SpiceError(f"port {port_name} has {len(bits)} bits; only single bits are handled")
+        bit = bits[0]
+        if isinstance(bit, str):
+            raise Gate2SpiceError(f"port {port_name} is tied to constant {bit!r}; map it to a tie cell")
+        if bit in names:
+            raise Gate2SpiceError(
+                f"ports {names[bit]} and {port_name.upper()} share one net; insert a buffer")
+        names[bit] = port_name.upper()
+        taken.add(port_name.lower())
+
+    for net_name, net in sorted(module.get("netnames", {}).items()):
+        if net.get("hide_name", 0):
+            continue
+        bits = net["bits"]
+        for position, bit in enumerate(bits):
+            if isinstance(bit, str) or bit in names:
+                continue
+            name = spice_name(net_name if len(bits) == 1 else f"{net_name}_{position}")
+            candidate = name
+            suffix = 1
+            while candidate.lower() in taken:
+                candidate = f"{name}_{suffix}"
+                suffix += 1
+            names[bit] = candidate
+            taken.add(candidate.lower())
+    return names, taken
+
+
+def convert(netlist, cell_pins, top, ports, power, source=""):
+    """Return the SPICE text of module top; raise Gate2SpiceError on anything unmapped."""
+    high, low = power
+    try:
+        module = netlist["modules"][top]
+    except (KeyError, TypeError):
+        raise Gate2SpiceError(f"no module {top!r} in the netlist") from None
+
+    names, taken = bit_names(module, ports, power)
+
+    def net(bit):
+        if bit == "1":
+            return high
+        if bit == "0":
+            return low
+        if isinstance(bit, str):
+            raise Gate2SpiceError(f"undefined bit {bit!r} in the netlist")
+        if bit not in names:
+            name = f"n{bit}"
+            while name.lower() in taken:
+                name += "_"
+            names[bit] = name
+            taken.add(name.lower())
+        return names[bit]
+
+    lines = [f"* {top} gate netlist{', from ' + source if source else ''}, written by gate2spice.py",
+             f".subckt {top} {' '.join(ports)} {high} {low}"]
+
+    for number, (cell_name, cell) in enumerate(module.get("cells", {}).items(), start=1):
+        cell_type = cell.get("type", "")
+        if not cell_type.startswith("sg13g2_") or cell_type not in cell_pins:
+            raise Gate2SpiceError(f"cell {cell_name}: {cell_type!r} is not a kit cell")
+        connections = cell.get("connections", {})
+        pins = cell_pins[cell_type]
+
+        extra = sorted(set(connections) - set(pins))
+        if extra:
+            raise Gate2SpiceError(f"cell {cell_name} ({cell_type}): pins {extra} are not in the kit's cell")
+
+        nodes = []
+        for pin in pins:
+            if pin == "VDD":
+                nodes.append(high)
+                continue
+            if pin == "VSS":
+                nodes.append(low)
+                continue
+            bits = connections.get(pin)
+            if not bits:
+                raise Gate2SpiceError(f"cell {cell_name} ({cell_type}): pin {pin} is not connected")
+            if len(bits) != 1:
+                raise Gate2SpiceError(f"cell {cell_name} ({cell_type}): pin {pin} has {len(bits)} bits")
+            nodes.append(net(bits[0]))
+        lines.append(f"X{number} {' '.join(nodes)} {cell_type}")
+
+    lines.append(f".ends {top}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", help="yosys write_json output")
+    parser.add_argument("--cells", required=True, help="kit standard-cell SPICE file")
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--ports", required=True, help="subcircuit signal ports in order, upper case")
+    parser.add_argument("--power", nargs=2, default=["VDDD", "VSSD"], metavar=("HIGH", "LOW"))
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        with open(args.cells) as handle:
+            cell_pins = read_cell_pins(handle.read())
+        if not cell_pins:
+            raise Gate2SpiceError(f"no .subckt in {args.cells}")
+        with open(args.netlist) as handle:
+            netlist = json.load(handle)
+        text = convert(netlist, cell_pins, args.top, args.ports.split(), args.power,
+                       source=args.netlist)
+    except (OSError, ValueError, Gate2SpiceError) as error:
+        print(f"gate2spice: {error}", file=sys.stderr)
+        return 1
+
+    with open(args.output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+import copy
+import json
+import os
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import gate2spice  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "gate2spice" / "tiny.json"
+PORTS = ["CLK", "RST_N", "A", "Q"]
+
+# pin order of the kit's own .subckt lines, typed in from sg13g2_stdcell.spice
+KIT_ORDER = {
+    "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
+    "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"],
+    "sg13g2_dfrbpq_1": ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"],
+}
+
+
+@pytest.fixture(scope="module")
+def kit_cells():
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    path = pathlib.Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    assert path.is_file(), f"kit cell SPICE missing: {path}"
+    return gate2spice.read_cell_pins(path.read_text())
+
+
+@pytest.fixture
+def netlist():
+    return json.loads(CASE.read_text())
+
+
+def test_kit_order_as_typed(kit_cells):
+    for cell, pins in KIT_ORDER.items():
+        assert kit_cells[cell] == pins
+
+
+def test_pin_order_and_supplies(kit_cells, netlist):
+    text = gate2spice.convert(netlist, kit_cells, "tiny", PORTS, ["VDDD", "VSSD"])
+    lines = text.splitlines()
+    assert lines[0].startswith("* ")
+    assert lines[1] == ".subckt tiny CLK RST_N A Q VDDD VSSD"
+    assert lines[2] == "X1 a_inv A VDDD VSSD sg13g2_inv_1"
+    # constant 1 on B goes to the high supply
+    assert lines[3] == "X2 n7 a_inv VDDD VDDD VSSD sg13g2_nand2_1"
+    assert lines[4] == "X3 Q CLK n7 RST_N VDDD VSSD sg13g2_dfrbpq_1"
+    assert lines[5] == ".ends tiny"
+    assert len(lines) == 6
+
+
+def test_supply_names_follow_arguments(kit_cells, netlist):
+    text = gate2spice.convert(netlist, kit_cells, "tiny", PORTS, ["VPWR", "VGND"])
+    assert "X1 a_inv A VPWR VGND sg13g2_inv_1" in text.splitlines()
+
+
+def test_reads_continuation_lines():
+    cells = gate2spice.read_cell_pins(".subckt cell_a Y A\n+ B VDD VSS w=1\n* note\n.ends\n")
+    assert cells == {"cell_a": ["Y", "A", "B", "VDD", "VSS"]}
+
+
+def test_unknown_cell_fails(kit_cells, netlist):
+    bad = copy.deepcopy(netlist)
+    bad["modules"]["tiny"]["cells"]["$abc$1$inv"]["type"] = "sg13g2_inv_99"
+    with pytest.raises(gate2spice.Gate2SpiceError, match="not a kit cell"):
+        gate2spice.convert(bad, kit_cells, "tiny", PORTS, ["VDDD", "VSSD"])
+
+
+def test_foreign_cell_fails(kit_cells, netlist):
+    bad = copy.deepcopy(netlist)
+    bad["modules"]["tiny"]["cells"]["$abc$1$inv"]["type"] = "$_NOT_"
+    with pytest.raises(gate2spice.Gate2SpiceError, match="not a kit cell"):
+        gate2spice.convert(bad, kit_cells, "tiny", PORTS, ["VDDD", "VSSD"])
+
+
+def test_missing_pin_fails(kit_cells, netlist):
+    bad = copy.deepcopy(netlist)
+    del bad["modules"]["tiny"]["cells"]["state_reg"]["connections"]["D"]
+    with pytest.raises(gate2spice.Gate2SpiceError, match="pin D is not connected"):
+        gate2spice.convert(bad, kit_cells, "tiny", PORTS, ["VDDD", "VSSD"])
+
+
+def test_extra_pin_fails(kit_cells, netlist):
+    bad = copy.deepcopy(netlist)
+    bad["modules"]["tiny"]["cells"]["state_reg"]["connections"]["Q_N"] = [9]
+    with pytest.raises(gate2spice.Gate2SpiceError, match="not in the kit"):
+        gate2spice.convert(bad, kit_cells, "tiny", PORTS, ["VDDD", "VSSD"])
+
+
+def test_undefined_bit_fails(kit_cells, netlist):
+    bad = copy.deepcopy(netlist)
+    bad["modules"]["tiny"]["cells"]["$abc$1$nand"]["connections"]["B"] = ["x"]
+    with pytest.raises(gate2spice.Gate2SpiceError, match="undefined bit"):
+        gate2spice.convert(bad, kit_cells, "tiny", PORTS, ["VDDD", "VSSD"])
+
+
+def test_ports_must_match(kit_cells, netlist):
+    with pytest.raises(gate2spice.Gate2SpiceError, match="do not match"):
+        gate2spice.convert(netlist, kit_cells, "tiny", ["CLK", "A", "Q"], ["VDDD", "VSSD"])
+
+
+def test_shared_output_net_fails(kit_cells, netlist):
+    bad = copy.deepcopy(netlist)
+    bad["modules"]["tiny"]["ports"]["q2"] = {"direction": "output", "bits": [5]}
+    with pytest.raises(gate2spice.Gate2SpiceError, match="share one net"):
+        gate2spice.convert(bad, kit_cells, "tiny", PORTS + ["Q2"], ["VDDD", "VSSD"])
+
+
+def test_command_line_fails_on_garbled_json(tmp_path, kit_cells):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"modules": {"tiny": ')
+    cells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    status = gate2spice.main([str(garbled), "--cells", str(cells), "--top", "tiny",
+                              "--ports", " ".join(PORTS), "-o", str(tmp_path / "out.sp")])
+    assert status == 1
+    assert not (tmp_path / "out.sp").exists()
+
+
+def test_command_line_writes_netlist(tmp_path, kit_cells):
+    cells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    out = tmp_path / "tiny.sp"
+    status = gate2spice.main([str(CASE), "--cells", str(cells), "--top", "tiny",
+                              "--ports", " ".join(PORTS), "-o", str(out)])
+    assert status == 0
+    assert "X3 Q CLK n7 RST_N VDDD VSSD sg13g2_dfrbpq_1" in out.read_text()

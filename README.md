@@ -30,7 +30,23 @@ of 1 + 7/40 from rppd units lifts VBG to VREF.
 Figures from the schematic (no block is drawn yet). Each comes from the run named beside it:
 `sim` is `signoff sim signoff/needref.toml BENCH --corner CORNER`, run once while designing.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.2247 V | 1.2273 V | 1.2201 V | sim wake |
+| Active VDDA current | at most 60 uA at tt | 30.6 uA | 21.7 uA | 40.4 uA | sim wake |
+| EN to VREF within 0.5 % | at most 20 us | 5.37 us | 7.34 us | 5.15 us | sim wake |
+| EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us | sim wake |
+| READY after VREF settles | at least 0 us | 6.98 us | 5.01 us | 7.20 us | sim wake |
+| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 6.6 ppm/C | 19.3 ppm/C | 14.0 ppm/C | sim tempco |
+| VREF sigma, 30 mismatch samples | at most 10 mV | 5.18 mV | | | sim mc |
+| 100 mV supply step | at most 5 mV | 0.92 mV | 0.96 mV | 0.93 mV | sim step |
+| Power-down VDDA current | at most 100 nA at ff_hot | | | 2.15 nA | sim pd |
+| Supply ramp, 3.0 V to VREF within 0.5 %, 1 us ramp | at most 20 us | 5.07 us | 8.08 us | 4.62 us | sim ramp |
+| Buffer phase margin, normal / boost | at least 60 deg | 74.7 / 94.1 deg | 75.4 / 96.2 deg | 72.4 / 89.9 deg | sim loop |
+| PSRR at 1 kHz (stretch) | at least 50 dB | 50.3 dB | 48.3 dB | 49.2 dB | sim psrr |
+
+The wake figures come from runs of 30 us (ss_cold) and 20 us (tt, ff_hot), before the bench was
+shortened to 16 us; the full 1 us to 1 ms ramp set runs in CI.
 
 The stretch PSRR row is not met at ss_cold and ff_hot; the core's own supply rejection sets it.
 Rows and parts not yet met or built are listed in `signoff/pending`.
@@ -46,8 +62,8 @@ Rows and parts not yet met or built are listed in `signoff/pending`.
 | READY | output | logic | high 48 clock cycles after EN is synchronized, low whenever EN is low |
 | VREF | output | analog | about 1.22 V into a 10 pF cap_cmim load |
 
-EN may rise only once VDDA is within range, and must be held low until VDDD has been within range
-for at least EN_HOLD. EN low is the sequencer's only reset: a sequencer powered up with EN already
+EN may rise only once VDDA is within range, and must be held low until at least 1 us after VDDD
+has reached 90 % of its value. EN low is the sequencer's only reset: a sequencer powered up with EN already
 high starts from an unknown count and may raise READY early.
 
 READY's contract: READY counts clock cycles from EN and does not watch VDDA. With VDDA in range

@@ -65,3 +65,27 @@ named moved between the start-up's sense npn and a core unit as the options chan
 reltol 1e-3 failed earlier still; trapezoidal integration or a 4 ns step limit both ran through. Fix:
 the wake and pd benches, the two with the clocked gate-level sequencer, limit the step to 4 ns. The
 10 fF wire loads now on the start-up's X and sense nodes were added first and did not cure it alone.
+
+## Level shifter came up with OUT high while VDDD was off
+
+First cut: on a 1 ms VDDA ramp at -40 C (ss and sf) with VDDD at 0, OUT latched high (3.0 and 3.6 V).
+Cause: the OUT-side pull-down was five times narrower than the other, so below threshold the leakage
+ratio favoured OUT. Fix: equal pull-downs and an 8x W/L ratio between the two pMOS loads.
+
+## Level shifter came up with OUT high when OUT had no load
+
+With OUT bare and OUTB heavily loaded, OUT rose with VDDA even on slow ramps. Cause: below threshold
+only capacitance divides VDDA onto the latch, and the wide pMOS, whose gate is OUT, couples OUT toward
+VDDA (OUT at 0.55 VDDA, LB at 0.38 VDDA before the latch decided). Fix: OUTB is buffered from OUT by
+an hv inverter, so no outside load sits on the latch, and 30 fF cap_cmim presets pull LB up and OUT
+down. OUT's rise slowed from 13 to 18 ns at ss, -40 C. Runs: scratch ls_vddd_off over ss, ff, sf, fs,
+tt, -40 and 85 C, 3.0 and 3.6 V, ramps of 1 us to 1 ms; every OUT stayed under 0.6 mV.
+
+## Power-on bench aborted with the EN pin's level shifter on EN (open)
+
+seq_por stopped in about half of some 14 scratch runs with 'timestep too small' on node EN, at a
+clock edge, when the EN pin's nr_ls was attached. rshunt, gmin, abstol, KLU, trapezoidal integration,
+itl4, bypass, trtol, chgtol and a 0.5 ns step limit moved the failure without removing it; all five
+runs without that shifter passed. Cause not found. The committed seq_por bench leaves the EN pin's
+shifter out, so EN is not loaded as in the macro; the wake bench, which has it, runs at every corner
+with its 4 ns step limit.
