@@ -27,28 +27,28 @@ of 1 + 7/40 from rppd units lifts VBG to VREF.
 
 ## Results
 
-Figures from the schematic (no block is drawn yet). Each comes from the run named beside it:
-`sim` is `signoff sim signoff/needref.toml BENCH --corner CORNER`, run once while designing.
+Figures from the schematic (no block is drawn yet), all from one `signoff run signoff/needref.toml`
+made by `.ci/run` on a clean clone on 2026-12-25.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.2247 V | 1.2273 V | 1.2201 V | sim wake |
-| Active VDDA current | at most 60 uA at tt | 30.6 uA | 21.7 uA | 40.4 uA | sim wake |
-| EN to VREF within 0.5 % | at most 20 us | 5.37 us | 7.34 us | 5.15 us | sim wake |
-| EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us | sim wake |
-| READY after VREF settles | at least 0 us | 6.98 us | 5.01 us | 7.20 us | sim wake |
-| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 6.6 ppm/C | 19.3 ppm/C | 14.0 ppm/C | sim tempco |
-| VREF sigma, 30 mismatch samples | at most 10 mV | 5.18 mV | | | sim mc |
-| 100 mV supply step | at most 5 mV | 0.92 mV | 0.96 mV | 0.93 mV | sim step |
-| Power-down VDDA current | at most 100 nA at ff_hot | | | 2.15 nA | sim pd |
-| Supply ramp, 3.0 V to VREF within 0.5 %, 1 us ramp | at most 20 us | 5.07 us | 8.08 us | 4.62 us | sim ramp |
-| Buffer phase margin, normal / boost | at least 60 deg | 74.7 / 94.1 deg | 75.4 / 96.2 deg | 72.4 / 89.9 deg | sim loop |
-| PSRR at 1 kHz (stretch) | at least 50 dB | 50.3 dB | 48.3 dB | 49.2 dB | sim psrr |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.2247 V | 1.2273 V | 1.2201 V |
+| Active VDDA current | at most 60 uA at tt | 30.6 uA | 21.7 uA (not judged) | 40.4 uA (not judged) |
+| EN to VREF within 0.5 % | at most 20 us | 5.36 us | 7.27 us | 5.15 us |
+| EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us |
+| READY after VREF settles | at least 0 us | 6.99 us | 5.08 us | 7.20 us |
+| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 6.6 ppm/C | 19.3 ppm/C | 14.0 ppm/C |
+| VREF sigma, 30 mismatch samples | at most 10 mV | 5.15 mV | | |
+| 100 mV supply step | at most 5 mV | 0.92 mV | 0.96 mV | 0.93 mV |
+| Power-down VDDA current | at most 100 nA at ff_hot | | | 2.15 nA |
+| Supply ramp, 3.0 V to VREF within 0.5 %, ramps of 1 us / 10 us / 0.1 ms / 1 ms | at most 20 us | 5.15 / 5.13 / 0 / 0 us | 8.06 / 7.17 / 0 / 0 us | 4.72 / 5.43 / 0 / 0 us |
+| Buffer phase margin, normal / boost | at least 60 deg | 74.7 / 94.1 deg | 75.4 / 96.2 deg | 72.4 / 89.9 deg |
+| PSRR at 1 kHz (stretch) | at least 50 dB | 50.3 dB | 48.3 dB | 49.2 dB |
+| VDDA ramp with VDDD off: highest level-shifter output (own row) | at most 0.1 V | 0.42 mV | 0.31 mV | 0.51 mV |
+| Power-on with EN held low 1 us: wrong or early outputs (own row) | 0 | 0 | 0 | 0 |
 
-The wake figures come from runs of 30 us (ss_cold) and 20 us (tt, ff_hot), before the bench was
-shortened to 16 us; the full 1 us to 1 ms ramp set runs in CI.
-
-The stretch PSRR row is not met at ss_cold and ff_hot; the core's own supply rejection sets it.
+A ramp figure of 0 us means that VREF was already within 0.5 % of the started value when VDDA crossed
+3.0 V. The stretch PSRR row is not met at ss_cold and ff_hot; the core's own supply rejection sets it.
 Rows and parts not yet met or built are listed in `signoff/pending`.
 
 ## Ports
