@@ -50,7 +50,7 @@ that stands today, with figures, is kept in ``docs/review.md``.
        between the corners.
      - Medium
      - Pull-downs sized for that crossing with twice the needed strength.
-     - ls_cross, run once at the crossing outside CI
+     - ls_cross (row ls_flip at every corner), run once at the crossing outside CI
    * - R7
      - The kit's default HBT self-heating stalls the 320-unit core at zero current and cold.
      - High

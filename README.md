@@ -44,6 +44,7 @@ made by `.ci/run` on a clean clone on 2026-12-25.
 | Supply ramp, 3.0 V to VREF within 0.5 %, ramps of 1 us / 10 us / 0.1 ms / 1 ms | at most 20 us | 5.15 / 5.13 / 0 / 0 us | 8.06 / 7.17 / 0 / 0 us | 4.72 / 5.43 / 0 / 0 us |
 | Buffer phase margin, normal / boost | at least 60 deg | 74.7 / 94.1 deg | 75.4 / 96.2 deg | 72.4 / 89.9 deg |
 | PSRR at 1 kHz (stretch) | at least 50 dB | 50.3 dB | 48.3 dB | 49.2 dB |
+| Level shifter flips through 1 kOhm, 1 ns edges (own row) | 1 | 1 | 1 | 1 |
 | VDDA ramp with VDDD off: highest level-shifter output (own row) | at most 0.1 V | 0.42 mV | 0.31 mV | 0.51 mV |
 | Power-on with EN held low 1 us: wrong or early outputs (own row) | 0 | 0 | 0 | 0 |
 

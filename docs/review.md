@@ -12,7 +12,7 @@ while designing, and CI names the `signoff run` of `.ci/run`.
 | R3 start-up into NG, sensed after a cascode and a bipolar unit | ramp and mc from zero with KICK low | 1 us ramp: 5.15 us at tt, 8.06 us at ss_cold, 4.72 us at ff_hot (CI) |
 | R4 unkicked start-up on ramps | ramp at 1 us to 1 ms, KICK low | all four ramps at every corner, at most 8.06 us (CI) |
 | R5 READY does not watch VDDA | README, READY's contract | stated; no bench, as no row binds it |
-| R6 level shifter between corners | benches/ls_cross.sp, run outside CI | flips at mos ss and sf, VDDA 3.6 V, VDDD 1.08 V, -40 C: rise 18.1 and 16.2 ns, fall 1.2 and 1.0 ns (scratch runs); strength margin 2.8x (ss) and 3.0x (sf); not a CI row |
+| R6 level shifter between corners | benches/ls_cross.sp, project row ls_flip at every corner; the crossing run once outside CI | ss, -40 C, VDDA 3.6 V, VDDD 1.08 V: flips, rise 18.1 ns, fall 1.2 ns (`signoff sim ... ls_cross --corner ss_cold --at vdd=3.6`); sf at the same point: rise 16.2 ns, fall 1.0 ns (scratch run, the sign-off has no sf corner); strength margin 2.8x (ss) and 3.0x (sf) |
 | R7 selft=0 | nr_qarray and every npn13G2 instance; ramp and tempco at ss_cold | ramp and tempco run at ss_cold (sim) |
 | R8 VDDD absent | benches/ls_vddd_off.sp, project rows ls_vddd_off and ls_vddd_off_current | OUT at most 0.51 mV and 0.74 nA, 1 us and 1 ms ramps at every corner (CI); mismatch samples run in scratch only (10 seeds) |
 | R9 loop opened by a Tian probe | benches/loop.sp, row buffer_pm, normal and boost | at least 72.4 deg normal and 89.9 deg boost over the three corners (CI) |
