@@ -10,9 +10,6 @@ import json
 import re
 import sys
 
-POWER_PINS = ("VDD", "VSS")
-
-
 class Gate2SpiceError(Exception):
     pass
 
@@ -124,12 +121,10 @@ def convert(netlist, cell_pins, top, ports, power, source=""):
             raise Gate2SpiceError(f"cell {cell_name} ({cell_type}): pins {extra} are not in the kit's cell")
 
         nodes = []
+        supplies = {"VDD": high, "VSS": low}
         for pin in pins:
-            if pin == "VDD":
-                nodes.append(high)
-                continue
-            if pin == "VSS":
-                nodes.append(low)
+            if pin in supplies:
+                nodes.append(supplies[pin])
                 continue
             bits = connections.get(pin)
             if not bits:
