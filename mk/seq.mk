@@ -1,5 +1,7 @@
 # wake-up sequencer: rtl to a gate netlist of kit cells
 
+PYTHON ?= python3
+
 SEQ_CELLS ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 build/nr_seq.json: rtl/nr_seq.sv scripts/synth_seq.sh
@@ -7,7 +9,7 @@ build/nr_seq.json: rtl/nr_seq.sv scripts/synth_seq.sh
 	scripts/synth_seq.sh rtl/nr_seq.sv build/nr_seq
 
 build/nr_seq.sp: build/nr_seq.json scripts/gate2spice.py
-	python3 scripts/gate2spice.py build/nr_seq.json --cells $(SEQ_CELLS) --top nr_seq \
+	$(PYTHON) scripts/gate2spice.py build/nr_seq.json --cells $(SEQ_CELLS) --top nr_seq \
 		--ports "CLK EN KICK BOOST READY" --power VDDD VSSD -o $@
 
 .PHONY: seq

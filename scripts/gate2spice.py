@@ -10,6 +10,7 @@ import json
 import re
 import sys
 
+
 class Gate2SpiceError(Exception):
     pass
 
