@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/needref.toml
 
 include mk/seq.mk
+include mk/rules.mk
 
 .PHONY: build arrays wake test check clean
 

@@ -73,9 +73,9 @@ while EN is high, READY stays high although VREF is not valid; the user must dro
 
 ## Use
 
-Two commands do everything. They need ngspice 45, Yosys, Python 3 with numpy and scipy, the IHP
-SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which is required and is
-not part of this repository.
+Two commands do everything. They need ngspice 45, Yosys, Python 3 with numpy, scipy, pytest and
+klayout (requirements.txt), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool, which is required and is not part of this repository.
 
 ```
 make wake     # builds, then the wake-up at typical: prints VREF, its settling time and READY's
@@ -93,7 +93,7 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 | circuits/ | one SPICE subcircuit a block; nr_qarray, nr_rarray and nr_divider are written by scripts/gen_arrays.py |
 | rtl/ | nr_seq.sv, the wake-up sequencer |
 | benches/ | ngspice decks, one a row or case |
-| scripts/ | array generator, synthesis, gate-netlist conversion, settling and timing measurements |
+| scripts/ | array generator, synthesis, gate-netlist conversion, settling and timing measurements, layout rules |
 | tests/ | tests of the scripts; tests/cases holds inputs written here |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | docs/ | design notes and the review coverage table |
