@@ -40,7 +40,4 @@ xmdpg PG EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xmdpc PC EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xmdng NG ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
 xmdvbg VBG ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
-
-* wire load estimates: VBG runs to the buffer, PG along the mirror
-xcwvbg VBG VSSA cap_cmim w=3u l=3u
 .ends nr_core
