@@ -2,11 +2,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/needref.toml
 
+.DEFAULT_GOAL := build
+
 include mk/seq.mk
+include mk/layout.mk
 
 .PHONY: build arrays wake test check clean
 
-build: arrays seq
+build: arrays seq layout
 
 # the unit arrays are committed; rebuilding them must not change them
 arrays:

@@ -1,0 +1,550 @@
+import os
+
+import klayout.db as db
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
+OUT = globals().get("out", "build/gds/nr_core.gds")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "v1": (19, 0),
+    "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0),
+    "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "tgo": (44, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+
+# devices of circuits/nr_core.sp: model, drain, gate, source, w, l, ng
+MOS = {
+    "xmp1": ("pmosHV", "p1", "PG", "VDDA", 20, 12.5, 2),
+    "xmp2": ("pmosHV", "p2", "PG", "VDDA", 20, 12.5, 2),
+    "xmp3": ("pmosHV", "p3", "PG", "VDDA", 20, 12.5, 2),
+    "xmp4": ("pmosHV", "p4", "PG", "VDDA", 20, 12.5, 2),
+    "xmc1": ("pmosHV", "NG", "PC", "p1", 20, 2, 2),
+    "xmc2": ("pmosHV", "PG", "PC", "p2", 20, 2, 2),
+    "xmc3": ("pmosHV", "VBG", "PC", "p3", 20, 2, 2),
+    "xmc4": ("pmosHV", "IBUF", "PC", "p4", 20, 2, 2),
+    "xmn1": ("nmosHV", "NG", "NG", "A", 60, 20, 4),
+    "xmn2": ("nmosHV", "PG", "NG", "B", 60, 20, 4),
+    "xmncb": ("nmosHV", "PC", "NG", "E5", 15, 20, 1),
+    "xmpcb": ("pmosHV", "PC", "PC", "VDDA", 2, 20, 1),
+    "xmdpg": ("pmosHV", "PG", "EN_HV", "VDDA", 1, 0.5, 1),
+    "xmdpc": ("pmosHV", "PC", "EN_HV", "VDDA", 1, 0.5, 1),
+    "xmdng": ("nmosHV", "NG", "ENB_HV", "VSSA", 1, 0.5, 1),
+    "xmdvbg": ("nmosHV", "VBG", "ENB_HV", "VSSA", 1, 0.5, 1),
+    # dummies, one finger each, shorted to their supply
+    "dmp": ("pmosHV", "VDDA", "VDDA", "VDDA", 10, 12.5, 1),
+    "dmc": ("pmosHV", "VDDA", "VDDA", "VDDA", 10, 2, 1),
+    "dmn": ("nmosHV", "VSSA", "VSSA", "VSSA", 15, 20, 1),
+}
+# top plate, bottom plate, w, l
+CAPS = {
+    "xcvbg": ("VBG", "VSSA", 30, 30),
+    "xcpg": ("PG", "VDDA", 20, 20),
+    "xcpc": ("PC", "VDDA", 10, 10),
+}
+DUMMIES = {"dmp", "dmc", "dmn"}
+PORTS = ["VDDA", "VSSA", "EN_HV", "ENB_HV", "NG", "PG", "PC", "VBG", "IBUF"]
+LOCAL = {"p1", "p2", "p3", "p4"}
+
+# each entry is one finger; a device appears ng times, and the right half of a row is mirrored
+MIRROR = ["dmp", "xmp1", "xmp2", "xmp3", "xmp4", "xmp4", "xmp3", "xmp2", "xmp1", "dmp"]
+CASCODE = ["dmc", "xmc1", "xmc2", "xmc3", "xmc4", "xmc4", "xmc3", "xmc2", "xmc1", "dmc"]
+PMOS_ROWS = [
+    dict(units=MIRROR + ["xmpcb", "xmdpg", "xmdpc"], mirror=10, gate="down", source="up", drain="up"),
+    # under the mirror's fingers, so that no two risers meet in the channel between the rows
+    dict(units=CASCODE, mirror=10, gate="down", source="down", drain="up", align=(0, 3.0)),
+]
+# cross-quad: the upper row is the lower one's complement, shifted by half a gap to part the risers
+NMOS_ROWS = [
+    dict(units=["dmn", "xmn1", "xmn2", "xmn2", "xmn1", "dmn", "xmncb"], mirror=6, gate="down", source="up", drain="up",
+         gap=2.0),
+    dict(units=["dmn", "xmn2", "xmn1", "xmn1", "xmn2", "dmn", "xmdng", "xmdvbg"], mirror=6, gate="up",
+         source="down", drain="down", gap=2.0, shift=1.15),
+]
+
+# npn13G2 array: 16 x 20 units of Q1 (A), Q2 (C) and Q3 (D) in 4 x 5 tiles with point symmetry,
+# a row of the cascode bias units (E5), and a ring of dummies
+Q_TILE = ["CACCC",
+          "CCCDC",
+          "CDCCC",
+          "CCCAC"]
+Q_ROWS, Q_COLS = 16, 20
+QCB_UNITS = 8
+Q_PITCH = (6.3, 6.71)
+Q_TRACK = {"A": -2.2, "C": -1.4, "D": -0.6, "E5": -1.4}
+
+# rppd units: 11 x 13 of L R, with the 16 of R spread in point symmetry, dummies all round
+R_ROWS, R_COLS = 11, 13
+R_PLACES = {(row, col) for row in (1, 3, 7, 9) for col in (1, 4, 8, 11)}
+R_STRINGS = {"R": ("B", "C"), "LR": ("VBG", "D")}
+R_UNIT = {"w": "2u", "l": "8.5u", "b": "0"}
+R_PITCH = 3.0
+
+TRACK = 0.8
+WIRE = 0.3
+RING = 0.6
+GAP = 3.0
+
+
+class LayoutError(Exception):
+    pass
+
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("nr_core")
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def place(parent, child, x, y):
+    parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+PCELLS = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in PCELLS:
+        PCELLS[key] = layout.create_cell(name, "SG13_dev", {word: str(value) for word, value in params.items()})
+    return PCELLS[key]
+
+
+def via(cell, x, y, lower, upper, pad=0.29):
+    """Cuts from metal lower up to metal upper, with square pads."""
+    for index in range(METALS.index(lower), METALS.index(upper)):
+        box(cell, f"v{index + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal in METALS[index:index + 2]:
+            box(cell, metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def hwire(cell, layer, y, x1, x2, width=WIRE):
+    box(cell, layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(cell, layer, x, y1, y2, width=WIRE):
+    box(cell, layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def contacts(cell, x1, y1, x2, y2):
+    """Cont on a 0.36 um pitch, centred in the box."""
+    columns, rows = int((x2 - x1 - 0.16) / 0.36 + 1e-6) + 1, int((y2 - y1 - 0.16) / 0.36 + 1e-6) + 1
+    left, bottom = (x1 + x2 - (columns - 1) * 0.36 - 0.16) / 2, (y1 + y2 - (rows - 1) * 0.36 - 0.16) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * 0.36, bottom + row * 0.36
+            box(cell, "cont", x, y, x + 0.16, y + 0.16)
+    return left, left + (columns - 1) * 0.36 + 0.16
+
+
+def tap_ring(cell, x1, y1, x2, y2, kind):
+    """Contacted ptap or ntap ring on Metal1, its outer edge on the box."""
+    sides = [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+             (x1, y1 + RING, x1 + RING, y2 - RING), (x2 - RING, y1 + RING, x2, y2 - RING)]
+    for number, (a, b, c, d) in enumerate(sides):
+        box(cell, "activ", a, b, c, d)
+        box(cell, "m1", a, b, c, d)
+        inset = (0.07, 0.07) if number < 2 else (0.07, 0.14)
+        contacts(cell, a + inset[0], b + inset[1], c - inset[0], d - inset[1])
+        if kind == "p":
+            box(cell, "psd", a - 0.1, b - 0.1, c + 0.1, d + 0.1)
+
+
+class Channel:
+    """Horizontal Metal2 tracks between two rows, one a net, fed by Metal1 risers."""
+
+    def __init__(self):
+        self.nets, self.risers = [], []
+
+    def need(self, net):
+        if net not in self.nets:
+            self.nets.append(net)
+
+    def height(self):
+        return (len(self.nets) - 1) * TRACK if self.nets else 0
+
+    def y(self, net):
+        return self.bottom + self.nets.index(net) * TRACK
+
+
+def check_risers(risers):
+    for index, (x, y1, y2) in enumerate(risers):
+        for u, v1, v2 in risers[index + 1:]:
+            if abs(x - u) < 0.65 and min(y2, v2) > max(y1, v1) - 0.65:
+                raise LayoutError(f"risers at x = {x:.2f} and {u:.2f} meet")
+
+
+def mos_block(name, rows, kind):
+    """Rows of one-finger MOS units with tracks between the rows, in a tap ring: (cell, {net: [bus y]}, bus end x)."""
+    cell = layout.create_cell(name)
+    counts = {}
+    for row in rows:
+        for unit in row["units"]:
+            counts[unit] = counts.get(unit, 0) + 1
+    for unit, count in counts.items():
+        if unit not in DUMMIES and count != MOS[unit][6]:
+            raise LayoutError(f"{unit} has {MOS[unit][6]} fingers but {count} units in the layout")
+
+    channels = [Channel() for _ in range(len(rows) + 1)]
+    placed = []
+    for index, row in enumerate(rows):
+        x, units = row.get("shift", 0.0), []
+        for slot, unit in enumerate(row["units"]):
+            model, drain, gate, source, width, length, fingers = MOS[unit]
+            finger = pcell(model, w=f"{width / fingers:g}u", l=f"{length:g}u", ng=1)
+            if "align" in row:
+                x = placed[row["align"][0]][1][slot][1] + row["align"][1]
+            roles = [("source", source), ("drain", drain)]
+            if row["mirror"] / 2 <= slot < row["mirror"]:
+                roles.reverse()
+            units.append((finger, x, width / fingers, length, gate, roles))
+            for role, net in [("gate", gate), *roles]:
+                channels[index + (row[role] == "up")].need(net)
+            x += length + 0.68 + row.get("gap", 1.0)
+        placed.append((row, units))
+
+    # rows and channels, bottom up; a gate head takes 0.9 um beside its row
+    y, bases = 0.0, []
+    for index, (row, units) in enumerate(placed):
+        tall = max(unit[2] for unit in units)
+        below_head = index > 0 and placed[index - 1][0]["gate"] == "up"
+        channels[index].bottom = y + (1.6 if below_head else 0.7)
+        y = channels[index].bottom + channels[index].height() + (1.6 if row["gate"] == "down" else 0.7)
+        bases.append((y, tall))
+        y += tall
+    channels[-1].bottom = y + (1.6 if placed[-1][0]["gate"] == "up" else 0.7)
+    top_y = channels[-1].bottom + channels[-1].height() + 0.7
+
+    spans = {}
+    for index, (row, units) in enumerate(placed):
+        base, _ = bases[index]
+        for finger, x, width, length, gate, roles in units:
+            place(cell, finger, x, base)
+            gate_x = x + 0.34 + length / 2
+            if row["gate"] == "down":
+                cont_y = base - 0.83
+                box(cell, "poly", x + 0.34, base - 0.9, x + 0.34 + length, base - 0.18)
+            else:
+                cont_y = base + width + 0.67
+                box(cell, "poly", x + 0.34, base + width + 0.18, x + 0.34 + length, base + width + 0.9)
+            first, last = contacts(cell, x + 0.46, cont_y, x + 0.22 + length, cont_y + 0.16)
+            box(cell, "m1", first, cont_y - 0.05, last, cont_y + 0.21)
+            terminals = [(gate_x, gate, row["gate"], cont_y + 0.08, WIRE)]
+            for column_x, (role, net) in zip((x + 0.15, x + length + 0.53), roles):
+                terminals.append((column_x, net, row[role], base + (width if row[role] == "up" else 0), 0.16))
+            for tx, net, side, ty, wide in terminals:
+                channel = channels[index + (side == "up")]
+                track = channel.y(net)
+                box(cell, "m1", tx - wide / 2, min(ty, track), tx + wide / 2, max(ty, track))
+                via(cell, tx, track, "m1", "m2")
+                channel.risers.append((tx, min(ty, track), max(ty, track)))
+                spans.setdefault((index + (side == "up"), net), []).append(tx)
+    for channel in channels:
+        check_risers(channel.risers)
+
+    right = max(x + length + 0.68 for _, units in placed for _, x, _, length, _, _ in units) + 1.5
+    ring = (-2.5, -1.9, right + 1.0, top_y + 1.3)
+    edge = ring[2] + 1.0
+    supply = "VDDA" if kind == "p" else "VSSA"
+    exposed = {}
+    for index, channel in enumerate(channels):
+        for net in channel.nets:
+            xs, y = spans[index, net], channel.y(net)
+            start = ring[0] + RING / 2 if net == supply else min(xs)
+            hwire(cell, "m2", y, start, max(xs) if net in LOCAL else edge)
+            if net == supply:
+                via(cell, ring[0] + RING / 2, y, "m1", "m2")
+                via(cell, ring[2] - RING / 2, y, "m1", "m2")
+            if net not in LOCAL:
+                exposed.setdefault(net, []).append(y)
+    tap_ring(cell, *ring, "n" if kind == "p" else "p")
+    box(cell, "tgo", ring[0] + RING + 0.5, ring[1] + RING + 0.5, ring[2] - RING - 0.5, ring[3] - RING - 0.5)
+    if kind == "p":
+        box(cell, "nwell", ring[0] - 0.4, ring[1] - 0.4, ring[2] + 0.4, ring[3] + 0.4)
+    low, high = ring[1] + RING, ring[3] - RING
+    for base, tall in bases:
+        worst = min(max((low + high) / 2, base), base + tall)
+        print(f"{name}: active rows at y = {base:.2f} lie within {min(worst - low, high - worst):.2f} um of the tap ring")
+    return cell, exposed, edge
+
+
+def npn_plan():
+    """{(row, column): net or None for a dummy} over the whole array, the ring included."""
+    plan = {}
+    rows, columns = Q_ROWS + 3, Q_COLS + 2
+    for row in range(rows):
+        for column in range(columns):
+            plan[row, column] = None
+    for row in range(Q_ROWS):
+        for column in range(Q_COLS):
+            plan[row + 2, column + 1] = {"A": "A", "C": "C", "D": "D"}[Q_TILE[row % 4][column % 5]]
+    first = (Q_COLS - QCB_UNITS) // 2
+    for column in range(first, first + QCB_UNITS):
+        plan[1, column + 1] = "E5"
+    counts = {net: list(plan.values()).count(net) for net in ("A", "C", "D", "E5")}
+    if counts != {"A": 32, "C": 256, "D": 32, "E5": QCB_UNITS}:
+        raise LayoutError(f"npn13G2 array holds {counts}")
+    return plan, rows, columns
+
+
+def npn_block():
+    """The npn13G2 array: emitters on Metal2 row stripes to VSSA, base and collector up to Metal3 column tracks."""
+    cell = layout.create_cell("qarray")
+    kit = db.Layout()
+    kit.read(KIT + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+    unit = layout.create_cell("npn13G2")
+    unit.copy_tree(kit.cell("npn13G2"))
+    plan, rows, columns = npn_plan()
+    px, py = Q_PITCH
+    ring = (-3.15 - 1.5 - RING, -3.13 - 1.5 - RING, (columns - 1) * px + 3.15 + 1.5 + RING,
+            (rows - 1) * py + 3.58 + 1.5 + RING)
+    tracks = {}
+    for (row, column), net in plan.items():
+        x, y = column * px, row * py
+        place(cell, unit, x, y)
+        if net is None:
+            box(cell, "m1", x - 0.35, y - 1.26, x + 0.35, y + 1.25)
+            continue
+        box(cell, "m1", x + 0.9, y - 1.26, x + 1.5, y - 1.02)
+        box(cell, "m1", x + 0.9, y + 1.01, x + 1.5, y + 1.25)
+        box(cell, "m1", x + 1.2, y - 1.26, x + 1.5, y + 2.2)
+        via(cell, x + 1.35, y + 1.95, "m1", "m2")
+        hwire(cell, "m2", y + 1.95, x + Q_TRACK[net], x + 1.35)
+        via(cell, x + Q_TRACK[net], y + 1.95, "m2", "m3")
+        tracks.setdefault((column, net), []).append(y + 1.95)
+    for row in range(rows):
+        box(cell, "m2", ring[0], row * py - 0.785, ring[2], row * py + 0.77)
+        for x in (ring[0] + RING / 2, ring[2] - RING / 2):
+            via(cell, x, row * py, "m1", "m2")
+    tap_ring(cell, *ring, "p")
+
+    above = {"C": ring[3] + 1.0, "A": ring[3] + 1.0 + TRACK, "D": ring[3] + 1.0 + 2 * TRACK}
+    below = {"E5": ring[1] - 1.0}
+    exposed = {}
+    for (column, net), ys in tracks.items():
+        x = column * px + Q_TRACK[net]
+        end = above.get(net, below.get(net))
+        vwire(cell, "m3", x, min(ys) if net in above else max(ys), end)
+        via(cell, x, end, "m2", "m3")
+    for column in range(columns):
+        low_c = min(tracks.get((column, "C"), [1e9]))
+        high_e5 = max(tracks.get((column, "E5"), [-1e9]))
+        if high_e5 > low_c - 1.0:
+            raise LayoutError(f"column {column}: the E5 and C tracks overlap")
+    for net, y in {**above, **below}.items():
+        xs = [column * px + Q_TRACK[net] for column, name in tracks if name == net]
+        hwire(cell, "m2", y, min(xs), ring[2] + 1.0)
+        exposed[net] = [y]
+    middle = (rows // 2) * py
+    hwire(cell, "m2", middle, ring[2] - RING / 2, ring[2] + 1.0, 0.6)
+    exposed["VSSA"] = [middle]
+    return cell, exposed, ring[2] + 1.0
+
+
+def resistor_plan():
+    """Each string's units, (row, column) in the grid with its dummy ring, in series order (rows snake)."""
+    strings = {"R": [], "LR": []}
+    for row in range(R_ROWS):
+        order = range(R_COLS) if row % 2 == 0 else reversed(range(R_COLS))
+        for column in order:
+            strings["R" if (row, column) in R_PLACES else "LR"].append((row + 1, column + 1))
+    if len(strings["R"]) != 16 or len(strings["LR"]) != 127:
+        raise LayoutError(f"rppd array holds {len(strings['R'])} and {len(strings['LR'])} units")
+    return strings
+
+
+def pack(spans, gap):
+    """Interval packing: the lane of each (low, high) span, in the order given, and the number of lanes."""
+    ends, lanes = [], []
+    for low, high in spans:
+        lane = next((n for n, last in enumerate(ends) if last < low - gap), len(ends))
+        ends[lane:lane + 1] = [high]
+        lanes.append(lane)
+    return lanes, len(ends)
+
+
+def resistor_block():
+    """The rppd array: Metal1 stubs from the heads to Metal2 tracks, Metal3 jumpers at the ends of the rows."""
+    cell = layout.create_cell("rarray")
+    unit = pcell("rppd", **R_UNIT)
+    rows, columns = R_ROWS + 2, R_COLS + 2
+    strings = resistor_plan()
+    width = (columns - 1) * R_PITCH + 2.0
+
+    def end(place_of, side):
+        """(channel, Metal1 stub x) of a unit's top or bottom head; channel n lies under row n."""
+        row, column = place_of
+        return row + (side == "top"), column * R_PITCH + (0.45 if side == "top" else 1.55)
+
+    # links: (net, [(channel, stub x)]), the string's ends run out to the block's edge
+    links = []
+    for name, units in strings.items():
+        first, last = R_STRINGS[name]
+        links.append((first, [end(units[0], "bottom")]))
+        links.append((last, [end(units[-1], "top" if (len(units) - 1) % 2 == 0 else "bottom")]))
+        for index in range(len(units) - 1):
+            side = "top" if index % 2 == 0 else "bottom"
+            links.append((f"{name}{index}", [end(units[index], side), end(units[index + 1], side)]))
+
+    # jumpers join links whose ends lie in two channels, in lanes beside the rows
+    turns = {"left": [], "right": []}
+    for net, ends in links:
+        if len(ends) == 2 and ends[0][0] != ends[1][0]:
+            side = "right" if ends[0][1] + ends[1][1] > width else "left"
+            turns[side].append(net)
+    jumper_x = {}
+    for side, nets in turns.items():
+        spans = [sorted(channel for channel, _ in dict(links)[net]) for net in nets]
+        order = sorted(range(len(nets)), key=lambda n: spans[n])
+        lanes, count = pack([spans[n] for n in order], 0.5)
+        for n, lane in zip(order, lanes):
+            jumper_x[nets[n]] = -1.0 - lane * TRACK if side == "left" else width + 1.0 + lane * TRACK
+        turns[side] = count
+    inner = (-1.0 - turns["left"] * TRACK, width + 1.0 + turns["right"] * TRACK)
+    ring = [inner[0] - 1.0 - RING, None, inner[1] + 1.0 + RING, None]
+    edge = ring[0] - 1.0
+
+    # segments: Metal2 pieces on the channels' tracks
+    segments = {channel: [] for channel in range(rows + 1)}
+    for net, ends in links:
+        if len(ends) == 1:
+            channel, x = ends[0]
+            segments[channel].append((edge, x, (x,), (), net))
+        elif ends[0][0] == ends[1][0]:
+            (channel, x1), (_, x2) = ends
+            segments[channel].append((min(x1, x2), max(x1, x2), (x1, x2), (), net))
+        else:
+            for channel, x in ends:
+                jx = jumper_x[net]
+                segments[channel].append((min(x, jx), max(x, jx), (x,), (jx,), net))
+    tracks, counts = {}, {}
+    for channel, found in segments.items():
+        found.sort()
+        lanes, counts[channel] = pack([(low, high) for low, high, *_ in found], 1.0)
+        tracks.update({(channel, segment[4]): lane for segment, lane in zip(found, lanes)})
+
+    ys, y, bottoms = [], 0.0, {0: -0.43 - 0.8}
+    for row in range(rows):
+        ys.append(y)
+        bottoms[row + 1] = y + 8.93 + 0.8
+        y += 8.93 + 0.43 + 1.6 + max(counts[row + 1] - 1, 0) * TRACK
+    ring[1], ring[3] = -0.61 - 1.5 - RING, ys[-1] + 9.11 + 1.5 + RING
+
+    # units; dummies have their heads joined and tied to the ring
+    for row in range(rows):
+        for column in range(columns):
+            x = column * R_PITCH
+            place(cell, unit, x, ys[row])
+            if row in (0, rows - 1) or column in (0, columns - 1):
+                box(cell, "m1", x + 0.85, ys[row] - 0.43, x + 1.15, ys[row] + 8.93)
+        for y in (ys[row] - 0.28, ys[row] + 8.78):
+            if row == 0 and y < ys[row] or row == rows - 1 and y > ys[row]:
+                hwire(cell, "m1", y, ring[0] + RING, ring[2] - RING)
+            else:
+                hwire(cell, "m1", y, ring[0] + RING, 0.17)
+                hwire(cell, "m1", y, (columns - 1) * R_PITCH + 1.83, ring[2] - RING)
+    tap_ring(cell, *ring, "p")
+
+    exposed, reach = {}, {}
+    for channel, found in segments.items():
+        for x1, x2, stubs, jumps, net in found:
+            y = bottoms[channel] + tracks[channel, net] * TRACK
+            hwire(cell, "m2", y, x1, x2)
+            for x in stubs:
+                head = ys[channel - 1] + 8.78 if x % R_PITCH < 1.0 else ys[channel] - 0.28
+                vwire(cell, "m1", x, head, y)
+                via(cell, x, y, "m1", "m2")
+            for x in jumps:
+                via(cell, x, y, "m2", "m3")
+                reach.setdefault(net, []).append(y)
+            if x1 == edge:
+                via(cell, edge, y, "m2", "m4", 0.4)
+                exposed[net] = [y]
+    for net, (y1, y2) in reach.items():
+        vwire(cell, "m3", jumper_x[net], y1, y2)
+    y = ys[rows // 2] + 4.0
+    via(cell, ring[0] + RING / 2, y, "m1", "m2")
+    hwire(cell, "m2", y, ring[0] + RING / 2, edge)
+    via(cell, edge, y, "m2", "m4", 0.4)
+    exposed["VSSA"] = [y]
+    return cell, exposed, edge
+
+
+def cap_block():
+    """cap_cmim stack: top plates out on TopMetal1, bottom plates on Metal5 tabs, both down to Metal4."""
+    cell = layout.create_cell("caps")
+    exposed, y = {}, 0.0
+    edge = -6.0
+    for name, (top_net, bottom_net, width, length) in CAPS.items():
+        place(cell, pcell("cmim", w=f"{width:g}u", l=f"{length:g}u"), 0, y)
+        middle = y + length / 2
+        box(cell, "tm1", -4.5, middle - 1.0, 0.55 + 1.0, middle + 1.0)
+        box(cell, "tv1", -3.71, middle - 0.21, -3.29, middle + 0.21)
+        box(cell, "m5", -4.3, middle - 0.6, -2.7, middle + 0.6)
+        via(cell, -3.5, middle, "m4", "m5", 0.4)
+        hwire(cell, "m4", middle, -3.5, edge)
+        tab = y + 1.0
+        box(cell, "m5", -2.0, tab - 0.5, 0.0, tab + 0.5)
+        via(cell, -1.5, tab, "m4", "m5", 0.4)
+        hwire(cell, "m4", tab, -1.5, edge)
+        exposed.setdefault(top_net, []).append(middle)
+        exposed.setdefault(bottom_net, []).append(tab)
+        y += length + GAP
+    return cell, exposed, edge
+
+
+# left column: the bipolar array, the nMOS block, the pMOS block, bottom up; right column: the
+# resistor array and the capacitors above it
+left, right, column_width, y = [], [], 0.0, 0.0
+for cell, exposed, edge in (npn_block(), mos_block("nmos", NMOS_ROWS, "n"), mos_block("pmos", PMOS_ROWS, "p")):
+    bounds = cell.dbbox()
+    place(top, cell, -bounds.left, y - bounds.bottom)
+    left.append((exposed, edge - bounds.left, y - bounds.bottom))
+    column_width = max(column_width, bounds.width())
+    y += bounds.height() + GAP
+y = 0.0
+for cell, exposed, edge in (resistor_block(), cap_block()):
+    bounds = cell.dbbox()
+    right.append((cell, exposed, edge, y - bounds.bottom))
+    y += bounds.height() + GAP
+
+# trunks between the columns: Metal3, one a net, the ports first
+nets = {net for exposed, *_ in left for net in exposed} | {net for _, exposed, *_ in right for net in exposed}
+trunk_x, x = {}, column_width + 2.0
+for net in [net for net in PORTS if net in nets] + sorted(nets - set(PORTS)):
+    wide = 1.0 if net in ("VDDA", "VSSA") else 0.4
+    trunk_x[net] = x + wide / 2
+    x += wide + 0.8
+reach = {net: [] for net in trunk_x}
+for exposed, end, dy in left:
+    for net, ys in exposed.items():
+        for y in ys:
+            hwire(top, "m2", y + dy, end, trunk_x[net])
+            via(top, trunk_x[net], y + dy, "m2", "m3")
+            reach[net].append(y + dy)
+for cell, exposed, edge, dy in right:
+    dx = x + 2.0 - edge
+    place(top, cell, dx, dy)
+    for net, ys in exposed.items():
+        for y in ys:
+            hwire(top, "m4", y + dy, trunk_x[net], edge + dx)
+            via(top, trunk_x[net], y + dy, "m3", "m4")
+            reach[net].append(y + dy)
+for net, ys in reach.items():
+    if len(ys) < 2 and net not in PORTS:
+        raise LayoutError(f"net {net} reaches one block only")
+    wide = 1.0 if net in ("VDDA", "VSSA") else 0.4
+    ys = ys + [max(ys) + 2.0] if net in PORTS else ys
+    vwire(top, "m3", trunk_x[net], min(ys), max(ys), wide)
+    if net in PORTS:
+        top.shapes(layout.layer(30, 25)).insert(db.DText(net, trunk_x[net], max(ys)))
+if missing := set(PORTS) - set(trunk_x):
+    raise LayoutError(f"ports {sorted(missing)} reach no block")
+
+bounds = top.dbbox()
+print(f"nr_core: {bounds.width():.1f} x {bounds.height():.1f} um")
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+layout.write(OUT)
