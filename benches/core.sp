@@ -1,5 +1,5 @@
 core: VBG of the drawn core from 27 C down to -40 C and up to 85 C, EN high, KICK low
-* the level shifters, start-up and buffer are schematics; nr_core is the extracted layout
+* signoff supplies nr_core, extracted from its layout; level shifters, start-up and buffer are schematics
 .include circuits/nr_analog.sp
 .include circuits/nr_ls.sp
 .include circuits/nr_startup.sp

@@ -43,7 +43,6 @@ CAPS = {
 }
 DUMMIES = {"dmp", "dmc", "dmn"}
 PORTS = ["VDDA", "VSSA", "EN_HV", "ENB_HV", "NG", "PG", "PC", "VBG", "IBUF"]
-LOCAL = {"p1", "p2", "p3", "p4"}
 
 # each entry is one finger; a device appears ng times, and the right half of a row is mirrored
 MIRROR = ["dmp", "xmp1", "xmp2", "xmp3", "xmp4", "xmp4", "xmp3", "xmp2", "xmp1", "dmp"]
@@ -87,6 +86,18 @@ GAP = 3.0
 
 class LayoutError(Exception):
     pass
+
+
+def local_nets():
+    """Nets that stay inside one block, so that they need no trunk."""
+    blocks = [{net for row in rows for unit in row["units"] for net in MOS[unit][1:4]} for rows in (PMOS_ROWS, NMOS_ROWS)]
+    blocks.append(set("".join(Q_TILE)) | {"E5", "VSSA"})
+    blocks.append({net for ends in R_STRINGS.values() for net in ends} | {"VSSA"})
+    blocks.append({net for cap in CAPS.values() for net in cap[:2]})
+    return {net for block in blocks for net in block if sum(net in other for other in blocks) == 1} - set(PORTS)
+
+
+LOCAL = local_nets()
 
 
 layout = db.Layout()
