@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/needref.toml
+CONFIGS = $(CONFIG) signoff/nr_core.toml
 
 .DEFAULT_GOAL := build
 
@@ -24,8 +25,9 @@ wake: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, also after one has failed
 check: test
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -27,8 +27,8 @@ of 1 + 7/40 from rppd units lifts VBG to VREF.
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), all from one `signoff run signoff/needref.toml`
-made by `.ci/run` on a clean clone on 2026-12-25.
+Figures from the schematic, all from one `signoff run signoff/needref.toml` made by `.ci/run` on a
+clean clone on 2026-12-25. The drawn core is not yet placed back in these rows (see Layout below).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -52,6 +52,32 @@ A ramp figure of 0 us means that VREF was already within 0.5 % of the started va
 3.0 V. The stretch PSRR row is not met at ss_cold and ff_hot; the core's own supply rejection sets it.
 Rows and parts not yet met or built are listed in `signoff/pending`.
 
+## Layout
+
+The core is drawn by `layout/nr_core.py`, a klayout.db script on the kit's PCells (library SG13_dev)
+and the kit's own npn13G2 cell from sg13g2_pr.gds. `make layout` writes build/gds/nr_core.gds. The
+mirror's fingers are placed ABCD DCBA between dummies, with the cascodes above them. The nMOS pair is
+a cross-quad of two rows with dummies at the row ends. The 320 npn13G2 units of Q1, Q2 and Q3 are
+tiled with point symmetry inside a ring of dummy units, and the eight units of the cascode bias have
+a row of their own inside that ring. The 16 rppd units of R are spread through the 127 of L R, with
+dummy units all round. Each block has its own tap ring, and the blocks are joined by Metal3 trunks
+between two columns.
+
+`signoff run signoff/nr_core.toml` checks the drawn core alone. It runs the kit's DRC deck, LVS
+against circuits/nr_core.sp, a capacitance extraction, and the row core_tempco on the extracted core
+with the schematic level shifters, start-up and buffer (benches/core.sp). Its run on 2026-12-25 ended
+in SIGNOFF PASS, with the lock not compared (no ../shared/lock where it ran). The planted fault
+tests/faults/layout_track_short.patch was caught by LVS. Figures, all from the extracted layout:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VBG box TC, -40 to 85 C (row core_tempco; the specification's limit is 60) | 6.65 ppm/C | 20.14 ppm/C | 12.88 ppm/C |
+| VBG at 27 C | 1.0425 V | 1.0468 V | 1.0402 V |
+| Least leg current over the sweep (IBUF leg) | 2.36 uA | 2.15 uA | 2.62 uA |
+
+The core measures 248.9 by 234.3 um (nr_core.area_um2 = 58312) and carries 2.31 pF of extracted
+wiring capacitance. `doc/nr_core_layout.png` shows the drawn core (`make layout-plot`).
+
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -73,13 +99,13 @@ while EN is high, READY stays high although VREF is not valid; the user must dro
 
 ## Use
 
-Two commands do everything. They need ngspice 45, Yosys, Python 3 with numpy and scipy, the IHP
-SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which is required and is
+Two commands do everything. They need ngspice 45, Yosys, KLayout, Python 3 with numpy and scipy, the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which is required and is
 not part of this repository.
 
 ```
 make wake     # builds, then the wake-up at typical: prints VREF, its settling time and READY's
-make check    # builds, runs the measurement tests, then `signoff run signoff/needref.toml`
+make check    # builds, runs the measurement tests, then `signoff run` on needref.toml and nr_core.toml
 ```
 
 `make check` is the test command that CI (`.ci/run`) runs, before printing `signoff/pending` and the
@@ -92,9 +118,10 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 |---|---|
 | circuits/ | one SPICE subcircuit a block; nr_qarray, nr_rarray and nr_divider are written by scripts/gen_arrays.py |
 | rtl/ | nr_seq.sv, the wake-up sequencer |
+| layout/ | nr_core.py, the klayout.db script that draws nr_core |
 | benches/ | ngspice decks, one a row or case |
-| scripts/ | array generator, synthesis, gate-netlist conversion, settling and timing measurements |
-| tests/ | tests of the scripts; tests/cases holds inputs written here |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| scripts/ | array generator, synthesis, gate-netlist conversion, settling and timing measurements, layout plot |
+| tests/ | tests of the scripts; tests/cases holds inputs written here, tests/faults the planted faults |
+| signoff/ | the sign-off configurations (the macro's and the drawn core's), the locked limits and the pending list |
 | docs/ | design notes and the review coverage table |
-| doc/ | the design review |
+| doc/ | the design review and the plot of the drawn core |
