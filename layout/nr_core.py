@@ -82,6 +82,7 @@ TRACK = 0.8
 WIRE = 0.3
 RING = 0.6
 GAP = 3.0
+TRUNK_SPACE = 0.8
 
 
 class LayoutError(Exception):
@@ -326,6 +327,7 @@ def npn_block():
         hwire(cell, "m2", y + 1.95, x + Q_TRACK[net], x + 1.35)
         via(cell, x + Q_TRACK[net], y + 1.95, "m2", "m3")
         tracks.setdefault((column, net), []).append(y + 1.95)
+    print(f"qarray: wide Metal2 emitter stripes keep {1.95 - WIRE / 2 - 0.77:.2f} um from the stubs above them")
     for row in range(rows):
         box(cell, "m2", ring[0], row * py - 0.785, ring[2], row * py + 0.77)
         for x in (ring[0] + RING / 2, ring[2] - RING / 2):
@@ -528,7 +530,8 @@ trunk_x, x = {}, column_width + 2.0
 for net in [net for net in PORTS if net in nets] + sorted(nets - set(PORTS)):
     wide = 1.0 if net in ("VDDA", "VSSA") else 0.4
     trunk_x[net] = x + wide / 2
-    x += wide + 0.8
+    x += wide + TRUNK_SPACE
+print(f"trunks: the 1 um supply trunks keep {TRUNK_SPACE:.2f} um from their neighbours")
 reach = {net: [] for net in trunk_x}
 for exposed, end, dy in left:
     for net, ys in exposed.items():
