@@ -100,7 +100,6 @@ def local_nets():
 
 LOCAL = local_nets()
 
-
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
