@@ -1,13 +1,17 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/needref.toml
+CONFIGS = $(CONFIG) signoff/nr_core.toml
+
+.DEFAULT_GOAL := build
 
 include mk/seq.mk
+include mk/layout.mk
 include mk/rules.mk
 
 .PHONY: build arrays wake test check clean
 
-build: arrays seq
+build: arrays seq layout
 
 # the unit arrays are committed; rebuilding them must not change them
 arrays:
@@ -22,8 +26,9 @@ wake: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-check: test
-	$(SIGNOFF) run $(CONFIG)
+# every configuration runs, also after one has failed
+check: test rules
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

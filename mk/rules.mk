@@ -5,5 +5,5 @@ PYTHON ?= python3
 RULES_GDS ?= build/gds/nr_core.gds
 
 .PHONY: rules
-rules:
+rules: $(RULES_GDS)
 	$(PYTHON) scripts/layout_rules.py $(RULES_GDS) --top nr_core
