@@ -18,7 +18,7 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
 * started point as the sweeps' first guess; ileg_min_ua shows a sweep that lost it
 .nodeset v(xana.pg)=2.27 v(xana.pc)=1.89 v(xana.ng)=1.48 v(xana.vbg)=1.04 v(VREF)=1.22
-.nodeset v(xana.xstart.x)=0.03 v(xana.en_hv)={vdd} v(xana.enb_hv)=0
+.nodeset v(xana.xstart.x)=0.56 v(xana.en_hv)={vdd} v(xana.enb_hv)=0
 
 * the extracted core's devices have no schematic names: its IBUF leg is read in the buffer's bias diode
 .save v(xana.vbg) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]

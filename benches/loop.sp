@@ -24,7 +24,7 @@ vprobe INN FB dc 0 ac {vac}
 iprobe VSSA FB dc 0 ac {iac}
 .param vac=1 iac=0 boost=0
 
-.save v(VREF) v(FB) v(INN) i(vprobe) @n.xana.xcore.xmp2.nsg13_hv_pmos[ids]
+.save v(VREF) v(FB) v(INN) i(vprobe) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -37,7 +37,7 @@ foreach bias 0 1
 
   * leg current of the operating point that the ac runs linearize
   op
-  let ileg_ua = 1e6*abs(@n.xana.xcore.xmp2.nsg13_hv_pmos[ids])
+  let ileg_ua = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
   let vref_op = v(VREF)
   set ileg = "$&ileg_ua"
   set vref = "$&vref_op"

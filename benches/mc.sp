@@ -12,16 +12,30 @@ vboost BOOST 0 0
 xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.save v(VREF) @n.xana.xcore.xmp2.nsg13_hv_pmos[ids]
+.save v(VREF) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
+.save @n.xana.xstart.xmsp.nsg13_hv_pmos[ids] @n.xana.xstart.xmw.nsg13_hv_pmos[ids]
+.save @n.xana.xstart.xminj.nsg13_hv_nmos[ids] @n.xana.xstart.xmk.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
 tran 10n 25u
 meas tran vref_v avg v(VREF) from=23u to=25u
 let vref_mv = 1e3*vref_v
-let ileg = 1e6*abs(@n.xana.xcore.xmp2.nsg13_hv_pmos[ids])
+let ileg = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 meas tran ileg_ua avg ileg from=23u to=25u
 echo "vref_mv = $&vref_mv"
+
+* start-up off: the kill leg is eight times the sense leg, against the pull-up on X
+let sense = abs(@n.xana.xstart.xmsp.nsg13_hv_pmos[ids])
+let pullup = abs(@n.xana.xstart.xmw.nsg13_hv_pmos[ids])
+let inject = abs(@n.xana.xstart.xminj.nsg13_hv_nmos[ids]) + abs(@n.xana.xstart.xmk.nsg13_hv_nmos[ids])
+meas tran sense_end avg sense from=23u to=25u
+meas tran pullup_end avg pullup from=23u to=25u
+meas tran inject_end avg inject from=23u to=25u
+let kill_margin = 8*sense_end/pullup_end
+let inject_na = 1e9*inject_end
+echo "kill_margin = $&kill_margin"
+echo "inject_na = $&inject_na"
 echo "ileg_ua = $&ileg_ua"
 .endc
 .end

@@ -11,7 +11,7 @@ rclk clk_src CLK 1k
 xtop VDDA 0 VDDD 0 EN CLK READY VREF nr_top
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.save v(VREF) i(vdda) @n.xtop.xana.xcore.xmp2.nsg13_hv_pmos[ids]
+.save v(VREF) i(vdda) @n.xtop.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -20,7 +20,7 @@ tran 5n 10u 0 4n
 meas tran idda avg i(vdda) from=5u to=10u
 let idda_na = -1e9*idda
 meas tran vref_v avg v(VREF) from=5u to=10u
-let ileg = 1e6*abs(@n.xtop.xana.xcore.xmp2.nsg13_hv_pmos[ids])
+let ileg = 1e6*abs(@n.xtop.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 meas tran ileg_ua avg ileg from=5u to=10u
 echo "idda_na = $&idda_na"
 echo "vref_pd_v = $&vref_v"

@@ -20,14 +20,14 @@ xana VDDA VSSA VDDD EN KICK BOOST VREF FB FB nr_analog
 * adc reference load, 10 pF
 xcload VREF VSSA cap_cmim w=81.6u l=81.6u
 
-.save v(VREF) @n.xana.xcore.xmp2.nsg13_hv_pmos[ids]
+.save v(VREF) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
 
 * leg current of the operating point that the ac run linearizes
 op
-let ileg_ua = 1e6*abs(@n.xana.xcore.xmp2.nsg13_hv_pmos[ids])
+let ileg_ua = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 let vref_op = v(VREF)
 set ileg = "$&ileg_ua"
 set vref = "$&vref_op"

@@ -19,7 +19,7 @@ vtramp tramp_node 0 {tramp}
 xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.save v(VREF) v(VDDA) v(tramp_node) @n.xana.xcore.xmp2.nsg13_hv_pmos[ids]
+.save v(VREF) v(VDDA) v(tramp_node) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 
 tran 10n 30u
-let ileg = 1e6*abs(@n.xana.xcore.xmp2.nsg13_hv_pmos[ids])
+let ileg = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 meas tran ileg_ref_ua avg ileg from=28u to=30u
 echo "ileg_ref_ua = $&ileg_ref_ua"
 wrdata ramp_ref.dat v(VREF)
@@ -47,7 +47,7 @@ alterparam en_at = 0
 alterparam kick_on = 0
 reset
 tran $tstep_s $tstop_s
-let ileg = 1e6*abs(@n.xana.xcore.xmp2.nsg13_hv_pmos[ids])
+let ileg = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 meas tran ileg_ua avg ileg from=$tend_s to=$tstop_s
 echo "ileg_ua = $&ileg_ua"
 wrdata ramp.dat v(VREF) v(VDDA)

@@ -17,7 +17,7 @@ rboost boost_src BOOST 1k
 xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.save v(VREF) @n.xana.xcore.xmp2.nsg13_hv_pmos[ids]
+.save v(VREF) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -26,7 +26,7 @@ meas tran vref_before avg v(VREF) from=18u to=20u
 let dev = abs(v(VREF) - vref_before)
 meas tran dev_max max dev from=20u to=40u
 let dvref_mv = 1e3*dev_max
-let ileg = 1e6*abs(@n.xana.xcore.xmp2.nsg13_hv_pmos[ids])
+let ileg = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 meas tran ileg_ua avg ileg from=18u to=20u
 echo "dvref_mv = $&dvref_mv"
 echo "vref_v = $&vref_before"

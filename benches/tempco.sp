@@ -13,22 +13,22 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
 * started point as the sweeps' first guess; ileg_min shows a sweep that lost it
 .nodeset v(xana.pg)=2.27 v(xana.pc)=1.89 v(xana.ng)=1.48 v(xana.vbg)=1.04 v(VREF)=1.22
-.nodeset v(xana.xstart.x)=0.03 v(xana.en_hv)={vdd} v(xana.enb_hv)=0
+.nodeset v(xana.xstart.x)=0.56 v(xana.en_hv)={vdd} v(xana.enb_hv)=0
 
-.save v(VREF) @n.xana.xcore.xmp2.nsg13_hv_pmos[ids]
+.save v(VREF) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
 dc temp 27 -40 -6.7
 let vmax_cold = vecmax(v(VREF))
 let vmin_cold = vecmin(v(VREF))
-let ileg_cold = vecmin(abs(@n.xana.xcore.xmp2.nsg13_hv_pmos[ids]))
+let ileg_cold = vecmin(abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]))
 let vref_27 = v(VREF)[0]
 dc temp 27 85 5.8
 let vmax = max(vecmax(v(VREF)), dc1.vmax_cold)
 let vmin = min(vecmin(v(VREF)), dc1.vmin_cold)
 let tc_ppm = (vmax - vmin)/((vmax + vmin)/2)/125*1e6
-let ileg_min_ua = 1e6*min(vecmin(abs(@n.xana.xcore.xmp2.nsg13_hv_pmos[ids])), dc1.ileg_cold)
+let ileg_min_ua = 1e6*min(vecmin(abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])), dc1.ileg_cold)
 let vref_27c = dc1.vref_27
 echo "tc_ppm = $&tc_ppm"
 echo "vref_27c_v = $&vref_27c"

@@ -17,13 +17,13 @@ xtop VDDA 0 VDDD 0 EN CLK READY VREF nr_top
 * adc reference load, 10 pF
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.save v(VREF) v(EN) v(READY) i(vdda) @n.xtop.xana.xcore.xmp2.nsg13_hv_pmos[ids]
+.save v(VREF) v(EN) v(READY) i(vdda) @n.xtop.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
 * a 4 ns step limit: gear stalled on a clock edge at ff_hot without it
 tran 5n 16u 0 4n
-let ileg = 1e6*abs(@n.xtop.xana.xcore.xmp2.nsg13_hv_pmos[ids])
+let ileg = 1e6*abs(@n.xtop.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 meas tran ileg_ua avg ileg from=14u to=16u
 echo "ileg_ua = $&ileg_ua"
 set wr_singlescale

@@ -1,30 +1,35 @@
 * nr_startup: injects into NG until a cascoded bipolar sense leg conducts
-.subckt nr_startup VDDA VSSA ENB_HV KICK_HV NG PG PC
+.subckt nr_startup VDDA VSSA ENB_HV KICK_HV KICKB_HV NG PG PC
 
-* weak pull-up on X, off in power-down
-* long channel: about 0.2 uA, the block's only standing current besides the sense
-xmw X ENB_HV VDDA VDDA sg13_hv_pmos w=0.5u l=60u
+* weak pull-up on X, always on, switched at the X end by a small device
+* a long pull-up gated by ENB_HV took its channel charge from X and kicked X to -0.5 V
+* 0.21 to 0.25 uA over the corners, against 1.8 to 3.3 uA that the kill can sink
+xmw W1 NG VDDA VDDA sg13_hv_pmos w=0.5u l=60u
+xmwen X ENB_HV W1 VDDA sg13_hv_pmos w=0.5u l=0.5u
 
 * always-on injector: follower into NG, off once X falls below NG plus vth
+* a few uA into NG at ss cold while X is up, enough to start from a ramp
 xminj VDDA X NG VSSA sg13_hv_nmos w=1u l=4u
 
-* kick path: a second follower that the same X cuts off
-xmk1 K KICK_HV VDDA VSSA sg13_hv_nmos w=4u l=0.5u
-xmk2 K X NG VSSA sg13_hv_nmos w=4u l=1u
+* kick injector: its gate follows X while KICK is high and is held low otherwise
+* four times the always-on injector, cut by the same X
+xmkp X KICK_HV KX VSSA sg13_hv_nmos w=0.5u l=0.5u
+xmkd KX KICKB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
+xmk VDDA KX NG VSSA sg13_hv_nmos w=4u l=1u
 
-* sense: 1/10 of a leg through a cascode and a bipolar unit
+* sense: 1/10 of a leg through a cascode, an nmos diode and a bipolar unit
 xmsp S1 PG VDDA VDDA sg13_hv_pmos w=2u l=12.5u
 xmsc S2 PC S1 VDDA sg13_hv_pmos w=2u l=2u
-xqs S2 S2 VSSA VSSA npn13G2 Nx=1 selft=0
+xmsn S2 S2 S3 VSSA sg13_hv_nmos w=2u l=2u
+xqs S3 S3 VSSA VSSA npn13G2 Nx=1 selft=0
 
-* kill: four units copy the sense current and pull X low
-xqk1 X S2 VSSA VSSA npn13G2 Nx=1 selft=0
-xqk2 X S2 VSSA VSSA npn13G2 Nx=1 selft=0
-xqk3 X S2 VSSA VSSA npn13G2 Nx=1 selft=0
-xqk4 X S2 VSSA VSSA npn13G2 Nx=1 selft=0
+* kill: eight times the sense leg, pulls X down to about one vbe
+* its nmos goes linear there, so X rests near 0.7 V with no device saturated
+xmkl X S2 S4 VSSA sg13_hv_nmos w=16u l=2u ng=8
+xqk S4 S4 VSSA VSSA npn13G2 Nx=8 selft=0
 
-* power-down clamp on X
-xmdx X ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+* power-down clamp on X, small so ENB_HV's edge barely couples in
+xmdx X ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
 
 * wire loads, about 10 fF each
 xcwx X VSSA cap_cmim w=2.6u l=2.6u

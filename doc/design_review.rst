@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand.
 A second reading of the plan and the specification added cases S1 and S2. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. The coverage
-that stands today, with figures, is kept in ``docs/review.md``.
+that stands today, with figures, is kept in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1

@@ -14,6 +14,8 @@ import numpy as np
 BAND = 0.005
 WINDOW = 2e-6
 VREF_RANGE = (1.15, 1.30)
+# a final value still drifting by this much would leave the band within the 20 us of the wake row
+HORIZON = 20e-6
 
 
 class MeasureError(Exception):
@@ -57,6 +59,19 @@ def final_value(time, value, window=WINDOW):
     return float(np.mean(np.interp(grid, time, value)))
 
 
+def check_settled(time, value, final, band=BAND, window=WINDOW, horizon=HORIZON):
+    """Fails when the last window still drifts: a run cut short of its end passes no settling figure."""
+    start = time[-1] - window
+    grid = np.linspace(start, time[-1], 401)
+    slope = np.polyfit(grid - start, np.interp(grid, time, value), 1)[0]
+    limit = band * abs(final) / horizon
+    if abs(slope) > limit:
+        raise MeasureError(
+            f"the last {window * 1e6:g} us still drift by {slope * 1e-3:.3g} mV/us "
+            f"(at most {limit * 1e-3:.3g} mV/us)")
+    return float(slope)
+
+
 def last_entry(time, value, final, band=BAND):
     """Time at which value last enters final +- band * |final|."""
     tolerance = band * abs(final)
@@ -96,6 +111,7 @@ def wake(path):
         raise MeasureError("EN starts high")
     t_enable = rising_edge(time, enable, logic_high / 2)
     final = final_value(time, vref)
+    check_settled(time, vref, final)
     t_settled = last_entry(time, vref, final)
     t_ready = rising_edge(time, ready, logic_high / 2, after=t_enable)
     supply = -final_value(time, data["i(vdda)"])
@@ -107,17 +123,20 @@ def wake(path):
         "t_ready_us": (t_ready - t_enable) * 1e6,
         "ready_margin_us": (t_ready - t_settled) * 1e6,
         "idda_ua": supply * 1e6,
+        "vref_peak_v": float(np.max(vref[time >= t_enable])),
     }
 
 
 def ramp(reference_path, ramp_path):
     ref_time, ref = load(reference_path, ["v(vref)"])
     reference = final_value(ref_time, ref["v(vref)"])
+    check_settled(ref_time, ref["v(vref)"], reference)
     if not VREF_RANGE[0] <= reference <= VREF_RANGE[1]:
         raise MeasureError(f"the started run settles at {reference:.4f} V, outside {VREF_RANGE}")
     time, data = load(ramp_path, ["v(vref)", "v(vdda)"])
     vref, supply = data["v(vref)"], data["v(vdda)"]
     end = final_value(time, vref)
+    check_settled(time, vref, end)
     if abs(end - reference) > BAND * reference:
         raise MeasureError(f"the ramp ends at {end:.4f} V, not within 0.5 % of the started {reference:.4f} V")
     crossing = min(3.0, float(np.max(supply)) - 1e-3)
@@ -127,6 +146,7 @@ def ramp(reference_path, ramp_path):
         "vref_ref_v": reference,
         "vref_end_v": end,
         "t_vref_us": max(0.0, t_settled - t_zero) * 1e6,
+        "vref_peak_v": float(max(np.max(vref), np.max(ref["v(vref)"]))),
     }
 
 

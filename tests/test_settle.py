@@ -141,3 +141,38 @@ def test_garbled_number_fails(tmp_path):
     lines[5] = lines[5].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     assert settle.main(["wake", str(path)]) == 1
+
+
+def creeping_wake(tmp_path, slope, tau=TAU):
+    time = np.linspace(0, 30e-6, 30001)
+    rise = np.clip(time - T_EN, 0, None)
+    vref = FINAL * (1 - np.exp(-rise / tau)) + slope * rise
+    enable = np.where(time >= T_EN, 1.2, 0.0)
+    return write(tmp_path / "wake.dat", {
+        "time": time, "v(vref)": vref, "v(en)": enable, "v(ready)": np.where(time >= 12e-6, 1.2, 0.0),
+        "i(vdda)": np.full_like(time, -30e-6),
+    })
+
+
+@pytest.mark.parametrize("slope", [0.8e3, -0.8e3])
+def test_wake_creeping_to_its_end_fails(tmp_path, slope):
+    with pytest.raises(settle.MeasureError, match="drift"):
+        settle.wake(creeping_wake(tmp_path, slope))
+
+
+def test_wake_slow_drift_under_the_limit_passes(tmp_path):
+    limit = settle.BAND * FINAL / settle.HORIZON
+    figures = settle.wake(creeping_wake(tmp_path, 0.5 * limit))
+    assert figures["vref_v"] == pytest.approx(FINAL + 0.5 * limit * 28e-6, rel=1e-4)
+
+
+def test_wake_peak_is_the_highest_value_after_enable(tmp_path):
+    time = np.linspace(0, 30e-6, 30001)
+    vref = np.where(time >= T_EN, FINAL, 0.0)
+    vref[(time > 3e-6) & (time < 3.5e-6)] = 1.31
+    vref[time < 0.5e-6] = 1.5
+    path = write(tmp_path / "wake.dat", {
+        "time": time, "v(vref)": vref, "v(en)": np.where(time >= T_EN, 1.2, 0.0),
+        "v(ready)": np.where(time >= 12e-6, 1.2, 0.0), "i(vdda)": np.full_like(time, -30e-6),
+    })
+    assert settle.wake(path)["vref_peak_v"] == pytest.approx(1.31)

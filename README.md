@@ -123,5 +123,4 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 | scripts/ | array generator, synthesis, gate-netlist conversion, settling and timing measurements, layout plot and layout rules |
 | tests/ | tests of the scripts; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | the sign-off configurations (the macro's and the drawn core's), the locked limits and the pending list |
-| docs/ | design notes and the review coverage table |
-| doc/ | the design review and the plot of the drawn core |
+| doc/ | the design review, its coverage table, the design notes and the plot of the drawn core |
