@@ -25,14 +25,16 @@ let ileg = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 meas tran ileg_ua avg ileg from=23u to=25u
 echo "vref_mv = $&vref_mv"
 
-* start-up off: the kill leg is eight times the sense leg, against the pull-up on X
+* start-up off: the kill leg's sink, the sense current times the nmos size ratio read from
+* the devices, against the pull-up on X
+let kill_ratio = (@n.xana.xstart.xmkl.nsg13_hv_nmos[w]/@n.xana.xstart.xmkl.nsg13_hv_nmos[l])/(@n.xana.xstart.xmsn.nsg13_hv_nmos[w]/@n.xana.xstart.xmsn.nsg13_hv_nmos[l])
 let sense = abs(@n.xana.xstart.xmsp.nsg13_hv_pmos[ids])
 let pullup = abs(@n.xana.xstart.xmw.nsg13_hv_pmos[ids])
 let inject = abs(@n.xana.xstart.xminj.nsg13_hv_nmos[ids]) + abs(@n.xana.xstart.xmk.nsg13_hv_nmos[ids])
 meas tran sense_end avg sense from=23u to=25u
 meas tran pullup_end avg pullup from=23u to=25u
 meas tran inject_end avg inject from=23u to=25u
-let kill_margin = 8*sense_end/pullup_end
+let kill_margin = kill_ratio*sense_end/pullup_end
 let inject_na = 1e9*inject_end
 echo "kill_margin = $&kill_margin"
 echo "inject_na = $&inject_na"

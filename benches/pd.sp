@@ -15,8 +15,7 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
 .control
 set num_threads=1
-* a 4 ns step limit: gear stalled on a clock edge at ff_hot without it
-tran 5n 10u 0 4n
+tran 5n 10u
 meas tran idda avg i(vdda) from=5u to=10u
 let idda_na = -1e9*idda
 meas tran vref_v avg v(VREF) from=5u to=10u

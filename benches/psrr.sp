@@ -21,6 +21,7 @@ xana VDDA VSSA VDDD EN KICK BOOST VREF FB FB nr_analog
 xcload VREF VSSA cap_cmim w=81.6u l=81.6u
 
 .save v(VREF) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
+.save @n.xana.xstart.xmsp.nsg13_hv_pmos[ids] @n.xana.xstart.xmw.nsg13_hv_pmos[ids]
 
 .control
 set num_threads=1
@@ -31,6 +32,12 @@ let ileg_ua = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 let vref_op = v(VREF)
 set ileg = "$&ileg_ua"
 set vref = "$&vref_op"
+
+* start-up off at the same point: the kill leg's sink, the sense current times the nmos size ratio
+* read from the devices, against the pull-up on X
+let kill_ratio = (@n.xana.xstart.xmkl.nsg13_hv_nmos[w]/@n.xana.xstart.xmkl.nsg13_hv_nmos[l])/(@n.xana.xstart.xmsn.nsg13_hv_nmos[w]/@n.xana.xstart.xmsn.nsg13_hv_nmos[l])
+let kill_margin = kill_ratio*abs(@n.xana.xstart.xmsp.nsg13_hv_pmos[ids])/abs(@n.xana.xstart.xmw.nsg13_hv_pmos[ids])
+set margin = "$&kill_margin"
 
 ac dec 20 1 10meg
 meas ac gain_10 find vdb(VREF) at=10
@@ -50,6 +57,7 @@ end
 echo "psrr_10_db = $&psrr_10"
 echo "psrr_100k_db = $&psrr_100k"
 echo "psrr_min_db = $&psrr_min"
+echo "kill_margin = $margin"
 echo "ileg_ua = $ileg"
 echo "vref_op_v = $vref"
 .endc

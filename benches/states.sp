@@ -1,5 +1,6 @@
-states: DC solutions of the started macro, found by forcing NG and reading the current it needs
+states: the macro started from the false states that an operating point once reported
 .include circuits/nr_ls.sp
+.param vbg0=2.0 pg_drop=2.0 ng0=1.7
 
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -13,46 +14,34 @@ xstart VDDA 0 ENB_HV KICK_HV KICKB_HV NG PG PC nr_startup
 xbuf VDDA 0 VBG FB FB VREF IBUF EN_HV ENB_HV BOOST_HV nr_buffer
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-* the forced node: wherever the source needs no current, the free macro has a DC solution
-vforce NG 0 0
+* run 1: VBG at 2.0 V with the mirror wide open, as an operating point at -40 C once settled
+* run 2: VBG at 0.9 V with the legs nearly off, the branch that the same sweep then followed
+.ic v(VBG)={vbg0} v(PG)={vdd-pg_drop} v(PC)={vdd-pg_drop-0.4} v(NG)={ng0} v(VREF)={1.175*vbg0}
 
-.save i(vforce) v(NG) v(VBG) v(VREF)
+.save v(VREF) v(VBG) @n.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
+tran 10n 25u
+meas tran vref_high avg v(VREF) from=23u to=25u
+let ileg = 1e6*abs(@n.xbuf.xmnb.nsg13_hv_nmos[ids])
+meas tran ileg_high avg ileg from=23u to=25u
+set vref_high = "$&vref_high"
+set ileg_high = "$&ileg_high"
 
-* two sweeps out from the started point, each continuing from its neighbour
-dc vforce 1.45 2.5 1m
-set up = $curplot
-dc vforce 1.45 0 -1m
-set down = $curplot
+alterparam vbg0=0.9
+alterparam pg_drop=0.8
+alterparam ng0=1.3
+reset
+tran 10n 25u
+meas tran vref_low avg v(VREF) from=23u to=25u
+let ileg = 1e6*abs(@n.xbuf.xmnb.nsg13_hv_nmos[ids])
+meas tran ileg_low avg ileg from=23u to=25u
 
-let solutions = 0
-let ng_at = 0
-let vbg_at = 0
-foreach plot $up $down
-  setplot $plot
-  let iforce = i(vforce)
-  let n = length(iforce)
-  let k = 1
-  while k < n
-    if iforce[k-1]*iforce[k] le 0
-      if iforce[k] ne 0
-        let solutions = solutions + 1
-        let ng_at = v(NG)[k]
-        let vbg_at = v(VBG)[k]
-      end
-    end
-    let k = k + 1
-  end
-end
-
-* the zero state needs the start-up's injection taken away
-let i_zero_na = -1e9*i(vforce)[length(i(vforce))-1]
-echo "solutions = $&solutions"
-echo "ng_solution_v = $&ng_at"
-echo "vbg_solution_v = $&vbg_at"
-echo "iforce_at_zero_na = $&i_zero_na"
+echo "vref_v = $vref_high"
+echo "vref_v = $&vref_low"
+echo "ileg_high_ua = $ileg_high"
+echo "ileg_low_ua = $&ileg_low"
 .endc
 
 .end

@@ -99,3 +99,82 @@ that stands today, with figures, is kept in ``doc/review.md``.
      - EN must be held low for a stated time after VDDD is in range (port table); the gate-level
        netlist is simulated at transistor level for that case.
      - seq_por
+
+Review of the first landing
+---------------------------
+
+The schematic at three corners was reviewed by reading every netlist and bench and by rerunning
+benches at the corners and crossings. Cases T1 to T11 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The start-up's kill beat its pull-up by only 1.29 at ss, -40 C, 3.0 V, and X was kicked to
+       -0.5 V at every enable.
+     - High
+     - Pull-up gated by NG behind a small switch at X, kill leg eight times the sense leg with an
+       nMOS above each bipolar unit, kick gate held low without KICK.
+     - rows startup_margin (wake), startup_margin_op (psrr), startup_margin_mc (mc, 30 samples);
+       fault kill_unit_size
+   * - T2
+     - The wake run took its final value from its own end, so a creeping VREF passed.
+     - High
+     - The run lasts to EN + 25 us and settle.py fails a final window that drifts by more than the
+       0.5 % band over 20 us, and a READY that falls before the end.
+     - tests/test_settle.py (creeping waveforms both ways), wake at every corner
+   * - T3
+     - An operating point at -40 C reported VBG = 2.0 V, and a sweep followed a branch near 0.9 V.
+     - High
+     - The loop broken at the mirror gates, with the start-up on, returns once across the diagonal at
+       tt, ss_cold, ff_hot and at -40 and 85 C (scratch runs, doc/design-notes.md); the reported
+       points were not solutions. The macro is started from both as a transient.
+     - row false_states (states bench, at -40 and 85 C at every corner)
+   * - T4
+     - At ff, -40 C, 3.6 V the wake run stopped with 'timestep too small' on the sense npn.
+     - High
+     - The start-up no longer drives X below ground nor leaves a node floating; EN and CLK carry
+       wire loads.
+     - wake at ff, -40 C, 3.6 V in doc/crossings.md
+   * - T5
+     - EN moving during a wake stopped ngspice; seq_por ran without the EN pin's shifter.
+     - High
+     - EN and CLK carry wire loads in nr_top (a bare EN node stopped the solver).
+     - see the level shifter's entries in doc/design-notes.md
+   * - T6
+     - VREF peaked at 1.324 V on the 1 us ramp at ss_cold.
+     - Medium
+     - Not mended yet: the peak now reads 1.348 V.
+     - rows vref_peak_wake and vref_peak_ramp; vref_peak_ramp is pending
+   * - T7
+     - With VDDD lost while EN was high, EN_HV stayed high on leakage.
+     - Medium
+     - See the level shifter's entries in doc/design-notes.md.
+     - see signoff/needref.toml
+   * - T8
+     - Wire loads were missing between blocks, and comments contradicted runs.
+     - Low
+     - Wire load estimates on NG, PG, PC, IBUF, the power-down, kick and boost lines, EN and CLK;
+       the start-up's comments rewritten with run figures.
+     - every bench
+   * - T9
+     - Wake runs took 331 to 615 s on a busy machine.
+     - Medium
+     - No step limit, the clock stops after READY; the extracted core is not yet in the rows.
+     - the CI log's time per run
+   * - T10
+     - Two document folders, and a bare make built only the sequencer's JSON.
+     - Low
+     - doc/ only; the Makefile's default goal is build.
+     - make
+   * - T11
+     - PSRR at 1 kHz of 48 to 51 dB, set by the core.
+     - Stretch
+     - Attempt 1 (cascoded pair) reached 76 to 79 dB but broke the operating points; not committed.
+     - psrr at every corner; pending psrr_core

@@ -114,6 +114,8 @@ def wake(path):
     check_settled(time, vref, final)
     t_settled = last_entry(time, vref, final)
     t_ready = rising_edge(time, ready, logic_high / 2, after=t_enable)
+    if ready[-1] < logic_high / 2:
+        raise MeasureError("READY is low at the end of the run")
     supply = -final_value(time, data["i(vdda)"])
     if supply <= 0:
         raise MeasureError("the analog supply delivers no current")

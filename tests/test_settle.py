@@ -176,3 +176,15 @@ def test_wake_peak_is_the_highest_value_after_enable(tmp_path):
         "v(ready)": np.where(time >= 12e-6, 1.2, 0.0), "i(vdda)": np.full_like(time, -30e-6),
     })
     assert settle.wake(path)["vref_peak_v"] == pytest.approx(1.31)
+
+
+def test_wake_ready_falling_before_the_end_fails(tmp_path):
+    time = np.linspace(0, 30e-6, 30001)
+    path = write(tmp_path / "wake.dat", {
+        "time": time, "v(vref)": np.where(time >= T_EN, FINAL, 0.0),
+        "v(en)": np.where(time >= T_EN, 1.2, 0.0),
+        "v(ready)": np.where((time >= 12e-6) & (time < 20e-6), 1.2, 0.0),
+        "i(vdda)": np.full_like(time, -30e-6),
+    })
+    with pytest.raises(settle.MeasureError, match="READY"):
+        settle.wake(path)

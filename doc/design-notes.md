@@ -89,3 +89,72 @@ itl4, bypass, trtol, chgtol and a 0.5 ns step limit moved the failure without re
 runs without that shifter passed. Cause not found. The committed seq_por bench leaves the EN pin's
 shifter out, so EN is not loaded as in the macro; the wake bench, which has it, runs at every corner
 with its 4 ns step limit.
+
+## Start-up: pull-up barely beaten by the kill, X kicked below ground
+
+The first start-up's kill (four npn13G2 units copying the sense current) sank 0.90 uA at ss, -40 C,
+3.0 V against 0.70 uA from the pull-up on X, a margin of 1.29, and the pull-up, a 0.5u/60u pMOS gated
+by ENB_HV, took its channel charge from X when EN rose, so X went to about -0.5 V at every enable.
+The kick path's middle node K floated between two off devices whenever KICK was low.
+
+Attempts, each run in scratch benches of nr_analog (supplies up, EN at 2 us, KICK low, 25 us):
+- Eight kill units and a 0.5u/200u pull-up gated at VSSA with a switch at the supply end: margin 8.5
+  to 13, but X still fell to -0.43 V. Cause: the long channel's charge again came from X.
+- Two 0.5u/100u devices in series: their middle node floated in power-down and reached -42 V in the
+  solver at enable, dragging X down with it.
+- Kill units held X at 7 mV in deep saturation, and operating points (psrr, loop) failed to converge.
+
+Fix, in the committed nr_startup: the pull-up is an always-on 0.5u/60u pMOS whose gate is NG, so it
+is strong (0.76 uA) while the core is off and weak once NG has risen (50 nA at ss_cold, 166 nA at tt,
+305 nA at ff_hot); a small switch gated by ENB_HV sits between it and X. The sense leg runs through an
+nMOS diode above its bipolar unit, and the kill is the same stack eight times wider (16u/2u nMOS over
+an Nx=8 npn13G2), so X rests near one VBE (0.47 to 0.66 V) with the kill nMOS linear and no device
+saturated. The kick injector's gate KX follows X through a pass device while KICK is high and is held
+low by KICKB_HV otherwise, so no node floats. Scratch runs: X stays above -1.3 mV at enable, the
+injectors carry under 1e-16 A after start, and the kill's sink (eight times the sense current)
+against the pull-up is 10.8 (ff_hot) to 36 (ss_cold). Benches wake, mc and psrr print it as
+kill_margin under project rows at every corner and in every mismatch sample.
+
+## Temperature sweeps and operating points with a cascoded nMOS pair (PSRR, attempt 1)
+
+VREF moved 2.6 mV per volt of VDDA at 1 kHz at tt, all from the core: with the buffer alone on the
+supply and the core on a clean one, VREF's response was -122 dB. The pair's offset (A minus B) moved
+0.31 mV/V, and 8.5 times that reaches VBG: xmn2's drain is PG, which follows VDDA.
+
+Attempt 1: both nMOS of the pair cascoded (drains held near 1.07 V), the cascode gate NGC made by
+twelve 1u/50u rppd units between leg 1's pMOS cascode and NG. Scratch runs gave PSRR at 1 kHz of
+78.3 dB (tt), 76.6 dB (ss_cold) and 79.0 dB (ff_hot), and VREF from transients at -40, 27 and 85 C
+within 1.5 mV (about 10 ppm/C). But `.dc temp` sweeps jumped to points with 1 to 3 % more leg current
+after their first point (up to 220 ppm/C of false TC), tighter tolerances did not cure it, and plain
+operating points failed or returned NaN. Without the start-up the same core swept cleanly. A cascode
+on xmn2 alone, biased from the same resistor, left xmn2 at 0.36 to 0.47 V against xmn1's 0.87 V and
+its sweep read 205 ppm/C. Not committed: every operating-point bench (psrr, loop, tempco) needs a
+converging operating point. The core's PSRR stays as it was; listed in signoff/pending.
+
+## Temperature sweep of the core with the first start-up
+
+With the first start-up, a sweep of the cascoded core read 1.2300 V at 22 C where the transient read
+1.2217 V. Cause: the kick path's middle node K was undefined with KICK low, and the sweep found it at
+0.04 V where the operating point had 0.83 V. The committed start-up has no such node.
+
+## Wake run: EN stopped the solver
+
+Without the 4 ns step limit the wake run stopped at 2.7 us with 'timestep too small, trouble with node
+en'. Cause: EN, behind the bench's 1 kOhm, carried only a few fF of gate, a picosecond time constant
+that the sequencer's reset flops kicked at every clock edge. Fix: wire load estimates of about 40 fF
+on EN and CLK inside nr_top; the wake and pd runs no longer limit the step (scratch run, 16 us at tt:
+223 s without the limit, 255 s with it).
+
+## Wake run: clock after READY
+
+The wake run's cost is device evaluation (199 s of 255 s at tt in a scratch run with rusage), set by
+the number of time points, and those cluster at clock edges. The run now lasts to EN + 25 us so that
+its final value is no longer its own end, and the clock stops after 56 cycles, past READY's count;
+READY staying high to the end shows that the sequencer holds its outputs without a clock.
+
+## Extracted core in the macro's rows
+
+With nr_core's layout key in needref.toml, the wake run at tt (extracted core, 1656 capacitors) passed
+16 min of CPU without finishing and was stopped. Magic leaves each rppd body's capacitance on a node
+of its own, tied off through 1e15 Ohm, which may be the cause; not yet found. The rows run the
+schematic core for now (signoff/pending).
