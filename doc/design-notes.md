@@ -155,6 +155,7 @@ READY staying high to the end shows that the sequencer holds its outputs without
 ## Extracted core in the macro's rows
 
 With nr_core's layout key in needref.toml, the wake run at tt (extracted core, 1656 capacitors) passed
-16 min of CPU without finishing and was stopped. Magic leaves each rppd body's capacitance on a node
+16 min of CPU without finishing and was stopped; with the EN and CLK wire loads it passed 7.7 min
+(the schematic run takes 3.3 min) and was stopped again. Magic leaves each rppd body's capacitance on a node
 of its own, tied off through 1e15 Ohm, which may be the cause; not yet found. The rows run the
 schematic core for now (signoff/pending).

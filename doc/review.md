@@ -1,6 +1,7 @@
 # Review coverage
 
-The design review's findings (R1 to R13) and the two later cases (S1, S2) are described in
+The design review's findings (R1 to R13), the two later cases (S1, S2) and the review of the first
+landing (T1 to T11) are described in
 `doc/design_review.rst`. This table gives what covers each of them in the project today. Figures are
 from the schematic; `sim` names a `signoff sim signoff/needref.toml BENCH --corner CORNER` run made
 while designing, and CI names the `signoff run` of `.ci/run`.
@@ -22,3 +23,14 @@ while designing, and CI names the `signoff run` of `.ci/run`.
 | R13 mismatch | mc at tt, 30 samples, row vref_sigma | sigma 5.15 mV over 30 samples (CI) |
 | S1 ramp against a started run | ramp bench's reference run and settle.py's checks | a stuck core fails the bench (tests/test_settle.py) |
 | S2 VDDD up with EN high | port table: EN low until 1 us after VDDD reaches 90 %; benches/seq_por.sp, project row seq_por | ready_early 0 at every corner (CI); with every flop started at Q = 1, EN rising as VDDD reaches 90 % still works at every corner (scratch). The bench leaves out the EN pin's level shifter, see the design notes |
+| T1 start-up margin and X kicked below ground | rows startup_margin (wake), startup_margin_op (psrr), startup_margin_mc (mc); fault kill_unit_size | kill margin 15.2 at tt in wake (sim); 36.1 at ss_cold in psrr (sim); the fault reads 1.90 at tt (sim on a patched copy); X above -1.3 mV at enable (scratch) |
+| T2 wake against its own end | wake runs to EN + 25 us; settle.py slope and READY checks with tests | creeping waveforms both ways fail (tests/test_settle.py) |
+| T3 false DC states | loop broken at the mirror gates in scratch; benches/states.sp, row false_states | one crossing at tt, ss_cold, ff_hot, -40 and 85 C (scratch); from VBG = 2.0 V and 0.9 V the macro ends at 1.2237 V at tt, -40 and 85 C (sim) |
+| T4 ff, -40 C, 3.6 V | wake at that crossing | doc/crossings.md |
+| T5 EN moving | EN and CLK wire loads in nr_top; level shifter entries | wake runs without a step limit at tt (sim, 198 s) |
+| T6 VREF overshoot | rows vref_peak_wake, vref_peak_ramp | wake peak 1.2275 V at tt (sim); ramp 1 us at ss_cold 1.348 V, not mended (pending) |
+| T7 VDDD lost with EN high | level shifter entries | see signoff/needref.toml and the design notes |
+| T8 wire loads and comments | nr_analog, nr_top, nr_startup | as built |
+| T9 CI time | no step limit, clock stops after READY | wake at tt 198 s with the machine loaded (sim); the extracted core is not in the rows (pending) |
+| T10 document folders, bare make | doc/ only; .DEFAULT_GOAL := build | as built |
+| T11 PSRR | psrr at every corner; attempt 1 in the design notes | not met at ss_cold (48.2 dB, sim); pending psrr_core |
