@@ -25,6 +25,13 @@ VT ln 8 stands across R (16 rppd units), and a third leg drives L R (127 units) 
 Because the kit's SiGe HBT puts the zero-TC point near 1.04 V, a Miller two-stage buffer with a gain
 of 1 + 7/40 from rppd units lifts VBG to VREF.
 
+The start-up injects into NG through a follower whose gate X is pulled up by a weak pMOS. Its sense
+leg copies a tenth of a core leg through a cascode, an nMOS diode and a bipolar unit, and a kill leg
+eight times wider pulls X down to about one VBE once the legs conduct, so no device sits in
+saturation and the injectors carry no current after start. The pull-up's gate is NG: strong while
+the core is off, weak once it runs. KICK adds a second injector whose gate follows X only while KICK
+is high.
+
 ## Results
 
 Figures from the schematic, all from one `signoff run signoff/needref.toml` made by `.ci/run` on a
@@ -75,6 +82,11 @@ tests/faults/layout_track_short.patch was caught by LVS. Figures, all from the e
 | VBG at 27 C | 1.0425 V | 1.0468 V | 1.0402 V |
 | Least leg current over the sweep (IBUF leg) | 2.36 uA | 2.15 uA | 2.62 uA |
 
+`make rules` measures two of the kit's rules on the same GDS with the project's own script
+(scripts/layout_rules.py): every N+ area outside a well lies within 20 um of a substrate tie (LU.b,
+worst 19.6 um) and no wide line has a neighbour closer than its spacing rule (no violation on any
+metal), both from a run on 2026-12-25.
+
 The core measures 248.9 by 234.3 um (nr_core.area_um2 = 58312) and carries 2.31 pF of extracted
 wiring capacitance. `doc/nr_core_layout.png` shows the drawn core (`make layout-plot`).
 
@@ -105,7 +117,8 @@ sign-off tool, which is required and is not part of this repository.
 
 ```
 make wake     # builds, then the wake-up at typical: prints VREF, its settling time and READY's
-make check    # builds, runs the measurement tests, then `signoff run` on needref.toml and nr_core.toml
+make check    # builds, runs the measurement tests and the layout rules, then `signoff run` on
+              # needref.toml and nr_core.toml
 ```
 
 `make check` is the test command that CI (`.ci/run`) runs, before printing `signoff/pending` and the
