@@ -7,22 +7,28 @@ sequencer power-on: vddd ramps with en low, en rises t_hold after vddd reaches 9
 vdda vdda 0 {vdd}
 vddd vddd 0 pwl(0 0 {t_ramp} {vddd})
 
-* en and 4 mhz clock through 1 kohm, 1 ns edges
-ven ensrc 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd})
+* en and 4 mhz clock through 1 kohm, 1 ns edges in four segments
+* a driver's edge is s-shaped; on a bare ramp the solver took one long step across
+* the flops' switching and the diverged iterate came back as nan
+ven ensrc 0 pwl(0 0 {t_en} 0 {t_en+0.25n} {0.1*vddd} {t_en+0.5n} {0.5*vddd} {t_en+0.75n} {0.9*vddd} {t_en+1n} {vddd})
 ren ensrc en 1k
-vclk clksrc 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
+vclk clksrc 0 pwl(0 0 0.25n {0.1*vddd} 0.5n {0.5*vddd} 0.75n {0.9*vddd} 1n {vddd}
++ 125n {vddd} 125.25n {0.9*vddd} 125.5n {0.5*vddd} 125.75n {0.1*vddd} 126n 0 250n 0) r=0
 rclk clksrc clk 1k
 
 xseq clk en kick boost ready vddd 0 nr_seq
 
-* next stages: the kick and boost level shifters, a logic input with wire on ready
+* next stages: the three level shifters as in the macro, a logic input with wire on ready
+xlsen vdda 0 vddd en en_hv enb_hv nr_ls
+xcen en_hv 0 cap_cmim w=6u l=6u
+xcenb enb_hv 0 cap_cmim w=6u l=6u
 xlskick vdda 0 vddd kick kick_hv kickb_hv nr_ls
 xlsboost vdda 0 vddd boost boost_hv boostb_hv nr_ls
 xcready ready 0 cap_cmim w=2.6u l=2.6u
 
-.option method=gear reltol=1e-4 rshunt=1e12 klu
-.tran 1n {t_en + 56*250n}
-.save v(vddd) v(en) v(kick) v(boost) v(ready)
+.option method=gear reltol=1e-4
+.tran 5n {t_en + 56*250n} 0 4n
+.save v(vddd) v(vdda) v(en) v(kick) v(boost) v(ready) v(en_hv)
 
 .control
 set num_threads=1
@@ -32,6 +38,7 @@ run
 let tclk = 250n
 let tend = time[length(time)-1]
 let vd = v(vddd)[length(time)-1]
+let va = v(vdda)[length(time)-1]
 let half = vd/2
 
 meas tran t_90 when v(vddd)=0.9*vd rise=1
@@ -48,7 +55,8 @@ if t_en gt t_90
   meas tran pre_kick max v(kick) from=t_90 to=t_en
   meas tran pre_boost max v(boost) from=t_90 to=t_en
   meas tran pre_ready max v(ready) from=t_90 to=t_en
-  let wrong_pre = (pre_kick gt half) or (pre_boost gt half) or (pre_ready gt half)
+  meas tran pre_en_hv max v(en_hv) from=t_90 to=t_en
+  let wrong_pre = (pre_kick gt half) or (pre_boost gt half) or (pre_ready gt half) or (pre_en_hv gt 0.1*va)
 end
 
 * kick and boost high from the sync to n_boost, then low

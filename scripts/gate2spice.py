@@ -7,12 +7,26 @@ kit's transistor-level SPICE, with the cell's VDD and VSS on the given supplies.
 
 import argparse
 import json
+import math
 import re
 import sys
 
 
 class Gate2SpiceError(Exception):
     pass
+
+
+# cap_cmim in the kit: 1.5 fF/um2 of area and 0.04 fF/um of edge
+CMIM_AREA_FF = 1.5
+CMIM_EDGE_FF = 0.04
+
+
+def cmim_side_um(capacitance_ff):
+    """Side of the square cap_cmim that has the given capacitance."""
+    if not capacitance_ff > 0:
+        raise Gate2SpiceError(f"wire load of {capacitance_ff} fF; it must be positive")
+    edge = 4 * CMIM_EDGE_FF
+    return (-edge + math.sqrt(edge * edge + 4 * CMIM_AREA_FF * capacitance_ff)) / (2 * CMIM_AREA_FF)
 
 
 def read_cell_pins(text):
@@ -82,8 +96,12 @@ def bit_names(module, ports, power):
     return names, taken
 
 
-def convert(netlist, cell_pins, top, ports, power, source=""):
-    """Return the SPICE text of module top; raise Gate2SpiceError on anything unmapped."""
+def convert(netlist, cell_pins, top, ports, power, source="", wire_ff_per_pin=None):
+    """Return the SPICE text of module top; raise Gate2SpiceError on anything unmapped.
+
+    With wire_ff_per_pin, every signal net gets a cap_cmim to the low supply as its
+    estimated wire load: that many fF for each cell pin on the net, and one more for a port.
+    """
     high, low = power
     try:
         module = netlist["modules"][top]
@@ -109,6 +127,7 @@ def convert(netlist, cell_pins, top, ports, power, source=""):
 
     lines = [f"* {top} gate netlist{', from ' + source if source else ''}, written by gate2spice.py",
              f".subckt {top} {' '.join(ports)} {high} {low}"]
+    pin_counts = {port: 1 for port in ports}
 
     for number, (cell_name, cell) in enumerate(module.get("cells", {}).items(), start=1):
         cell_type = cell.get("type", "")
@@ -132,8 +151,17 @@ def convert(netlist, cell_pins, top, ports, power, source=""):
                 raise Gate2SpiceError(f"cell {cell_name} ({cell_type}): pin {pin} is not connected")
             if len(bits) != 1:
                 raise Gate2SpiceError(f"cell {cell_name} ({cell_type}): pin {pin} has {len(bits)} bits")
-            nodes.append(net(bits[0]))
+            node = net(bits[0])
+            nodes.append(node)
+            if node not in (high, low):
+                pin_counts[node] = pin_counts.get(node, 0) + 1
         lines.append(f"X{number} {' '.join(nodes)} {cell_type}")
+
+    if wire_ff_per_pin is not None:
+        lines.append(f"* estimated wire loads, {wire_ff_per_pin:g} fF a pin")
+        for number, node in enumerate(sorted(pin_counts), start=1):
+            side = cmim_side_um(wire_ff_per_pin * pin_counts[node])
+            lines.append(f"XW{number} {node} {low} cap_cmim w={side:.2f}u l={side:.2f}u")
 
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
@@ -146,6 +174,8 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--ports", required=True, help="subcircuit signal ports in order, upper case")
     parser.add_argument("--power", nargs=2, default=["VDDD", "VSSD"], metavar=("HIGH", "LOW"))
+    parser.add_argument("--wire-ff", type=float, metavar="FF_PER_PIN",
+                        help="add an estimated wire load to every net, this many fF a pin")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
 
@@ -157,7 +187,7 @@ def main(argv=None):
         with open(args.netlist) as handle:
             netlist = json.load(handle)
         text = convert(netlist, cell_pins, args.top, args.ports.split(), args.power,
-                       source=args.netlist)
+                       source=args.netlist, wire_ff_per_pin=args.wire_ff)
     except (OSError, ValueError, Gate2SpiceError) as error:
         print(f"gate2spice: {error}", file=sys.stderr)
         return 1

@@ -128,3 +128,55 @@ def test_command_line_writes_netlist(tmp_path, kit_cells):
                               "--ports", " ".join(PORTS), "-o", str(out)])
     assert status == 0
     assert "X3 Q CLK n7 RST_N VDDD VSSD sg13g2_dfrbpq_1" in out.read_text()
+
+
+def wire_loads(text):
+    """Map net to the capacitance in fF of its cap_cmim wire load."""
+    loads = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("XW"):
+            assert words[2] == "VSSD" and words[3] == "cap_cmim"
+            width = float(words[4].removeprefix("w=").removesuffix("u"))
+            length = float(words[5].removeprefix("l=").removesuffix("u"))
+            loads[words[1]] = 1.5 * width * length + 0.04 * 2 * (width + length)
+    return loads
+
+
+def test_cmim_side_known_answer():
+    # 1 um square: 1.5 fF of area and 0.16 fF of edge
+    assert gate2spice.cmim_side_um(1.66) == pytest.approx(1.0, abs=1e-6)
+    assert gate2spice.cmim_side_um(10.56) == pytest.approx(2.6, abs=1e-3)
+
+
+def test_wire_load_follows_pin_count(kit_cells, netlist):
+    wider = copy.deepcopy(netlist)
+    wider["modules"]["tiny"]["cells"]["$abc$1$inv2"] = {
+        "hide_name": 1, "type": "sg13g2_inv_1",
+        "port_directions": {"A": "input", "Y": "output"},
+        "connections": {"A": [6], "Y": [8]}}
+    text = gate2spice.convert(wider, kit_cells, "tiny", PORTS, ["VDDD", "VSSD"], wire_ff_per_pin=2.0)
+    loads = wire_loads(text)
+    # a_inv: one driver, two inputs; n8: a lone output; ports count one pin more
+    assert loads["a_inv"] == pytest.approx(6.0, rel=0.01)
+    assert loads["n8"] == pytest.approx(2.0, rel=0.01)
+    assert loads["CLK"] == pytest.approx(4.0, rel=0.01)
+    assert loads["n7"] == pytest.approx(4.0, rel=0.01)
+    # supplies and constants get none
+    assert set(loads) == {"CLK", "RST_N", "A", "Q", "a_inv", "n7", "n8"}
+    assert text.splitlines()[-1] == ".ends tiny"
+
+
+def test_no_wire_loads_unless_asked(kit_cells, netlist):
+    text = gate2spice.convert(netlist, kit_cells, "tiny", PORTS, ["VDDD", "VSSD"])
+    assert wire_loads(text) == {}
+
+
+def test_wire_load_must_be_positive(tmp_path, kit_cells, netlist):
+    with pytest.raises(gate2spice.Gate2SpiceError, match="must be positive"):
+        gate2spice.convert(netlist, kit_cells, "tiny", PORTS, ["VDDD", "VSSD"], wire_ff_per_pin=0.0)
+    cells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    status = gate2spice.main([str(CASE), "--cells", str(cells), "--top", "tiny", "--ports", " ".join(PORTS),
+                              "--wire-ff", "-1", "-o", str(tmp_path / "out.sp")])
+    assert status == 1
+    assert not (tmp_path / "out.sp").exists()

@@ -1,0 +1,61 @@
+en_pulse: whole macro wakes, EN drops for 0.5 us during the count and rises again
+.include circuits/nr_analog.sp
+.include circuits/nr_top.sp
+.param t_on1=1u
+.param t_off=3.05u
+.param t_on2=3.55u
+.csparam t_off={t_off}
+.csparam t_on2={t_on2}
+
+* supplies rise from zero in 200 ns, EN held low
+vdda VDDA 0 pwl(0 0 200n {vdd})
+vddd VDDD 0 pwl(0 0 200n {vddd})
+
+* logic through 1 kohm with 1 ns edges; EN falls while kick and boost run
+ven en_src 0 pwl(0 0 {t_on1} 0 {t_on1+1n} {vddd} {t_off} {vddd} {t_off+1n} 0 {t_on2} 0 {t_on2+1n} {vddd})
+ren en_src EN 1k
+vclk clk_src 0 pulse(0 {vddd} 100n 1n 1n 124n 250n)
+rclk clk_src CLK 1k
+
+xtop VDDA 0 VDDD 0 EN CLK READY VREF nr_top
+
+* adc reference load, 10 pF
+xcload VREF 0 cap_cmim w=81.6u l=81.6u
+
+.save v(VREF) v(EN) v(READY) v(VDDD) v(VDDA) v(xtop.xana.en_hv) v(xtop.xana.kick_hv) v(xtop.xana.boost_hv)
+
+.control
+set num_threads=1
+* the wake bench's 4 ns step limit
+tran 5n 17u 0 4n
+let vd = v(VDDD)[length(time)-1]
+let va = v(VDDA)[length(time)-1]
+let tend = time[length(time)-1]
+
+* power-down reached while EN is low
+let t_pd = t_off + 300n
+meas tran en_hv_pd max v(xtop.xana.en_hv) from=t_pd to=t_on2
+meas tran kick_hv_pd max v(xtop.xana.kick_hv) from=t_pd to=t_on2
+meas tran boost_hv_pd max v(xtop.xana.boost_hv) from=t_pd to=t_on2
+meas tran vref_pd max v(VREF) from=t_pd to=t_on2
+let pd_wrong = (en_hv_pd gt 0.1*va) or (kick_hv_pd gt 0.1*va) or (boost_hv_pd gt 0.1*va)
+
+* ready low from the first rise until the restarted count ends
+meas tran t_en2 when v(EN)=vd/2 rise=2
+let t_ready_min = t_en2 + 48*250n
+meas tran ready_count max v(READY) from=t_on1 to=t_ready_min
+let ready_early = (ready_count gt vd/2) or pd_wrong
+echo "ready_early = $&ready_early"
+
+let t_last = tend - 0.5u
+meas tran ready_end min v(READY) from=t_last to=tend
+if ready_end gt vd/2
+  meas tran t_ready when v(READY)=vd/2 rise=1
+  let t_ready_us = (t_ready - t_en2)*1e6
+  echo "t_ready_us = $&t_ready_us"
+end
+let t_vref = tend - 1u
+meas tran vref_v avg v(VREF) from=t_vref to=tend
+echo "vref_v = $&vref_v"
+.endc
+.end
