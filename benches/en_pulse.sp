@@ -4,6 +4,7 @@ en_pulse: whole macro wakes, EN drops for 0.5 us during the count and rises agai
 .param t_on1=1u
 .param t_off=3.05u
 .param t_on2=3.55u
+.csparam t_on1={t_on1}
 .csparam t_off={t_off}
 .csparam t_on2={t_on2}
 
@@ -11,10 +12,14 @@ en_pulse: whole macro wakes, EN drops for 0.5 us during the count and rises agai
 vdda VDDA 0 pwl(0 0 200n {vdd})
 vddd VDDD 0 pwl(0 0 200n {vddd})
 
-* logic through 1 kohm with 1 ns edges; EN falls while kick and boost run
-ven en_src 0 pwl(0 0 {t_on1} 0 {t_on1+1n} {vddd} {t_off} {vddd} {t_off+1n} 0 {t_on2} 0 {t_on2+1n} {vddd})
+* logic through 1 kohm, 1 ns edges in four segments as in seq_por; EN falls while kick and boost run
+.param e1={0.1*vddd} e5={0.5*vddd} e9={0.9*vddd}
+ven en_src 0 pwl(0 0 {t_on1} 0 {t_on1+0.25n} {e1} {t_on1+0.5n} {e5} {t_on1+0.75n} {e9} {t_on1+1n} {vddd}
++ {t_off} {vddd} {t_off+0.25n} {e9} {t_off+0.5n} {e5} {t_off+0.75n} {e1} {t_off+1n} 0
++ {t_on2} 0 {t_on2+0.25n} {e1} {t_on2+0.5n} {e5} {t_on2+0.75n} {e9} {t_on2+1n} {vddd})
 ren en_src EN 1k
-vclk clk_src 0 pulse(0 {vddd} 100n 1n 1n 124n 250n)
+vclk clk_src 0 pwl(0 0 0.25n {e1} 0.5n {e5} 0.75n {e9} 1n {vddd}
++ 125n {vddd} 125.25n {e9} 125.5n {e5} 125.75n {e1} 126n 0 250n 0) r=0 td=100n
 rclk clk_src CLK 1k
 
 xtop VDDA 0 VDDD 0 EN CLK READY VREF nr_top
@@ -27,7 +32,7 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 .control
 set num_threads=1
 * the wake bench's 4 ns step limit
-tran 5n 17u 0 4n
+tran 5n 16.5u 0 4n
 let vd = v(VDDD)[length(time)-1]
 let va = v(VDDA)[length(time)-1]
 let tend = time[length(time)-1]

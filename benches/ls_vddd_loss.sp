@@ -52,6 +52,9 @@ let ready = out_pre gt 0.9*va
 * highest output over the last 10 us
 meas tran out_end max out_hi from=t_mean to=tend
 let out_max_v = out_end
+if out_max_v lt 0
+  let out_max_v = 0
+end
 if ready eq 0
   let out_max_v = va
 end

@@ -24,22 +24,21 @@ XKEEP OUT LB VSSA VSSA sg13_hv_nmos w=0.5u l=1u ng=1
 XCPB LB VDDA cap_cmim w=4.5u l=4.5u
 XCP OUT VSSA cap_cmim w=4.5u l=4.5u
 
-* vddd loss: ref keeps the last vddd on a capacitor; once vddd is a threshold
+* vddd loss: ref keeps vddd on a capacitor while out is high; once vddd is a threshold
 * below ref, xlz discharges g and xlp pulls lb up, which flips the latch to out low.
-* with vddd present xlz sees a negative vgs and a 1.1 v body bias, so nothing flows
+* with vddd present xlz sees vgs 0 or below and a 1.1 v body bias, so nothing flows
 * in either state
-* hold diode with its well on ref, so a falling vddd cannot drain ref;
-* wide enough that ref is within 0.3 v of vddd 2 us after power-up, long for low leakage
-XHD REF REF VDDD REF sg13_lv_pmos w=1u l=1u ng=1
-* 40 fF: ref droops under 1 mV in 100 us at ff, 85 c
+* ref follows vddd while out is low and is cut off once out is high; an hv device with
+* 2.3 v of reverse vgs, because an lv diode leaked ref down with vddd at ff, 85 c
+XHD REF OUT VDDD REF sg13_hv_pmos w=0.5u l=0.5u ng=1
 XCREF REF VSSA cap_cmim w=5u l=5u
-* sense, source on vddd: ref 0.8 v against a 0.72 v threshold at ss, -40 c, vddd 1.08 v
-XLZ G REF M VSSA sg13_hv_nmos w=4u l=0.5u ng=1
+* sense, source on vddd: ref 1.08 v against a 0.72 v threshold at ss, -40 c
+XLZ G REF M VSSA sg13_hv_nmos w=2u l=1u ng=1
 * path only while out is high, so nothing flows after the flip
 XLB M OUT VDDD VSSA sg13_hv_nmos w=2u l=0.5u ng=1
 * g restored while out is low; while out is high g floats and this device's
 * leakage, far above that of the reverse-biased xlz, keeps it at vdda
-XLW G OUT VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1
+XLW G OUT VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1
 * holds g with vdda against coupling from lb through xlp
 XCG G VDDA cap_cmim w=3u l=3u
 * charges lb in a few ns once in is low with vddd
