@@ -41,8 +41,9 @@ XLB M OUT VDDD VSSA sg13_hv_nmos w=2u l=0.5u ng=1
 XLW G OUT VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1
 * holds g with vdda against coupling from lb through xlp
 XCG G VDDA cap_cmim w=3u l=3u
-* charges lb in a few ns once in is low with vddd
-XLP LB G VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1
+* weak: flips the latch within tens of ns once in has fallen with vddd, and limits
+* the current to about 4 uA should in be held high without vddd
+XLP LB G VDDA VDDA sg13_hv_pmos w=0.3u l=8u ng=1
 
 * outb buffered from out, so no outside load sits on lb
 * a load on out only slows out at power-up
