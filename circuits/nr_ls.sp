@@ -26,10 +26,10 @@ XCP OUT VSSA cap_cmim w=4.5u l=4.5u
 
 * vddd loss: ref keeps vddd on a capacitor while out is high; once vddd is a threshold
 * below ref, xlz discharges g and xlp pulls lb up, which flips the latch to out low.
-* with vddd present xlz sees vgs 0 or below and a 1.1 v body bias, so nothing flows
-* in either state
+* with vddd present xlz sees a vgs of about 0 and a body bias of vddd, so nothing
+* flows in either state
 * ref follows vddd while out is low and is cut off once out is high; an hv device with
-* 2.3 v of reverse vgs, because an lv diode leaked ref down with vddd at ff, 85 c
+* about 2 v of reverse vgs, because an lv diode leaked ref down with vddd at ff, 85 c
 XHD REF OUT VDDD REF sg13_hv_pmos w=0.5u l=0.5u ng=1
 XCREF REF VSSA cap_cmim w=5u l=5u
 * sense, source on vddd: ref 1.08 v against a 0.72 v threshold at ss, -40 c
@@ -37,12 +37,11 @@ XLZ G REF M VSSA sg13_hv_nmos w=2u l=1u ng=1
 * path only while out is high, so nothing flows after the flip
 XLB M OUT VDDD VSSA sg13_hv_nmos w=2u l=0.5u ng=1
 * g restored while out is low; while out is high g floats and this device's
-* leakage, far above that of the reverse-biased xlz, keeps it at vdda
+* leakage, far above that of the body-biased xlz, keeps it at vdda
 XLW G OUT VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1
 * holds g with vdda against coupling from lb through xlp
 XCG G VDDA cap_cmim w=3u l=3u
-* weak: flips the latch within tens of ns once in has fallen with vddd, and limits
-* the current to about 4 uA should in be held high without vddd
+* weak, so it draws about 4 uA should in be held high without vddd
 XLP LB G VDDA VDDA sg13_hv_pmos w=0.3u l=8u ng=1
 
 * outb buffered from out, so no outside load sits on lb
