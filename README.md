@@ -105,6 +105,10 @@ EN may rise only once VDDA is within range, and must be held low until at least 
 has reached 90 % of its value. EN low is the sequencer's only reset: a sequencer powered up with EN already
 high starts from an unknown count and may raise READY early.
 
+If VDDD is lost while EN is high, the level shifters pull EN_HV, KICK_HV and BOOST_HV low within
+1 us of VDDD reaching 0 V, and the macro returns to its power-down current (project rows
+ls_vddd_loss, ls_vddd_loss_time and ls_vddd_loss_current, VDDD falling in 1 us and in 0.1 ms).
+
 READY's contract: READY counts clock cycles from EN and does not watch VDDA. With VDDA in range
 before EN rises, VREF is within 0.5 % of its final value before READY rises. If VDDA dips or ramps
 while EN is high, READY stays high although VREF is not valid; the user must drop EN for such events.
