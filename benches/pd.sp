@@ -5,7 +5,9 @@ pd: whole macro powered with EN low, clock running
 vdda VDDA 0 pwl(0 0 200n {vdd})
 vddd VDDD 0 pwl(0 0 200n {vddd})
 ren 0 EN 1k
-vclk clk_src 0 pulse(0 {vddd} 100n 1n 1n 124n 250n)
+* 1 ns edges in four segments, as in the wake bench
+vclk clk_src 0 pwl(0 0 0.25n {0.1*vddd} 0.5n {0.5*vddd} 0.75n {0.9*vddd} 1n {vddd}
++ 125n {vddd} 125.25n {0.9*vddd} 125.5n {0.5*vddd} 125.75n {0.1*vddd} 126n 0 250n 0) r=0 td=100n
 rclk clk_src CLK 1k
 
 xtop VDDA 0 VDDD 0 EN CLK READY VREF nr_top

@@ -7,11 +7,15 @@ vdda VDDA 0 pwl(0 0 200n {vdd})
 vddd VDDD 0 pwl(0 0 200n {vddd})
 
 * logic through 1 kohm with 1 ns edges
-ven en_src 0 pwl(0 0 1u 0 1.001u {vddd})
+ven en_src 0 pwl(0 0 1u 0 1.00025u {0.1*vddd} 1.0005u {0.5*vddd} 1.00075u {0.9*vddd} 1.001u {vddd})
 ren en_src EN 1k
-* 56 clock cycles reach past READY's count; the sequencer holds its outputs without a clock,
-* and READY staying high to the end shows it. The quiet tail is cheap to simulate.
-vclk clk_src 0 pulse(0 {vddd} 100n 1n 1n 124n 250n 56)
+* 1 ns edges in four segments: a single linear segment let a trial step jump a whole edge,
+* and a flop's Newton iterate then overflowed the MOS model (doc/design-notes.md)
+vclk clk_run 0 pwl(0 0 0.25n {0.1*vddd} 0.5n {0.5*vddd} 0.75n {0.9*vddd} 1n {vddd}
++ 125n {vddd} 125.25n {0.9*vddd} 125.5n {0.5*vddd} 125.75n {0.1*vddd} 126n 0 250n 0) r=0 td=100n
+* 56 clock cycles reach past READY's count, then the clock stays low in a low phase; the
+* sequencer holds its outputs without a clock, and READY staying high to the end shows it
+bclk clk_src 0 v = v(clk_run)*(time < 14.05u ? 1 : 0)
 rclk clk_src CLK 1k
 
 xtop VDDA 0 VDDD 0 EN CLK READY VREF nr_top

@@ -65,6 +65,7 @@ named moved between the start-up's sense npn and a core unit as the options chan
 reltol 1e-3 failed earlier still; trapezoidal integration or a 4 ns step limit both ran through. Fix:
 the wake and pd benches, the two with the clocked gate-level sequencer, limit the step to 4 ns. The
 10 fF wire loads now on the start-up's X and sense nodes were added first and did not cure it alone.
+The step limit has since been removed: its cause was the bare EN and CLK nodes (see below).
 
 ## Level shifter came up with OUT high while VDDD was off
 
@@ -81,14 +82,35 @@ an hv inverter, so no outside load sits on the latch, and 30 fF cap_cmim presets
 down. OUT's rise slowed from 13 to 18 ns at ss, -40 C. Runs: scratch ls_vddd_off over ss, ff, sf, fs,
 tt, -40 and 85 C, 3.0 and 3.6 V, ramps of 1 us to 1 ms; every OUT stayed under 0.6 mV.
 
-## Power-on bench aborted with the EN pin's level shifter on EN (open)
+## Power-on bench stopped with the EN pin's level shifter on EN
 
-seq_por stopped in about half of some 14 scratch runs with 'timestep too small' on node EN, at a
-clock edge, when the EN pin's nr_ls was attached. rshunt, gmin, abstol, KLU, trapezoidal integration,
-itl4, bypass, trtol, chgtol and a 0.5 ns step limit moved the failure without removing it; all five
-runs without that shifter passed. Cause not found. The committed seq_por bench leaves the EN pin's
-shifter out, so EN is not loaded as in the macro; the wake bench, which has it, runs at every corner
-with its 4 ns step limit.
+seq_por and an EN pulse during the count stopped with 'timestep too small' on node EN, on an npn13G2
+unit of the core or on the start-up's sense npn. Cause: EN and CLK touched only gates and had no
+capacitance to ground. In a scratch rebuild of PSP103 that printed bad values, the first Newton
+iterate of a 0.24 ns trial step across a rising CLK edge put a flop's nodes at +-1000 V, PSP103's
+gate tunnelling current overflowed to NaN, and ngspice retried every shorter step from that iterate.
+The node named was the first in the list, not the cause. Out of 16 runs of 3 us (sequencer and three
+shifters, 1 ns step limit), 10 fF on CLK and EN alone gave no failure at tt or at ff, -40 C, 3.6 V.
+Fix: the sequencer netlist carries an estimated wire load on every net (1 fF a pin, written by
+gate2spice.py), nr_top carries about 40 fF on EN and CLK, and seq_por drives EN and CLK with
+four-segment 1 ns edges. seq_por now runs with the EN pin's shifter attached: ready_early 0 and READY
+12.50 us after EN at tt, ss_cold and ff_hot (sim).
+
+## Level shifter left high when VDDD was lost
+
+With VDDD falling to 0 while EN was high, both pull-downs of nr_ls turned off and OUT stayed at 3.3 V
+on leakage (tt, 1 us fall). Fix: REF keeps VDDD, less a diode drop, on 40 fF through an lv pMOS diode
+whose well is REF; once VDDD falls a threshold below REF, XLZ pulls G low through XLB (which conducts
+only while OUT is high) and XLP pulls LB up, flipping the latch to OUT low. G is held at VDDA by a weak
+always-on pMOS. With VDDD present XLZ sees a negative VGS, so nothing flows in either state. Runs
+(ls_vddd_loss, sim): highest output at most 77 nV after VDDD is gone, every output low within 0.09 us
+of VDDD reaching 0, shifter current under 0.8 nA, at tt, ss_cold and ff_hot for falls of 1 and 100 us.
+
+Failures on the way: an hv switch cut off by OUT held REF better (a 1 ms fall at ff, 85 C then
+tripped too) but left REF with no DC path, and the core's temperature sweep then jumped between
+solutions (6023 ppm/C at tt); the lv diode is back, so a 1 ms fall at ff, 85 C leaves the outputs
+high (listed). The first LB pull-up drew 149 uA if EN were held high without VDDD; it is now 0.3u/8u,
+about 5 uA a shifter in that case.
 
 ## Start-up: pull-up barely beaten by the kill, X kicked below ground
 
