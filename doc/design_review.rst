@@ -141,12 +141,13 @@ benches at the corners and crossings. Cases T1 to T11 are its findings.
      - High
      - The start-up no longer drives X below ground nor leaves a node floating; EN and CLK carry
        wire loads.
-     - wake at ff, -40 C, 3.6 V in doc/crossings.md
+     - wake at ff, -40 C, 3.6 V (``signoff sim ... wake --corner ff_hot --at temp=-40``)
    * - T5
      - EN moving during a wake stopped ngspice; seq_por ran without the EN pin's shifter.
      - High
-     - EN and CLK carry wire loads in nr_top (a bare EN node stopped the solver).
-     - see the level shifter's entries in doc/design-notes.md
+     - EN and CLK carry wire loads (nr_top and every sequencer net), and benches that clock the
+       sequencer drive 1 ns edges in four segments; seq_por runs with the EN pin's shifter.
+     - seq_por at every corner; benches/en_pulse.sp, run outside CI (3.5 to 4.4 min a corner)
    * - T6
      - VREF peaked at 1.324 V on the 1 us ramp at ss_cold.
      - Medium
@@ -155,8 +156,9 @@ benches at the corners and crossings. Cases T1 to T11 are its findings.
    * - T7
      - With VDDD lost while EN was high, EN_HV stayed high on leakage.
      - Medium
-     - See the level shifter's entries in doc/design-notes.md.
-     - see signoff/needref.toml
+     - A VDDD-loss reset in nr_ls flips each latch to OUT low once VDDD falls a threshold below a held
+       copy of it; no static current with VDDD present. A 1 ms fall at ff, 85 C is not covered.
+     - rows ls_vddd_loss, ls_vddd_loss_time, ls_vddd_loss_current (falls of 1 and 100 us)
    * - T8
      - Wire loads were missing between blocks, and comments contradicted runs.
      - Low

@@ -26,10 +26,10 @@ while designing, and CI names the `signoff run` of `.ci/run`.
 | T1 start-up margin and X kicked below ground | rows startup_margin (wake), startup_margin_op (psrr), startup_margin_mc (mc); fault kill_unit_size | kill margin 15.2 at tt in wake (sim); 36.1 at ss_cold in psrr (sim); the fault reads 1.90 at tt (sim on a patched copy); X above -1.3 mV at enable (scratch) |
 | T2 wake against its own end | wake runs to EN + 25 us; settle.py slope and READY checks with tests | creeping waveforms both ways fail (tests/test_settle.py) |
 | T3 false DC states | loop broken at the mirror gates in scratch; benches/states.sp, row false_states | one crossing at tt, ss_cold, ff_hot, -40 and 85 C (scratch); from VBG = 2.0 V and 0.9 V the macro ends at 1.2237 V at tt, -40 and 85 C (sim) |
-| T4 ff, -40 C, 3.6 V | wake at that crossing | doc/crossings.md |
-| T5 EN moving | EN and CLK wire loads in nr_top; level shifter entries | wake runs without a step limit at tt (sim, 198 s) |
+| T4 ff, -40 C, 3.6 V | wake at that crossing (`signoff sim signoff/needref.toml wake --corner ff_hot --at temp=-40`) | runs through: VREF 1.2220 V, within 0.5 % 4.98 us after EN, READY 7.37 us later, kill margin 7.15, peak 1.2458 V (sim, 6.4 min with the machine loaded); not yet a row (pending) |
+| T5 EN moving | EN and CLK wire loads, four-segment edges; seq_por with the EN shifter; benches/en_pulse.sp | seq_por ready_early 0 at every corner (CI); EN pulse: READY low while EN is low and 12.30 us after EN returns, at tt, ss_cold and ff_hot (scratch configuration, outside CI) |
 | T6 VREF overshoot | rows vref_peak_wake, vref_peak_ramp | wake peak 1.2275 V at tt (sim); ramp 1 us at ss_cold 1.348 V, not mended (pending) |
-| T7 VDDD lost with EN high | level shifter entries | see signoff/needref.toml and the design notes |
+| T7 VDDD lost with EN high | nr_ls VDDD-loss reset; rows ls_vddd_loss, ls_vddd_loss_time, ls_vddd_loss_current | outputs low within 0.09 us of VDDD reaching 0 at every corner for 1 and 100 us falls (sim); a 1 ms fall at ff, 85 C not covered (pending) |
 | T8 wire loads and comments | nr_analog, nr_top, nr_startup | as built |
 | T9 CI time | no step limit, clock stops after READY | wake at tt 198 s with the machine loaded (sim); the extracted core is not in the rows (pending) |
 | T10 document folders, bare make | doc/ only; .DEFAULT_GOAL := build | as built |
