@@ -20,9 +20,12 @@ xana VDDA VSSA VDDD EN KICK BOOST VREF FB FB nr_analog
 * adc reference load, 10 pF
 xcload VREF VSSA cap_cmim w=81.6u l=81.6u
 
-* started point as the operating point's first guess; ileg_ua shows one that lost it
-.nodeset v(xana.pg)={vdd-1.03} v(xana.pc)={vdd-1.4} v(xana.ng)=1.4 v(xana.vbg)=1.04 v(VREF)=1.22
+* started point as the operating point's first guess at the high-supply corner, where the
+* operating point failed without it; at 3.0 and 3.3 V the same guess made it fail instead
+.if (vdd > 3.4)
+.nodeset v(xana.pg)={vdd-1.03} v(xana.pc)={vdd-1.4} v(xana.ng)=1.5 v(xana.vbg)=1.04 v(VREF)=1.22
 .nodeset v(xana.xstart.x)=0.5 v(xana.en_hv)={vdd} v(xana.enb_hv)=0
+.endif
 
 .save v(VREF) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 .save @n.xana.xstart.xmsp.nsg13_hv_pmos[ids] @n.xana.xstart.xmw.nsg13_hv_pmos[ids]
