@@ -17,7 +17,7 @@ xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
 * started point as the sweeps' first guess; ileg_min_ua shows a sweep that lost it
-.nodeset v(xana.pg)=2.27 v(xana.pc)=1.89 v(xana.ng)=1.48 v(xana.vbg)=1.04 v(VREF)=1.22
+.nodeset v(xana.pg)={vdd-1.03} v(xana.pc)={vdd-1.4} v(xana.ng)=1.5 v(xana.vbg)=1.04 v(VREF)=1.22
 .nodeset v(xana.xstart.x)=0.56 v(xana.en_hv)={vdd} v(xana.enb_hv)=0
 
 * the extracted core's devices have no schematic names: its IBUF leg is read in the buffer's bias diode

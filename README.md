@@ -34,30 +34,34 @@ is high.
 
 ## Results
 
-Figures from the schematic, all from one `signoff run signoff/needref.toml` made by `.ci/run` on a
-clean clone on 2026-12-25. The drawn core is not yet placed back in these rows (see Layout below).
+Figures from the schematic (the drawn core is signed off alone, see Layout), from the CI run of
+2026-12-25 on a clean clone, except where a row names a `signoff sim` run. signoff/pending lists
+every row and part that is not met or not built.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.2247 V | 1.2273 V | 1.2201 V |
-| Active VDDA current | at most 60 uA at tt | 30.6 uA | 21.7 uA (not judged) | 40.4 uA (not judged) |
-| EN to VREF within 0.5 % | at most 20 us | 5.36 us | 7.27 us | 5.15 us |
+| Active VDDA current | at most 60 uA at tt | 29.99 uA | 21.03 uA (not judged) | 39.85 uA (not judged) |
+| EN to VREF within 0.5 % | at most 20 us | 3.97 us | 7.63 us | 5.09 us |
 | EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us |
-| READY after VREF settles | at least 0 us | 6.99 us | 5.08 us | 7.20 us |
-| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 6.6 ppm/C | 19.3 ppm/C | 14.0 ppm/C |
-| VREF sigma, 30 mismatch samples | at most 10 mV | 5.15 mV | | |
-| 100 mV supply step | at most 5 mV | 0.92 mV | 0.96 mV | 0.93 mV |
-| Power-down VDDA current | at most 100 nA at ff_hot | | | 2.15 nA |
-| Supply ramp, 3.0 V to VREF within 0.5 %, ramps of 1 us / 10 us / 0.1 ms / 1 ms | at most 20 us | 5.15 / 5.13 / 0 / 0 us | 8.06 / 7.17 / 0 / 0 us | 4.72 / 5.43 / 0 / 0 us |
-| Buffer phase margin, normal / boost | at least 60 deg | 74.7 / 94.1 deg | 75.4 / 96.2 deg | 72.4 / 89.9 deg |
-| PSRR at 1 kHz (stretch) | at least 50 dB | 50.3 dB | 48.3 dB | 49.2 dB |
-| Level shifter flips through 1 kOhm, 1 ns edges (own row) | 1 | 1 | 1 | 1 |
-| VDDA ramp with VDDD off: highest level-shifter output (own row) | at most 0.1 V | 0.42 mV | 0.31 mV | 0.51 mV |
-| Power-on with EN held low 1 us: wrong or early outputs (own row) | 0 | 0 | 0 | 0 |
+| READY after VREF settles | at least 0 us | 8.38 us | 4.72 us | 7.26 us |
+| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 6.58 ppm/C | 19.30 ppm/C | 14.03 ppm/C |
+| VREF sigma, 30 mismatch samples | at most 10 mV | 5.81 mV | | |
+| 100 mV supply step | at most 5 mV | | | 2.61 mV (worst) |
+| Power-down VDDA current | at most 100 nA at ff_hot | | | 2.21 nA |
+| Supply ramp, 3.0 V to VREF within 0.5 % | at most 20 us | | 7.34 us (worst, 1 us ramp) | |
+| Buffer phase margin, normal / boost | at least 60 deg | | | 72.4 deg (worst) |
+| PSRR at 1 kHz (stretch) | at least 50 dB | 50.2 dB | 48.2 dB | 49.2 dB |
+| Start-up kill margin after wake (own row) | at least 4 | 15.2 | 36.2 | 10.9 |
+| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | 14.8 (least) | | |
+| Highest VREF after EN (own row) | at most 1.30 V | 1.227 V | 1.229 V | 1.290 V |
+| Highest VREF on supply ramps (own row, pending) | at most 1.30 V | | | 1.608 V (worst, 1 us ramp) |
+| Level shifter outputs low after VDDD is lost (own row) | within 1 us | 0 us | 0.09 us | 0 us |
 
-A ramp figure of 0 us means that VREF was already within 0.5 % of the started value when VDDA crossed
-3.0 V. The stretch PSRR row is not met at ss_cold and ff_hot; the core's own supply rejection sets it.
-Rows and parts not yet met or built are listed in `signoff/pending`.
+PSRR figures are from `signoff sim signoff/needref.toml psrr` runs; the CI run that made the other
+figures stopped on the PSRR operating point at ss_cold, which the committed node hints mend. The
+stretch PSRR row is missed at ss_cold and ff_hot; a run with the buffer on a clean supply shows that
+the core sets it (doc/design-notes.md).
 
 ## Layout
 
@@ -73,7 +77,7 @@ between two columns.
 `signoff run signoff/nr_core.toml` checks the drawn core alone. It runs the kit's DRC deck, LVS
 against circuits/nr_core.sp, a capacitance extraction, and the row core_tempco on the extracted core
 with the schematic level shifters, start-up and buffer (benches/core.sp). Its run on 2026-12-25 ended
-in SIGNOFF PASS, with the lock not compared (no ../shared/lock where it ran). The planted fault
+in SIGNOFF PASS, with the lock not compared (no ../shared/lock where it ran); in CI its row core_tempco now misses at ss_cold (pending). The planted fault
 tests/faults/layout_track_short.patch was caught by LVS. Figures, all from the extracted layout:
 
 | Figure | tt | ss_cold | ff_hot |
