@@ -50,20 +50,24 @@ def load(path, names):
     return time, {name: columns[name.lower()] for name in names}
 
 
+def last_window(time, value, window=WINDOW):
+    """Time from the window's start and the value on 401 even steps over the last window."""
+    start = time[-1] - window
+    grid = np.linspace(start, time[-1], 401)
+    return grid - start, np.interp(grid, time, value)
+
+
 def final_value(time, value, window=WINDOW):
     """Mean over the last window, weighted by the time steps."""
     if time[-1] - time[0] <= window:
         raise MeasureError("run shorter than the final-value window")
-    start = time[-1] - window
-    grid = np.linspace(start, time[-1], 401)
-    return float(np.mean(np.interp(grid, time, value)))
+    _, values = last_window(time, value, window)
+    return float(np.mean(values))
 
 
 def check_settled(time, value, final, band=BAND, window=WINDOW, horizon=HORIZON):
     """Fails when the last window still drifts: a run cut short of its end passes no settling figure."""
-    start = time[-1] - window
-    grid = np.linspace(start, time[-1], 401)
-    slope = np.polyfit(grid - start, np.interp(grid, time, value), 1)[0]
+    slope = np.polyfit(*last_window(time, value, window), 1)[0]
     limit = band * abs(final) / horizon
     if abs(slope) > limit:
         raise MeasureError(
