@@ -8,10 +8,11 @@ CONFIGS = $(CONFIG) signoff/nr_core.toml
 include mk/seq.mk
 include mk/layout.mk
 include mk/rules.mk
+include mk/pex.mk
 
 .PHONY: build arrays wake test check clean
 
-build: arrays seq layout
+build: arrays seq layout pex
 
 # the unit arrays are committed; rebuilding them must not change them
 arrays:

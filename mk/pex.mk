@@ -1,0 +1,28 @@
+# nr_core's netlist for the rows: Magic's extraction by signoff, with each rppd body's
+# capacitance given to its resistor's ends (scripts/pex_rbody.py)
+
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/pex/nr_core_flat.gds: build/gds/nr_core.gds scripts/flatten_gds.py
+	mkdir -p build/pex
+	$(KLAYOUT) -zz -rd gds=$< -rd out=$@ -r scripts/flatten_gds.py
+
+# magic exits 0 after a failed read: the script's last line tells
+build/pex/nr_core.ext: build/pex/nr_core_flat.gds scripts/magic_ext.tcl
+	rm -f $@
+	cd build/pex && NR_GDS=nr_core_flat.gds NR_CELL=nr_core $(MAGIC) -dnull -noconsole \
+		-rcfile $(MAGICRC) $(CURDIR)/scripts/magic_ext.tcl > magic_ext.log 2>&1
+	grep -qx "magic_ext: done" build/pex/magic_ext.log || { cat build/pex/magic_ext.log; exit 1; }
+	test -s $@
+
+# with core_netlist empty, signoff writes Magic's own extraction
+build/pex/nr_core.spice: build/gds/nr_core.gds signoff/nr_core.toml
+	$(SIGNOFF) extract signoff/nr_core.toml nr_core -D core_netlist= --to build/pex --out build/pex/signoff
+	grep -q "extracted by Magic" $@
+
+build/extracted/nr_core_rbody.spice: build/pex/nr_core.spice build/pex/nr_core.ext scripts/pex_rbody.py
+	$(PYTHON) scripts/pex_rbody.py $< --ext build/pex/nr_core.ext --cell nr_core -o $@
+
+.PHONY: pex
+pex: build/extracted/nr_core_rbody.spice

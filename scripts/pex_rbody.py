@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+"""Give each rppd body's capacitance to the resistor's two ends.
+
+Magic's extraction of nr_core leaves the body of every rppd resistor on a node of
+its own, tied off through 1e15 Ohm (lines Rfloat<n> NODE 0 1e15), with its
+capacitance to the substrate and to its neighbours.  A resistor body is the
+resistor itself: to first order (the pi model of a uniform RC line) half of its
+capacitance sits at each end.  This script moves every capacitor that touches a
+body to the two ends of that body's resistor, half to each, and drops the tie-off.
+A capacitor whose two ends become one node is dropped and counted, and so is a
+device with every terminal on one net (a dummy), which carries no current.
+
+Which resistor a body belongs to comes from Magic's own .ext of the same flat
+layout: each line 'device rsubckt rppd X Y ... "SUB" "BODY" l a "END1" l a "END2" l a'
+names the body and the two ends.  Magic's local names a_X_Y# are the netlist's
+net_X_Y with X and Y in um (0.005 um a unit); labels keep their names.  Every body
+of the netlist must be found there, and each body's ends must be those of one
+rppd instance of the netlist, or the script fails.
+"""
+
+import argparse
+import collections
+import re
+import sys
+
+
+class RBodyError(Exception):
+    pass
+
+
+FLOAT = re.compile(r"^rfloat\S*\s+(\S+)\s+0\s+1e\+?15\s*$", re.IGNORECASE)
+UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise RBodyError(f"capacitance '{text}' is not a number")
+    try:
+        number = float(match.group(1))
+    except ValueError as err:
+        raise RBodyError(f"capacitance '{text}' is not a number") from err
+    return number * UNIT.get(match.group(2), 1.0)
+
+
+EXT_DEVICE = re.compile(r'^device\s+rsubckt\s+rppd\s+(-?\d+)\s+(-?\d+)\s')
+EXT_UNIT_UM = 0.005
+
+
+def ext_name(name):
+    """Magic's local node name a_X_Y# (or w_X_Y#) as the netlist writes it, net_X_Y in um."""
+    match = re.fullmatch(r"[a-z]_(n?\d+)_(n?\d+)#", name)
+    if not match:
+        if "#" in name or "/" in name:
+            raise RBodyError(f"node name {name} of the .ext is not read")
+        return name
+
+    def um(text):
+        number = int(text.replace("n", "-")) * EXT_UNIT_UM
+        if number < 0:
+            raise RBodyError(f"node name {name}: negative coordinates are not read")
+        text = f"{number:.2f}".rstrip("0")
+        if text.endswith("."):
+            text += "0"
+        return text.replace(".", "_")
+
+    return f"net_{um(match.group(1))}_{um(match.group(2))}"
+
+
+def read_ext_bodies(text):
+    """(body, end1, end2) of every rppd device line of a Magic .ext file."""
+    bodies = []
+    for line in text.splitlines():
+        if not EXT_DEVICE.match(line):
+            continue
+        names = re.findall(r'"([^"]*)"', line)
+        if len(names) != 4:
+            raise RBodyError(f"rppd device line not read: {line}")
+        _, body, end1, end2 = names
+        bodies.append((ext_name(body), ext_name(end1), ext_name(end2)))
+    if not bodies:
+        raise RBodyError("no rppd device lines in the .ext")
+    return bodies
+
+
+def match_bodies(floats, resistors, ext_bodies):
+    """Map each body node to the two end nets of its resistor in the netlist.
+
+    The netlist keeps Magic's names except where the layout-versus-schematic match
+    gave a net the schematic's name; such ends are found from the other end of the
+    same resistor, and each found name must hold for every resistor it ends.
+    """
+    terminals = {name for r in resistors for name in r[1:]}
+    partners = collections.defaultdict(set)
+    for _, a, b in resistors:
+        partners[a].add(b)
+        partners[b].add(a)
+    ext_names = {name for _, a, b in ext_bodies for name in (a, b)}
+    free_targets = terminals - ext_names
+    known = {name: name for name in ext_names if name in terminals}
+    unknown = sorted(ext_names - set(known))
+    candidates = {name: set(free_targets) for name in unknown}
+    changed = True
+    while changed:
+        changed = False
+        for _, a, b in ext_bodies:
+            for this, other in ((a, b), (b, a)):
+                if this in candidates and other in known:
+                    narrowed = candidates[this] & partners[known[other]]
+                    if narrowed != candidates[this]:
+                        candidates[this] = narrowed
+                        changed = True
+        for name in list(candidates):
+            if len(candidates[name]) == 1:
+                target = candidates.pop(name).pop()
+                known[name] = target
+                for rest in candidates.values():
+                    rest.discard(target)
+                changed = True
+            elif not candidates[name]:
+                raise RBodyError(f"end {name} of the .ext matches no net of the netlist")
+    if candidates:
+        name = sorted(candidates)[0]
+        raise RBodyError(f"end {name} of the .ext matches {len(candidates[name])} nets of the netlist")
+
+    pairs = {tuple(sorted(r[1:])) for r in resistors}
+    owner = {}
+    for body, a, b in ext_bodies:
+        if body not in floats:
+            raise RBodyError(f"body {body} of the .ext is not a tied-off node of the netlist")
+        if body in owner:
+            raise RBodyError(f"body {body} twice in the .ext")
+        ends = (known[a], known[b])
+        if tuple(sorted(ends)) not in pairs:
+            raise RBodyError(f"body {body}: no rppd instance between {ends[0]} and {ends[1]}")
+        owner[body] = ends
+    missing = sorted(floats - set(owner))
+    if missing:
+        raise RBodyError(f"{len(missing)} bodies not in the .ext, first {missing[0]}")
+    return owner
+
+
+def split_bodies(text, cell, ext_bodies):
+    """Return the rewritten netlist and a summary dict."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines)
+              if re.match(rf"^\.subckt\s+{re.escape(cell)}\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise RBodyError(f"{len(starts)} .subckt lines for {cell}; one expected")
+    start = starts[0]
+    ends = [i for i in range(start + 1, len(lines))
+            if re.match(rf"^\.ends\b", lines[i], re.IGNORECASE)]
+    if not ends:
+        raise RBodyError(f"no .ends after .subckt {cell}")
+    end = ends[0]
+    body = lines[start + 1:end]
+    if any(line.startswith("+") for line in body):
+        raise RBodyError("continuation lines are not read by this script")
+
+    floats = set()
+    resistors = []
+    caps = []
+    for index, line in enumerate(body):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        match = FLOAT.match(line)
+        if match:
+            floats.add(match.group(1))
+            continue
+        if fields[0][0] in "Cc":
+            if len(fields) < 4:
+                raise RBodyError(f"capacitor line not read: {line}")
+            caps.append((index, fields[0], fields[1], fields[2], value(fields[3])))
+            continue
+        if fields[0][0] in "Xx" and len(fields) >= 5 and fields[4].lower() == "rppd":
+            resistors.append((fields[0], fields[1], fields[2]))
+        elif fields[0][0] in "Rr":
+            raise RBodyError(f"resistor line not read: {line}")
+    if not floats:
+        raise RBodyError("no Rfloat lines: no resistor body to move")
+
+    owner = match_bodies(floats, resistors, ext_bodies)
+
+    def ends(node):
+        if node in owner:
+            a, b = owner[node]
+            return [(a, 0.5), (b, 0.5)]
+        return [(node, 1.0)]
+
+    moved = {}
+    dropped = 0.0
+    total_in = sum(c[4] for c in caps)
+    replace = {}
+    for index, name, a, b, cap in caps:
+        if a not in floats and b not in floats:
+            continue
+        replace[index] = []
+        for na, wa in ends(a):
+            for nb, wb in ends(b):
+                part = cap * wa * wb
+                if na == nb:
+                    dropped += part
+                    continue
+                key = tuple(sorted((na, nb)))
+                moved[key] = moved.get(key, 0.0) + part
+
+    out = lines[:start + 1]
+    shorted = collections.Counter()
+    for index, line in enumerate(body):
+        if FLOAT.match(line):
+            continue
+        if index in replace:
+            continue
+        fields = line.split()
+        if fields and fields[0][0] in "Xx":
+            nodes = [f for f in fields[1:] if "=" not in f]
+            if len(nodes) < 3:
+                raise RBodyError(f"device line not read: {line}")
+            if len(set(nodes[:-1])) == 1:
+                shorted[nodes[-1]] += 1
+                continue
+        out.append(line)
+    for number, ((a, b), cap) in enumerate(sorted(moved.items())):
+        out.append(f"Cbody{number} {a} {b} {cap:.6g}")
+    out.extend(lines[end:])
+    total_out = total_in - dropped
+    summary = {
+        "bodies": len(floats),
+        "dummy_bodies": sum(1 for a, b in owner.values() if a == b),
+        "capacitors_in": len(caps),
+        "capacitance_in_f": total_in,
+        "capacitance_out_f": total_out,
+        "dropped_f": dropped,
+        "shorted": dict(shorted),
+    }
+    return "\n".join(out) + "\n", summary
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", help="Magic's extracted netlist (signoff extract)")
+    parser.add_argument("--ext", required=True, help="Magic's .ext of the same flat layout")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    try:
+        with open(args.netlist, encoding="utf-8") as handle:
+            text = handle.read()
+        with open(args.ext, encoding="utf-8") as handle:
+            bodies = read_ext_bodies(handle.read())
+        result, summary = split_bodies(text, args.cell, bodies)
+    except (OSError, RBodyError) as err:
+        print(f"pex_rbody: {err}", file=sys.stderr)
+        return 1
+    header = ("* written by scripts/pex_rbody.py from " + args.netlist +
+              ": rppd body capacitance split between each resistor's two ends\n")
+    with open(args.output, "w", encoding="utf-8") as handle:
+        handle.write(header + result)
+    print(f"pex_rbody: {summary['bodies']} bodies ({summary['dummy_bodies']} on dummies), "
+          f"{summary['capacitance_in_f'] * 1e15:.1f} fF in, "
+          f"{summary['capacitance_out_f'] * 1e15:.1f} fF out, "
+          f"{summary['dropped_f'] * 1e15:.2f} fF between a body and its own resistor's ends dropped; "
+          "shorted devices dropped: " +
+          (", ".join(f"{count} {model}" for model, count in sorted(summary["shorted"].items())) or "none"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,134 @@
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import pex_rbody  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "pex_rbody"
+
+
+def run(tmp_path, netlist=None, ext=None):
+    out = tmp_path / "out.spice"
+    code = pex_rbody.main([str(netlist or CASES / "small.spice"), "--ext", str(ext or CASES / "small.ext"),
+                           "--cell", "small", "-o", str(out)])
+    return code, out
+
+
+def caps(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("C"):
+            key = tuple(sorted(fields[1:3]))
+            found[key] = found.get(key, 0.0) + float(fields[3])
+    return found
+
+
+def test_body_capacitance_goes_half_to_each_end(tmp_path):
+    code, out = run(tmp_path)
+    assert code == 0
+    got = caps(out)
+    # C5 (1 fF) stays; 1 + 0.025 + 0.2 fF come from the two bodies
+    assert got[("VSSA", "a")] == pytest.approx(2.225e-15, rel=1e-6)
+    assert got[("VSSA", "net_1_0_2_0")] == pytest.approx(2.025e-15, rel=1e-6)
+    assert got[("a", "net_1_0_2_0")] == pytest.approx(0.225e-15, rel=1e-6)
+    assert len(got) == 3
+    text = out.read_text()
+    assert "Rfloat" not in text and "net_10_0_5_0" not in text and "net_30_0_5_0" not in text
+    assert "X0 a net_1_0_2_0 VSSA rppd" in text
+    assert "X1 net_1_0_2_0 VSSA VSSA rppd" in text
+    assert "X2 " not in text
+
+
+def test_summary_counts_what_was_dropped(tmp_path, capsys):
+    code, _ = run(tmp_path)
+    assert code == 0
+    line = capsys.readouterr().out
+    assert "3 bodies (1 on dummies)" in line
+    assert "8.5 fF in, 4.5 fF out" in line
+    assert "shorted devices dropped: 1 rppd" in line
+
+
+def test_renamed_end_found_from_the_other_end():
+    bodies = pex_rbody.read_ext_bodies((CASES / "small.ext").read_text())
+    assert bodies[0] == ("net_10_0_5_0", "net_0_05_0_1", "net_1_0_2_0")
+    resistors = [("X0", "a", "net_1_0_2_0"), ("X1", "net_1_0_2_0", "VSSA"), ("X2", "VSSA", "VSSA")]
+    floats = {"net_10_0_5_0", "net_20_0_5_0", "net_30_0_5_0"}
+    owner = pex_rbody.match_bodies(floats, resistors, bodies)
+    assert owner["net_10_0_5_0"] == ("a", "net_1_0_2_0")
+    assert owner["net_20_0_5_0"] == ("net_1_0_2_0", "VSSA")
+    assert owner["net_30_0_5_0"] == ("VSSA", "VSSA")
+
+
+def test_ends_in_both_orders_give_the_same_split(tmp_path):
+    pattern = re.compile(r'^(device .*"#?[^"]*#?" 0 0) ("[^"]+" 400 34400,972) ("[^"]+" 400 34400,972)$')
+    lines = []
+    for line in (CASES / "small.ext").read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            line = f"{match.group(1)} {match.group(3)} {match.group(2)}"
+        lines.append(line)
+    swapped = tmp_path / "swapped.ext"
+    swapped.write_text("\n".join(lines) + "\n")
+    assert swapped.read_text() != (CASES / "small.ext").read_text()
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    code_a, out_a = run(tmp_path / "a")
+    code_b, out_b = run(tmp_path / "b", ext=swapped)
+    assert code_a == code_b == 0
+    first, second = caps(out_a), caps(out_b)
+    assert first.keys() == second.keys()
+    for key, value in first.items():
+        assert second[key] == pytest.approx(value, rel=1e-9)
+
+
+def test_missing_ext_fails(tmp_path):
+    code, out = run(tmp_path, ext=tmp_path / "none.ext")
+    assert code == 1 and not out.exists()
+
+
+def test_missing_netlist_fails(tmp_path):
+    code, out = run(tmp_path, netlist=tmp_path / "none.spice")
+    assert code == 1 and not out.exists()
+
+
+def test_garbled_device_line_fails(tmp_path):
+    bad = tmp_path / "bad.ext"
+    bad.write_text((CASES / "small.ext").read_text().replace('"VSSA" 400 34400,972\n', "\n", 1))
+    code, out = run(tmp_path, ext=bad)
+    assert code == 1 and not out.exists()
+
+
+def test_body_missing_from_ext_fails(tmp_path):
+    short = tmp_path / "short.ext"
+    short.write_text("\n".join((CASES / "small.ext").read_text().splitlines()[:-1]) + "\n")
+    code, out = run(tmp_path, ext=short)
+    assert code == 1 and not out.exists()
+
+
+def test_end_with_no_resistor_fails(tmp_path):
+    wrong = tmp_path / "wrong.ext"
+    wrong.write_text((CASES / "small.ext").read_text().replace('a_4000_1000#" 0 0 "a_200_400#"',
+                                                               'a_4000_1000#" 0 0 "a_999_400#"'))
+    code, out = run(tmp_path, ext=wrong)
+    assert code == 1 and not out.exists()
+
+
+def test_netlist_without_tied_bodies_fails(tmp_path):
+    plain = tmp_path / "plain.spice"
+    plain.write_text("\n".join(l for l in (CASES / "small.spice").read_text().splitlines()
+                               if not l.startswith("Rfloat")) + "\n")
+    code, out = run(tmp_path, netlist=plain)
+    assert code == 1 and not out.exists()
+
+
+def test_garbled_capacitance_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text((CASES / "small.spice").read_text().replace("2e-15", "2x-15", 1))
+    code, out = run(tmp_path, netlist=bad)
+    assert code == 1 and not out.exists()

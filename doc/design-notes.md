@@ -178,6 +178,16 @@ READY staying high to the end shows that the sequencer holds its outputs without
 
 With nr_core's layout key in needref.toml, the wake run at tt (extracted core, 1656 capacitors) passed
 16 min of CPU without finishing and was stopped; with the EN and CLK wire loads it passed 7.7 min
-(the schematic run takes 3.3 min) and was stopped again. Magic leaves each rppd body's capacitance on a node
-of its own, tied off through 1e15 Ohm, which may be the cause; not yet found. The rows run the
-schematic core for now (signoff/pending).
+(the schematic run takes 3.3 min) and was stopped again.
+
+Cause, found with runs of the wake deck cut to 8 us at tt (scratch, ngspice `rusage`): Magic leaves
+the body of each of the 195 rppd units on a node of its own, tied off to ground through 1e15 Ohm, with
+about 3 fF to the substrate. With those nodes the run had not finished after 6.5 min of CPU; without
+their 1063 capacitors it took 154 s, with them but tied through 1e9 Ohm 157 s, and with the schematic
+core 104 s, all with the same 6103 time points. Turning the HBT self-heating off made no difference
+(128 s against 154 s on a loaded machine). So the near-floating nodes, not the capacitance, slowed
+the solver. Fix: scripts/pex_rbody.py gives each body's capacitance half to each end of its own
+resistor (the first-order model of a uniform RC line), which resistor being read from Magic's own .ext
+of the same flat layout (mk/pex.mk); needref.toml's rows simulate that netlist
+(`extracted = build/extracted/nr_core_rbody.spice`). Of Magic's 2312.7 fF, 170 fF lay between a body
+and its own resistor's ends (mostly the 52 dummies' bodies to VSSA) and is dropped; 2142.4 fF remain.
