@@ -8,6 +8,7 @@ CONFIGS = $(CONFIG) signoff/nr_core.toml
 include mk/seq.mk
 include mk/layout.mk
 include mk/rules.mk
+include mk/crossings.mk
 
 .PHONY: build arrays wake test check clean
 
