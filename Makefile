@@ -9,6 +9,7 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/pex.mk
+include mk/crossings.mk
 
 .PHONY: build arrays wake test check clean
 
