@@ -76,8 +76,9 @@ between two columns.
 
 `signoff run signoff/nr_core.toml` checks the drawn core alone. It runs the kit's DRC deck, LVS
 against circuits/nr_core.sp, a capacitance extraction, and the row core_tempco on the extracted core
-with the schematic level shifters, start-up and buffer (benches/core.sp). Its run on 2026-12-25 ended
-in SIGNOFF PASS, with the lock not compared (no ../shared/lock where it ran); in CI its row core_tempco now misses at ss_cold (pending). The planted fault
+with the schematic start-up and buffer, EN, KICK and BOOST as static levels (benches/core.sp). Its run on 2026-12-25 ended
+in SIGNOFF PASS, with the lock not compared (no ../shared/lock where it ran). Row core_tempco at all three corners
+is from `signoff sim signoff/nr_core.toml core --corner CORNER` runs of the present bench. The planted fault
 tests/faults/layout_track_short.patch was caught by LVS. Figures, all from the extracted layout:
 
 | Figure | tt | ss_cold | ff_hot |
