@@ -1,5 +1,6 @@
 # nr_core's netlist for the rows: Magic's extraction by signoff, with each rppd body's
-# capacitance given to its resistor's ends (scripts/pex_rbody.py)
+# capacitance given to its resistor's ends and the npn13G2 units without self-heating, as in
+# the schematic (scripts/pex_rbody.py)
 
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -22,7 +23,8 @@ build/pex/nr_core.spice: build/gds/nr_core.gds signoff/nr_core.toml
 	grep -q "extracted by Magic" $@
 
 build/extracted/nr_core_rbody.spice: build/pex/nr_core.spice build/pex/nr_core.ext scripts/pex_rbody.py
-	$(PYTHON) scripts/pex_rbody.py $< --ext build/pex/nr_core.ext --cell nr_core -o $@
+	$(PYTHON) scripts/pex_rbody.py $< --ext build/pex/nr_core.ext --cell nr_core -o $@ \
+		--param npn13g2 selft=0
 
 .PHONY: pex
 pex: build/extracted/nr_core_rbody.spice

@@ -9,6 +9,8 @@ capacitance sits at each end.  This script moves every capacitor that touches a
 body to the two ends of that body's resistor, half to each, and drops the tie-off.
 A capacitor whose two ends become one node is dropped and counted, and so is a
 device with every terminal on one net (a dummy), which carries no current.
+--param MODEL NAME=VALUE gives every device of MODEL an instance parameter that
+the schematic gives it and Magic does not write (npn13G2's selft=0).
 
 Which resistor a body belongs to comes from Magic's own .ext of the same flat
 layout: each line 'device rsubckt rppd X Y ... "SUB" "BODY" l a "END1" l a "END2" l a'
@@ -140,7 +142,21 @@ def match_bodies(floats, resistors, ext_bodies):
     return owner
 
 
-def split_bodies(text, cell, ext_bodies):
+def set_params(line, settings):
+    """Set NAME=VALUE on a device line whose model has settings; others unchanged."""
+    fields = line.split()
+    nodes = [f for f in fields[1:] if "=" not in f]
+    if not nodes:
+        return line
+    model = nodes[-1].lower()
+    wanted = settings.get(model)
+    if not wanted:
+        return line
+    kept = [f for f in fields if "=" not in f or f.split("=", 1)[0].lower() not in wanted]
+    return " ".join(kept + [f"{name}={value}" for name, value in wanted.items()])
+
+
+def split_bodies(text, cell, ext_bodies, settings=None):
     """Return the rewritten netlist and a summary dict."""
     lines = text.splitlines()
     starts = [i for i, line in enumerate(lines)
@@ -220,6 +236,7 @@ def split_bodies(text, cell, ext_bodies):
             if len(set(nodes[:-1])) == 1:
                 shorted[nodes[-1]] += 1
                 continue
+            line = set_params(line, settings or {})
         out.append(line)
     for number, ((a, b), cap) in enumerate(sorted(moved.items())):
         out.append(f"Cbody{number} {a} {b} {cap:.6g}")
@@ -243,13 +260,21 @@ def main(argv=None):
     parser.add_argument("--ext", required=True, help="Magic's .ext of the same flat layout")
     parser.add_argument("--cell", required=True)
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--param", nargs=2, action="append", default=[], metavar=("MODEL", "NAME=VALUE"),
+                        help="instance parameter for every device of MODEL, as the schematic gives it")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist, encoding="utf-8") as handle:
             text = handle.read()
         with open(args.ext, encoding="utf-8") as handle:
             bodies = read_ext_bodies(handle.read())
-        result, summary = split_bodies(text, args.cell, bodies)
+        settings = {}
+        for model, assignment in args.param:
+            name, sep, setting = assignment.partition("=")
+            if not sep or not name or not setting:
+                raise RBodyError(f"--param {model} {assignment}: NAME=VALUE expected")
+            settings.setdefault(model.lower(), {})[name.lower()] = setting
+        result, summary = split_bodies(text, args.cell, bodies, settings)
     except (OSError, RBodyError) as err:
         print(f"pex_rbody: {err}", file=sys.stderr)
         return 1

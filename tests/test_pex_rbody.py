@@ -132,3 +132,24 @@ def test_garbled_capacitance_fails(tmp_path):
     bad.write_text((CASES / "small.spice").read_text().replace("2e-15", "2x-15", 1))
     code, out = run(tmp_path, netlist=bad)
     assert code == 1 and not out.exists()
+
+
+def test_param_set_on_its_model_only(tmp_path):
+    netlist = tmp_path / "q.spice"
+    netlist.write_text((CASES / "small.spice").read_text().replace(
+        ".ends small", "X9 a net_1_0_2_0 VSSA VSSA npn13g2 nx=1 selft=1\n.ends small"))
+    out = tmp_path / "out.spice"
+    code = pex_rbody.main([str(netlist), "--ext", str(CASES / "small.ext"), "--cell", "small",
+                           "-o", str(out), "--param", "npn13g2", "selft=0"])
+    assert code == 0
+    text = out.read_text()
+    assert "X9 a net_1_0_2_0 VSSA VSSA npn13g2 nx=1 selft=0" in text
+    assert "selft=1" not in text
+    assert "X0 a net_1_0_2_0 VSSA rppd l=8.5u w=2u b=0" in text
+
+
+def test_param_without_value_fails(tmp_path):
+    out = tmp_path / "out.spice"
+    code = pex_rbody.main([str(CASES / "small.spice"), "--ext", str(CASES / "small.ext"), "--cell", "small",
+                           "-o", str(out), "--param", "npn13g2", "selft"])
+    assert code == 1 and not out.exists()

@@ -95,8 +95,8 @@ metal), both from a run on 2026-12-25.
 Both configurations simulate the drawn core from the project's own netlist
 (build/extracted/nr_core_rbody.spice, `make pex`): Magic's extraction by signoff, with each rppd
 body's capacitance, which Magic leaves on a node tied off through 1e15 Ohm, given half to each end of
-its own resistor, and the devices with every terminal on one net (dummies) left out
-(scripts/pex_rbody.py). Which resistor a body belongs to is read from Magic's .ext of the same flat
+its own resistor, the devices with every terminal on one net (dummies) left out, and the npn13G2
+units given the schematic's selft=0 (scripts/pex_rbody.py). Which resistor a body belongs to is read from Magic's .ext of the same flat
 layout. The tied-off bodies made the wake run about five times slower (doc/design-notes.md).
 
 The core measures 248.9 by 234.3 um (nr_core.area_um2 = 58312) and carries 2.31 pF of extracted

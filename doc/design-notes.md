@@ -191,3 +191,29 @@ resistor (the first-order model of a uniform RC line), which resistor being read
 of the same flat layout (mk/pex.mk); needref.toml's rows simulate that netlist
 (`extracted = build/extracted/nr_core_rbody.spice`). Of Magic's 2312.7 fF, 170 fF lay between a body
 and its own resistor's ends (mostly the 52 dummies' bodies to VSSA) and is dropped; 2142.4 fF remain.
+
+A wake run at tt with the step limit raised from 5 to 20 ns stopped at 11.35 us with 'timestep too
+small' on a core npn13G2 unit of this netlist, where Magic had left the kit's self-heating on
+(selft=1); the schematic's units have selft=0. At 3 uA a leg a unit dissipates well under 1 uW, so
+with the kit's rth of about 11 kK/W its self-heating is below 0.01 K. The netlist now gives the units
+the schematic's selft=0 (`--param npn13g2 selft=0`).
+
+A wake run at tt with the step limit raised from 5 to 20 ns, on this netlist with selft=0, stopped
+again at 11.35 us with 'timestep too small', now on node en. The step limit stays at 5 ns.
+
+## Operating points at ss, -40 C: level shifter nodes without a DC path
+
+At ss, -40 C the states bench's operating point, with the false state held by `.ic`, failed: Newton,
+gmin stepping, source stepping and the transient fallback all failed ('timestep too small' on
+xq1_000). The extracted core's temperature sweep lost its branch at -13.2 C, and took more than 400 s
+when it had node hints. Cause: in nr_ls, REF is held only by the lv diode XHD, which carries
+femtoamps, and M lies between XLZ and XLB, which are both off while OUT is low; neither node has a
+real DC path at ss, -40 C. In scratch runs, 1 GOhm from REF to VDDD and from M to VSSA, or ideal
+levels in place of the shifters, made both converge: the sweep read 20.14 ppm/C, VBG 1.04681 V at
+27 C. The extracted core's dummy npn13G2 units and the kit's selft=1 on extracted units also gave
+warnings, but changing them alone, or the solver (KLU), passed or failed from run to run. Fix so far,
+in the benches: states holds each false state through 1 S while the supplies ramp from 0 V and lets
+it go at 2 us (VREF 1.2201 to 1.2302 V at every corner, -40 and 85 C, schematic core, `signoff sim
+signoff/needref.toml states`); the core bench drives EN, KICK and BOOST as static levels (core_tempco
+6.65, 20.14 and 12.88 ppm/C at tt, ss_cold and ff_hot, extracted layout, `signoff sim
+signoff/nr_core.toml core`). The shifter itself is not mended yet (signoff/pending: ls_ref_dc_path).
