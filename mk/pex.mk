@@ -23,6 +23,7 @@ build/pex/nr_core.spice: build/gds/nr_core.gds signoff/nr_core.toml
 	grep -q "extracted by Magic" $@
 
 build/extracted/nr_core_rbody.spice: build/pex/nr_core.spice build/pex/nr_core.ext scripts/pex_rbody.py
+	mkdir -p $(dir $@)
 	$(PYTHON) scripts/pex_rbody.py $< --ext build/pex/nr_core.ext --cell nr_core -o $@ \
 		--param npn13g2 selft=0
 
