@@ -24,20 +24,21 @@ XKEEP OUT LB VSSA VSSA sg13_hv_nmos w=0.5u l=1u ng=1
 XCPB LB VDDA cap_cmim w=4.5u l=4.5u
 XCP OUT VSSA cap_cmim w=4.5u l=4.5u
 
-* vddd loss: ref keeps vddd, less a diode drop, on a capacitor. once vddd is a
-* threshold below ref, xlz pulls g down and xlp pulls lb up, which flips the latch
-* to out low. with vddd present xlz sees a negative vgs and a body bias of vddd, so
-* nothing flows in either state
-* hold diode with its well on ref, so a falling vddd cannot drain ref; ref is within
-* 0.25 v of vddd 2 us after power-up at ss, -40 c. its leakage lets ref follow a
-* fall of 1 ms at ff, 85 c; an hv switch cut off by out held ref, but left ref
-* without a dc path and the temperature sweeps of the core lost their branch
-XHD REF REF VDDD REF sg13_lv_pmos w=1u l=1u ng=1
+* vddd loss: ref keeps vddd on a capacitor. once vddd is a threshold below ref, xlz
+* pulls g down and xlp pulls lb up, which flips the latch to out low. with vddd
+* present ref and m sit at vddd, so xlz sees no gate drive and nothing flows
+* dc path while out is high, well on vdda: 90 pS at ss, -40 c, 3.0 v, and off once vddd
+* falls, so ref holds a 1 ms fall at ff, 85 c
+XSW REF VSSA VDDD VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+* charges ref while out is low, and drains it once the flip has pulled out low
+XCH REF OUT VDDD REF sg13_hv_pmos w=0.5u l=1u ng=1
 XCREF REF VSSA cap_cmim w=5u l=5u
-* sense, source on vddd: ref 0.84 v against a 0.72 v threshold at ss, -40 c, vddd 1.08 v
+* sense, source on vddd through xlb
 XLZ G REF M VSSA sg13_hv_nmos w=4u l=0.5u ng=1
 * path only while out is high, so nothing flows after the flip
 XLB M OUT VDDD VSSA sg13_hv_nmos w=2u l=0.5u ng=1
+* m's dc path while out is low
+XMH M OUT VDDD M sg13_hv_pmos w=0.3u l=1u ng=1
 * g held at vdda, so it has a dc level; weak enough that xlz pulls it down,
 * and no current flows but in the flip itself
 XLH G VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u ng=1

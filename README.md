@@ -119,7 +119,7 @@ high starts from an unknown count and may raise READY early.
 
 If VDDD is lost while EN is high, the level shifters pull EN_HV, KICK_HV and BOOST_HV low within
 1 us of VDDD reaching 0 V, and the macro returns to its power-down current (project rows
-ls_vddd_loss, ls_vddd_loss_time and ls_vddd_loss_current, VDDD falling in 1 us and in 0.1 ms).
+ls_vddd_loss, ls_vddd_loss_time and ls_vddd_loss_current, VDDD falling in 1 us, 0.1 ms and 1 ms).
 
 READY's contract: READY counts clock cycles from EN and does not watch VDDA. With VDDA in range
 before EN rises, VREF is within 0.5 % of its final value before READY rises. If VDDA dips or ramps
