@@ -216,4 +216,27 @@ in the benches: states holds each false state through 1 S while the supplies ram
 it go at 2 us (VREF 1.2201 to 1.2302 V at every corner, -40 and 85 C, schematic core, `signoff sim
 signoff/needref.toml states`); the core bench drives EN, KICK and BOOST as static levels (core_tempco
 6.65, 20.14 and 12.88 ppm/C at tt, ss_cold and ff_hot, extracted layout, `signoff sim
-signoff/nr_core.toml core`). The shifter itself is not mended yet (signoff/pending: ls_ref_dc_path).
+signoff/nr_core.toml core`). The shifter is mended in the next section.
+
+## Level shifter: REF and M without a DC path, and a 1 ms VDDD fall missed
+
+REF was held by an lv pMOS diode alone, whose conductance at ss, -40 C is about its off-current over
+VT (femtoamps), and M floated whenever OUT was low. The whole-macro temperature sweep at ss_cold
+failed its operating point (`signoff sim signoff/needref.toml tempco --corner ss_cold`, old shifter).
+Tries in scratch runs: an hv switch from VDDD to REF with its well on REF and its gate on VSSA gave a
+strong DC path, but once VDDD fell REF followed it down to one pMOS threshold, about 0.7 V, against
+XLZ's 0.72 V: at ss, -40 C the latch did not flip after a 1 us fall, and at ff, 85 C a 100 us fall
+left REF at 0.32 V. The same switch with its well on VDDA held REF but charged it only to 0.13 V at
+ss, -40 C. A first M path with its well on VDDD let the flip draw 486 nA from VDDA at ff, 85 C.
+Cause: any single element that holds REF through a slow fall at ff, 85 C is almost off at ss, -40 C.
+Fix: XSW (2u/0.45u, gate on VSSA, well on VDDA) is REF's DC path while OUT is high, 89 pS at ss,
+-40 C, 3.0 V, and off once VDDD falls; XCH (gate on OUT) charges REF while OUT is low and drains it
+after the flip; XMH (gate on OUT) holds M at VDDD while OUT is low. Runs (schematic): the shifter's
+`.dc temp` sweep converges at ss, 3.0 V with no gmin stepping (scratch deck); tempco at ss_cold reads
+19.34 ppm/C; every output is low before VDDD reaches 0 for falls of 1 us, 100 us and 1 ms at tt,
+ss_cold, ff_hot and four crossings (`signoff sim ... ls_vddd_loss --at tfall=1e-6,1e-4,1e-3`); the
+shifters draw at most 0.87 nA afterwards, and power-down is 1.69 nA at ff_hot (`pd`). Left: at ss,
+-40 C, VDDA 3.6 V, with OUT high, XSW gives about 0.1 pS, and the shifter's sweep needed gmin
+stepping at its first point (REF 21 mV above VDDD there). REF now sits at VDDD rather than a diode
+drop below it, so a VDDD droop of one nMOS threshold (about 0.45 V at ff_hot) trips the shifters;
+that is well outside VDDD's +-10 % range.
