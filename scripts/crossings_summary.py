@@ -65,15 +65,31 @@ def read_run(folder, name):
     if not status:
         raise SummaryError(f"{path}: last line is not the exit status")
 
-    head = f"{bench} {corner}: "
-    if not lines[0].startswith(head):
-        raise SummaryError(f"{path}: first line is not '{head}...'")
-    rest = lines[0][len(head):]
-    figures = parse_figures(rest)
-    message = "" if figures is not None else rest.split("; see ")[0]
+    # one head line a run: 'BENCH CORNER: figures', or 'BENCH CORNER temp=-40: figures'
+    # where a row's own values (at) add runs
+    head = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: [^:]+)?: (.*)$")
+    heads = []
+    for line in lines[:-1]:
+        match = head.match(line)
+        if not match:
+            break
+        heads.append(match.group(1))
+    if not heads:
+        raise SummaryError(f"{path}: first line is not '{bench} {corner}: ...'")
+    figures = {}
+    message = ""
+    for rest in heads:
+        found = parse_figures(rest)
+        if found is None:
+            message = message or rest.split("; see ")[0]
+            continue
+        for key, values in found.items():
+            figures.setdefault(key, []).extend(values)
+    if message:
+        figures = None
 
     rows = []
-    for line in lines[1:-1]:
+    for line in lines[len(heads):-1]:
         match = ROW_LINE.match(line)
         if match:
             rows.append((match.group(1), match.group(2).split("; see ")[0]))

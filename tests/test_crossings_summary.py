@@ -92,3 +92,23 @@ def test_run_of_another_bench_fails(tmp_path):
     shutil.copytree(CASES / "mc_ss_cold_hi", tmp_path / "loop_ss_cold_hi")
     with pytest.raises(crossings_summary.SummaryError):
         crossings_summary.read_run(tmp_path / "loop_ss_cold_hi", "loop_ss_cold_hi")
+
+
+def test_runs_added_by_a_rows_values_are_all_read():
+    run = crossings_summary.read_run(CASES / "states_ss_cold_hi", "states_ss_cold_hi")
+    assert run["figures"]["vref_v"] == [pytest.approx(1.2293), pytest.approx(1.232)]
+    assert run["figures"]["ileg_high_ua"] == [pytest.approx(2.1578), pytest.approx(3.3234)]
+    assert run["rows"][0][0] == "false_states"
+    assert crossings_summary.run_ok(run)
+
+
+def test_one_failed_run_among_several_is_a_failure(tmp_path):
+    folder = tmp_path / "states_ss_cold_hi"
+    shutil.copytree(CASES / "states_ss_cold_hi", folder)
+    log = folder / "sim.log"
+    log.write_text(log.read_text().replace("vref_v=1.232, ileg_high_ua=3.3234",
+                                           "ngspice: timestep too small; see run.log")
+                   .replace("exit status 0", "exit status 1"))
+    run = crossings_summary.read_run(folder, "states_ss_cold_hi")
+    assert run["message"] == "ngspice: timestep too small"
+    assert not crossings_summary.run_ok(run)

@@ -1,0 +1,1 @@
+* nr_core, extracted by the project
