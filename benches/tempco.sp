@@ -14,6 +14,8 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 * started point as the sweeps' first guess; ileg_min shows a sweep that lost it
 .nodeset v(xana.pg)={vdd-1.03} v(xana.pc)={vdd-1.4} v(xana.ng)=1.5 v(xana.vbg)=1.04 v(VREF)=1.22
 .nodeset v(xana.xstart.x)=0.56 v(xana.en_hv)={vdd} v(xana.enb_hv)=0
+* the buffer's nodes too: without them the resized buffer's point failed at ss_cold
+.nodeset v(xana.xbuf.n1)=0.6 v(xana.xbuf.nd)=0.9 v(xana.xbuf.tail)=1.8 v(FB)=1.04
 
 .save v(VREF) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
