@@ -9,13 +9,19 @@ xmwen X ENB_HV W1 VDDA sg13_hv_pmos w=0.5u l=0.5u
 
 * always-on injector: follower into NG, off once X falls below NG plus vth
 * a few uA into NG at ss cold while X is up, enough to start from a ramp
-xminj VDDA X NG VSSA sg13_hv_nmos w=1u l=4u
+xminj DI X NG VSSA sg13_hv_nmos w=1u l=4u
+* injector supply: long pmos fully on, 2.5 uA (ss_cold) to 3.2 uA (ff_hot)
+* unlimited, the injectors put 70 uA into NG at ff_hot with the supply up,
+* and the core's current overshot threefold
+xmli DI VSSA VDDA VDDA sg13_hv_pmos w=1u l=30u
 
 * kick injector: its gate follows X while KICK is high and is held low otherwise
-* four times the always-on injector, cut by the same X
+* cut by the same X
 xmkp X KICK_HV KX VSSA sg13_hv_nmos w=0.5u l=0.5u
 xmkd KX KICKB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
-xmk VDDA KX NG VSSA sg13_hv_nmos w=4u l=1u
+xmk DK KX NG VSSA sg13_hv_nmos w=4u l=1u
+* its own supply, so KICK doubles the injection
+xmlk DK VSSA VDDA VDDA sg13_hv_pmos w=1u l=30u
 
 * sense: 1/10 of a leg through a cascode, an nmos diode and a bipolar unit
 xmsp S1 PG VDDA VDDA sg13_hv_pmos w=2u l=12.5u
