@@ -30,32 +30,34 @@ leg copies a tenth of a core leg through a cascode, an nMOS diode and a bipolar 
 eight times wider pulls X down to about one VBE once the legs conduct, so no device sits in
 saturation and the injectors carry no current after start. The pull-up's gate is NG: strong while
 the core is off, weak once it runs. KICK adds a second injector whose gate follows X only while KICK
-is high.
+is high. Each injector draws from its own long pMOS of about 3 uA, so the core's current does not
+overshoot when EN rises with the supply already up.
 
 ## Results
 
 Figures from the schematic (the drawn core is signed off alone, see Layout), from the CI run of
-2026-12-25 on a clean clone, except where a row names a `signoff sim` run. signoff/pending lists
-every row and part that is not met or not built.
+2026-12-25 on a clean clone, except where a row names a `signoff sim` run. Rows marked (sim) are
+from `signoff sim` runs of 2026-12-25 on the resized buffer and the limited start-up injectors.
+signoff/pending lists every row and part that is not met or not built.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.2247 V | 1.2273 V | 1.2201 V |
-| Active VDDA current | at most 60 uA at tt | 29.99 uA | 21.03 uA (not judged) | 39.85 uA (not judged) |
-| EN to VREF within 0.5 % | at most 20 us | 3.97 us | 7.63 us | 5.09 us |
+| Active VDDA current (sim) | at most 60 uA at tt | 36.20 uA | 25.39 uA (not judged) | 48.08 uA (not judged) |
+| EN to VREF within 0.5 % (sim) | at most 20 us | 7.27 us | 6.61 us | 6.01 us |
 | EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us |
-| READY after VREF settles | at least 0 us | 8.38 us | 4.72 us | 7.26 us |
-| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 6.58 ppm/C | 19.30 ppm/C | 14.03 ppm/C |
-| VREF sigma, 30 mismatch samples | at most 10 mV | 5.81 mV | | |
-| 100 mV supply step | at most 5 mV | | | 2.61 mV (worst) |
-| Power-down VDDA current | at most 100 nA at ff_hot | | | 2.21 nA |
-| Supply ramp, 3.0 V to VREF within 0.5 % | at most 20 us | | 7.34 us (worst, 1 us ramp) | |
-| Buffer phase margin, normal / boost | at least 60 deg | | | 72.4 deg (worst) |
-| PSRR at 1 kHz (stretch) | at least 50 dB | 50.2 dB | 48.2 dB | 49.2 dB |
+| READY after VREF settles (sim) | at least 0 us | 5.08 us | 5.74 us | 6.34 us |
+| Box TC, -40 to 85 C (sim) | at most 60 ppm/C (30 at tt, stretch) | 6.57 ppm/C | 19.28 ppm/C | 13.96 ppm/C |
+| VREF sigma, 30 mismatch samples (sim) | at most 10 mV | 5.89 mV | | |
+| 100 mV supply step (sim) | at most 5 mV | 2.40 mV | | 2.46 mV |
+| Power-down VDDA current (sim) | at most 100 nA at ff_hot | | | 2.48 nA |
+| Supply ramp, 3.0 V to VREF within 0.5 % (sim) | at most 20 us | 6.59 us | 9.57 us (worst, 1 us ramp) | 6.45 us |
+| Buffer phase margin, normal / boost (sim) | at least 60 deg | 88.6 / 108.2 deg | 89.2 / 109.8 deg | 86.7 / 104.5 deg |
+| PSRR at 1 kHz (stretch, sim) | at least 50 dB | 50.2 dB | 47.4 dB | 48.6 dB |
 | Start-up kill margin after wake (own row) | at least 4 | 15.2 | 36.2 | 10.9 |
-| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | 14.8 (least) | | |
-| Highest VREF after EN (own row) | at most 1.30 V | 1.227 V | 1.229 V | 1.290 V |
-| Highest VREF on supply ramps (own row, pending) | at most 1.30 V | | | 1.608 V (worst, 1 us ramp) |
+| Start-up kill margin, 30 mismatch samples (own row, sim) | at least 4 | 14.8 (least) | | |
+| Highest VREF after EN (own row, sim) | at most 1.30 V | 1.235 V | 1.230 V | 1.235 V |
+| Highest VREF on supply ramps and their started runs (own row, sim) | at most 1.30 V | 1.240 V | 1.238 V (1 ms ramp) | 1.239 V |
 | Level shifter outputs low after VDDD is lost (own row) | within 1 us | 0 us | 0.09 us | 0 us |
 
 PSRR figures are from `signoff sim signoff/needref.toml psrr` runs; the CI run that made the other
