@@ -240,3 +240,26 @@ shifters draw at most 0.87 nA afterwards, and power-down is 1.69 nA at ff_hot (`
 stepping at its first point (REF 21 mV above VDDD there). REF now sits at VDDD rather than a diode
 drop below it, so a VDDD droop of one nMOS threshold (about 0.45 V at ff_hot) trips the shifters;
 that is well outside VDDD's +-10 % range.
+
+## VREF overshoot on supply ramps and at wake-up
+
+On the 1 us supply ramp VREF peaked at 1.608 V at ff_hot and 1.324 V at ss_cold. Scratch runs at
+ff_hot found three causes. (1) In the ramp bench's reference run (EN and KICK rising with the supply
+up) the core's current rose to 2.7 times its final value and VBG peaked at 1.394 V, 33 % high: the two
+start-up injectors put about 65 uA and 7 uA into NG. With the buffer's input pair replaced by an ideal
+copy of VBG, VBG still peaked at 1.289 V, so no buffer that follows VBG could meet the row. (2) The
+tail node rose about 1.7 V at start-up and coupled through the 900 um2 input pair's gates into VBG, a
+node of about 150 kOhm: +8 % on the 1 us ramp. (3) The 10 uA output pMOS could not carry the slew into
+10 pF and the Miller capacitor; xm5 shut off, N1 wound down 0.2 V, and VREF overshot by 6 % at
+ss_cold. Fixes: each injector draws from its own 1u/30u pMOS with its gate on VSSA (about 2.5 uA at
+ss_cold, 3.2 uA at ff_hot, apart from a short burst at enable); a 240 um2 input pair (60u/4u, same
+w/l); an output pMOS of eight 2 uA units (16 uA). Each buffer change alone at ss_cold gave 1.489 V
+(pair only) and 1.253 V (output stage only). Tried and dropped (reference-run peak at ff_hot): weaker
+injectors 1u/16u and 1u/4u, 1.302 V; the kick injector alone at 1/16 strength, 1.343 V; 1.4 pF on X,
+no overshoot but the core started 3.5 us late; one shared 1u/60u pMOS for both injectors, 3.8 us late;
+one shared 1u/10u pMOS, 1.271 V; separate 1u/20u pMOSs met the rows but the loop operating point at
+tt failed. Runs after the fix (`signoff sim signoff/needref.toml ramp --at tramp=...`, schematic
+core): peak 1.2399 V at tt, 1.2376 V at ss_cold, 1.2387 V at ff_hot over the four ramp times; wake
+peak 1.2350, 1.2303 and 1.2354 V. Costs: EN to VREF within 0.5 % at tt went from 3.97 to 7.27 us, and
+the VDDA current at tt from 29.99 to 36.20 uA (limit 60). The tempco bench needed node hints for the
+buffer's inner nodes at ss_cold.
