@@ -134,14 +134,15 @@ benches at the corners and crossings. Cases T1 to T11 are its findings.
      - High
      - The loop broken at the mirror gates, with the start-up on, returns once across the diagonal at
        tt, ss_cold, ff_hot and at -40 and 85 C (scratch runs, doc/design-notes.md); the reported
-       points were not solutions. The macro is started from both as a transient.
+       points were not solutions. The macro is started from both as a transient: each state is held
+       through 1 S while the supplies ramp and let go at 2 us.
      - row false_states (states bench, at -40 and 85 C at every corner)
    * - T4
      - At ff, -40 C, 3.6 V the wake run stopped with 'timestep too small' on the sense npn.
      - High
      - The start-up no longer drives X below ground nor leaves a node floating; EN and CLK carry
        wire loads.
-     - wake at ff, -40 C, 3.6 V (``signoff sim ... wake --corner ff_hot --at temp=-40``)
+     - row vref_ff_cold (wake at ff_hot with temp = -40)
    * - T5
      - EN moving during a wake stopped ngspice; seq_por ran without the EN pin's shifter.
      - High
@@ -151,14 +152,16 @@ benches at the corners and crossings. Cases T1 to T11 are its findings.
    * - T6
      - VREF peaked at 1.324 V on the 1 us ramp at ss_cold.
      - Medium
-     - Not mended yet: the peak now reads 1.348 V.
-     - rows vref_peak_wake and vref_peak_ramp; vref_peak_ramp is pending
+     - Each start-up injector draws from its own 1u/30u pMOS; a 240 um2 input pair couples less of
+       the tail's rise into VBG; a 16 uA output stage keeps xm5 on while slewing.
+     - rows vref_peak_wake and vref_peak_ramp (four ramp times)
    * - T7
      - With VDDD lost while EN was high, EN_HV stayed high on leakage.
      - Medium
      - A VDDD-loss reset in nr_ls flips each latch to OUT low once VDDD falls a threshold below a held
-       copy of it; no static current with VDDD present. A 1 ms fall at ff, 85 C is not covered.
-     - rows ls_vddd_loss, ls_vddd_loss_time, ls_vddd_loss_current (falls of 1 and 100 us)
+       copy of it; no static current with VDDD present. REF and M have DC paths (XSW, XCH, XMH),
+       which also catch a 1 ms fall.
+     - rows ls_vddd_loss, ls_vddd_loss_time, ls_vddd_loss_current (falls of 1 us, 100 us and 1 ms)
    * - T8
      - Wire loads were missing between blocks, and comments contradicted runs.
      - Low
@@ -168,8 +171,10 @@ benches at the corners and crossings. Cases T1 to T11 are its findings.
    * - T9
      - Wake runs took 331 to 615 s on a busy machine.
      - Medium
-     - No step limit, the clock stops after READY; the extracted core is not yet in the rows.
-     - the CI log's time per run
+     - The clock stops after READY. The extracted core's rppd bodies, left by Magic on nodes tied off
+       through 1e15 Ohm, made the wake run five times slower; the rows' netlist gives each body's
+       capacitance to its resistor's ends and leaves out the dummies (scripts/pex_rbody.py).
+     - the CI log's time per run and ``time .ci/run``
    * - T10
      - Two document folders, and a bare make built only the sequencer's JSON.
      - Low
