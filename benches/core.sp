@@ -3,6 +3,7 @@ core: VBG of the drawn core from 27 C down to -40 C and up to 85 C, EN high, KIC
 .include circuits/nr_analog.sp
 .include circuits/nr_ls.sp
 .include circuits/nr_startup.sp
+.include circuits/nr_prereg.sp
 .include circuits/nr_buffer.sp
 .include circuits/nr_divider.sp
 
@@ -16,28 +17,33 @@ vboost BOOST 0 0
 xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-* started point as the sweeps' first guess; ileg_min_ua shows a sweep that lost it
-.nodeset v(xana.pg)={vdd-1.03} v(xana.pc)={vdd-1.4} v(xana.ng)=1.5 v(xana.vbg)=1.04 v(VREF)=1.22
-.nodeset v(xana.xstart.x)=0.56 v(xana.en_hv)={vdd} v(xana.enb_hv)=0
-
 * the extracted core's devices have no schematic names: its IBUF leg is read in the buffer's bias diode
 .save v(xana.vbg) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
-dc temp 27 -40 -6.7
-let vmax_cold = vecmax(v(xana.vbg))
-let vmin_cold = vecmin(v(xana.vbg))
-let ileg_cold = vecmin(abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]))
-let vbg_27 = v(xana.vbg)[0]
-dc temp 27 85 5.8
-let vmax = max(vecmax(v(xana.vbg)), dc1.vmax_cold)
-let vmin = min(vecmin(v(xana.vbg)), dc1.vmin_cold)
+
+* each point is the operating point that a start-up from zero reaches at that temperature, KICK
+* low: a .dc temp sweep from a guessed point failed to converge with the core on its
+* pre-regulated supply, and a sweep can follow a false branch
+optran 0 0 0 100n 30u 0
+let vout = vector(21)
+let ileg = vector(21)
+let i = 0
+foreach t -40 -33.3 -26.6 -19.9 -13.2 -6.5 0.2 6.9 13.6 20.3 27 32.8 38.6 44.4 50.2 56 61.8 67.6 73.4 79.2 85
+  option temp=$t
+  op
+  let vout[i] = v(xana.vbg)
+  let ileg[i] = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
+  let i = i + 1
+end
+let vmax = vecmax(vout)
+let vmin = vecmin(vout)
 let tc_ppm = (vmax - vmin)/((vmax + vmin)/2)/125*1e6
-let ileg_min_ua = 1e6*min(vecmin(abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])), dc1.ileg_cold)
-let vbg_27c = dc1.vbg_27
+let ileg_min_ua = 1e6*vecmin(ileg)
+let vbg_27 = vout[10]
 echo "tc_ppm = $&tc_ppm"
-echo "vbg_27c_v = $&vbg_27c"
+echo "vbg_27c_v = $&vbg_27"
 echo "vbg_min_v = $&vmin"
 echo "vbg_max_v = $&vmax"
 echo "ileg_min_ua = $&ileg_min_ua"

@@ -35,6 +35,9 @@ foreach bias 0 1
   alterparam iac=0
   reset
 
+  * operating point from a start-up from zero, KICK low, as in the psrr bench; reset clears it
+  optran 0 0 0 100n 30u 0
+
   * leg current of the operating point that the ac runs linearize
   op
   let ileg_ua = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
@@ -48,6 +51,7 @@ foreach bias 0 1
   alterparam vac=0
   alterparam iac=1
   reset
+  optran 0 0 0 100n 30u 0
   ac dec 40 0.1 1g
   set plot_i = $curplot
 

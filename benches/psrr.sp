@@ -20,18 +20,16 @@ xana VDDA VSSA VDDD EN KICK BOOST VREF FB FB nr_analog
 * adc reference load, 10 pF
 xcload VREF VSSA cap_cmim w=81.6u l=81.6u
 
-* started point as the operating point's first guess at the high-supply corner, where the
-* operating point failed without it; at 3.0 and 3.3 V the same guess made it fail instead
-.if (vdd > 3.4)
-.nodeset v(xana.pg)={vdd-1.03} v(xana.pc)={vdd-1.4} v(xana.ng)=1.5 v(xana.vbg)=1.04 v(VREF)=1.22
-.nodeset v(xana.xstart.x)=0.5 v(xana.en_hv)={vdd} v(xana.enb_hv)=0
-.endif
-
 .save v(VREF) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 .save @n.xana.xstart.xmsp.nsg13_hv_pmos[ids] @n.xana.xstart.xmw.nsg13_hv_pmos[ids]
 
 .control
 set num_threads=1
+
+* operating point from a start-up from zero, supplies stepped, KICK low: the macro's own
+* start-up sets the point, so no node hints and no false state; Newton, gmin and source
+* stepping from a guess failed with the core on its pre-regulated supply
+optran 0 0 0 100n 30u 0
 
 * leg current of the operating point that the ac run linearizes
 op

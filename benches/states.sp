@@ -9,8 +9,9 @@ vddd VDDD 0 {vddd}
 xlsen VDDA 0 VDDD VDDD EN_HV ENB_HV nr_ls
 xlskick VDDA 0 VDDD 0 KICK_HV KICKB_HV nr_ls
 xlsboost VDDA 0 VDDD 0 BOOST_HV BOOSTB_HV nr_ls
-xcore VDDA 0 EN_HV ENB_HV NG PG PC VBG IBUF nr_core
-xstart VDDA 0 ENB_HV KICK_HV KICKB_HV NG PG PC nr_startup
+xpre VDDA 0 VQ NG EN_HV ENB_HV nr_prereg
+xcore VQ 0 EN_HV ENB_HV NG PG PC VBG IBUF nr_core
+xstart VQ 0 ENB_HV KICK_HV KICKB_HV NG PG PC nr_startup
 xbuf VDDA 0 VBG FB FB VREF IBUF EN_HV ENB_HV BOOST_HV nr_buffer
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 

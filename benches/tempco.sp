@@ -11,27 +11,32 @@ vboost BOOST 0 0
 xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-* started point as the sweeps' first guess; ileg_min shows a sweep that lost it
-.nodeset v(xana.pg)={vdd-1.03} v(xana.pc)={vdd-1.4} v(xana.ng)=1.5 v(xana.vbg)=1.04 v(VREF)=1.22
-.nodeset v(xana.xstart.x)=0.56 v(xana.en_hv)={vdd} v(xana.enb_hv)=0
-
 .save v(VREF) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
-dc temp 27 -40 -6.7
-let vmax_cold = vecmax(v(VREF))
-let vmin_cold = vecmin(v(VREF))
-let ileg_cold = vecmin(abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]))
-let vref_27 = v(VREF)[0]
-dc temp 27 85 5.8
-let vmax = max(vecmax(v(VREF)), dc1.vmax_cold)
-let vmin = min(vecmin(v(VREF)), dc1.vmin_cold)
+
+* each point is the operating point that a start-up from zero reaches at that temperature, KICK
+* low: a .dc temp sweep from a guessed point failed to converge with the core on its
+* pre-regulated supply, and a sweep can follow a false branch
+optran 0 0 0 100n 30u 0
+let vout = vector(21)
+let ileg = vector(21)
+let i = 0
+foreach t -40 -33.3 -26.6 -19.9 -13.2 -6.5 0.2 6.9 13.6 20.3 27 32.8 38.6 44.4 50.2 56 61.8 67.6 73.4 79.2 85
+  option temp=$t
+  op
+  let vout[i] = v(VREF)
+  let ileg[i] = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
+  let i = i + 1
+end
+let vmax = vecmax(vout)
+let vmin = vecmin(vout)
 let tc_ppm = (vmax - vmin)/((vmax + vmin)/2)/125*1e6
-let ileg_min_ua = 1e6*min(vecmin(abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])), dc1.ileg_cold)
-let vref_27c = dc1.vref_27
+let ileg_min_ua = 1e6*vecmin(ileg)
+let vref_27 = vout[10]
 echo "tc_ppm = $&tc_ppm"
-echo "vref_27c_v = $&vref_27c"
+echo "vref_27c_v = $&vref_27"
 echo "vref_min_v = $&vmin"
 echo "vref_max_v = $&vmax"
 echo "ileg_min_ua = $&ileg_min_ua"

@@ -122,7 +122,7 @@ benches at the corners and crossings. Cases T1 to T11 are its findings.
      - Pull-up gated by NG behind a small switch at X, kill leg eight times the sense leg with an
        nMOS above each bipolar unit, kick gate held low without KICK.
      - rows startup_margin (wake), startup_margin_op (psrr), startup_margin_mc (mc, 30 samples);
-       fault kill_unit_size
+       fault pullup_short
    * - T2
      - The wake run took its final value from its own end, so a creeping VREF passed.
      - High

@@ -1,0 +1,35 @@
+* nr_prereg: quiet supply VQ for the core and the start-up
+.subckt nr_prereg VDDA VSSA VQ NG EN_HV ENB_HV
+
+* bias: half of leg 1 at the same nmos and npn density, so it follows the core's current
+xmb PB NG EB VSSA sg13_hv_nmos w=30u l=20u ng=2
+xqb EB EB VSSA VSSA npn13G2 Nx=16 selft=0
+
+* source: 1 to 12 off the bias, six leg currents against the core's 4.4
+* wide, so 0.29 V across it keeps it saturated at 3.0 V, ss, -40 C
+xmpd PB PB VDDA VDDA sg13_hv_pmos w=20u l=5u ng=1
+xmps VQ PB VDDA VDDA sg13_hv_pmos w=240u l=5u ng=12
+* holds vsg through supply edges
+xcpb PB VDDA cap_cmim w=20u l=20u
+
+* clamp takes the surplus, about 1.6 leg currents
+* pmos, nmos and npn diodes put VQ near NG plus the mirror's vsg, where the pair's drains
+* sit at equal voltage: 2.48 V at tt, 2.71 V at ss -40 C, 2.27 V at ff 85 C
+xmcp M1 M1 VQ VQ sg13_hv_pmos w=32u l=5u ng=2
+xmcn M1 M1 M2 VSSA sg13_hv_nmos w=15u l=5u ng=1
+xqc M2 M2 VSSA VSSA npn13G2 Nx=8 selft=0
+xcq VQ VSSA cap_cmim w=26u l=26u
+
+* start: a strong charge into VQ until the bias runs
+* a weak always-on charge left VQ on the clamp at 1 uA, 2.0 V at tt, below what the
+* start-up's injector needs, and the core stayed off
+xmst VQ G VDDA VDDA sg13_hv_pmos w=1u l=2u
+* copy of the bias, four times the 1.5 uA pull-down, lifts G once the core conducts
+xmr G PB VDDA VDDA sg13_hv_pmos w=80u l=5u ng=4
+xmpl G EN_HV VSSA VSSA sg13_hv_nmos w=0.5u l=100u
+
+* power-down clamps: VQ to ground, so every enable starts from zero
+xmdpb PB EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xmdg G EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xmdq VQ ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+.ends nr_prereg

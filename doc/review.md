@@ -23,7 +23,7 @@ while designing, and CI names the `signoff run` of `.ci/run`.
 | R13 mismatch | mc at tt, 30 samples, row vref_sigma | sigma 5.15 mV over 30 samples (CI) |
 | S1 ramp against a started run | ramp bench's reference run and settle.py's checks | a stuck core fails the bench (tests/test_settle.py) |
 | S2 VDDD up with EN high | port table: EN low until 1 us after VDDD reaches 90 %; benches/seq_por.sp, project row seq_por | ready_early 0 at every corner (CI); with every flop started at Q = 1, EN rising as VDDD reaches 90 % still works at every corner (scratch). The bench leaves out the EN pin's level shifter, see the design notes |
-| T1 start-up margin and X kicked below ground | rows startup_margin (wake), startup_margin_op (psrr), startup_margin_mc (mc); fault kill_unit_size | kill margin 15.2 at tt in wake (sim); 36.1 at ss_cold in psrr (sim); the fault reads 1.90 at tt (sim on a patched copy); X above -1.3 mV at enable (scratch) |
+| T1 start-up margin and X kicked below ground | rows startup_margin (wake), startup_margin_op (psrr), startup_margin_mc (mc); fault pullup_short | kill margin 15.2 at tt in wake (sim); 36.1 at ss_cold in psrr (sim); the fault reads 1.73 at tt in psrr (sim on a patched copy, pull-up 0.6 um long); X above -1.3 mV at enable (scratch) |
 | T2 wake against its own end | wake runs to EN + 25 us; settle.py slope and READY checks with tests | creeping waveforms both ways fail (tests/test_settle.py) |
 | T3 false DC states | loop broken at the mirror gates in scratch; benches/states.sp, row false_states | one crossing at tt, ss_cold, ff_hot, -40 and 85 C (scratch); from VBG = 2.0 V and 0.9 V the macro ends at 1.2237 V at tt, -40 and 85 C (sim) |
 | T4 ff, -40 C, 3.6 V | wake at that crossing (`signoff sim signoff/needref.toml wake --corner ff_hot --at temp=-40`) | runs through: VREF 1.2220 V, within 0.5 % 4.98 us after EN, READY 7.37 us later, kill margin 7.15, peak 1.2458 V (sim, 6.4 min with the machine loaded); not yet a row (pending) |
