@@ -184,4 +184,7 @@ benches at the corners and crossings. Cases T1 to T11 are its findings.
      - PSRR at 1 kHz of 48 to 51 dB, set by the core.
      - Stretch
      - Attempt 1 (cascoded pair) reached 76 to 79 dB but broke the operating points; not committed.
-     - psrr at every corner; pending psrr_core
+       Attempt 2: the core and the start-up run from VQ, a quiet supply made by nr_prereg (a pMOS
+       source set by a copy of the leg current into a diode-stack clamp). Operating points come from
+       a start-up from zero (optran).
+     - row stretch_psrr_1k (psrr at every corner)

@@ -263,3 +263,25 @@ core): peak 1.2399 V at tt, 1.2376 V at ss_cold, 1.2387 V at ff_hot over the fou
 peak 1.2350, 1.2303 and 1.2354 V. Costs: EN to VREF within 0.5 % at tt went from 3.97 to 7.27 us, and
 the VDDA current at tt from 29.99 to 36.20 uA (limit 60). The tempco bench needed node hints for the
 buffer's inner nodes at ss_cold.
+
+## Supply rejection: pre-regulated core supply (PSRR, attempt 2)
+
+The core and the start-up run from VQ, made by nr_prereg: a pMOS source from VDDA delivers six leg
+currents, biased by a copy of half of leg 1 (gate on NG, over npn units) so that it follows the
+core's current at every corner, into a clamp stack of a pMOS, an nMOS and an npn diode. VQ sits near
+NG plus the mirror's gate-source voltage, where xmn1's and xmn2's drains are at equal voltage: 2.48 V
+at tt, 2.71 V at ss, -40 C and 2.27 V at ff, 85 C (scratch runs). Failures on the way, all scratch
+runs: an always-on 1 uA charge into VQ left it on the clamp at 2.0 V at tt with the core off, because
+the start-up's injector could not lift NG at that supply; fix, a strong start device that a copy of
+the bias turns off once the core runs. The first clamp (wide diodes) gave VQ 2.23 V at tt and VREF
+fell 7 mV; the stack was resized. Newton, gmin and source stepping failed at every corner, even with
+hints on all 1119 nodes; fix, operating points from a start-up from zero (`optran`, 30 us, KICK low)
+in psrr, loop, tempco and core. `.dc temp` sweeps still failed (their transient operating point failed
+even where psrr's worked, and `.option rshunt=1e12` did not help); tempco and core take 21 separate
+start-up operating points from -40 to 85 C instead. The kill margin rose from about 15 to about 157,
+because the pull-up now sees VQ minus NG, so the planted kill-size fault read 19.6 and was no longer
+caught; it is replaced by a pull-up drawn 0.6 um long instead of 60 um (tests/faults/pullup_short.patch),
+which reads 1.73 at tt in psrr on a patched copy. Runs (`signoff sim signoff/needref.toml psrr`,
+schematic core): 87.24 dB at tt, 82.81 dB at ss_cold and 86.26 dB at ff_hot at 1 kHz, against 50.2,
+48.2 and 49.2 dB before. Cost: the box TC at tt rose from 6.58 to 10.26 ppm/C (`tempco`), because VQ
+tracks the diode stack over temperature. A third attempt was not needed.
