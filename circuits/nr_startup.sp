@@ -3,14 +3,14 @@
 
 * weak pull-up on X, always on, switched at the X end by a small device
 * a long pull-up gated by ENB_HV took its channel charge from X and kicked X to -0.5 V
-* 0.21 to 0.25 uA over the corners, against 1.8 to 3.3 uA that the kill can sink
+* 12 to 20 nA from VQ at ss_cold and ff_hot (wake runs), against 1.8 to 3.3 uA that the kill can sink
 xmw W1 NG VDDA VDDA sg13_hv_pmos w=0.5u l=60u
 xmwen X ENB_HV W1 VDDA sg13_hv_pmos w=0.5u l=0.5u
 
 * always-on injector: follower into NG, off once X falls below NG plus vth
 * a few uA into NG at ss cold while X is up, enough to start from a ramp
 xminj DI X NG VSSA sg13_hv_nmos w=1u l=4u
-* injector supply: long pmos fully on, 2.5 uA (ss_cold) to 3.2 uA (ff_hot)
+* injector supply: long pmos fully on, a few uA (2.5 to 3.2 uA when it ran from VDDA)
 * unlimited, the injectors put 70 uA into NG at ff_hot with the supply up,
 * and the core's current overshot threefold
 xmli DI VSSA VDDA VDDA sg13_hv_pmos w=1u l=30u

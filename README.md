@@ -15,8 +15,9 @@ sequencer on the 1.2 V logic supply kicks the start-up, boosts the buffer and ra
   (4 MHz)  |    -- BOOST ------> nr_ls ---- BOOST_HV -----------------------+   |
            +--> READY             :                                         v   v
                                   :         nr_core -- VBG (1.04 V) ------> nr_buffer --> VREF
-                                  :                 -- IBUF (3 uA) -------> (gain 1.175)  |
-                                  :                                                 10 pF cap_cmim
+                                  :            ^    -- IBUF (3 uA) -------> (gain 1.175)  |
+                                  :            | VQ (about 2.5 V), also to nr_startup  10 pF cap_cmim
+                                  :  VDDA -> nr_prereg <-- NG (leg current copy)
 ```
 
 The core is an op-amp-free self-biased bandgap: a cascoded pMOS mirror forces equal currents into a
@@ -24,6 +25,12 @@ The core is an op-amp-free self-biased bandgap: a cascoded pMOS mirror forces eq
 VT ln 8 stands across R (16 rppd units), and a third leg drives L R (127 units) over a 32-unit diode.
 Because the kit's SiGe HBT puts the zero-TC point near 1.04 V, a Miller two-stage buffer with a gain
 of 1 + 7/40 from rppd units lifts VBG to VREF.
+
+The core and its start-up run from VQ, a quiet supply made by nr_prereg: a pMOS current source from
+VDDA, biased by a copy of the core's leg current, feeds six leg currents into a clamp of a pMOS, an
+nMOS and an npn diode, which holds VQ near NG plus the mirror's gate-source voltage. VDDA's ripple
+reaches the core only through the source's output resistance; with the core on VDDA, the pair's
+unequal drain voltages let VREF move 2.6 mV per volt of VDDA (doc/design-notes.md).
 
 The start-up injects into NG through a follower whose gate X is pulled up by a weak pMOS. Its sense
 leg copies a tenth of a core leg through a cascode, an nMOS diode and a bipolar unit, and a kill leg
@@ -147,7 +154,7 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 
 | Path | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block; nr_qarray, nr_rarray and nr_divider are written by scripts/gen_arrays.py |
+| circuits/ | one SPICE subcircuit a block (nr_core, nr_prereg, nr_startup, nr_buffer, nr_ls, nr_analog, nr_top); nr_qarray, nr_rarray and nr_divider are written by scripts/gen_arrays.py |
 | rtl/ | nr_seq.sv, the wake-up sequencer |
 | layout/ | nr_core.py, the klayout.db script that draws nr_core |
 | benches/ | ngspice decks, one a row or case |
