@@ -97,40 +97,28 @@ def test_missing_netlist_fails(tmp_path):
     assert code == 1 and not out.exists()
 
 
-def test_garbled_device_line_fails(tmp_path):
-    bad = tmp_path / "bad.ext"
-    bad.write_text((CASES / "small.ext").read_text().replace('"VSSA" 400 34400,972\n', "\n", 1))
-    code, out = run(tmp_path, ext=bad)
-    assert code == 1 and not out.exists()
+def drop_last_line(text):
+    return "\n".join(text.splitlines()[:-1]) + "\n"
 
 
-def test_body_missing_from_ext_fails(tmp_path):
-    short = tmp_path / "short.ext"
-    short.write_text("\n".join((CASES / "small.ext").read_text().splitlines()[:-1]) + "\n")
-    code, out = run(tmp_path, ext=short)
-    assert code == 1 and not out.exists()
+def drop_tie_offs(text):
+    return "\n".join(l for l in text.splitlines() if not l.startswith("Rfloat")) + "\n"
 
 
-def test_end_with_no_resistor_fails(tmp_path):
-    wrong = tmp_path / "wrong.ext"
-    wrong.write_text((CASES / "small.ext").read_text().replace('a_4000_1000#" 0 0 "a_200_400#"',
-                                                               'a_4000_1000#" 0 0 "a_999_400#"'))
-    code, out = run(tmp_path, ext=wrong)
-    assert code == 1 and not out.exists()
-
-
-def test_netlist_without_tied_bodies_fails(tmp_path):
-    plain = tmp_path / "plain.spice"
-    plain.write_text("\n".join(l for l in (CASES / "small.spice").read_text().splitlines()
-                               if not l.startswith("Rfloat")) + "\n")
-    code, out = run(tmp_path, netlist=plain)
-    assert code == 1 and not out.exists()
-
-
-def test_garbled_capacitance_fails(tmp_path):
-    bad = tmp_path / "bad.spice"
-    bad.write_text((CASES / "small.spice").read_text().replace("2e-15", "2x-15", 1))
-    code, out = run(tmp_path, netlist=bad)
+@pytest.mark.parametrize("which, garble", [
+    ("ext", lambda t: t.replace('"VSSA" 400 34400,972\n', "\n", 1)),          # device line cut short
+    ("ext", drop_last_line),                                                    # a body missing
+    ("ext", lambda t: t.replace('a_4000_1000#" 0 0 "a_200_400#"',
+                                'a_4000_1000#" 0 0 "a_999_400#"')),            # end on no resistor
+    ("spice", drop_tie_offs),                                                   # no tied-off bodies
+    ("spice", lambda t: t.replace("2e-15", "2x-15", 1)),                        # capacitance garbled
+])
+def test_garbled_input_fails(tmp_path, which, garble):
+    source = CASES / ("small.ext" if which == "ext" else "small.spice")
+    bad = tmp_path / source.name
+    bad.write_text(garble(source.read_text()))
+    assert bad.read_text() != source.read_text()
+    code, out = run(tmp_path, **({"ext": bad} if which == "ext" else {"netlist": bad}))
     assert code == 1 and not out.exists()
 
 
