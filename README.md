@@ -42,35 +42,42 @@ overshoot when EN rises with the supply already up.
 
 ## Results
 
-Figures from the schematic (the drawn core is signed off alone, see Layout), from the CI run of
-2026-12-25 on a clean clone, except where a row names a `signoff sim` run. Rows marked (sim) are
-from `signoff sim` runs of 2026-12-25 on the resized buffer and the limited start-up injectors.
+Figures from the CI run of 2026-12-25 on a clean clone of commit c26c380 (`.ci/run`, 16 min). Every
+row runs the whole macro with the drawn core's extracted netlist (capacitance only, see Layout) and
+the other blocks as schematics; signoff's row lines say "met on the schematic" for such runs.
 signoff/pending lists every row and part that is not met or not built.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.2247 V | 1.2273 V | 1.2201 V |
-| Active VDDA current (sim) | at most 60 uA at tt | 36.20 uA | 25.39 uA (not judged) | 48.08 uA (not judged) |
-| EN to VREF within 0.5 % (sim) | at most 20 us | 7.27 us | 6.61 us | 6.01 us |
+| VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.2215 V | 1.2260 V | 1.2151 V |
+| Active VDDA current | at most 60 uA at tt | 43.98 uA | | |
+| EN to VREF within 0.5 % | at most 20 us | 6.88 us | 8.16 us | 7.87 us |
 | EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us |
-| READY after VREF settles (sim) | at least 0 us | 5.08 us | 5.74 us | 6.34 us |
-| Box TC, -40 to 85 C (sim) | at most 60 ppm/C (30 at tt, stretch) | 6.57 ppm/C | 19.28 ppm/C | 13.96 ppm/C |
-| VREF sigma, 30 mismatch samples (sim) | at most 10 mV | 5.89 mV | | |
-| 100 mV supply step (sim) | at most 5 mV | 2.40 mV | | 2.46 mV |
-| Power-down VDDA current (sim) | at most 100 nA at ff_hot | | | 2.48 nA |
-| Supply ramp, 3.0 V to VREF within 0.5 % (sim) | at most 20 us | 6.59 us | 9.57 us (worst, 1 us ramp) | 6.45 us |
-| Buffer phase margin, normal / boost (sim) | at least 60 deg | 88.6 / 108.2 deg | 89.2 / 109.8 deg | 86.7 / 104.5 deg |
-| PSRR at 1 kHz (stretch, sim) | at least 50 dB | 50.2 dB | 47.4 dB | 48.6 dB |
-| Start-up kill margin after wake (own row) | at least 4 | 15.2 | 36.2 | 10.9 |
-| Start-up kill margin, 30 mismatch samples (own row, sim) | at least 4 | 14.8 (least) | | |
-| Highest VREF after EN (own row, sim) | at most 1.30 V | 1.235 V | 1.230 V | 1.235 V |
-| Highest VREF on supply ramps and their started runs (own row, sim) | at most 1.30 V | 1.240 V | 1.238 V (1 ms ramp) | 1.239 V |
-| Level shifter outputs low after VDDD is lost (own row) | within 1 us | 0 us | 0.09 us | 0 us |
+| READY after VREF settles | at least 0 us | 5.47 us | 4.19 us | 4.48 us |
+| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 10.25 ppm/C | 14.03 ppm/C | 18.87 ppm/C |
+| VREF sigma, 30 mismatch samples | at most 10 mV | 4.67 mV | | |
+| 100 mV supply step | at most 5 mV | 0.215 mV | 0.240 mV | 0.226 mV |
+| Power-down VDDA current | at most 100 nA at ff_hot | | | 4.36 nA |
+| Supply ramp, 3.0 V to VREF within 0.5 % (1 us ramp; slower ramps are faster) | at most 20 us | 9.82 us | 12.75 us | 10.68 us |
+| Buffer phase margin, normal / boost | at least 60 deg | 88.6 / 108.1 deg | 89.2 / 109.7 deg | 86.6 / 104.4 deg |
+| PSRR at 1 kHz (stretch) | at least 50 dB | 87.06 dB | 82.55 dB | 85.55 dB |
+| Start-up kill margin after wake (own row) | at least 4 | 157.2 | 149.5 | 163.5 |
+| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | 120.3 (least) | | |
+| VREF after starting from the false states, -40 and 85 C (own row) | 1.15 to 1.30 V | 1.2201 to 1.2210 V | 1.2260 to 1.2279 V | 1.2151 to 1.2179 V |
+| VREF after wake at ff, 3.6 V, -40 C (own row) | 1.15 to 1.30 V | | | 1.2179 V |
+| Highest VREF after EN (own row) | at most 1.30 V | 1.2244 V | 1.2285 V | 1.2151 V |
+| Highest VREF on supply ramps, four ramp times (own row) | at most 1.30 V | 1.2248 V | 1.2286 V | 1.2153 V |
+| Level shifter outputs low after VDDD is lost, falls of 1 us to 1 ms (own row) | within 1 us | 0 us | 0 us | 0 us |
 
-PSRR figures are from `signoff sim signoff/needref.toml psrr` runs; the CI run that made the other
-figures stopped on the PSRR operating point at ss_cold, which the committed node hints mend. The
-stretch PSRR row is missed at ss_cold and ff_hot; a run with the buffer on a clean supply shows that
-the core sets it (doc/design-notes.md).
+The extracted core alone (`signoff run signoff/nr_core.toml`, same CI run): VBG's box TC over -40 to
+85 C is 9.43 ppm/C at tt, 14.68 at ss_cold and 17.66 at ff_hot (row core_tempco, limit 60), with
+VBG at 27 C of 1.0398, 1.0453 and 1.0363 V.
+
+The benches tempco, loop, psrr and core take their operating points from a start-up from zero
+(ngspice's transient operating point, `optran`), because Newton, gmin and source stepping fail on
+the macro with its pre-regulated supply; signoff notes this for each of them, and each prints the
+core's leg current beside its figures. The whole-macro box TC is taken from 21 such points from -40
+to 85 C.
 
 ## Layout
 
@@ -85,16 +92,15 @@ between two columns.
 
 `signoff run signoff/nr_core.toml` checks the drawn core alone. It runs the kit's DRC deck, LVS
 against circuits/nr_core.sp, a capacitance extraction, and the row core_tempco on the extracted core
-with the schematic start-up and buffer, EN, KICK and BOOST as static levels (benches/core.sp). Its run on 2026-12-25 ended
-in SIGNOFF PASS, with the lock not compared (no ../shared/lock where it ran). Row core_tempco at all three corners
-is from `signoff sim signoff/nr_core.toml core --corner CORNER` runs of the present bench. The planted fault
-tests/faults/layout_track_short.patch was caught by LVS. Figures, all from the extracted layout:
+with the schematic pre-regulator, level shifters, start-up and buffer (benches/core.sp). In the CI
+run of 2026-12-25 it ended in SIGNOFF PASS, and the planted fault tests/faults/layout_track_short.patch
+was caught by LVS. Figures, all from the extracted layout:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VBG box TC, -40 to 85 C (row core_tempco; the specification's limit is 60) | 6.65 ppm/C | 20.14 ppm/C | 12.88 ppm/C |
-| VBG at 27 C | 1.0425 V | 1.0468 V | 1.0402 V |
-| Least leg current over the sweep (IBUF leg) | 2.36 uA | 2.15 uA | 2.62 uA |
+| VBG box TC, -40 to 85 C (row core_tempco; the specification's limit is 60) | 9.43 ppm/C | 14.68 ppm/C | 17.66 ppm/C |
+| VBG at 27 C | 1.0398 V | 1.0453 V | 1.0363 V |
+| Least leg current over the 21 points (IBUF leg) | 2.35 uA | 2.14 uA | 2.60 uA |
 
 `make rules` measures two of the kit's rules on the same GDS with the project's own script
 (scripts/layout_rules.py): every N+ area outside a well lies within 20 um of a substrate tie (LU.b,

@@ -285,3 +285,12 @@ which reads 1.73 at tt in psrr on a patched copy. Runs (`signoff sim signoff/nee
 schematic core): 87.24 dB at tt, 82.81 dB at ss_cold and 86.26 dB at ff_hot at 1 kHz, against 50.2,
 48.2 and 49.2 dB before. Cost: the box TC at tt rose from 6.58 to 10.26 ppm/C (`tempco`), because VQ
 tracks the diode stack over temperature. A third attempt was not needed.
+
+## CI time: the sparse solver's factorization at tt
+
+The CI run of 2026-12-25 (commit c26c380) took 16 min on 8 cores and 82.6 min of CPU, over the 60 min
+asked; its wake run at tt took 570 s against 273 s at ff_hot with the same 13,800 time points. A rerun
+of that deck with ngspice's `rusage` (scratch): 439 s at tt, of which the matrix factorization took
+232 s, against 27 s at ff_hot (45,300 Newton iterations at both); Sparse 1.3 kept re-pivoting at tt.
+The same deck with `.option klu` took 168 s with the same time points and iterations (factorization
+13.5 s). Both configurations now run with KLU.

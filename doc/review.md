@@ -23,14 +23,14 @@ while designing, and CI names the `signoff run` of `.ci/run`.
 | R13 mismatch | mc at tt, 30 samples, row vref_sigma | sigma 5.15 mV over 30 samples (CI) |
 | S1 ramp against a started run | ramp bench's reference run and settle.py's checks | a stuck core fails the bench (tests/test_settle.py) |
 | S2 VDDD up with EN high | port table: EN low until 1 us after VDDD reaches 90 %; benches/seq_por.sp, project row seq_por | ready_early 0 at every corner (CI); with every flop started at Q = 1, EN rising as VDDD reaches 90 % still works at every corner (scratch). The bench leaves out the EN pin's level shifter, see the design notes |
-| T1 start-up margin and X kicked below ground | rows startup_margin (wake), startup_margin_op (psrr), startup_margin_mc (mc); fault pullup_short | kill margin 15.2 at tt in wake (sim); 36.1 at ss_cold in psrr (sim); the fault reads 1.73 at tt in psrr (sim on a patched copy, pull-up 0.6 um long); X above -1.3 mV at enable (scratch) |
+| T1 start-up margin and X kicked below ground | rows startup_margin (wake), startup_margin_op (psrr), startup_margin_mc (mc); fault pullup_short | kill margin 149.5 to 163.5 in wake and psrr at the three corners, least 120.3 over 30 mismatch samples (CI of 2026-12-25); the fault reads 1.73 at tt in psrr (sim on a patched copy, pull-up 0.6 um long); X above -1.3 mV at enable (scratch, before the pre-regulator) |
 | T2 wake against its own end | wake runs to EN + 25 us; settle.py slope and READY checks with tests | creeping waveforms both ways fail (tests/test_settle.py) |
-| T3 false DC states | loop broken at the mirror gates in scratch; benches/states.sp, row false_states | one crossing at tt, ss_cold, ff_hot, -40 and 85 C (scratch); from VBG = 2.0 V and 0.9 V the macro ends at 1.2237 V at tt, -40 and 85 C (sim) |
-| T4 ff, -40 C, 3.6 V | wake at that crossing (`signoff sim signoff/needref.toml wake --corner ff_hot --at temp=-40`) | runs through: VREF 1.2220 V, within 0.5 % 4.98 us after EN, READY 7.37 us later, kill margin 7.15, peak 1.2458 V (sim, 6.4 min with the machine loaded); not yet a row (pending) |
+| T3 false DC states | loop broken at the mirror gates in scratch; benches/states.sp (state held through 1 S while the supplies ramp, let go at 2 us), row false_states | one crossing at tt, ss_cold, ff_hot, -40 and 85 C (scratch, before the pre-regulator); from VBG = 2.0 V and 0.9 V the macro ends at 1.2151 to 1.2279 V at every corner, -40 and 85 C (CI), and at every crossing (doc/crossings.md) |
+| T4 ff, -40 C, 3.6 V | row vref_ff_cold (wake at ff_hot, temp = -40) | VREF 1.2179 V (CI); wake at ff_cold_hi also in the crossings |
 | T5 EN moving | EN and CLK wire loads, four-segment edges; seq_por with the EN shifter; benches/en_pulse.sp | seq_por ready_early 0 at every corner (CI); EN pulse: READY low while EN is low and 12.30 us after EN returns, at tt, ss_cold and ff_hot (scratch configuration, outside CI) |
-| T6 VREF overshoot | rows vref_peak_wake, vref_peak_ramp | wake peak 1.2275 V at tt (sim); ramp 1 us at ss_cold 1.348 V, not mended (pending) |
-| T7 VDDD lost with EN high | nr_ls VDDD-loss reset; rows ls_vddd_loss, ls_vddd_loss_time, ls_vddd_loss_current | outputs low within 0.09 us of VDDD reaching 0 at every corner for 1 and 100 us falls (sim); a 1 ms fall at ff, 85 C not covered (pending) |
+| T6 VREF overshoot | current-limited injectors, 240 um2 input pair, 16 uA output stage; rows vref_peak_wake, vref_peak_ramp | highest VREF 1.2285 V after EN and 1.2286 V on the ramps, both at ss_cold (CI) |
+| T7 VDDD lost with EN high | nr_ls VDDD-loss reset with DC paths on REF and M; rows ls_vddd_loss, ls_vddd_loss_time, ls_vddd_loss_current | outputs low before VDDD reaches 0 at every corner for 1 us, 100 us and 1 ms falls, at most 0.87 nA after (CI) |
 | T8 wire loads and comments | nr_analog, nr_top, nr_startup | as built |
-| T9 CI time | no step limit, clock stops after READY | wake at tt 198 s with the machine loaded (sim); the extracted core is not in the rows (pending) |
+| T9 CI time | clock stops after READY; the extracted core's rppd bodies on their resistors' ends (scripts/pex_rbody.py) | whole CI 16 min on 8 cores, 82.6 min of CPU (`time .ci/run`, 2026-12-25): over the 60 min asked; see signoff/pending ci_cpu |
 | T10 document folders, bare make | doc/ only; .DEFAULT_GOAL := build | as built |
-| T11 PSRR | psrr at every corner; attempt 1 in the design notes | not met at ss_cold (48.2 dB, sim); pending psrr_core |
+| T11 PSRR | nr_prereg feeds the core and start-up from a quiet supply (attempt 2; attempt 1 in the design notes) | 87.06, 82.55 and 85.55 dB at 1 kHz at tt, ss_cold and ff_hot (CI) |
