@@ -173,7 +173,8 @@ benches at the corners and crossings. Cases T1 to T11 are its findings.
      - Medium
      - The clock stops after READY. The extracted core's rppd bodies, left by Magic on nodes tied off
        through 1e15 Ohm, made the wake run five times slower; the rows' netlist gives each body's
-       capacitance to its resistor's ends and leaves out the dummies (scripts/pex_rbody.py).
+       capacitance to its resistor's ends and leaves out the dummies (scripts/pex_rbody.py). The
+       sparse solver's factorization took half of the wake run at tt; every run uses KLU.
      - the CI log's time per run and ``time .ci/run``
    * - T10
      - Two document folders, and a bare make built only the sequencer's JSON.

@@ -37,12 +37,14 @@ leg copies a tenth of a core leg through a cascode, an nMOS diode and a bipolar 
 eight times wider pulls X down to about one VBE once the legs conduct, so no device sits in
 saturation and the injectors carry no current after start. The pull-up's gate is NG: strong while
 the core is off, weak once it runs. KICK adds a second injector whose gate follows X only while KICK
-is high. Each injector draws from its own long pMOS of about 3 uA, so the core's current does not
+is high. Each injector draws from its own long pMOS of a few uA, so the core's current does not
 overshoot when EN rises with the supply already up.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit c26c380 (`.ci/run`, 16 min). Every
+Figures from the CI run of 2026-12-25 on a clean clone of commit a019678 (`.ci/run`, 10.6 min on 8
+cores, 50.7 min of CPU); an earlier run of c26c380 with ngspice's sparse solver gave the same figures
+to four digits. Every
 row runs the whole macro with the drawn core's extracted netlist (capacitance only, see Layout) and
 the other blocks as schematics; signoff's row lines say "met on the schematic" for such runs.
 signoff/pending lists every row and part that is not met or not built.
@@ -142,7 +144,7 @@ while EN is high, READY stays high although VREF is not valid; the user must dro
 
 ## Use
 
-Two commands do everything. They need ngspice 45, Yosys, KLayout, Python 3 with numpy, scipy, pytest
+Two commands do everything. They need ngspice 45, Yosys, KLayout, Magic, Python 3 with numpy, scipy, pytest
 and klayout (requirements.txt), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
 sign-off tool, which is required and is not part of this repository.
 

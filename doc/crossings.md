@@ -6,7 +6,8 @@ of the specification's ranges; the level shifters also run at sf and fs. Each bl
 was run once at each of them, outside CI, by `make crossings` on 2026-12-25, on the circuits of
 commit c26c380 (pre-regulated core supply, resized buffer, current-limited start-up injectors,
 level shifters with DC paths on REF and M); seq_por and ls_cross ran before the pre-regulator was
-merged, and hold neither it nor the core. All 33 runs ended and met their rows.
+merged, and hold neither it nor the core. The runs used ngspice's sparse solver, before KLU was set
+for every simulation. All 33 runs ended and met their rows.
 
 | Crossing | MOS | VDDA | Temperature | res, cap, hbt | VDDD |
 |---|---|---|---|---|---|

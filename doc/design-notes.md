@@ -293,4 +293,5 @@ asked; its wake run at tt took 570 s against 273 s at ff_hot with the same 13,80
 of that deck with ngspice's `rusage` (scratch): 439 s at tt, of which the matrix factorization took
 232 s, against 27 s at ff_hot (45,300 Newton iterations at both); Sparse 1.3 kept re-pivoting at tt.
 The same deck with `.option klu` took 168 s with the same time points and iterations (factorization
-13.5 s). Both configurations now run with KLU.
+13.5 s). Both configurations now run with KLU. The next CI run (commit a019678) took 10.6 min on 8
+cores and 50.7 min of CPU, wake at tt 184 s, with every figure as before to four digits.
