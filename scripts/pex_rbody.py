@@ -45,7 +45,7 @@ def value(text):
     return number * UNIT.get(match.group(2), 1.0)
 
 
-EXT_DEVICE = re.compile(r'^device\s+rsubckt\s+rppd\s+(-?\d+)\s+(-?\d+)\s')
+EXT_DEVICE = re.compile(r'^device\s+rsubckt\s+rppd\s')
 EXT_UNIT_UM = 0.005
 
 
@@ -142,16 +142,8 @@ def match_bodies(floats, resistors, ext_bodies):
     return owner
 
 
-def set_params(line, settings):
-    """Set NAME=VALUE on a device line whose model has settings; others unchanged."""
-    fields = line.split()
-    nodes = [f for f in fields[1:] if "=" not in f]
-    if not nodes:
-        return line
-    model = nodes[-1].lower()
-    wanted = settings.get(model)
-    if not wanted:
-        return line
+def set_params(fields, wanted):
+    """The device line with each NAME=VALUE of wanted set."""
     kept = [f for f in fields if "=" not in f or f.split("=", 1)[0].lower() not in wanted]
     return " ".join(kept + [f"{name}={value}" for name, value in wanted.items()])
 
@@ -207,11 +199,11 @@ def split_bodies(text, cell, ext_bodies, settings=None):
     moved = {}
     dropped = 0.0
     total_in = sum(c[4] for c in caps)
-    replace = {}
+    replaced = set()
     for index, name, a, b, cap in caps:
         if a not in floats and b not in floats:
             continue
-        replace[index] = []
+        replaced.add(index)
         for na, wa in ends(a):
             for nb, wb in ends(b):
                 part = cap * wa * wb
@@ -224,9 +216,7 @@ def split_bodies(text, cell, ext_bodies, settings=None):
     out = lines[:start + 1]
     shorted = collections.Counter()
     for index, line in enumerate(body):
-        if FLOAT.match(line):
-            continue
-        if index in replace:
+        if index in replaced or FLOAT.match(line):
             continue
         fields = line.split()
         if fields and fields[0][0] in "Xx":
@@ -236,7 +226,9 @@ def split_bodies(text, cell, ext_bodies, settings=None):
             if len(set(nodes[:-1])) == 1:
                 shorted[nodes[-1]] += 1
                 continue
-            line = set_params(line, settings or {})
+            wanted = (settings or {}).get(nodes[-1].lower())
+            if wanted:
+                line = set_params(fields, wanted)
         out.append(line)
     for number, ((a, b), cap) in enumerate(sorted(moved.items())):
         out.append(f"Cbody{number} {a} {b} {cap:.6g}")
@@ -245,7 +237,6 @@ def split_bodies(text, cell, ext_bodies, settings=None):
     summary = {
         "bodies": len(floats),
         "dummy_bodies": sum(1 for a, b in owner.values() if a == b),
-        "capacitors_in": len(caps),
         "capacitance_in_f": total_in,
         "capacitance_out_f": total_out,
         "dropped_f": dropped,
