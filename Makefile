@@ -10,10 +10,11 @@ include mk/layout.mk
 include mk/rules.mk
 include mk/pex.mk
 include mk/crossings.mk
+include mk/model.mk
 
 .PHONY: build arrays wake test check clean
 
-build: arrays seq layout pex
+build: arrays seq layout pex model
 
 # the unit arrays are committed; rebuilding them must not change them
 arrays:

@@ -1,0 +1,59 @@
+model block runs: nr_analog, EN high, KICK low: ac from VDDA, VREF at the supply's ends, VREF every 5 C
+* run by scripts/model_bench.py in its run folder, beside the signoff header and cell netlist
+.include header.spice
+.include cells.spice
+.include nr_analog.sp
+
+vdda VDDA 0 dc {vdd} ac 1
+vddd VDDD 0 {vddd}
+
+* logic through 1 kohm: en high, kick and boost low
+ven en_src 0 {vddd}
+ren en_src EN 1k
+vkick kick_src 0 0
+rkick kick_src KICK 1k
+vboost boost_src 0 0
+rboost boost_src BOOST 1k
+
+* fb and inn joined, as in nr_top
+xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
+
+* adc reference load, 10 pF
+xcload VREF 0 cap_cmim w=81.6u l=81.6u
+
+.save v(VREF) v(VDDA) i(vdda) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* every operating point is the one a start-up from zero reaches, KICK low (as benches/tempco.sp);
+* each line "blk KIND ..." is read by scripts/model_bench.py
+optran 0 0 0 100n 30u 0
+
+* at the corner's temperature and supply: the point, the ac run, then the supply's ends
+op
+set vdd0 = "$&v(VDDA)"
+let ileg = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
+let idda = abs(i(vdda))
+echo "blk op $vdd0 $&v(VREF) $&ileg $&idda"
+ac dec 20 1 10meg
+wrdata block_ac.dat v(VREF)
+foreach vs 3.0 3.6
+  alter vdda dc = $vs
+  op
+  let ileg = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
+  echo "blk vdd $vs $&v(VREF) $&ileg"
+end
+alter vdda dc = $vdd0
+
+* every 5 C, at the corner's supply
+foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
+  option temp=$t
+  op
+  let ileg = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
+  echo "blk temp $t $&v(VREF) $&ileg"
+end
+.endc
+.end

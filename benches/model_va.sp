@@ -1,0 +1,28 @@
+model runs: the compiled Verilog-A model, EN high: VREF every 5 C, at the supply's ends, ac from VDDA
+* run by scripts/model_bench.py in its run folder; model_card.spice holds the fitted .model line,
+* the corner's .temp and .param vdd
+.include model_card.spice
+
+vdda VDDA 0 dc {vdd} ac 1
+ven EN 0 {vddd}
+n1 VDDA 0 EN VREF nrmodel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+set vdd0 = "$&v(VDDA)"
+echo "mdl op $vdd0 $&v(VREF) $&i(vdda)"
+foreach vs 3.0 3.6
+  alter vdda dc = $vs
+  op
+  echo "mdl vdd $vs $&v(VREF)"
+end
+alter vdda dc = $vdd0
+ac dec 20 1 10meg
+wrdata model_ac.dat v(VREF)
+dc temp -40 85 5
+wrdata model_temp.dat v(VREF)
+.endc
+.end

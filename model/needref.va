@@ -1,0 +1,79 @@
+// NeedRef behavioural model: VREF against temperature and VDDA, the supply path with the poles and
+// zeros of the psrr run, and wake-up from EN as one time constant. Continuous time only: OpenVAF
+// compiles cross, timer, transition, idtmod and absdelay wrongly, so none is used.
+//
+//   VREF = x * ( VS(T) + VSUP )
+//   VS(T) = v0 + a1 (T - T0) - a2 (T ln(T/T0) - (T - T0))          T in kelvin
+//   VSUP  = k0 * H(s) * (VDDA - vdd0)
+//   H(s)  = (1 + s/wz) / (1 + s/wp3) * (1 + s/(qz wz2) + s^2/wz2^2) / (1 + s/(qp wp2) + s^2/wp2^2)
+//   tau_wake dx/dt = en - x,   en = 1 above ven_th on EN, else 0
+//   I(VDDA) = x * idda
+//
+// Every parameter but the EN threshold is written by model/fit.py from block runs at one corner.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module needref(VDDA, VSSA, EN, VREF);
+    inout VDDA, VSSA, EN, VREF;
+    electrical VDDA, VSSA, EN, VREF;
+    electrical xw, z1, p1, p2;
+
+    // operating point at which the fit was made
+    parameter real vdd0 = 3.3 from (0:inf);
+    parameter real t0 = 27.0 from (-273.15:inf);
+    // VREF against temperature
+    parameter real v0 = 1.2215;
+    parameter real a1 = 0.0;
+    parameter real a2 = 0.0;
+    // supply path: low-frequency gain, real zero and pole, complex zero and pole pairs (Hz)
+    parameter real k0 = 0.0;
+    parameter real fz = 1e3 from (0:inf);
+    parameter real fp3 = 1e8 from (0:inf);
+    parameter real fz2 = 1e6 from (0:inf);
+    parameter real qz = 1.0 from (0:inf);
+    parameter real fp2 = 1e5 from (0:inf);
+    parameter real qp = 0.7 from (0:inf);
+    // wake-up and supply current
+    parameter real tau_wake = 1e-6 from (0:inf);
+    parameter real idda = 0.0 from [0:inf);
+    // EN is a 1.2 V logic input
+    parameter real ven_th = 0.6;
+    parameter real ven_w = 0.02 from (0:inf);
+
+    real tk, tk0, vs, u, en, wz, wp3, wz2, wp2, x, y1, d1, vsup;
+
+    analog begin
+        tk = $temperature;
+        tk0 = t0 + `P_CELSIUS0;
+        vs = v0 + a1 * (tk - tk0) - a2 * (tk * ln(tk / tk0) - (tk - tk0));
+
+        wz = `M_TWO_PI * fz;
+        wp3 = `M_TWO_PI * fp3;
+        wz2 = `M_TWO_PI * fz2;
+        wp2 = `M_TWO_PI * fp2;
+
+        // real zero over real pole: z1 = u / (1 + s/wp3), y1 = (1 + s/wz) z1
+        u = V(VDDA, VSSA) - vdd0;
+        I(z1) <+ V(z1) - u;
+        I(z1) <+ ddt(V(z1)) / wp3;
+        y1 = V(z1) + ddt(V(z1)) / wz;
+
+        // complex pair: p1 is the state, p2 its derivative over wp2
+        //   p1 + s p1/(qp wp2) + s^2 p1/wp2^2 = y1
+        I(p1) <+ ddt(V(p1)) / wp2 - V(p2);
+        I(p2) <+ ddt(V(p2)) / wp2 + V(p2) / qp + V(p1) - y1;
+        // numerator (1 + s/(qz wz2) + s^2/wz2^2) p1, with s p1 = wp2 p2 and s^2 p1 from the line above
+        d1 = wp2 * wp2 * (y1 - V(p1) - V(p2) / qp);
+        vsup = k0 * (V(p1) + wp2 * V(p2) / (qz * wz2) + d1 / (wz2 * wz2));
+
+        // wake-up: one time constant toward EN's level
+        en = 0.5 * (1 + tanh((V(EN, VSSA) - ven_th) / ven_w));
+        I(xw) <+ V(xw) - en;
+        I(xw) <+ tau_wake * ddt(V(xw));
+        x = V(xw);
+
+        V(VREF, VSSA) <+ x * (vs + vsup);
+        I(VDDA, VSSA) <+ x * idda;
+    end
+endmodule

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""The model bench: block runs of nr_analog at one corner, the fit of model/needref.va, and the
+compiled model run beside the transistors.
+
+Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER,
+SIGNOFF_TEMP, SIGNOFF_VDD, SIGNOFF_VDDD). Prints figures as "name = value"; each simulation's
+log stays in the run folder. Exits non-zero, printing no figure, when a run or a fit fails.
+"""
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import fit  # noqa: E402
+
+TEMPS_C = np.arange(-40, 86, 5, dtype=float)
+SUPPLY_ENDS = (3.0, 3.6)
+# one ngspice run may take this long before the bench fails
+RUN_TIMEOUT_S = 1200
+
+
+class BenchError(Exception):
+    pass
+
+
+def run_ngspice(deck, folder, log):
+    with open(os.path.join(folder, log), "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT_S)
+        except subprocess.TimeoutExpired as error:
+            raise BenchError(f"{deck}: no end after {RUN_TIMEOUT_S} s") from error
+    with open(os.path.join(folder, log)) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exit status {result.returncode} (see {log})")
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "simulation interrupted" in low or "timestep too small" in low:
+            raise BenchError(f"{deck}: {line.strip()} (see {log})")
+    return text
+
+
+def tagged_lines(text, tag):
+    """Rows of numbers after 'TAG KIND' on echo lines, by kind."""
+    rows = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != tag:
+            continue
+        try:
+            values = [float(value) for value in parts[2:]]
+        except ValueError as error:
+            raise BenchError(f"unparsed line: {line.strip()}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"a value is not finite: {line.strip()}")
+        rows.setdefault(parts[1], []).append(values)
+    return rows
+
+
+def read_table(path, columns):
+    """A wrdata table written with wr_singlescale and wr_vecnames: first column and the next ones."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from error
+    if len(header) != columns or not rows or any(len(row) != columns for row in rows):
+        raise BenchError(f"{path}: expected {columns} columns in every row")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from error
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: a value is not finite")
+    return table
+
+
+def block_runs(folder):
+    """Transistor runs: operating points, supply ends, every 5 C, ac and wake."""
+    text = run_ngspice("model_block.sp", folder, "block.log")
+    rows = tagged_lines(text, "blk")
+    op = rows.get("op", [])
+    if len(op) != 1 or len(op[0]) != 4:
+        raise BenchError("block run: no single operating point line")
+    vdd = rows.get("vdd", [])
+    temp = rows.get("temp", [])
+    if [row[0] for row in vdd] != list(SUPPLY_ENDS) or any(len(row) != 3 for row in vdd):
+        raise BenchError("block run: the supply ends are missing")
+    if len(temp) != len(TEMPS_C) or any(len(row) != 3 for row in temp) \
+            or not np.allclose([row[0] for row in temp], TEMPS_C):
+        raise BenchError("block run: the temperature points are missing")
+    ac = read_table(os.path.join(folder, "block_ac.dat"), 3)
+    run_ngspice("model_wake.sp", folder, "wake.log")
+    wake = read_table(os.path.join(folder, "block_wake.dat"), 3)
+    return {
+        "vdd0": op[0][0], "vref0": op[0][1], "ileg0": op[0][2], "idda0": op[0][3],
+        "vdd": np.array(vdd), "temp": np.array(temp),
+        "freq": ac[:, 0], "h": ac[:, 1] + 1j * ac[:, 2],
+        "time": wake[:, 0], "vref": wake[:, 1], "en": wake[:, 2],
+    }
+
+
+def fit_all(block, vddd, corner):
+    params = {"vdd0": block["vdd0"]}
+    params.update(fit.fit_temperature(block["temp"][:, 0], block["temp"][:, 1]))
+    supply, supply_err_db = fit.fit_supply(block["freq"], block["h"])
+    params.update(supply)
+    wake, t_vref, t_en, final = fit.fit_wake(block["time"], block["vref"], block["en"], 0.5 * vddd)
+    params.update(wake)
+    params["idda"] = block["idda0"]
+    extra = {"supply_fit_db": supply_err_db, "t_vref": t_vref, "t_en": t_en, "wake_final": final}
+    return params, extra
+
+
+def write_card(folder, params, corner_temp, vdd, vddd):
+    with open(os.path.join(folder, "model_card.spice"), "w") as handle:
+        handle.write("* the fitted model at this corner, written by scripts/model_bench.py\n")
+        handle.write(f".temp {corner_temp:g}\n.param vdd={vdd:g}\n.param vddd={vddd:g}\n")
+        handle.write(fit.model_card(params))
+
+
+def model_runs(folder):
+    text = run_ngspice("model_va.sp", folder, "model.log")
+    rows = tagged_lines(text, "mdl")
+    op = rows.get("op", [])
+    vdd = rows.get("vdd", [])
+    if len(op) != 1 or [row[0] for row in vdd] != list(SUPPLY_ENDS):
+        raise BenchError("model run: operating point or supply ends missing")
+    temp = read_table(os.path.join(folder, "model_temp.dat"), 2)
+    if len(temp) != len(TEMPS_C) or not np.allclose(temp[:, 0], TEMPS_C):
+        raise BenchError("model run: the temperature sweep is not -40 to 85 C by 5 C")
+    ac = read_table(os.path.join(folder, "model_ac.dat"), 3)
+    run_ngspice("model_va_wake.sp", folder, "model_wake.log")
+    wake = read_table(os.path.join(folder, "model_wake.dat"), 3)
+    return {
+        "vref0": op[0][1], "vdd": np.array(vdd), "temp": temp[:, 1],
+        "freq": ac[:, 0], "h": ac[:, 1] + 1j * ac[:, 2],
+        "time": wake[:, 0], "vref": wake[:, 1], "en": wake[:, 2],
+    }
+
+
+def compare(block, model, params, extra, vddd):
+    """Figures of the model against the transistors."""
+    if len(model["freq"]) != len(block["freq"]) or not np.allclose(model["freq"], block["freq"]):
+        raise BenchError("the model's ac points differ from the transistors'")
+    figures = {}
+    figures["vref_err_mv"] = 1e3 * float(np.max(np.abs(model["temp"] - block["temp"][:, 1])))
+    figures["vdd_err_mv"] = 1e3 * float(np.max(np.abs(model["vdd"][:, 1] - block["vdd"][:, 1])))
+    figures["vref_v"] = model["vref0"]
+    figures["tc_ppm"] = fit.box_tc_ppm(model["temp"], 125.0)
+    figures["psrr_1k_db"] = fit.psrr_db(model["freq"], model["h"], 1e3)
+    figures["psrr_1k_err_db"] = figures["psrr_1k_db"] - fit.psrr_db(block["freq"], block["h"], 1e3)
+    band = model["freq"] <= 1e6
+    gain_err = 20 * np.log10(np.abs(model["h"][band]) / np.abs(block["h"][band]))
+    figures["psrr_err_1m_db"] = float(np.max(np.abs(gain_err)))
+    t_en = fit.edge_time(model["time"], model["en"], 0.5 * vddd)
+    t_model, _ = fit.settle_time(model["time"], model["vref"], t_en)
+    figures["t_vref_us"] = 1e6 * t_model
+    figures["t_vref_err_us"] = 1e6 * (t_model - extra["t_vref"])
+    figures["tau_wake_us"] = 1e6 * params["tau_wake"]
+    # the wake waveform against the transistors' on the transistors' time points
+    resampled = np.interp(block["time"], model["time"], model["vref"])
+    after = block["time"] >= extra["t_en"]
+    figures["wake_rms_mv"] = 1e3 * float(np.sqrt(np.mean((resampled[after] - block["vref"][after]) ** 2)))
+    figures["ileg_min_ua"] = 1e6 * float(min(block["temp"][:, 2].min(), block["vdd"][:, 2].min(),
+                                             block["ileg0"]))
+    return figures
+
+
+def committed_drift(params, corner):
+    """tau_wake of this fit against the committed parameter file of the corner, in percent."""
+    path = os.path.join(ROOT, "model", "params", f"{corner}.txt")
+    if not os.path.exists(path):
+        return None
+    committed = fit.read_params(path)
+    return 100.0 * (committed["tau_wake"] / params["tau_wake"] - 1.0)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.parse_args(argv)
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ["SIGNOFF_VDDD"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except (KeyError, ValueError) as error:
+        print(f"model_bench: environment: {error}", file=sys.stderr)
+        return 2
+    try:
+        for path in (header, netlist):
+            if not os.path.isfile(path):
+                raise BenchError(f"{path}: missing")
+        if os.path.abspath(header) != os.path.join(os.path.abspath(folder), "header.spice"):
+            shutil.copy(header, os.path.join(folder, "header.spice"))
+        if os.path.abspath(netlist) != os.path.join(os.path.abspath(folder), "cells.spice"):
+            shutil.copy(netlist, os.path.join(folder, "cells.spice"))
+        shutil.copy(os.path.join(ROOT, "circuits", "nr_analog.sp"), folder)
+        for deck in ("model_block.sp", "model_wake.sp", "model_va.sp", "model_va_wake.sp"):
+            shutil.copy(os.path.join(ROOT, "benches", deck), folder)
+
+        block = block_runs(folder)
+        params, extra = fit_all(block, vddd, corner)
+        source = (f"fitted at corner {corner} ({corner_temp:g} C, {vdd:g} V) from the block runs "
+                  f"of scripts/model_bench.py in {folder}")
+        fit.write_params(os.path.join(folder, "params.txt"), params, source)
+        write_card(folder, params, corner_temp, vdd, vddd)
+        model = model_runs(folder)
+        figures = compare(block, model, params, extra, vddd)
+        figures["supply_fit_db"] = extra["supply_fit_db"]
+        drift = committed_drift(params, corner)
+    except (BenchError, fit.FitError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if drift is None:
+        print(f"model_bench: no committed model/params/{corner}.txt to compare tau_wake with",
+              file=sys.stderr)
+    else:
+        print(f"tau_drift_pct = {drift:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
