@@ -1,0 +1,274 @@
+`timescale 1ns / 1ps
+
+module seq_bench;
+
+  localparam real T_CLK = 250.0;
+  localparam real T_READY_MAX = 20000.0;
+  localparam real SETTLED = 0.995;
+  localparam int LATE_TICKS = int'(T_READY_MAX / (T_CLK / 2));
+  localparam int SYNC_EDGES = 2;
+  localparam int RANDOM_PULSES = 200;
+  localparam int SEED = 7;
+
+  localparam int LATE = 0;
+  localparam int UNSETTLED = 1;
+  localparam int READY_EN_LOW = 2;
+  localparam int KICK_WRONG = 3;
+  localparam int BOOST_WRONG = 4;
+  localparam int X_KICK = 5;
+  localparam int X_BOOST = 6;
+  localparam int X_READY = 7;
+  localparam int KINDS = 8;
+
+  logic clk, en, clk_run;
+  wire kick, boost, ready;
+
+  nr_seq dut (.clk(clk), .en(en), .kick(kick), .boost(boost), .ready(ready));
+
+  int n_boost;
+  string case_name = "power-up";
+  int failures, case_failures, checks;
+  int ready_rises, clock_stops;
+  bit active[KINDS];
+  bit en_fell;
+
+  // wake-up model, solved exactly between edges of en; x is VREF over its final value
+  real tau_ns;
+  real x_start, t_start;
+  real level;
+
+  function automatic real wake(input real t);
+    return level + (x_start - level) * $exp(-(t - t_start) / tau_ns);
+  endfunction
+
+  always @(en) begin
+    x_start = wake($realtime);
+    t_start = $realtime;
+    level = (en === 1'b1) ? 1.0 : 0.0;
+  end
+
+  // clock; a stopped clock holds its level, and READY's 20 us count only the time it runs
+  int run_ticks, edges;
+  realtime last_edge = -1.0;
+  realtime t_rise;
+
+  always #(T_CLK / 2)
+    if (clk_run) begin
+      clk = ~clk;
+      if (en === 1'b1) run_ticks++;
+    end
+
+  always @(posedge clk) begin
+    last_edge = $realtime;
+    if (en === 1'b1) edges++;
+  end
+
+  always @(posedge en) begin
+    run_ticks = 0;
+    edges = 0;
+    t_rise = $realtime;
+  end
+
+  always @(negedge en) en_fell = 1;
+
+  // judging: a failure counts once until its condition clears
+  task automatic fail(input string what);
+    failures++;
+    case_failures++;
+    $display("FAIL %0.3f us %s: %s", $realtime / 1000.0, case_name, what);
+  endtask
+
+  function automatic bit judge(input int kind, input bit bad);
+    judge = bad && !active[kind];
+    active[kind] = bad;
+    checks++;
+  endfunction
+
+  function automatic bit known(input logic value);
+    return value === 1'b0 || value === 1'b1;
+  endfunction
+
+  task automatic check_outputs;
+    real x;
+    logic expect_boost;
+    if (!en_fell) return;
+    x = wake($realtime);
+    expect_boost = en === 1'b1 && edges >= SYNC_EDGES && edges < SYNC_EDGES + n_boost;
+
+    if (judge(X_KICK, !known(kick))) fail($sformatf("KICK is %b", kick));
+    if (judge(X_BOOST, !known(boost))) fail($sformatf("BOOST is %b", boost));
+    if (judge(X_READY, !known(ready))) fail($sformatf("READY is %b", ready));
+    if (judge(READY_EN_LOW, ready === 1'b1 && en !== 1'b1)) fail("READY high with EN low");
+    if (judge(UNSETTLED, ready === 1'b1 && x < SETTLED))
+      fail($sformatf("READY high with VREF at %.3f %% of final", 100.0 * x));
+    if (judge(LATE, en === 1'b1 && run_ticks >= LATE_TICKS && ready !== 1'b1))
+      fail("READY not high 20 us of running clock after EN rose");
+    if (judge(KICK_WRONG, known(kick) && kick !== expect_boost))
+      fail($sformatf("KICK %b after %0d clock edges", kick, edges));
+    if (judge(BOOST_WRONG, known(boost) && boost !== expect_boost))
+      fail($sformatf("BOOST %b after %0d clock edges", boost, edges));
+  endtask
+
+  initial begin
+    #10;
+    forever begin
+      check_outputs();
+      #50;
+    end
+  end
+
+  always @(negedge en) #0.25 check_outputs();
+
+  always @(posedge ready) begin
+    check_outputs();
+    ready_rises++;
+    if (case_name != "random")
+      $display("case %s: READY %0.3f us after EN rose, VREF at %.3f %% of final",
+               case_name, ($realtime - t_rise) / 1000.0, 100.0 * wake($realtime));
+  end
+
+  // outputs move only on a rising clock edge or on EN falling, so they hold while CLK is stopped
+  always @(kick or boost or ready)
+    if (en_fell && en === 1'b1 && $realtime != last_edge)
+      fail("an output moved without a clock edge");
+
+  // parameters from the fit: name value lines, # comments
+  task automatic read_params;
+    string path, line, name, rest;
+    real value;
+    int fd, got, found;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE given");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "cannot open %s", path);
+    found = 0;
+    while ($fgets(line, fd)) begin
+      got = $sscanf(line, "%s %g %s", name, value, rest);
+      if (got <= 0 || name.substr(0, 0) == "#") continue;
+      if (got != 2) $fatal(1, "%s: garbled line: %s", path, line);
+      if (name == "tau_wake_s") begin
+        found++;
+        tau_ns = value * 1.0e9;
+      end
+    end
+    $fclose(fd);
+    if (found != 1) $fatal(1, "%s: %0d tau_wake_s lines, expected 1", path, found);
+    if (!(tau_ns > 0.0 && tau_ns < 1.0e12)) $fatal(1, "%s: tau_wake_s out of range", path);
+    $display("params %s: tau_wake %.4g us", path, tau_ns / 1000.0);
+  endtask
+
+  task automatic start_case(input string name);
+    case_name = name;
+    case_failures = 0;
+    ready_rises = 0;
+    clock_stops = 0;
+  endtask
+
+  task automatic end_case;
+    en = 1'b0;
+    clk_run = 1'b1;
+    #30000;
+    $display("case %s: %0d READY rises, %0d failures", case_name, ready_rises, case_failures);
+  endtask
+
+  task automatic pulse(input real high_ns);
+    en = 1'b1;
+    #(high_ns);
+    en = 1'b0;
+  endtask
+
+  // xorshift32 from a fixed seed; whole ns, so that every EN edge stays on a half ns
+  bit [31:0] state = SEED;
+
+  function automatic int draw(input int low, input int high);
+    state ^= state << 13;
+    state ^= state >> 17;
+    state ^= state << 5;
+    return low + int'(state % (high - low + 1));
+  endfunction
+
+  task automatic random_pulse;
+    int high, stop_at, stop_len;
+    case (draw(0, 2))
+      0: high = draw(20, 4000);
+      1: high = draw(4000, 16000);
+      default: high = draw(16000, 40000);
+    endcase
+    en = 1'b1;
+    if (draw(0, 3) == 0) begin
+      stop_at = draw(10, high);
+      stop_len = draw(200, 8000);
+      clock_stops++;
+      #(stop_at);
+      clk_run = 1'b0;
+      if (stop_at + stop_len < high) begin
+        #(stop_len);
+        clk_run = 1'b1;
+        #(high - stop_at - stop_len);
+        en = 1'b0;
+      end else begin
+        #(high - stop_at);
+        en = 1'b0;
+        #(stop_at + stop_len - high);
+        clk_run = 1'b1;
+      end
+    end else begin
+      #(high);
+      en = 1'b0;
+    end
+    #(draw(20, 6000));
+  endtask
+
+  initial begin
+    read_params();
+    n_boost = dut.N_BOOST;
+
+    // power-up: EN goes from unknown to low, the clock runs
+    clk <= 1'b0;
+    en <= 1'b0;
+    clk_run <= 1'b1;
+    #5000.5;
+
+    start_case("normal");
+    pulse(40000);
+    end_case();
+
+    start_case("short");
+    pulse(3000);
+    #20000;
+    pulse(300);
+    #20000;
+    pulse(60);
+    end_case();
+
+    start_case("refall");
+    en = 1'b1;
+    #2000 en = 1'b0;
+    #1000 en = 1'b1;
+    #9000 en = 1'b0;
+    #500 en = 1'b1;
+    #40000;
+    end_case();
+
+    start_case("clock_stop");
+    en = 1'b1;
+    #2600 clk_run = 1'b0;
+    #10000 clk_run = 1'b1;
+    #8000 clk_run = 1'b0;
+    #5000 clk_run = 1'b1;
+    #30000 clk_run = 1'b0;
+    #1000 en = 1'b0;
+    #2000 en = 1'b1;
+    #3000 clk_run = 1'b1;
+    #40000;
+    end_case();
+
+    start_case("random");
+    repeat (RANDOM_PULSES) random_pulse();
+    $display("case random: %0d EN pulses, %0d of them with the clock stopped", RANDOM_PULSES, clock_stops);
+    end_case();
+
+    $display("SEQ_BENCH checks=%0d failures=%0d", checks, failures);
+    $finish(0);
+  end
+
+endmodule
