@@ -8,3 +8,27 @@ build/model/needref.osdi: model/needref.va
 
 .PHONY: model
 model: build/model/needref.osdi
+
+# fitted parameters of each corner, committed as model/params/CORNER.txt for the sequencer's
+# bench; made outside ci from the model bench's runs (its tau_drift_pct shows a stale file)
+MODEL_CORNERS = tt ss_cold ff_hot
+
+build/model/runs/%/params.txt: build/model/needref.osdi
+	rm -rf build/model/runs/$*
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --out build/model/runs/$* > build/model/runs-$*.log 2>&1 \
+		|| { cat build/model/runs-$*.log; exit 1; }
+	mkdir -p build/model/runs/$*
+	mv build/model/runs-$*.log build/model/runs/$*/sim.log
+	cp build/model/runs/$*/spec/model/$*/params.txt $@
+
+.PHONY: model-params
+model-params: $(foreach corner,$(MODEL_CORNERS),build/model/runs/$(corner)/params.txt)
+	mkdir -p model/params
+	for corner in $(MODEL_CORNERS); do \
+		{ echo "# generated: copied by make model-params from build/model/runs/$$corner (signoff sim $(CONFIG) model --corner $$corner)"; \
+		  cat build/model/runs/$$corner/params.txt; } > model/params/$$corner.txt; done
+
+# long sweeps on the model from the committed parameters, outside ci
+.PHONY: sweeps
+sweeps: build/model/needref.osdi
+	$(PYTHON) scripts/model_sweeps.py --out build/sweeps $(MODEL_CORNERS)

@@ -31,10 +31,10 @@ class BenchError(Exception):
     pass
 
 
-def run_ngspice(deck, folder, log):
+def run_ngspice(deck, folder, log, env=None):
     with open(os.path.join(folder, log), "w") as handle:
         try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, env=env,
                                     stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT_S)
         except subprocess.TimeoutExpired as error:
             raise BenchError(f"{deck}: no end after {RUN_TIMEOUT_S} s") from error
@@ -214,8 +214,8 @@ def main(argv=None):
 
         block = block_runs(folder)
         params, extra = fit_all(block, vddd, corner)
-        source = (f"fitted at corner {corner} ({corner_temp:g} C, {vdd:g} V) from the block runs "
-                  f"of scripts/model_bench.py in {folder}")
+        source = (f"fitted at corner {corner} ({corner_temp:g} C, {vdd:g} V) by scripts/model_bench.py "
+                  f"from its block runs of nr_analog")
         fit.write_params(os.path.join(folder, "params.txt"), params, source)
         write_card(folder, params, corner_temp, vdd, vddd)
         model = model_runs(folder)

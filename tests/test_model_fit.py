@@ -145,3 +145,19 @@ def test_bench_table_fails_on_missing_or_ragged(tmp_path):
         model_bench.read_table(path, 3)
     path.write_text("time a b\n0 1 2\n1 2 3\n")
     assert model_bench.read_table(path, 3).shape == (2, 3)
+
+
+def test_sweep_summary_reads_known_tables():
+    import model_sweeps
+    temps = np.column_stack([np.arange(-40, 126, 1.0), np.full(166, 1.2)])
+    temps[-1, 1] = 1.19  # 125 C, past the fit
+    freq = np.logspace(0, 8, 401)
+    h = np.full(len(freq), 1e-4, dtype=complex)
+    h[freq > 2e7] = 1e-2
+    ac = np.column_stack([freq, h.real, h.imag])
+    row = model_sweeps.summarise("tt", temps, ac)
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[1] == "1.20000 to 1.20000"
+    assert cells[2] == "1.19000 to 1.20000"
+    assert float(cells[4]) == pytest.approx(80.0)
+    assert float(cells[7]) == pytest.approx(40.0)
