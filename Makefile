@@ -11,6 +11,7 @@ include mk/rules.mk
 include mk/pex.mk
 include mk/crossings.mk
 include mk/model.mk
+include mk/flow.mk
 
 .PHONY: build arrays wake test check clean
 
