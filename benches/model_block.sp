@@ -29,7 +29,8 @@ set wr_singlescale
 set wr_vecnames
 
 * every operating point is the one a start-up from zero reaches, KICK low (as benches/tempco.sp);
-* each line "blk KIND ..." is read by scripts/model_bench.py
+* each line "blk KIND ..." is read by scripts/model_bench.py; echo prints six digits, so VREF is
+* printed as mV above 1 V (0.1 uV a digit)
 optran 0 0 0 100n 30u 0
 
 * at the corner's temperature and supply: the point, the ac run, then the supply's ends
@@ -37,14 +38,16 @@ op
 set vdd0 = "$&v(VDDA)"
 let ileg = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 let idda = abs(i(vdda))
-echo "blk op $vdd0 $&v(VREF) $&ileg $&idda"
+let vr_mv = (v(VREF) - 1)*1e3
+echo "blk op $vdd0 $&vr_mv $&ileg $&idda"
 ac dec 20 1 10meg
 wrdata block_ac.dat v(VREF)
 foreach vs 3.0 3.6
   alter vdda dc = $vs
   op
   let ileg = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
-  echo "blk vdd $vs $&v(VREF) $&ileg"
+  let vr_mv = (v(VREF) - 1)*1e3
+  echo "blk vdd $vs $&vr_mv $&ileg"
 end
 alter vdda dc = $vdd0
 
@@ -53,7 +56,8 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65
   option temp=$t
   op
   let ileg = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
-  echo "blk temp $t $&v(VREF) $&ileg"
+  let vr_mv = (v(VREF) - 1)*1e3
+  echo "blk temp $t $&vr_mv $&ileg"
 end
 .endc
 .end

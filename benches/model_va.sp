@@ -11,13 +11,16 @@ n1 VDDA 0 EN VREF nrmodel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* VREF as mV above 1 V, as in benches/model_block.sp
 op
 set vdd0 = "$&v(VDDA)"
-echo "mdl op $vdd0 $&v(VREF) $&i(vdda)"
+let vr_mv = (v(VREF) - 1)*1e3
+echo "mdl op $vdd0 $&vr_mv $&i(vdda)"
 foreach vs 3.0 3.6
   alter vdda dc = $vs
   op
-  echo "mdl vdd $vs $&v(VREF)"
+  let vr_mv = (v(VREF) - 1)*1e3
+  echo "mdl vdd $vs $&vr_mv"
 end
 alter vdda dc = $vdd0
 ac dec 20 1 10meg

@@ -13,11 +13,12 @@ model: build/model/needref.osdi
 # bench; made outside ci from the model bench's runs (its tau_drift_pct shows a stale file)
 MODEL_CORNERS = tt ss_cold ff_hot
 
+# signoff's exit status is not the test here: row model_params_current has no figure while the
+# committed file is missing; the run must have printed the model's error and written params.txt
 build/model/runs/%/params.txt: build/model/needref.osdi
-	rm -rf build/model/runs/$*
-	$(SIGNOFF) sim $(CONFIG) model --corner $* --out build/model/runs/$* > build/model/runs-$*.log 2>&1 \
-		|| { cat build/model/runs-$*.log; exit 1; }
-	mkdir -p build/model/runs/$*
+	rm -rf build/model/runs/$* build/model/runs-$*.log
+	-$(SIGNOFF) sim $(CONFIG) model --corner $* --out build/model/runs/$* > build/model/runs-$*.log 2>&1
+	grep -q "^model $*: vref_err_mv=" build/model/runs-$*.log || { cat build/model/runs-$*.log; exit 1; }
 	mv build/model/runs-$*.log build/model/runs/$*/sim.log
 	cp build/model/runs/$*/spec/model/$*/params.txt $@
 
