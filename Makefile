@@ -10,6 +10,7 @@ include mk/layout.mk
 include mk/rules.mk
 include mk/pex.mk
 include mk/crossings.mk
+include mk/noise.mk
 
 .PHONY: build arrays wake test check clean
 
