@@ -11,6 +11,7 @@ include mk/rules.mk
 include mk/pex.mk
 include mk/crossings.mk
 include mk/noise.mk
+include mk/plots.mk
 
 .PHONY: build arrays wake test check clean
 

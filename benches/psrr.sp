@@ -45,6 +45,10 @@ let kill_margin = kill_ratio*abs(@n.xana.xstart.xmsp.nsg13_hv_pmos[ids])/abs(@n.
 set margin = "$&kill_margin"
 
 ac dec 20 1 10meg
+* the gain for the datasheet's plot, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat vdb(VREF)
 meas ac gain_10 find vdb(VREF) at=10
 meas ac gain_1k find vdb(VREF) at=1k
 meas ac gain_100k find vdb(VREF) at=100k
