@@ -119,6 +119,55 @@ layout. The tied-off bodies made the wake run about five times slower (doc/desig
 The core measures 248.9 by 234.3 um (nr_core.area_um2 = 58312) and carries 2.31 pF of extracted
 wiring capacitance. `doc/nr_core_layout.png` shows the drawn core (`make layout-plot`).
 
+## Noise
+
+VREF's output noise is an estimate from ngspice's small-signal `.noise` analysis around the
+operating point of the active state. ngspice has no periodic noise analysis, so the sequencer's
+clock and switching are not part of it. `make noise` runs it outside CI through
+signoff/noise/needref_noise.toml, which includes needref.toml and adds two benches with no rows.
+benches/noise.sp sets the macro up as the PSRR bench does (EN high, KICK and BOOST low through
+1 kOhm, the 10 pF cap_cmim load, the operating point of a start-up from zero) and writes VREF's
+density from 0.01 Hz to 10 MHz at 20 points a decade. scripts/noise.py integrates its square with a
+power law between points. ngspice's own integral over each band, from a separate run, agrees within
+0.02 % and is listed beside it in build/noise/summary.md.
+
+The project's options turn on ngspice's KLU solver for every run, and ngspice aborts `.noise` under
+KLU. The noise decks therefore start their control block with `option sparse`, and their logs show
+"Using SPARSE 1.3 as Direct Linear Solver" before every analysis. The summary fails on a run whose
+log shows KLU.
+
+Figures from `make noise` of 2026-12-25, whole macro with the drawn core's extracted netlist
+(capacitance only) and the other blocks as schematics:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Density at 1 kHz | 673 nV/rtHz | 619 nV/rtHz | 749 nV/rtHz |
+| RMS, 0.1 to 10 Hz | 52.0 uV | 45.5 uV | 60.2 uV |
+| RMS, 0.1 Hz to 1 MHz | 176 uV | 155 uV | 199 uV |
+| Leg current at the operating point | 3.03 uA | 2.14 uA | 4.01 uA |
+| Run time (two runs at a time) | 32 s | 32 s | 32 s |
+
+Flicker noise sets the density below about 1 kHz. From 0.1 Hz to 1 MHz the core makes 93 % of the
+output power and the buffer 7 %. A run at tt with the schematic core, whose devices keep their
+names, gives 32 % to the mirror's xmp2, 14 % to xmp1, 21 % to the nMOS pair and 11 % to the 16 rppd
+units of R. All rppd units together make 16 %, the npn13G2 units 5 %.
+
+Two checks stand behind these figures. benches/noise_units.sp puts one rppd unit of the core and
+one of the divider, and one fully-on hv nMOS and pMOS switch, each alone on a node with no dc
+current, and compares the density at 1 kHz with 4kTR, R taken from the ac transfer. At all three
+corners the ratio is 1.0000 for both rppd units and 1.003 to 1.007 for the switches, and the core's
+unit with 3 uA shows 6.5 to 11.1 times 4kTR at 1 Hz (its flicker noise). In the macro, noise.py lists
+every MOS in its linear region with more than 0.1 V of gate overdrive at the operating point: 27 or
+28 devices in the level shifters, the start-up's idle injector supplies and kill device, the
+buffer's boost sink and the pre-regulator's start lift. Together they make at most 2.1e-6 of the
+output power, so none is in VREF's path, and no device's density is negative or not a number.
+
+`make plot-runs` runs the PSRR bench at the three corners, the wake bench at tt (with the extra
+-40 C run of row vref_ff_cold) and the noise runs, two at a time. `make plots` draws
+doc/plots/psrr.png, doc/plots/wake.png and doc/plots/noise.png from those run folders, all from the
+extracted core. The PSRR bench writes its gain for this with `wrdata` (psrr.dat), which adds no
+printed line and no measurable time.
+
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -144,8 +193,8 @@ while EN is high, READY stays high although VREF is not valid; the user must dro
 
 ## Use
 
-Two commands do everything. They need ngspice 45, Yosys, KLayout, Magic, Python 3 with numpy, scipy, pytest
-and klayout (requirements.txt), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+Two commands do everything. They need ngspice 45, Yosys, KLayout, Magic, Python 3 with numpy, scipy, pytest,
+klayout and matplotlib (requirements.txt), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
 sign-off tool, which is required and is not part of this repository.
 
 ```
@@ -166,7 +215,7 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 | rtl/ | nr_seq.sv, the wake-up sequencer |
 | layout/ | nr_core.py, the klayout.db script that draws nr_core |
 | benches/ | ngspice decks, one a row or case |
-| scripts/ | array generator, synthesis, gate-netlist conversion, settling and timing measurements, layout plot and layout rules |
+| scripts/ | array generator, synthesis, gate-netlist conversion, settling, timing and noise measurements, layout plot, layout rules and the datasheet's plots (plotpng.py draws them) |
 | tests/ | tests of the scripts; tests/cases holds inputs written here, tests/faults the planted faults |
-| signoff/ | the sign-off configurations (the macro's and the drawn core's), the locked limits and the pending list |
-| doc/ | the design review, its coverage table, the design notes and the plot of the drawn core |
+| signoff/ | the sign-off configurations (the macro's and the drawn core's), the locked limits and the pending list; crossings/ and noise/ hold the configurations of runs outside CI |
+| doc/ | the design review, its coverage table, the design notes, the plot of the drawn core and doc/plots, the datasheet's plots |
