@@ -41,7 +41,9 @@ set vref = "$&vref_op"
 set width=1000
 show n : ids vds vgs vth vdss > mos_op.txt
 
-* each device's density, 5 points a decade (plots noise1 and noise2)
+* each device's density, 5 points a decade (plots noise1 and noise2); the split is taken from
+* the densities because ngspice 45's integrated total of an osdi instance is wrong (4e4 V for a
+* lone rppd unit whose sources add up to 4 uV)
 noise v(VREF) vdda dec 5 0.1 1meg 1
 setplot noise1
 set filetype=binary
