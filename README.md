@@ -145,7 +145,7 @@ Figures from `make noise` of 2026-12-25, whole macro with the drawn core's extra
 | RMS, 0.1 to 10 Hz | 52.0 uV | 45.5 uV | 60.2 uV |
 | RMS, 0.1 Hz to 1 MHz | 176 uV | 155 uV | 199 uV |
 | Leg current at the operating point | 3.03 uA | 2.14 uA | 4.01 uA |
-| Run time (two runs at a time) | 32 s | 32 s | 32 s |
+| Run time (two runs at a time) | 34 s | 31 s | 27 s |
 
 Flicker noise sets the density below about 1 kHz. From 0.1 Hz to 1 MHz the core makes 93 % of the
 output power and the buffer 7 %. A run at tt with the schematic core, whose devices keep their
