@@ -12,6 +12,8 @@ include mk/pex.mk
 include mk/crossings.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/noise.mk
+include mk/plots.mk
 
 .PHONY: build arrays wake test check clean
 
