@@ -145,14 +145,14 @@ module seq_bench;
       got = $sscanf(line, "%s %g %s", name, value, rest);
       if (got <= 0 || name.substr(0, 0) == "#") continue;
       if (got != 2) $fatal(1, "%s: garbled line: %s", path, line);
-      if (name == "tau_wake_s") begin
+      if (name == "tau_wake") begin
         found++;
         tau_ns = value * 1.0e9;
       end
     end
     $fclose(fd);
-    if (found != 1) $fatal(1, "%s: %0d tau_wake_s lines, expected 1", path, found);
-    if (!(tau_ns > 0.0 && tau_ns < 1.0e12)) $fatal(1, "%s: tau_wake_s out of range", path);
+    if (found != 1) $fatal(1, "%s: %0d tau_wake lines, expected 1", path, found);
+    if (!(tau_ns > 0.0 && tau_ns < 1.0e12)) $fatal(1, "%s: tau_wake out of range", path);
     $display("params %s: tau_wake %.4g us", path, tau_ns / 1000.0);
   endtask
 

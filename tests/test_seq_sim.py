@@ -85,11 +85,11 @@ def test_counts_add_over_files(tmp_path, capsys):
 
 @pytest.mark.parametrize("content", [
     "# no time constant\nvref_final_v 1.22\n",
-    "tau_wake_s 1.3e-6\ntau_wake_s 2.6e-6\n",
-    "tau_wake_s 1.3e-6x\n",
-    "tau_wake_s abc\n",
-    "tau_wake_s -1.3e-6\n",
-    "tau_wake_s\n",
+    "tau_wake 1.3e-6\ntau_wake 2.6e-6\n",
+    "tau_wake 1.3e-6x\n",
+    "tau_wake abc\n",
+    "tau_wake -1.3e-6\n",
+    "tau_wake\n",
 ])
 def test_bad_params_fail(tmp_path, capsys, content):
     params = tmp_path / "tt.txt"
