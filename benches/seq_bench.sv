@@ -32,17 +32,24 @@ module seq_bench;
   bit active[KINDS];
   bit en_fell;
 
-  // wake-up model, solved exactly between edges of en; x is VREF over its final value
-  real tau_ns;
+  // wake-up model of model/needref.va, solved exactly between edges of en:
+  // tau_wake dx/dt = en - x, VREF over its final value = x^n_wake
+  real tau_ns, n_wake;
   real x_start, t_start;
   real level;
 
-  function automatic real wake(input real t);
+  function automatic real wake_state(input real t);
     return level + (x_start - level) * $exp(-(t - t_start) / tau_ns);
   endfunction
 
+  function automatic real wake(input real t);
+    real x;
+    x = wake_state(t);
+    return (x > 0.0) ? x ** n_wake : 0.0;
+  endfunction
+
   always @(en) begin
-    x_start = wake($realtime);
+    x_start = wake_state($realtime);
     t_start = $realtime;
     level = (en === 1'b1) ? 1.0 : 0.0;
   end
@@ -136,11 +143,12 @@ module seq_bench;
   task automatic read_params;
     string path, line, name, rest;
     real value;
-    int fd, got, found;
+    int fd, got, found, found_n;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE given");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open %s", path);
     found = 0;
+    found_n = 0;
     while ($fgets(line, fd)) begin
       got = $sscanf(line, "%s %g %s", name, value, rest);
       if (got <= 0 || name.substr(0, 0) == "#") continue;
@@ -149,11 +157,17 @@ module seq_bench;
         found++;
         tau_ns = value * 1.0e9;
       end
+      if (name == "n_wake") begin
+        found_n++;
+        n_wake = value;
+      end
     end
     $fclose(fd);
     if (found != 1) $fatal(1, "%s: %0d tau_wake lines, expected 1", path, found);
     if (!(tau_ns > 0.0 && tau_ns < 1.0e12)) $fatal(1, "%s: tau_wake out of range", path);
-    $display("params %s: tau_wake %.4g us", path, tau_ns / 1000.0);
+    if (found_n != 1) $fatal(1, "%s: %0d n_wake lines, expected 1", path, found_n);
+    if (!(n_wake >= 1.0 && n_wake < 1.0e4)) $fatal(1, "%s: n_wake out of range", path);
+    $display("params %s: tau_wake %.4g us, n_wake %.4g", path, tau_ns / 1000.0, n_wake);
   endtask
 
   task automatic start_case(input string name);

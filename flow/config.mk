@@ -30,5 +30,6 @@ export CTS_BUF_DISTANCE = 100
 
 export HOLD_SLACK_MARGIN = 0.1
 
-# decap cells as fill break the routed layout
+# fill cells only, no decap cells, as the kit's flow notes advise (a run with the
+# platform's decap fill also routed clean here)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

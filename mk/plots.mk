@@ -33,3 +33,10 @@ plots:
 	$(PYTHON) scripts/plot_noise.py \
 		$(foreach corner,$(PLOT_CORNERS),$(corner)=build/noise/$(corner)/spec/noise/$(corner)) \
 		-o doc/plots/noise.png
+
+# vref against temperature from make model-params' runs and make sweeps
+MODEL_RUN = build/model/runs/$(1)/spec/model/$(1)
+plot-model:
+	$(PYTHON) scripts/plot_model.py $(foreach corner,$(PLOT_CORNERS),$(corner)=$(call MODEL_RUN,$(corner))) \
+		--sweeps build/sweeps -o doc/plots/vref_temp.png
+.PHONY: plot-model

@@ -4,8 +4,9 @@
 VREF(T) = v0 + a1 (T - T0) - a2 (T ln(T/T0) - (T - T0)), T in kelvin, solved through three
 temperatures. The supply path k0 H(s), H(s) = (1 + s/wz)/(1 + s/wp3) (1 + s/(qz wz2) + s^2/wz2^2) /
 (1 + s/(qp wp2) + s^2/wp2^2), fitted to the ac run's complex VREF/VDDA by least squares on log H.
-The wake-up's time constant is the one whose 0.5 % settling time equals the transistors':
-tau_wake = t_vref / ln 200.
+Wake-up: VREF = x^n VREF_final with tau dx/dt = 1 - x from EN's edge. For each n the time constant is
+the one whose 0.5 % settling time equals the transistors', tau = t_vref / -ln(1 - 0.995^(1/n)); n is
+then chosen for the least squared error of the waveform after EN.
 """
 
 import argparse
@@ -13,7 +14,7 @@ import math
 import sys
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 KELVIN = 273.15
 T0_C = 27.0
@@ -21,7 +22,8 @@ FIT_TEMPS_C = (-40.0, 25.0, 85.0)
 BAND = 0.005
 SUPPLY_NAMES = ("k0", "fz", "fp3", "fz2", "qz", "fp2", "qp")
 # order of the parameter file, as model/needref.va names them
-PARAM_NAMES = ("vdd0", "t0", "v0", "a1", "a2") + SUPPLY_NAMES + ("tau_wake", "idda")
+PARAM_NAMES = ("vdd0", "t0", "v0", "a1", "a2") + SUPPLY_NAMES + ("tau_wake", "n_wake", "idda")
+N_WAKE_MAX = 1000.0
 
 
 class FitError(Exception):
@@ -179,18 +181,36 @@ def edge_time(time, value, level):
     return float(time[i - 1] + (time[i] - time[i - 1]) * (level - value[i - 1]) / (value[i] - value[i - 1]))
 
 
+def tau_for(t_vref, n, band=BAND):
+    """The time constant whose x^n enters the band at t_vref."""
+    return t_vref / -math.log(1 - (1 - band) ** (1 / n))
+
+
 def fit_wake(time, vref, en, en_level):
-    """tau_wake from the transistors' 0.5 % settling time after EN rises."""
+    """tau_wake and n_wake: the 0.5 % settling time kept, the waveform after EN fitted."""
+    time = np.asarray(time, dtype=float)
+    vref = np.asarray(vref, dtype=float)
     t_en = edge_time(time, en, en_level)
     t_vref, final = settle_time(time, vref, t_en)
     if t_vref <= 0:
         raise FitError("VREF was within its band before EN rose")
-    return {"tau_wake": t_vref / math.log(1 / BAND)}, t_vref, t_en, final
+    after = time >= t_en
+
+    def cost(log_n):
+        n = math.exp(log_n)
+        model = wake_response(time[after], t_en, tau_for(t_vref, n), final, n)
+        return float(np.mean((model - vref[after]) ** 2))
+
+    best = minimize_scalar(cost, bounds=(0.0, math.log(N_WAKE_MAX)), method="bounded",
+                           options={"xatol": 1e-4})
+    n = float(math.exp(best.x))
+    return {"tau_wake": tau_for(t_vref, n), "n_wake": n}, t_vref, t_en, final
 
 
-def wake_response(time, t_en, tau, final):
+def wake_response(time, t_en, tau, final, n=1.0):
     time = np.asarray(time, dtype=float)
-    return np.where(time > t_en, final * (1 - np.exp(-(time - t_en) / tau)), 0.0)
+    x = np.where(time > t_en, 1 - np.exp(-(time - t_en) / tau), 0.0)
+    return final * x ** n
 
 
 # ---- parameter files ----

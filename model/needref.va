@@ -2,12 +2,15 @@
 // zeros of the psrr run, and wake-up from EN as one time constant. Continuous time only: OpenVAF
 // compiles cross, timer, transition, idtmod and absdelay wrongly, so none is used.
 //
-//   VREF = x * ( VS(T) + VSUP )
+//   VREF = x^n_wake * ( VS(T) + VSUP )
 //   VS(T) = v0 + a1 (T - T0) - a2 (T ln(T/T0) - (T - T0))          T in kelvin
 //   VSUP  = k0 * H(s) * (VDDA - vdd0)
 //   H(s)  = (1 + s/wz) / (1 + s/wp3) * (1 + s/(qz wz2) + s^2/wz2^2) / (1 + s/(qp wp2) + s^2/wp2^2)
 //   tau_wake dx/dt = en - x,   en = 1 above ven_th on EN, else 0
 //   I(VDDA) = x * idda
+//
+// x^n_wake gives the transistors' wake-up shape from one state: near zero while the start-up
+// works, then a fast rise; and a fast fall when EN drops, as the power-down clamps do.
 //
 // Every parameter but the EN threshold is written by model/fit.py from block runs at one corner.
 
@@ -36,12 +39,13 @@ module needref(VDDA, VSSA, EN, VREF);
     parameter real qp = 0.7 from (0:inf);
     // wake-up and supply current
     parameter real tau_wake = 1e-6 from (0:inf);
+    parameter real n_wake = 1.0 from [1:inf);
     parameter real idda = 0.0 from [0:inf);
     // EN is a 1.2 V logic input
     parameter real ven_th = 0.6;
     parameter real ven_w = 0.02 from (0:inf);
 
-    real tk, tk0, vs, u, en, wz, wp3, wz2, wp2, x, y1, d1, vsup;
+    real tk, tk0, vs, u, en, wz, wp3, wz2, wp2, x, y1, d1, vsup, wake;
 
     analog begin
         tk = $temperature;
@@ -72,8 +76,9 @@ module needref(VDDA, VSSA, EN, VREF);
         I(xw) <+ V(xw) - en;
         I(xw) <+ tau_wake * ddt(V(xw));
         x = V(xw);
+        wake = pow(max(x, 0.0), n_wake);
 
-        V(VREF, VSSA) <+ x * (vs + vsup);
+        V(VREF, VSSA) <+ wake * (vs + vsup);
         I(VDDA, VSSA) <+ x * idda;
     end
 endmodule

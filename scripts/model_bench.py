@@ -184,12 +184,19 @@ def compare(block, model, params, extra, vddd):
 
 
 def committed_drift(params, corner):
-    """tau_wake of this fit against the committed parameter file of the corner, in percent."""
+    """The 0.5 % settling time of the committed parameter file of the corner against this fit's,
+    in percent; None, with the reason on stderr, when there is no readable file."""
     path = os.path.join(ROOT, "model", "params", f"{corner}.txt")
     if not os.path.exists(path):
+        print(f"model_bench: no committed model/params/{corner}.txt to compare with", file=sys.stderr)
         return None
-    committed = fit.read_params(path)
-    return 100.0 * (committed["tau_wake"] / params["tau_wake"] - 1.0)
+    try:
+        committed = fit.read_params(path)
+    except fit.FitError as error:
+        print(f"model_bench: committed parameters unread: {error}", file=sys.stderr)
+        return None
+    settle = fit.tau_for(1.0, committed["n_wake"]) / fit.tau_for(1.0, params["n_wake"])
+    return 100.0 * (committed["tau_wake"] / params["tau_wake"] / settle - 1.0)
 
 
 def main(argv=None):
@@ -233,11 +240,8 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if drift is None:
-        print(f"model_bench: no committed model/params/{corner}.txt to compare tau_wake with",
-              file=sys.stderr)
-    else:
-        print(f"tau_drift_pct = {drift:.6g}")
+    if drift is not None:
+        print(f"wake_drift_pct = {drift:.6g}")
     return 0
 
 

@@ -83,9 +83,9 @@ def test_psrr_db_reads_the_gain_with_its_sign():
     assert fit.psrr_db(freq, h, 1e3) == pytest.approx(80.0)
 
 
-def wake_curve(tau, t_en=1e-6, final=1.22, stop=26e-6):
+def wake_curve(tau, t_en=1e-6, final=1.22, stop=26e-6, n=1.0):
     time = np.linspace(0, stop, 26001)
-    vref = fit.wake_response(time, t_en, tau, final)
+    vref = fit.wake_response(time, t_en, tau, final, n)
     en = np.where(time >= t_en, 1.2, 0.0)
     return time, vref, en
 
@@ -96,9 +96,22 @@ def test_wake_fit_gives_the_time_constant():
     assert t_vref == pytest.approx(1.3e-6 * math.log(200), rel=0.002)
     assert params["tau_wake"] == pytest.approx(1.3e-6, rel=0.002)
     assert final == pytest.approx(1.22, rel=1e-4)
+    assert params["n_wake"] == pytest.approx(1.0, rel=0.01)
     # twice the time constant is told apart; its final window is 1e-4 short of settled
     slow = fit.fit_wake(*wake_curve(2.6e-6), 0.6)[0]["tau_wake"]
     assert slow == pytest.approx(2.6e-6, rel=0.005)
+
+
+def test_wake_fit_finds_the_exponent():
+    # a start-up that holds VREF near zero, then a fast rise: n = 200
+    params, t_vref, _, _ = fit.fit_wake(*wake_curve(0.65e-6, n=200.0), 0.6)
+    assert params["n_wake"] == pytest.approx(200.0, rel=0.02)
+    assert params["tau_wake"] == pytest.approx(0.65e-6, rel=0.01)
+    assert t_vref == pytest.approx(fit.tau_for(t_vref, 200.0) * -math.log(1 - 0.995 ** (1 / 200)), rel=1e-9)
+    # a half-way point of the fitted curve sits where the synthetic one does
+    time = np.linspace(0, 26e-6, 26001)
+    model = fit.wake_response(time, 1e-6, params["tau_wake"], 1.22, params["n_wake"])
+    assert np.max(np.abs(model - fit.wake_response(time, 1e-6, 0.65e-6, 1.22, 200.0))) < 0.01
 
 
 def test_wake_fit_fails_without_an_edge_or_settled_end():
@@ -161,3 +174,24 @@ def test_sweep_summary_reads_known_tables():
     assert cells[2] == "1.19000 to 1.20000"
     assert float(cells[4]) == pytest.approx(80.0)
     assert float(cells[7]) == pytest.approx(40.0)
+
+
+def test_committed_drift_compares_settling_times(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
+    fresh = {name: 1.0 for name in fit.PARAM_NAMES}
+    fresh.update(tau_wake=0.65e-6, n_wake=200.0)
+    assert model_bench.committed_drift(fresh, "tt") is None
+    (tmp_path / "model" / "params").mkdir(parents=True)
+    committed = dict(fresh)
+    # the same settling time by another pair: no drift
+    committed.update(n_wake=1.0, tau_wake=fit.tau_for(6.886e-6, 1.0))
+    fresh["tau_wake"] = fit.tau_for(6.886e-6, 200.0)
+    fit.write_params(tmp_path / "model" / "params" / "tt.txt", committed, "test")
+    assert model_bench.committed_drift(fresh, "tt") == pytest.approx(0.0, abs=1e-6)
+    # a committed file 10 % slower reads +10, and 10 % faster -10
+    for scale, drift in ((1.1, 10.0), (0.9, -10.0)):
+        committed["tau_wake"] = scale * fit.tau_for(6.886e-6, 1.0)
+        fit.write_params(tmp_path / "model" / "params" / "tt.txt", committed, "test")
+        assert model_bench.committed_drift(fresh, "tt") == pytest.approx(drift, rel=1e-6)
+    (tmp_path / "model" / "params" / "tt.txt").write_text("tau_wake 1e-6\n")
+    assert model_bench.committed_drift(fresh, "tt") is None

@@ -103,3 +103,18 @@ def test_noise_plot(tmp_path):
     runs = [f"{corner}={tmp_path / corner}" for corner in ("tt", "ff_hot")]
     assert plot_noise.main(runs + ["-o", str(tmp_path / "noise.png")]) == 0
     assert plot_noise.main([f"ss_cold={tmp_path / 'none'}", "-o", str(tmp_path / "n.png")]) == 1
+
+
+def test_plot_model_reads_transistor_points_and_fails_on_garbled(tmp_path):
+    import plot_model
+    from model_bench import BenchError
+    (tmp_path / "block.log").write_text("blk temp -40 221.0 2e-6\nblk temp 25 221.5 3e-6\nblk temp 85 220.0 3.6e-6\n")
+    temp, vref = plot_model.load_transistors(str(tmp_path))
+    assert list(temp) == [-40.0, 25.0, 85.0]
+    assert vref[1] == pytest.approx(1.2215)
+    (tmp_path / "block.log").write_text("blk temp -40 2x21.0 2e-6\n")
+    with pytest.raises(BenchError):
+        plot_model.load_transistors(str(tmp_path))
+    (tmp_path / "block.log").write_text("nothing\n")
+    with pytest.raises(BenchError):
+        plot_model.load_transistors(str(tmp_path))

@@ -84,12 +84,14 @@ def test_counts_add_over_files(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("content", [
-    "# no time constant\nvref_final_v 1.22\n",
-    "tau_wake 1.3e-6\ntau_wake 2.6e-6\n",
-    "tau_wake 1.3e-6x\n",
-    "tau_wake abc\n",
-    "tau_wake -1.3e-6\n",
-    "tau_wake\n",
+    "# no time constant\nvref_final_v 1.22\nn_wake 1\n",
+    "tau_wake 1.3e-6\ntau_wake 2.6e-6\nn_wake 1\n",
+    "tau_wake 1.3e-6x\nn_wake 1\n",
+    "tau_wake abc\nn_wake 1\n",
+    "tau_wake -1.3e-6\nn_wake 1\n",
+    "tau_wake\nn_wake 1\n",
+    "tau_wake 1.3e-6\n",
+    "tau_wake 1.3e-6\nn_wake 0.5\n",
 ])
 def test_bad_params_fail(tmp_path, capsys, content):
     params = tmp_path / "tt.txt"
@@ -154,3 +156,12 @@ def test_icarus_cells(tmp_path, monkeypatch, delay, dropped):
     else:
         with pytest.raises(seq_sim.SimError):
             seq_sim.icarus_cells(work)
+
+
+def test_shaped_wake_is_read(tmp_path, capsys):
+    # a start-up that holds VREF near zero, then a fast rise, as fitted at tt: x^200 with
+    # 0.65 us settles to 0.5 % 6.9 us after EN, well before READY
+    params = tmp_path / "shaped.txt"
+    params.write_text("# test input, not a fitted value\ntau_wake 0.65e-6\nn_wake 200\n")
+    assert seq_sim.main(["bench", "--params", str(params), "--work", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out) == ["failures = 0"]

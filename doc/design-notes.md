@@ -295,3 +295,69 @@ of that deck with ngspice's `rusage` (scratch): 439 s at tt, of which the matrix
 The same deck with `.option klu` took 168 s with the same time points and iterations (factorization
 13.5 s). Both configurations now run with KLU. The next CI run (commit a019678) took 10.6 min on 8
 cores and 50.7 min of CPU, wake at tt 184 s, with every figure as before to four digits.
+
+## The Verilog-A model: wake-up shape, printed digits, parameter names
+
+model/needref.va first had the wake-up as a plain first-order lag from EN, VREF = x VS with
+tau dx/dt = en - x, tau fitted so that the 0.5 % settling time equals the transistors'
+(tau = t_vref / ln 200). It met that time, but the waveform missed the transistors' by 274 to 345 mV
+rms after EN (model bench, three corners): the start-up holds VREF near zero for about 3 us after
+EN and then VREF rises within about 2 us, while the lag rises at once. Cascades of N equal lags
+matched at the same settling time left 100 mV rms even at N = 8 (scratch fit on the tt wake run).
+Fix: one state with a static shape, VREF = x^n VS, with n fitted to the waveform and tau set by the
+settling time for each n; 23 to 32 mV rms in a scratch fit of the same runs, n near 210 at tt and
+ss_cold and 39 at ff_hot. It stays continuous in time (no delay element), and when EN falls x^n
+drops within nanoseconds, as the power-down clamps pull VREF down. seq_bench reads the same two
+parameters.
+
+The block deck first echoed VREF directly, and ngspice's echo prints six digits, 10 uV at 1.22 V,
+against model errors of about 12 uV at tt. The decks now echo VREF as mV above 1 V (0.1 uV a digit).
+
+seq_bench first read a parameter `tau_wake_s`, which model/fit.py does not write (it writes the
+model's own names, `tau_wake`); the bench stopped with a fatal error on the first fitted files.
+Fix: the bench reads `tau_wake` and `n_wake`.
+
+`make model-params` first failed on signoff's exit status: row model_params_current has no figure
+until a committed parameter file exists, so `signoff sim` ended non-zero. The target now requires
+the model's printed error in the run's log and the run's params.txt instead.
+
+## The circuit fault that moves the model's figure
+
+The model bench fits VREF(T) through -40, 25 and 85 C and compares it with the transistors every
+5 C, so only a slip that bends VREF(T) away from that smooth form moves model.vref_err_mv. Scratch
+runs at tt of the block deck's temperature sweep, with one slip each, error of the three-point fit
+over the 26 points:
+
+| slip | error | VREF, -40 to 85 C |
+|---|---|---|
+| start-up pull-up 0.6 um long (the fault pullup_short) | 0.014 mV | 1.2195 to 1.2212 V |
+| clamp pMOS diode 50 um long | 0.013 mV | 1.2228 to 1.2238 V |
+| clamp nMOS diode 150 um wide, 0.5 um long | 0.013 mV | 1.2184 to 1.2204 V |
+| clamp pMOS diode as sg13_lv_pmos | 0.025 mV | 1.2171 to 1.2188 V |
+| clamp nMOS diode as sg13_lv_nmos, 15 by 5 um | 2.04 mV | 1.2015 to 1.2160 V |
+| clamp npn diode left out | 12.5 mV | 0.679 to 1.008 V |
+| both clamp diodes as lv devices | 757 mV | 0 to 0.87 V |
+| clamp nMOS diode as sg13_lv_nmos, 15 by 0.5 um | 18.7 mV | 1.1287 to 1.2157 V |
+
+The pre-regulator's VQ and the core's current follow each other, so most slips only shift VREF. A
+lower VQ takes headroom from the core's legs as they warm, and VREF then bends down at the hot end.
+The npn slip collapsed the core, and the model bench would stop on its wake run (VREF outside 1.15
+to 1.30 V) instead of printing a moved figure. The last slip is the planted fault
+tests/faults/clamp_lv_nmos.patch: a faults run on the project (`signoff run signoff/needref.toml
+--only faults`, stopped once the fault runs had finished) read model_vref at 18.66 mV at tt.
+
+## The sequencer's flow, reset test and Icarus
+
+A 45 um core stopped the stock flow's power grid with PDN-0185 (insufficient width for TopMetal1
+straps: a 40 um strap pair at a 13.6 um offset needs at least 53.6 um). Fix: a 60 um core in a
+95 um die (flow/config.mk). The platform's default fill (decap_4 and decap_8) routed clean as well;
+the flow uses fill cells only, as `signoff help closing` advises.
+
+Icarus 13 rejects the kit's Verilog cell models ("sorry: ifnone with an edge-sensitive path is not
+supported", on a21oi, a22oi and o21ai). scripts/seq_sim.py writes a copy without the 68 ifnone
+paths into its work folder, after checking that each of them is a zero delay, and fails otherwise.
+
+A reset bench that set EN low by a declaration initializer gave the RTL no edge on EN, so the RTL's
+outputs stayed unknown until the first clock edge, and forever with the clock stopped (12,039 of
+24,000 samples in a scratch variant); the kit's gate models reset on the level and showed none.
+benches/seq_reset.sv drives EN from X to 0 at time 0, which every process sees.
