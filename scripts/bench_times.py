@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Wall time of each bench run in a sign-off output folder, against the time budget.
 
-A run's start is the time its command file was written, its end the last write of its log.
+A run's start is the time its command file was written, its end the last write of its log
+(run.log of a deck, command.log of a command bench).
 The budget is 3 minutes a run at tt and 1 minute a mismatch sample; runs over it are marked.
 """
 
@@ -14,8 +15,10 @@ SAMPLE_BUDGET_S = 60.0
 
 
 def runs(root):
-    for command in sorted(Path(root).glob("spec/*/*/run.log.cmd")):
-        log = command.with_name("run.log")
+    # a deck's run writes run.log, a command bench's command.log
+    commands = list(Path(root).glob("spec/*/*/run.log.cmd")) + list(Path(root).glob("spec/*/*/command.log.cmd"))
+    for command in sorted(commands):
+        log = command.with_name(command.name[: -len(".cmd")])
         if not log.exists():
             raise FileNotFoundError(f"{log} is missing")
         seconds = log.stat().st_mtime - command.stat().st_mtime

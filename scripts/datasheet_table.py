@@ -86,7 +86,26 @@ def cell(values):
     return f"{low:.5g} to {high:.5g}"
 
 
-def source(row, netlists, config_name):
+def core_in_deck(config, bench):
+    """Whether a bench's deck simulates the core: it instantiates nr_analog, nr_top or nr_core."""
+    try:
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{config}: {error}") from error
+    root = os.path.dirname(os.path.dirname(os.path.abspath(config)))
+    for entry in data.get("bench", []):
+        if entry.get("name") == bench and "deck" in entry:
+            try:
+                with open(os.path.join(root, entry["deck"])) as handle:
+                    text = handle.read()
+            except OSError as error:
+                raise TableError(f"{entry['deck']}: {error.strerror}") from error
+            return any(name in text for name in ("nr_analog", "nr_top", "nr_core"))
+    return True
+
+
+def source(row, netlists, config_name, has_core=True):
     figure = row["figure"]
     if figure.startswith("model."):
         return "model against schematic, core extracted"
@@ -103,7 +122,7 @@ def source(row, netlists, config_name):
     if netlists == {"schematic"} and config_name == "needref":
         # needref.toml lists nr_core with its extracted netlist; signoff labels the whole run
         # by the other blocks
-        return "schematic, core extracted"
+        return "schematic, core extracted" if has_core else "schematic (no core in the bench)"
     return ", ".join(sorted(netlists))
 
 
@@ -118,8 +137,9 @@ def table(pairs, run):
             found = values.get(row["name"], {})
             cells = [cell(found.get(corner, [])) for corner in CORNERS]
             about = row.get("about", "").replace("|", "/")
+            has_core = core_in_deck(config, row["figure"].split(".")[0])
             lines.append(f"| {row['name']} | {about} | {limit_text(row)} | " + " | ".join(cells)
-                         + f" | {source(row, netlists.get(row['name'], set()), name)} |")
+                         + f" | {source(row, netlists.get(row['name'], set()), name, has_core)} |")
     return "\n".join(lines) + "\n"
 
 

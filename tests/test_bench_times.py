@@ -8,10 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bench_times  # noqa: E402
 
 
-def make_run(root, bench, run, seconds):
+def make_run(root, bench, run, seconds, log_name="run.log"):
     folder = root / "spec" / bench / run
     folder.mkdir(parents=True)
-    command, log = folder / "run.log.cmd", folder / "run.log"
+    command, log = folder / (log_name + ".cmd"), folder / log_name
     command.write_text("ngspice\n")
     log.write_text("done\n")
     os.utime(command, (1000.0, 1000.0))
@@ -46,4 +46,19 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_empty_folder_fails(tmp_path):
+    assert bench_times.main([str(tmp_path)]) == 1
+
+
+def test_command_benches_are_timed(tmp_path, capsys):
+    make_run(tmp_path, "model", "tt", 190.0, log_name="command.log")
+    make_run(tmp_path, "seq_bench", "tt", 2.0, log_name="command.log")
+    assert bench_times.main([str(tmp_path)]) == 0
+    lines = {tuple(line.split()[:2]): line for line in capsys.readouterr().out.splitlines()}
+    assert "190.0 s over budget" in lines[("model", "tt")]
+    assert "over budget" not in lines[("seq_bench", "tt")]
+
+
+def test_missing_command_log_fails(tmp_path):
+    make_run(tmp_path, "model", "tt", 10.0, log_name="command.log")
+    (tmp_path / "spec" / "model" / "tt" / "command.log").unlink()
     assert bench_times.main([str(tmp_path)]) == 1

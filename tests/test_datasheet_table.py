@@ -78,3 +78,27 @@ def test_missing_or_garbled_fails(tmp_path):
     c, v = write(tmp_path, values="a,b\n1,2\n")
     with pytest.raises(dt.TableError):
         dt.table([(c, v)], "a run")
+
+
+def test_bench_without_the_core(tmp_path):
+    config = CONFIG + '''
+[[bench]]
+name = "wake"
+deck = "benches/wake.sp"
+
+[[bench]]
+name = "loop"
+deck = "benches/loop.sp"
+'''
+    c, v = write(tmp_path, config=config)
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "wake.sp").write_text("x1 a b c nr_top\n")
+    (tmp_path / "benches" / "loop.sp").write_text("x1 a b nr_ls\n")
+    text = dt.table([(c, v)], "a run")
+    rows = {line.split("|")[1].strip(): line.split("|")[7].strip() for line in text.splitlines()
+            if line.startswith("| ") and "---" not in line}
+    assert rows["vref"] == "schematic, core extracted"
+    assert rows["pm"] == "schematic (no core in the bench)"
+    (tmp_path / "benches" / "loop.sp").unlink()
+    with pytest.raises(dt.TableError):
+        dt.table([(c, v)], "a run")

@@ -42,34 +42,51 @@ overshoot when EN rises with the supply already up.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit a019678 (`.ci/run`, 10.6 min on 8
-cores, 50.7 min of CPU); an earlier run of c26c380 with ngspice's sparse solver gave the same figures
-to four digits. Every
-row runs the whole macro with the drawn core's extracted netlist (capacitance only, see Layout) and
-the other blocks as schematics; signoff's row lines say "met on the schematic" for such runs.
-signoff/pending lists every row and part that is not met or not built.
+Figures from the CI run of 2026-12-25 on a clean clone of commit 514add8 (`.ci/run`, 13.3 min on 8
+cores, 56.4 min of CPU), in which `signoff run` ended SIGNOFF PASS on both configurations. The
+Source column says what each figure comes from: "schematic, core extracted" runs the whole macro
+(or nr_analog) with the drawn core's extracted netlist (capacitance only, see Layout) and the other
+blocks as schematics, which signoff's row lines call "met on the schematic"; "schematic" alone marks
+benches without the core. doc/datasheet.md lists every row at every corner; signoff/pending lists
+what is not met or not built.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.2215 V | 1.2260 V | 1.2151 V |
-| Active VDDA current | at most 60 uA at tt | 43.98 uA | | |
-| EN to VREF within 0.5 % | at most 20 us | 6.88 us | 8.16 us | 7.87 us |
-| EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us |
-| READY after VREF settles | at least 0 us | 5.47 us | 4.19 us | 4.48 us |
-| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 10.25 ppm/C | 14.03 ppm/C | 18.87 ppm/C |
-| VREF sigma, 30 mismatch samples | at most 10 mV | 4.67 mV | | |
-| 100 mV supply step | at most 5 mV | 0.215 mV | 0.240 mV | 0.226 mV |
-| Power-down VDDA current | at most 100 nA at ff_hot | | | 4.36 nA |
-| Supply ramp, 3.0 V to VREF within 0.5 % (1 us ramp; slower ramps are faster) | at most 20 us | 9.82 us | 12.75 us | 10.68 us |
-| Buffer phase margin, normal / boost | at least 60 deg | 88.6 / 108.1 deg | 89.2 / 109.7 deg | 86.6 / 104.4 deg |
-| PSRR at 1 kHz (stretch) | at least 50 dB | 87.06 dB | 82.55 dB | 85.55 dB |
-| Start-up kill margin after wake (own row) | at least 4 | 157.2 | 149.5 | 163.5 |
-| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | 120.3 (least) | | |
-| VREF after starting from the false states, -40 and 85 C (own row) | 1.15 to 1.30 V | 1.2201 to 1.2210 V | 1.2260 to 1.2279 V | 1.2151 to 1.2179 V |
-| VREF after wake at ff, 3.6 V, -40 C (own row) | 1.15 to 1.30 V | | | 1.2179 V |
-| Highest VREF after EN (own row) | at most 1.30 V | 1.2244 V | 1.2285 V | 1.2151 V |
-| Highest VREF on supply ramps, four ramp times (own row) | at most 1.30 V | 1.2248 V | 1.2286 V | 1.2153 V |
-| Level shifter outputs low after VDDD is lost, falls of 1 us to 1 ms (own row) | within 1 us | 0 us | 0 us | 0 us |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.2215 V | 1.2260 V | 1.2151 V | schematic, core extracted |
+| Active VDDA current | at most 60 uA at tt | 43.98 uA | | | schematic, core extracted |
+| EN to VREF within 0.5 % | at most 20 us | 6.88 us | 8.16 us | 7.87 us | schematic, core extracted |
+| EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us | schematic, core extracted |
+| READY after VREF settles | at least 0 us | 5.47 us | 4.19 us | 4.48 us | schematic, core extracted |
+| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 10.25 ppm/C | 14.03 ppm/C | 18.87 ppm/C | schematic, core extracted |
+| VREF sigma, 30 mismatch samples | at most 10 mV | 4.67 mV | | | schematic, core extracted |
+| 100 mV supply step | at most 5 mV | 0.215 mV | 0.240 mV | 0.226 mV | schematic, core extracted |
+| Power-down VDDA current | at most 100 nA at ff_hot | | | 4.36 nA | schematic, core extracted |
+| Supply ramp, 3.0 V to VREF within 0.5 % (1 us ramp; slower ramps are faster) | at most 20 us | 9.82 us | 12.75 us | 10.68 us | schematic, core extracted |
+| Buffer phase margin, normal / boost | at least 60 deg | 88.6 / 108.1 deg | 89.2 / 109.7 deg | 86.6 / 104.4 deg | schematic, core extracted |
+| PSRR at 1 kHz (stretch) | at least 50 dB | 87.06 dB | 82.55 dB | 85.55 dB | schematic, core extracted |
+| Start-up kill margin after wake (own row) | at least 4 | 157.2 | 149.5 | 163.5 | schematic, core extracted |
+| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | 120.3 (least) | | | schematic, core extracted |
+| VREF after starting from the false states, -40 and 85 C (own row) | 1.15 to 1.30 V | 1.2201 to 1.2210 V | 1.2260 to 1.2279 V | 1.2151 to 1.2179 V | schematic, core extracted |
+| VREF after wake at ff, 3.6 V, -40 C (own row) | 1.15 to 1.30 V | | | 1.2179 V | schematic, core extracted |
+| Highest VREF after EN (own row) | at most 1.30 V | 1.2244 V | 1.2285 V | 1.2151 V | schematic, core extracted |
+| Highest VREF on supply ramps, four ramp times (own row) | at most 1.30 V | 1.2248 V | 1.2286 V | 1.2153 V | schematic, core extracted |
+| Level shifter outputs low after VDDD is lost, falls of 1 us to 1 ms (own row) | within 1 us | 0 us | 0 us | 0 us | schematic (level shifters alone) |
+| Model against the transistors, VREF every 5 C (model_vref) | at most 3 mV at tt | 0.011 mV | | | model beside schematic, core extracted |
+| Committed wake-up parameters against CI's fit (own row) | within 5 % at tt | 0.0 % | | | model fit beside schematic, core extracted |
+| Sequencer bench failures (seq_bench) | 0 | 0 | | | RTL with the model's wake-up |
+| Unknown outputs after reset (seq_reset) | 0 | 0 | | | RTL and gate netlist |
+| Setup and hold slack, slow and fast, 5 % derate (seq_setup, seq_hold) | at least 0 ns | 24.158 / 0.131 ns | | | routed layout |
+| Routing and DRC violations (seq_route) | 0 | 0 | | | routed layout |
+
+Planted faults, each a patch that signoff applies to a copy (tests/faults/), all caught in the same
+CI run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| pullup_short | the start-up's pull-up on X drawn 0.6 um long instead of 60 um | startup_margin_op, 1.70 to 1.79 against at least 4 |
+| clamp_lv_nmos | the pre-regulator clamp's nMOS diode drawn as the low-voltage device at 0.5 um | model_vref, 18.66 mV against at most 3: VREF bends down as the core loses headroom when warm |
+| ready_count_slip | the sequencer's counter sized for N_BOOST, so READY rises as BOOST ends | seq_bench, 354 failures |
+| layout_track_short (nr_core.toml) | a track of the drawn core shorted | LVS |
 
 The extracted core alone (`signoff run signoff/nr_core.toml`, same CI run): VBG's box TC over -40 to
 85 C is 9.43 ppm/C at tt, 14.68 at ss_cold and 17.66 at ff_hot (row core_tempco, limit 60), with
@@ -168,6 +185,55 @@ doc/plots/psrr.png, doc/plots/wake.png and doc/plots/noise.png from those run fo
 extracted core. The PSRR bench writes its gain for this with `wrdata` (psrr.dat), which adds no
 printed line and no measurable time.
 
+## Model
+
+model/needref.va is the macro's Verilog-A model, compiled by OpenVAF (`make model`), with pins VDDA,
+VSSA, EN and VREF:
+
+```
+VREF   = x^n_wake (VS(T) + VSUP)
+VS(T)  = v0 + a1 (T - T0) - a2 (T ln(T/T0) - (T - T0))                 T in kelvin, T0 = 27 C
+VSUP   = k0 H(s) (VDDA - vdd0),   H(s) = (1 + s/wz)/(1 + s/wp3) (1 + s/(qz wz2) + s^2/wz2^2)/(1 + s/(qp wp2) + s^2/wp2^2)
+tau_wake dx/dt = en - x,   en = 1 while EN is above 0.6 V
+```
+
+It is continuous in time: OpenVAF compiles cross, timer, transition, idtmod and absdelay wrongly, so
+the wake-up is one state with a fitted shape, x^n_wake, which stays near zero while the start-up
+works and then rises fast, as the transistors do. The model bench (`model`, a command bench,
+scripts/model_bench.py) runs nr_analog with the extracted core at one corner: VREF every 5 C from -40
+to 85 C, at 3.0 and 3.6 V, an ac run from VDDA, and a wake-up; model/fit.py fits the parameters
+(VS(T) through -40, 25 and 85 C, H(s) by least squares on the complex response, tau_wake keeping the
+0.5 % settling time and n_wake fitted to the waveform); then the compiled model runs beside the
+transistors and the bench prints its errors. CI runs it at tt (row model_vref, at most 3 mV).
+`make model-params` runs it at the three corners and commits each corner's parameters in
+model/params/, which seq_bench reads; project row model_params_current fails when the committed
+tt file's settling time is more than 5 % from CI's fit. `make sweeps` runs the model from -40 to
+125 C and from 1 Hz to 100 MHz; doc/datasheet.md records those sweeps and marks what lies past the
+transistor runs the fit was made on.
+
+## Sequencer
+
+rtl/nr_seq.sv has three command benches, each at one corner, since no corner of the analog part
+bears on them:
+
+- seq_bench (benches/seq_bench.sv, Icarus, scripts/seq_sim.py): the RTL around the model's wake-up,
+  with each corner's tau_wake and n_wake read from model/params at run time. It counts READY later
+  than 20 us of running clock after EN, READY high before VREF is within 0.5 % or while EN is low,
+  KICK or BOOST wrong for its 16 cycles, and any unknown output, over a normal wake, EN pulses
+  shorter than the count, EN falling during the count and rising again, a clock stopped and
+  restarted during the count, and 200 fixed-seed random EN pulses. While CLK is stopped the outputs
+  hold and only EN low clears them.
+- seq_reset (benches/seq_reset.sv): EN held low from power-up with the clock running, stopped low,
+  stopped high and undriven; it counts every unknown or floating output, sampled every 10 ns to
+  20 us, on the RTL and on the gate netlist with the kit's cell models.
+- seq_flow (flow/run.sh, `make flow`): the kit's stock OpenROAD-flow-scripts, platform ihp-sg13g2,
+  CORNERS = slow fast with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 %
+  derate on cells and nets, CLK at 4 MHz, outputs within a fifth of the period, and EN's release, the
+  asynchronous reset, bounded to 25 ns at every register (flow/nr_seq.sdc). The die is 95 by 95 um,
+  the smallest core that takes the platform's power grid being 60 um. The script times the routed
+  layout at each corner alone with the flow's extracted parasitics and counts the router's DRC
+  markers, antenna violations and unrouted nets (scripts/flow_figures.py).
+
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -193,8 +259,9 @@ while EN is high, READY stays high although VREF is not valid; the user must dro
 
 ## Use
 
-Two commands do everything. They need ngspice 45, Yosys, KLayout, Magic, Python 3 with numpy, scipy, pytest,
-klayout and matplotlib (requirements.txt), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+Two commands do everything. They need ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenROAD-flow-scripts
+(`$FLOW_HOME`, with openroad), KLayout, Magic, Python 3 with numpy, scipy, pytest, klayout and
+matplotlib (requirements.txt), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
 sign-off tool, which is required and is not part of this repository.
 
 ```
@@ -204,7 +271,9 @@ make check    # builds, runs the measurement tests and the layout rules, then `s
 ```
 
 `make check` is the test command that CI (`.ci/run`) runs, before printing `signoff/pending` and the
-wall time of each bench run. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is
+wall time of each bench run. Outside CI: `make model-params` (the model's parameters at the three
+corners), `make sweeps` (the model's long sweeps), `make noise`, `make crossings`, `make flow`, and
+`make plot-runs plots plot-model` (the datasheet's plots). The last line of `signoff run` is its verdict. Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the repository
@@ -213,9 +282,11 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 |---|---|
 | circuits/ | one SPICE subcircuit a block (nr_core, nr_prereg, nr_startup, nr_buffer, nr_ls, nr_analog, nr_top); nr_qarray, nr_rarray and nr_divider are written by scripts/gen_arrays.py |
 | rtl/ | nr_seq.sv, the wake-up sequencer |
+| model/ | needref.va, the Verilog-A model; fit.py, its fit; params/, each corner's fitted parameters (written by `make model-params`) |
+| flow/ | run.sh, the sequencer's stock OpenROAD flow, with its config.mk, SDC and timing scripts |
 | layout/ | nr_core.py, the klayout.db script that draws nr_core |
-| benches/ | ngspice decks, one a row or case |
-| scripts/ | array generator, synthesis, gate-netlist conversion, settling, timing and noise measurements, layout plot, layout rules and the datasheet's plots (plotpng.py draws them) |
+| benches/ | ngspice decks, one a row or case; the model bench's decks; seq_bench.sv and seq_reset.sv, the sequencer's Icarus benches |
+| scripts/ | array generator, synthesis, gate-netlist conversion, settling, timing and noise measurements, the model bench and sweeps, the sequencer's runner and flow figures, layout plot, layout rules, area estimate, the datasheet's table and plots (plotpng.py draws them) |
 | tests/ | tests of the scripts; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | the sign-off configurations (the macro's and the drawn core's), the locked limits and the pending list; crossings/ and noise/ hold the configurations of runs outside CI |
-| doc/ | the design review, its coverage table, the design notes, the plot of the drawn core and doc/plots, the datasheet's plots |
+| doc/ | the datasheet, the design review, its coverage table, the design notes, the plot of the drawn core and doc/plots, the datasheet's plots |

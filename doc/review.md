@@ -31,6 +31,6 @@ while designing, and CI names the `signoff run` of `.ci/run`.
 | T6 VREF overshoot | current-limited injectors, 240 um2 input pair, 16 uA output stage; rows vref_peak_wake, vref_peak_ramp | highest VREF 1.2285 V after EN and 1.2286 V on the ramps, both at ss_cold (CI) |
 | T7 VDDD lost with EN high | nr_ls VDDD-loss reset with DC paths on REF and M; rows ls_vddd_loss, ls_vddd_loss_time, ls_vddd_loss_current | outputs low before VDDD reaches 0 at every corner for 1 us, 100 us and 1 ms falls, at most 0.87 nA after (CI) |
 | T8 wire loads and comments | nr_analog, nr_top, nr_startup | as built |
-| T9 CI time | clock stops after READY; the extracted core's rppd bodies on their resistors' ends (scripts/pex_rbody.py); KLU | whole CI 10.6 min on 8 cores and 50.7 min of CPU with KLU (`time .ci/run`, 2026-12-25, commit a019678), against 16 min and 82.6 min with the sparse solver; wake at tt 184 s |
+| T9 CI time | clock stops after READY; the extracted core's rppd bodies on their resistors' ends (scripts/pex_rbody.py); KLU | whole CI 10.6 min on 8 cores and 50.7 min of CPU with KLU (`time .ci/run`, 2026-12-25, commit a019678), against 16 min and 82.6 min with the sparse solver; wake at tt 184 s; with the model bench, the sequencer's benches and flow and their faults, 13.3 min and 56.4 min of CPU (commit 514add8), wake at tt 187 s, model bench at tt 136 s |
 | T10 document folders, bare make | doc/ only; .DEFAULT_GOAL := build | as built |
 | T11 PSRR | nr_prereg feeds the core and start-up from a quiet supply (attempt 2; attempt 1 in the design notes) | 87.06, 82.55 and 85.55 dB at 1 kHz at tt, ss_cold and ff_hot (CI) |
