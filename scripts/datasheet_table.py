@@ -86,23 +86,26 @@ def cell(values):
     return f"{low:.5g} to {high:.5g}"
 
 
-def core_in_deck(config, bench):
-    """Whether a bench's deck simulates the core: it instantiates nr_analog, nr_top or nr_core."""
+def bench_decks(config):
+    """{bench: deck path} of a configuration."""
     try:
         with open(config, "rb") as handle:
             data = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{config}: {error}") from error
     root = os.path.dirname(os.path.dirname(os.path.abspath(config)))
-    for entry in data.get("bench", []):
-        if entry.get("name") == bench and "deck" in entry:
-            try:
-                with open(os.path.join(root, entry["deck"])) as handle:
-                    text = handle.read()
-            except OSError as error:
-                raise TableError(f"{entry['deck']}: {error.strerror}") from error
-            return any(name in text for name in ("nr_analog", "nr_top", "nr_core"))
-    return True
+    return {entry["name"]: os.path.join(root, entry["deck"])
+            for entry in data.get("bench", []) if "deck" in entry}
+
+
+def core_in_deck(path):
+    """Whether a deck simulates the core: it instantiates nr_analog, nr_top or nr_core."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from error
+    return any(name in text for name in ("nr_analog", "nr_top", "nr_core"))
 
 
 def source(row, netlists, config_name, has_core=True):
@@ -133,11 +136,17 @@ def table(pairs, run):
     for config, values_path in pairs:
         name = os.path.splitext(os.path.basename(config))[0]
         values, netlists = load_values(values_path)
+        decks = bench_decks(config)
+        # each deck is read once, for the first row that its bench prints
+        has_core_of = {}
         for row in load_rows(config):
             found = values.get(row["name"], {})
             cells = [cell(found.get(corner, [])) for corner in CORNERS]
             about = row.get("about", "").replace("|", "/")
-            has_core = core_in_deck(config, row["figure"].split(".")[0])
+            deck = decks.get(row["figure"].split(".")[0])
+            if deck is not None and deck not in has_core_of:
+                has_core_of[deck] = core_in_deck(deck)
+            has_core = deck is None or has_core_of[deck]
             lines.append(f"| {row['name']} | {about} | {limit_text(row)} | " + " | ".join(cells)
                          + f" | {source(row, netlists.get(row['name'], set()), name, has_core)} |")
     return "\n".join(lines) + "\n"

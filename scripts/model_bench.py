@@ -66,6 +66,11 @@ def tagged_lines(text, tag):
     return rows
 
 
+def vref_rows(rows):
+    """Echoed rows with VREF in the second field, as the decks print it: mV above 1 V."""
+    return [[row[0], 1.0 + 1e-3 * row[1]] + row[2:] for row in rows]
+
+
 def read_table(path, columns):
     """A wrdata table written with wr_singlescale and wr_vecnames: first column and the next ones."""
     try:
@@ -99,10 +104,7 @@ def block_runs(folder):
     if len(temp) != len(TEMPS_C) or any(len(row) != 3 for row in temp) \
             or not np.allclose([row[0] for row in temp], TEMPS_C):
         raise BenchError("block run: the temperature points are missing")
-    # the decks print VREF as mV above 1 V
-    op = [[row[0], 1.0 + 1e-3 * row[1]] + row[2:] for row in op]
-    vdd = [[row[0], 1.0 + 1e-3 * row[1]] + row[2:] for row in vdd]
-    temp = [[row[0], 1.0 + 1e-3 * row[1]] + row[2:] for row in temp]
+    op, vdd, temp = vref_rows(op), vref_rows(vdd), vref_rows(temp)
     ac = read_table(os.path.join(folder, "block_ac.dat"), 3)
     run_ngspice("model_wake.sp", folder, "wake.log")
     wake = read_table(os.path.join(folder, "block_wake.dat"), 3)
@@ -140,8 +142,7 @@ def model_runs(folder):
     vdd = rows.get("vdd", [])
     if len(op) != 1 or [row[0] for row in vdd] != list(SUPPLY_ENDS):
         raise BenchError("model run: operating point or supply ends missing")
-    op = [[row[0], 1.0 + 1e-3 * row[1]] + row[2:] for row in op]
-    vdd = [[row[0], 1.0 + 1e-3 * row[1]] + row[2:] for row in vdd]
+    op, vdd = vref_rows(op), vref_rows(vdd)
     temp = read_table(os.path.join(folder, "model_temp.dat"), 2)
     if len(temp) != len(TEMPS_C) or not np.allclose(temp[:, 0], TEMPS_C):
         raise BenchError("model run: the temperature sweep is not -40 to 85 C by 5 C")

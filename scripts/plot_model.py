@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 import plotpng
-from model_bench import BenchError, read_table, tagged_lines
+from model_bench import BenchError, read_table, tagged_lines, vref_rows
 
 
 def load_transistors(folder):
@@ -17,9 +17,8 @@ def load_transistors(folder):
         rows = tagged_lines(handle.read(), "blk").get("temp", [])
     if len(rows) < 3:
         raise BenchError(f"{folder}: no temperature points in block.log")
-    table = np.array(rows)
-    # the deck prints VREF as mV above 1 V
-    return table[:, 0], 1.0 + 1e-3 * table[:, 1]
+    table = np.array(vref_rows(rows))
+    return table[:, 0], table[:, 1]
 
 
 def load_model(path):
