@@ -317,6 +317,12 @@ seq_bench first read a parameter `tau_wake_s`, which model/fit.py does not write
 model's own names, `tau_wake`); the bench stopped with a fatal error on the first fitted files.
 Fix: the bench reads `tau_wake` and `n_wake`.
 
+When the model first gained n_wake, the model bench stopped at every corner: it compared its fit
+with the committed parameter files, which had no n_wake yet, and the read error ended the bench
+before it printed any figure. Fix: a committed file that is missing or unreadable now leaves out
+only wake_drift_pct (whose row then has no figure and fails), with the reason on stderr; the other
+figures are printed.
+
 `make model-params` first failed on signoff's exit status: row model_params_current has no figure
 until a committed parameter file exists, so `signoff sim` ended non-zero. The target now requires
 the model's printed error in the run's log and the run's params.txt instead.
