@@ -36,8 +36,16 @@ xcpc PC VDDA cap_cmim w=10u l=10u
 xcvbg VBG VSSA cap_cmim w=30u l=30u
 
 * power-down clamps
+* the pmos clamps hold the mirror off while VQ falls; VQ then reaches 0 V and leaves
+* them without drive, so nmos clamps hold the gates and the bipolar nodes at VSSA
 xmdpg PG EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xmdpc PC EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xmdpgn PG ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+xmdpcn PC ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
 xmdng NG ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
 xmdvbg VBG ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+* both sides of the pair alike, so their leakage and load match
+xmda A ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+xmdb B ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+xmde5 E5 ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
 .ends nr_core
