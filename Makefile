@@ -1,7 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/needref.toml
-CONFIGS = $(CONFIG) signoff/nr_core.toml
+# every configuration in signoff/ (the locked limits files are included by them)
+CONFIGS = $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 .DEFAULT_GOAL := build
 

@@ -1,4 +1,4 @@
-nr_analog output noise: .noise at VREF, loop closed, EN high, outside ci
+nr_analog output noise: .noise at VREF, loop closed, EN high, also run in ci (signoff/needref_noise.toml)
 .include circuits/nr_analog.sp
 
 * supplies; vdda is the noise analysis's input reference

@@ -1,4 +1,4 @@
-noise of single devices against 4kTR: rppd units and fully-on hv switches, outside ci
+noise of single devices against 4kTR: rppd units and fully-on hv switches, also run in ci (signoff/needref_noise.toml)
 
 * each device alone on its own node, fed by a current source; R is the ac transfer at 1 kHz
 * and the density is read at the same frequency, with no dc current, so thermal noise only

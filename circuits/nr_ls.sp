@@ -26,7 +26,11 @@ XCP OUT VSSA cap_cmim w=4.5u l=4.5u
 
 * vddd loss: ref keeps vddd on a capacitor. once vddd is a threshold below ref, xlz
 * pulls g down and xlp pulls lb up, which flips the latch to out low. with vddd
-* present ref and m sit at vddd, so xlz sees no gate drive and nothing flows
+* present and out low, ref and m sit at vddd, so xlz sees no gate drive and nothing flows.
+* out rising couples ref up through xch: at ss, -40 c, 3.0 v ref peaks at 1.163 v (vddd
+* 1.08 v) and creeps back through xsw's 90 ps, 1.132 v at 30 us and 1.106 v at 100 us after
+* power-up with en rising at 1 us (scratch deck); xlz's 83 mv of drive is far below its
+* threshold. at tt and ff_hot ref stays at vddd within 1 mv
 * dc path while out is high, well on vdda: 90 pS at ss, -40 c, 3.0 v, and off once vddd
 * falls, so ref holds a 1 ms fall at ff, 85 c
 XSW REF VSSA VDDD VDDA sg13_hv_pmos w=2u l=0.45u ng=1

@@ -25,3 +25,29 @@ foreach net [$block getNets] {
   }
 }
 puts "unrouted nets: $unrouted of $nets"
+
+# the routed design's area: its die and core boxes, and the placed cells by kind
+set dbu [[$block getDb] getDbuPerMicron]
+set die [$block getDieArea]
+set core [$block getCoreArea]
+puts [format "die box um: %.3f %.3f %.3f %.3f" \
+  [expr {[$die xMin] / double($dbu)}] [expr {[$die yMin] / double($dbu)}] \
+  [expr {[$die xMax] / double($dbu)}] [expr {[$die yMax] / double($dbu)}]]
+puts [format "core box um: %.3f %.3f %.3f %.3f" \
+  [expr {[$core xMin] / double($dbu)}] [expr {[$core yMin] / double($dbu)}] \
+  [expr {[$core xMax] / double($dbu)}] [expr {[$core yMax] / double($dbu)}]]
+set logic 0.0
+set fill 0.0
+set count 0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  set area [expr {[$master getWidth] * double([$master getHeight]) / ($dbu * $dbu)}]
+  if {[$master isFiller] || [string match "sg13g2_fill_*" [$master getName]]} {
+    set fill [expr {$fill + $area}]
+  } else {
+    set logic [expr {$logic + $area}]
+    incr count
+  }
+}
+puts [format "cell area um2: %.3f in %d cells" $logic $count]
+puts [format "fill area um2: %.3f" $fill]

@@ -20,10 +20,6 @@ export DIE_AREA = 0 0 95 95
 export CORE_AREA = 17.5 17.5 77.5 77.5
 export PLACE_DENSITY = 0.6
 
-# the platform's tracks miss the cells' 0.48 by 0.42 grid
-export MAKE_TRACKS = $(NR_ROOT)/flow/make_tracks.tcl
-export FASTROUTE_TCL = $(NR_ROOT)/flow/fastroute.tcl
-
 # liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-CROSSINGS_CONFIG = signoff/crossings/needref_crossings.toml
+CROSSINGS_CONFIG = benches/crossings/needref_crossings.toml
 CROSSINGS_CORNERS = ss_cold_hi ss_hot_lo ff_cold_hi ff_hot_lo ss_passives_bcs ff_passives_wcs
 LS_CORNERS = sf_cold_hi fs_cold_hi
 CROSSINGS_BENCHES = states mc loop seq_por ls_cross

@@ -1,9 +1,10 @@
-# VREF's output noise at the locked corners and the single-device noise checks, outside ci
+# VREF's output noise at the locked corners and the single-device noise checks, also run in ci by
+# `signoff run signoff/needref_noise.toml`; this target adds the schematic run and the summary
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-NOISE_CONFIG = signoff/noise/needref_noise.toml
+NOISE_CONFIG = signoff/needref_noise.toml
 NOISE_CORNERS = tt ss_cold ff_hot
 # tt again with the schematic core, whose devices keep their names in the contribution table
 NOISE_RUNS = $(NOISE_CORNERS) tt_schematic

@@ -17,6 +17,10 @@ ANTENNA_NETS = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$")
 DRC_MARKERS = re.compile(r"^drc markers: (\d+)$")
 UNROUTED_NET = re.compile(r"^unrouted net: \S+$")
 UNROUTED_SUM = re.compile(r"^unrouted nets: (\d+) of (\d+)$")
+NUMBER = r"(-?\d+(?:\.\d+)?)"
+DIE_BOX = re.compile(rf"^die box um: {NUMBER} {NUMBER} {NUMBER} {NUMBER}$")
+CORE_BOX = re.compile(rf"^core box um: {NUMBER} {NUMBER} {NUMBER} {NUMBER}$")
+CELL_AREA = re.compile(rf"^cell area um2: {NUMBER} in (\d+) cells$")
 
 
 class ReportError(Exception):
@@ -108,6 +112,27 @@ def read_checks(path):
     return antenna, markers, unrouted
 
 
+def box_area(match, path, what):
+    x0, y0, x1, y1 = (float(match.group(i)) for i in range(1, 5))
+    if x1 <= x0 or y1 <= y0:
+        raise ReportError(f"{path}: empty {what}")
+    return (x1 - x0) * (y1 - y0)
+
+
+def read_area(path):
+    """Die, core-row and logic-cell area of the routed design (flow/checks.tcl reads 6_final.odb)."""
+    lines = read(path)
+    die = box_area(one(DIE_BOX, lines, path, "die box"), path, "die box")
+    core = box_area(one(CORE_BOX, lines, path, "core box"), path, "core box")
+    cells = one(CELL_AREA, lines, path, "cell area")
+    cell_area, count = float(cells.group(1)), int(cells.group(2))
+    if count == 0 or cell_area <= 0:
+        raise ReportError(f"{path}: no placed logic cell")
+    if not cell_area <= core <= die:
+        raise ReportError(f"{path}: cells {cell_area} um2, core {core} um2, die {die} um2 do not nest")
+    return {"die_area_um2": die, "core_area_um2": core, "cell_area_um2": cell_area, "cells": count}
+
+
 def figures(folder):
     folder = Path(folder)
     result = {}
@@ -126,6 +151,7 @@ def figures(folder):
     result["antenna_violations"] = antenna
     result["unrouted_nets"] = unrouted
     result["violations"] = drc + antenna + unrouted
+    result.update(read_area(folder / "checks.log"))
     return result
 
 

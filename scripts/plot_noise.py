@@ -21,7 +21,7 @@ def main(argv=None):
         plotpng.save_plot(args.output, curves, xlabel="Frequency (Hz)", ylabel="Density (nV/rtHz)",
                           logx=True, logy=True, engineering_x=True,
                           title="VREF output noise density, 10 pF load (.noise, an estimate)",
-                          note="signoff sim noise (signoff/noise/needref_noise.toml), whole macro, extracted core")
+                          note="signoff sim noise (signoff/needref_noise.toml), whole macro, extracted core")
     except (noise.MeasureError, ValueError) as error:
         print(f"plot_noise.py: {error}", file=sys.stderr)
         return 1

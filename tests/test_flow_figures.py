@@ -23,6 +23,7 @@ CLEAN = {
 
 def reports(tmp_path, swap=None):
     """A report folder of the clean run, with some files replaced by other cases or left out (None)."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
     files = {**CLEAN, **(swap or {})}
     for name, case in files.items():
         if case is not None:
@@ -86,12 +87,27 @@ def test_violations_add_up(tmp_path):
     assert result["violations"] == 6
 
 
+def test_known_areas(tmp_path):
+    clean = flow_figures.figures(reports(tmp_path / "clean"))
+    assert clean["die_area_um2"] == pytest.approx(9025.0)
+    assert clean["core_area_um2"] == pytest.approx(59.52 * 56.7)
+    assert clean["cell_area_um2"] == pytest.approx(830.995)
+    assert clean["cells"] == 46
+    dirty = flow_figures.figures(reports(tmp_path / "dirty", {"drc.rpt": "drc_two.rpt", "checks.log": "checks_dirty.log"}))
+    # unequal width and height: a swapped coordinate would give another area
+    assert dirty["die_area_um2"] == pytest.approx(8000.0)
+    assert dirty["core_area_um2"] == pytest.approx(4800.0)
+    assert dirty["cells"] == 40
+
+
 def test_printed_figures(tmp_path, capsys):
     assert flow_figures.main([str(reports(tmp_path))]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "setup_slack_ns = 24.158" in lines
     assert "hold_slack_ns = 0.131" in lines
     assert "violations = 0" in lines
+    assert "die_area_um2 = 9025.000" in lines
+    assert "cell_area_um2 = 830.995" in lines
 
 
 @pytest.mark.parametrize("missing", sorted(CLEAN))
@@ -111,6 +127,10 @@ GARBLED = [
     ("checks.log", "[INFO ANT-0002] Found 0 net violations.", "[INFO ANT-0002] Found net violations."),
     ("checks.log", "unrouted nets: 0 of 48", "unrouted nets: 1 of 48"),
     ("checks.log", "drc markers: 0", "drc markers: 2"),
+    ("checks.log", "die box um: 0.000 0.000 95.000 95.000\n", ""),
+    ("checks.log", "cell area um2: 830.995 in 46 cells", "cell area um2: 830.995"),
+    ("checks.log", "core box um: 17.760", "core box um: 177.760"),
+    ("checks.log", "cell area um2: 830.995 in 46", "cell area um2: 8300.995 in 46"),
 ]
 
 

@@ -140,8 +140,12 @@ wiring capacitance. `doc/nr_core_layout.png` shows the drawn core (`make layout-
 
 VREF's output noise is an estimate from ngspice's small-signal `.noise` analysis around the
 operating point of the active state. ngspice has no periodic noise analysis, so the sequencer's
-clock and switching are not part of it. `make noise` runs it outside CI through
-signoff/noise/needref_noise.toml, which includes needref.toml and adds two benches with no rows.
+clock and switching are not part of it. CI runs it at the three locked corners through
+signoff/needref_noise.toml, which simulates the cells and netlists of needref.toml
+(tests/test_configs.py compares them) and holds the noise benches with rows of the project's own: the
+noise analysis runs at a started operating point, and ngspice gives the kit's rppd units and fully-on
+switches 4kTR within 2 %. Its noise figures are recorded with no bound, as the specification sets
+none. `make noise` adds a run with the schematic core and the summary with each device's share.
 benches/noise.sp sets the macro up as the PSRR bench does (EN high, KICK and BOOST low through
 1 kOhm, the 10 pF cap_cmim load, the operating point of a start-up from zero) and writes VREF's
 density from 0.01 Hz to 10 MHz at 20 points a decade. scripts/noise.py integrates its square with a
@@ -288,5 +292,5 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 | benches/ | ngspice decks, one a row or case; the model bench's decks; seq_bench.sv and seq_reset.sv, the sequencer's Icarus benches |
 | scripts/ | array generator, synthesis, gate-netlist conversion, settling, timing and noise measurements, the model bench and sweeps, the sequencer's runner and flow figures, layout plot, layout rules, area estimate, the datasheet's table and plots (plotpng.py draws them) |
 | tests/ | tests of the scripts; tests/cases holds inputs written here, tests/faults the planted faults |
-| signoff/ | the sign-off configurations (the macro's and the drawn core's), the locked limits and the pending list; crossings/ and noise/ hold the configurations of runs outside CI |
+| signoff/ | the sign-off configurations that CI runs (the macro's, its noise and the drawn core's), the locked limits and the pending list; the crossings' configuration, run outside CI, is benches/crossings/needref_crossings.toml |
 | doc/ | the datasheet, the design review, its coverage table, the design notes, the plot of the drawn core and doc/plots, the datasheet's plots |

@@ -24,11 +24,12 @@ The four MOS crossings keep the passives and HBT of the locked corner with the s
 
 ## How the runs are made
 
-signoff/crossings/needref_crossings.toml includes signoff/needref.toml and adds the eight corners and
-one row that is judged only here: kill_margin (mc.kill_margin at least 4, for mc's single run). It lies in a subfolder, so CI does not run it. Each run is
+benches/crossings/needref_crossings.toml includes signoff/needref.toml and adds the eight corners and
+one row that is judged only here: kill_margin (mc.kill_margin at least 4, for mc's single run). It lies
+outside signoff/, so CI does not run it. Each run is
 
 ```
-signoff sim signoff/crossings/needref_crossings.toml BENCH --corner NAME --out build/crossings/BENCH_NAME
+signoff sim benches/crossings/needref_crossings.toml BENCH --corner NAME --out build/crossings/BENCH_NAME
 ```
 
 with `--samples 0` added for mc, two runs at a time. Each run leaves what `signoff sim` printed, and
