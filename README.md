@@ -271,7 +271,7 @@ sign-off tool, which is required and is not part of this repository.
 ```
 make wake     # builds, then the wake-up at typical: prints VREF, its settling time and READY's
 make check    # builds, runs the measurement tests and the layout rules, then `signoff run` on
-              # needref.toml and nr_core.toml
+              # every configuration in signoff/ (needref, needref_noise, nr_core)
 ```
 
 `make check` is the test command that CI (`.ci/run`) runs, before printing `signoff/pending` and the
