@@ -7,6 +7,11 @@ temperatures. The supply path k0 H(s), H(s) = (1 + s/wz)/(1 + s/wp3) (1 + s/(qz 
 Wake-up: VREF = x^n VREF_final with tau dx/dt = 1 - x from EN's edge. For each n the time constant is
 the one whose 0.5 % settling time equals the transistors', tau = t_vref / -ln(1 - 0.995^(1/n)); n is
 then chosen for the least squared error of the waveform after EN.
+
+Power-down: EN low drives x to -pd_depth m, where m holds the highest x of the last run and decays
+with tau_recover. A restart from x = -D settles tau ln(1 + D) later than one from zero, so D of each
+EN-pulse run follows from its extra settling time, and pd_depth and tau_recover from two such runs
+with different EN-low times.
 """
 
 import argparse
@@ -22,8 +27,11 @@ FIT_TEMPS_C = (-40.0, 25.0, 85.0)
 BAND = 0.005
 SUPPLY_NAMES = ("k0", "fz", "fp3", "fz2", "qz", "fp2", "qp")
 # order of the parameter file, as model/needref.va names them
-PARAM_NAMES = ("vdd0", "t0", "v0", "a1", "a2") + SUPPLY_NAMES + ("tau_wake", "n_wake", "idda")
+PARAM_NAMES = ("vdd0", "t0", "v0", "a1", "a2") + SUPPLY_NAMES + ("tau_wake", "n_wake", "pd_depth",
+                                                                 "tau_recover", "idda")
 N_WAKE_MAX = 1000.0
+# the longest recovery a fit gives: no EN-pulse run sees one slower than a millisecond
+TAU_RECOVER_MAX = 1e-3
 
 
 class FitError(Exception):
@@ -181,6 +189,18 @@ def edge_time(time, value, level):
     return float(time[i - 1] + (time[i] - time[i - 1]) * (level - value[i - 1]) / (value[i] - value[i - 1]))
 
 
+def crossings(time, value, level):
+    """Every crossing of level as (time, rising), interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(value, dtype=float) >= level
+    value = np.asarray(value, dtype=float)
+    edges = []
+    for i in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        t = time[i - 1] + (time[i] - time[i - 1]) * (level - value[i - 1]) / (value[i] - value[i - 1])
+        edges.append((float(t), bool(above[i])))
+    return edges
+
+
 def tau_for(t_vref, n, band=BAND):
     """The time constant whose x^n enters the band at t_vref."""
     return t_vref / -math.log(1 - (1 - band) ** (1 / n))
@@ -211,6 +231,41 @@ def wake_response(time, t_en, tau, final, n=1.0):
     time = np.asarray(time, dtype=float)
     x = np.where(time > t_en, 1 - np.exp(-(time - t_en) / tau), 0.0)
     return final * x ** n
+
+
+def restart_depth(extra, tau_wake):
+    """The state -D a restart starts from when it settles `extra` seconds after one from zero."""
+    return math.expm1(extra / tau_wake)
+
+
+def fit_power_down(t_cold, tau_wake, x_fall, pulses):
+    """pd_depth and tau_recover from EN-pulse runs: x_fall is the wake state when EN fell, pulses
+    (t_low, t_vref) pairs of EN-low time and settling time after EN's second rise."""
+    if len(pulses) != 2 or pulses[0][0] == pulses[1][0]:
+        raise FitError("the power-down fit needs two EN-pulse runs with different EN-low times")
+    if not 0 < x_fall <= 1 or tau_wake <= 0 or t_cold <= 0:
+        raise FitError("the wake state at EN's fall or the wake fit is out of range")
+    (t_short, settle_short), (t_long, settle_long) = sorted(pulses)
+    if min(t_short, settle_short, settle_long) <= 0:
+        raise FitError("an EN-pulse run has no EN-low time or no settling time")
+    depth_short = restart_depth(settle_short - t_cold, tau_wake)
+    depth_long = restart_depth(settle_long - t_cold, tau_wake)
+    # a restart no slower than from zero: nothing to hold
+    if depth_short <= 0 and depth_long <= 0:
+        return {"pd_depth": 0.0, "tau_recover": t_short}
+    # no recovery seen between the two runs: the slower restart is kept for every EN-low time
+    if depth_long >= depth_short:
+        return {"pd_depth": depth_long / x_fall, "tau_recover": TAU_RECOVER_MAX}
+    # a full recovery by the longer run bounds tau_recover from above at a hundredth of the depth
+    depth_long = max(depth_long, 0.01 * depth_short)
+    tau = min((t_long - t_short) / math.log(depth_short / depth_long), TAU_RECOVER_MAX)
+    return {"pd_depth": depth_short * math.exp(t_short / tau) / x_fall, "tau_recover": tau}
+
+
+def restart_settle_time(t_cold, tau_wake, pd_depth, tau_recover, x_fall, t_low):
+    """The model's settling time after EN was low for t_low, having fallen with the state at x_fall."""
+    depth = pd_depth * x_fall * math.exp(-t_low / tau_recover)
+    return t_cold + tau_wake * math.log1p(depth)
 
 
 # ---- parameter files ----

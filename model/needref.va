@@ -6,13 +6,19 @@
 //   VS(T) = v0 + a1 (T - T0) - a2 (T ln(T/T0) - (T - T0))          T in kelvin
 //   VSUP  = k0 * H(s) * (VDDA - vdd0)
 //   H(s)  = (1 + s/wz) / (1 + s/wp3) * (1 + s/(qz wz2) + s^2/wz2^2) / (1 + s/(qp wp2) + s^2/wp2^2)
-//   tau_wake dx/dt = en - x,   en = 1 above ven_th on EN, else 0
-//   I(VDDA) = x * idda
+//   EN high (en = 1):  tau_wake dx/dt = 1 - x
+//   EN low  (en = 0):  tau_pd dx/dt = -pd_depth m - x
+//   tau_recover dm/dt = -m + en max(x - m, 0) tau_recover / tau_pd
+//   VREF uses max(x, 0)^n_wake, I(VDDA) = max(x, 0) * idda
 //
 // x^n_wake gives the transistors' wake-up shape from one state: near zero while the start-up
 // works, then a fast rise; and a fast fall when EN drops, as the power-down clamps do.
+// A restart soon after a power-down is slower than the first one from a cold supply: m holds the
+// highest x of the last run and decays with tau_recover, and power-down drives x to -pd_depth m,
+// from which the restart settles tau_wake ln(1 + pd_depth m) later.
 //
-// Every parameter but the EN threshold is written by model/fit.py from block runs at one corner.
+// Every parameter but the EN threshold and tau_pd is written by model/fit.py from block runs at
+// one corner.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -20,7 +26,7 @@
 module needref(VDDA, VSSA, EN, VREF);
     inout VDDA, VSSA, EN, VREF;
     electrical VDDA, VSSA, EN, VREF;
-    electrical xw, z1, p1, p2;
+    electrical xw, mw, z1, p1, p2;
 
     // operating point at which the fit was made
     parameter real vdd0 = 3.3 from (0:inf);
@@ -40,12 +46,16 @@ module needref(VDDA, VSSA, EN, VREF);
     // wake-up and supply current
     parameter real tau_wake = 1e-6 from (0:inf);
     parameter real n_wake = 1.0 from [1:inf);
+    parameter real pd_depth = 0.0 from [0:inf);
+    parameter real tau_recover = 1e-6 from (0:inf);
     parameter real idda = 0.0 from [0:inf);
+    // the power-down clamps act within tens of ns
+    parameter real tau_pd = 20e-9 from (0:inf);
     // EN is a 1.2 V logic input
     parameter real ven_th = 0.6;
     parameter real ven_w = 0.02 from (0:inf);
 
-    real tk, tk0, vs, u, en, wz, wp3, wz2, wp2, x, y1, d1, vsup, wake;
+    real tk, tk0, vs, u, en, wz, wp3, wz2, wp2, x, m, y1, d1, vsup, wake;
 
     analog begin
         tk = $temperature;
@@ -71,14 +81,17 @@ module needref(VDDA, VSSA, EN, VREF);
         d1 = wp2 * wp2 * (y1 - V(p1) - V(p2) / qp);
         vsup = k0 * (V(p1) + wp2 * V(p2) / (qz * wz2) + d1 / (wz2 * wz2));
 
-        // wake-up: one time constant toward EN's level
+        // wake-up toward EN's level; power-down toward -pd_depth m
         en = 0.5 * (1 + tanh((V(EN, VSSA) - ven_th) / ven_w));
-        I(xw) <+ V(xw) - en;
-        I(xw) <+ tau_wake * ddt(V(xw));
         x = V(xw);
+        m = V(mw);
+        I(xw) <+ tau_wake * ddt(V(xw));
+        I(xw) <+ -en * (1 - x) - (1 - en) * (-pd_depth * m - x) * tau_wake / tau_pd;
+        I(mw) <+ tau_recover * ddt(V(mw));
+        I(mw) <+ m - en * max(x - m, 0.0) * tau_recover / tau_pd;
         wake = pow(max(x, 0.0), n_wake);
 
         V(VREF, VSSA) <+ wake * (vs + vsup);
-        I(VDDA, VSSA) <+ x * idda;
+        I(VDDA, VSSA) <+ max(x, 0.0) * idda;
     end
 endmodule

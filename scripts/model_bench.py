@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The model bench: block runs of nr_analog at one corner, the fit of model/needref.va, and the
-compiled model run beside the transistors.
+compiled model run beside the transistors, once with this run's fit and once with the committed
+parameter file of the corner, model/params/CORNER.txt.
 
 Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER,
 SIGNOFF_TEMP, SIGNOFF_VDD, SIGNOFF_VDDD). Prints figures as "name = value"; each simulation's
@@ -23,6 +24,11 @@ import fit  # noqa: E402
 
 TEMPS_C = np.arange(-40, 86, 5, dtype=float)
 SUPPLY_ENDS = (3.0, 3.6)
+# EN-pulse runs: EN low at 4 us for this long, and the second KICK edge of the 4 MHz clock after
+# EN returns (benches/model_pulse.sp)
+PULSES = ((0.5e-6, 4.85e-6), (2e-6, 6.35e-6))
+BLOCK_DECKS = ("model_block.sp", "model_wake.sp", "model_pulse.sp")
+MODEL_DECKS = ("model_va.sp", "model_va_wake.sp", "model_va_pulse.sp")
 # one ngspice run may take this long before the bench fails
 RUN_TIMEOUT_S = 1200
 
@@ -108,12 +114,45 @@ def block_runs(folder):
     ac = read_table(os.path.join(folder, "block_ac.dat"), 3)
     run_ngspice("model_wake.sp", folder, "wake.log")
     wake = read_table(os.path.join(folder, "block_wake.dat"), 3)
+    pulses = []
+    for index, (t_low, t_kick) in enumerate(PULSES):
+        deck = pulse_deck(folder, "model_pulse.sp", index, "block_pulse",
+                          f".param t_low={t_low:g} t_kick2={t_kick:g}")
+        run_ngspice(deck, folder, f"pulse_{index}.log")
+        pulses.append(read_table(os.path.join(folder, f"block_pulse_{index}.dat"), 3))
     return {
         "vdd0": op[0][0], "vref0": op[0][1], "ileg0": op[0][2], "idda0": op[0][3],
         "vdd": np.array(vdd), "temp": np.array(temp),
         "freq": ac[:, 0], "h": ac[:, 1] + 1j * ac[:, 2],
         "time": wake[:, 0], "vref": wake[:, 1], "en": wake[:, 2],
+        "pulses": pulses,
     }
+
+
+def pulse_deck(folder, deck, index, table, param_line):
+    """A copy of an EN-pulse deck with its first t_low .param line and its table's name replaced."""
+    with open(os.path.join(folder, deck)) as handle:
+        lines = handle.read().splitlines()
+    hits = [number for number, line in enumerate(lines) if line.startswith(".param t_low=")]
+    if len(hits) != 1 or sum(line.count(f"{table}.dat") for line in lines) != 1:
+        raise BenchError(f"{deck}: no single '.param t_low=' line or {table}.dat")
+    lines[hits[0]] = param_line
+    name = f"{os.path.splitext(deck)[0]}_{index}.sp"
+    text = "\n".join(lines).replace(f"{table}.dat", f"{table}_{index}.dat")
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text + "\n")
+    return name
+
+
+def pulse_settle(table, vddd):
+    """EN-low time, the second EN rise and VREF's settling time after it, from an EN-pulse table."""
+    time, vref, en = table[:, 0], table[:, 1], table[:, 2]
+    edges = fit.crossings(time, en, 0.5 * vddd)
+    if [rising for _, rising in edges] != [True, False, True]:
+        raise BenchError("an EN-pulse run has no rise, fall and rise of EN")
+    (t_rise, _), (t_fall, _), (t_again, _) = edges
+    t_vref, _ = fit.settle_time(time, vref, t_again)
+    return {"t_rise": t_rise, "t_fall": t_fall, "t_low": t_again - t_fall, "t_vref": t_vref}
 
 
 def fit_all(block, vddd, corner):
@@ -123,8 +162,15 @@ def fit_all(block, vddd, corner):
     params.update(supply)
     wake, t_vref, t_en, final = fit.fit_wake(block["time"], block["vref"], block["en"], 0.5 * vddd)
     params.update(wake)
+    pulses = [pulse_settle(table, vddd) for table in block["pulses"]]
+    # the wake state when EN fell, the same in both runs, which fall 3 us after the first rise
+    on_time = pulses[0]["t_fall"] - pulses[0]["t_rise"]
+    x_fall = -math.expm1(-on_time / params["tau_wake"])
+    params.update(fit.fit_power_down(t_vref, params["tau_wake"], x_fall,
+                                     [(pulse["t_low"], pulse["t_vref"]) for pulse in pulses]))
     params["idda"] = block["idda0"]
-    extra = {"supply_fit_db": supply_err_db, "t_vref": t_vref, "t_en": t_en, "wake_final": final}
+    extra = {"supply_fit_db": supply_err_db, "t_vref": t_vref, "t_en": t_en, "wake_final": final,
+             "pulses": pulses}
     return params, extra
 
 
@@ -149,10 +195,16 @@ def model_runs(folder):
     ac = read_table(os.path.join(folder, "model_ac.dat"), 3)
     run_ngspice("model_va_wake.sp", folder, "model_wake.log")
     wake = read_table(os.path.join(folder, "model_wake.dat"), 3)
+    pulses = []
+    for index, (t_low, _) in enumerate(PULSES):
+        deck = pulse_deck(folder, "model_va_pulse.sp", index, "model_pulse", f".param t_low={t_low:g}")
+        run_ngspice(deck, folder, f"model_pulse_{index}.log")
+        pulses.append(read_table(os.path.join(folder, f"model_pulse_{index}.dat"), 3))
     return {
         "vref0": op[0][1], "vdd": np.array(vdd), "temp": temp[:, 1],
         "freq": ac[:, 0], "h": ac[:, 1] + 1j * ac[:, 2],
         "time": wake[:, 0], "vref": wake[:, 1], "en": wake[:, 2],
+        "pulses": pulses,
     }
 
 
@@ -181,23 +233,53 @@ def compare(block, model, params, extra, vddd):
     figures["wake_rms_mv"] = 1e3 * float(np.sqrt(np.mean((resampled[after] - block["vref"][after]) ** 2)))
     figures["ileg_min_ua"] = 1e6 * float(min(block["temp"][:, 2].min(), block["vdd"][:, 2].min(),
                                              block["ileg0"]))
+    # each EN-pulse run, shortest EN-low time first; a figure printed twice is judged twice
+    figures["pulse_t_vref_us"] = [1e6 * pulse["t_vref"] for pulse in extra["pulses"]]
+    figures["pulse_err_us"] = pulse_errors(model, extra, vddd)
     return figures
 
 
-def committed_drift(params, corner):
-    """The 0.5 % settling time of the committed parameter file of the corner against this fit's,
-    in percent; None, with the reason on stderr, when there is no readable file."""
+def pulse_errors(model, extra, vddd):
+    errors = []
+    for table, block_pulse in zip(model["pulses"], extra["pulses"]):
+        model_pulse = pulse_settle(table, vddd)
+        errors.append(1e6 * (model_pulse["t_vref"] - block_pulse["t_vref"]))
+    return errors
+
+
+def committed_figures(block, extra, model, vddd):
+    """A model run from a committed parameter file against the transistors: VREF every 5 C, box TC,
+    PSRR at 1 kHz and the settling times of the wake and EN-pulse runs."""
+    figures = {}
+    figures["params_vref_err_mv"] = 1e3 * float(np.max(np.abs(model["temp"] - block["temp"][:, 1])))
+    figures["params_tc_err_ppm"] = fit.box_tc_ppm(model["temp"], 125.0) - fit.box_tc_ppm(block["temp"][:, 1], 125.0)
+    figures["params_psrr_err_db"] = fit.psrr_db(model["freq"], model["h"], 1e3) - \
+        fit.psrr_db(block["freq"], block["h"], 1e3)
+    t_en = fit.edge_time(model["time"], model["en"], 0.5 * vddd)
+    t_model, _ = fit.settle_time(model["time"], model["vref"], t_en)
+    figures["params_wake_err_us"] = 1e6 * (t_model - extra["t_vref"])
+    figures["params_pulse_err_us"] = pulse_errors(model, extra, vddd)
+    return figures
+
+
+def committed_params(corner):
+    """The committed parameter file of the corner; None, with the reason on stderr, when there is no
+    readable file (the rows on its figures then have no figure and fail)."""
     path = os.path.join(ROOT, "model", "params", f"{corner}.txt")
     if not os.path.exists(path):
         print(f"model_bench: no committed model/params/{corner}.txt to compare with", file=sys.stderr)
         return None
     try:
-        committed = fit.read_params(path)
+        return fit.read_params(path)
     except fit.FitError as error:
         print(f"model_bench: committed parameters unread: {error}", file=sys.stderr)
         return None
-    settle = fit.tau_for(1.0, committed["n_wake"]) / fit.tau_for(1.0, params["n_wake"])
-    return 100.0 * (committed["tau_wake"] / params["tau_wake"] / settle - 1.0)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        for item in (value if isinstance(value, list) else [value]):
+            print(f"{name} = {item:.6g}")
 
 
 def main(argv=None):
@@ -223,7 +305,7 @@ def main(argv=None):
         if os.path.abspath(netlist) != os.path.join(os.path.abspath(folder), "cells.spice"):
             shutil.copy(netlist, os.path.join(folder, "cells.spice"))
         shutil.copy(os.path.join(ROOT, "circuits", "nr_analog.sp"), folder)
-        for deck in ("model_block.sp", "model_wake.sp", "model_va.sp", "model_va_wake.sp"):
+        for deck in BLOCK_DECKS + MODEL_DECKS:
             shutil.copy(os.path.join(ROOT, "benches", deck), folder)
 
         block = block_runs(folder)
@@ -235,14 +317,21 @@ def main(argv=None):
         model = model_runs(folder)
         figures = compare(block, model, params, extra, vddd)
         figures["supply_fit_db"] = extra["supply_fit_db"]
-        drift = committed_drift(params, corner)
+        figures["pd_depth"] = params["pd_depth"]
+        figures["tau_recover_us"] = 1e6 * params["tau_recover"]
+
+        committed = committed_params(corner)
+        if committed is not None:
+            check = os.path.join(folder, "committed")
+            os.makedirs(check, exist_ok=True)
+            for deck in MODEL_DECKS:
+                shutil.copy(os.path.join(ROOT, "benches", deck), check)
+            write_card(check, committed, corner_temp, vdd, vddd)
+            figures.update(committed_figures(block, extra, model_runs(check), vddd))
     except (BenchError, fit.FitError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if drift is not None:
-        print(f"wake_drift_pct = {drift:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -176,22 +176,155 @@ def test_sweep_summary_reads_known_tables():
     assert float(cells[7]) == pytest.approx(40.0)
 
 
-def test_committed_drift_compares_settling_times(tmp_path, monkeypatch, capsys):
+def test_crossings_both_edges():
+    time = np.linspace(0, 10e-6, 1001)
+    en = np.where((time > 1e-6) & (time < 4e-6), 1.2, 0.0)
+    en[time > 4.5e-6] = 1.2
+    edges = fit.crossings(time, en, 0.6)
+    assert [rising for _, rising in edges] == [True, False, True]
+    assert [t for t, _ in edges] == pytest.approx([1.005e-6, 3.995e-6, 4.505e-6], abs=1e-9)
+    assert fit.crossings(time, np.zeros(len(time)), 0.6) == []
+
+
+def restart_time(t_cold, tau, depth, recover, x_fall, t_low):
+    # x = 1 - (1 - x0) exp(-t / tau) from x0 reaches the settled state (1 - x0) times later
+    x0 = -depth * x_fall * math.exp(-t_low / recover)
+    return t_cold + tau * math.log(1 - x0)
+
+
+def test_power_down_fit_recovers_depth_and_recovery():
+    tau, t_cold, x_fall = 0.6e-6, 6.6e-6, 0.993
+    pulses = [(t_low, restart_time(t_cold, tau, 2.5, 4e-6, x_fall, t_low)) for t_low in (0.5e-6, 2e-6)]
+    # either order of the two runs
+    for runs in (pulses, pulses[::-1]):
+        got = fit.fit_power_down(t_cold, tau, x_fall, runs)
+        assert got["pd_depth"] == pytest.approx(2.5, rel=1e-9)
+        assert got["tau_recover"] == pytest.approx(4e-6, rel=1e-9)
+    for t_low, t_vref in pulses:
+        assert fit.restart_settle_time(t_cold, tau, 2.5, 4e-6, x_fall, t_low) == pytest.approx(t_vref, rel=1e-12)
+    # the restart 0.74 us slower than the cold start: depth e^(0.74 / 0.6) - 1 = 2.433 at EN's fall
+    assert fit.restart_depth(0.74e-6, 0.6e-6) == pytest.approx(2.43265, rel=1e-5)
+
+
+def test_power_down_fit_without_recovery_or_hold():
+    tau, t_cold = 0.6e-6, 6.6e-6
+    # both restarts as slow: no recovery seen, the depth of both kept
+    got = fit.fit_power_down(t_cold, tau, 1.0, [(0.5e-6, 7.3e-6), (2e-6, 7.3e-6)])
+    assert got["tau_recover"] == fit.TAU_RECOVER_MAX
+    assert got["pd_depth"] == pytest.approx(math.expm1(0.7 / 0.6), rel=1e-9)
+    # the longer one slower: its depth is kept, never the smaller
+    got = fit.fit_power_down(t_cold, tau, 1.0, [(0.5e-6, 7.2e-6), (2e-6, 7.3e-6)])
+    assert got["pd_depth"] == pytest.approx(math.expm1(0.7 / 0.6), rel=1e-9)
+    # restarts as fast as the cold one hold nothing
+    assert fit.fit_power_down(t_cold, tau, 1.0, [(0.5e-6, 6.6e-6), (2e-6, 6.5e-6)])["pd_depth"] == 0.0
+
+
+def test_power_down_fit_rejects_garbled_runs():
+    with pytest.raises(fit.FitError):
+        fit.fit_power_down(6.6e-6, 0.6e-6, 0.99, [(0.5e-6, 7.3e-6)])
+    with pytest.raises(fit.FitError):
+        fit.fit_power_down(6.6e-6, 0.6e-6, 0.99, [(0.5e-6, 7.3e-6), (0.5e-6, 7.2e-6)])
+    with pytest.raises(fit.FitError):
+        fit.fit_power_down(6.6e-6, 0.6e-6, 0.0, [(0.5e-6, 7.3e-6), (2e-6, 7.2e-6)])
+    with pytest.raises(fit.FitError):
+        fit.fit_power_down(6.6e-6, 0.6e-6, 0.99, [(0.5e-6, 0.0), (2e-6, 7.2e-6)])
+
+
+def pulse_table(t_again=4.5e-6, settle=7.3e-6, final=1.22):
+    time = np.linspace(0, 32e-6, 32001)
+    en = np.where(((time > 1e-6) & (time < 4e-6)) | (time > t_again), 1.2, 0.0)
+    vref = fit.wake_response(time, t_again, fit.tau_for(settle, 1.0), final)
+    return np.column_stack([time, vref, en])
+
+
+def test_pulse_settle_reads_the_second_rise():
+    got = model_bench.pulse_settle(pulse_table(), 1.2)
+    assert got["t_low"] == pytest.approx(0.5e-6, abs=2e-9)
+    assert got["t_rise"] == pytest.approx(1e-6, abs=2e-9)
+    assert got["t_vref"] == pytest.approx(7.3e-6, rel=2e-3)
+    # a later second rise moves the time it counts from, not the settling time
+    assert model_bench.pulse_settle(pulse_table(t_again=6e-6), 1.2)["t_low"] == pytest.approx(2e-6, abs=2e-9)
+
+
+def test_pulse_settle_needs_three_edges():
+    table = pulse_table()
+    table[:, 2] = np.where(table[:, 0] > 1e-6, 1.2, 0.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.pulse_settle(table, 1.2)
+
+
+def test_pulse_deck_replaces_its_parameters(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("title\n.param t_low=0.5u t_kick2=4.85u\nwrdata block_pulse.dat v(x)\n")
+    name = model_bench.pulse_deck(str(tmp_path), "d.sp", 1, "block_pulse", ".param t_low=2e-06 t_kick2=6.35e-06")
+    text = (tmp_path / name).read_text()
+    assert ".param t_low=2e-06 t_kick2=6.35e-06" in text and "block_pulse_1.dat" in text
+    assert "0.5u" not in text
+    deck.write_text("title\nwrdata block_pulse.dat v(x)\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.pulse_deck(str(tmp_path), "d.sp", 1, "block_pulse", ".param t_low=2e-06")
+
+
+def test_committed_params_missing_or_garbled(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
-    fresh = {name: 1.0 for name in fit.PARAM_NAMES}
-    fresh.update(tau_wake=0.65e-6, n_wake=200.0)
-    assert model_bench.committed_drift(fresh, "tt") is None
+    assert model_bench.committed_params("tt") is None
     (tmp_path / "model" / "params").mkdir(parents=True)
-    committed = dict(fresh)
-    # the same settling time by another pair: no drift
-    committed.update(n_wake=1.0, tau_wake=fit.tau_for(6.886e-6, 1.0))
-    fresh["tau_wake"] = fit.tau_for(6.886e-6, 200.0)
-    fit.write_params(tmp_path / "model" / "params" / "tt.txt", committed, "test")
-    assert model_bench.committed_drift(fresh, "tt") == pytest.approx(0.0, abs=1e-6)
-    # a committed file 10 % slower reads +10, and 10 % faster -10
-    for scale, drift in ((1.1, 10.0), (0.9, -10.0)):
-        committed["tau_wake"] = scale * fit.tau_for(6.886e-6, 1.0)
-        fit.write_params(tmp_path / "model" / "params" / "tt.txt", committed, "test")
-        assert model_bench.committed_drift(fresh, "tt") == pytest.approx(drift, rel=1e-6)
-    (tmp_path / "model" / "params" / "tt.txt").write_text("tau_wake 1e-6\n")
-    assert model_bench.committed_drift(fresh, "tt") is None
+    # a file of the form before the power-down parameters
+    (tmp_path / "model" / "params" / "tt.txt").write_text(
+        "\n".join(f"{name} 1" for name in fit.PARAM_NAMES if name != "pd_depth") + "\n")
+    assert model_bench.committed_params("tt") is None
+    assert "pd_depth" in capsys.readouterr().err
+    params = {name: float(index + 1) for index, name in enumerate(fit.PARAM_NAMES)}
+    fit.write_params(tmp_path / "model" / "params" / "tt.txt", params, "test")
+    assert model_bench.committed_params("tt") == params
+
+
+def run_of(temp_vref, psrr_db, t_wake, t_pulses, vddd=1.2):
+    freq = np.logspace(0, 7, 141)
+    h = np.full(len(freq), 10 ** (-psrr_db / 20), dtype=complex)
+    time = np.linspace(0, 26e-6, 26001)
+    wake = fit.wake_response(time, 1e-6, fit.tau_for(t_wake, 1.0), 1.22)
+    return {"temp": np.asarray(temp_vref), "freq": freq, "h": h, "time": time, "vref": wake,
+            "en": np.where(time >= 1e-6, vddd, 0.0),
+            "pulses": [pulse_table(t_again=4e-6 + t_low, settle=t) for t_low, t in zip((0.5e-6, 2e-6), t_pulses)]}
+
+
+def test_committed_figures_known_errors():
+    # transistors: 1.22 V with 1.5 mV of bow (10 ppm/C), 85 dB, wake 6.6 us, pulses 7.3 and 7.2 us
+    bow = 1.22 + 1.5e-3 * (1 - ((TEMPS - 22.5) / 62.5) ** 2)
+    block = run_of(bow, 85.0, 6.6e-6, (7.3e-6, 7.2e-6))
+    block["temp"] = np.column_stack([TEMPS, bow, np.full(len(TEMPS), 3e-6)])
+    extra = {"t_vref": 6.6e-6, "pulses": [model_bench.pulse_settle(t, 1.2) for t in block["pulses"]]}
+    # the committed model: 26 mV high (the buffer-gain case), twice the bow, 84 dB, 0.3 us early
+    # after EN and 0.5 us early after the short pulse, 0.1 us late after the long one
+    model = run_of(bow + 0.026 + (bow - 1.22), 84.0, 6.3e-6, (6.8e-6, 7.3e-6))
+    got = model_bench.committed_figures(block, extra, model, 1.2)
+    assert got["params_vref_err_mv"] == pytest.approx(27.5, rel=1e-3)
+    tc_block = fit.box_tc_ppm(bow, 125.0)
+    assert got["params_tc_err_ppm"] == pytest.approx(fit.box_tc_ppm(model["temp"], 125.0) - tc_block)
+    # twice the bow over a 2 % higher mean: 2 / 1.02 - 1 of the transistors' TC
+    assert got["params_tc_err_ppm"] == pytest.approx(tc_block * (2 * 1.2207 / 1.2475 - 1), rel=0.01)
+    assert got["params_psrr_err_db"] == pytest.approx(-1.0, abs=1e-9)
+    assert got["params_wake_err_us"] == pytest.approx(-0.3, abs=0.01)
+    assert got["params_pulse_err_us"] == pytest.approx([-0.5, 0.1], abs=0.01)
+
+
+def test_figures_print_each_value(capsys):
+    model_bench.print_figures({"a_mv": 1.5, "pulse_err_us": [-0.25, 0.125]})
+    assert capsys.readouterr().out.splitlines() == ["a_mv = 1.5", "pulse_err_us = -0.25", "pulse_err_us = 0.125"]
+
+
+def test_plot_model_counts_from_the_last_rise(tmp_path):
+    import plot_model
+    path = tmp_path / "pulse.dat"
+    table = pulse_table(t_again=6e-6)
+    np.savetxt(path, table, header="time v(vref) v(en)", comments="")
+    time, vref = plot_model.from_last_rise(str(path), 0.6)
+    assert time[np.argmin(np.abs(table[:, 0] - 6e-6))] == pytest.approx(0.0, abs=1e-3)
+    assert vref[-1] == pytest.approx(1.22, rel=1e-4)
+    table[:, 2] = 0.0
+    np.savetxt(path, table, header="time v(vref) v(en)", comments="")
+    with pytest.raises(model_bench.BenchError):
+        plot_model.from_last_rise(str(path), 0.6)
+    with pytest.raises(model_bench.BenchError):
+        plot_model.from_last_rise(str(tmp_path / "none.dat"), 0.6)
