@@ -7,6 +7,10 @@ module seq_bench;
   localparam real SETTLED = 0.995;
   localparam int LATE_TICKS = int'(T_READY_MAX / (T_CLK / 2));
   localparam int SYNC_EDGES = 2;
+  // the sequencer's counts, held here and not read from the design: KICK and BOOST for 16 cycles,
+  // READY 48 cycles after the synchronizer's two edges
+  localparam int N_BOOST = 16;
+  localparam int N_READY = 48;
   localparam int RANDOM_PULSES = 200;
   localparam int SEED = 7;
 
@@ -18,28 +22,40 @@ module seq_bench;
   localparam int X_KICK = 5;
   localparam int X_BOOST = 6;
   localparam int X_READY = 7;
-  localparam int KINDS = 8;
+  localparam int READY_WRONG = 8;
+  localparam int KINDS = 9;
 
   logic clk, en, clk_run;
   wire kick, boost, ready;
 
   nr_seq dut (.clk(clk), .en(en), .kick(kick), .boost(boost), .ready(ready));
 
-  int n_boost;
   string case_name = "power-up";
   int failures, case_failures, checks;
   int ready_rises, clock_stops;
   bit active[KINDS];
   bit en_fell;
 
-  // wake-up model of model/needref.va, solved exactly between edges of en:
-  // tau_wake dx/dt = en - x, VREF over its final value = x^n_wake
-  real tau_ns, n_wake;
-  real x_start, t_start;
-  real level;
+  // wake-up model of model/needref.va, solved exactly between edges of en, with the power-down
+  // clamps taken as instant: EN high, tau_wake dx/dt = 1 - x and m holds the highest x, decaying
+  // with tau_recover; EN low, x = -pd_depth m; VREF over its final value is max(x, 0)^n_wake
+  real tau_ns, n_wake, pd_depth, recover_ns;
+  real x_start = 0.0, m_start = 0.0, t_start = 0.0;
+  bit on;
+
+  function automatic real held(input real t);
+    return m_start * $exp(-(t - t_start) / recover_ns);
+  endfunction
 
   function automatic real wake_state(input real t);
-    return level + (x_start - level) * $exp(-(t - t_start) / tau_ns);
+    if (!on) return -pd_depth * held(t);
+    return 1.0 + (x_start - 1.0) * $exp(-(t - t_start) / tau_ns);
+  endfunction
+
+  function automatic real memory(input real t);
+    real x;
+    x = wake_state(t);
+    return (on && x > held(t)) ? x : held(t);
   endfunction
 
   function automatic real wake(input real t);
@@ -48,10 +64,14 @@ module seq_bench;
     return (x > 0.0) ? x ** n_wake : 0.0;
   endfunction
 
-  always @(en) begin
-    x_start = wake_state($realtime);
+  always @(en) begin : edge_of_en
+    real x, m;
+    x = wake_state($realtime);
+    m = memory($realtime);
+    x_start = x;
+    m_start = m;
     t_start = $realtime;
-    level = (en === 1'b1) ? 1.0 : 0.0;
+    on = en === 1'b1;
   end
 
   // clock; a stopped clock holds its level, and READY's 20 us count only the time it runs
@@ -97,10 +117,11 @@ module seq_bench;
 
   task automatic check_outputs;
     real x;
-    logic expect_boost;
+    logic expect_boost, expect_ready;
     if (!en_fell) return;
     x = wake($realtime);
-    expect_boost = en === 1'b1 && edges >= SYNC_EDGES && edges < SYNC_EDGES + n_boost;
+    expect_boost = en === 1'b1 && edges >= SYNC_EDGES && edges < SYNC_EDGES + N_BOOST;
+    expect_ready = en === 1'b1 && edges >= SYNC_EDGES + N_READY;
 
     if (judge(X_KICK, !known(kick))) fail($sformatf("KICK is %b", kick));
     if (judge(X_BOOST, !known(boost))) fail($sformatf("BOOST is %b", boost));
@@ -114,6 +135,8 @@ module seq_bench;
       fail($sformatf("KICK %b after %0d clock edges", kick, edges));
     if (judge(BOOST_WRONG, known(boost) && boost !== expect_boost))
       fail($sformatf("BOOST %b after %0d clock edges", boost, edges));
+    if (judge(READY_WRONG, known(ready) && ready !== expect_ready))
+      fail($sformatf("READY %b after %0d clock edges", ready, edges));
   endtask
 
   initial begin
@@ -140,34 +163,41 @@ module seq_bench;
       fail("an output moved without a clock edge");
 
   // parameters from the fit: name value lines, # comments
+  localparam int N_PARAMS = 4;
+  string param_names[N_PARAMS] = '{"tau_wake", "n_wake", "pd_depth", "tau_recover"};
+
   task automatic read_params;
     string path, line, name, rest;
     real value;
-    int fd, got, found, found_n;
+    real values[N_PARAMS];
+    int found[N_PARAMS];
+    int fd, got;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE given");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open %s", path);
-    found = 0;
-    found_n = 0;
     while ($fgets(line, fd)) begin
       got = $sscanf(line, "%s %g %s", name, value, rest);
       if (got <= 0 || name.substr(0, 0) == "#") continue;
       if (got != 2) $fatal(1, "%s: garbled line: %s", path, line);
-      if (name == "tau_wake") begin
-        found++;
-        tau_ns = value * 1.0e9;
-      end
-      if (name == "n_wake") begin
-        found_n++;
-        n_wake = value;
-      end
+      for (int i = 0; i < N_PARAMS; i++)
+        if (name == param_names[i]) begin
+          found[i]++;
+          values[i] = value;
+        end
     end
     $fclose(fd);
-    if (found != 1) $fatal(1, "%s: %0d tau_wake lines, expected 1", path, found);
+    for (int i = 0; i < N_PARAMS; i++)
+      if (found[i] != 1) $fatal(1, "%s: %0d %s lines, expected 1", path, found[i], param_names[i]);
+    tau_ns = values[0] * 1.0e9;
+    n_wake = values[1];
+    pd_depth = values[2];
+    recover_ns = values[3] * 1.0e9;
     if (!(tau_ns > 0.0 && tau_ns < 1.0e12)) $fatal(1, "%s: tau_wake out of range", path);
-    if (found_n != 1) $fatal(1, "%s: %0d n_wake lines, expected 1", path, found_n);
     if (!(n_wake >= 1.0 && n_wake < 1.0e4)) $fatal(1, "%s: n_wake out of range", path);
-    $display("params %s: tau_wake %.4g us, n_wake %.4g", path, tau_ns / 1000.0, n_wake);
+    if (!(pd_depth >= 0.0 && pd_depth < 1.0e3)) $fatal(1, "%s: pd_depth out of range", path);
+    if (!(recover_ns > 0.0 && recover_ns < 1.0e12)) $fatal(1, "%s: tau_recover out of range", path);
+    $display("params %s: tau_wake %.4g us, n_wake %.4g, pd_depth %.4g, tau_recover %.4g us",
+             path, tau_ns / 1000.0, n_wake, pd_depth, recover_ns / 1000.0);
   endtask
 
   task automatic start_case(input string name);
@@ -234,7 +264,6 @@ module seq_bench;
 
   initial begin
     read_params();
-    n_boost = dut.N_BOOST;
 
     // power-up: EN goes from unknown to low, the clock runs
     clk <= 1'b0;

@@ -83,15 +83,22 @@ def test_counts_add_over_files(tmp_path, capsys):
     assert bench_run(tmp_path, capsys, SLOW, TYPICAL, SLOW)[0] == 2 * slow
 
 
+POWER_DOWN = "pd_depth 0\ntau_recover 1e-6\n"
+
+
 @pytest.mark.parametrize("content", [
-    "# no time constant\nvref_final_v 1.22\nn_wake 1\n",
-    "tau_wake 1.3e-6\ntau_wake 2.6e-6\nn_wake 1\n",
-    "tau_wake 1.3e-6x\nn_wake 1\n",
-    "tau_wake abc\nn_wake 1\n",
-    "tau_wake -1.3e-6\nn_wake 1\n",
-    "tau_wake\nn_wake 1\n",
-    "tau_wake 1.3e-6\n",
-    "tau_wake 1.3e-6\nn_wake 0.5\n",
+    "# no time constant\nvref_final_v 1.22\nn_wake 1\n" + POWER_DOWN,
+    "tau_wake 1.3e-6\ntau_wake 2.6e-6\nn_wake 1\n" + POWER_DOWN,
+    "tau_wake 1.3e-6x\nn_wake 1\n" + POWER_DOWN,
+    "tau_wake abc\nn_wake 1\n" + POWER_DOWN,
+    "tau_wake -1.3e-6\nn_wake 1\n" + POWER_DOWN,
+    "tau_wake\nn_wake 1\n" + POWER_DOWN,
+    "tau_wake 1.3e-6\n" + POWER_DOWN,
+    "tau_wake 1.3e-6\nn_wake 0.5\n" + POWER_DOWN,
+    "tau_wake 1.3e-6\nn_wake 1\ntau_recover 1e-6\n",
+    "tau_wake 1.3e-6\nn_wake 1\npd_depth 0\n",
+    "tau_wake 1.3e-6\nn_wake 1\npd_depth -1\ntau_recover 1e-6\n",
+    "tau_wake 1.3e-6\nn_wake 1\npd_depth 0\ntau_recover 0\n",
 ])
 def test_bad_params_fail(tmp_path, capsys, content):
     params = tmp_path / "tt.txt"
@@ -162,6 +169,28 @@ def test_shaped_wake_is_read(tmp_path, capsys):
     # a start-up that holds VREF near zero, then a fast rise, as fitted at tt: x^200 with
     # 0.65 us settles to 0.5 % 6.9 us after EN, well before READY
     params = tmp_path / "shaped.txt"
-    params.write_text("# test input, not a fitted value\ntau_wake 0.65e-6\nn_wake 200\n")
+    params.write_text("# test input, not a fitted value\ntau_wake 0.65e-6\nn_wake 200\n" + POWER_DOWN)
     assert seq_sim.main(["bench", "--params", str(params), "--work", str(tmp_path)]) == 0
     assert figures(capsys.readouterr().out) == ["failures = 0"]
+
+
+def deep_restart(tmp_path, recover):
+    params = tmp_path / "deep.txt"
+    params.write_text("# test input, not a fitted value\ntau_wake 1.3e-6\nn_wake 1\npd_depth 100\n"
+                      f"tau_recover {recover}\n")
+    return params
+
+
+def test_power_down_slows_the_restart(tmp_path, capsys):
+    # the refall case restarts after 0.5 us low from x = -100 m, m = 0.921 after its 9 us high
+    # (and the cases before it): READY 12.264 us later sees 1 - 93.1 exp(-12.264 / 1.3) = 99.26 %
+    count, output = bench_run(tmp_path, capsys, deep_restart(tmp_path, 1e-3))
+    assert count > 0
+    assert "case normal: 1 READY rises, 0 failures" in output
+    assert "refall: READY high with VREF at 99.26" in output
+
+
+def test_power_down_recovers(tmp_path, capsys):
+    # the same depth, gone within 50 ns: every 0.5 us low leaves exp(-10) of it
+    count, output = bench_run(tmp_path, capsys, deep_restart(tmp_path, 50e-9))
+    assert count == 0
