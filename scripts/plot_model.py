@@ -38,7 +38,7 @@ def from_last_rise(path, level):
 
 
 def wake_curves(folder, level):
-    runs = [("block_wake.dat", "model_wake.dat", "from power-down")]
+    runs = [("block_wake.dat", "model_wake.dat", "first wake-up")]
     runs += [(f"block_pulse_{index}.dat", f"model_pulse_{index}.dat", f"after {1e6 * t_low:g} us low")
              for index, (t_low, _) in enumerate(PULSES)]
     curves = []

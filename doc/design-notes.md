@@ -367,3 +367,70 @@ A reset bench that set EN low by a declaration initializer gave the RTL no edge 
 outputs stayed unknown until the first clock edge, and forever with the clock stopped (12,039 of
 24,000 samples in a scratch variant); the kit's gate models reset on the level and showed none.
 benches/seq_reset.sv drives EN from X to 0 at time 0, which every process sees.
+
+## Wake-up model after a short power-down
+
+The model's wake state first only decayed with tau_wake while EN was low, so a restart soon after
+a power-down began part-way up and settled early. The transistors do the opposite. With EN high from
+1 to 4 us, low for 0.5 us and high again, and KICK and BOOST as nr_seq drives them
+(benches/model_pulse.sp, nr_analog with the core's schematic), VREF settled to 0.5 % later after EN's
+return than from a cold supply. The model bench's runs at each corner (`make model-params
+MODEL_SIM_FLAGS=--schematic`) gave:
+
+| corner | from a cold supply | after 0.5 us low | after 2 us low | old form after 0.5 us low |
+|---|---|---|---|---|
+| tt | 6.59 us | 7.33 us | 7.19 us | 6.24 us |
+| ss_cold | 7.87 us | 8.49 us | 8.43 us | 7.36 us |
+| ff_hot | 7.76 us | 8.46 us | 8.29 us | 7.06 us |
+
+The last column is computed from the old form with each corner's fitted tau_wake and n_wake (a
+restart from x0 settles tau_wake ln(1 - x0) after one from zero), not simulated. It is 1.1 to 1.4 us
+early, so seq_bench saw READY margin that the circuit does not have.
+
+Fix: power-down drives x to -pd_depth m within tau_pd (20 ns, not fitted), where m holds the highest
+x and decays with tau_recover. A restart from -D settles tau_wake ln(1 + D) after one from zero, so
+the two EN-pulse runs give D at 0.5 and 2 us low, and from them pd_depth and tau_recover (2.65 and
+4.4 us at tt, 1.43 and 9.9 us at ss_cold, 1.45 and 3.8 us at ff_hot). The compiled model then meets
+both pulse settling times within 0.4 ns (model.pulse_err_us, row model_pulse, limit one 250 ns
+clock cycle either way). seq_bench solves the same equations between EN edges, with tau_pd taken as
+zero, and its refall case (EN low for 0.5 us after 9 us high) uses the new form. The two pulse runs
+add about 65 s to the model bench at tt, which now takes 192 s.
+
+The first seq_bench version of the form updated the held state from the wake state after it had
+already overwritten the wake state's start value, so m after a run was wrong (0.99991 where 0.91047
+was due, seen by printing both at each EN edge). Both are now computed before either is stored.
+
+## Stale committed model parameters
+
+The committed model/params/CORNER.txt files feed seq_bench and the long sweeps, but only their wake
+time constant was compared with a fresh fit, at tt. A buffer gain of 1 + 8/40 instead of 1 + 7/40
+(tests/faults/buffer_gain_unit.patch) moves VREF from 1.2215 to 1.2475 V and left the files 26 mV
+stale with every row met. The model bench now also runs the compiled model from the committed file
+of its corner and compares it with the same transistor runs, at every corner: VREF every 5 C
+(row model_params_current, 3 mV, the model's agreement with the schematic), box TC (2 ppm/C, a fifth
+of one rppd unit of L R), PSRR at 1 kHz (1 dB) and the settling times of the wake and both EN-pulse
+runs (0.25 us, one clock cycle). A file that is missing or lacks a parameter prints none of these
+figures, so the rows fail. The bench now runs at ss_cold and ff_hot in ci as well.
+
+## seq_bench and the sequencer's counts
+
+seq_bench took N_BOOST from the design it tested and judged READY only against the model's VREF and
+the 20 us limit, so a sequencer with N_BOOST = 12, READY one cycle early or N_READY = 56 passed with
+no failure. The bench now holds the counts itself (16 and 48) and requires READY high exactly from
+the 50th rising clock edge after EN (two synchronizer edges and 48 counted), as it already did for
+the KICK and BOOST window. Each slip is a planted patch on a copy of rtl/nr_seq.sv and a fault on
+row seq_bench; scripts/seq_sim.py bench on such copies with the three committed parameter files:
+
+| patch | failures |
+|---|---|
+| tests/faults/boost_count_short.patch (N_BOOST = 12) | 822 |
+| tests/faults/ready_one_early.patch (READY at 47 cycles) | 255 |
+| tests/faults/ready_count_long.patch (N_READY = 56) | 246 |
+| tests/faults/ready_count_slip.patch (counter sized for N_BOOST) | 725 |
+
+doc/plots/model_wake.png shows the three tt runs beside the model (`python3 scripts/plot_model.py
+tt=build/model/runs/tt/spec/model/tt -o VREF_PLOT --wake-output doc/plots/model_wake.png --core
+schematic`, after `make model-params MODEL_SIM_FLAGS=--schematic`). After a power-down the
+transistors start to rise about as early as from a cold supply and then creep through the last
+percent, while the model's restart is the cold curve moved later: only the settling time is fitted,
+and the waveform differs by up to about 0.3 V on the way up.
