@@ -433,4 +433,5 @@ tt=build/model/runs/tt/spec/model/tt -o VREF_PLOT --wake-output doc/plots/model_
 schematic`, after `make model-params MODEL_SIM_FLAGS=--schematic`). After a power-down the
 transistors start to rise about as early as from a cold supply and then creep through the last
 percent, while the model's restart is the cold curve moved later: only the settling time is fitted,
-and the waveform differs by up to about 0.3 V on the way up.
+and the waveform differs by up to 0.51 V on the way up, 3.2 us after EN returns (0.19 V after a
+cold wake-up).
