@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -194,3 +195,16 @@ def test_power_down_recovers(tmp_path, capsys):
     # the same depth, gone within 50 ns: every 0.5 us low leaves exp(-10) of it
     count, output = bench_run(tmp_path, capsys, deep_restart(tmp_path, 50e-9))
     assert count == 0
+
+
+@pytest.mark.parametrize("slip", ["boost_count_short", "ready_one_early", "ready_count_long", "ready_count_slip"])
+def test_count_slips_fail(tmp_path, capsys, monkeypatch, slip):
+    # each planted count slip, applied to a copy of the RTL, fails the bench with the tt parameters
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    (copy / "rtl" / "nr_seq.sv").write_text(seq_sim.RTL.read_text())
+    patch = ROOT / "tests" / "faults" / f"{slip}.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    monkeypatch.setattr(seq_sim, "RTL", copy / "rtl" / "nr_seq.sv")
+    count, _ = bench_run(tmp_path, capsys, ROOT / "model" / "params" / "tt.txt")
+    assert count > 0
