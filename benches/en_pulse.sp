@@ -4,9 +4,11 @@ en_pulse: whole macro wakes, EN drops for 0.5 us during the count and rises agai
 .param t_on1=1u
 .param t_off=3.05u
 .param t_on2=3.55u
+.param t_stop=16.5u
 .csparam t_on1={t_on1}
 .csparam t_off={t_off}
 .csparam t_on2={t_on2}
+.csparam t_stop={t_stop}
 
 * supplies rise from zero in 200 ns, EN held low
 vdda VDDA 0 pwl(0 0 200n {vdd})
@@ -32,7 +34,10 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 .control
 set num_threads=1
 * the wake bench's 4 ns step limit
-tran 5n 16.5u 0 4n
+tran 5n $&t_stop 0 4n
+set wr_singlescale
+set wr_vecnames
+wrdata en_pulse.dat v(VREF) v(EN) v(READY)
 let vd = v(VDDD)[length(time)-1]
 let va = v(VDDA)[length(time)-1]
 let tend = time[length(time)-1]

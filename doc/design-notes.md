@@ -396,6 +396,13 @@ clock cycle either way). seq_bench solves the same equations between EN edges, w
 zero, and its refall case (EN low for 0.5 us after 9 us high) uses the new form. The two pulse runs
 add about 65 s to the model bench at tt, which now takes 192 s.
 
+The model bench's pulse run drives KICK and BOOST from sources. The whole macro, benches/en_pulse.sp
+with the sequencer's gate netlist at transistor level and the core's schematic, run once outside ci
+with EN low from 4 to 4.5 us (`--at t_off=4e-6 --at t_on2=4.5e-6 --at t_stop=24e-6`, from a scratch
+configuration that lists the deck as a bench), settled 7.34 us after EN returned at tt and 8.49 us
+at ss_cold. That is within 10 ns of the nr_analog runs above, and READY rose 12.35 us after EN
+returned at both corners. Each run took 3.7 min.
+
 The first seq_bench version of the form updated the held state from the wake state after it had
 already overwritten the wake state's start value, so m after a run was wrong (0.99991 where 0.91047
 was due, seen by printing both at each EN edge). Both are now computed before either is stored.
