@@ -145,7 +145,8 @@ def pulse_deck(folder, deck, index, table, param_line):
 
 
 def pulse_settle(table, vddd):
-    """EN-low time, the second EN rise and VREF's settling time after it, from an EN-pulse table."""
+    """EN's first rise and its fall, its low time and VREF's settling time after its second rise,
+    from an EN-pulse table."""
     time, vref, en = table[:, 0], table[:, 1], table[:, 2]
     edges = fit.crossings(time, en, 0.5 * vddd)
     if [rising for _, rising in edges] != [True, False, True]:
@@ -320,17 +321,22 @@ def main(argv=None):
         figures["pd_depth"] = params["pd_depth"]
         figures["tau_recover_us"] = 1e6 * params["tau_recover"]
 
-        committed = committed_params(corner)
-        if committed is not None:
+    except (BenchError, fit.FitError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    # a committed file that is missing or fails its runs leaves out only its own figures
+    committed = committed_params(corner)
+    if committed is not None:
+        try:
             check = os.path.join(folder, "committed")
             os.makedirs(check, exist_ok=True)
             for deck in MODEL_DECKS:
                 shutil.copy(os.path.join(ROOT, "benches", deck), check)
             write_card(check, committed, corner_temp, vdd, vddd)
             figures.update(committed_figures(block, extra, model_runs(check), vddd))
-    except (BenchError, fit.FitError) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        return 1
+        except (BenchError, fit.FitError) as error:
+            print(f"model_bench: committed model/params/{corner}.txt: {error}", file=sys.stderr)
     print_figures(figures)
     return 0
 
