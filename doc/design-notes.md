@@ -442,3 +442,12 @@ transistors start to rise about as early as from a cold supply and then creep th
 percent, while the model's restart is the cold curve moved later: only the settling time is fitted,
 and the waveform differs by up to 0.51 V on the way up, 3.2 us after EN returns (0.19 V after a
 cold wake-up).
+
+## Model bench time: the operating points' start-up run
+
+With the two EN-pulse runs the model bench takes 181 to 187 s at tt, of which the 29 operating
+points of benches/model_block.sp take about 100 s, each one found by a start-up transient from zero
+(optran to 30 us). Shortening that transient to 15 us saved 11 s of the block deck but moved VREF
+by up to 0.64 mV (85 C) and 0.23 mV (3.0 V) at tt, so its operating points had not settled; 60 us
+gave the same values as 30 us to the printed 0.1 uV. The transient stays at 30 us. (Scratch runs of
+the block deck at tt, schematic core.)
