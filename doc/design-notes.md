@@ -394,7 +394,7 @@ the two EN-pulse runs give D at 0.5 and 2 us low, and from them pd_depth and tau
 both pulse settling times within 0.4 ns (model.pulse_err_us, row model_pulse, limit one 250 ns
 clock cycle either way). seq_bench solves the same equations between EN edges, with tau_pd taken as
 zero, and its refall case (EN low for 0.5 us after 9 us high) uses the new form. The two pulse runs
-add about 65 s to the model bench at tt, which now takes 192 s.
+add about 65 s to the model bench at tt, which now takes 181 to 192 s.
 
 The model bench's pulse run drives KICK and BOOST from sources. The whole macro, benches/en_pulse.sp
 with the sequencer's gate netlist at transistor level and the core's schematic, run once outside ci
@@ -445,7 +445,7 @@ cold wake-up).
 
 ## Model bench time: the operating points' start-up run
 
-With the two EN-pulse runs the model bench takes 181 to 187 s at tt, of which the 29 operating
+With the two EN-pulse runs the model bench takes 181 to 192 s at tt, of which the 29 operating
 points of benches/model_block.sp take about 100 s, each one found by a start-up transient from zero
 (optran to 30 us). Shortening that transient to 15 us saved 11 s of the block deck but moved VREF
 by up to 0.64 mV (85 C) and 0.23 mV (3.0 V) at tt, so its operating points had not settled; 60 us
