@@ -30,6 +30,11 @@ MOS = {
     "xmdpc": ("pmosHV", "PC", "EN_HV", "VDDA", 1, 0.5, 1),
     "xmdng": ("nmosHV", "NG", "ENB_HV", "VSSA", 1, 0.5, 1),
     "xmdvbg": ("nmosHV", "VBG", "ENB_HV", "VSSA", 1, 0.5, 1),
+    "xmdpgn": ("nmosHV", "PG", "ENB_HV", "VSSA", 1, 0.5, 1),
+    "xmdpcn": ("nmosHV", "PC", "ENB_HV", "VSSA", 1, 0.5, 1),
+    "xmda": ("nmosHV", "A", "ENB_HV", "VSSA", 1, 0.5, 1),
+    "xmdb": ("nmosHV", "B", "ENB_HV", "VSSA", 1, 0.5, 1),
+    "xmde5": ("nmosHV", "E5", "ENB_HV", "VSSA", 1, 0.5, 1),
     # dummies, one finger each, shorted to their supply
     "dmp": ("pmosHV", "VDDA", "VDDA", "VDDA", 10, 12.5, 1),
     "dmc": ("pmosHV", "VDDA", "VDDA", "VDDA", 10, 2, 1),
@@ -52,12 +57,13 @@ PMOS_ROWS = [
     # under the mirror's fingers, so that no two risers meet in the channel between the rows
     dict(units=CASCODE, mirror=10, gate="down", source="down", drain="up", align=(0, 3.0)),
 ]
-# cross-quad: the upper row is the lower one's complement, shifted by half a gap to part the risers
+# cross-quad: the upper row is the lower one's complement, shifted by half a gap to part the risers;
+# the power-down clamps follow it, the last one moved 1 um on (space) to clear xmncb's source riser
 NMOS_ROWS = [
     dict(units=["dmn", "xmn1", "xmn2", "xmn2", "xmn1", "dmn", "xmncb"], mirror=6, gate="down", source="up", drain="up",
          gap=2.0),
-    dict(units=["dmn", "xmn2", "xmn1", "xmn1", "xmn2", "dmn", "xmdng", "xmdvbg"], mirror=6, gate="up",
-         source="down", drain="down", gap=2.0, shift=1.15),
+    dict(units=["dmn", "xmn2", "xmn1", "xmn1", "xmn2", "dmn", "xmdng", "xmdvbg", "xmdpgn", "xmdpcn", "xmda", "xmdb", "xmde5"], mirror=6, gate="up",
+         source="down", drain="down", gap=2.0, shift=1.15, space={12: 1.0}),
 ]
 
 # npn13G2 array: 16 x 20 units of Q1 (A), Q2 (C) and Q3 (D) in 4 x 5 tiles with point symmetry,
@@ -205,6 +211,7 @@ def mos_block(name, rows, kind):
         x, units = row.get("shift", 0.0), []
         for slot, unit in enumerate(row["units"]):
             model, drain, gate, source, width, length, fingers = MOS[unit]
+            x += row.get("space", {}).get(slot, 0.0)
             finger = pcell(model, w=f"{width / fingers:g}u", l=f"{length:g}u", ng=1)
             if "align" in row:
                 x = placed[row["align"][0]][1][slot][1] + row["align"][1]
