@@ -77,12 +77,19 @@ QCB_UNITS = 8
 Q_PITCH = (6.3, 6.71)
 Q_TRACK = {"A": -2.2, "C": -1.4, "D": -0.6, "E5": -1.4}
 
-# rppd units: 11 x 13 of L R, with the 16 of R spread in point symmetry, dummies all round
+# rppd units: 11 x 13 of L R, with the 16 of R in 8 adjacent pairs in point symmetry, dummies all
+# round: a pair's link is as short as L R's links
 R_ROWS, R_COLS = 11, 13
-R_PLACES = {(row, col) for row in (1, 3, 7, 9) for col in (1, 4, 8, 11)}
+R_PLACES = ({(row, col) for row in (1, 9) for col in (1, 2, 10, 11)}
+            | {(row, col) for row in (3, 7) for col in (4, 5, 7, 8)})
 R_STRINGS = {"R": ("B", "C"), "LR": ("VBG", "D")}
 R_UNIT = {"w": "2u", "l": "8.5u", "b": "0"}
 R_PITCH = 3.0
+# every link: 1 um Metal2 (0.09 Ohm a um at the kit's 88 mOhm/sq), 0.8 um Metal1 stubs and 2 x 2 cut vias
+R_LINK = 1.0
+R_STUB = 0.8
+R_TRACK = 1.5
+R_VIA = 0.8
 
 TRACK = 0.8
 WIRE = 0.3
@@ -136,6 +143,25 @@ def via(cell, x, y, lower, upper, pad=0.29):
         box(cell, f"v{index + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         for metal in METALS[index:index + 2]:
             box(cell, metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+CUT, CUT_PITCH, CUT_ENCLOSURE = 0.19, 0.48, 0.05
+
+
+def via_array(cell, x, y, lower, upper, width, height=None):
+    """Cuts from metal lower up to metal upper over a width x height pad, 0.29 um apart, 0.05 um in."""
+    height = width if height is None else height
+    columns = int((width - 2 * CUT_ENCLOSURE - CUT) / CUT_PITCH + 1e-6) + 1
+    rows = int((height - 2 * CUT_ENCLOSURE - CUT) / CUT_PITCH + 1e-6) + 1
+    for index in range(METALS.index(lower), METALS.index(upper)):
+        for column in range(columns):
+            for row in range(rows):
+                cx = x + (column - (columns - 1) / 2) * CUT_PITCH
+                cy = y + (row - (rows - 1) / 2) * CUT_PITCH
+                box(cell, f"v{index + 1}", cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+        for metal in METALS[index:index + 2]:
+            box(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    return columns * rows
 
 
 def hwire(cell, layer, y, x1, x2, width=WIRE):
@@ -420,9 +446,9 @@ def resistor_block():
         order = sorted(range(len(nets)), key=lambda n: spans[n])
         lanes, count = pack([spans[n] for n in order], 0.5)
         for n, lane in zip(order, lanes):
-            jumper_x[nets[n]] = -1.0 - lane * TRACK if side == "left" else width + 1.0 + lane * TRACK
+            jumper_x[nets[n]] = -1.0 - lane * R_TRACK if side == "left" else width + 1.0 + lane * R_TRACK
         turns[side] = count
-    inner = (-1.0 - turns["left"] * TRACK, width + 1.0 + turns["right"] * TRACK)
+    inner = (-1.0 - turns["left"] * R_TRACK, width + 1.0 + turns["right"] * R_TRACK)
     ring = [inner[0] - 1.0 - RING, None, inner[1] + 1.0 + RING, None]
     edge = ring[0] - 1.0
 
@@ -442,14 +468,14 @@ def resistor_block():
     tracks, counts = {}, {}
     for channel, found in segments.items():
         found.sort()
-        lanes, counts[channel] = pack([(low, high) for low, high, *_ in found], 1.0)
+        lanes, counts[channel] = pack([(low, high) for low, high, *_ in found], R_LINK + 0.5)
         tracks.update({(channel, segment[4]): lane for segment, lane in zip(found, lanes)})
 
     ys, y, bottoms = [], 0.0, {0: -0.43 - 0.8}
     for row in range(rows):
         ys.append(y)
         bottoms[row + 1] = y + 8.93 + 0.8
-        y += 8.93 + 0.43 + 1.6 + max(counts[row + 1] - 1, 0) * TRACK
+        y += 8.93 + 0.43 + 1.6 + max(counts[row + 1] - 1, 0) * R_TRACK
     ring[1], ring[3] = -0.61 - 1.5 - RING, ys[-1] + 9.11 + 1.5 + RING
 
     # units; dummies have their heads joined and tied to the ring
@@ -470,20 +496,20 @@ def resistor_block():
     exposed, reach = {}, {}
     for channel, found in segments.items():
         for x1, x2, stubs, jumps, net in found:
-            y = bottoms[channel] + tracks[channel, net] * TRACK
-            hwire(cell, "m2", y, x1, x2)
+            y = bottoms[channel] + tracks[channel, net] * R_TRACK
+            hwire(cell, "m2", y, x1, x2, R_LINK)
             for x in stubs:
                 head = ys[channel - 1] + 8.78 if x % R_PITCH < 1.0 else ys[channel] - 0.28
-                vwire(cell, "m1", x, head, y)
-                via(cell, x, y, "m1", "m2")
+                vwire(cell, "m1", x, head, y, R_STUB)
+                via_array(cell, x, y, "m1", "m2", R_VIA)
             for x in jumps:
-                via(cell, x, y, "m2", "m3")
+                via_array(cell, x, y, "m2", "m3", R_VIA)
                 reach.setdefault(net, []).append(y)
             if x1 == edge:
                 via(cell, edge, y, "m2", "m4", 0.4)
                 exposed[net] = [y]
     for net, (y1, y2) in reach.items():
-        vwire(cell, "m3", jumper_x[net], y1, y2)
+        vwire(cell, "m3", jumper_x[net], y1, y2, R_LINK)
     y = ys[rows // 2] + 4.0
     via(cell, ring[0] + RING / 2, y, "m1", "m2")
     hwire(cell, "m2", y, ring[0] + RING / 2, edge)

@@ -1,16 +1,26 @@
 #!/usr/bin/env python3
-"""Give each rppd body's capacitance to the resistor's two ends.
+"""Leave each rppd body's substrate capacitance to the kit's model, its couplings to the resistor's ends.
 
 Magic's extraction of nr_core leaves the body of every rppd resistor on a node of
 its own, tied off through 1e15 Ohm (lines Rfloat<n> NODE 0 1e15), with its
-capacitance to the substrate and to its neighbours.  A resistor body is the
-resistor itself: to first order (the pi model of a uniform RC line) half of its
-capacitance sits at each end.  This script moves every capacitor that touches a
-body to the two ends of that body's resistor, half to each, and drops the tie-off.
-A capacitor whose two ends become one node is dropped and counted, and so is a
-device with every terminal on one net (a dummy), which carries no current.
+capacitance to the substrate and to its neighbours.  The kit's rppd model already
+holds the capacitance from the resistor to its body terminal: in
+$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib, .subckt rppd puts
+an area (cax = 90e-18 F/um2 on a1 = a2 = 0.5 (leff + lhead) w) and a perimeter
+(cpx = 25e-18 F/um on p1 = p2 = leff + lhead + w) capacitance at each end of NR1
+to bn, 2.25 fF a 2 um x 8.5 um unit (postsim=1 takes the part near the heads
+out).  So a capacitor from a body to the net of its own resistor's body terminal
+(the substrate, VSSA) is the model's and is dropped; every other capacitor of a
+body, its coupling to another net, goes to the two ends of that body's resistor,
+half to each (the first-order pi model of a uniform RC line).  A capacitor whose
+two ends become one node is dropped and counted, and so is a device with every
+terminal on one net (a dummy), which carries no current.
 --param MODEL NAME=VALUE gives every device of MODEL an instance parameter that
 the schematic gives it and Magic does not write (npn13G2's selft=0).
+
+With wire resistance (signoff's parasitics = "rc") Magic splits a net into nodes
+NET__SUFFIX joined by lines Rw<n> A B OHMS; those lines are kept, and a node's net
+is the part of its name before the first "__".
 
 Which resistor a body belongs to comes from Magic's own .ext of the same flat
 layout: each line 'device rsubckt rppd X Y ... "SUB" "BODY" l a "END1" l a "END2" l a'
@@ -31,6 +41,12 @@ class RBodyError(Exception):
 
 
 FLOAT = re.compile(r"^rfloat\S*\s+(\S+)\s+0\s+1e\+?15\s*$", re.IGNORECASE)
+WIRE = re.compile(r"^rw\d+\s+(\S+)\s+(\S+)\s+[0-9.]+(e[-+]?\d+)?\s*$", re.IGNORECASE)
+
+
+def net_of(node):
+    """The net of a node of Magic's rc extraction, NET__SUFFIX."""
+    return node.split("__", 1)[0]
 UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -168,6 +184,7 @@ def split_bodies(text, cell, ext_bodies, settings=None):
     floats = set()
     resistors = []
     caps = []
+    wires = []
     for index, line in enumerate(body):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
@@ -182,28 +199,57 @@ def split_bodies(text, cell, ext_bodies, settings=None):
             caps.append((index, fields[0], fields[1], fields[2], value(fields[3])))
             continue
         if fields[0][0] in "Xx" and len(fields) >= 5 and fields[4].lower() == "rppd":
-            resistors.append((fields[0], fields[1], fields[2]))
+            resistors.append((fields[0], fields[1], fields[2], fields[3]))
         elif fields[0][0] in "Rr":
-            raise RBodyError(f"resistor line not read: {line}")
+            match = WIRE.match(line)
+            if not match:
+                raise RBodyError(f"resistor line not read: {line}")
+            wires.extend(match.group(1, 2))
     if not floats:
         raise RBodyError("no Rfloat lines: no resistor body to move")
+    if touched := sorted(floats & set(wires)):
+        raise RBodyError(f"body {touched[0]} is on a wire resistor")
 
-    owner = match_bodies(floats, resistors, ext_bodies)
+    owner = match_bodies(floats, [(name, net_of(a), net_of(b)) for name, a, b, _ in resistors], ext_bodies)
+
+    # each body's resistor: its two end nodes and the net of its body terminal
+    instances = collections.defaultdict(list)
+    for _, a, b, bn in resistors:
+        instances[tuple(sorted((net_of(a), net_of(b))))].append((a, b, bn))
+    ends_of, bulk_of = {}, {}
+    for node, (first, second) in owner.items():
+        found = instances[tuple(sorted((first, second)))]
+        bulks = {net_of(bn) for _, _, bn in found}
+        if len(bulks) != 1:
+            raise RBodyError(f"body {node}: its resistor's body terminal is on {len(bulks)} nets")
+        bulk_of[node] = bulks.pop()
+        if len(found) == 1:
+            a, b, _ = found[0]
+            ends_of[node] = (a, b) if net_of(a) == first else (b, a)
+        else:
+            # several instances between the same nets (dummies): their nets' own nodes
+            ends_of[node] = (first, second)
 
     def ends(node):
-        if node in owner:
-            a, b = owner[node]
+        if node in ends_of:
+            a, b = ends_of[node]
             return [(a, 0.5), (b, 0.5)]
         return [(node, 1.0)]
 
     moved = {}
     dropped = 0.0
+    model = 0.0
     total_in = sum(c[4] for c in caps)
     replaced = set()
     for index, name, a, b, cap in caps:
         if a not in floats and b not in floats:
             continue
         replaced.add(index)
+        if (a in floats) != (b in floats):
+            body_node, other = (a, b) if a in floats else (b, a)
+            if net_of(other) == bulk_of[body_node]:
+                model += cap
+                continue
         for na, wa in ends(a):
             for nb, wb in ends(b):
                 part = cap * wa * wb
@@ -223,7 +269,7 @@ def split_bodies(text, cell, ext_bodies, settings=None):
             nodes = [f for f in fields[1:] if "=" not in f]
             if len(nodes) < 3:
                 raise RBodyError(f"device line not read: {line}")
-            if len(set(nodes[:-1])) == 1:
+            if len({net_of(node) for node in nodes[:-1]}) == 1:
                 shorted[nodes[-1]] += 1
                 continue
             wanted = (settings or {}).get(nodes[-1].lower())
@@ -233,8 +279,9 @@ def split_bodies(text, cell, ext_bodies, settings=None):
     for number, ((a, b), cap) in enumerate(sorted(moved.items())):
         out.append(f"Cbody{number} {a} {b} {cap:.6g}")
     out.extend(lines[end:])
-    total_out = total_in - dropped
+    total_out = total_in - dropped - model
     summary = {
+        "model_f": model,
         "bodies": len(floats),
         "dummy_bodies": sum(1 for a, b in owner.values() if a == b),
         "capacitance_in_f": total_in,
@@ -270,12 +317,14 @@ def main(argv=None):
         print(f"pex_rbody: {err}", file=sys.stderr)
         return 1
     header = ("* written by scripts/pex_rbody.py from " + args.netlist +
-              ": rppd body capacitance split between each resistor's two ends\n")
+              ": rppd body-to-substrate capacitance left to the kit's model, "
+              "the bodies' couplings split between each resistor's two ends\n")
     with open(args.output, "w", encoding="utf-8") as handle:
         handle.write(header + result)
     print(f"pex_rbody: {summary['bodies']} bodies ({summary['dummy_bodies']} on dummies), "
           f"{summary['capacitance_in_f'] * 1e15:.1f} fF in, "
           f"{summary['capacitance_out_f'] * 1e15:.1f} fF out, "
+          f"{summary['model_f'] * 1e15:.1f} fF from bodies to their own body terminal's net left to the kit's model, "
           f"{summary['dropped_f'] * 1e15:.2f} fF between a body and its own resistor's ends dropped; "
           "shorted devices dropped: " +
           (", ".join(f"{count} {model}" for model, count in sorted(summary["shorted"].items())) or "none"))

@@ -29,14 +29,16 @@ def caps(path):
     return found
 
 
-def test_body_capacitance_goes_half_to_each_end(tmp_path):
+def test_body_couplings_go_half_to_each_end_substrate_left_to_the_model(tmp_path):
     code, out = run(tmp_path)
     assert code == 0
     got = caps(out)
-    # C5 (1 fF) stays; 1 + 0.025 + 0.2 fF come from the two bodies
-    assert got[("VSSA", "a")] == pytest.approx(2.225e-15, rel=1e-6)
-    assert got[("VSSA", "net_1_0_2_0")] == pytest.approx(2.025e-15, rel=1e-6)
-    assert got[("a", "net_1_0_2_0")] == pytest.approx(0.225e-15, rel=1e-6)
+    # C5 (1 fF) stays; C2 (0.4 fF, body 2 to a) gives 0.2 fF to each end of X1, C1 (0.1 fF, body to
+    # body) a quarter to each pair of ends; C0, C3, C4 (bodies to VSSA, their body terminal's net)
+    # are the kit's model's and go
+    assert got[("VSSA", "a")] == pytest.approx(1.225e-15, rel=1e-6, abs=1e-21)
+    assert got[("VSSA", "net_1_0_2_0")] == pytest.approx(0.025e-15, rel=1e-6, abs=1e-21)
+    assert got[("a", "net_1_0_2_0")] == pytest.approx(0.225e-15, rel=1e-6, abs=1e-21)
     assert len(got) == 3
     text = out.read_text()
     assert "Rfloat" not in text and "net_10_0_5_0" not in text and "net_30_0_5_0" not in text
@@ -50,8 +52,41 @@ def test_summary_counts_what_was_dropped(tmp_path, capsys):
     assert code == 0
     line = capsys.readouterr().out
     assert "3 bodies (1 on dummies)" in line
-    assert "8.5 fF in, 4.5 fF out" in line
+    assert "8.5 fF in, 1.5 fF out, 7.0 fF from bodies to their own body terminal's net" in line
     assert "shorted devices dropped: 1 rppd" in line
+
+
+def rc_case(tmp_path, wire="Rw0 VSSA VSSA__label1xt0 2.5"):
+    """small.spice as Magic's rc extraction writes it: nets split into NET__SUFFIX nodes."""
+    text = (CASES / "small.spice").read_text()
+    text = text.replace("X0 a net_1_0_2_0 VSSA rppd", "X0 a__label0xt1 net_1_0_2_0__a_200_400t0 VSSA__label1xt0 rppd")
+    text = text.replace("X1 net_1_0_2_0 VSSA VSSA rppd", "X1 net_1_0_2_0 VSSA__label1xt2 VSSA__label1xt0 rppd")
+    text = text.replace("X2 VSSA VSSA VSSA rppd", "X2 VSSA__label1xt3 VSSA__label1xt4 VSSA rppd")
+    text = text.replace(".ends small", f"{wire}\nRw1 a a__label0xt1 1.5\n"
+                        "Rw2 net_1_0_2_0 net_1_0_2_0__a_200_400t0 0.5\n.ends small")
+    path = tmp_path / "rc.spice"
+    path.write_text(text)
+    return path
+
+
+def test_rc_netlist_keeps_wires_and_uses_the_ends_own_nodes(tmp_path):
+    code, out = run(tmp_path, netlist=rc_case(tmp_path))
+    assert code == 0
+    got = caps(out)
+    # body 1 (C1's quarter to X0's ends) lands on X0's own end nodes, body 2 on X1's
+    assert got[("VSSA", "a")] == pytest.approx(1e-15, rel=1e-6, abs=1e-21)
+    assert got[("VSSA__label1xt2", "a__label0xt1")] == pytest.approx(0.025e-15, rel=1e-6, abs=1e-21)
+    assert got[("VSSA__label1xt2", "a")] == pytest.approx(0.2e-15, rel=1e-6, abs=1e-21)
+    text = out.read_text()
+    for line in ("Rw0 VSSA VSSA__label1xt0 2.5", "Rw1 a a__label0xt1 1.5"):
+        assert line in text
+    # the dummy's terminals are nodes of one net
+    assert "X2 " not in text and "Rfloat" not in text
+
+
+def test_rc_netlist_with_a_garbled_wire_fails(tmp_path):
+    code, out = run(tmp_path, netlist=rc_case(tmp_path, wire="Rw0 VSSA VSSA__label1xt0 2,5"))
+    assert code == 1 and not out.exists()
 
 
 def test_renamed_end_found_from_the_other_end():
