@@ -96,6 +96,19 @@ WIRE = 0.3
 RING = 0.6
 GAP = 3.0
 TRUNK_SPACE = 0.8
+# the loop's feeds: 2 um metal and via arrays from the pair and the strings to the trunks and the
+# npn13G2 array's buses; the npn13G2 array's column tracks 0.5 um
+FEEDS = {"A", "B", "C", "D", "VBG"}
+FEED_W = 2.0
+Q_COLUMN = 0.5
+
+
+def wire_width(net):
+    return FEED_W if net in FEEDS else WIRE
+
+
+def trunk_width(net):
+    return FEED_W if net in FEEDS else 1.0 if net in ("VDDA", "VSSA") else 0.4
 
 
 class LayoutError(Exception):
@@ -206,11 +219,20 @@ class Channel:
         if net not in self.nets:
             self.nets.append(net)
 
+    def offsets(self):
+        """Each track's centre above the lowest one's: 0.5 um between tracks of any width."""
+        found, y = {}, 0.0
+        for index, net in enumerate(self.nets):
+            if index:
+                y += (wire_width(self.nets[index - 1]) + wire_width(net)) / 2 + TRACK - WIRE
+            found[net] = y
+        return found
+
     def height(self):
-        return (len(self.nets) - 1) * TRACK if self.nets else 0
+        return max(self.offsets().values(), default=0.0)
 
     def y(self, net):
-        return self.bottom + self.nets.index(net) * TRACK
+        return self.bottom + self.offsets()[net]
 
 
 def check_risers(risers):
@@ -283,7 +305,10 @@ def mos_block(name, rows, kind):
                 channel = channels[index + (side == "up")]
                 track = channel.y(net)
                 box(cell, "m1", tx - wide / 2, min(ty, track), tx + wide / 2, max(ty, track))
-                via(cell, tx, track, "m1", "m2")
+                if net in FEEDS:
+                    via_array(cell, tx, track, "m1", "m2", 0.29, 0.77)
+                else:
+                    via(cell, tx, track, "m1", "m2")
                 channel.risers.append((tx, min(ty, track), max(ty, track)))
                 spans.setdefault((index + (side == "up"), net), []).append(tx)
     for channel in channels:
@@ -298,7 +323,7 @@ def mos_block(name, rows, kind):
         for net in channel.nets:
             xs, y = spans[index, net], channel.y(net)
             start = ring[0] + RING / 2 if net == supply else min(xs)
-            hwire(cell, "m2", y, start, max(xs) if net in LOCAL else edge)
+            hwire(cell, "m2", y, start, max(xs) if net in LOCAL else edge, wire_width(net))
             if net == supply:
                 via(cell, ring[0] + RING / 2, y, "m1", "m2")
                 via(cell, ring[2] - RING / 2, y, "m1", "m2")
@@ -366,14 +391,18 @@ def npn_block():
             via(cell, x, row * py, "m1", "m2")
     tap_ring(cell, *ring, "p")
 
-    above = {"C": ring[3] + 1.0, "A": ring[3] + 1.0 + TRACK, "D": ring[3] + 1.0 + 2 * TRACK}
+    bus = FEED_W + TRACK - WIRE
+    above = {"C": ring[3] + 2.0, "A": ring[3] + 2.0 + bus, "D": ring[3] + 2.0 + 2 * bus}
     below = {"E5": ring[1] - 1.0}
     exposed = {}
     for (column, net), ys in tracks.items():
         x = column * px + Q_TRACK[net]
         end = above.get(net, below.get(net))
-        vwire(cell, "m3", x, min(ys) if net in above else max(ys), end)
-        via(cell, x, end, "m2", "m3")
+        vwire(cell, "m3", x, min(ys) if net in above else max(ys), end, Q_COLUMN if net in above else WIRE)
+        if net in above:
+            via_array(cell, x, end, "m2", "m3", Q_COLUMN, 0.77)
+        else:
+            via(cell, x, end, "m2", "m3")
     for column in range(columns):
         low_c = min(tracks.get((column, "C"), [1e9]))
         high_e5 = max(tracks.get((column, "E5"), [-1e9]))
@@ -381,7 +410,7 @@ def npn_block():
             raise LayoutError(f"column {column}: the E5 and C tracks overlap")
     for net, y in {**above, **below}.items():
         xs = [column * px + Q_TRACK[net] for column, name in tracks if name == net]
-        hwire(cell, "m2", y, min(xs), ring[2] + 1.0)
+        hwire(cell, "m2", y, min(xs), ring[2] + 1.0, wire_width(net))
         exposed[net] = [y]
     middle = (rows // 2) * py
     hwire(cell, "m2", middle, ring[2] - RING / 2, ring[2] + 1.0, 0.6)
@@ -456,8 +485,9 @@ def resistor_block():
     segments = {channel: [] for channel in range(rows + 1)}
     for net, ends in links:
         if len(ends) == 1:
+            # a string's end: a via stack up to a Metal4 feed at its stub
             channel, x = ends[0]
-            segments[channel].append((edge, x, (x,), (), net))
+            segments[channel].append((x, x, (x,), (), net))
         elif ends[0][0] == ends[1][0]:
             (channel, x1), (_, x2) = ends
             segments[channel].append((min(x1, x2), max(x1, x2), (x1, x2), (), net))
@@ -505,8 +535,9 @@ def resistor_block():
             for x in jumps:
                 via_array(cell, x, y, "m2", "m3", R_VIA)
                 reach.setdefault(net, []).append(y)
-            if x1 == edge:
-                via(cell, edge, y, "m2", "m4", 0.4)
+            if net in R_STRINGS["R"] + R_STRINGS["LR"]:
+                via_array(cell, x1, y, "m2", "m4", R_VIA)
+                hwire(cell, "m4", y, x1, edge, wire_width(net))
                 exposed[net] = [y]
     for net, (y1, y2) in reach.items():
         vwire(cell, "m3", jumper_x[net], y1, y2, R_LINK)
@@ -560,7 +591,7 @@ for cell, exposed, edge in (resistor_block(), cap_block()):
 nets = {net for exposed, *_ in left for net in exposed} | {net for _, exposed, *_ in right for net in exposed}
 trunk_x, x = {}, column_width + 2.0
 for net in [net for net in PORTS if net in nets] + sorted(nets - set(PORTS)):
-    wide = 1.0 if net in ("VDDA", "VSSA") else 0.4
+    wide = trunk_width(net)
     trunk_x[net] = x + wide / 2
     x += wide + TRUNK_SPACE
 print(f"trunks: the 1 um supply trunks keep {TRUNK_SPACE:.2f} um from their neighbours")
@@ -568,21 +599,27 @@ reach = {net: [] for net in trunk_x}
 for exposed, end, dy in left:
     for net, ys in exposed.items():
         for y in ys:
-            hwire(top, "m2", y + dy, end, trunk_x[net])
-            via(top, trunk_x[net], y + dy, "m2", "m3")
+            hwire(top, "m2", y + dy, end, trunk_x[net], wire_width(net))
+            if net in FEEDS:
+                via_array(top, trunk_x[net], y + dy, "m2", "m3", FEED_W)
+            else:
+                via(top, trunk_x[net], y + dy, "m2", "m3")
             reach[net].append(y + dy)
 for cell, exposed, edge, dy in right:
     dx = x + 2.0 - edge
     place(top, cell, dx, dy)
     for net, ys in exposed.items():
         for y in ys:
-            hwire(top, "m4", y + dy, trunk_x[net], edge + dx)
-            via(top, trunk_x[net], y + dy, "m3", "m4")
+            hwire(top, "m4", y + dy, trunk_x[net], edge + dx, wire_width(net))
+            if net in FEEDS:
+                via_array(top, trunk_x[net], y + dy, "m3", "m4", FEED_W)
+            else:
+                via(top, trunk_x[net], y + dy, "m3", "m4")
             reach[net].append(y + dy)
 for net, ys in reach.items():
     if len(ys) < 2 and net not in PORTS:
         raise LayoutError(f"net {net} reaches one block only")
-    wide = 1.0 if net in ("VDDA", "VSSA") else 0.4
+    wide = trunk_width(net)
     ys = ys + [max(ys) + 2.0] if net in PORTS else ys
     vwire(top, "m3", trunk_x[net], min(ys), max(ys), wide)
     if net in PORTS:
