@@ -4,6 +4,8 @@ import klayout.db as db
 
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 OUT = globals().get("out", "build/gds/nr_core.gds")
+# the drawn routes of the loop's nets, for scripts/pex_feeds.py
+ROUTES_OUT = os.path.splitext(OUT)[0] + ".routes"
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "v1": (19, 0),
@@ -115,6 +117,60 @@ class LayoutError(Exception):
     pass
 
 
+# Routes of the nets that Magic's rc extraction leaves without resistance (A, C, D and E5 touch
+# npn13G2 units) and of B and VBG, to compare with Magic's: each wire piece, via and device
+# terminal as drawn, in the frame of the block that draws it (scripts/pex_feeds.py reads them)
+ROUTED = {"A", "B", "C", "D", "VBG", "E5"}
+ROUTES = []
+
+
+def route_wire(frame, net, layer, width, p1, p2):
+    if net in ROUTED and (abs(p1[0] - p2[0]) > 1e-6 or abs(p1[1] - p2[1]) > 1e-6):
+        ROUTES.append((frame, net, "wire", layer, width, (layer, p1), (layer, p2)))
+
+
+def route_line(frame, net, layer, width, fixed, along, horizontal=True):
+    """A straight wire through the points along it, split at each."""
+    points = sorted({round(a, 4) for a in along})
+    for a, b in zip(points, points[1:]):
+        route_wire(frame, net, layer, width, (a, fixed) if horizontal else (fixed, a),
+                   (b, fixed) if horizontal else (fixed, b))
+
+
+def route_via(frame, net, lower, upper, cuts, point):
+    if net in ROUTED:
+        for index in range(METALS.index(lower), METALS.index(upper)):
+            ROUTES.append((frame, net, "via", f"v{index + 1}", cuts, (METALS[index], point),
+                           (METALS[index + 1], point)))
+
+
+def route_end(frame, net, layer, point, kind, weight):
+    """A device terminal: kind npn, mos or rppd, weight its share of the net's current."""
+    if net in ROUTED:
+        ROUTES.append((frame, net, kind, layer, weight, (layer, point), None))
+
+
+def write_routes(path, offsets):
+    def node(frame, end):
+        layer, (x, y) = end
+        dx, dy = offsets[frame]
+        return f"{layer}:{x + dx:.3f}:{y + dy:.3f}"
+
+    lines = ["# written by layout/nr_core.py: drawn routes of the nets A B C D VBG E5 of nr_core, in um",
+             "# wire NET NODE NODE LAYER WIDTH LENGTH | via NET NODE NODE CUTLAYER CUTS | npn/mos/rppd NET NODE WEIGHT"]
+    for frame, net, kind, layer, size, first, second in ROUTES:
+        if kind == "wire":
+            (_, (x1, y1)), (_, (x2, y2)) = first, second
+            lines.append(f"wire {net} {node(frame, first)} {node(frame, second)} {layer} {size:g} "
+                         f"{abs(x2 - x1) + abs(y2 - y1):.4f}")
+        elif kind == "via":
+            lines.append(f"via {net} {node(frame, first)} {node(frame, second)} {layer} {size}")
+        else:
+            lines.append(f"{kind} {net} {node(frame, first)} {size:g}")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def local_nets():
     """Nets that stay inside one block, so that they need no trunk."""
     blocks = [{net for row in rows for unit in row["units"] for net in MOS[unit][1:4]} for rows in (PMOS_ROWS, NMOS_ROWS)]
@@ -156,6 +212,7 @@ def via(cell, x, y, lower, upper, pad=0.29):
         box(cell, f"v{index + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         for metal in METALS[index:index + 2]:
             box(cell, metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    return 1
 
 
 CUT, CUT_PITCH, CUT_ENCLOSURE = 0.19, 0.48, 0.05
@@ -266,7 +323,7 @@ def mos_block(name, rows, kind):
             roles = [("source", source), ("drain", drain)]
             if row["mirror"] / 2 <= slot < row["mirror"]:
                 roles.reverse()
-            units.append((finger, x, width / fingers, length, gate, roles))
+            units.append((finger, x, width / fingers, length, gate, roles, unit))
             for role, net in [("gate", gate), *roles]:
                 channels[index + (row[role] == "up")].need(net)
             x += length + 0.68 + row.get("gap", 1.0)
@@ -287,7 +344,7 @@ def mos_block(name, rows, kind):
     spans = {}
     for index, (row, units) in enumerate(placed):
         base, _ = bases[index]
-        for finger, x, width, length, gate, roles in units:
+        for finger, x, width, length, gate, roles, unit in units:
             place(cell, finger, x, base)
             gate_x = x + 0.34 + length / 2
             if row["gate"] == "down":
@@ -306,15 +363,19 @@ def mos_block(name, rows, kind):
                 track = channel.y(net)
                 box(cell, "m1", tx - wide / 2, min(ty, track), tx + wide / 2, max(ty, track))
                 if net in FEEDS:
-                    via_array(cell, tx, track, "m1", "m2", 0.29, 0.77)
+                    cuts = via_array(cell, tx, track, "m1", "m2", 0.29, 0.77)
                 else:
-                    via(cell, tx, track, "m1", "m2")
+                    cuts = via(cell, tx, track, "m1", "m2")
+                # the power-down clamps carry no current while the core runs
+                route_end(name, net, "m1", (tx, ty), "mos", 0 if unit.startswith("xmd") else 1)
+                route_wire(name, net, "m1", wide, (tx, ty), (tx, track))
+                route_via(name, net, "m1", "m2", cuts, (tx, track))
                 channel.risers.append((tx, min(ty, track), max(ty, track)))
                 spans.setdefault((index + (side == "up"), net), []).append(tx)
     for channel in channels:
         check_risers(channel.risers)
 
-    right = max(x + length + 0.68 for _, units in placed for _, x, _, length, _, _ in units) + 1.5
+    right = max(x + length + 0.68 for _, units in placed for _, x, _, length, _, _, _ in units) + 1.5
     ring = (-2.5, -1.9, right + 1.0, top_y + 1.3)
     edge = ring[2] + 1.0
     supply = "VDDA" if kind == "p" else "VSSA"
@@ -324,6 +385,7 @@ def mos_block(name, rows, kind):
             xs, y = spans[index, net], channel.y(net)
             start = ring[0] + RING / 2 if net == supply else min(xs)
             hwire(cell, "m2", y, start, max(xs) if net in LOCAL else edge, wire_width(net))
+            route_line(name, net, "m2", wire_width(net), y, xs + ([] if net in LOCAL else [edge]))
             if net == supply:
                 via(cell, ring[0] + RING / 2, y, "m1", "m2")
                 via(cell, ring[2] - RING / 2, y, "m1", "m2")
@@ -374,6 +436,11 @@ def npn_block():
     for (row, column), net in plan.items():
         x, y = column * px, row * py
         place(cell, unit, x, y)
+        # the cell's p+ ring carries no contact: one on its left side, tied to the row's VSSA
+        # emitter stripe, puts a contacted substrate tie beside every unit (LU.b)
+        box(cell, "cont", x - 2.98, y - 0.33, x - 2.82, y - 0.17)
+        box(cell, "m1", x - 3.05, y - 0.4, x - 2.75, y + 0.4)
+        box(cell, "v1", x - 2.995, y + 0.155, x - 2.805, y + 0.345)
         if net is None:
             box(cell, "m1", x - 0.35, y - 1.26, x + 0.35, y + 1.25)
             continue
@@ -384,6 +451,12 @@ def npn_block():
         hwire(cell, "m2", y + 1.95, x + Q_TRACK[net], x + 1.35)
         via(cell, x + Q_TRACK[net], y + 1.95, "m2", "m3")
         tracks.setdefault((column, net), []).append(y + 1.95)
+        # the unit's base and collector, taken at the middle of its Metal1 strap
+        route_end("qarray", net, "m1", (x + 1.35, y), "npn", 1)
+        route_wire("qarray", net, "m1", 0.3, (x + 1.35, y), (x + 1.35, y + 1.95))
+        route_via("qarray", net, "m1", "m2", 1, (x + 1.35, y + 1.95))
+        route_wire("qarray", net, "m2", WIRE, (x + 1.35, y + 1.95), (x + Q_TRACK[net], y + 1.95))
+        route_via("qarray", net, "m2", "m3", 1, (x + Q_TRACK[net], y + 1.95))
     print(f"qarray: wide Metal2 emitter stripes keep {1.95 - WIRE / 2 - 0.77:.2f} um from the stubs above them")
     for row in range(rows):
         box(cell, "m2", ring[0], row * py - 0.785, ring[2], row * py + 0.77)
@@ -400,9 +473,11 @@ def npn_block():
         end = above.get(net, below.get(net))
         vwire(cell, "m3", x, min(ys) if net in above else max(ys), end, Q_COLUMN if net in above else WIRE)
         if net in above:
-            via_array(cell, x, end, "m2", "m3", Q_COLUMN, 0.77)
+            cuts = via_array(cell, x, end, "m2", "m3", Q_COLUMN, 0.77)
         else:
-            via(cell, x, end, "m2", "m3")
+            cuts = via(cell, x, end, "m2", "m3")
+        route_line("qarray", net, "m3", Q_COLUMN if net in above else WIRE, x, ys + [end], horizontal=False)
+        route_via("qarray", net, "m2", "m3", cuts, (x, end))
     for column in range(columns):
         low_c = min(tracks.get((column, "C"), [1e9]))
         high_e5 = max(tracks.get((column, "E5"), [-1e9]))
@@ -411,6 +486,7 @@ def npn_block():
     for net, y in {**above, **below}.items():
         xs = [column * px + Q_TRACK[net] for column, name in tracks if name == net]
         hwire(cell, "m2", y, min(xs), ring[2] + 1.0, wire_width(net))
+        route_line("qarray", net, "m2", wire_width(net), y, xs + [ring[2] + 1.0])
         exposed[net] = [y]
     middle = (rows // 2) * py
     hwire(cell, "m2", middle, ring[2] - RING / 2, ring[2] + 1.0, 0.6)
@@ -536,9 +612,15 @@ def resistor_block():
                 via_array(cell, x, y, "m2", "m3", R_VIA)
                 reach.setdefault(net, []).append(y)
             if net in R_STRINGS["R"] + R_STRINGS["LR"]:
-                via_array(cell, x1, y, "m2", "m4", R_VIA)
+                head = ys[channel - 1] + 8.78 if x1 % R_PITCH < 1.0 else ys[channel] - 0.28
+                cuts = via_array(cell, x1, y, "m2", "m4", R_VIA)
                 hwire(cell, "m4", y, x1, edge, wire_width(net))
                 exposed[net] = [y]
+                route_end("rarray", net, "m1", (x1, head), "rppd", 1)
+                route_wire("rarray", net, "m1", R_STUB, (x1, head), (x1, y))
+                route_via("rarray", net, "m1", "m2", cuts, (x1, y))
+                route_via("rarray", net, "m2", "m4", cuts, (x1, y))
+                route_line("rarray", net, "m4", wire_width(net), y, [x1, edge])
     for net, (y1, y2) in reach.items():
         vwire(cell, "m3", jumper_x[net], y1, y2, R_LINK)
     y = ys[rows // 2] + 4.0
@@ -575,9 +657,11 @@ def cap_block():
 # left column: the bipolar array, the nMOS block, the pMOS block, bottom up; right column: the
 # resistor array and the capacitors above it
 left, right, column_width, y = [], [], 0.0, 0.0
+frames = {"top": (0.0, 0.0)}
 for cell, exposed, edge in (npn_block(), mos_block("nmos", NMOS_ROWS, "n"), mos_block("pmos", PMOS_ROWS, "p")):
     bounds = cell.dbbox()
     place(top, cell, -bounds.left, y - bounds.bottom)
+    frames[cell.name] = (-bounds.left, y - bounds.bottom)
     left.append((exposed, edge - bounds.left, y - bounds.bottom))
     column_width = max(column_width, bounds.width())
     y += bounds.height() + GAP
@@ -601,25 +685,31 @@ for exposed, end, dy in left:
         for y in ys:
             hwire(top, "m2", y + dy, end, trunk_x[net], wire_width(net))
             if net in FEEDS:
-                via_array(top, trunk_x[net], y + dy, "m2", "m3", FEED_W)
+                cuts = via_array(top, trunk_x[net], y + dy, "m2", "m3", FEED_W)
             else:
-                via(top, trunk_x[net], y + dy, "m2", "m3")
+                cuts = via(top, trunk_x[net], y + dy, "m2", "m3")
+            route_line("top", net, "m2", wire_width(net), y + dy, [end, trunk_x[net]])
+            route_via("top", net, "m2", "m3", cuts, (trunk_x[net], y + dy))
             reach[net].append(y + dy)
 for cell, exposed, edge, dy in right:
     dx = x + 2.0 - edge
     place(top, cell, dx, dy)
+    frames[cell.name] = (dx, dy)
     for net, ys in exposed.items():
         for y in ys:
             hwire(top, "m4", y + dy, trunk_x[net], edge + dx, wire_width(net))
             if net in FEEDS:
-                via_array(top, trunk_x[net], y + dy, "m3", "m4", FEED_W)
+                cuts = via_array(top, trunk_x[net], y + dy, "m3", "m4", FEED_W)
             else:
-                via(top, trunk_x[net], y + dy, "m3", "m4")
+                cuts = via(top, trunk_x[net], y + dy, "m3", "m4")
+            route_line("top", net, "m4", wire_width(net), y + dy, [trunk_x[net], edge + dx])
+            route_via("top", net, "m3", "m4", cuts, (trunk_x[net], y + dy))
             reach[net].append(y + dy)
 for net, ys in reach.items():
     if len(ys) < 2 and net not in PORTS:
         raise LayoutError(f"net {net} reaches one block only")
     wide = trunk_width(net)
+    route_line("top", net, "m3", wide, trunk_x[net], ys, horizontal=False)
     ys = ys + [max(ys) + 2.0] if net in PORTS else ys
     vwire(top, "m3", trunk_x[net], min(ys), max(ys), wide)
     if net in PORTS:
@@ -631,3 +721,4 @@ bounds = top.dbbox()
 print(f"nr_core: {bounds.width():.1f} x {bounds.height():.1f} um")
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
+write_routes(ROUTES_OUT, frames)

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Two IHP SG13G2 layout rules measured on a GDS: LU.b and the spacing beside wide metal lines.
 
+A substrate tie is p+ Activ in the p-substrate that carries a Cont: an uncontacted p+ area (the
+ring of the kit's npn13G2 cell) ties nothing.
 Prints name = number lines and exits 1 on any violation, 2 when the layout cannot be judged.
 A worst spacing of inf means that no neighbour of a wide line lies within twice the limit.
 """
@@ -14,6 +16,7 @@ import klayout.db as db
 
 # layer and datatype, as in the kit's layer map
 ACTIV = (1, 0)
+CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 IND = (27, 0)
@@ -65,7 +68,7 @@ def load(path, top_name):
         return shapes
 
     layers = {name: region(layer) for name, layer in METALS.items()}
-    for name, layer in [("activ", ACTIV), ("nsd_block", NSD_BLOCK), ("psd", PSD), ("ind", IND),
+    for name, layer in [("activ", ACTIV), ("cont", CONT), ("nsd_block", NSD_BLOCK), ("psd", PSD), ("ind", IND),
                         ("nwell", NWELL), ("pwell_block", PWELL_BLOCK)]:
         layers[name] = region(layer)
     return layout.dbu, layers
@@ -116,7 +119,8 @@ def latchup(layers, dbu):
     substrate = layers["activ"].bbox().enlarged(1, 1)
     pwell = db.Region(substrate) - layers["nwell"] - layers["pwell_block"]
     nplus = (layers["activ"] - layers["psd"] - layers["nsd_block"]) & pwell
-    ties = layers["activ"] & layers["psd"] & pwell
+    # contacted ties only
+    ties = (layers["activ"] & layers["psd"] & pwell).interacting(layers["cont"])
 
     if nplus.is_empty():
         return 0, 0, 0.0

@@ -10,6 +10,7 @@ SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "layout_rules.py"
 STEP = 0.005
 
 ACTIV = (1, 0)
+CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 IND = (27, 0)
@@ -19,11 +20,17 @@ METAL = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0
 
 # a tied nMOS area and a narrow Metal1 line, far from everything else
 BASE = [(ACTIV, (-200, -200, -199, -199)), (ACTIV, (-197, -200, -196, -199)), (PSD, (-197, -200, -196, -199)),
-        (METAL["m1"], (-200, -210, -190, -209.84))]
+        (CONT, (-196.58, -199.58, -196.42, -199.42)), (METAL["m1"], (-200, -210, -190, -209.84))]
+
+
+def cont(x, y):
+    """A 0.16 um contact centred on x, y."""
+    return (CONT, (x - 0.08, y - 0.08, x + 0.08, y + 0.08))
 
 
 def tie(x1, y1, x2, y2):
-    return [(ACTIV, (x1, y1, x2, y2)), (PSD, (x1, y1, x2, y2))]
+    """A contacted p+ tie."""
+    return [(ACTIV, (x1, y1, x2, y2)), (PSD, (x1, y1, x2, y2)), cont((x1 + x2) / 2, (y1 + y2) / 2)]
 
 
 def write(path, shapes, base=True, top="nr_test"):
@@ -80,16 +87,29 @@ def test_lub_worst_inside_a_strip(tmp_path):
 def test_lub_ring_around_nplus(tmp_path):
     ring = db.Region(db.Box(0, 0, 50000, 50000)) - db.Region(db.Box(5000, 5000, 45000, 45000))
     shapes = [(ACTIV, (24, 24, 26, 26))] + [(layer, polygon) for polygon in ring.each() for layer in (ACTIV, PSD)]
-    code, figures, _ = check(tmp_path, shapes)
+    code, figures, _ = check(tmp_path, shapes + [cont(2.5, 2.5)])
     assert figures["lub_worst_um"] == pytest.approx(20.0, abs=1e-3)
     assert code == 0
+
+
+@pytest.mark.parametrize("contact", [None, (25, 25), (2.5, -2.0)])
+def test_lub_uncontacted_ring_is_no_tie(tmp_path, contact):
+    # the same ring without a contact on it (none, one on the n+ area, one beside the ring) ties
+    # nothing: the nearest tie is then the base's, some 250 um away
+    ring = db.Region(db.Box(0, 0, 50000, 50000)) - db.Region(db.Box(5000, 5000, 45000, 45000))
+    shapes = [(ACTIV, (24, 24, 26, 26))] + [(layer, polygon) for polygon in ring.each() for layer in (ACTIV, PSD)]
+    code, figures, _ = check(tmp_path, shapes + ([cont(*contact)] if contact else []))
+    assert figures["lub_worst_um"] > 200
+    assert figures["lub_violations"] == 1
+    assert code == 1
 
 
 @pytest.mark.parametrize("tip, passes", [(19.99, True), (20.0, False)])
 def test_lub_diamond_tie(tmp_path, tip, passes):
     diamond = db.DPolygon([db.DPoint(tip, 0), db.DPoint(tip + 10, 10), db.DPoint(tip + 20, 0),
                            db.DPoint(tip + 10, -10)])
-    code, figures, _ = check(tmp_path, [(ACTIV, (0, -0.5, 1, 0.5)), (ACTIV, diamond), (PSD, diamond)])
+    code, figures, _ = check(tmp_path, [(ACTIV, (0, -0.5, 1, 0.5)), (ACTIV, diamond), (PSD, diamond),
+                                        cont(tip + 10, 0)])
     assert figures["lub_worst_um"] == pytest.approx(math.hypot(tip, 0.5), abs=2e-3)
     assert code == (0 if passes else 1)
 
