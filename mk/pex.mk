@@ -1,6 +1,9 @@
-# nr_core's netlist for the rows: Magic's extraction by signoff, with each rppd body's
-# capacitance given to its resistor's ends and the npn13G2 units without self-heating, as in
-# the schematic (scripts/pex_rbody.py)
+# nr_core's netlist for the rows: Magic's extraction by signoff with wire resistance
+# (parasitics = "rc" in signoff/nr_core.toml), with each rppd body's substrate capacitance left to
+# the kit's model, its couplings given to its resistor's ends and the npn13G2 units without
+# self-heating, as in the schematic (scripts/pex_rbody.py); then the drawn resistance of the
+# npn13G2 feeds A, C, D and E5, which Magic leaves out (scripts/pex_feeds.py, from the routes
+# that layout/nr_core.py writes beside the GDS)
 
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -22,10 +25,23 @@ build/pex/nr_core.spice: build/gds/nr_core.gds signoff/nr_core.toml
 	$(SIGNOFF) extract signoff/nr_core.toml nr_core -D core_netlist= --to build/pex --out build/pex/signoff
 	grep -q "extracted by Magic" $@
 
-build/extracted/nr_core_rbody.spice: build/pex/nr_core.spice build/pex/nr_core.ext scripts/pex_rbody.py
-	mkdir -p $(dir $@)
+build/pex/nr_core_rbody.spice: build/pex/nr_core.spice build/pex/nr_core.ext scripts/pex_rbody.py
 	$(PYTHON) scripts/pex_rbody.py $< --ext build/pex/nr_core.ext --cell nr_core -o $@ \
 		--param npn13g2 selft=0
 
-.PHONY: pex
+FEED_NETS = A C D E5
+
+# the routes file is written with the GDS
+build/extracted/nr_core_rbody.spice: build/pex/nr_core_rbody.spice build/gds/nr_core.gds scripts/pex_feeds.py
+	mkdir -p $(dir $@)
+	$(PYTHON) scripts/pex_feeds.py $< --routes build/gds/nr_core.routes --cell nr_core --nets $(FEED_NETS) -o $@
+
+# outside CI: every wire at the kit's high-end sheet and cut resistance, for
+# signoff sim signoff/nr_core.toml core -D core_netlist=build/pex/nr_core_max.spice
+build/pex/nr_core_max.spice: build/pex/nr_core_rbody.spice build/gds/nr_core.gds scripts/pex_feeds.py
+	$(PYTHON) scripts/pex_feeds.py $< --routes build/gds/nr_core.routes --cell nr_core --nets $(FEED_NETS) \
+		--corner max -o $@
+
+.PHONY: pex pex-max
 pex: build/extracted/nr_core_rbody.spice
+pex-max: build/pex/nr_core_max.spice
