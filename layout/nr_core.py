@@ -92,16 +92,18 @@ R_LINK = 1.0
 R_STUB = 0.8
 R_TRACK = 1.5
 R_VIA = 0.8
+# a string's end: 2 x 3 cuts a via, on a pad as wide as the heads' stubs
+R_END = (0.8, 1.3)
 
 TRACK = 0.8
 WIRE = 0.3
 RING = 0.6
 GAP = 3.0
 TRUNK_SPACE = 0.8
-# the loop's feeds: 2 um metal and via arrays from the pair and the strings to the trunks and the
+# the loop's feeds: 4 um metal and via arrays from the pair and the strings to the trunks and the
 # npn13G2 array's buses; the npn13G2 array's column tracks 0.5 um
 FEEDS = {"A", "B", "C", "D", "VBG"}
-FEED_W = 2.0
+FEED_W = 4.0
 Q_COLUMN = 0.5
 
 
@@ -363,7 +365,7 @@ def mos_block(name, rows, kind):
                 track = channel.y(net)
                 box(cell, "m1", tx - wide / 2, min(ty, track), tx + wide / 2, max(ty, track))
                 if net in FEEDS:
-                    cuts = via_array(cell, tx, track, "m1", "m2", 0.29, 0.77)
+                    cuts = via_array(cell, tx, track, "m1", "m2", 0.29, 1.25)
                 else:
                     cuts = via(cell, tx, track, "m1", "m2")
                 # the power-down clamps carry no current while the core runs
@@ -465,7 +467,8 @@ def npn_block():
     tap_ring(cell, *ring, "p")
 
     bus = FEED_W + TRACK - WIRE
-    above = {"C": ring[3] + 2.0, "A": ring[3] + 2.0 + bus, "D": ring[3] + 2.0 + 2 * bus}
+    first = ring[3] + 1.0 + FEED_W / 2
+    above = {"C": first, "A": first + bus, "D": first + 2 * bus}
     below = {"E5": ring[1] - 1.0}
     exposed = {}
     for (column, net), ys in tracks.items():
@@ -563,7 +566,7 @@ def resistor_block():
         if len(ends) == 1:
             # a string's end: a via stack up to a Metal4 feed at its stub
             channel, x = ends[0]
-            segments[channel].append((x, x, (x,), (), net))
+            segments[channel].append((x - R_END[0] / 2, x + R_END[0] / 2, (x,), (), net))
         elif ends[0][0] == ends[1][0]:
             (channel, x1), (_, x2) = ends
             segments[channel].append((min(x1, x2), max(x1, x2), (x1, x2), (), net))
@@ -580,8 +583,9 @@ def resistor_block():
     ys, y, bottoms = [], 0.0, {0: -0.43 - 0.8}
     for row in range(rows):
         ys.append(y)
-        bottoms[row + 1] = y + 8.93 + 0.8
-        y += 8.93 + 0.43 + 1.6 + max(counts[row + 1] - 1, 0) * R_TRACK
+        # 0.9 um from a head to the centre of the nearest track, for the strings' ends' 1.3 um pads
+        bottoms[row + 1] = y + 8.93 + 0.9
+        y += 8.93 + 0.43 + 1.8 + max(counts[row + 1] - 1, 0) * R_TRACK
     ring[1], ring[3] = -0.61 - 1.5 - RING, ys[-1] + 9.11 + 1.5 + RING
 
     # units; dummies have their heads joined and tied to the ring
@@ -604,23 +608,25 @@ def resistor_block():
         for x1, x2, stubs, jumps, net in found:
             y = bottoms[channel] + tracks[channel, net] * R_TRACK
             hwire(cell, "m2", y, x1, x2, R_LINK)
+            string_end = net in R_STRINGS["R"] + R_STRINGS["LR"]
             for x in stubs:
                 head = ys[channel - 1] + 8.78 if x % R_PITCH < 1.0 else ys[channel] - 0.28
                 vwire(cell, "m1", x, head, y, R_STUB)
-                via_array(cell, x, y, "m1", "m2", R_VIA)
+                via_array(cell, x, y, "m1", "m2", *(R_END if string_end else (R_VIA,)))
             for x in jumps:
                 via_array(cell, x, y, "m2", "m3", R_VIA)
                 reach.setdefault(net, []).append(y)
-            if net in R_STRINGS["R"] + R_STRINGS["LR"]:
-                head = ys[channel - 1] + 8.78 if x1 % R_PITCH < 1.0 else ys[channel] - 0.28
-                cuts = via_array(cell, x1, y, "m2", "m4", R_VIA)
-                hwire(cell, "m4", y, x1, edge, wire_width(net))
+            if string_end:
+                x = stubs[0]
+                head = ys[channel - 1] + 8.78 if x % R_PITCH < 1.0 else ys[channel] - 0.28
+                cuts = via_array(cell, x, y, "m2", "m4", *R_END)
+                hwire(cell, "m4", y, x, edge, wire_width(net))
                 exposed[net] = [y]
-                route_end("rarray", net, "m1", (x1, head), "rppd", 1)
-                route_wire("rarray", net, "m1", R_STUB, (x1, head), (x1, y))
-                route_via("rarray", net, "m1", "m2", cuts, (x1, y))
-                route_via("rarray", net, "m2", "m4", cuts, (x1, y))
-                route_line("rarray", net, "m4", wire_width(net), y, [x1, edge])
+                route_end("rarray", net, "m1", (x, head), "rppd", 1)
+                route_wire("rarray", net, "m1", R_STUB, (x, head), (x, y))
+                route_via("rarray", net, "m1", "m2", cuts, (x, y))
+                route_via("rarray", net, "m2", "m4", cuts, (x, y))
+                route_line("rarray", net, "m4", wire_width(net), y, [x, edge])
     for net, (y1, y2) in reach.items():
         vwire(cell, "m3", jumper_x[net], y1, y2, R_LINK)
     y = ys[rows // 2] + 4.0
