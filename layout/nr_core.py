@@ -77,14 +77,16 @@ Q_TILE = ["CACCC",
 Q_ROWS, Q_COLS = 16, 20
 QCB_UNITS = 8
 Q_PITCH = (6.3, 6.71)
-Q_TRACK = {"A": -2.2, "C": -1.4, "D": -0.6, "E5": -1.4}
+Q_TRACK = {"A": -2.2, "C": -1.4, "D": -0.6, "E5": -2.2}
 
 # rppd units: 11 x 13 of L R, with the 16 of R in 8 adjacent pairs in point symmetry, dummies all
 # round: a pair's link is as short as L R's links
 R_ROWS, R_COLS = 11, 13
 R_PLACES = ({(row, col) for row in (1, 9) for col in (1, 2, 10, 11)}
             | {(row, col) for row in (3, 7) for col in (4, 5, 7, 8)})
-R_STRINGS = {"R": ("B", "C"), "LR": ("VBG", "D")}
+# R's B end in its top row, near the pair, and its C end in its bottom row, near Q2's bus below
+# the npn13G2 array
+R_STRINGS = {"R": ("C", "B"), "LR": ("VBG", "D")}
 R_UNIT = {"w": "2u", "l": "8.5u", "b": "0"}
 R_PITCH = 3.0
 # every link: 1 um Metal2 (0.09 Ohm a um at the kit's 88 mOhm/sq), 0.8 um Metal1 stubs and 2 x 2 cut vias
@@ -94,6 +96,7 @@ R_TRACK = 1.5
 R_VIA = 0.8
 # a string's end: 2 x 3 cuts a via, on a pad as wide as the heads' stubs
 R_END = (0.8, 1.3)
+R_END_CUTS = 6
 
 TRACK = 0.8
 WIRE = 0.3
@@ -104,6 +107,8 @@ TRUNK_SPACE = 0.8
 # npn13G2 array's buses; the npn13G2 array's column tracks 0.5 um
 FEEDS = {"A", "B", "C", "D", "VBG"}
 FEED_W = 4.0
+# A's route copies the resistance of B's and C's (below)
+COPY, COPIED = "A", ("B", "C")
 Q_COLUMN = 0.5
 
 
@@ -468,24 +473,25 @@ def npn_block():
 
     bus = FEED_W + TRACK - WIRE
     first = ring[3] + 1.0 + FEED_W / 2
-    above = {"C": first, "A": first + bus, "D": first + 2 * bus}
-    below = {"E5": ring[1] - 1.0}
+    # A and D up to buses above the array, C and E5 down to buses below it
+    above = {"A": first, "D": first + bus}
+    below = {"C": ring[1] - 1.0 - FEED_W / 2, "E5": ring[1] - 1.0 - FEED_W - (TRACK - WIRE) - WIRE / 2}
     exposed = {}
     for (column, net), ys in tracks.items():
         x = column * px + Q_TRACK[net]
         end = above.get(net, below.get(net))
-        vwire(cell, "m3", x, min(ys) if net in above else max(ys), end, Q_COLUMN if net in above else WIRE)
-        if net in above:
+        vwire(cell, "m3", x, min(ys) if net in above else max(ys), end, Q_COLUMN if net in FEEDS else WIRE)
+        if net in FEEDS:
             cuts = via_array(cell, x, end, "m2", "m3", Q_COLUMN, 0.77)
         else:
             cuts = via(cell, x, end, "m2", "m3")
-        route_line("qarray", net, "m3", Q_COLUMN if net in above else WIRE, x, ys + [end], horizontal=False)
+        route_line("qarray", net, "m3", Q_COLUMN if net in FEEDS else WIRE, x, ys + [end], horizontal=False)
         route_via("qarray", net, "m2", "m3", cuts, (x, end))
     for column in range(columns):
-        low_c = min(tracks.get((column, "C"), [1e9]))
+        low_a = min(tracks.get((column, "A"), [1e9]))
         high_e5 = max(tracks.get((column, "E5"), [-1e9]))
-        if high_e5 > low_c - 1.0:
-            raise LayoutError(f"column {column}: the E5 and C tracks overlap")
+        if high_e5 > low_a - 1.0:
+            raise LayoutError(f"column {column}: the E5 and A tracks overlap")
     for net, y in {**above, **below}.items():
         xs = [column * px + Q_TRACK[net] for column, name in tracks if name == net]
         hwire(cell, "m2", y, min(xs), ring[2] + 1.0, wire_width(net))
@@ -620,6 +626,8 @@ def resistor_block():
                 x = stubs[0]
                 head = ys[channel - 1] + 8.78 if x % R_PITCH < 1.0 else ys[channel] - 0.28
                 cuts = via_array(cell, x, y, "m2", "m4", *R_END)
+                if cuts != R_END_CUTS:
+                    raise LayoutError(f"a string's end has {cuts} cuts a via, not {R_END_CUTS}")
                 hwire(cell, "m4", y, x, edge, wire_width(net))
                 exposed[net] = [y]
                 route_end("rarray", net, "m1", (x, head), "rppd", 1)
@@ -686,9 +694,13 @@ for net in [net for net in PORTS if net in nets] + sorted(nets - set(PORTS)):
     x += wide + TRUNK_SPACE
 print(f"trunks: the 1 um supply trunks keep {TRUNK_SPACE:.2f} um from their neighbours")
 reach = {net: [] for net in trunk_x}
+copies = []
 for exposed, end, dy in left:
     for net, ys in exposed.items():
         for y in ys:
+            if net == COPY:
+                copies.append((end, y + dy))
+                continue
             hwire(top, "m2", y + dy, end, trunk_x[net], wire_width(net))
             if net in FEEDS:
                 cuts = via_array(top, trunk_x[net], y + dy, "m2", "m3", FEED_W)
@@ -711,6 +723,35 @@ for cell, exposed, edge, dy in right:
             route_line("top", net, "m4", wire_width(net), y + dy, [trunk_x[net], edge + dx])
             route_via("top", net, "m3", "m4", cuts, (trunk_x[net], y + dy))
             reach[net].append(y + dy)
+
+# A, a matched copy of the B and C route: the strings' two ends hold six via levels of R_END
+# cuts, A's two joins to its trunk four of 2 x 2 cuts on stacks from Metal2 to Metal4 (every via
+# level has the kit's same resistance a cut), and A's Metal4 to the trunk is as many squares as
+# B's and C's Metal4 together
+squares = sum(length / width for frame, net, kind, layer, width, first, second in ROUTES
+              if kind == "wire" and layer == "m4" and net in COPIED
+              for length in [abs(first[1][0] - second[1][0]) + abs(first[1][1] - second[1][1])])
+if len(copies) != 2:
+    raise LayoutError(f"net {COPY} leaves {len(copies)} blocks; two expected")
+runs = [trunk_x[COPY] - (end + 1.0) for end, _ in copies]
+copy_width = sum(runs) / squares
+if not WIRE <= copy_width <= FEED_W:
+    raise LayoutError(f"{COPY}'s Metal4 would be {copy_width:.2f} um wide")
+for end, y in copies:
+    stack = end + 1.0
+    hwire(top, "m2", y, end, stack, wire_width(COPY))
+    cuts = via_array(top, stack, y, "m2", "m4", R_VIA)
+    if 4 * R_END_CUTS != 6 * cuts:
+        raise LayoutError(f"{COPY}'s four vias of {cuts} cuts do not match six of {R_END_CUTS}")
+    hwire(top, "m4", y, stack, trunk_x[COPY], copy_width)
+    trunk_cuts = via_array(top, trunk_x[COPY], y, "m3", "m4", FEED_W)
+    route_line("top", COPY, "m2", wire_width(COPY), y, [end, stack])
+    route_via("top", COPY, "m2", "m4", cuts, (stack, y))
+    route_line("top", COPY, "m4", copy_width, y, [stack, trunk_x[COPY]])
+    route_via("top", COPY, "m3", "m4", trunk_cuts, (trunk_x[COPY], y))
+    reach[COPY].append(y)
+print(f"{COPY}: 4 vias of {cuts} cuts for the strings' ends' 6 of {R_END_CUTS}, "
+      f"{copy_width:.2f} um Metal4 for {squares:.1f} squares of B and C")
 for net, ys in reach.items():
     if len(ys) < 2 and net not in PORTS:
         raise LayoutError(f"net {net} reaches one block only")
