@@ -97,6 +97,7 @@ R_VIA = 0.8
 # a string's end: 2 x 3 cuts a via, on a pad as wide as the heads' stubs
 R_END = (0.8, 1.3)
 R_END_CUTS = 6
+R_HEAD_CUTS = int((1.86 - 0.16) / 0.34 + 1e-6) + 1
 
 TRACK = 0.8
 WIRE = 0.3
@@ -107,8 +108,13 @@ TRUNK_SPACE = 0.8
 # npn13G2 array's buses; the npn13G2 array's column tracks 0.5 um
 FEEDS = {"A", "B", "C", "D", "VBG"}
 FEED_W = 4.0
-# A's route copies the resistance of B's and C's (below)
+# A's route copies the resistance of B's and C's (below); its Metal4 also makes up what B and C hold
+# more than the rest of A (the rppd heads' contacts, Metal1 and Metal2): 7.5 Ohm in
+# scripts/pex_feeds.py on this layout with the copy's Metal4 at B's and C's squares alone (A 19.98,
+# B 14.81, C 12.69 Ohm), at Metal4's 88 mOhm a square (typical, magic/ihp-sg13g2-extract.tech)
 COPY, COPIED = "A", ("B", "C")
+COPY_EXTRA_OHM = 7.5
+M4_SHEET_OHM = 0.088
 Q_COLUMN = 0.5
 
 
@@ -362,10 +368,10 @@ def mos_block(name, rows, kind):
                 box(cell, "poly", x + 0.34, base + width + 0.18, x + 0.34 + length, base + width + 0.9)
             first, last = contacts(cell, x + 0.46, cont_y, x + 0.22 + length, cont_y + 0.16)
             box(cell, "m1", first, cont_y - 0.05, last, cont_y + 0.21)
-            terminals = [(gate_x, gate, row["gate"], cont_y + 0.08, WIRE)]
+            terminals = [(gate_x, gate, row["gate"], cont_y + 0.08, WIRE, 0.0)]
             for column_x, (role, net) in zip((x + 0.15, x + length + 0.53), roles):
-                terminals.append((column_x, net, row[role], base + (width if row[role] == "up" else 0), 0.16))
-            for tx, net, side, ty, wide in terminals:
+                terminals.append((column_x, net, row[role], base + (width if row[role] == "up" else 0), 0.16, width))
+            for tx, net, side, ty, wide, strip in terminals:
                 channel = channels[index + (side == "up")]
                 track = channel.y(net)
                 box(cell, "m1", tx - wide / 2, min(ty, track), tx + wide / 2, max(ty, track))
@@ -373,8 +379,11 @@ def mos_block(name, rows, kind):
                     cuts = via_array(cell, tx, track, "m1", "m2", 0.29, 1.25)
                 else:
                     cuts = via(cell, tx, track, "m1", "m2")
-                # the power-down clamps carry no current while the core runs
-                route_end(name, net, "m1", (tx, ty), "mos", 0 if unit.startswith("xmd") else 1)
+                # the power-down clamps carry no current while the core runs; a source or drain takes its
+                # current evenly along its Metal1 strip, which a third of the strip's length stands for
+                inner = (tx, ty - strip / 3 if side == "up" else ty + strip / 3)
+                route_end(name, net, "m1", inner, "mos", 0 if unit.startswith("xmd") else 1)
+                route_wire(name, net, "m1", wide, inner, (tx, ty))
                 route_wire(name, net, "m1", wide, (tx, ty), (tx, track))
                 route_via(name, net, "m1", "m2", cuts, (tx, track))
                 channel.risers.append((tx, min(ty, track), max(ty, track)))
@@ -630,7 +639,9 @@ def resistor_block():
                     raise LayoutError(f"a string's end has {cuts} cuts a via, not {R_END_CUTS}")
                 hwire(cell, "m4", y, x, edge, wire_width(net))
                 exposed[net] = [y]
-                route_end("rarray", net, "m1", (x, head), "rppd", 1)
+                # the head's contact bar, 1.86 um: six cuts of 0.16 um on the 0.34 um pitch
+                route_end("rarray", net, "poly", (x, head), "rppd", 1)
+                ROUTES.append(("rarray", net, "via", "pc", R_HEAD_CUTS, ("poly", (x, head)), ("m1", (x, head))))
                 route_wire("rarray", net, "m1", R_STUB, (x, head), (x, y))
                 route_via("rarray", net, "m1", "m2", cuts, (x, y))
                 route_via("rarray", net, "m2", "m4", cuts, (x, y))
@@ -734,7 +745,8 @@ squares = sum(length / width for frame, net, kind, layer, width, first, second i
 if len(copies) != 2:
     raise LayoutError(f"net {COPY} leaves {len(copies)} blocks; two expected")
 runs = [trunk_x[COPY] - (end + 1.0) for end, _ in copies]
-copy_width = sum(runs) / squares
+# on the 10 nm grid, so that both edges lie on the 5 nm one
+copy_width = round(sum(runs) / (squares + COPY_EXTRA_OHM / M4_SHEET_OHM), 2)
 if not WIRE <= copy_width <= FEED_W:
     raise LayoutError(f"{COPY}'s Metal4 would be {copy_width:.2f} um wide")
 for end, y in copies:
@@ -751,7 +763,7 @@ for end, y in copies:
     route_via("top", COPY, "m3", "m4", trunk_cuts, (trunk_x[COPY], y))
     reach[COPY].append(y)
 print(f"{COPY}: 4 vias of {cuts} cuts for the strings' ends' 6 of {R_END_CUTS}, "
-      f"{copy_width:.2f} um Metal4 for {squares:.1f} squares of B and C")
+      f"{copy_width:.2f} um Metal4 for {squares:.1f} squares of B and C and {COPY_EXTRA_OHM} Ohm")
 for net, ys in reach.items():
     if len(ys) < 2 and net not in PORTS:
         raise LayoutError(f"net {net} reaches one block only")

@@ -20,7 +20,7 @@ so that no wire of the netlist lies below its high-end resistance.
 
 The kit's values, in milliohms a square and a cut, are those of Magic's extraction
 rules, $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech: entries
-'resist (allmN)/metalN' and 'contact viaN' under 'variants (),(lvs)' (typical) and
+'resist (allmN)/metalN', 'contact pc' (poly to Metal1) and 'contact viaN' under 'variants (),(lvs)' (typical) and
 'variants (hrhc),(hrlc)' (high-end corner).
 """
 
@@ -38,8 +38,8 @@ SHEET_MOHM = {
     "max": {"m1": 135, "m2": 103, "m3": 103, "m4": 103, "m5": 103},
 }
 CUT_MOHM = {
-    "typ": {"v1": 9000, "v2": 9000, "v3": 9000, "v4": 9000},
-    "max": {"v1": 20000, "v2": 20000, "v3": 20000, "v4": 20000},
+    "typ": {"pc": 15000, "v1": 9000, "v2": 9000, "v3": 9000, "v4": 9000},
+    "max": {"pc": 20000, "v1": 20000, "v2": 20000, "v3": 20000, "v4": 20000},
 }
 WIRE_SCALE = {
     "typ": 1.0,
