@@ -36,12 +36,13 @@ build/extracted/nr_core_rbody.spice: build/pex/nr_core_rbody.spice build/gds/nr_
 	mkdir -p $(dir $@)
 	$(PYTHON) scripts/pex_feeds.py $< --routes build/gds/nr_core.routes --cell nr_core --nets $(FEED_NETS) -o $@
 
-# outside CI: every wire at the kit's high-end sheet and cut resistance, for
+# outside CI: the feeds at the kit's high-end sheet and cut resistance, Magic's wires scaled by
+# the largest ratio of any cut or layer (max) or of the metals alone (max_metal), for
 # signoff sim signoff/nr_core.toml core -D core_netlist=build/pex/nr_core_max.spice
-build/pex/nr_core_max.spice: build/pex/nr_core_rbody.spice build/gds/nr_core.gds scripts/pex_feeds.py
+build/pex/nr_core_%.spice: build/pex/nr_core_rbody.spice build/gds/nr_core.gds scripts/pex_feeds.py
 	$(PYTHON) scripts/pex_feeds.py $< --routes build/gds/nr_core.routes --cell nr_core --nets $(FEED_NETS) \
-		--corner max -o $@
+		--corner $* -o $@
 
 .PHONY: pex pex-max
 pex: build/extracted/nr_core_rbody.spice
-pex-max: build/pex/nr_core_max.spice
+pex-max: build/pex/nr_core_max.spice build/pex/nr_core_max_metal.spice

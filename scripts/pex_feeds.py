@@ -15,8 +15,11 @@ NET_feed, joined to NET by one resistor Rfeed_NET of that value.
 
 --corner max takes the kit's high-end sheet and cut resistances for the feeds and
 multiplies Magic's own wire resistors (lines Rw<n>, which mix layers and cuts) by
-the largest ratio of high-end to typical value among the layers and cuts below,
-so that no wire of the netlist lies below its high-end resistance.
+the largest ratio of high-end to typical value among the layers and cuts below
+(2.22, the cuts'), so that no wire of the netlist lies below its high-end
+resistance; --corner max_metal multiplies them by the largest of the metals' ratios
+alone (1.23), which leaves the cuts in Magic's wires below theirs.  The two bracket
+the kit's high-end corner.
 
 The kit's values, in milliohms a square and a cut, are those of Magic's extraction
 rules, $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech: entries
@@ -45,7 +48,10 @@ WIRE_SCALE = {
     "typ": 1.0,
     "max": max([SHEET_MOHM["max"][k] / SHEET_MOHM["typ"][k] for k in SHEET_MOHM["typ"]]
                + [CUT_MOHM["max"][k] / CUT_MOHM["typ"][k] for k in CUT_MOHM["typ"]]),
+    "max_metal": max(SHEET_MOHM["max"][k] / SHEET_MOHM["typ"][k] for k in SHEET_MOHM["typ"]),
 }
+# the kit's values each corner takes
+TABLE = {"typ": "typ", "max": "max", "max_metal": "max"}
 MAGIC_WIRE = re.compile(r"^(rw\d+\s+\S+\s+\S+\s+)([0-9.]+(?:e[-+]?\d+)?)(\s*)$", re.IGNORECASE)
 
 
@@ -70,7 +76,7 @@ def number(text, what, line):
 
 def read_routes(text, corner):
     """{net: (edges [(node, node, ohms)], ends [(kind, node, weight)])} of a routes file."""
-    sheet, cut = SHEET_MOHM[corner], CUT_MOHM[corner]
+    sheet, cut = SHEET_MOHM[TABLE[corner]], CUT_MOHM[TABLE[corner]]
     nets = collections.defaultdict(lambda: ([], []))
     for line in text.splitlines():
         fields = line.split()
@@ -220,7 +226,7 @@ def main(argv=None):
     parser.add_argument("--routes", required=True, help="the layout's routes (layout/nr_core.py)")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--nets", nargs="+", required=True, help="nets whose npn13G2 feeds get their resistance")
-    parser.add_argument("--corner", choices=sorted(SHEET_MOHM), default="typ")
+    parser.add_argument("--corner", choices=sorted(TABLE), default="typ")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     try:

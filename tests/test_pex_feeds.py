@@ -74,6 +74,16 @@ def test_max_corner_scales_magic_wires(tmp_path):
     assert float(feed.split()[3]) == pytest.approx(A_MAX, rel=1e-5)
 
 
+def test_max_metal_corner_scales_magic_wires_by_the_metals_ratio(tmp_path):
+    code, out = run(tmp_path, "--corner", "max_metal")
+    assert code == 0
+    text = out.read_text()
+    wire = next(line for line in text.splitlines() if line.startswith("Rw0 "))
+    assert float(wire.split()[3]) == pytest.approx(2.5 * 135 / 110, rel=1e-5)
+    feed = next(line for line in text.splitlines() if line.startswith("Rfeed_a "))
+    assert float(feed.split()[3]) == pytest.approx(A_MAX, rel=1e-5)
+
+
 def test_missing_routes_fails(tmp_path):
     code, out = run(tmp_path, routes_path=tmp_path / "none.routes")
     assert code == 1 and not out.exists()

@@ -367,3 +367,99 @@ A reset bench that set EN low by a declaration initializer gave the RTL no edge 
 outputs stayed unknown until the first clock edge, and forever with the clock stopped (12,039 of
 24,000 samples in a scratch variant); the kit's gate models reset on the level and showed none.
 benches/seq_reset.sv drives EN from X to 0 at time 0, which every process sees.
+
+## Drawn core: power-down clamps, resistor links, feeds, wire resistance, latch-up ties
+
+All TC figures in this section are the box TC of VBG from -40 to 85 C of `signoff sim
+signoff/nr_core.toml core --corner X` (benches/core.sp) on the extracted layout of nr_core, with the
+other blocks as schematics; "rc" is signoff's extraction with wire resistance (parasitics = "rc")
+plus the project's steps of mk/pex.mk, "c" the same layout extracted with capacitance only.
+
+**The nMOS power-down clamps.** xmdpgn, xmdpcn, xmda, xmdb and xmde5 of circuits/nr_core.sp were not
+drawn, and LVS failed (`signoff extract`: sg13_hv_nmos 5 in the layout, 10 in the schematic). Put
+at the end of the nMOS block's lower row, their gates took a third track into the channel under it:
+the rows moved up and the middle of the 15 um fingers lay 20.2 um from the block's tap ring
+(LU.b, `make rules`: 7 violations). They are now in the upper row, whose channels carry ENB_HV,
+PG, PC and VSSA already; there the last one's riser met xmncb's source riser 0.15 um apart
+(LayoutError from the script's own riser check), so a row may now space a unit (space={12: 1.0}).
+
+**R against L R (review U1).** With one Via1 cut and 0.3 um Metal2 on each link, Magic's rc
+extraction of the layout at 8da62fb plus the clamps gave R 33.1 Ohm of link a unit against
+27.4 for L R (head contacts included; a scratch script that solves Magic's Rw network between
+each link's two rppd terminals), and the core bench
+23.76 ppm/C at tt (rc, the review's 23.8). Every link is now a 0.8 um Metal1 stub, a 2 x 2 cut Via1
+and 1 um Metal2 (jumpers 1 um Metal3 on 2 x 2 cut Via2), and R's 16 units sit in 8 adjacent pairs in
+point symmetry: 16.65 ppm/C at tt (rc, feeds still drawn as before). On the final layout R has
+12.2 Ohm of link a unit and L R 11.0 (Magic's rc extraction; R's mean link 13.0 Ohm, L R's 11.1,
+R's longest 23.9 Ohm, a link from one pair to the next row's).
+
+**Feeds (review U2).** Magic's rc extraction gives no resistance to a net that touches an npn13G2
+unit: A, C, D and E5 were single nodes (`grep Rw` finds none on them). layout/nr_core.py now writes
+build/gds/nr_core.routes beside the GDS, every wire piece, via and device terminal of A, B, C, D,
+VBG and E5 as it draws them, and scripts/pex_feeds.py solves each route's resistor network from the
+kit's sheet and cut resistances (magic/ihp-sg13g2-extract.tech, typical and high-end variants) and
+puts the units of A, C, D and E5 behind one resistor each, of the feed's current-weighted mean
+voltage difference. Checked on B and VBG, which Magic does extract: the routes gave 11.45 and 16.52
+Ohm against Magic's 14.36 and 19.89 until the rppd heads' contact bars (pc, 15 Ohm a cut, six cuts
+counted on the 1.86 um bar) and the MOS sources' Metal1 strips (a third of their length) went in;
+now 14.81 and 20.16 Ohm, within 3 %. Steps, core bench at tt, rc:
+
+| Layout | A | B | C | D | VBG | TC at tt |
+|---|---|---|---|---|---|---|
+| 2 um feeds, stacks of 2 x 2 cuts, npn feeds left out | | | | | | 12.08 ppm/C |
+| the same with the npn feeds added | 15.6 | 23.7 | 14.9 | 18.4 | 27.4 | 11.91 ppm/C |
+| 4 um feeds, 2 x 3 cut stacks at the strings' ends | 10.1 | 14.4 | 9.2 | 11.5 | 16.5 | 11.51 ppm/C |
+| R's B end in its top row, Q2's bus below the npn13G2 array, A a copy of B and C | 19.1 | 11.5 | 10.2 | 11.4 | 16.5 | 10.89 ppm/C |
+| with the heads' contacts in the routes, A's Metal4 making up the rest (final) | 27.5 | 14.8 | 12.7 | 13.9 | 20.2 | 10.57 ppm/C |
+
+(Ohm, typical, scripts/pex_feeds.py; the review's mesh of the GDS at 8da62fb read 83 to 124 Ohm.)
+The pair sees VBE1 - VBE2 = I (R + R_B + R_C - R_A), so A is drawn as a matched copy of B and C rather than
+as short as it could be: its two joins to the trunk are Metal2-to-Metal4 stacks of 2 x 2 cuts, four
+vias of the resistance of the strings' ends' six of 2 x 3 cuts at every corner (Via1 to Via4 have
+the same kit value), and its Metal4 holds the squares of B's and C's Metal4 plus 7.5 Ohm for the
+heads' contacts and B's and C's further Metal1 and Metal2 (0.74 um wide). R_B + R_C - R_A: 0.0 Ohm
+typical, 0.3 Ohm at the high-end values (pex_feeds). The feeds are 13 to 28 Ohm,
+not the few Ohm aimed at: the 145 um trunks between the blocks and the via stacks set them; a
+floorplan with the pair beside the resistor array would shorten them. E5 (the cascode bias, 0.75 uA)
+reads 144 Ohm, 0.1 mV on PC.
+
+**Wire resistance in the rows (review U3).** signoff/nr_core.toml and the nr_core [[cell]] of
+signoff/needref.toml now say parasitics = "rc", and mk/pex.mk adds the npn13G2 feeds. With rc,
+signoff writes the rppd lines with postsim=1, which takes rqrc/w (2.25 Ohm an end) out of the
+model's end resistance and part of its head capacitance, for the extraction to give. Core bench,
+final layout:
+
+| Extraction | tt | ss_cold | ff_hot | CPU at tt |
+|---|---|---|---|---|
+| rc with the npn13G2 feeds (the rows) | 10.57 ppm/C | 13.46 ppm/C | 19.36 ppm/C | 99 s |
+| c (scratch config) | 9.42 ppm/C | 14.68 ppm/C | 17.64 ppm/C | 79 s |
+
+CPU of `signoff sim signoff/needref.toml wake --corner tt` (two decks, tt and tt at -40 C, 2 of 8
+cores, the machine shared): on the c netlist 393 s (194 and 197 s of wall a deck), on the rc
+netlist 427 s (207 and 219 s), 9 % more; the core bench took 79 s (c) and 99 s (rc) at tt. The rows
+stay on rc. The whole CI was not rerun: scaled by 9 to 25 % on the needref benches, which take most
+of it, today's 12.7 min and 54.5 min of CPU become at most about 16 min and 68 min, inside the
+30 min and 90 min.
+
+**rppd body capacitance (review U4).** The kit's model, .subckt rppd of
+$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib, puts on each end of its r3_cmc
+element NR1 an area capacitance (ca = cax = 90e-18, a1 = a2 = 0.5 (leff + lhead) w) and a perimeter
+one (cp = cpx = 25e-18, p1 = p2 = leff + lhead + w) to its body terminal bn: 2.25 fF a 2 x 8.5 um
+unit, 1.37 fF with postsim=1. scripts/pex_rbody.py gave Magic's body-to-substrate capacitance
+(2.97 fF a unit) to the ends again. It now drops every capacitor from a body to the net of its own
+resistor's body terminal (VSSA) and moves only the body's couplings to other nets to the ends; on the
+final layout 438.1 fF of Magic's 2716.5 fF are left to the model and 2267.6 fF remain. Its old test
+passed with the doubled value because pytest.approx's default absolute tolerance (1e-12) covers any
+femtofarad; the tests now give abs=1e-21.
+
+**Latch-up ties in the npn13G2 array (review U5).** scripts/layout_rules.py counted the npn13G2
+cells' p+ rings, which carry no contact, as substrate ties. It now counts only p+ Activ in the
+substrate that carries a Cont; on the layout before this change that reads 208 of 438 N+ areas
+beyond 20 um (worst 64.5 um), the review's count. Each unit's ring now carries one contact on its
+left side, under a Metal1 patch with a Via1 to the row's VSSA emitter stripe, so every collector
+lies about 3 um from a contacted tie: `make rules` reads 0 violations, worst 19.6 um (the nMOS block).
+DRC and LVS stay clean (`signoff run signoff/nr_core.toml --only drc,lvs`).
+
+**Failures on the way.** The strings' ends' 1.3 um via pads met the rppd heads 0.15 um apart (M1.b,
+3 places): the heads now keep 0.9 um to the nearest track's centre. A's 0.737 um Metal4 lay off the
+5 nm grid (metal4_drw_Offgrid, 8 places): its width is rounded to 10 nm.
