@@ -386,8 +386,7 @@ PG, PC and VSSA already; there the last one's riser met xmncb's source riser 0.1
 **R against L R (review U1).** With one Via1 cut and 0.3 um Metal2 on each link, Magic's rc
 extraction of the layout at 8da62fb plus the clamps gave R 33.1 Ohm of link a unit against
 27.4 for L R (head contacts included; a scratch script that solves Magic's Rw network between
-each link's two rppd terminals), and the core bench
-23.76 ppm/C at tt (rc, the review's 23.8). Every link is now a 0.8 um Metal1 stub, a 2 x 2 cut Via1
+each link's two rppd terminals), and the core bench 23.76 ppm/C at tt (rc, the review's 23.8). Every link is now a 0.8 um Metal1 stub, a 2 x 2 cut Via1
 and 1 um Metal2 (jumpers 1 um Metal3 on 2 x 2 cut Via2), and R's 16 units sit in 8 adjacent pairs in
 point symmetry: 16.65 ppm/C at tt (rc, feeds still drawn as before). On the final layout R has
 12.2 Ohm of link a unit and L R 11.0 (Magic's rc extraction; R's mean link 13.0 Ohm, L R's 11.1,
@@ -413,13 +412,13 @@ now 14.81 and 20.16 Ohm, within 3 %. Steps, core bench at tt, rc:
 | with the heads' contacts in the routes, A's Metal4 making up the rest (final) | 27.5 | 14.8 | 12.7 | 13.9 | 20.2 | 10.57 ppm/C |
 
 (Ohm, typical, scripts/pex_feeds.py; the review's mesh of the GDS at 8da62fb read 83 to 124 Ohm.)
-The pair sees VBE1 - VBE2 = I (R + R_B + R_C - R_A), so A is drawn as a matched copy of B and C rather than
-as short as it could be: its two joins to the trunk are Metal2-to-Metal4 stacks of 2 x 2 cuts, four
+The pair sees VBE1 - VBE2 = I (R + R_B + R_C - R_A), so A is drawn as a matched copy of B and C
+rather than as short as it could be: its two joins to the trunk are Metal2-to-Metal4 stacks of 2 x 2 cuts, four
 vias of the resistance of the strings' ends' six of 2 x 3 cuts at every corner (Via1 to Via4 have
 the same kit value), and its Metal4 holds the squares of B's and C's Metal4 plus 7.5 Ohm for the
 heads' contacts and B's and C's further Metal1 and Metal2 (0.74 um wide). R_B + R_C - R_A: 0.0 Ohm
-typical, 0.3 Ohm at the high-end values (pex_feeds). The feeds are 13 to 28 Ohm,
-not the few Ohm aimed at: the 145 um trunks between the blocks and the via stacks set them; a
+typical, 0.3 Ohm at the high-end values (pex_feeds). The feeds are 13 to 28 Ohm, not the few Ohm
+aimed at: the 145 um trunks between the blocks and the via stacks set them; a
 floorplan with the pair beside the resistor array would shorten them. E5 (the cascode bias, 0.75 uA)
 reads 144 Ohm, 0.1 mV on PC.
 
@@ -433,6 +432,17 @@ final layout:
 |---|---|---|---|---|
 | rc with the npn13G2 feeds (the rows) | 10.57 ppm/C | 13.46 ppm/C | 19.36 ppm/C | 99 s |
 | c (scratch config) | 9.42 ppm/C | 14.68 ppm/C | 17.64 ppm/C | 79 s |
+| high-end, Magic's wires x 1.23 (`make pex-max`, build/pex/nr_core_max_metal.spice) | 10.52 ppm/C | 13.51 ppm/C | 19.29 ppm/C | |
+| high-end, Magic's wires x 2.22 (build/pex/nr_core_max.spice) | 12.63 ppm/C | 11.54 ppm/C | 22.37 ppm/C | |
+
+At typical metal every corner lies within 2 ppm/C of the capacitance-only figure (+1.15, -1.22,
++1.72). The kit's high-end corner is bracketed: the feeds of A, C, D and E5 take the high-end sheet
+and cut values (A 44.1, C 20.6, D 23.0 Ohm), but Magic's own wire resistors mix metal and cuts, so
+they are scaled once by the metals' largest ratio (135/110) and once by the cuts' (20/9, which puts
+every metal above its high end too). With its resistor mesh of the layout before these changes the
+review read 39.3 / 19.5 / 54.5 ppm/C at typical metal and 76 at ff_hot at the high end. At x 2.22,
+B alone (Magic's) grows to 31.9 Ohm while its copy A follows the kit's values, and the pair's feeds
+part by 8.4 Ohm: ff_hot reads 4.7 ppm/C over the capacitance-only figure there, 1.65 at x 1.23.
 
 CPU of `signoff sim signoff/needref.toml wake --corner tt` (two decks, tt and tt at -40 C, 2 of 8
 cores, the machine shared): on the c netlist 393 s (194 and 197 s of wall a deck), on the rc
@@ -446,11 +456,11 @@ $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib, puts on each en
 element NR1 an area capacitance (ca = cax = 90e-18, a1 = a2 = 0.5 (leff + lhead) w) and a perimeter
 one (cp = cpx = 25e-18, p1 = p2 = leff + lhead + w) to its body terminal bn: 2.25 fF a 2 x 8.5 um
 unit, 1.37 fF with postsim=1. scripts/pex_rbody.py gave Magic's body-to-substrate capacitance
-(2.97 fF a unit) to the ends again. It now drops every capacitor from a body to the net of its own
+(438.1 fF over the 195 bodies on the final layout) to the ends again. It now drops every capacitor from a body to the net of its own
 resistor's body terminal (VSSA) and moves only the body's couplings to other nets to the ends; on the
-final layout 438.1 fF of Magic's 2716.5 fF are left to the model and 2267.6 fF remain. Its old test
-passed with the doubled value because pytest.approx's default absolute tolerance (1e-12) covers any
-femtofarad; the tests now give abs=1e-21.
+final layout 438.1 fF of Magic's 2716.5 fF are left to the model and 2267.6 fF remain. Its tests
+compared femtofarads under pytest.approx's default absolute tolerance of 1e-12, which any value in
+femtofarads meets; they now give abs=1e-21.
 
 **Latch-up ties in the npn13G2 array (review U5).** scripts/layout_rules.py counted the npn13G2
 cells' p+ rings, which carry no contact, as substrate ties. It now counts only p+ Activ in the
