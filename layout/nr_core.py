@@ -64,8 +64,9 @@ PMOS_ROWS = [
 NMOS_ROWS = [
     dict(units=["dmn", "xmn1", "xmn2", "xmn2", "xmn1", "dmn", "xmncb"], mirror=6, gate="down", source="up", drain="up",
          gap=2.0),
-    dict(units=["dmn", "xmn2", "xmn1", "xmn1", "xmn2", "dmn", "xmdng", "xmdvbg", "xmdpgn", "xmdpcn", "xmda", "xmdb", "xmde5"], mirror=6, gate="up",
-         source="down", drain="down", gap=2.0, shift=1.15, space={12: 1.0}),
+    dict(units=["dmn", "xmn2", "xmn1", "xmn1", "xmn2", "dmn",
+                "xmdng", "xmdvbg", "xmdpgn", "xmdpcn", "xmda", "xmdb", "xmde5"],
+         mirror=6, gate="up", source="down", drain="down", gap=2.0, shift=1.15, space={12: 1.0}),
 ]
 
 # npn13G2 array: 16 x 20 units of Q1 (A), Q2 (C) and Q3 (D) in 4 x 5 tiles with point symmetry,

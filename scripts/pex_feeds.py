@@ -4,14 +4,15 @@
 Magic's rc extraction gives no resistance to a net that touches an npn13G2 unit
 (`signoff help drawn`): in nr_core those are A, C, D and E5, each one node.  The
 layout script writes the routes of these nets as drawn (build/gds/nr_core.routes):
-every wire piece with its layer, width and length, every via with its cut count,
-and every device terminal with its share of the net's current (an npn13G2 unit 1,
-a power-down clamp 0).  For each net this script builds the resistor network of its
-route from the kit's sheet and cut resistances, drives the net's current in at its
-other devices and out of its npn13G2 units (on B and VBG, which have none, out of
-the rppd string's end), each in proportion to its share, and takes the difference
-of the two groups' current-weighted mean voltages as the feed's resistance.  In the netlist the units' terminals on that net move to a node
-NET_feed, joined to NET by one resistor Rfeed_NET of that value.
+every wire piece with its layer, width and length, every via and contact bar with
+its cut count, and every device terminal with its share of the net's current (an
+npn13G2 unit 1, a power-down clamp 0).  For each net this script builds the resistor
+network of its route from the kit's sheet and cut resistances, drives the net's
+current in at its other devices and out of its npn13G2 units (on B and VBG, which
+have none, out of the rppd string's end), each in proportion to its share, and takes
+the difference of the two groups' current-weighted mean voltages as the feed's
+resistance.  In the netlist the units' terminals on the net's node N move to a node
+N_feed, joined to N by one resistor Rfeed_N of that value.
 
 --corner max takes the kit's high-end sheet and cut resistances for the feeds and
 multiplies Magic's own wire resistors (lines Rw<n>, which mix layers and cuts) by

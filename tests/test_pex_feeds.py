@@ -24,7 +24,8 @@ def routes(corner="typ", text=None):
 
 def run(tmp_path, *extra, netlist=None, routes_path=None, nets=("A",)):
     out = tmp_path / "out.spice"
-    code = pex_feeds.main([str(netlist or CASES / "small.spice"), "--routes", str(routes_path or CASES / "small.routes"),
+    code = pex_feeds.main([str(netlist or CASES / "small.spice"),
+                           "--routes", str(routes_path or CASES / "small.routes"),
                            "--cell", "small", "--nets", *nets, "-o", str(out), *extra])
     return code, out
 
