@@ -447,7 +447,9 @@ part by 8.4 Ohm: ff_hot reads 4.7 ppm/C over the capacitance-only figure there, 
 CPU of `signoff sim signoff/needref.toml wake --corner tt` (two decks, tt and tt at -40 C, 2 of 8
 cores, the machine shared): on the c netlist 393 s (194 and 197 s of wall a deck), on the rc
 netlist 427 s (207 and 219 s), 9 % more; the core bench took 79 s (c) and 99 s (rc) at tt. The rows
-stay on rc. The whole CI was not rerun: scaled by 9 to 25 % on the needref benches, which take most
+stay on rc. Two of needref.toml's rows at tt on the rc netlist (`signoff sim signoff/needref.toml
+tempco` and `psrr`): tempco 11.42 ppm/C and psrr_1k 86.81 dB (10.25 ppm/C and 87.06 dB in the README,
+from the capacitance-only netlist of the earlier layout). The whole CI was not rerun: scaled by 9 to 25 % on the needref benches, which take most
 of it, today's 12.7 min and 54.5 min of CPU become at most about 16 min and 68 min, inside the
 30 min and 90 min.
 
