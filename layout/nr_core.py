@@ -558,13 +558,24 @@ def resistor_block():
             side = "top" if index % 2 == 0 else "bottom"
             links.append((f"{name}{index}", [end(units[index], side), end(units[index + 1], side)]))
 
-    # jumpers join links whose ends lie in two channels, in lanes beside the rows
+    # jumpers join links whose ends lie in two channels: L R's in lanes beside the rows at its row
+    # ends, R's straight up over the array at one end's stub, as short as L R's turns
     turns = {"left": [], "right": []}
+    jumper_x, straight = {}, []
     for net, ends in links:
         if len(ends) == 2 and ends[0][0] != ends[1][0]:
+            if net.startswith("R"):
+                # at the first end's stub, or the second's where another of R's jumpers ends there
+                low, high = sorted(channel for channel, _ in ends)
+                free = [x for _, x in ends if not any(abs(x - u) < R_LINK + 0.5 and low <= h and l <= high
+                                                        for u, l, h in straight)]
+                if not free:
+                    raise LayoutError(f"link {net}: both ends' columns hold another jumper")
+                jumper_x[net] = free[0]
+                straight.append((free[0], low, high))
+                continue
             side = "right" if ends[0][1] + ends[1][1] > width else "left"
             turns[side].append(net)
-    jumper_x = {}
     for side, nets in turns.items():
         spans = [sorted(channel for channel, _ in dict(links)[net]) for net in nets]
         order = sorted(range(len(nets)), key=lambda n: spans[n])
