@@ -111,8 +111,9 @@ FEEDS = {"A", "B", "C", "D", "VBG"}
 FEED_W = 4.0
 # A's route copies the resistance of B's and C's (below); its Metal4 also makes up what B and C hold
 # more than the rest of A (the rppd heads' contacts, Metal1 and Metal2): 7.5 Ohm in
-# scripts/pex_feeds.py on this layout with the copy's Metal4 at B's and C's squares alone (A 19.98,
-# B 14.81, C 12.69 Ohm), at Metal4's 88 mOhm a square (typical, magic/ihp-sg13g2-extract.tech)
+# scripts/pex_feeds.py with the copy's Metal4 at B's and C's squares alone (A 19.98, B 14.81, C 12.69
+# Ohm, before R's jumpers went over the array), at Metal4's 88 mOhm a square (typical,
+# magic/ihp-sg13g2-extract.tech); with it A reads 27.40 Ohm against B's and C's 27.43
 COPY, COPIED = "A", ("B", "C")
 COPY_EXTRA_OHM = 7.5
 M4_SHEET_OHM = 0.088
