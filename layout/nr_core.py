@@ -4,6 +4,8 @@ import klayout.db as db
 
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 OUT = globals().get("out", "build/gds/nr_core.gds")
+# the drawn routes of the loop's nets, for scripts/pex_feeds.py
+ROUTES_OUT = os.path.splitext(OUT)[0] + ".routes"
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "v1": (19, 0),
@@ -30,6 +32,11 @@ MOS = {
     "xmdpc": ("pmosHV", "PC", "EN_HV", "VDDA", 1, 0.5, 1),
     "xmdng": ("nmosHV", "NG", "ENB_HV", "VSSA", 1, 0.5, 1),
     "xmdvbg": ("nmosHV", "VBG", "ENB_HV", "VSSA", 1, 0.5, 1),
+    "xmdpgn": ("nmosHV", "PG", "ENB_HV", "VSSA", 1, 0.5, 1),
+    "xmdpcn": ("nmosHV", "PC", "ENB_HV", "VSSA", 1, 0.5, 1),
+    "xmda": ("nmosHV", "A", "ENB_HV", "VSSA", 1, 0.5, 1),
+    "xmdb": ("nmosHV", "B", "ENB_HV", "VSSA", 1, 0.5, 1),
+    "xmde5": ("nmosHV", "E5", "ENB_HV", "VSSA", 1, 0.5, 1),
     # dummies, one finger each, shorted to their supply
     "dmp": ("pmosHV", "VDDA", "VDDA", "VDDA", 10, 12.5, 1),
     "dmc": ("pmosHV", "VDDA", "VDDA", "VDDA", 10, 2, 1),
@@ -52,12 +59,14 @@ PMOS_ROWS = [
     # under the mirror's fingers, so that no two risers meet in the channel between the rows
     dict(units=CASCODE, mirror=10, gate="down", source="down", drain="up", align=(0, 3.0)),
 ]
-# cross-quad: the upper row is the lower one's complement, shifted by half a gap to part the risers
+# cross-quad: the upper row is the lower one's complement, shifted by half a gap to part the risers;
+# the power-down clamps follow it, the last one moved 1 um on (space) to clear xmncb's source riser
 NMOS_ROWS = [
     dict(units=["dmn", "xmn1", "xmn2", "xmn2", "xmn1", "dmn", "xmncb"], mirror=6, gate="down", source="up", drain="up",
          gap=2.0),
-    dict(units=["dmn", "xmn2", "xmn1", "xmn1", "xmn2", "dmn", "xmdng", "xmdvbg"], mirror=6, gate="up",
-         source="down", drain="down", gap=2.0, shift=1.15),
+    dict(units=["dmn", "xmn2", "xmn1", "xmn1", "xmn2", "dmn",
+                "xmdng", "xmdvbg", "xmdpgn", "xmdpcn", "xmda", "xmdb", "xmde5"],
+         mirror=6, gate="up", source="down", drain="down", gap=2.0, shift=1.15, space={12: 1.0}),
 ]
 
 # npn13G2 array: 16 x 20 units of Q1 (A), Q2 (C) and Q3 (D) in 4 x 5 tiles with point symmetry,
@@ -69,24 +78,112 @@ Q_TILE = ["CACCC",
 Q_ROWS, Q_COLS = 16, 20
 QCB_UNITS = 8
 Q_PITCH = (6.3, 6.71)
-Q_TRACK = {"A": -2.2, "C": -1.4, "D": -0.6, "E5": -1.4}
+Q_TRACK = {"A": -2.2, "C": -1.4, "D": -0.6, "E5": -2.2}
 
-# rppd units: 11 x 13 of L R, with the 16 of R spread in point symmetry, dummies all round
+# rppd units: 11 x 13 of L R, with the 16 of R in 8 adjacent pairs in point symmetry, dummies all
+# round: a pair's link is as short as L R's links
 R_ROWS, R_COLS = 11, 13
-R_PLACES = {(row, col) for row in (1, 3, 7, 9) for col in (1, 4, 8, 11)}
-R_STRINGS = {"R": ("B", "C"), "LR": ("VBG", "D")}
+R_PLACES = ({(row, col) for row in (1, 9) for col in (1, 2, 10, 11)}
+            | {(row, col) for row in (3, 7) for col in (4, 5, 7, 8)})
+# R's B end in its top row, near the pair, and its C end in its bottom row, near Q2's bus below
+# the npn13G2 array
+R_STRINGS = {"R": ("C", "B"), "LR": ("VBG", "D")}
 R_UNIT = {"w": "2u", "l": "8.5u", "b": "0"}
 R_PITCH = 3.0
+# every link: 1 um Metal2 (0.09 Ohm a um at the kit's 88 mOhm/sq), 0.8 um Metal1 stubs and 2 x 2 cut vias
+R_LINK = 1.0
+R_STUB = 0.8
+R_TRACK = 1.5
+R_VIA = 0.8
+# a string's end: 2 x 3 cuts a via, on a pad as wide as the heads' stubs
+R_END = (0.8, 1.3)
+R_END_CUTS = 6
+R_HEAD_CUTS = int((1.86 - 0.16) / 0.34 + 1e-6) + 1
 
 TRACK = 0.8
 WIRE = 0.3
 RING = 0.6
 GAP = 3.0
 TRUNK_SPACE = 0.8
+# the loop's feeds: 4 um metal and via arrays from the pair and the strings to the trunks and the
+# npn13G2 array's buses; the npn13G2 array's column tracks 0.5 um
+FEEDS = {"A", "B", "C", "D", "VBG"}
+FEED_W = 4.0
+# A's route copies the resistance of B's and C's (below); its Metal4 also makes up what B and C hold
+# more than the rest of A (the rppd heads' contacts, Metal1 and Metal2): 7.5 Ohm in
+# scripts/pex_feeds.py with the copy's Metal4 at B's and C's squares alone (A 19.98, B 14.81, C 12.69
+# Ohm, before R's jumpers went over the array), at Metal4's 88 mOhm a square (typical,
+# magic/ihp-sg13g2-extract.tech); with it A reads 27.40 Ohm against B's and C's 27.43
+COPY, COPIED = "A", ("B", "C")
+COPY_EXTRA_OHM = 7.5
+M4_SHEET_OHM = 0.088
+Q_COLUMN = 0.5
+
+
+def wire_width(net):
+    return FEED_W if net in FEEDS else WIRE
+
+
+def trunk_width(net):
+    return FEED_W if net in FEEDS else 1.0 if net in ("VDDA", "VSSA") else 0.4
 
 
 class LayoutError(Exception):
     pass
+
+
+# Routes of the nets that Magic's rc extraction leaves without resistance (A, C, D and E5 touch
+# npn13G2 units) and of B and VBG, to compare with Magic's: each wire piece, via and device
+# terminal as drawn, in the frame of the block that draws it (scripts/pex_feeds.py reads them)
+ROUTED = {"A", "B", "C", "D", "VBG", "E5"}
+ROUTES = []
+
+
+def route_wire(frame, net, layer, width, p1, p2):
+    if net in ROUTED and (abs(p1[0] - p2[0]) > 1e-6 or abs(p1[1] - p2[1]) > 1e-6):
+        ROUTES.append((frame, net, "wire", layer, width, (layer, p1), (layer, p2)))
+
+
+def route_line(frame, net, layer, width, fixed, along, horizontal=True):
+    """A straight wire through the points along it, split at each."""
+    points = sorted({round(a, 4) for a in along})
+    for a, b in zip(points, points[1:]):
+        route_wire(frame, net, layer, width, (a, fixed) if horizontal else (fixed, a),
+                   (b, fixed) if horizontal else (fixed, b))
+
+
+def route_via(frame, net, lower, upper, cuts, point):
+    if net in ROUTED:
+        for index in range(METALS.index(lower), METALS.index(upper)):
+            ROUTES.append((frame, net, "via", f"v{index + 1}", cuts, (METALS[index], point),
+                           (METALS[index + 1], point)))
+
+
+def route_end(frame, net, layer, point, kind, weight):
+    """A device terminal: kind npn, mos or rppd, weight its share of the net's current."""
+    if net in ROUTED:
+        ROUTES.append((frame, net, kind, layer, weight, (layer, point), None))
+
+
+def write_routes(path, offsets):
+    def node(frame, end):
+        layer, (x, y) = end
+        dx, dy = offsets[frame]
+        return f"{layer}:{x + dx:.3f}:{y + dy:.3f}"
+
+    lines = ["# written by layout/nr_core.py: drawn routes of the nets A B C D VBG E5 of nr_core, in um",
+             "# wire NET NODE NODE LAYER WIDTH LENGTH | via NET NODE NODE CUTLAYER CUTS | npn/mos/rppd NET NODE WEIGHT"]
+    for frame, net, kind, layer, size, first, second in ROUTES:
+        if kind == "wire":
+            (_, (x1, y1)), (_, (x2, y2)) = first, second
+            lines.append(f"wire {net} {node(frame, first)} {node(frame, second)} {layer} {size:g} "
+                         f"{abs(x2 - x1) + abs(y2 - y1):.4f}")
+        elif kind == "via":
+            lines.append(f"via {net} {node(frame, first)} {node(frame, second)} {layer} {size}")
+        else:
+            lines.append(f"{kind} {net} {node(frame, first)} {size:g}")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 def local_nets():
@@ -130,6 +227,26 @@ def via(cell, x, y, lower, upper, pad=0.29):
         box(cell, f"v{index + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         for metal in METALS[index:index + 2]:
             box(cell, metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    return 1
+
+
+CUT, CUT_PITCH, CUT_ENCLOSURE = 0.19, 0.48, 0.05
+
+
+def via_array(cell, x, y, lower, upper, width, height=None):
+    """Cuts from metal lower up to metal upper over a width x height pad, 0.29 um apart, 0.05 um in."""
+    height = width if height is None else height
+    columns = int((width - 2 * CUT_ENCLOSURE - CUT) / CUT_PITCH + 1e-6) + 1
+    rows = int((height - 2 * CUT_ENCLOSURE - CUT) / CUT_PITCH + 1e-6) + 1
+    for index in range(METALS.index(lower), METALS.index(upper)):
+        for column in range(columns):
+            for row in range(rows):
+                cx = x + (column - (columns - 1) / 2) * CUT_PITCH
+                cy = y + (row - (rows - 1) / 2) * CUT_PITCH
+                box(cell, f"v{index + 1}", cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+        for metal in METALS[index:index + 2]:
+            box(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    return columns * rows
 
 
 def hwire(cell, layer, y, x1, x2, width=WIRE):
@@ -174,11 +291,20 @@ class Channel:
         if net not in self.nets:
             self.nets.append(net)
 
+    def offsets(self):
+        """Each track's centre above the lowest one's: 0.5 um between tracks of any width."""
+        found, y = {}, 0.0
+        for index, net in enumerate(self.nets):
+            if index:
+                y += (wire_width(self.nets[index - 1]) + wire_width(net)) / 2 + TRACK - WIRE
+            found[net] = y
+        return found
+
     def height(self):
-        return (len(self.nets) - 1) * TRACK if self.nets else 0
+        return max(self.offsets().values(), default=0.0)
 
     def y(self, net):
-        return self.bottom + self.nets.index(net) * TRACK
+        return self.bottom + self.offsets()[net]
 
 
 def check_risers(risers):
@@ -205,13 +331,14 @@ def mos_block(name, rows, kind):
         x, units = row.get("shift", 0.0), []
         for slot, unit in enumerate(row["units"]):
             model, drain, gate, source, width, length, fingers = MOS[unit]
+            x += row.get("space", {}).get(slot, 0.0)
             finger = pcell(model, w=f"{width / fingers:g}u", l=f"{length:g}u", ng=1)
             if "align" in row:
                 x = placed[row["align"][0]][1][slot][1] + row["align"][1]
             roles = [("source", source), ("drain", drain)]
             if row["mirror"] / 2 <= slot < row["mirror"]:
                 roles.reverse()
-            units.append((finger, x, width / fingers, length, gate, roles))
+            units.append((finger, x, width / fingers, length, gate, roles, unit))
             for role, net in [("gate", gate), *roles]:
                 channels[index + (row[role] == "up")].need(net)
             x += length + 0.68 + row.get("gap", 1.0)
@@ -232,7 +359,7 @@ def mos_block(name, rows, kind):
     spans = {}
     for index, (row, units) in enumerate(placed):
         base, _ = bases[index]
-        for finger, x, width, length, gate, roles in units:
+        for finger, x, width, length, gate, roles, unit in units:
             place(cell, finger, x, base)
             gate_x = x + 0.34 + length / 2
             if row["gate"] == "down":
@@ -243,20 +370,30 @@ def mos_block(name, rows, kind):
                 box(cell, "poly", x + 0.34, base + width + 0.18, x + 0.34 + length, base + width + 0.9)
             first, last = contacts(cell, x + 0.46, cont_y, x + 0.22 + length, cont_y + 0.16)
             box(cell, "m1", first, cont_y - 0.05, last, cont_y + 0.21)
-            terminals = [(gate_x, gate, row["gate"], cont_y + 0.08, WIRE)]
+            terminals = [(gate_x, gate, row["gate"], cont_y + 0.08, WIRE, 0.0)]
             for column_x, (role, net) in zip((x + 0.15, x + length + 0.53), roles):
-                terminals.append((column_x, net, row[role], base + (width if row[role] == "up" else 0), 0.16))
-            for tx, net, side, ty, wide in terminals:
+                terminals.append((column_x, net, row[role], base + (width if row[role] == "up" else 0), 0.16, width))
+            for tx, net, side, ty, wide, strip in terminals:
                 channel = channels[index + (side == "up")]
                 track = channel.y(net)
                 box(cell, "m1", tx - wide / 2, min(ty, track), tx + wide / 2, max(ty, track))
-                via(cell, tx, track, "m1", "m2")
+                if net in FEEDS:
+                    cuts = via_array(cell, tx, track, "m1", "m2", 0.29, 1.25)
+                else:
+                    cuts = via(cell, tx, track, "m1", "m2")
+                # the power-down clamps carry no current while the core runs; a source or drain takes its
+                # current evenly along its Metal1 strip, which a third of the strip's length stands for
+                inner = (tx, ty - strip / 3 if side == "up" else ty + strip / 3)
+                route_end(name, net, "m1", inner, "mos", 0 if unit.startswith("xmd") else 1)
+                route_wire(name, net, "m1", wide, inner, (tx, ty))
+                route_wire(name, net, "m1", wide, (tx, ty), (tx, track))
+                route_via(name, net, "m1", "m2", cuts, (tx, track))
                 channel.risers.append((tx, min(ty, track), max(ty, track)))
                 spans.setdefault((index + (side == "up"), net), []).append(tx)
     for channel in channels:
         check_risers(channel.risers)
 
-    right = max(x + length + 0.68 for _, units in placed for _, x, _, length, _, _ in units) + 1.5
+    right = max(x + length + 0.68 for _, units in placed for _, x, _, length, _, _, _ in units) + 1.5
     ring = (-2.5, -1.9, right + 1.0, top_y + 1.3)
     edge = ring[2] + 1.0
     supply = "VDDA" if kind == "p" else "VSSA"
@@ -265,7 +402,8 @@ def mos_block(name, rows, kind):
         for net in channel.nets:
             xs, y = spans[index, net], channel.y(net)
             start = ring[0] + RING / 2 if net == supply else min(xs)
-            hwire(cell, "m2", y, start, max(xs) if net in LOCAL else edge)
+            hwire(cell, "m2", y, start, max(xs) if net in LOCAL else edge, wire_width(net))
+            route_line(name, net, "m2", wire_width(net), y, xs + ([] if net in LOCAL else [edge]))
             if net == supply:
                 via(cell, ring[0] + RING / 2, y, "m1", "m2")
                 via(cell, ring[2] - RING / 2, y, "m1", "m2")
@@ -316,6 +454,11 @@ def npn_block():
     for (row, column), net in plan.items():
         x, y = column * px, row * py
         place(cell, unit, x, y)
+        # the cell's p+ ring carries no contact: one on its left side, tied to the row's VSSA
+        # emitter stripe, puts a contacted substrate tie beside every unit (LU.b)
+        box(cell, "cont", x - 2.98, y - 0.33, x - 2.82, y - 0.17)
+        box(cell, "m1", x - 3.05, y - 0.4, x - 2.75, y + 0.4)
+        box(cell, "v1", x - 2.995, y + 0.155, x - 2.805, y + 0.345)
         if net is None:
             box(cell, "m1", x - 0.35, y - 1.26, x + 0.35, y + 1.25)
             continue
@@ -326,6 +469,12 @@ def npn_block():
         hwire(cell, "m2", y + 1.95, x + Q_TRACK[net], x + 1.35)
         via(cell, x + Q_TRACK[net], y + 1.95, "m2", "m3")
         tracks.setdefault((column, net), []).append(y + 1.95)
+        # the unit's base and collector, taken at the middle of its Metal1 strap
+        route_end("qarray", net, "m1", (x + 1.35, y), "npn", 1)
+        route_wire("qarray", net, "m1", 0.3, (x + 1.35, y), (x + 1.35, y + 1.95))
+        route_via("qarray", net, "m1", "m2", 1, (x + 1.35, y + 1.95))
+        route_wire("qarray", net, "m2", WIRE, (x + 1.35, y + 1.95), (x + Q_TRACK[net], y + 1.95))
+        route_via("qarray", net, "m2", "m3", 1, (x + Q_TRACK[net], y + 1.95))
     print(f"qarray: wide Metal2 emitter stripes keep {1.95 - WIRE / 2 - 0.77:.2f} um from the stubs above them")
     for row in range(rows):
         box(cell, "m2", ring[0], row * py - 0.785, ring[2], row * py + 0.77)
@@ -333,22 +482,31 @@ def npn_block():
             via(cell, x, row * py, "m1", "m2")
     tap_ring(cell, *ring, "p")
 
-    above = {"C": ring[3] + 1.0, "A": ring[3] + 1.0 + TRACK, "D": ring[3] + 1.0 + 2 * TRACK}
-    below = {"E5": ring[1] - 1.0}
+    bus = FEED_W + TRACK - WIRE
+    first = ring[3] + 1.0 + FEED_W / 2
+    # A and D up to buses above the array, C and E5 down to buses below it
+    above = {"A": first, "D": first + bus}
+    below = {"C": ring[1] - 1.0 - FEED_W / 2, "E5": ring[1] - 1.0 - FEED_W - (TRACK - WIRE) - WIRE / 2}
     exposed = {}
     for (column, net), ys in tracks.items():
         x = column * px + Q_TRACK[net]
         end = above.get(net, below.get(net))
-        vwire(cell, "m3", x, min(ys) if net in above else max(ys), end)
-        via(cell, x, end, "m2", "m3")
+        vwire(cell, "m3", x, min(ys) if net in above else max(ys), end, Q_COLUMN if net in FEEDS else WIRE)
+        if net in FEEDS:
+            cuts = via_array(cell, x, end, "m2", "m3", Q_COLUMN, 0.77)
+        else:
+            cuts = via(cell, x, end, "m2", "m3")
+        route_line("qarray", net, "m3", Q_COLUMN if net in FEEDS else WIRE, x, ys + [end], horizontal=False)
+        route_via("qarray", net, "m2", "m3", cuts, (x, end))
     for column in range(columns):
-        low_c = min(tracks.get((column, "C"), [1e9]))
+        low_a = min(tracks.get((column, "A"), [1e9]))
         high_e5 = max(tracks.get((column, "E5"), [-1e9]))
-        if high_e5 > low_c - 1.0:
-            raise LayoutError(f"column {column}: the E5 and C tracks overlap")
+        if high_e5 > low_a - 1.0:
+            raise LayoutError(f"column {column}: the E5 and A tracks overlap")
     for net, y in {**above, **below}.items():
         xs = [column * px + Q_TRACK[net] for column, name in tracks if name == net]
-        hwire(cell, "m2", y, min(xs), ring[2] + 1.0)
+        hwire(cell, "m2", y, min(xs), ring[2] + 1.0, wire_width(net))
+        route_line("qarray", net, "m2", wire_width(net), y, xs + [ring[2] + 1.0])
         exposed[net] = [y]
     middle = (rows // 2) * py
     hwire(cell, "m2", middle, ring[2] - RING / 2, ring[2] + 1.0, 0.6)
@@ -401,21 +559,32 @@ def resistor_block():
             side = "top" if index % 2 == 0 else "bottom"
             links.append((f"{name}{index}", [end(units[index], side), end(units[index + 1], side)]))
 
-    # jumpers join links whose ends lie in two channels, in lanes beside the rows
+    # jumpers join links whose ends lie in two channels: L R's in lanes beside the rows at its row
+    # ends, R's straight up over the array at one end's stub, as short as L R's turns
     turns = {"left": [], "right": []}
+    jumper_x, straight = {}, []
     for net, ends in links:
         if len(ends) == 2 and ends[0][0] != ends[1][0]:
+            if net.startswith("R"):
+                # at the first end's stub, or the second's where another of R's jumpers ends there
+                low, high = sorted(channel for channel, _ in ends)
+                free = [x for _, x in ends if not any(abs(x - u) < R_LINK + 0.5 and low <= h and l <= high
+                                                        for u, l, h in straight)]
+                if not free:
+                    raise LayoutError(f"link {net}: both ends' columns hold another jumper")
+                jumper_x[net] = free[0]
+                straight.append((free[0], low, high))
+                continue
             side = "right" if ends[0][1] + ends[1][1] > width else "left"
             turns[side].append(net)
-    jumper_x = {}
     for side, nets in turns.items():
         spans = [sorted(channel for channel, _ in dict(links)[net]) for net in nets]
         order = sorted(range(len(nets)), key=lambda n: spans[n])
         lanes, count = pack([spans[n] for n in order], 0.5)
         for n, lane in zip(order, lanes):
-            jumper_x[nets[n]] = -1.0 - lane * TRACK if side == "left" else width + 1.0 + lane * TRACK
+            jumper_x[nets[n]] = -1.0 - lane * R_TRACK if side == "left" else width + 1.0 + lane * R_TRACK
         turns[side] = count
-    inner = (-1.0 - turns["left"] * TRACK, width + 1.0 + turns["right"] * TRACK)
+    inner = (-1.0 - turns["left"] * R_TRACK, width + 1.0 + turns["right"] * R_TRACK)
     ring = [inner[0] - 1.0 - RING, None, inner[1] + 1.0 + RING, None]
     edge = ring[0] - 1.0
 
@@ -423,8 +592,9 @@ def resistor_block():
     segments = {channel: [] for channel in range(rows + 1)}
     for net, ends in links:
         if len(ends) == 1:
+            # a string's end: a via stack up to a Metal4 feed at its stub
             channel, x = ends[0]
-            segments[channel].append((edge, x, (x,), (), net))
+            segments[channel].append((x - R_END[0] / 2, x + R_END[0] / 2, (x,), (), net))
         elif ends[0][0] == ends[1][0]:
             (channel, x1), (_, x2) = ends
             segments[channel].append((min(x1, x2), max(x1, x2), (x1, x2), (), net))
@@ -435,14 +605,15 @@ def resistor_block():
     tracks, counts = {}, {}
     for channel, found in segments.items():
         found.sort()
-        lanes, counts[channel] = pack([(low, high) for low, high, *_ in found], 1.0)
+        lanes, counts[channel] = pack([(low, high) for low, high, *_ in found], R_LINK + 0.5)
         tracks.update({(channel, segment[4]): lane for segment, lane in zip(found, lanes)})
 
     ys, y, bottoms = [], 0.0, {0: -0.43 - 0.8}
     for row in range(rows):
         ys.append(y)
-        bottoms[row + 1] = y + 8.93 + 0.8
-        y += 8.93 + 0.43 + 1.6 + max(counts[row + 1] - 1, 0) * TRACK
+        # 0.9 um from a head to the centre of the nearest track, for the strings' ends' 1.3 um pads
+        bottoms[row + 1] = y + 8.93 + 0.9
+        y += 8.93 + 0.43 + 1.8 + max(counts[row + 1] - 1, 0) * R_TRACK
     ring[1], ring[3] = -0.61 - 1.5 - RING, ys[-1] + 9.11 + 1.5 + RING
 
     # units; dummies have their heads joined and tied to the ring
@@ -463,20 +634,33 @@ def resistor_block():
     exposed, reach = {}, {}
     for channel, found in segments.items():
         for x1, x2, stubs, jumps, net in found:
-            y = bottoms[channel] + tracks[channel, net] * TRACK
-            hwire(cell, "m2", y, x1, x2)
+            y = bottoms[channel] + tracks[channel, net] * R_TRACK
+            hwire(cell, "m2", y, x1, x2, R_LINK)
+            string_end = net in R_STRINGS["R"] + R_STRINGS["LR"]
             for x in stubs:
                 head = ys[channel - 1] + 8.78 if x % R_PITCH < 1.0 else ys[channel] - 0.28
-                vwire(cell, "m1", x, head, y)
-                via(cell, x, y, "m1", "m2")
+                vwire(cell, "m1", x, head, y, R_STUB)
+                via_array(cell, x, y, "m1", "m2", *(R_END if string_end else (R_VIA,)))
             for x in jumps:
-                via(cell, x, y, "m2", "m3")
+                via_array(cell, x, y, "m2", "m3", R_VIA)
                 reach.setdefault(net, []).append(y)
-            if x1 == edge:
-                via(cell, edge, y, "m2", "m4", 0.4)
+            if string_end:
+                x = stubs[0]
+                head = ys[channel - 1] + 8.78 if x % R_PITCH < 1.0 else ys[channel] - 0.28
+                cuts = via_array(cell, x, y, "m2", "m4", *R_END)
+                if cuts != R_END_CUTS:
+                    raise LayoutError(f"a string's end has {cuts} cuts a via, not {R_END_CUTS}")
+                hwire(cell, "m4", y, x, edge, wire_width(net))
                 exposed[net] = [y]
+                # the head's contact bar, 1.86 um: six cuts of 0.16 um on the 0.34 um pitch
+                route_end("rarray", net, "poly", (x, head), "rppd", 1)
+                ROUTES.append(("rarray", net, "via", "pc", R_HEAD_CUTS, ("poly", (x, head)), ("m1", (x, head))))
+                route_wire("rarray", net, "m1", R_STUB, (x, head), (x, y))
+                route_via("rarray", net, "m1", "m2", cuts, (x, y))
+                route_via("rarray", net, "m2", "m4", cuts, (x, y))
+                route_line("rarray", net, "m4", wire_width(net), y, [x, edge])
     for net, (y1, y2) in reach.items():
-        vwire(cell, "m3", jumper_x[net], y1, y2)
+        vwire(cell, "m3", jumper_x[net], y1, y2, R_LINK)
     y = ys[rows // 2] + 4.0
     via(cell, ring[0] + RING / 2, y, "m1", "m2")
     hwire(cell, "m2", y, ring[0] + RING / 2, edge)
@@ -511,9 +695,11 @@ def cap_block():
 # left column: the bipolar array, the nMOS block, the pMOS block, bottom up; right column: the
 # resistor array and the capacitors above it
 left, right, column_width, y = [], [], 0.0, 0.0
+frames = {"top": (0.0, 0.0)}
 for cell, exposed, edge in (npn_block(), mos_block("nmos", NMOS_ROWS, "n"), mos_block("pmos", PMOS_ROWS, "p")):
     bounds = cell.dbbox()
     place(top, cell, -bounds.left, y - bounds.bottom)
+    frames[cell.name] = (-bounds.left, y - bounds.bottom)
     left.append((exposed, edge - bounds.left, y - bounds.bottom))
     column_width = max(column_width, bounds.width())
     y += bounds.height() + GAP
@@ -527,29 +713,75 @@ for cell, exposed, edge in (resistor_block(), cap_block()):
 nets = {net for exposed, *_ in left for net in exposed} | {net for _, exposed, *_ in right for net in exposed}
 trunk_x, x = {}, column_width + 2.0
 for net in [net for net in PORTS if net in nets] + sorted(nets - set(PORTS)):
-    wide = 1.0 if net in ("VDDA", "VSSA") else 0.4
+    wide = trunk_width(net)
     trunk_x[net] = x + wide / 2
     x += wide + TRUNK_SPACE
 print(f"trunks: the 1 um supply trunks keep {TRUNK_SPACE:.2f} um from their neighbours")
 reach = {net: [] for net in trunk_x}
+copies = []
 for exposed, end, dy in left:
     for net, ys in exposed.items():
         for y in ys:
-            hwire(top, "m2", y + dy, end, trunk_x[net])
-            via(top, trunk_x[net], y + dy, "m2", "m3")
+            if net == COPY:
+                copies.append((end, y + dy))
+                continue
+            hwire(top, "m2", y + dy, end, trunk_x[net], wire_width(net))
+            if net in FEEDS:
+                cuts = via_array(top, trunk_x[net], y + dy, "m2", "m3", FEED_W)
+            else:
+                cuts = via(top, trunk_x[net], y + dy, "m2", "m3")
+            route_line("top", net, "m2", wire_width(net), y + dy, [end, trunk_x[net]])
+            route_via("top", net, "m2", "m3", cuts, (trunk_x[net], y + dy))
             reach[net].append(y + dy)
 for cell, exposed, edge, dy in right:
     dx = x + 2.0 - edge
     place(top, cell, dx, dy)
+    frames[cell.name] = (dx, dy)
     for net, ys in exposed.items():
         for y in ys:
-            hwire(top, "m4", y + dy, trunk_x[net], edge + dx)
-            via(top, trunk_x[net], y + dy, "m3", "m4")
+            hwire(top, "m4", y + dy, trunk_x[net], edge + dx, wire_width(net))
+            if net in FEEDS:
+                cuts = via_array(top, trunk_x[net], y + dy, "m3", "m4", FEED_W)
+            else:
+                cuts = via(top, trunk_x[net], y + dy, "m3", "m4")
+            route_line("top", net, "m4", wire_width(net), y + dy, [trunk_x[net], edge + dx])
+            route_via("top", net, "m3", "m4", cuts, (trunk_x[net], y + dy))
             reach[net].append(y + dy)
+
+# A, a matched copy of the B and C route: the strings' two ends hold six via levels of R_END
+# cuts, A's two joins to its trunk four of 2 x 2 cuts on stacks from Metal2 to Metal4 (every via
+# level has the kit's same resistance a cut), and A's Metal4 to the trunk is as many squares as
+# B's and C's Metal4 together
+squares = sum(length / width for frame, net, kind, layer, width, first, second in ROUTES
+              if kind == "wire" and layer == "m4" and net in COPIED
+              for length in [abs(first[1][0] - second[1][0]) + abs(first[1][1] - second[1][1])])
+if len(copies) != 2:
+    raise LayoutError(f"net {COPY} leaves {len(copies)} blocks; two expected")
+runs = [trunk_x[COPY] - (end + 1.0) for end, _ in copies]
+# on the 10 nm grid, so that both edges lie on the 5 nm one
+copy_width = round(sum(runs) / (squares + COPY_EXTRA_OHM / M4_SHEET_OHM), 2)
+if not WIRE <= copy_width <= FEED_W:
+    raise LayoutError(f"{COPY}'s Metal4 would be {copy_width:.2f} um wide")
+for end, y in copies:
+    stack = end + 1.0
+    hwire(top, "m2", y, end, stack, wire_width(COPY))
+    cuts = via_array(top, stack, y, "m2", "m4", R_VIA)
+    if 4 * R_END_CUTS != 6 * cuts:
+        raise LayoutError(f"{COPY}'s four vias of {cuts} cuts do not match six of {R_END_CUTS}")
+    hwire(top, "m4", y, stack, trunk_x[COPY], copy_width)
+    trunk_cuts = via_array(top, trunk_x[COPY], y, "m3", "m4", FEED_W)
+    route_line("top", COPY, "m2", wire_width(COPY), y, [end, stack])
+    route_via("top", COPY, "m2", "m4", cuts, (stack, y))
+    route_line("top", COPY, "m4", copy_width, y, [stack, trunk_x[COPY]])
+    route_via("top", COPY, "m3", "m4", trunk_cuts, (trunk_x[COPY], y))
+    reach[COPY].append(y)
+print(f"{COPY}: 4 vias of {cuts} cuts for the strings' ends' 6 of {R_END_CUTS}, "
+      f"{copy_width:.2f} um Metal4 for {squares:.1f} squares of B and C and {COPY_EXTRA_OHM} Ohm")
 for net, ys in reach.items():
     if len(ys) < 2 and net not in PORTS:
         raise LayoutError(f"net {net} reaches one block only")
-    wide = 1.0 if net in ("VDDA", "VSSA") else 0.4
+    wide = trunk_width(net)
+    route_line("top", net, "m3", wide, trunk_x[net], ys, horizontal=False)
     ys = ys + [max(ys) + 2.0] if net in PORTS else ys
     vwire(top, "m3", trunk_x[net], min(ys), max(ys), wide)
     if net in PORTS:
@@ -561,3 +793,4 @@ bounds = top.dbbox()
 print(f"nr_core: {bounds.width():.1f} x {bounds.height():.1f} um")
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
+write_routes(ROUTES_OUT, frames)
