@@ -388,9 +388,12 @@ extraction of the layout at 8da62fb plus the clamps gave R 33.1 Ohm of link a un
 27.4 for L R (head contacts included; a scratch script that solves Magic's Rw network between
 each link's two rppd terminals), and the core bench 23.76 ppm/C at tt (rc, the review's 23.8). Every link is now a 0.8 um Metal1 stub, a 2 x 2 cut Via1
 and 1 um Metal2 (jumpers 1 um Metal3 on 2 x 2 cut Via2), and R's 16 units sit in 8 adjacent pairs in
-point symmetry: 16.65 ppm/C at tt (rc, feeds still drawn as before). On the final layout R has
-12.2 Ohm of link a unit and L R 11.0 (Magic's rc extraction; R's mean link 13.0 Ohm, L R's 11.1,
-R's longest 23.9 Ohm, a link from one pair to the next row's).
+point symmetry: 16.65 ppm/C at tt (rc, feeds still drawn as before). R's three links from one row
+of pairs to the next then ran through the jumper lanes beside the rows, 21.0, 23.9 and 21.7 Ohm
+against 10.1 to 12.8 for the others (R 12.2 Ohm of link a unit, L R 11.0); they now jump straight
+up over the array in Metal3 at one end's stub, 19.2 to 20.5 Ohm. On the final layout R has 11.7 Ohm
+of link a unit and L R 11.0 (Magic's rc extraction; mean links 12.5 and 11.1 Ohm), which lowered
+the core bench from 10.57 / 13.46 / 19.36 to 10.21 / 13.84 / 18.82 ppm/C at tt / ss_cold / ff_hot.
 
 **Feeds (review U2).** Magic's rc extraction gives no resistance to a net that touches an npn13G2
 unit: A, C, D and E5 were single nodes (`grep Rw` finds none on them). layout/nr_core.py now writes
@@ -409,7 +412,8 @@ now 14.81 and 20.16 Ohm, within 3 %. Steps, core bench at tt, rc:
 | the same with the npn feeds added | 15.6 | 23.7 | 14.9 | 18.4 | 27.4 | 11.91 ppm/C |
 | 4 um feeds, 2 x 3 cut stacks at the strings' ends | 10.1 | 14.4 | 9.2 | 11.5 | 16.5 | 11.51 ppm/C |
 | R's B end in its top row, Q2's bus below the npn13G2 array, A a copy of B and C | 19.1 | 11.5 | 10.2 | 11.4 | 16.5 | 10.89 ppm/C |
-| with the heads' contacts in the routes, A's Metal4 making up the rest (final) | 27.5 | 14.8 | 12.7 | 13.9 | 20.2 | 10.57 ppm/C |
+| with the heads' contacts in the routes, A's Metal4 making up the rest | 27.5 | 14.8 | 12.7 | 13.9 | 20.2 | 10.57 ppm/C |
+| R's jumpers over the array (final) | 27.4 | 14.8 | 12.7 | 13.9 | 20.1 | 10.21 ppm/C |
 
 (Ohm, typical, scripts/pex_feeds.py; the review's mesh of the GDS at 8da62fb read 83 to 124 Ohm.)
 The pair sees VBE1 - VBE2 = I (R + R_B + R_C - R_A), so A is drawn as a matched copy of B and C
@@ -430,25 +434,25 @@ final layout:
 
 | Extraction | tt | ss_cold | ff_hot | CPU at tt |
 |---|---|---|---|---|
-| rc with the npn13G2 feeds (the rows) | 10.57 ppm/C | 13.46 ppm/C | 19.36 ppm/C | 99 s |
+| rc with the npn13G2 feeds (the rows) | 10.21 ppm/C | 13.84 ppm/C | 18.82 ppm/C | 99 s |
 | c (scratch config) | 9.42 ppm/C | 14.68 ppm/C | 17.64 ppm/C | 79 s |
-| high-end, Magic's wires x 1.23 (`make pex-max`, build/pex/nr_core_max_metal.spice) | 10.52 ppm/C | 13.51 ppm/C | 19.29 ppm/C | |
-| high-end, Magic's wires x 2.22 (build/pex/nr_core_max.spice) | 12.63 ppm/C | 11.54 ppm/C | 22.37 ppm/C | |
+| high-end, Magic's wires x 1.23 (`make pex-max`, build/pex/nr_core_max_metal.spice) | 10.08 ppm/C | 13.98 ppm/C | 18.62 ppm/C | |
+| high-end, Magic's wires x 2.22 (build/pex/nr_core_max.spice) | 11.76 ppm/C | 12.33 ppm/C | 21.08 ppm/C | |
 
-At typical metal every corner lies within 2 ppm/C of the capacitance-only figure (+1.15, -1.22,
-+1.72). The kit's high-end corner is bracketed: the feeds of A, C, D and E5 take the high-end sheet
-and cut values (A 44.1, C 20.6, D 23.0 Ohm), but Magic's own wire resistors mix metal and cuts, so
+(CPU: the runs at tt before R's jumpers went over the array.) At typical metal every corner lies
+within 2 ppm/C of the capacitance-only figure (+0.79, -0.84, +1.18). The kit's high-end corner is bracketed: the feeds of A, C, D and E5 take the high-end sheet
+and cut values (A 43.9, C 20.6, D 22.9 Ohm), but Magic's own wire resistors mix metal and cuts, so
 they are scaled once by the metals' largest ratio (135/110) and once by the cuts' (20/9, which puts
 every metal above its high end too). With its resistor mesh of the layout before these changes the
 review read 39.3 / 19.5 / 54.5 ppm/C at typical metal and 76 at ff_hot at the high end. At x 2.22,
-B alone (Magic's) grows to 31.9 Ohm while its copy A follows the kit's values, and the pair's feeds
-part by 8.4 Ohm: ff_hot reads 4.7 ppm/C over the capacitance-only figure there, 1.65 at x 1.23.
+B alone (Magic's) grows to 31.8 Ohm while its copy A follows the kit's values, and the pair's feeds
+part by 8.5 Ohm: ff_hot reads 3.4 ppm/C over the capacitance-only figure there, 1.0 at x 1.23.
 
 CPU of `signoff sim signoff/needref.toml wake --corner tt` (two decks, tt and tt at -40 C, 2 of 8
-cores, the machine shared): on the c netlist 393 s (194 and 197 s of wall a deck), on the rc
+cores, the machine shared; the layout before R's jumpers went over the array): on the c netlist 393 s (194 and 197 s of wall a deck), on the rc
 netlist 427 s (207 and 219 s), 9 % more; the core bench took 79 s (c) and 99 s (rc) at tt. The rows
-stay on rc. Two of needref.toml's rows at tt on the rc netlist (`signoff sim signoff/needref.toml
-tempco` and `psrr`): tempco 11.42 ppm/C and psrr_1k 86.81 dB (10.25 ppm/C and 87.06 dB in the README,
+stay on rc. Two of needref.toml's rows at tt on the rc netlist of that layout (`signoff sim
+signoff/needref.toml tempco` and `psrr`): tempco 11.42 ppm/C and psrr_1k 86.81 dB (10.25 ppm/C and 87.06 dB in the README,
 from the capacitance-only netlist of the earlier layout). The whole CI was not rerun: scaled by 9 to 25 % on the needref benches, which take most
 of it, today's 12.7 min and 54.5 min of CPU become at most about 16 min and 68 min, inside the
 30 min and 90 min.
@@ -458,9 +462,9 @@ $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib, puts on each en
 element NR1 an area capacitance (ca = cax = 90e-18, a1 = a2 = 0.5 (leff + lhead) w) and a perimeter
 one (cp = cpx = 25e-18, p1 = p2 = leff + lhead + w) to its body terminal bn: 2.25 fF a 2 x 8.5 um
 unit, 1.37 fF with postsim=1. scripts/pex_rbody.py gave Magic's body-to-substrate capacitance
-(438.1 fF over the 195 bodies on the final layout) to the ends again. It now drops every capacitor from a body to the net of its own
+(438.3 fF over the 195 bodies on the final layout) to the ends again. It now drops every capacitor from a body to the net of its own
 resistor's body terminal (VSSA) and moves only the body's couplings to other nets to the ends; on the
-final layout 438.1 fF of Magic's 2716.5 fF are left to the model and 2267.6 fF remain. Its tests
+final layout 438.3 fF of Magic's 2705.1 fF are left to the model and 2255.9 fF remain. Its tests
 compared femtofarads under pytest.approx's default absolute tolerance of 1e-12, which any value in
 femtofarads meets; they now give abs=1e-21.
 
