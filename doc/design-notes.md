@@ -376,24 +376,25 @@ other blocks as schematics; "rc" is signoff's extraction with wire resistance (p
 plus the project's steps of mk/pex.mk, "c" the same layout extracted with capacitance only.
 
 **The nMOS power-down clamps.** xmdpgn, xmdpcn, xmda, xmdb and xmde5 of circuits/nr_core.sp were not
-drawn, and LVS failed (`signoff extract`: sg13_hv_nmos 5 in the layout, 10 in the schematic). Put
-at the end of the nMOS block's lower row, their gates took a third track into the channel under it:
-the rows moved up and the middle of the 15 um fingers lay 20.2 um from the block's tap ring
-(LU.b, `make rules`: 7 violations). They are now in the upper row, whose channels carry ENB_HV,
-PG, PC and VSSA already; there the last one's riser met xmncb's source riser 0.15 um apart
-(LayoutError from the script's own riser check), so a row may now space a unit (space={12: 1.0}).
+drawn, and LVS failed (`signoff extract`: sg13_hv_nmos 5 in the layout, 10 in the schematic). Put at
+the end of the nMOS block's lower row, their gates took a third track into the channel under it: the
+rows moved up and the middle of the 15 um fingers lay 20.2 um from the block's tap ring (LU.b, `make
+rules`: 7 violations). They are now in the upper row, whose channels carry ENB_HV, PG, PC and VSSA
+already; there the last one's riser met xmncb's source riser 0.15 um apart (LayoutError from the
+script's own riser check), so a row may now space a unit (space={12: 1.0}).
 
 **R against L R (review U1).** With one Via1 cut and 0.3 um Metal2 on each link, Magic's rc
-extraction of the layout at 8da62fb plus the clamps gave R 33.1 Ohm of link a unit against
-27.4 for L R (head contacts included; a scratch script that solves Magic's Rw network between
-each link's two rppd terminals), and the core bench 23.76 ppm/C at tt (rc, the review's 23.8). Every link is now a 0.8 um Metal1 stub, a 2 x 2 cut Via1
-and 1 um Metal2 (jumpers 1 um Metal3 on 2 x 2 cut Via2), and R's 16 units sit in 8 adjacent pairs in
-point symmetry: 16.65 ppm/C at tt (rc, feeds still drawn as before). R's three links from one row
-of pairs to the next then ran through the jumper lanes beside the rows, 21.0, 23.9 and 21.7 Ohm
-against 10.1 to 12.8 for the others (R 12.2 Ohm of link a unit, L R 11.0); they now jump straight
-up over the array in Metal3 at one end's stub, 19.2 to 20.5 Ohm. On the final layout R has 11.7 Ohm
-of link a unit and L R 11.0 (Magic's rc extraction; mean links 12.5 and 11.1 Ohm), which lowered
-the core bench from 10.57 / 13.46 / 19.36 to 10.21 / 13.84 / 18.82 ppm/C at tt / ss_cold / ff_hot.
+extraction of the earlier layout with the clamps drawn gave R 33.1 Ohm of link a unit against 27.4
+for L R (head contacts included; a scratch script that solves Magic's Rw network between each link's
+two rppd terminals), and the core bench 23.76 ppm/C at tt (rc, the review's 23.8). Every link is now
+a 0.8 um Metal1 stub, a 2 x 2 cut Via1 and 1 um Metal2 (jumpers 1 um Metal3 on 2 x 2 cut Via2), and
+R's 16 units sit in 8 adjacent pairs in point symmetry: 16.65 ppm/C at tt (rc, feeds still drawn as
+before). R's three links from one row of pairs to the next then ran through the jumper lanes beside
+the rows, 21.0, 23.9 and 21.7 Ohm against 10.1 to 12.8 for the others (R 12.2 Ohm of link a unit, L
+R 11.0); they now jump straight up over the array in Metal3 at one end's stub, 19.2 to 20.5 Ohm. On
+the final layout R has 11.7 Ohm of link a unit and L R 11.0 (Magic's rc extraction; mean links 12.5
+and 11.1 Ohm), which lowered the core bench from 10.57 / 13.46 / 19.36 to 10.21 / 13.84 / 18.82
+ppm/C at tt / ss_cold / ff_hot.
 
 **Feeds (review U2).** Magic's rc extraction gives no resistance to a net that touches an npn13G2
 unit: A, C, D and E5 were single nodes (`grep Rw` finds none on them). layout/nr_core.py now writes
@@ -415,16 +416,16 @@ now 14.81 and 20.16 Ohm, within 3 %. Steps, core bench at tt, rc:
 | with the heads' contacts in the routes, A's Metal4 making up the rest | 27.5 | 14.8 | 12.7 | 13.9 | 20.2 | 10.57 ppm/C |
 | R's jumpers over the array (final) | 27.4 | 14.8 | 12.7 | 13.9 | 20.1 | 10.21 ppm/C |
 
-(Ohm, typical, scripts/pex_feeds.py; the review's mesh of the GDS at 8da62fb read 83 to 124 Ohm.)
-The pair sees VBE1 - VBE2 = I (R + R_B + R_C - R_A), so A is drawn as a matched copy of B and C
-rather than as short as it could be: its two joins to the trunk are Metal2-to-Metal4 stacks of 2 x 2 cuts, four
-vias of the resistance of the strings' ends' six of 2 x 3 cuts at every corner (Via1 to Via4 have
-the same kit value), and its Metal4 holds the squares of B's and C's Metal4 plus 7.5 Ohm for the
-heads' contacts and B's and C's further Metal1 and Metal2 (0.74 um wide). R_B + R_C - R_A: 0.0 Ohm
-typical, 0.3 Ohm at the high-end values (pex_feeds). The feeds are 13 to 28 Ohm, not the few Ohm
-aimed at: the 145 um trunks between the blocks and the via stacks set them; a
-floorplan with the pair beside the resistor array would shorten them. E5 (the cascode bias, 0.75 uA)
-reads 144 Ohm, 0.1 mV on PC.
+(Ohm, typical, scripts/pex_feeds.py; the review's mesh of the earlier GDS read 83 to 124 Ohm.) The
+pair sees VBE1 - VBE2 = I (R + R_B + R_C - R_A), so A is drawn as a matched copy of B and C rather
+than as short as it could be: its two joins to the trunk are Metal2-to-Metal4 stacks of 2 x 2 cuts,
+four vias of the resistance of the strings' ends' six of 2 x 3 cuts at every corner (Via1 to Via4
+have the same kit value), and its Metal4 holds the squares of B's and C's Metal4 plus 7.5 Ohm for
+the heads' contacts and B's and C's further Metal1 and Metal2 (0.75 um wide). R_B + R_C - R_A: 0.0
+Ohm typical, 0.3 Ohm at the high-end values (pex_feeds). The feeds are 13 to 28 Ohm, not the few Ohm
+aimed at: the 145 um trunks between the blocks and the via stacks set them; a floorplan with the
+pair beside the resistor array would shorten them. E5 (the cascode bias, 0.75 uA) reads 144 Ohm, 0.1
+mV on PC.
 
 **Wire resistance in the rows (review U3).** signoff/nr_core.toml and the nr_core [[cell]] of
 signoff/needref.toml now say parasitics = "rc", and mk/pex.mk adds the npn13G2 feeds. With rc,
@@ -440,42 +441,47 @@ final layout:
 | high-end, Magic's wires x 2.22 (build/pex/nr_core_max.spice) | 11.76 ppm/C | 12.33 ppm/C | 21.08 ppm/C | |
 
 (CPU: the runs at tt before R's jumpers went over the array.) At typical metal every corner lies
-within 2 ppm/C of the capacitance-only figure (+0.79, -0.84, +1.18). The kit's high-end corner is bracketed: the feeds of A, C, D and E5 take the high-end sheet
-and cut values (A 43.9, C 20.6, D 22.9 Ohm), but Magic's own wire resistors mix metal and cuts, so
-they are scaled once by the metals' largest ratio (135/110) and once by the cuts' (20/9, which puts
-every metal above its high end too). With its resistor mesh of the layout before these changes the
-review read 39.3 / 19.5 / 54.5 ppm/C at typical metal and 76 at ff_hot at the high end. At x 2.22,
-B alone (Magic's) grows to 31.8 Ohm while its copy A follows the kit's values, and the pair's feeds
-part by 8.5 Ohm: ff_hot reads 3.4 ppm/C over the capacitance-only figure there, 1.0 at x 1.23.
+within 2 ppm/C of the capacitance-only figure (+0.79, -0.84, +1.18). The kit's high-end corner is
+bracketed: the feeds of A, C, D and E5 take the high-end sheet and cut values (A 43.9, C 20.6, D
+22.9 Ohm), but Magic's own wire resistors mix metal and cuts, so they are scaled once by the metals'
+largest ratio (135/110) and once by the cuts' (20/9, which puts every metal above its high end too).
+With its resistor mesh of the layout before these changes the review read 39.3 / 19.5 / 54.5 ppm/C
+at typical metal and 76 at ff_hot at the high end. At x 2.22, B alone (Magic's) grows to 31.8 Ohm
+while its copy A follows the kit's values, and the pair's feeds part by 8.5 Ohm: ff_hot reads 3.4
+ppm/C over the capacitance-only figure there, 1.0 at x 1.23.
 
 CPU of `signoff sim signoff/needref.toml wake --corner tt` (two decks, tt and tt at -40 C, 2 of 8
-cores, the machine shared; the layout before R's jumpers went over the array): on the c netlist 393 s (194 and 197 s of wall a deck), on the rc
-netlist 427 s (207 and 219 s), 9 % more; the core bench took 79 s (c) and 99 s (rc) at tt. The rows
-stay on rc. Two of needref.toml's rows at tt on the rc netlist of that layout (`signoff sim
-signoff/needref.toml tempco` and `psrr`): tempco 11.42 ppm/C and psrr_1k 86.81 dB (10.25 ppm/C and 87.06 dB in the README,
-from the capacitance-only netlist of the earlier layout). The whole CI was not rerun: scaled by 9 to 25 % on the needref benches, which take most
-of it, today's 12.7 min and 54.5 min of CPU become at most about 16 min and 68 min, inside the
-30 min and 90 min.
+cores, the machine shared; the layout before R's jumpers went over the array): on the c netlist 393
+s (194 and 197 s of wall a deck), on the rc netlist 427 s (207 and 219 s), 9 % more; the core bench
+took 79 s (c) and 99 s (rc) at tt. The rows stay on rc. Two of needref.toml's rows at tt on the rc
+netlist of that layout (`signoff sim signoff/needref.toml tempco` and `psrr`): tempco 11.42 ppm/C
+and psrr_1k 86.81 dB (10.25 ppm/C and 87.06 dB in the README, from the capacitance-only netlist of
+the earlier layout). The whole CI was not rerun: scaled by 9 to 25 % on the needref benches, which
+take most of it, today's 12.7 min and 54.5 min of CPU become at most about 16 min and 68 min, inside
+the 30 min and 90 min.
 
 **rppd body capacitance (review U4).** The kit's model, .subckt rppd of
 $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib, puts on each end of its r3_cmc
 element NR1 an area capacitance (ca = cax = 90e-18, a1 = a2 = 0.5 (leff + lhead) w) and a perimeter
 one (cp = cpx = 25e-18, p1 = p2 = leff + lhead + w) to its body terminal bn: 2.25 fF a 2 x 8.5 um
-unit, 1.37 fF with postsim=1. scripts/pex_rbody.py gave Magic's body-to-substrate capacitance
-(438.3 fF over the 195 bodies on the final layout) to the ends again. It now drops every capacitor from a body to the net of its own
-resistor's body terminal (VSSA) and moves only the body's couplings to other nets to the ends; on the
-final layout 438.3 fF of Magic's 2705.1 fF are left to the model and 2255.9 fF remain. Its tests
-compared femtofarads under pytest.approx's default absolute tolerance of 1e-12, which any value in
-femtofarads meets; they now give abs=1e-21.
+unit, 1.37 fF with postsim=1. scripts/pex_rbody.py gave Magic's body-to-substrate capacitance (438.3
+fF over the 195 bodies on the final layout) to the ends again. It now drops every capacitor from a
+body to the net of its own resistor's body terminal (VSSA) and moves only the body's couplings to
+other nets to the ends; on the final layout 438.3 fF of Magic's 2705.1 fF are left to the model and
+2255.9 fF remain. Its tests compared femtofarads under pytest.approx's default absolute tolerance of
+1e-12, which any value in femtofarads meets; they now give abs=1e-21.
 
 **Latch-up ties in the npn13G2 array (review U5).** scripts/layout_rules.py counted the npn13G2
 cells' p+ rings, which carry no contact, as substrate ties. It now counts only p+ Activ in the
 substrate that carries a Cont; on the layout before this change that reads 208 of 438 N+ areas
 beyond 20 um (worst 64.5 um), the review's count. Each unit's ring now carries one contact on its
 left side, under a Metal1 patch with a Via1 to the row's VSSA emitter stripe, so every collector
-lies about 3 um from a contacted tie: `make rules` reads 0 violations, worst 19.6 um (the nMOS block).
-DRC and LVS stay clean (`signoff run signoff/nr_core.toml --only drc,lvs`).
+lies about 3 um from a contacted tie: `make rules` reads 0 violations, worst 19.6 um (the nMOS
+block). DRC and LVS stay clean (`signoff run signoff/nr_core.toml --only drc,lvs`).
 
 **Failures on the way.** The strings' ends' 1.3 um via pads met the rppd heads 0.15 um apart (M1.b,
 3 places): the heads now keep 0.9 um to the nearest track's centre. A's 0.737 um Metal4 lay off the
-5 nm grid (metal4_drw_Offgrid, 8 places): its width is rounded to 10 nm.
+5 nm grid (metal4_drw_Offgrid, 8 places): its width is rounded to 10 nm. R's first straight jumpers
+over the array took each link's first end: two of them met in one column, and LVS read R as 12 units
+(L = 102 um against 136): a jumper now takes the second end's column where the first's holds
+another.
