@@ -485,3 +485,7 @@ block). DRC and LVS stay clean (`signoff run signoff/nr_core.toml --only drc,lvs
 over the array took each link's first end: two of them met in one column, and LVS read R as 12 units
 (L = 102 um against 136): a jumper now takes the second end's column where the first's holds
 another.
+
+`signoff run signoff/nr_core.toml` on the final layout: SIGNOFF PASS (DRC, LVS, pex with 2255.9 fF
+of wiring, core_tempco 10.21 / 13.84 / 18.82 ppm/C, the planted fault layout_track_short caught by
+LVS); nr_core.area_um2 68153 against 58312 before these changes.
