@@ -486,6 +486,10 @@ over the array took each link's first end: two of them met in one column, and LV
 (L = 102 um against 136): a jumper now takes the second end's column where the first's holds
 another.
 
+On the final layout, rc: the wake bench at tt took 399 s of CPU (195 and 199 s of wall a deck) with
+its nine rows met (vref_typ 1.2211 V, wake_vref 6.79 us), and needref.toml's tempco reads 11.03 ppm/C
+at tt.
+
 `signoff run signoff/nr_core.toml` on the final layout: SIGNOFF PASS (DRC, LVS, pex with 2255.9 fF
 of wiring, core_tempco 10.21 / 13.84 / 18.82 ppm/C, the planted fault layout_track_short caught by
 LVS); nr_core.area_um2 68153 against 58312 before these changes.
