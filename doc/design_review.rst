@@ -189,3 +189,140 @@ benches at the corners and crossings. Cases T1 to T11 are its findings.
        source set by a copy of the leg current into a diode-stack clamp). Operating points come from
        a start-up from zero (optran).
      - row stretch_psrr_1k (psrr at every corner)
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The drawn core, the model and the logic were reviewed by reading every circuit, bench and the layout
+script, by measuring the drawn core's wiring from its GDS, and by rerunning benches at corners,
+crossings and supply dips, the model bench on changed circuits and the sequencer's bench on slips
+of its RTL. Cases U1 to U13 are its findings; M1 and M2 of the modes plan's review bear on the same
+circuits and are listed with them. The figures of the fixes are from the runs that the design notes
+(``doc/design-notes.md``) name; ``doc/review.md`` gives what covers each case today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - Every link of the resistor strings was one Via1 cut and 0.3 um Metal2: R carried 28 Ohm of
+       link a unit against 22 for L R, a ratio error that grows warm; box TC 9.4 to 24.4 ppm/C at tt.
+     - High
+     - Every link a 2 x 2 cut via and 1 um Metal2 (row-to-row jumpers on Metal3), R's 16 units in
+       adjacent pairs: R 11.7 Ohm of link a unit, L R 11.0 (Magic's rc extraction).
+     - row core_tempco on the rc extraction (nr_core.toml, every corner); layout/nr_core.py
+   * - U2
+     - The loop's feeds A, B, C, D and VBG were 83 to 124 Ohm and not matched: 39 / 19.5 / 54.5 ppm/C
+       at tt / ss_cold / ff_hot with the wires, 76 ppm/C at ff_hot at the kit's largest via and
+       sheet resistance.
+     - High
+     - Feeds on 4 um metal with via arrays and stacks at the strings' ends; A drawn as a matched copy
+       of B and C (R_B + R_C - R_A 0.0 Ohm typical, 0.3 Ohm at the high end). The feeds are 13 to
+       28 Ohm, not a few Ohm: the trunks between the blocks set them (design notes).
+     - core bench at tt, ss_cold and ff_hot on the rc netlist and at the high-end resistance
+       (``make pex-max``, outside CI): within 2 ppm/C of the capacitance-only figure at typical metal
+   * - U3
+     - Both configurations simulated a capacitance-only extraction, so no row saw wire resistance;
+       signoff's rc extraction gives the npn13G2 nets none.
+     - High
+     - ``parasitics = "rc"`` for nr_core in every configuration; scripts/pex_feeds.py adds the
+       npn13G2 feeds' resistance from the routes that layout/nr_core.py writes, with the kit's sheet
+       and cut resistances (magic/ihp-sg13g2-extract.tech).
+     - every row on the drawn core (needref.toml, needref_noise.toml, nr_core.toml);
+       tests/test_pex_feeds.py (a route with a known resistance, missing and garbled input)
+   * - U4
+     - scripts/pex_rbody.py added Magic's rppd body capacitance to the ends, which the kit's model
+       already holds (286 fF, 13 % of the netlist).
+     - Medium
+     - The body-to-substrate capacitance is left to the kit's model; only the body's couplings to
+       other nets move to the ends.
+     - tests/test_pex_rbody.py, with femtofarads compared at 1e-21
+   * - U5
+     - The npn13G2 cells' p+ rings carry no contact: 208 of 418 collector N+ areas lay beyond 20 um of
+       a contacted tie (LU.b), and scripts/layout_rules.py counted the rings.
+     - Medium
+     - A contact on every unit's ring, tied to its row's VSSA emitter stripe; the script counts
+       contacted ties only.
+     - ``make rules`` (0 violations, worst 19.6 um); tests/test_layout_rules.py (an uncontacted ring
+       does not count)
+   * - U6
+     - VDDA dipping to 0.9 V for 20 us with EN high recovered in 27.45 us at ss_cold: the kill let the
+       injector go with the leg at 12 % of its current.
+     - High
+     - The kill leg is a 1:1 copy of the sense leg, so the injector lets go at 21 to 51 % of the leg
+       current; the pre-regulator's start device releases later (U7).
+     - benches/dip.sp, row dip_recovery (0.9 and 1.2 V, every corner); scripts/settle.py dip with
+       tests
+   * - U7
+     - The pre-regulator's start path let go while the source carried 3.5 to 9.4 uA of the core's
+       10 uA: VQ fell from 2.70 to 2.19 V at ss_cold.
+     - Medium
+     - The bias copy on the start gate halved (xmr at twice the bias): the start lets go at 42 to 68 %
+       of the source's final current, VQ's least value after a dip rose; a release that waits for the
+       whole demand at every corner was tried three ways and not kept (design notes).
+     - wake, ramp and dip print VQ's least value (vq_min_v); no row holds it
+   * - U8
+     - Power-down left PG and PC at -0.46 to -0.64 V and E5, A, EB and the clamp gate M1 floating.
+     - Medium
+     - nMOS clamps to VSSA on ENB_HV on PG, PC, A, B, E5 (core), M1, M2, EB (pre-regulator) and the
+       start-up's inner nodes; VQ's clamp slowed so PG and PC stay above -0.1 V.
+     - benches/pd.sp, rows pd_clamp_low (at least -0.1 V) and pd_clamp_float (within 10 mV of the
+       rail 10 to 15 us after EN falls), every corner
+   * - U9
+     - With the buffer's gain changed (VREF 1.2215 to 1.2475 V), both model rows stayed met and the
+       committed parameters stayed 26 mV stale.
+     - Medium
+     - The model bench runs the compiled model from the committed model/params file against the
+       transistors on VREF every 5 C, box TC, PSRR at 1 kHz and both settling times.
+     - rows model_params_current, model_params_tc, model_params_psrr, model_params_wake,
+       model_params_pulse (every corner); fault buffer_gain_unit
+   * - U10
+     - After an EN pulse the model settled 1.8 us earlier than the transistors, on the unsafe side.
+     - Medium
+     - EN low drives the wake state below zero by a held, decaying depth, fitted to two EN-pulse runs
+       of nr_analog; seq_bench solves the same equations between EN edges.
+     - row model_pulse (every corner); seq_bench's EN-pulse cases
+   * - U11
+     - N_BOOST = 12, READY at 47 cycles and N_READY = 56 all passed seq_bench.
+     - Medium
+     - seq_bench holds 16 and 48 as its own constants and checks READY's edge and BOOST's window
+       against them.
+     - faults boost_count_short, ready_one_early, ready_count_long and ready_count_slip on seq_bench;
+       tests/test_seq_sim.py applies each slip to a copy
+   * - U12
+     - The flow overrode MAKE_TRACKS and FASTROUTE_TCL; nr_seq's area was its die; doc/review.md
+       predated the pre-regulator; comments on X, xcq and the EN shifter's REF were not true; the
+       noise configuration ran outside CI.
+     - Low
+     - Stock flow (routed clean without both); die, core and cell area read from the routed
+       database (flow/checks.tcl); review.md rerun; comments remeasured; signoff/needref_noise.toml
+       runs in CI with rows of its own, the crossings' configuration moved to benches/crossings/.
+     - seq_flow (stock flow); tests/test_flow_figures.py; tests/test_configs.py; CI runs every
+       configuration in signoff/
+   * - U13
+     - Supply rejection is least, 49.6 to 50 dB, between 150 and 220 kHz, through VQ and VBG.
+     - Stretch
+     - Aim 60 dB from 1 Hz to 10 MHz; attempts in the design notes. The pre-regulator's source at
+       half its size lets less of VDDA into VQ; the buffer's path sets the least value at 10 MHz.
+     - row psrr_min (psrr, every corner), pending with its best figure
+   * - Crossings
+     - The wake bench ran at one crossing only.
+     - Medium
+     - The wake bench runs at all six crossings of the whole macro, with READY at least 2 us after
+       VREF settles as a row judged there.
+     - ``make crossings`` (outside CI, doc/crossings.md), row ready_margin_crossings
+   * - M1
+     - The pre-regulator has a zero state that its copy alone cannot leave.
+     - High
+     - The start path xmst (U7).
+     - ramp (from zero, four ramp times) and dip rows at every corner
+   * - M2
+     - Power-down clamps must hold PG and PC at VQ's level or below, not VDDA.
+     - High
+     - pMOS clamps to VQ and nMOS clamps to VSSA (U8).
+     - pd prints VQ, PG and PC; rows pd_clamp_low and pd_clamp_float
