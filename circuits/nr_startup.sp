@@ -3,7 +3,7 @@
 
 * weak pull-up on X, always on, switched at the X end by a small device
 * a long pull-up gated by ENB_HV took its channel charge from X and kicked X to -0.5 V
-* 12 to 20 nA from VQ at ss_cold and ff_hot (wake runs), against 1.8 to 3.3 uA that the kill can sink
+* 12 to 20 nA from VQ at ss_cold and ff_hot, against 0.22 to 0.41 uA that the kill can sink (dip runs)
 xmw W1 NG VDDA VDDA sg13_hv_pmos w=0.5u l=60u
 xmwen X ENB_HV W1 VDDA sg13_hv_pmos w=0.5u l=0.5u
 
@@ -29,10 +29,12 @@ xmsc S2 PC S1 VDDA sg13_hv_pmos w=2u l=2u
 xmsn S2 S2 S3 VSSA sg13_hv_nmos w=2u l=2u
 xqs S3 S3 VSSA VSSA npn13G2 Nx=1 selft=0
 
-* kill: eight times the sense leg, pulls X down to about one vbe
-* its nmos goes linear there, so X rests near 0.7 V with no device saturated
-xmkl X S2 S4 VSSA sg13_hv_nmos w=16u l=2u ng=8
-xqk S4 S4 VSSA VSSA npn13G2 Nx=8 selft=0
+* kill: a copy of the sense leg, pulls X down once the sense outruns the pull-up
+* eight times the sense let go of the injectors at 10 % of the leg current, and after a supply
+* dip the core crawled back from there; the copy lets go at 20 to 50 %
+* X then rests at 0.45 to 0.67 V, about 1 V below NG, with the kill's nmos linear
+xmkl X S2 S4 VSSA sg13_hv_nmos w=2u l=2u ng=1
+xqk S4 S4 VSSA VSSA npn13G2 Nx=1 selft=0
 
 * power-down clamp on X, small so ENB_HV's edge barely couples in
 xmdx X ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u

@@ -3,7 +3,8 @@
 
 wake FILE: VREF's last entry into +-0.5 % of its final value after EN rises, READY's edge and the
 active supply current. ramp REF RAMP: the same last entry on a supply ramp, against the final value
-of a started, settled run at the same corner.
+of a started, settled run at the same corner. dip FILE: the same last entry after a supply dip and
+its return, against the settled value before the dip.
 """
 
 import argparse
@@ -105,6 +106,20 @@ def rising_edge(time, value, level, after=None):
     return float(time[index - 1] + share * (time[index] - time[index - 1]))
 
 
+def falling_edge(time, value, level, after=None):
+    """First time value crosses level downward, at or after the given time."""
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    below = np.flatnonzero(value[start:] < level)
+    if not below.size:
+        raise MeasureError(f"no falling crossing of {level:g}")
+    index = start + int(below[0])
+    if index == 0:
+        raise MeasureError(f"the waveform starts below {level:g}")
+    upper, lower = value[index - 1], value[index]
+    share = (upper - level) / (upper - lower)
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
 def wake(path):
     time, data = load(path, ["v(vref)", "v(en)", "v(ready)", "i(vdda)"])
     vref, enable, ready = data["v(vref)"], data["v(en)"], data["v(ready)"]
@@ -156,6 +171,38 @@ def ramp(reference_path, ramp_path):
     }
 
 
+def dip(path):
+    time, data = load(path, ["v(vref)", "v(vdda)"])
+    vref, supply = data["v(vref)"], data["v(vdda)"]
+    top = float(np.max(supply))
+    crossing = min(3.0, top - 1e-3)
+    t_up = rising_edge(time, supply, top - 1e-3)
+    t_down = falling_edge(time, supply, top - 1e-3, after=t_up)
+    if float(np.min(supply[time >= t_down])) >= 3.0:
+        raise MeasureError("the supply never dips below 3.0 V")
+    before = time <= t_down
+    reference = final_value(time[before], vref[before])
+    check_settled(time[before], vref[before], reference)
+    if not VREF_RANGE[0] <= reference <= VREF_RANGE[1]:
+        raise MeasureError(f"VREF before the dip is {reference:.4f} V, outside {VREF_RANGE}")
+    low = np.flatnonzero(supply < crossing)
+    if low[-1] == len(supply) - 1:
+        raise MeasureError(f"the supply ends below {crossing:g} V")
+    t_back = rising_edge(time, supply, crossing, after=time[low[-1]])
+    end = final_value(time, vref)
+    check_settled(time, vref, end)
+    if abs(end - reference) > BAND * reference:
+        raise MeasureError(f"the run ends at {end:.4f} V, not within 0.5 % of {reference:.4f} V before the dip")
+    t_settled = last_entry(time, vref, reference)
+    return {
+        "vref_before_v": reference,
+        "vref_end_v": end,
+        "vdda_min_v": float(np.min(supply[time >= t_down])),
+        "t_vref_us": max(0.0, t_settled - t_back) * 1e6,
+        "vref_peak_v": float(np.max(vref[time >= t_down])),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="mode", required=True)
@@ -163,9 +210,15 @@ def main(argv=None):
     ramp_parser = sub.add_parser("ramp")
     ramp_parser.add_argument("reference")
     ramp_parser.add_argument("table")
+    sub.add_parser("dip").add_argument("table")
     args = parser.parse_args(argv)
     try:
-        figures = wake(args.table) if args.mode == "wake" else ramp(args.reference, args.table)
+        if args.mode == "wake":
+            figures = wake(args.table)
+        elif args.mode == "ramp":
+            figures = ramp(args.reference, args.table)
+        else:
+            figures = dip(args.table)
     except MeasureError as error:
         print(f"settle.py: {error}", file=sys.stderr)
         return 1

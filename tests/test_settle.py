@@ -188,3 +188,72 @@ def test_wake_ready_falling_before_the_end_fails(tmp_path):
     })
     with pytest.raises(settle.MeasureError, match="READY"):
         settle.wake(path)
+
+
+def dip_table(tmp_path, delay, vdd=3.3, vdip=0.9, end=FINAL, before=FINAL):
+    time = np.linspace(0, 67e-6, 67001)
+    supply = np.interp(time, [0, 1e-6, 20e-6, 21e-6, 41e-6, 42e-6, 67e-6],
+                       [0, vdd, vdd, vdip, vdip, vdd, vdd])
+    t_back = 41e-6 + 1e-6 * (min(3.0, vdd - 1e-3) - vdip) / (vdd - vdip)
+    vref = np.where(time < 21e-6, before, 0.2)
+    vref = np.where(time >= t_back + delay, end, vref)
+    return write(tmp_path / "dip.dat", {"time": time, "v(vref)": vref, "v(vdda)": supply}), t_back
+
+
+def test_dip_delay_from_the_return_through_three_volts(tmp_path):
+    path, _ = dip_table(tmp_path, 7e-6)
+    figures = settle.dip(path)
+    assert figures["t_vref_us"] == pytest.approx(7.0, abs=0.01)
+    assert figures["vdda_min_v"] == pytest.approx(0.9)
+    assert figures["vref_before_v"] == pytest.approx(FINAL)
+
+
+def test_dip_doubled_delay_doubles_time(tmp_path):
+    single = settle.dip(dip_table(tmp_path, 4e-6)[0])["t_vref_us"]
+    double = settle.dip(dip_table(tmp_path, 8e-6)[0])["t_vref_us"]
+    assert double == pytest.approx(2 * single, rel=1e-3)
+
+
+def test_dip_at_low_supply_crosses_just_below_the_top(tmp_path):
+    path, t_back = dip_table(tmp_path, 5e-6, vdd=3.0)
+    assert settle.dip(path)["t_vref_us"] == pytest.approx(5.0, abs=0.01)
+    assert t_back == pytest.approx(41e-6 + 1e-6 * 2.099 / 2.1)
+
+
+@pytest.mark.parametrize("first,second", [(0.02, 0.05), (0.05, 0.02)])
+def test_dip_takes_the_later_excursion(tmp_path, first, second):
+    path, t_back = dip_table(tmp_path, 2e-6)
+    table = np.genfromtxt(path, names=True)
+    time = table["time"]
+    vref = table["vvref"]
+    vref[(time > t_back + 4e-6) & (time < t_back + 5e-6)] += first
+    vref[(time > t_back + 9e-6) & (time < t_back + 10e-6)] -= second
+    write(tmp_path / "dip.dat", {"time": time, "v(vref)": vref, "v(vdda)": table["vvdda"]})
+    assert settle.dip(str(tmp_path / "dip.dat"))["t_vref_us"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_dip_without_a_dip_fails(tmp_path):
+    path, _ = dip_table(tmp_path, 5e-6, vdip=3.2)
+    with pytest.raises(settle.MeasureError, match="dips"):
+        settle.dip(path)
+
+
+def test_dip_ending_away_from_the_value_before_fails(tmp_path):
+    path, _ = dip_table(tmp_path, 5e-6, end=0.98 * FINAL)
+    with pytest.raises(settle.MeasureError, match="before the dip"):
+        settle.dip(path)
+
+
+def test_dip_supply_not_back_fails(tmp_path):
+    time = np.linspace(0, 67e-6, 6701)
+    supply = np.interp(time, [0, 1e-6, 20e-6, 21e-6], [0, 3.3, 3.3, 0.9])
+    path = write(tmp_path / "dip.dat", {"time": time, "v(vref)": np.full_like(time, FINAL),
+                                        "v(vdda)": supply})
+    with pytest.raises(settle.MeasureError, match="ends below"):
+        settle.dip(path)
+
+
+def test_dip_missing_column_fails(tmp_path):
+    time = np.linspace(0, 67e-6, 671)
+    path = write(tmp_path / "dip.dat", {"time": time, "v(vref)": np.full_like(time, FINAL)})
+    assert settle.main(["dip", path]) == 1

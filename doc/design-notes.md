@@ -367,3 +367,31 @@ A reset bench that set EN low by a declaration initializer gave the RTL no edge 
 outputs stayed unknown until the first clock edge, and forever with the clock stopped (12,039 of
 24,000 samples in a scratch variant); the kit's gate models reset on the level and showed none.
 benches/seq_reset.sv drives EN from X to 0 at time 0, which every process sees.
+
+## Start-up after a supply dip: the kill let go too early
+
+The specification's ramp sentence covers any ramp through 3.0 V, so benches/dip.sp starts the macro
+(VDDA up in 1 us, EN with a 4 us KICK), then drops VDDA to vdip (0.9 and 1.2 V) in 1 us, holds it
+20 us and returns it in 1 us with EN high and KICK low. scripts/settle.py (mode dip) takes VREF's last
+entry into +-0.5 % of its settled value before the dip, from VDDA's last rise through
+min(3.0 V, vdd - 1 mV); the row dip_recovery holds it to 20 us at every corner.
+
+With the start-up as it stood, the bench read 18.79 us at ss_cold and 0.9 V (schematic). A scratch
+copy of the deck that saved the start-up's currents showed the cause: the kill leg, eight times the
+sense, pulled X down when the leg carried 0.22 of its 2.14 uA (10 %), the injector stopped 1 us after
+VDDA returned, and the core then climbed on its own loop gain from there for about 10 us. Fix: the
+kill is a 1:1 copy of the sense leg (xmkl 2u/2u over one npn unit, was 16u/2u over eight). In the
+same scratch deck the injector now lets go at 21 % of the leg current at ss_cold, 46 % at tt and 51 %
+at ff_hot; the kill margin at the operating point fell from about 150 to 18.7 to 20.4 (psrr, three
+corners), still above the row's 4. A kill half the size of the sense (1u/2u) gave 11.27 us at ss_cold
+and 8.29 us at tt against 11.70 and 8.62 us for the copy; the copy was kept for its margin.
+
+Runs after the fix, together with the pre-regulator change below (`signoff sim signoff/needref.toml
+dip --corner C --schematic`, both dip depths):
+
+| corner | 0.9 V | 1.2 V | VQ least after the return (0.9 V, 1.2 V) |
+|---|---|---|---|
+| tt | 8.77 us | 9.02 us | 2.221, 2.215 V (settles at 2.480 V) |
+| ss_cold | 11.87 us | 11.94 us | 2.463, 2.453 V (2.709 V) |
+| ff_hot | 8.18 us | 8.32 us | 1.852, 1.825 V (2.267 V) |
+
