@@ -16,7 +16,7 @@ vboost BOOST 0 0
 xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.save v(VREF) v(VDDA) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
+.save v(VREF) v(VDDA) v(xana.VQ) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -31,6 +31,13 @@ meas tran ileg_ua avg ileg from=65u to=67u
 echo "ileg_before_ua = $&ileg_before_ua"
 echo "ileg_ua = $&ileg_ua"
 
+* the core's supply after VDDA returns: its least value after reaching 90 % of its end again
+meas tran vq_end avg v(xana.VQ) from=65u to=67u
+let vq_up = 0.9*vq_end
+meas tran t_vq_up when v(xana.VQ)=$&vq_up rise=1 from=41u
+meas tran vq_min min v(xana.VQ) from=$&t_vq_up to=67u
+echo "vq_end_v = $&vq_end"
+echo "vq_min_v = $&vq_min"
 wrdata dip.dat v(VREF) v(VDDA)
 .endc
 .end

@@ -19,7 +19,7 @@ vtramp tramp_node 0 {tramp}
 xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.save v(VREF) v(VDDA) v(tramp_node) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
+.save v(VREF) v(VDDA) v(tramp_node) v(xana.VQ) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -50,6 +50,14 @@ tran $tstep_s $tstop_s
 let ileg = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 meas tran ileg_ua avg ileg from=$tend_s to=$tstop_s
 echo "ileg_ua = $&ileg_ua"
+
+* the core's supply once it has first come up: its least value after reaching 90 % of its end
+meas tran vq_end avg v(xana.VQ) from=$tend_s to=$tstop_s
+let vq_up = 0.9*vq_end
+meas tran t_vq_up when v(xana.VQ)=$&vq_up rise=1
+meas tran vq_min min v(xana.VQ) from=$&t_vq_up to=$tstop_s
+echo "vq_end_v = $&vq_end"
+echo "vq_min_v = $&vq_min"
 wrdata ramp.dat v(VREF) v(VDDA)
 .endc
 .end

@@ -25,6 +25,7 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
 .save v(VREF) v(EN) v(READY) i(vdda) @n.xtop.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 .save @n.xtop.xana.xstart.xmsp.nsg13_hv_pmos[ids] @n.xtop.xana.xstart.xmw.nsg13_hv_pmos[ids]
+.save v(xtop.xana.VQ)
 
 .control
 set num_threads=1
@@ -42,6 +43,14 @@ meas tran sense_end avg sense from=24u to=26u
 meas tran pullup_end avg pullup from=24u to=26u
 let kill_margin = kill_ratio*sense_end/pullup_end
 echo "kill_margin = $&kill_margin"
+
+* the core's supply once it has first come up: its least value after reaching 90 % of its end
+meas tran vq_end avg v(xtop.xana.VQ) from=24u to=26u
+let vq_up = 0.9*vq_end
+meas tran t_vq_up when v(xtop.xana.VQ)=$&vq_up rise=1
+meas tran vq_min min v(xtop.xana.VQ) from=$&t_vq_up to=26u
+echo "vq_end_v = $&vq_end"
+echo "vq_min_v = $&vq_min"
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(VREF) v(EN) v(READY) i(vdda)

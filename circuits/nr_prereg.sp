@@ -24,8 +24,10 @@ xcq VQ VSSA cap_cmim w=26u l=26u
 * a weak always-on charge left VQ on the clamp at 1 uA, 2.0 V at tt, below what the
 * start-up's injector needs, and the core stayed off
 xmst VQ G VDDA VDDA sg13_hv_pmos w=1u l=2u
-* copy of the bias, four times the 1.5 uA pull-down, lifts G once the core conducts
-xmr G PB VDDA VDDA sg13_hv_pmos w=80u l=5u ng=4
+* copy of the bias at twice its current lifts G against the 1.5 uA pull-down once the source carries
+* 42 to 68 % of its final current; at four times xmst let go at 21 to 34 %, and VQ then sagged by up
+* to 0.8 V after a supply dip
+xmr G PB VDDA VDDA sg13_hv_pmos w=40u l=5u ng=2
 xmpl G EN_HV VSSA VSSA sg13_hv_nmos w=0.5u l=100u
 
 * power-down clamps: VQ to ground, so every enable starts from zero

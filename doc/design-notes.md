@@ -395,3 +395,37 @@ dip --corner C --schematic`, both dip depths):
 | ss_cold | 11.87 us | 11.94 us | 2.463, 2.453 V (2.709 V) |
 | ff_hot | 8.18 us | 8.32 us | 1.852, 1.825 V (2.267 V) |
 
+## The pre-regulator's start device released early
+
+xmst charges VQ until the copy of the bias (xmr) outruns the fixed pull-down xmpl on its gate. At the
+operating point (psrr runs) xmpl carries 1.57, 1.45 and 1.71 uA and the bias 1.52, 1.07 and 2.02 uA
+at tt, ss_cold and ff_hot. With xmr at four times the bias, xmst let go when the source carried 26,
+34 and 21 % of its final current, while the core and the start-up's injectors still drew more. In the
+dip runs with the new kill, VQ then fell to 1.79, 2.31 and 1.48 V after VDDA returned (it settles at
+2.48, 2.71 and 2.27 V); at tt xmst switched off within the same 0.2 us in which VQ fell by 0.5 V.
+
+Attempts, each in the scratch dip deck at tt and 0.9 V unless stated:
+1. A sense of the clamp's own current (an nMOS copy of the clamp's nMOS against a 0.5 uA pull-up,
+   holding xmst's gate low while the clamp is starved): VQ's least value 1.87 V. VQ falls within
+   0.3 us while M1 lags it, so the clamp still seemed to conduct through most of the sag. A pMOS copy
+   against an nMOS copy of the clamp (1.79 V) and against a sixteenth of a leg copied from NG (1.86 V)
+   did no better.
+2. 1 pF from xmst's gate to VDDA, to slow the release: 1.12 V, worse, and the start 1.2 us later.
+3. A pull-down that follows the core's current, 0.8 of the bias copied from NG over its own 13 npn
+   units, with xmpl's source moved to M1 and xmr at 1.2 times the bias: the release point, set by a
+   ratio, lay at 68 to 80 % of the source's final current by the currents at the three operating points, and VQ's
+   least value was 2.15, 2.18 and 2.02 V (tt, ss_cold, ff_hot). But VQ stayed lower while the start-up
+   injected, the injector's follower got less gate drive, and the dip at ss_cold took 19.68 us.
+   Dropped.
+4. Kept: xmr at twice the bias (40u/5u, was 80u/5u). xmst lets go when the source carries about 52,
+   68 and 42 % of its final current, and VQ's least value after the return rose to 2.22, 2.46 and
+   1.85 V (table above). At ss_cold xmr can still carry 2.14 uA against xmpl's 1.45 uA, 1.48 times,
+   so xmst is off at the operating point (its current 3.5 aA at ss_cold, 2.2 pA at ff_hot). The
+   standing current is xmpl's and did not change (active_current 43.98 uA at tt in the wake run).
+
+The release still does not wait for the whole demand: xmpl's current against the bias spreads from
+0.85 (ff_hot) to 1.35 (ss_cold), so no single ratio of xmr holds xmst until the source carries the
+demand at every corner, and a tracking pull-down (attempt 3) slowed the start-up. The wake, ramp and
+dip benches print VQ's least value after it first reaches 90 % of its end value (vq_min_v); no row
+holds it.
+
