@@ -33,5 +33,11 @@ xmpl G EN_HV VSSA VSSA sg13_hv_nmos w=0.5u l=100u
 * power-down clamps: VQ to ground, so every enable starts from zero
 xmdpb PB EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xmdg G EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
-xmdq VQ ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+* VQ falls to 0.1 V in 0.4 us, so the core's nmos clamps hold PG and PC, which follow VQ through
+* the mirror's gate capacitance; with a 1u/0.5u clamp PG fell to -0.27 V at tt
+xmdq VQ ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=10u
+* the clamp's and the bias's inner nodes lose their drive with VQ and NG at 0 V
+xmdm1 M1 ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=5u
+xmdm2 M2 ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+xmdeb EB ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
 .ends nr_prereg

@@ -38,6 +38,14 @@ xqk S4 S4 VSSA VSSA npn13G2 Nx=1 selft=0
 
 * power-down clamp on X, small so ENB_HV's edge barely couples in
 xmdx X ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
+* the inner nodes lose their drive with VQ at 0 V; W1 was pulled to -1.5 V through xmw's well
+xmdw1 W1 ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
+xmds1 S1 ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
+xmds2 S2 ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
+xmds3 S3 ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
+xmds4 S4 ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
+xmddi DI ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
+xmddk DK ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
 
 * wire loads, about 10 fF each
 xcwx X VSSA cap_cmim w=2.6u l=2.6u

@@ -429,3 +429,21 @@ demand at every corner, and a tracking pull-down (attempt 3) slowed the start-up
 dip benches print VQ's least value after it first reaches 90 % of its end value (vq_min_v); no row
 holds it.
 
+## Power-down: inner nodes left without drive
+
+A scratch deck that wakes nr_analog and lets EN fall at 20 us printed each node's least value after
+the fall and its distance from ground 10 to 15 us after it. With the core's new nMOS clamps, PG still
+fell to -0.27 V and PC to -0.13 V at tt: VQ dropped within tens of ns through the 1u/0.5u clamp and
+took PG and PC with it through the mirror's gate capacitance faster than their clamps could hold
+them. The start-up's S1, S2, S3, DI and DK stayed 0.25 to 0.36 V up, the pre-regulator's M2 74 mV up,
+and the pull-up's inner node W1 went to -1.55 V through xmw's well. Fixes: VQ's clamp 1u/10u (VQ
+below 0.1 V 0.39 us after EN falls at tt), M1's clamp 1u/5u, and nMOS clamps to VSSA on ENB_HV on M1,
+M2 and EB (pre-regulator) and W1, S1, S2, S3, S4, DI and DK (start-up). A 1u/5u VQ clamp left PG at
+-0.115 V and a 1u/20u one -0.078 V; 1u/10u keeps VQ's fall short for a quick EN pulse.
+
+benches/pd.sp keeps its power-down current run (EN low with the clock running, 5 to 10 us), then
+raises EN at 10 us without the clock and lets it fall at 30 us. It prints, for each clamped node of
+the core, the pre-regulator and the start-up and for VREF, the least value after the fall (row
+pd_clamp_low, at least -0.1 V) and the largest distance from its clamp's rail 10 to 15 us after the
+fall (row pd_clamp_float, at most 10 mV; a node further away counts as floating). The buffer's inner
+nodes are not in the list.
