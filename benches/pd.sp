@@ -20,7 +20,7 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 .save v(VREF) v(VDDA) i(vdda) @n.xtop.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 .save v(xtop.xana.VQ) v(xtop.xana.NG) v(xtop.xana.PG) v(xtop.xana.PC) v(xtop.xana.VBG)
 .save v(xtop.xana.xcore.A) v(xtop.xana.xcore.B) v(xtop.xana.xcore.E5)
-.save v(xtop.xana.xpre.M1) v(xtop.xana.xpre.M2) v(xtop.xana.xpre.EB) v(xtop.xana.xpre.PB) v(xtop.xana.xpre.G)
+.save v(xtop.xana.xpre.M1) v(xtop.xana.xpre.M2) v(xtop.xana.xpre.EB) v(xtop.xana.xpre.GL) v(xtop.xana.xpre.PB) v(xtop.xana.xpre.G)
 .save v(xtop.xana.xstart.X) v(xtop.xana.xstart.S2) v(xtop.xana.xstart.S3) v(xtop.xana.xstart.S4)
 .save v(xtop.xana.xstart.DI) v(xtop.xana.xstart.DK) v(xtop.xana.xstart.KX) v(xtop.xana.xstart.W1) v(xtop.xana.xstart.S1)
 
@@ -45,7 +45,7 @@ echo "ileg_on_ua = $&ileg_on_ua"
 * is counted as floating)
 let rail_vssa = v(VREF)*0
 let rail_vdda = v(VDDA)
-foreach node xtop.xana.VQ xtop.xana.NG xtop.xana.PG xtop.xana.PC xtop.xana.VBG xtop.xana.xcore.A xtop.xana.xcore.B xtop.xana.xcore.E5 xtop.xana.xpre.M1 xtop.xana.xpre.M2 xtop.xana.xpre.EB xtop.xana.xstart.X xtop.xana.xstart.S2 xtop.xana.xstart.S3 xtop.xana.xstart.S4 xtop.xana.xstart.DI xtop.xana.xstart.DK xtop.xana.xstart.KX xtop.xana.xstart.W1 xtop.xana.xstart.S1 VREF
+foreach node xtop.xana.VQ xtop.xana.NG xtop.xana.PG xtop.xana.PC xtop.xana.VBG xtop.xana.xcore.A xtop.xana.xcore.B xtop.xana.xcore.E5 xtop.xana.xpre.M1 xtop.xana.xpre.M2 xtop.xana.xpre.EB xtop.xana.xpre.GL xtop.xana.xstart.X xtop.xana.xstart.S2 xtop.xana.xstart.S3 xtop.xana.xstart.S4 xtop.xana.xstart.DI xtop.xana.xstart.DK xtop.xana.xstart.KX xtop.xana.xstart.W1 xtop.xana.xstart.S1 VREF
   meas tran node_min min v($node) from=30u to=45u
   let node_off = abs(v($node) - rail_vssa)
   meas tran node_far max node_off from=40u to=45u

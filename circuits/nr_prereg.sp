@@ -28,7 +28,10 @@ xmst VQ G VDDA VDDA sg13_hv_pmos w=1u l=2u
 * 42 to 68 % of its final current; at four times xmst let go at 21 to 34 %, and VQ then sagged by up
 * to 0.8 V after a supply dip
 xmr G PB VDDA VDDA sg13_hv_pmos w=40u l=5u ng=2
-xmpl G EN_HV VSSA VSSA sg13_hv_nmos w=0.5u l=100u
+* the long pull-down stays on and a short switch enables it: switched off at G, its channel charge
+* took G to -0.22 V when EN fell at ff_hot, and switched off below a short switch, GL to -0.83 V
+xmpls G EN_HV GL VSSA sg13_hv_nmos w=0.5u l=0.5u
+xmpl GL VDDA VSSA VSSA sg13_hv_nmos w=0.5u l=100u
 
 * power-down clamps: VQ to ground, so every enable starts from zero
 xmdpb PB EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u

@@ -447,3 +447,9 @@ the core, the pre-regulator and the start-up and for VREF, the least value after
 pd_clamp_low, at least -0.1 V) and the largest distance from its clamp's rail 10 to 15 us after the
 fall (row pd_clamp_float, at most 10 mV; a node further away counts as floating). The buffer's inner
 nodes are not in the list.
+
+Its first run at ff_hot read -0.217 V on G, the pre-regulator's start gate: the 0.5u/100u pull-down,
+switched by EN_HV at G, put its channel charge on G as EN fell. Behind a short switch it took the
+node between them (GL) to -0.83 V instead (scratch pd deck, ff_hot). Fix: the long device's gate is
+on VDDA, so it stays on as a resistor, and a 0.5u/0.5u switch on EN_HV joins it to G; G then stays
+at VDDA. The active current at tt read 43.97 uA (wake, tt) against 43.98 uA before.
