@@ -58,6 +58,19 @@ let psrr_10 = -gain_10
 let psrr_100k = -gain_100k
 let psrr_min = -gain_worst
 
+* frequency of the least rejection, by a search of the sweep's points
+let gain = vdb(VREF)
+let freq = real(frequency)
+let point = 0
+let worst = 0
+while point < length(gain)
+  if gain[point] > gain[worst]
+    let worst = point
+  end
+  let point = point + 1
+end
+let psrr_min_khz = freq[worst]/1e3
+
 if $ileg > 1
   echo "psrr_1k_db = $&psrr_1k"
 else
@@ -66,6 +79,7 @@ end
 echo "psrr_10_db = $&psrr_10"
 echo "psrr_100k_db = $&psrr_100k"
 echo "psrr_min_db = $&psrr_min"
+echo "psrr_min_khz = $&psrr_min_khz"
 echo "kill_margin = $margin"
 echo "ileg_ua = $ileg"
 echo "vref_op_v = $vref"

@@ -6,9 +6,11 @@ xmb PB NG EB VSSA sg13_hv_nmos w=30u l=20u ng=2
 xqb EB EB VSSA VSSA npn13G2 Nx=16 selft=0
 
 * source: 1 to 12 off the bias, six leg currents against the core's 4.4
-* wide, so 0.29 V across it keeps it saturated at 3.0 V, ss, -40 C
-xmpd PB PB VDDA VDDA sg13_hv_pmos w=20u l=5u ng=1
-xmps VQ PB VDDA VDDA sg13_hv_pmos w=240u l=5u ng=12
+* w/l 48, so 0.29 V across it keeps it saturated at 3.0 V, ss, -40 C
+* 2.5 um long: at twice the size its drain and overlap capacitance let 1.7 dB more of VDDA into VQ
+* near 200 kHz (least PSRR of the psrr runs)
+xmpd PB PB VDDA VDDA sg13_hv_pmos w=10u l=2.5u ng=1
+xmps VQ PB VDDA VDDA sg13_hv_pmos w=120u l=2.5u ng=6
 * holds vsg through supply edges
 xcpb PB VDDA cap_cmim w=20u l=20u
 
@@ -27,7 +29,7 @@ xmst VQ G VDDA VDDA sg13_hv_pmos w=1u l=2u
 * copy of the bias at twice its current lifts G against the 1.5 uA pull-down once the source carries
 * 42 to 68 % of its final current; at four times xmst let go at 21 to 34 %, and VQ then sagged by up
 * to 0.8 V after a supply dip
-xmr G PB VDDA VDDA sg13_hv_pmos w=40u l=5u ng=2
+xmr G PB VDDA VDDA sg13_hv_pmos w=20u l=2.5u ng=1
 * the long pull-down stays on and a short switch enables it: switched off at G, its channel charge
 * took G to -0.22 V when EN fell at ff_hot, and switched off below a short switch, GL to -0.83 V
 xmpls G EN_HV GL VSSA sg13_hv_nmos w=0.5u l=0.5u

@@ -453,3 +453,26 @@ switched by EN_HV at G, put its channel charge on G as EN fell. Behind a short s
 node between them (GL) to -0.83 V instead (scratch pd deck, ff_hot). Fix: the long device's gate is
 on VDDA, so it stays on as a resistor, and a 0.5u/0.5u switch on EN_HV joins it to G; G then stays
 at VDDA. The active current at tt read 43.97 uA (wake, tt) against 43.98 uA before.
+
+## Supply rejection above 100 kHz (PSRR, attempt 3 and on)
+
+benches/psrr.sp prints the least rejection from 1 Hz to 10 MHz (psrr_min_db) and its frequency
+(psrr_min_khz); the project row psrr_min asks for 60 dB at every corner and stays on the pending list
+with its best figure. Before the changes below the psrr runs read 52.11 dB at 200 kHz (tt), 51.80 dB
+at 158 kHz (ss_cold) and 51.85 dB at 224 kHz (ff_hot). A scratch copy of the deck that also printed
+VQ and VBG placed the minimum on VQ: at tt VQ follows VDDA at -43.4 dB at 1 kHz, -25.0 dB at 200 kHz
+and -20.3 dB at 1 MHz, and VBG at 200 kHz is -52.6 dB. Fed from a clean supply, the pre-regulator
+left VBG at -79 dB at 200 kHz, and the least rejection became 53.9 dB at 10 MHz, which is the
+buffer's path and the same at every corner within 0.5 dB; the 60 dB row cannot be met from the
+pre-regulator and the start-up alone.
+
+Attempts (scratch psrr deck, least rejection; tt unless stated):
+1. VQ's capacitor xcq four times larger (52u by 52u): 51.73 dB, and without it 52.06 dB. The clamp's
+   impedance, not xcq, sets VQ at 200 kHz.
+2. The source's gate capacitor xcpb four times larger: 52.03 dB; without it 52.20 dB. A 0.15 pF
+   capacitor from xmst's gate to VDDA: 52.16 dB.
+3. Kept: the source and its diode at half the size with the same w/l (xmps 120u/2.5u, xmpd 10u/2.5u,
+   xmr 20u/2.5u), which halves the drain and overlap capacitance from VDDA into VQ: 53.90 dB at
+   10 MHz (tt), 53.46 dB at 141 kHz (ss_cold) and 53.42 dB at 10 MHz (ff_hot); VREF at 200 kHz
+   -54.6 dB at tt against -52.1 dB. The 1 kHz figure fell from 87.1 to 85.6 dB at tt (80.7 dB at
+   ss_cold), since the shorter source has the lower output resistance.
