@@ -20,6 +20,9 @@ xcpb PB VDDA cap_cmim w=20u l=20u
 xmcp M1 M1 VQ VQ sg13_hv_pmos w=32u l=5u ng=2
 xmcn M1 M1 M2 VSSA sg13_hv_nmos w=15u l=5u ng=1
 xqc M2 M2 VSSA VSSA npn13G2 Nx=8 selft=0
+* no figure measured here needs this capacitor: left out, the least PSRR rose by 0.03 to 0.12 dB,
+* the 100 mV step moved VREF 0.186 against 0.185 mV and the dip at tt took 8.72 against 8.74 us
+* (scratch runs)
 xcq VQ VSSA cap_cmim w=26u l=26u
 
 * start: a strong charge into VQ until the bias runs
@@ -38,9 +41,10 @@ xmpl GL VDDA VSSA VSSA sg13_hv_nmos w=0.5u l=100u
 * power-down clamps: VQ to ground, so every enable starts from zero
 xmdpb PB EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xmdg G EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
-* VQ falls to 0.1 V in 0.4 us, so the core's nmos clamps hold PG and PC, which follow VQ through
-* the mirror's gate capacitance; with a 1u/0.5u clamp PG fell to -0.27 V at tt
-xmdq VQ ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=10u
+* VQ falls to 0.1 V in 0.7 us, so the core's nmos clamps hold PG and PC, which follow VQ through
+* the mirror's gate capacitance; PG fell to -0.27 V at tt with a 1u/0.5u clamp, -0.099 V at ff_hot
+* with 1u/10u
+xmdq VQ ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=20u
 * the clamp's and the bias's inner nodes lose their drive with VQ and NG at 0 V
 xmdm1 M1 ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=5u
 xmdm2 M2 ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u

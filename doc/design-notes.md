@@ -386,14 +386,14 @@ at ff_hot; the kill margin at the operating point fell from about 150 to 18.7 to
 corners), still above the row's 4. A kill half the size of the sense (1u/2u) gave 11.27 us at ss_cold
 and 8.29 us at tt against 11.70 and 8.62 us for the copy; the copy was kept for its margin.
 
-Runs after the fix, together with the pre-regulator change below (`signoff sim signoff/needref.toml
-dip --corner C --schematic`, both dip depths):
+Runs after the fix, together with the pre-regulator changes below (`signoff sim signoff/needref.toml
+dip --corner C --schematic`, both dip depths, with the last of them, the smaller source):
 
 | corner | 0.9 V | 1.2 V | VQ least after the return (0.9 V, 1.2 V) |
 |---|---|---|---|
-| tt | 8.77 us | 9.02 us | 2.221, 2.215 V (settles at 2.480 V) |
-| ss_cold | 11.87 us | 11.94 us | 2.463, 2.453 V (2.709 V) |
-| ff_hot | 8.18 us | 8.32 us | 1.852, 1.825 V (2.267 V) |
+| tt | 8.74 us | 9.12 us | 2.254, 2.231 V (settles at 2.478 V) |
+| ss_cold | 11.86 us | 11.96 us | 2.457, 2.450 V (2.706 V) |
+| ff_hot | 8.29 us | 8.40 us | 1.989, 1.884 V (2.265 V) |
 
 ## The pre-regulator's start device released early
 
@@ -417,9 +417,10 @@ Attempts, each in the scratch dip deck at tt and 0.9 V unless stated:
    least value was 2.15, 2.18 and 2.02 V (tt, ss_cold, ff_hot). But VQ stayed lower while the start-up
    injected, the injector's follower got less gate drive, and the dip at ss_cold took 19.68 us.
    Dropped.
-4. Kept: xmr at twice the bias (40u/5u, was 80u/5u). xmst lets go when the source carries about 52,
-   68 and 42 % of its final current, and VQ's least value after the return rose to 2.22, 2.46 and
-   1.85 V (table above). At ss_cold xmr can still carry 2.14 uA against xmpl's 1.45 uA, 1.48 times,
+4. Kept: xmr at twice the bias (40u/5u, was 80u/5u, now 20u/2.5u beside the smaller source). xmst
+   lets go when the source carries about 52, 68 and 42 % of its final current, and VQ's least value
+   after the return rose to 2.22, 2.46 and 1.85 V in the dip runs of this step (2.25, 2.46 and 1.99 V with the smaller source of the PSRR
+   section, table above). At ss_cold xmr can still carry 2.14 uA against xmpl's 1.45 uA, 1.48 times,
    so xmst is off at the operating point (its current 3.5 aA at ss_cold, 2.2 pA at ff_hot). The
    standing current is xmpl's and did not change (active_current 43.98 uA at tt in the wake run).
 
@@ -433,13 +434,15 @@ holds it.
 
 A scratch deck that wakes nr_analog and lets EN fall at 20 us printed each node's least value after
 the fall and its distance from ground 10 to 15 us after it. With the core's new nMOS clamps, PG still
-fell to -0.27 V and PC to -0.13 V at tt: VQ dropped within tens of ns through the 1u/0.5u clamp and
-took PG and PC with it through the mirror's gate capacitance faster than their clamps could hold
-them. The start-up's S1, S2, S3, DI and DK stayed 0.25 to 0.36 V up, the pre-regulator's M2 74 mV up,
+fell to -0.27 V and PC to -0.13 V at tt: VQ, pulled down by a 1u/0.5u clamp, took PG and PC with it
+through the mirror's gate capacitance faster than their clamps could hold them, and slower VQ clamps
+left less undershoot. The start-up's S1, S2, S3, DI and DK stayed 0.25 to 0.36 V up, the pre-regulator's M2 74 mV up,
 and the pull-up's inner node W1 went to -1.55 V through xmw's well. Fixes: VQ's clamp 1u/10u (VQ
 below 0.1 V 0.39 us after EN falls at tt), M1's clamp 1u/5u, and nMOS clamps to VSSA on ENB_HV on M1,
 M2 and EB (pre-regulator) and W1, S1, S2, S3, S4, DI and DK (start-up). A 1u/5u VQ clamp left PG at
--0.115 V and a 1u/20u one -0.078 V; 1u/10u keeps VQ's fall short for a quick EN pulse.
+-0.115 V and a 1u/20u one -0.078 V at tt. With the smaller source of the PSRR section below, the pd
+bench read PG at -0.099 V at ff_hot with 1u/10u, so VQ's clamp is now 1u/20u: VQ is below 0.1 V
+0.70 us after EN falls at ff_hot and PG stays at -0.087 V or above (scratch).
 
 benches/pd.sp keeps its power-down current run (EN low with the clock running, 5 to 10 us), then
 raises EN at 10 us without the clock and lets it fall at 30 us. It prints, for each clamped node of
@@ -475,4 +478,5 @@ Attempts (scratch psrr deck, least rejection; tt unless stated):
    xmr 20u/2.5u), which halves the drain and overlap capacitance from VDDA into VQ: 53.90 dB at
    10 MHz (tt), 53.46 dB at 141 kHz (ss_cold) and 53.42 dB at 10 MHz (ff_hot); VREF at 200 kHz
    -54.6 dB at tt against -52.1 dB. The 1 kHz figure fell from 87.1 to 85.6 dB at tt (80.7 dB at
-   ss_cold), since the shorter source has the lower output resistance.
+   ss_cold; 84.5 dB at tt after VQ's clamp became 1u/20u), since the shorter source has the lower
+   output resistance.
