@@ -3,7 +3,7 @@
 
 * weak pull-up on X, always on, switched at the X end by a small device
 * a long pull-up gated by ENB_HV took its channel charge from X and kicked X to -0.5 V
-* 12 to 20 nA from VQ at ss_cold and ff_hot, against 0.22 to 0.41 uA that the kill can sink (dip runs)
+* 12 to 20 nA from VQ at ss_cold and ff_hot, against 0.45 to 0.82 uA that the kill can sink (dip runs)
 xmw W1 NG VDDA VDDA sg13_hv_pmos w=0.5u l=60u
 xmwen X ENB_HV W1 VDDA sg13_hv_pmos w=0.5u l=0.5u
 
@@ -29,12 +29,13 @@ xmsc S2 PC S1 VDDA sg13_hv_pmos w=2u l=2u
 xmsn S2 S2 S3 VSSA sg13_hv_nmos w=2u l=2u
 xqs S3 S3 VSSA VSSA npn13G2 Nx=1 selft=0
 
-* kill: a copy of the sense leg, pulls X down once the sense outruns the pull-up
+* kill: twice the sense leg, pulls X down once it outruns the pull-up
 * eight times the sense let go of the injectors at 10 % of the leg current, and after a supply
-* dip the core crawled back from there; the copy lets go at 20 to 50 %
-* X then rests at 0.45 to 0.67 V, about 1 V below NG, with the kill's nmos linear
-xmkl X S2 S4 VSSA sg13_hv_nmos w=2u l=2u ng=1
-xqk S4 S4 VSSA VSSA npn13G2 Nx=1 selft=0
+* dip the core crawled back from there; twice lets go at 15 to 32 %, and one copy (20 to 51 %)
+* left a kill margin of only 3.2 at ff, 3.6 V, -40 C
+* X then rests at 0.43 to 0.66 V, about 0.9 V below NG, with the kill's nmos linear
+xmkl X S2 S4 VSSA sg13_hv_nmos w=4u l=2u ng=2
+xqk S4 S4 VSSA VSSA npn13G2 Nx=2 selft=0
 
 * power-down clamp on X, small so ENB_HV's edge barely couples in
 xmdx X ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u

@@ -480,3 +480,15 @@ Attempts (scratch psrr deck, least rejection; tt unless stated):
    -54.6 dB at tt against -52.1 dB. The 1 kHz figure fell from 87.1 to 85.6 dB at tt (80.7 dB at
    ss_cold; 84.5 dB at tt after VQ's clamp became 1u/20u), since the shorter source has the lower
    output resistance.
+
+## The kill at twice the sense leg
+
+The wake bench's run at ff, 3.6 V, -40 C (row vref_ff_cold) printed a kill margin of 3.18 with the
+kill as one copy of the sense leg, below the 4 that the start-up rows hold elsewhere: the pull-up
+is strongest there. The kill is now two copies (xmkl 4u/2u in two fingers over two npn units). Runs
+(`signoff sim ... --schematic`): kill margin 6.35 at that crossing and 41.2 at ff_hot (wake), 39.8,
+38.3 and 41.2 at tt, ss_cold and ff_hot (psrr). In scratch dip runs at 0.9 V the injector now lets
+go at 30 % (tt), 15 % (ss_cold) and 32 % (ff_hot) of the leg current, and X rests at 0.54, 0.66 and
+0.43 V. The dip row reads 9.40 and 11.04 us at tt, 13.28 and 12.65 us at ss_cold and 9.01 and
+8.40 us at ff_hot (0.9 and 1.2 V), against 8.74 to 11.96 us with one copy. The least PSRR at
+ss_cold read 53.06 dB at 126 kHz (53.46 dB with one copy), 53.90 dB at tt and 53.42 dB at ff_hot.
