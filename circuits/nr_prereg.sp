@@ -6,9 +6,11 @@ xmb PB NG EB VSSA sg13_hv_nmos w=30u l=20u ng=2
 xqb EB EB VSSA VSSA npn13G2 Nx=16 selft=0
 
 * source: 1 to 12 off the bias, six leg currents against the core's 4.4
-* wide, so 0.29 V across it keeps it saturated at 3.0 V, ss, -40 C
-xmpd PB PB VDDA VDDA sg13_hv_pmos w=20u l=5u ng=1
-xmps VQ PB VDDA VDDA sg13_hv_pmos w=240u l=5u ng=12
+* w/l 48, so 0.29 V across it keeps it saturated at 3.0 V, ss, -40 C
+* 2.5 um long: at twice the size its drain and overlap capacitance let 1.7 dB more of VDDA into VQ
+* near 200 kHz (least PSRR of the psrr runs)
+xmpd PB PB VDDA VDDA sg13_hv_pmos w=10u l=2.5u ng=1
+xmps VQ PB VDDA VDDA sg13_hv_pmos w=120u l=2.5u ng=6
 * holds vsg through supply edges
 xcpb PB VDDA cap_cmim w=20u l=20u
 
@@ -18,18 +20,33 @@ xcpb PB VDDA cap_cmim w=20u l=20u
 xmcp M1 M1 VQ VQ sg13_hv_pmos w=32u l=5u ng=2
 xmcn M1 M1 M2 VSSA sg13_hv_nmos w=15u l=5u ng=1
 xqc M2 M2 VSSA VSSA npn13G2 Nx=8 selft=0
+* no figure measured here needs this capacitor: left out, the least PSRR rose by 0.03 to 0.12 dB,
+* the 100 mV step moved VREF 0.186 against 0.185 mV and the dip at tt took 8.72 against 8.74 us
+* (scratch runs)
 xcq VQ VSSA cap_cmim w=26u l=26u
 
 * start: a strong charge into VQ until the bias runs
 * a weak always-on charge left VQ on the clamp at 1 uA, 2.0 V at tt, below what the
 * start-up's injector needs, and the core stayed off
 xmst VQ G VDDA VDDA sg13_hv_pmos w=1u l=2u
-* copy of the bias, four times the 1.5 uA pull-down, lifts G once the core conducts
-xmr G PB VDDA VDDA sg13_hv_pmos w=80u l=5u ng=4
-xmpl G EN_HV VSSA VSSA sg13_hv_nmos w=0.5u l=100u
+* copy of the bias at twice its current lifts G against the 1.5 uA pull-down once the source carries
+* 42 to 68 % of its final current; at four times xmst let go at 21 to 34 %, and VQ then sagged by up
+* to 0.8 V after a supply dip
+xmr G PB VDDA VDDA sg13_hv_pmos w=20u l=2.5u ng=1
+* the long pull-down stays on and a short switch enables it: switched off at G, its channel charge
+* took G to -0.22 V when EN fell at ff_hot, and switched off below a short switch, GL to -0.83 V
+xmpls G EN_HV GL VSSA sg13_hv_nmos w=0.5u l=0.5u
+xmpl GL VDDA VSSA VSSA sg13_hv_nmos w=0.5u l=100u
 
 * power-down clamps: VQ to ground, so every enable starts from zero
 xmdpb PB EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xmdg G EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
-xmdq VQ ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+* VQ falls to 0.1 V in 0.7 us, so the core's nmos clamps hold PG and PC, which follow VQ through
+* the mirror's gate capacitance; PG fell to -0.27 V at tt with a 1u/0.5u clamp, -0.099 V at ff_hot
+* with 1u/10u
+xmdq VQ ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=20u
+* the clamp's and the bias's inner nodes lose their drive with VQ and NG at 0 V
+xmdm1 M1 ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=5u
+xmdm2 M2 ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+xmdeb EB ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
 .ends nr_prereg

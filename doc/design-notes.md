@@ -577,3 +577,128 @@ at tt.
 `signoff run signoff/nr_core.toml` on the final layout: SIGNOFF PASS (DRC, LVS, pex with 2255.9 fF
 of wiring, core_tempco 10.21 / 13.84 / 18.82 ppm/C, the planted fault layout_track_short caught by
 LVS); nr_core.area_um2 68153 against 58312 before these changes.
+
+## Start-up after a supply dip: the kill let go too early
+
+The specification's ramp sentence covers any ramp through 3.0 V, so benches/dip.sp starts the macro
+(VDDA up in 1 us, EN with a 4 us KICK), then drops VDDA to vdip (0.9 and 1.2 V) in 1 us, holds it
+20 us and returns it in 1 us with EN high and KICK low. scripts/settle.py (mode dip) takes VREF's last
+entry into +-0.5 % of its settled value before the dip, from VDDA's last rise through
+min(3.0 V, vdd - 1 mV); the row dip_recovery holds it to 20 us at every corner.
+
+With the start-up as it stood, the bench read 18.79 us at ss_cold and 0.9 V (schematic). A scratch
+copy of the deck that saved the start-up's currents showed the cause: the kill leg, eight times the
+sense, pulled X down when the leg carried 0.22 of its 2.14 uA (10 %), the injector stopped 1 us after
+VDDA returned, and the core then climbed on its own loop gain from there for about 10 us. Fix: the
+kill is a 1:1 copy of the sense leg (xmkl 2u/2u over one npn unit, was 16u/2u over eight). In the
+same scratch deck the injector now lets go at 21 % of the leg current at ss_cold, 46 % at tt and 51 %
+at ff_hot; the kill margin at the operating point fell from about 150 to 18.7 to 20.4 (psrr, three
+corners), still above the row's 4. A kill half the size of the sense (1u/2u) gave 11.27 us at ss_cold
+and 8.29 us at tt against 11.70 and 8.62 us for the copy; the copy was kept for its margin.
+
+Runs after the fix, together with the pre-regulator changes below (`signoff sim signoff/needref.toml
+dip --corner C --schematic`, both dip depths, with the last of them, the smaller source):
+
+| corner | 0.9 V | 1.2 V | VQ least after the return (0.9 V, 1.2 V) |
+|---|---|---|---|
+| tt | 8.74 us | 9.12 us | 2.254, 2.231 V (settles at 2.478 V) |
+| ss_cold | 11.86 us | 11.96 us | 2.457, 2.450 V (2.706 V) |
+| ff_hot | 8.29 us | 8.40 us | 1.989, 1.884 V (2.265 V) |
+
+## The pre-regulator's start device released early
+
+xmst charges VQ until the copy of the bias (xmr) outruns the fixed pull-down xmpl on its gate. At the
+operating point (psrr runs) xmpl carries 1.57, 1.45 and 1.71 uA and the bias 1.52, 1.07 and 2.02 uA
+at tt, ss_cold and ff_hot. With xmr at four times the bias, xmst let go when the source carried 26,
+34 and 21 % of its final current, while the core and the start-up's injectors still drew more. In the
+dip runs with the new kill, VQ then fell to 1.79, 2.31 and 1.48 V after VDDA returned (it settles at
+2.48, 2.71 and 2.27 V); at tt xmst switched off within the same 0.2 us in which VQ fell by 0.5 V.
+
+Attempts, each in the scratch dip deck at tt and 0.9 V unless stated:
+1. A sense of the clamp's own current (an nMOS copy of the clamp's nMOS against a 0.5 uA pull-up,
+   holding xmst's gate low while the clamp is starved): VQ's least value 1.87 V. VQ falls within
+   0.3 us while M1 lags it, so the clamp still seemed to conduct through most of the sag. A pMOS copy
+   against an nMOS copy of the clamp (1.79 V) and against a sixteenth of a leg copied from NG (1.86 V)
+   did no better.
+2. 1 pF from xmst's gate to VDDA, to slow the release: 1.12 V, worse, and the start 1.2 us later.
+3. A pull-down that follows the core's current, 0.8 of the bias copied from NG over its own 13 npn
+   units, with xmpl's source moved to M1 and xmr at 1.2 times the bias: the release point, set by a
+   ratio, lay at 68 to 80 % of the source's final current by the currents at the three operating points, and VQ's
+   least value was 2.15, 2.18 and 2.02 V (tt, ss_cold, ff_hot). But VQ stayed lower while the start-up
+   injected, the injector's follower got less gate drive, and the dip at ss_cold took 19.68 us.
+   Dropped.
+4. Kept: xmr at twice the bias (40u/5u, was 80u/5u, now 20u/2.5u beside the smaller source). xmst
+   lets go when the source carries about 52, 68 and 42 % of its final current, and VQ's least value
+   after the return rose to 2.22, 2.46 and 1.85 V in the dip runs of this step (2.25, 2.46 and 1.99 V with the smaller source of the PSRR
+   section, table above). At ss_cold xmr can still carry 2.14 uA against xmpl's 1.45 uA, 1.48 times,
+   so xmst is off at the operating point (its current 3.5 aA at ss_cold, 2.2 pA at ff_hot). The
+   standing current is xmpl's and did not change (active_current 43.98 uA at tt in the wake run).
+
+The release still does not wait for the whole demand: xmpl's current against the bias spreads from
+0.85 (ff_hot) to 1.35 (ss_cold), so no single ratio of xmr holds xmst until the source carries the
+demand at every corner, and a tracking pull-down (attempt 3) slowed the start-up. The wake, ramp and
+dip benches print VQ's least value after it first reaches 90 % of its end value (vq_min_v); no row
+holds it.
+
+## Power-down: inner nodes left without drive
+
+A scratch deck that wakes nr_analog and lets EN fall at 20 us printed each node's least value after
+the fall and its distance from ground 10 to 15 us after it. With the core's new nMOS clamps, PG still
+fell to -0.27 V and PC to -0.13 V at tt: VQ, pulled down by a 1u/0.5u clamp, took PG and PC with it
+through the mirror's gate capacitance faster than their clamps could hold them, and slower VQ clamps
+left less undershoot. The start-up's S1, S2, S3, DI and DK stayed 0.25 to 0.36 V up, the pre-regulator's M2 74 mV up,
+and the pull-up's inner node W1 went to -1.55 V through xmw's well. Fixes: VQ's clamp 1u/10u (VQ
+below 0.1 V 0.39 us after EN falls at tt), M1's clamp 1u/5u, and nMOS clamps to VSSA on ENB_HV on M1,
+M2 and EB (pre-regulator) and W1, S1, S2, S3, S4, DI and DK (start-up). A 1u/5u VQ clamp left PG at
+-0.115 V and a 1u/20u one -0.078 V at tt. With the smaller source of the PSRR section below, the pd
+bench read PG at -0.099 V at ff_hot with 1u/10u, so VQ's clamp is now 1u/20u: VQ is below 0.1 V
+0.70 us after EN falls at ff_hot and PG stays at -0.087 V or above (scratch).
+
+benches/pd.sp keeps its power-down current run (EN low with the clock running, 5 to 10 us), then
+raises EN at 10 us without the clock and lets it fall at 30 us. It prints, for each clamped node of
+the core, the pre-regulator and the start-up and for VREF, the least value after the fall (row
+pd_clamp_low, at least -0.1 V) and the largest distance from its clamp's rail 10 to 15 us after the
+fall (row pd_clamp_float, at most 10 mV; a node further away counts as floating). The buffer's inner
+nodes are not in the list.
+
+Its first run at ff_hot read -0.217 V on G, the pre-regulator's start gate: the 0.5u/100u pull-down,
+switched by EN_HV at G, put its channel charge on G as EN fell. Behind a short switch it took the
+node between them (GL) to -0.83 V instead (scratch pd deck, ff_hot). Fix: the long device's gate is
+on VDDA, so it stays on as a resistor, and a 0.5u/0.5u switch on EN_HV joins it to G; G then stays
+at VDDA. The active current at tt read 43.97 uA (wake, tt) against 43.98 uA before.
+
+## Supply rejection above 100 kHz (PSRR, attempt 3 and on)
+
+benches/psrr.sp prints the least rejection from 1 Hz to 10 MHz (psrr_min_db) and its frequency
+(psrr_min_khz); the project row psrr_min asks for 60 dB at every corner and stays on the pending list
+with its best figure. Before the changes below the psrr runs read 52.11 dB at 200 kHz (tt), 51.80 dB
+at 158 kHz (ss_cold) and 51.85 dB at 224 kHz (ff_hot). A scratch copy of the deck that also printed
+VQ and VBG placed the minimum on VQ: at tt VQ follows VDDA at -43.4 dB at 1 kHz, -25.0 dB at 200 kHz
+and -20.3 dB at 1 MHz, and VBG at 200 kHz is -52.6 dB. Fed from a clean supply, the pre-regulator
+left VBG at -79 dB at 200 kHz, and the least rejection became 53.9 dB at 10 MHz, which is the
+buffer's path and the same at every corner within 0.5 dB; the 60 dB row cannot be met from the
+pre-regulator and the start-up alone.
+
+Attempts (scratch psrr deck, least rejection; tt unless stated):
+1. VQ's capacitor xcq four times larger (52u by 52u): 51.73 dB, and without it 52.06 dB. The clamp's
+   impedance, not xcq, sets VQ at 200 kHz.
+2. The source's gate capacitor xcpb four times larger: 52.03 dB; without it 52.20 dB. A 0.15 pF
+   capacitor from xmst's gate to VDDA: 52.16 dB.
+3. Kept: the source and its diode at half the size with the same w/l (xmps 120u/2.5u, xmpd 10u/2.5u,
+   xmr 20u/2.5u), which halves the drain and overlap capacitance from VDDA into VQ: 53.90 dB at
+   10 MHz (tt), 53.46 dB at 141 kHz (ss_cold) and 53.42 dB at 10 MHz (ff_hot); VREF at 200 kHz
+   -54.6 dB at tt against -52.1 dB. The 1 kHz figure fell from 87.1 to 85.6 dB at tt (80.7 dB at
+   ss_cold; 84.5 dB at tt after VQ's clamp became 1u/20u), since the shorter source has the lower
+   output resistance.
+
+## The kill at twice the sense leg
+
+The wake bench's run at ff, 3.6 V, -40 C (row vref_ff_cold) printed a kill margin of 3.18 with the
+kill as one copy of the sense leg, below the 4 that the start-up rows hold elsewhere: the pull-up
+is strongest there. The kill is now two copies (xmkl 4u/2u in two fingers over two npn units). Runs
+(`signoff sim ... --schematic`): kill margin 6.35 at that crossing and 41.2 at ff_hot (wake), 39.8,
+38.3 and 41.2 at tt, ss_cold and ff_hot (psrr). In scratch dip runs at 0.9 V the injector now lets
+go at 30 % (tt), 15 % (ss_cold) and 32 % (ff_hot) of the leg current, and X rests at 0.54, 0.66 and
+0.43 V. The dip row reads 9.40 and 11.04 us at tt, 13.28 and 12.65 us at ss_cold and 9.01 and
+8.40 us at ff_hot (0.9 and 1.2 V), against 8.74 to 11.96 us with one copy. The least PSRR at
+ss_cold read 53.06 dB at 126 kHz (53.46 dB with one copy), 53.90 dB at tt and 53.42 dB at ff_hot.
