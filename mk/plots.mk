@@ -38,5 +38,5 @@ plots:
 MODEL_RUN = build/model/runs/$(1)/spec/model/$(1)
 plot-model:
 	$(PYTHON) scripts/plot_model.py $(foreach corner,$(PLOT_CORNERS),$(corner)=$(call MODEL_RUN,$(corner))) \
-		--sweeps build/sweeps -o doc/plots/vref_temp.png
+		--sweeps build/sweeps -o doc/plots/vref_temp.png --wake-output doc/plots/model_wake.png
 .PHONY: plot-model

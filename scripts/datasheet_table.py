@@ -110,6 +110,8 @@ def core_in_deck(path):
 
 def source(row, netlists, config_name, has_core=True):
     figure = row["figure"]
+    if figure.startswith("model.params_"):
+        return "committed model parameters against schematic, core extracted"
     if figure.startswith("model."):
         return "model against schematic, core extracted"
     if figure.startswith("seq_bench."):

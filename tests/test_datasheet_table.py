@@ -29,6 +29,12 @@ name = "model_vref"
 figure = "model.vref_err_mv"
 max = 3
 unit = "mV"
+
+[[spec]]
+name = "model_params_current"
+figure = "model.params_vref_err_mv"
+max = 3
+unit = "mV"
 """
 
 VALUES = """row,where,value,unit,netlist
@@ -61,6 +67,7 @@ def test_table_rows_corners_and_sources(tmp_path):
     assert lines["pm"][5] == "86.6 to 104.4"
     assert lines["model_vref"][6] == "model against schematic, core extracted"
     assert lines["model_vref"][3] == ""
+    assert lines["model_params_current"][6] == "committed model parameters against schematic, core extracted"
 
 
 def test_layout_rows(tmp_path):

@@ -28,14 +28,16 @@ of 1 + 7/40 from rppd units lifts VBG to VREF.
 
 The core and its start-up run from VQ, a quiet supply made by nr_prereg: a pMOS current source from
 VDDA, biased by a copy of the core's leg current, feeds six leg currents into a clamp of a pMOS, an
-nMOS and an npn diode, which holds VQ near NG plus the mirror's gate-source voltage. VDDA's ripple
+nMOS and an npn diode, which holds VQ near NG plus the mirror's gate-source voltage. A start device
+charges VQ from zero and lets go once a copy of the bias outruns a fixed pull-down on its gate. VDDA's ripple
 reaches the core only through the source's output resistance; with the core on VDDA, the pair's
 unequal drain voltages let VREF move 2.6 mV per volt of VDDA (doc/design-notes.md).
 
 The start-up injects into NG through a follower whose gate X is pulled up by a weak pMOS. Its sense
 leg copies a tenth of a core leg through a cascode, an nMOS diode and a bipolar unit, and a kill leg
-eight times wider pulls X down to about one VBE once the legs conduct, so no device sits in
-saturation and the injectors carry no current after start. The pull-up's gate is NG: strong while
+twice as wide pulls X down once the legs conduct, so no device sits in saturation and the injectors
+carry no current after start. The kill lets go of the injectors at 15 to 32 % of the leg current, so
+after a supply dip the core does not crawl back from a trickle (doc/design-notes.md). The pull-up's gate is NG: strong while
 the core is off, weak once it runs. KICK adds a second injector whose gate follows X only while KICK
 is high. Each injector draws from its own long pMOS of a few uA, so the core's current does not
 overshoot when EN rises with the supply already up.
@@ -105,36 +107,46 @@ and the kit's own npn13G2 cell from sg13g2_pr.gds. `make layout` writes build/gd
 mirror's fingers are placed ABCD DCBA between dummies, with the cascodes above them. The nMOS pair is
 a cross-quad of two rows with dummies at the row ends. The 320 npn13G2 units of Q1, Q2 and Q3 are
 tiled with point symmetry inside a ring of dummy units, and the eight units of the cascode bias have
-a row of their own inside that ring. The 16 rppd units of R are spread through the 127 of L R, with
-dummy units all round. Each block has its own tap ring, and the blocks are joined by Metal3 trunks
-between two columns.
+a row of their own inside that ring; every unit's p+ ring carries a contact to its row's VSSA
+emitter stripe, so each collector lies within a few um of a contacted substrate tie. R's 16 rppd
+units sit in eight adjacent pairs spread through the 127 of L R, with dummy units all round; every
+link between units is a 2 x 2 cut via and 1 um Metal2, so R and L R carry alike link resistance
+(11.7 and 11.0 Ohm a unit, Magic's rc extraction). The loop's feeds A, B, C, D and VBG run on 4 um
+metal with via arrays and via stacks at the strings' ends, and A is drawn as a matched copy of B and
+C, since the pair sees VBE1 - VBE2 = I (R + R_B + R_C - R_A) (scripts/pex_feeds.py: 0.0 Ohm of
+difference at typical values, 0.3 Ohm at the kit's high-end values). Each block has its own tap
+ring, and the blocks are joined by Metal3 and Metal4 trunks.
 
 `signoff run signoff/nr_core.toml` checks the drawn core alone. It runs the kit's DRC deck, LVS
-against circuits/nr_core.sp, a capacitance extraction, and the row core_tempco on the extracted core
-with the schematic pre-regulator, level shifters, start-up and buffer (benches/core.sp). In the CI
-run of 2026-12-25 it ended in SIGNOFF PASS, and the planted fault tests/faults/layout_track_short.patch
-was caught by LVS. Figures, all from the extracted layout:
+against circuits/nr_core.sp, an extraction with wire resistance, and the row core_tempco on the
+extracted core with the schematic pre-regulator, level shifters, start-up and buffer
+(benches/core.sp). In the CI run named under Results it ended in SIGNOFF PASS, and the planted fault
+tests/faults/layout_track_short.patch was caught by LVS. Figures, all from the extracted layout:
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| VBG box TC, -40 to 85 C (row core_tempco; the specification's limit is 60) | 9.43 ppm/C | 14.68 ppm/C | 17.66 ppm/C |
-| VBG at 27 C | 1.0398 V | 1.0453 V | 1.0363 V |
-| Least leg current over the 21 points (IBUF leg) | 2.35 uA | 2.14 uA | 2.60 uA |
+CORE_TABLE
 
 `make rules` measures two of the kit's rules on the same GDS with the project's own script
-(scripts/layout_rules.py): every N+ area outside a well lies within 20 um of a substrate tie (LU.b,
-worst 19.6 um) and no wide line has a neighbour closer than its spacing rule (no violation on any
-metal), both from a run on 2026-12-25.
+(scripts/layout_rules.py): every N+ area outside a well lies within 20 um of a contacted substrate
+tie (LU.b; a p+ ring without a contact does not count; worst 19.6 um) and no wide line has a
+neighbour closer than its spacing rule (no violation on any metal).
 
-Both configurations simulate the drawn core from the project's own netlist
-(build/extracted/nr_core_rbody.spice, `make pex`): Magic's extraction by signoff, with each rppd
-body's capacitance, which Magic leaves on a node tied off through 1e15 Ohm, given half to each end of
-its own resistor, the devices with every terminal on one net (dummies) left out, and the npn13G2
-units given the schematic's selft=0 (scripts/pex_rbody.py). Which resistor a body belongs to is read from Magic's .ext of the same flat
-layout. The tied-off bodies made the wake run about five times slower (doc/design-notes.md).
+Every configuration simulates the drawn core from the project's own netlist
+(build/extracted/nr_core_rbody.spice, `make pex`): signoff's extraction by Magic with wire resistance
+(`parasitics = "rc"`), then two steps of the project's. scripts/pex_feeds.py adds the resistance of
+the npn13G2 feeds A, C, D and E5, which Magic's extraction leaves as single nodes: layout/nr_core.py
+writes every wire piece, via and device terminal of those nets as it draws them
+(build/gds/nr_core.routes), and the script solves each route's resistor network with the kit's sheet
+and cut resistances (typed in from the kit's magic/ihp-sg13g2-extract.tech) and puts one resistor in
+each feed. scripts/pex_rbody.py leaves each rppd body's capacitance to the substrate to the kit's
+model, which already holds it, moves the body's couplings to other nets to its resistor's ends,
+drops the devices with every terminal on one net (dummies), and gives the npn13G2 units the
+schematic's selft=0. Magic's bodies, tied off through 1e15 Ohm, made the wake run about five times
+slower (doc/design-notes.md). The rc netlist costs about 9 % more CPU than the capacitance-only one
+on the wake bench at tt (427 against 393 s, design notes). `make pex-max` writes two netlists at the
+kit's high-end resistance for a run outside CI; the core bench on them stays within 3.3 ppm/C of
+the typical figure at every corner (design notes).
 
-The core measures 248.9 by 234.3 um (nr_core.area_um2 = 58312) and carries 2.31 pF of extracted
-wiring capacitance. `doc/nr_core_layout.png` shows the drawn core (`make layout-plot`).
+CORE_AREA
 
 ## Noise
 
@@ -195,25 +207,38 @@ model/needref.va is the macro's Verilog-A model, compiled by OpenVAF (`make mode
 VSSA, EN and VREF:
 
 ```
-VREF   = x^n_wake (VS(T) + VSUP)
+VREF   = max(x, 0)^n_wake (VS(T) + VSUP)
 VS(T)  = v0 + a1 (T - T0) - a2 (T ln(T/T0) - (T - T0))                 T in kelvin, T0 = 27 C
 VSUP   = k0 H(s) (VDDA - vdd0),   H(s) = (1 + s/wz)/(1 + s/wp3) (1 + s/(qz wz2) + s^2/wz2^2)/(1 + s/(qp wp2) + s^2/wp2^2)
-tau_wake dx/dt = en - x,   en = 1 while EN is above 0.6 V
+EN high (en = 1):  tau_wake dx/dt = 1 - x
+EN low  (en = 0):  tau_pd dx/dt = -pd_depth m - x
+tau_recover dm/dt = -m + en max(x - m, 0) tau_recover/tau_pd
 ```
 
 It is continuous in time: OpenVAF compiles cross, timer, transition, idtmod and absdelay wrongly, so
 the wake-up is one state with a fitted shape, x^n_wake, which stays near zero while the start-up
-works and then rises fast, as the transistors do. The model bench (`model`, a command bench,
-scripts/model_bench.py) runs nr_analog with the extracted core at one corner: VREF every 5 C from -40
-to 85 C, at 3.0 and 3.6 V, an ac run from VDDA, and a wake-up; model/fit.py fits the parameters
-(VS(T) through -40, 25 and 85 C, H(s) by least squares on the complex response, tau_wake keeping the
-0.5 % settling time and n_wake fitted to the waveform); then the compiled model runs beside the
-transistors and the bench prints its errors. CI runs it at tt (row model_vref, at most 3 mV).
-`make model-params` runs it at the three corners and commits each corner's parameters in
-model/params/, which seq_bench reads; project row model_params_current fails when the committed
-tt file's settling time is more than 5 % from CI's fit. `make sweeps` runs the model from -40 to
-125 C and from 1 Hz to 100 MHz; doc/datasheet.md records those sweeps and marks what lies past the
-transistor runs the fit was made on.
+works and then rises fast, as the transistors do. A restart soon after a power-down is slower than a
+start from a cold supply: m holds the highest x of the last run and decays with tau_recover, and
+EN low drives x to -pd_depth m, from which the restart settles tau_wake ln(1 + pd_depth m) later.
+
+The model bench (`model`, a command bench, scripts/model_bench.py) runs nr_analog with the extracted
+core at one corner: VREF every 5 C from -40 to 85 C, at 3.0 and 3.6 V, an ac run from VDDA, a
+wake-up, and two EN pulses (EN low for 0.5 and 2 us after a wake-up, benches/model_pulse.sp).
+model/fit.py fits the parameters (VS(T) through -40, 25 and 85 C, H(s) by least squares on the
+complex response, tau_wake keeping the 0.5 % settling time and n_wake fitted to the waveform,
+pd_depth and tau_recover keeping both pulses' settling times); then the compiled model runs beside
+the transistors and the bench prints its errors: row model_vref (at most 3 mV, the specification's)
+and row model_pulse (the settling time after the pulses within one 250 ns clock cycle). It also runs
+the compiled model with the committed model/params/tt.txt, which seq_bench and the sweeps use,
+against the same transistor runs: rows model_params_current (VREF every 5 C within 3 mV),
+model_params_tc (box TC within 2 ppm/C), model_params_psrr (PSRR at 1 kHz within 1 dB),
+model_params_wake and model_params_pulse (settling times within one clock cycle) fail on a stale
+file; the planted fault buffer_gain_unit (one more rppd unit in the buffer's gain) is caught by
+model_params_current. These rows run at tt, as the specification's model row does: the bench takes
+about 3 min of CPU a corner. `make model-params` runs it at the three corners and writes each
+corner's file. `make sweeps` runs the model from -40 to 125 C and from 1 Hz to 100 MHz;
+doc/datasheet.md records those sweeps and marks what lies past the transistor runs the fit was made
+on.
 
 ## Sequencer
 
@@ -221,22 +246,26 @@ rtl/nr_seq.sv has three command benches, each at one corner, since no corner of 
 bears on them:
 
 - seq_bench (benches/seq_bench.sv, Icarus, scripts/seq_sim.py): the RTL around the model's wake-up,
-  with each corner's tau_wake and n_wake read from model/params at run time. It counts READY later
-  than 20 us of running clock after EN, READY high before VREF is within 0.5 % or while EN is low,
-  KICK or BOOST wrong for its 16 cycles, and any unknown output, over a normal wake, EN pulses
+  with each corner's tau_wake, n_wake, pd_depth and tau_recover read from model/params at run time.
+  It holds the counts itself (BOOST for 16 cycles, READY from the 48th) and counts READY one cycle
+  early or late, READY later than 20 us of running clock after EN, READY high before VREF is within
+  0.5 % or while EN is low, KICK or BOOST one cycle short or long, and any unknown output, over a normal wake, EN pulses
   shorter than the count, EN falling during the count and rising again, a clock stopped and
   restarted during the count, and 200 fixed-seed random EN pulses. While CLK is stopped the outputs
   hold and only EN low clears them.
 - seq_reset (benches/seq_reset.sv): EN held low from power-up with the clock running, stopped low,
   stopped high and undriven; it counts every unknown or floating output, sampled every 10 ns to
   20 us, on the RTL and on the gate netlist with the kit's cell models.
-- seq_flow (flow/run.sh, `make flow`): the kit's stock OpenROAD-flow-scripts, platform ihp-sg13g2,
+- seq_flow (flow/run.sh, `make flow`): the kit's stock OpenROAD-flow-scripts with no overrides of its
+  scripts (flow/config.mk sets only the design, the kit's Liberty, the areas and a few of the flow's
+  variables), platform ihp-sg13g2,
   CORNERS = slow fast with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 %
   derate on cells and nets, CLK at 4 MHz, outputs within a fifth of the period, and EN's release, the
   asynchronous reset, bounded to 25 ns at every register (flow/nr_seq.sdc). The die is 95 by 95 um,
   the smallest core that takes the platform's power grid being 60 um. The script times the routed
   layout at each corner alone with the flow's extracted parasitics and counts the router's DRC
-  markers, antenna violations and unrouted nets (scripts/flow_figures.py).
+  markers, antenna violations and unrouted nets, and reads the die, core and placed cells' area from
+  the routed database, 6_final.odb (flow/checks.tcl, scripts/flow_figures.py).
 
 ## Ports
 
