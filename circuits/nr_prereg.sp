@@ -29,10 +29,11 @@ xcq VQ VSSA cap_cmim w=26u l=26u
 * a weak always-on charge left VQ on the clamp at 1 uA, 2.0 V at tt, below what the
 * start-up's injector needs, and the core stayed off
 xmst VQ G VDDA VDDA sg13_hv_pmos w=1u l=2u
-* copy of the bias at twice its current lifts G against the 1.5 uA pull-down once the source carries
-* 42 to 68 % of its final current; at four times xmst let go at 21 to 34 %, and VQ then sagged by up
-* to 0.8 V after a supply dip
-xmr G PB VDDA VDDA sg13_hv_pmos w=20u l=2.5u ng=1
+* copy of the bias at four times its current lifts G against the pull-down once the source carries
+* 21 to 34 % of its final current. at twice (42 to 68 %, less sag of VQ after a supply dip) the
+* pull-down won at ff and fs, 3.6 V, -40 c: xmst stayed on with 14 uA, VQ at 2.95 V and VREF
+* 1.6 mV high (tempco run at ff_hot, -40 c point)
+xmr G PB VDDA VDDA sg13_hv_pmos w=40u l=2.5u ng=1
 * the long pull-down stays on and a short switch enables it: switched off at G, its channel charge
 * took G to -0.22 V when EN fell at ff_hot, and switched off below a short switch, GL to -0.83 V
 xmpls G EN_HV GL VSSA sg13_hv_nmos w=0.5u l=0.5u

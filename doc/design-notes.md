@@ -702,3 +702,20 @@ go at 30 % (tt), 15 % (ss_cold) and 32 % (ff_hot) of the leg current, and X rest
 0.43 V. The dip row reads 9.40 and 11.04 us at tt, 13.28 and 12.65 us at ss_cold and 9.01 and
 8.40 us at ff_hot (0.9 and 1.2 V), against 8.74 to 11.96 us with one copy. The least PSRR at
 ss_cold read 53.06 dB at 126 kHz (53.46 dB with one copy), 53.90 dB at tt and 53.42 dB at ff_hot.
+
+## The pre-regulator's start device on at ff, 3.6 V, -40 C
+
+With the bias copy on the start gate at twice the bias (above), the model bench's refit at ff_hot
+read a box TC of 32.0 ppm/C and the model 1.51 mV off the transistors: VREF stood 1.6 mV high at -40
+and -33.3 C. A copy of the tempco deck that printed the start-up's and pre-regulator's currents at
+each point showed xmst carrying 14.3 uA at -40 C and 8.1 uA at -33.3 C (VQ 2.95 and 2.79 V against
+2.49 V above -27 C): at ff, 3.6 V and -40 C the fixed pull-down on G outran twice the bias, so the
+start device never let go. The same deck at fs, 3.6 V, -40 C left xmst on with 5.4 uA. At three
+times the bias xmst was off at ff, but the fs and sf decks failed their operating point at -40 C;
+at four times (the ratio before) it was off at ff, fs and sf, -40 to 85 C. Fix: back to four times
+(xmr 40u/2.5u). Runs: tempco at ff_hot 19.99 ppm/C (`signoff sim signoff/needref.toml tempco
+--corner ff_hot`), dip at ss_cold 14.23 us (0.9 V) and 13.72 us (1.2 V) with VQ's least value after
+the return 2.41 V (`... dip --corner ss_cold`), both with the drawn core's rc extraction. So the
+release point stays at 21 to 34 % of the source's final current: the start path's hand-over that
+waits for the whole demand (U7) is not reached, and VQ's sag after a dip is printed (vq_min_v) but
+held by no row.
