@@ -262,10 +262,13 @@ circuits and are listed with them. The figures of the fixes are from the runs th
      - The pre-regulator's start path let go while the source carried 3.5 to 9.4 uA of the core's
        10 uA: VQ fell from 2.70 to 2.19 V at ss_cold.
      - Medium
-     - The bias copy on the start gate halved (xmr at twice the bias): the start lets go at 42 to 68 %
-       of the source's final current, VQ's least value after a dip rose; a release that waits for the
-       whole demand at every corner was tried three ways and not kept (design notes).
-     - wake, ramp and dip print VQ's least value (vq_min_v); no row holds it
+     - Not reached. A release that waits for the whole demand at every corner was tried four ways
+       (design notes): a sense of the clamp's current, a slower start gate, a pull-down that tracks
+       the core's current (the dip at ss_cold then took 19.68 us), and the bias copy at twice the
+       bias, which kept the start device on at ff and fs, 3.6 V, -40 C. The copy stays at four times
+       the bias (release at 21 to 34 % of the source's final current).
+     - wake, ramp and dip print VQ's least value after it first comes up (vq_min_v); no row holds
+       it; the dip row holds the recovery that the sag delays
    * - U8
      - Power-down left PG and PC at -0.46 to -0.64 V and E5, A, EB and the clamp gate M1 floating.
      - Medium
