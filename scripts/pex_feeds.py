@@ -37,6 +37,8 @@ import numpy as np
 import scipy.sparse
 import scipy.sparse.linalg
 
+from pex_rbody import subckt_span
+
 SHEET_MOHM = {
     "typ": {"m1": 110, "m2": 88, "m3": 88, "m4": 88, "m5": 88},
     "max": {"m1": 135, "m2": 103, "m3": 103, "m4": 103, "m5": 103},
@@ -165,14 +167,7 @@ def feed_resistance(edges, ends, net="net"):
 def add_feeds(text, cell, values, corner):
     """The netlist with each net's npn13G2 terminals behind its feed resistor."""
     lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines)
-              if re.match(rf"^\.subckt\s+{re.escape(cell)}\s", line, re.IGNORECASE)]
-    if len(starts) != 1:
-        raise FeedError(f"{len(starts)} .subckt lines for {cell}; one expected")
-    start = starts[0]
-    end = next((i for i in range(start + 1, len(lines)) if re.match(r"^\.ends\b", lines[i], re.IGNORECASE)), None)
-    if end is None:
-        raise FeedError(f"no .ends after .subckt {cell}")
+    start, end = subckt_span(lines, cell, FeedError)
     wanted = {net.lower(): net for net in values}
     found = {net: {"npn": set(), "other": set(), "wire": 0} for net in values}
     body = []

@@ -164,19 +164,24 @@ def set_params(fields, wanted):
     return " ".join(kept + [f"{name}={value}" for name, value in wanted.items()])
 
 
-def split_bodies(text, cell, ext_bodies, settings=None):
-    """Return the rewritten netlist and a summary dict."""
-    lines = text.splitlines()
+def subckt_span(lines, cell, error):
+    """Line indices of cell's one .subckt line and of the .ends after it; error is raised otherwise."""
     starts = [i for i, line in enumerate(lines)
               if re.match(rf"^\.subckt\s+{re.escape(cell)}\s", line, re.IGNORECASE)]
     if len(starts) != 1:
-        raise RBodyError(f"{len(starts)} .subckt lines for {cell}; one expected")
+        raise error(f"{len(starts)} .subckt lines for {cell}; one expected")
     start = starts[0]
-    ends = [i for i in range(start + 1, len(lines))
-            if re.match(rf"^\.ends\b", lines[i], re.IGNORECASE)]
-    if not ends:
-        raise RBodyError(f"no .ends after .subckt {cell}")
-    end = ends[0]
+    end = next((i for i in range(start + 1, len(lines))
+                if re.match(r"^\.ends\b", lines[i], re.IGNORECASE)), None)
+    if end is None:
+        raise error(f"no .ends after .subckt {cell}")
+    return start, end
+
+
+def split_bodies(text, cell, ext_bodies, settings=None):
+    """Return the rewritten netlist and a summary dict."""
+    lines = text.splitlines()
+    start, end = subckt_span(lines, cell, RBodyError)
     body = lines[start + 1:end]
     if any(line.startswith("+") for line in body):
         raise RBodyError("continuation lines are not read by this script")

@@ -65,22 +65,14 @@ def test_netlist_gets_the_feed(tmp_path):
     assert "Rw0 b b__x1 2.5" in text
 
 
-def test_max_corner_scales_magic_wires(tmp_path):
-    code, out = run(tmp_path, "--corner", "max")
+# max scales Magic's wires by the cuts' ratio of high-end to typical, max_metal by the metals'
+@pytest.mark.parametrize("corner, wire_ohm", [("max", 2.5 * 20000 / 9000), ("max_metal", 2.5 * 135 / 110)])
+def test_high_end_corners_scale_magic_wires(tmp_path, corner, wire_ohm):
+    code, out = run(tmp_path, "--corner", corner)
     assert code == 0
     text = out.read_text()
     wire = next(line for line in text.splitlines() if line.startswith("Rw0 "))
-    assert float(wire.split()[3]) == pytest.approx(2.5 * 20000 / 9000, rel=1e-5)
-    feed = next(line for line in text.splitlines() if line.startswith("Rfeed_a "))
-    assert float(feed.split()[3]) == pytest.approx(A_MAX, rel=1e-5)
-
-
-def test_max_metal_corner_scales_magic_wires_by_the_metals_ratio(tmp_path):
-    code, out = run(tmp_path, "--corner", "max_metal")
-    assert code == 0
-    text = out.read_text()
-    wire = next(line for line in text.splitlines() if line.startswith("Rw0 "))
-    assert float(wire.split()[3]) == pytest.approx(2.5 * 135 / 110, rel=1e-5)
+    assert float(wire.split()[3]) == pytest.approx(wire_ohm, rel=1e-5)
     feed = next(line for line in text.splitlines() if line.startswith("Rfeed_a "))
     assert float(feed.split()[3]) == pytest.approx(A_MAX, rel=1e-5)
 
