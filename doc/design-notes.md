@@ -719,3 +719,16 @@ the return 2.41 V (`... dip --corner ss_cold`), both with the drawn core's rc ex
 release point stays at 21 to 34 % of the source's final current: the start path's hand-over that
 waits for the whole demand (U7) is not reached, and VQ's sag after a dip is printed (vq_min_v) but
 held by no row.
+
+## The wake-up model after the start-up's new kill
+
+`make model-params` on the present circuits (2026-12-26, drawn core with its rc extraction): the
+transistors now restart after a short power-down a little faster than from a cold supply (tt: 7.64 us
+from cold, 7.48 to 7.66 us after EN low for 0.5 and 2 us; ss_cold: 8.78 us, 8.47 to 8.78 us; ff_hot:
+8.20 us, 7.93 to 8.22 us), where before the kill's change they restarted up to 0.7 us slower. The
+model's power-down drives its state to zero or below, so it cannot restart faster than from cold:
+the fit leaves pd_depth near zero (0.034, 0.0048, 0.013) with tau_recover at its 1 ms bound, and the
+model settles up to 0.18 us (tt), 0.31 us (ss_cold) and 0.29 us (ff_hot) after the transistors on the
+pulse runs. That error is on the safe side for seq_bench (the model gives READY less margin than the
+circuit has). Row model_pulse, judged at tt, reads at most 0.18 us against its 0.25 us; at ss_cold and
+ff_hot the same figure is over 0.25 us and is printed only by `make model-params`.
