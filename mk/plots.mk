@@ -15,8 +15,11 @@ run_folder = build/$(1)/$(2)_$(3)/spec/$(2)/$(3)
 
 build/plots/%.log: $(PLOT_INPUTS)
 	run=$*; bench=$${run%%_*}; corner=$${run#*_}; mkdir -p build/plots; \
-	$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner -j 1 --out build/plots/$$run > $@.part 2>&1 \
-		|| { cat $@.part; exit 1; }
+	-$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner -j 1 --out build/plots/$$run > $@.part 2>&1
+	# signoff's exit status also counts rows that are pending (psrr_min): the run must have printed
+	# its figures; the plots read the run folder
+	run=$*; bench=$${run%%_*}; corner=$${run#*_}; \
+	grep -q "^$$bench $$corner: " $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 
 .PHONY: plot-runs plot-runs-all plots

@@ -1,24 +1,28 @@
 # NeedRef datasheet
 
-NeedRef is a power-gated bandgap voltage reference hard macro on IHP SG13G2 for the column ADCs of an
-image sensor. From a 3.0 to 3.6 V analog supply it drives about 1.22 V into the ADCs' 10 pF
+NeedRef is a power-gated bandgap voltage reference hard macro on IHP SG13G2 for the column ADCs of
+an image sensor. From a 3.0 to 3.6 V analog supply it drives about 1.22 V into the ADCs' 10 pF
 reference load, untrimmed, over -40 to 85 C, and keeps the readout logic's supply noise out of VREF.
 A pin, EN, powers it down to a few nA and wakes it to a known state; a small sequencer on the 1.2 V
-logic supply kicks the start-up, boosts the buffer while VREF settles, and raises READY a fixed count
-of clock cycles later.
+logic supply kicks the start-up, boosts the buffer while VREF settles, and raises READY a fixed
+count of clock cycles later.
 
 Every figure below names the run that made it and its source:
 
-- **schematic, core extracted**: ngspice on the whole macro, with the drawn core's extracted netlist
-  (capacitance only) and every other block as its schematic with estimated wire loads. signoff's
-  own reports label these runs "schematic", after the blocks that are not drawn.
-- **extracted core, other blocks schematic**: the same, from the drawn core's own configuration
-  (signoff/nr_core.toml).
+- **schematic, core extracted**: ngspice on the whole macro (or on nr_analog, its analog part) with
+  the drawn core's extracted netlist and every other block as its schematic with estimated wire
+  loads. The core's netlist is build/extracted/nr_core_rbody.spice (`make pex`): signoff's Magic
+  extraction with wire resistance (parasitics "rc"), plus the resistance of the npn13G2 feeds A, C,
+  D and E5, which Magic leaves as single nodes, from scripts/pex_feeds.py. signoff's own reports
+  label these runs "schematic", after the blocks that are not drawn.
+- **extracted core, other blocks schematic**: the same netlist, from the drawn core's own
+  configuration (signoff/nr_core.toml).
 - **model**: the Verilog-A model (model/needref.va) with the parameters fitted at that corner.
 - **RTL**, **gate netlist**, **routed layout**: the sequencer in Icarus, and through the kit's stock
   OpenROAD flow.
 
-No figure here is measured on silicon.
+No figure here is measured on silicon. Runs dated 2026-12-26 were made for this datasheet from the
+present circuits; a figure from an earlier run says so.
 
 ## Block diagram
 
@@ -64,8 +68,9 @@ gain of 1 + 7/40; nr_ls are three level shifters from VDDD to VDDA; nr_seq is th
 | Corners signed off | tt (27 C, 3.3 V, VDDD 1.2 V), ss_cold (ss, -40 C, 3.0 V, VDDD 1.08 V), ff_hot (ff, 85 C, 3.6 V, VDDD 1.32 V); passives typical at tt, wcs at ss, bcs at ff |
 
 Six further crossings of these ranges (ss and ff at both temperatures and both supplies, and the
-passives against the MOS corner), and sf and fs for the level shifters, were run once outside CI by
-`make crossings`; doc/crossings.md records them.
+passives against the MOS corner), and sf and fs for the level shifters, are run outside CI by
+`make crossings`; doc/crossings.md records them with the run that made them. They were not rerun
+for this datasheet.
 
 ## EN and READY
 
@@ -73,15 +78,29 @@ passives against the MOS corner), and sf and fs for the level shifters, were run
   has reached 90 % of its value (row seq_por checks this on the gate netlist at transistor level).
   EN low is the sequencer's only reset.
 - After EN rises, the sequencer synchronizes it in two flops, then holds KICK and BOOST high for 16
-  clock cycles (4 us) and raises READY at 48 cycles: 12.35 us after EN at 4 MHz.
+  clock cycles (4 us) and raises READY at 48 cycles: 12.35 us after EN at 4 MHz (wake bench at
+  tt, 2026-12-26, schematic, core extracted).
 - READY counts clock cycles and does not watch VDDA. With VDDA in range before EN rises, VREF is
-  within 0.5 % of its final value before READY rises, by 4.2 us or more at every corner (row
-  ready_order). If VDDA dips or ramps while EN is high, READY stays high although VREF is not valid:
-  drop EN for such events.
+  within 0.5 % of its final value before READY rises: 4.71 us before it in the same run, and
+  row ready_order in the table below holds it at every corner. If VDDA dips or ramps while EN is
+  high, READY stays high although VREF is not valid: drop EN for such events. Row dip_recovery
+  holds VREF's return within 0.5 % to 20 us after VDDA recrosses 3.0 V from a dip to 0.9 or 1.2 V
+  for 20 us with EN high (benches/dip.sp; not rerun for this datasheet, figures in the table below).
+- A restart soon after a power-down settles about as fast as a wake-up from a cold supply: with EN
+  low for 0.5 or 2 us, VREF settled 7.48 to 7.66 us after EN returned at tt (7.64 us from cold),
+  8.47 to 8.78 us at ss_cold (8.78 us) and 7.93 to 8.22 us at ff_hot (8.20 us). These are the model
+  bench's EN-pulse runs of 2026-12-26 (nr_analog, core extracted, KICK and BOOST driven as the
+  sequencer drives them, `make model-params`).
 - While CLK is stopped the sequencer holds its outputs; READY's count resumes with the clock. EN low
   clears every output at once, with or without a clock.
 - If VDDD is lost while EN is high, the level shifters pull EN_HV, KICK_HV and BOOST_HV low within
-  1 us of VDDD reaching 0 V, and the macro returns to its power-down current.
+  1 us of VDDD reaching 0 V, and the macro returns to its power-down current (rows ls_vddd_loss,
+  ls_vddd_loss_time and ls_vddd_loss_current).
+- EN falling clamps the inner nodes of the core, the pre-regulator and the start-up, and VREF.
+  benches/pd.sp wakes the macro, powers it down again and prints each clamped node's least value
+  after the fall (row pd_clamp_low, at least -0.1 V) and its largest distance from its clamp's rail
+  10 to 15 us after the fall (row pd_clamp_float, at most 10 mV). The buffer's inner nodes are not
+  in that list. These rows were not rerun for this datasheet; their figures are in the table below.
 
 ## Electrical characteristics
 
@@ -127,13 +146,17 @@ Figures from the CI run of 2026-12-25 on a clean clone of commit 514add8 (`.ci/r
 | core_tempco | box-method temperature coefficient of VBG, -40 to 85 C, the extracted core with its start-up, loaded by the buffer's input | at most 60 ppm/C | 9.4269 | 14.68 | 17.664 | extracted core, other blocks schematic |
 
 Rows whose limit says "(stretch)" are printed and gate nothing. A row with several values at one
-corner (normal and boost bias, ramp times, VDDD falls, mismatch samples, the two false states, -40
-and 85 C) shows the least and the greatest. A blank cell is a corner at which the specification does
-not ask for that row. "schematic (no core in the bench)" marks benches of the level shifters and the
-sequencer alone. Rows model_vref and model_params_current come from the model bench at tt; the rows
-from ls_flip on are the project's own, from the design reviews (doc/design_review.rst). core_tempco
-is the drawn core's own configuration, signoff/nr_core.toml, whose DRC, LVS and layout fault also
-passed in that run.
+corner (normal and boost bias, ramp times, dip depths, VDDD falls, mismatch samples, the two false
+states, the two EN-pulse runs, -40 and 85 C) shows the least and the greatest. A blank cell is a
+corner at which the specification, or the project's configuration, does not ask for that row.
+"schematic (no core in the bench)" marks benches of the level shifters and the sequencer alone. The
+model bench's rows (model_vref, model_params_current, model_params_tc, model_params_psrr,
+model_params_wake, model_params_pulse and model_pulse) are judged at tt. The rows from ls_flip on
+are the project's own, from the design reviews (doc/design_review.rst); psrr_min (60 dB from 1 Hz
+to 10 MHz) is among them and is not met (see Supply rejection). The noise configuration,
+signoff/needref_noise.toml, adds rows of its own (noise_vref_op and the single-device checks
+noise_rppd_core, noise_rppd_divider, noise_nmos_switch and noise_pmos_switch). core_tempco is the
+drawn core's own configuration, signoff/nr_core.toml, which also runs its DRC, LVS and layout fault.
 
 ## The model
 
@@ -141,123 +164,203 @@ model/needref.va, compiled by OpenVAF (`make model`), has four pins, VDDA, VSSA,
 equations:
 
 ```
-VREF   = x^n_wake * ( VS(T) + VSUP )
+VREF   = max(x, 0)^n_wake * ( VS(T) + VSUP )
 VS(T)  = v0 + a1 (T - T0) - a2 (T ln(T/T0) - (T - T0))              T in kelvin, T0 = 27 C
 VSUP   = k0 H(s) (VDDA - vdd0)
 H(s)   = (1 + s/wz) / (1 + s/wp3) * (1 + s/(qz wz2) + s^2/wz2^2) / (1 + s/(qp wp2) + s^2/wp2^2)
-tau_wake dx/dt = en - x        en = 1 while EN is above 0.6 V, else 0
-I(VDDA) = x idda
+EN high (en = 1):  tau_wake dx/dt = 1 - x
+EN low  (en = 0):  tau_pd dx/dt = -pd_depth m - x                    tau_pd = 20 ns, not fitted
+tau_recover dm/dt = -m + en max(x - m, 0) tau_recover / tau_pd
+I(VDDA) = max(x, 0) idda                                            en = 1 while EN is above 0.6 V
 ```
 
-Each corner's parameters are fitted by model/fit.py from block runs of the whole analog part
-(nr_analog, core extracted) at that corner, made by the model bench (scripts/model_bench.py): VREF
-at every 5 C from -40 to 85 C, VREF at 3.0 and 3.6 V, an ac run from VDDA to VREF from 1 Hz to
-10 MHz, and a wake-up with KICK and BOOST as the sequencer drives them. VS(T) goes through the
-points at -40, 25 and 85 C; k0 H(s) is a least-squares fit to the complex ac response; tau_wake
-keeps the transistors' 0.5 % settling time and n_wake fits the waveform after EN. The committed
-files model/params/CORNER.txt come from `make model-params` of 2026-12-25 (runs in
-build/model/runs/CORNER).
+x is the wake state. m holds the highest x of the last run and decays with tau_recover; EN low
+drives x to -pd_depth m, from which a restart settles tau_wake ln(1 + pd_depth m) later than one
+from zero.
+
+Each corner's parameters are fitted by model/fit.py from block runs of nr_analog (schematic, core
+extracted) at that corner, made by the model bench (scripts/model_bench.py): VREF at every 5 C from
+-40 to 85 C, VREF at 3.0 and 3.6 V, an ac run from VDDA to VREF from 1 Hz to 10 MHz, a wake-up with
+KICK and BOOST as the sequencer drives them, and two EN pulses (EN low for 0.5 and 2 us after a
+wake-up, benches/model_pulse.sp). VS(T) goes through the points at -40, 25 and 85 C; k0 H(s) is a
+least-squares fit to the complex ac response; tau_wake keeps the transistors' 0.5 % settling time
+and n_wake fits the waveform after EN; pd_depth and tau_recover are fitted to both pulses' settling
+times, as far as the model's form allows (below). The files model/params/CORNER.txt come from
+`make model-params` of 2026-12-26 (`signoff sim signoff/needref.toml model --corner CORNER`, runs in
+build/model/runs/CORNER; each file equals its run's params.txt):
 
 | Parameter | What | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | vdd0 | supply of the fit | V | 3.3 | 3 | 3.6 |
 | t0 | reference temperature | C | 27 | 27 | 27 |
-| v0 | VREF at T0 | V | 1.221508 | 1.228021 | 1.21745 |
-| a1 | linear temperature term | V/K | -1.108e-05 | 1.17e-05 | -2.538e-05 |
-| a2 | curvature term | V/K | 0.0001538 | 0.0001517 | 0.0001561 |
-| k0 | supply gain at low frequency | V/V | 3.596e-05 | 6.544e-05 | 4.677e-05 |
-| fz | real zero | Hz | 1400 | 1862 | 1889 |
-| fp3 | real pole | Hz | 1.829e+06 | 1.325e+06 | 2.402e+06 |
-| fz2 | zero pair | Hz | 9.551e+05 | 8.525e+05 | 1.19e+06 |
-| qz | zero pair quality (bounded at 50) |  | 50 | 50 | 50 |
-| fp2 | pole pair | Hz | 1.871e+05 | 1.57e+05 | 2.163e+05 |
-| qp | pole pair quality |  | 0.734 | 0.6622 | 0.741 |
-| tau_wake | wake-up time constant | s | 6.458e-07 | 7.668e-07 | 8.776e-07 |
-| n_wake | wake-up shape exponent |  | 212.6 | 208.2 | 39.11 |
-| idda | active VDDA current | A | 4.398e-05 | 3.129e-05 | 5.792e-05 |
+| v0 | VREF at T0 | V | 1.221060 | 1.227611 | 1.216955 |
+| a1 | linear temperature term | V/K | -1.257e-05 | 1.035e-05 | -2.699e-05 |
+| a2 | curvature term | V/K | 0.0001536 | 0.0001514 | 0.0001556 |
+| k0 | supply gain at low frequency | V/V | 4.639e-05 | 8.591e-05 | 5.316e-05 |
+| fz | real zero | Hz | 1745 | 2232 | 2256 |
+| fp3 | real pole | Hz | 2.993e+06 | 2.444e+06 | 3.177e+06 |
+| fz2 | zero pair | Hz | 1.176e+06 | 1.023e+06 | 1.320e+06 |
+| qz | zero pair quality (bounded at 50) |  | 5.543 | 3.142 | 50 |
+| fp2 | pole pair | Hz | 1.797e+05 | 1.385e+05 | 2.136e+05 |
+| qp | pole pair quality |  | 0.5219 | 0.5241 | 0.5257 |
+| tau_wake | wake-up time constant | s | 8.045e-07 | 8.988e-07 | 9.607e-07 |
+| n_wake | wake-up shape exponent |  | 66.42 | 87.53 | 25.62 |
+| pd_depth | depth of the wake state after a power-down, per unit of m |  | 0.03374 | 0.004815 | 0.01344 |
+| tau_recover | decay of the held state m (bounded at 1 ms) | s | 0.001 | 0.001 | 0.001 |
+| idda | active VDDA current | A | 4.368e-05 | 3.107e-05 | 5.750e-05 |
 
-The model bench then runs the compiled model beside the transistors at the same corner. The table is
-from the `make model-params` runs of 2026-12-25; the CI run above printed the same figures at tt
-(row model_vref), and CI runs no other corner of the model bench:
+The model bench then runs the compiled model beside the transistors at the same corner. From the
+same `make model-params` runs of 2026-12-26 (build/model/runs/CORNER/sim.log; their model_params_*
+figures compared the files committed before this refit and are not quoted here):
 
 | Figure | What | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| model.vref_err_mv | VREF error, every 5 C from -40 to 85 C | mV | 0.01092 | 0.00994 | 0.01333 |
-| model.vdd_err_mv | VREF error at 3.0 and 3.6 V | mV | 0.001 | 0.017 | 0.004 |
-| model.vref_v | model VREF at the corner | V | 1.2215 | 1.2260 | 1.2151 |
-| model.tc_ppm | model box TC, -40 to 85 C | ppm/C | 10.29 | 14.03 | 18.94 |
-| model.psrr_1k_db | model PSRR at 1 kHz | dB | 87.09 | 82.58 | 85.53 |
-| model.psrr_1k_err_db | model less transistors, PSRR at 1 kHz | dB | 0.03479 | 0.03272 | -0.02007 |
-| model.psrr_err_1m_db | largest gain error, 1 Hz to 1 MHz | dB | 6.958 | 2.995 | 1.996 |
-| model.t_vref_us | model: EN to VREF within 0.5 % | us | 6.88 | 8.155 | 7.866 |
-| model.t_vref_err_us | model less transistors, same | us | -3.441e-05 | 9.18e-06 | -4.888e-05 |
-| model.wake_rms_mv | wake waveform error after EN, rms | mV | 23.16 | 32.14 | 30.59 |
-| model.ileg_min_ua | least leg current of the transistor points | uA | 2.348 | 2.141 | 2.599 |
+| model.vref_err_mv | VREF error, every 5 C from -40 to 85 C | mV | 0.01078 | 0.00929 | 0.01241 |
+| model.vdd_err_mv | VREF error at 3.0 and 3.6 V | mV | 0.002 | 0.024 | 0.001 |
+| model.vref_v | model VREF at the corner | V | 1.2211 | 1.2257 | 1.2146 |
+| model.tc_ppm | model box TC, -40 to 85 C | ppm/C | 11.07 | 13.23 | 20.06 |
+| model.psrr_1k_db | model PSRR at 1 kHz | dB | 85.44 | 80.53 | 84.71 |
+| model.psrr_1k_err_db | model less transistors, PSRR at 1 kHz | dB | 0.0374 | 0.0202 | 0.0276 |
+| model.psrr_err_1m_db | largest gain error, 1 Hz to 1 MHz | dB | 1.130 | 1.315 | 1.301 |
+| model.t_vref_us | model: EN to VREF within 0.5 % | us | 7.637 | 8.779 | 8.204 |
+| model.t_vref_err_us | model less transistors, same | us | -2.7e-05 | 1.5e-05 | -4.6e-05 |
+| model.wake_rms_mv | wake waveform error after EN, rms | mV | 28.67 | 27.83 | 42.76 |
+| model.pulse_t_vref_us | transistors: EN's return to VREF within 0.5 %, EN low 0.5 and 2 us | us | 7.484 to 7.663 | 8.470 to 8.783 | 7.926 to 8.216 |
+| model.pulse_err_us | model less transistors, same | us | -0.0001 to 0.179 | 0.000003 to 0.313 | -0.0001 to 0.290 |
+| model.ileg_min_ua | least leg current of the transistor points | uA | 2.333 | 2.129 | 2.581 |
 
 The model follows VREF over temperature and supply to some uV. Its supply path is within 0.04 dB of
-the transistors at 1 kHz and within 7 dB up to 1 MHz; the largest miss is at the notch near 1 MHz,
-whose depth the fit bounds (quality factor at most 50). The wake-up keeps the 0.5 % settling time and
-follows the waveform to 23 to 32 mV rms; the transistors' overshoot of about 2.5 mV near 10 us
-after EN (tt) is not in the model. The model has no dc load dependence, no power-down current, no mismatch and no noise.
+the transistors at 1 kHz and within 1.4 dB up to 1 MHz. The wake-up keeps the 0.5 % settling time
+and follows the waveform to 28 to 43 mV rms.
+
+On the present circuits the transistors restart after a short power-down a little faster than from a
+cold supply, or up to 0.03 us slower (table above). The model's power-down drives its state to zero
+or below, so it cannot restart faster than from cold: the fit leaves pd_depth near zero with
+tau_recover at its 1 ms bound, and the model settles up to 0.18 us (tt), 0.31 us (ss_cold) and
+0.29 us (ff_hot) after the transistors on the pulse runs. That error is on the safe side for
+seq_bench, whose READY then has less margin in the model than in the circuit. Row model_pulse is
+judged at tt, where these runs read 0.179 us against its limit of 0.25 us; at ss_cold and ff_hot the
+same figure is over 0.25 us, and only `make model-params` prints it there.
+
+The model has no dc load dependence, no power-down current, no mismatch and no noise.
 
 ![VREF against temperature](plots/vref_temp.png)
 
-`make plot-model`: VREF at each corner's supply from the model bench's runs of 2026-12-25, the
-transistors every 5 C beside the model, and the model's sweep past 85 C.
+`make plot-model` of 2026-12-26: VREF at each corner's supply from the `make model-params` runs of
+2026-12-26 (nr_analog, core extracted), the transistors every 5 C beside the model, and the model's
+sweep past 85 C from `make sweeps` of the same day.
+
+![Wake-up, transistors and model](plots/model_wake.png)
+
+The same `make plot-model`: the three wake-up runs at tt (from a cold supply, and after EN low for
+0.5 and 2 us) of the transistors (nr_analog, core extracted) and of the model. The transistors
+show a short step near 3 us after EN rises or returns, which the model's single state does not
+follow; only the settling time is fitted.
 
 ### Long sweeps on the model
 
 `make sweeps` runs the model with the committed parameters of each corner from -40 to 125 C and
-from 1 Hz to 100 MHz (scripts/model_sweeps.py); run of 2026-12-25:
+from 1 Hz to 100 MHz (scripts/model_sweeps.py); run of 2026-12-26, on the parameter files above,
+source model:
 
 | corner | VREF -40 to 85 C (V) | VREF -40 to 125 C (V) | box TC -40 to 125 C (ppm/C) | PSRR 1 Hz (dB) | PSRR 1 kHz (dB) | least PSRR to 100 MHz | least PSRR above 10 MHz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.22005 to 1.22162 | 1.21819 to 1.22162 | 17.1 | 88.9 | 87.1 | 49.4 at 1.82e+05 Hz | 54.9 |
-| ss_cold | 1.22601 to 1.22816 | 1.22601 to 1.22816 | 10.6 | 83.7 | 82.6 | 49.1 at 1.51e+05 Hz | 56.0 |
-| ff_hot | 1.21515 to 1.21804 | 1.21270 to 1.21804 | 26.6 | 86.6 | 85.5 | 48.3 at 2.09e+05 Hz | 54.1 |
+| tt | 1.21952 to 1.22121 | 1.21760 to 1.22121 | 17.9 | 86.7 | 85.4 | 52.3 at 1.74e+05 Hz | 54.6 |
+| ss_cold | 1.22569 to 1.22772 | 1.22569 to 1.22772 | 10.0 | 81.3 | 80.5 | 51.2 at 1.32e+05 Hz | 55.3 |
+| ff_hot | 1.21457 to 1.21762 | 1.21205 to 1.21762 | 27.8 | 85.5 | 84.7 | 51.8 at 2e+05 Hz | 54.2 |
 
 The fit was made on transistor runs from -40 to 85 C and from 1 Hz to 10 MHz: the figures above
 85 C and above 10 MHz are the model's extrapolation, not transistor results. Above about 2 MHz the
-transistors' gain from VDDA rises again (-53.9 dB at 10 MHz at tt in the model bench's ac run), which
-the model's fitted poles do not follow, so the model's PSRR there reads higher than the transistors'.
+transistors' gain from VDDA rises again (-53.95 dB at 10 MHz at tt in the model bench's ac run of
+2026-12-26), which the model's fitted poles do not follow, so the model's PSRR there reads higher
+than the transistors' (55.1 dB at 10 MHz at tt in the sweep).
 
 ## Supply rejection
 
 ![PSRR against frequency](plots/psrr.png)
 
-`make plot-runs plots`: the psrr bench at the three corners, 2026-12-25, schematic, core extracted.
-PSRR is at least 82.5 dB at 1 kHz at every corner (row psrr_1k), and least, 50.0 dB at tt, 49.6 dB
-at ss_cold and 49.6 dB at ff_hot, between 1 Hz and 10 MHz (psrr_min_db of the psrr bench in the same
-CI run), near the model's fitted pole pair (fp2, 157 to 216 kHz).
+The psrr bench at the three corners, 2026-12-26 (`signoff sim signoff/needref.toml psrr --corner
+CORNER -j 1`, as `make plot-runs` runs it; drawn by `make plots`), schematic, core extracted.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PSRR at 10 Hz | 86.68 dB | 81.33 dB | 85.50 dB |
+| PSRR at 1 kHz (row psrr_1k, stretch, at least 50 dB) | 85.40 dB | 80.51 dB | 84.68 dB |
+| PSRR at 100 kHz | 54.08 dB | 52.02 dB | 54.57 dB |
+| Least PSRR, 1 Hz to 10 MHz (row psrr_min, at least 60 dB) | 52.56 dB at 200 kHz | 51.49 dB at 141 kHz | 52.22 dB at 224 kHz |
+| Start-up kill margin at the operating point (row startup_margin_op) | 39.6 | 38.1 | 40.9 |
+| Core leg current at the operating point | 3.02 uA | 2.13 uA | 3.98 uA |
+
+The least rejection lies near the model's fitted pole pair (fp2, 139 to 214 kHz); the design notes
+place it on the pre-regulated supply VQ, through which VDDA reaches VBG. It is 7.4 to 8.5 dB short
+of the project's 60 dB goal (row psrr_min, on the pending list with its best figure);
+doc/design-notes.md records the attempts.
 
 ## Wake-up
 
 ![Wake-up waveform](plots/wake.png)
 
-`make plot-runs plots`: the wake bench at tt, 2026-12-25, schematic, core extracted, with the
-transistor-level sequencer.
+The wake bench at tt, 2026-12-26 (`signoff sim signoff/needref.toml wake --corner tt -j 1`, as `make
+plot-runs` runs it; drawn by `make plots`), schematic, core extracted, with the transistor-level
+sequencer. The bench raises the supplies by 0.2 us and EN at 1 us, with a 4 MHz clock:
+
+| Figure | tt, 27 C | tt, -40 C |
+|---|---|---|
+| VREF after wake-up | 1.2211 V | 1.2207 V |
+| Highest VREF after EN | 1.2211 V | 1.2227 V |
+| EN to VREF within 0.5 % | 7.64 us | 6.45 us |
+| EN to READY | 12.35 us | 12.35 us |
+| READY after VREF settles | 4.71 us | 5.90 us |
+| Active VDDA current | 43.68 uA | 34.67 uA |
+| Start-up kill margin after wake-up | 39.6 | 37.4 |
+| VQ at the end, and its least value after it first reaches 90 % | 2.477 V, 2.251 V | 2.612 V, 2.367 V |
+
+The -40 C run is the bench's second deck at the same corner (the one that row vref_ff_cold judges at
+ff_hot). At 27 C VREF stays near zero for about 2.9 us after EN, rises to 0.51 V 3.2 us after EN,
+falls back by 14 mV for about 0.15 us, and then settles. READY shows 0.14 V while the supplies come
+up in the first 0.2 us.
 
 ## Noise
 
-VREF's output noise is an estimate from ngspice's small-signal `.noise` analysis around the operating
-point of the active state (EN high, KICK and BOOST low, 10 pF load), run by `make noise` on
-2026-12-25, schematic, core extracted. ngspice has no periodic noise analysis, so the sequencer's
-clock is not part of it. The noise decks run with the Sparse solver, since ngspice aborts `.noise`
-under KLU.
+VREF's output noise is an estimate from ngspice's small-signal `.noise` analysis around the
+operating point of the active state (EN high, KICK and BOOST low, 10 pF load). ngspice has no
+periodic noise analysis, so the sequencer's clock is not part of it. The noise decks run with the
+Sparse solver, since ngspice aborts `.noise` under KLU. CI runs the same benches at the three
+corners through signoff/needref_noise.toml, whose rows bound the operating point's VREF and the
+single-device checks below; the specification sets no bound on the noise itself.
+
+Figures from the runs of `make noise` of 2026-12-26 (its targets build/noise/RUN.log, `signoff sim
+signoff/needref_noise.toml noise --corner CORNER -j 1`; summary by `python3 scripts/noise.py
+summary`, build/noise/summary.md; plot by `make plots`), whole macro, schematic, core extracted:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Density at 1 kHz | 673 nV/rtHz | 619 nV/rtHz | 749 nV/rtHz |
-| RMS, 0.1 to 10 Hz | 52.0 uV | 45.5 uV | 60.2 uV |
-| RMS, 0.1 Hz to 1 MHz | 176 uV | 155 uV | 199 uV |
+| Density at 1 kHz | 669 nV/rtHz | 613 nV/rtHz | 713 nV/rtHz |
+| RMS, 0.1 to 10 Hz | 51.6 uV | 45.0 uV | 57.4 uV |
+| RMS, 0.1 Hz to 1 MHz | 176 uV | 155 uV | 193 uV |
+| VREF at the operating point (row noise_vref_op) | 1.2211 V | 1.2257 V | 1.2146 V |
+| Core leg current at the operating point | 3.02 uA | 2.13 uA | 3.98 uA |
 
-Before trusting these figures, benches/noise_units.sp checked that a lone rppd unit of the core and of
-the divider gives 1.0000 times 4kTR at 1 kHz at each corner, and that a fully-on hv nMOS and pMOS
-switch alone gives 1.003 to 1.007 times 4kT/Ron. In the macro, the 27 or 28 MOS devices in their
-linear region at the operating point (level shifters, the start-up's idle injector supplies and kill
-device, the buffer's boost sink and the pre-regulator's start lift) together make at most 2.1e-6 of
-the output power: none is in VREF's path. Flicker noise of the core's pMOS mirror and nMOS pair sets
-the density below about 1 kHz; the core makes 93 % of the output power from 0.1 Hz to 1 MHz.
+scripts/noise.py integrates the density that the deck writes (0.01 Hz to 10 MHz, 20 points a decade)
+with a power law between points; ngspice's own integral over each band, from a separate run, agrees
+within 0.02 %. Flicker noise of the core's pMOS mirror and nMOS pair sets the density below about
+1 kHz. From 0.1 Hz to 1 MHz the core makes 92.4 to 93.1 % of the output power, the buffer 6.5 to
+7.1 % and the pre-regulator 0.4 to 0.5 %; by kind, MOS 78.5 to 80.0 %, rppd units 15.3 to 16.1 % and
+npn13G2 units 4.6 to 5.2 %. The same run at tt with the schematic core, whose devices keep their
+names (682.6 nV/rtHz at 1 kHz, 180 uV from 0.1 Hz to 1 MHz), gives 32.4 % to the mirror's xmp2,
+14.2 % to xmp1, 21.8 % to the nMOS pair (xmn1, xmn2), 6.4 % to xmp3, and 11.6 % to the 16 rppd units
+of R (0.73 % each; noise.py's device shares of that run).
+
+Two checks stand behind these figures, from the same runs. benches/noise_units.sp puts one
+rppd unit of the core and one of the divider, and one fully-on hv nMOS and pMOS switch, each alone
+on a node with no dc current, and compares the density at 1 kHz with 4kTR, R taken from the ac
+transfer: at all three corners the ratio is 1.0000 for both rppd units and 1.003 to 1.007 for the
+switches (rows noise_rppd_core, noise_rppd_divider, noise_nmos_switch and noise_pmos_switch, 0.98
+to 1.02), and the core's unit with 3 uA shows 6.5 to 11.1 times 4kTR at 1 Hz (its flicker noise).
+In the macro, noise.py lists every MOS in its linear region with more than 0.1 V of gate overdrive
+at the operating point: 27 or 28 devices in the level shifters, the start-up's idle injector
+supplies and kill device, the buffer's boost sink and, at tt and ff_hot, the pre-regulator's bias
+copy xmr. Together they make at most 4.2e-7 of the output power, so none is in VREF's path.
 
 ![VREF noise density](plots/noise.png)
 
@@ -266,47 +369,77 @@ the density below about 1 kHz; the core makes 93 % of the output power from 0.1 
 The sequencer is rtl/nr_seq.sv, synthesized by Yosys onto sg13g2_stdcell (46 cells in the flow).
 Three command benches judge it, each at one corner since no corner of the analog part bears on them:
 
-- seq_bench (benches/seq_bench.sv, Icarus): the RTL around a real-valued model of the wake-up with
-  each corner's fitted tau_wake and n_wake, read from model/params at run time. It counts READY
-  rising later than 20 us of running clock after EN, READY high before VREF is within 0.5 % or while
-  EN is low, KICK and BOOST wrong for their 16 cycles, and any unknown output, over a normal wake, EN
-  pulses shorter than the count, EN falling during the count and rising again, a clock stopped and
-  restarted during the count, and 200 fixed-seed random EN pulses.
+- seq_bench (benches/seq_bench.sv, Icarus, scripts/seq_sim.py): the RTL around the model's
+  wake-up, with each corner's tau_wake, n_wake, pd_depth and tau_recover read from model/params at
+  run time. It holds the counts itself (KICK and BOOST for 16 cycles, READY from the 48th) and
+  counts READY one cycle early or late, READY later than 20 us of running clock after EN, READY
+  high before VREF is within 0.5 % or while EN is low, KICK or BOOST one cycle short or long, and
+  any unknown output, over a normal wake, EN pulses shorter than the count, EN falling during the
+  count and rising again, a clock stopped and restarted during the count, and 200 fixed-seed random
+  EN pulses.
 - seq_reset (benches/seq_reset.sv, Icarus): EN held low from power-up with the clock running,
-  stopped low, stopped high and undriven; every unknown or floating output, on the RTL and on the
-  gate netlist with the kit's cell models.
-- seq_flow (flow/run.sh): the kit's stock OpenROAD-flow-scripts, CORNERS = slow fast with the kit's
-  slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 % derate on cells and nets, CLK at
-  4 MHz; the routed layout is timed at each corner alone with the flow's extracted parasitics, and
-  the router's DRC markers, antenna violations and unrouted nets are counted.
+  stopped low, stopped high and undriven; every unknown or floating output, sampled every 10 ns to
+  20 us, on the RTL and on the gate netlist with the kit's cell models.
+- seq_flow (flow/run.sh, `make flow`): the kit's stock OpenROAD-flow-scripts with no overrides of
+  its scripts, CORNERS = slow fast with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+  Liberty, a 5 % derate on cells and nets, CLK at 4 MHz; the routed layout is timed at each corner
+  alone with the flow's extracted parasitics, the router's DRC markers, antenna violations and
+  unrouted nets are counted, and the die, core and placed cells' area are read from the routed
+  database (flow/checks.tcl).
 
-Their figures are in the table above (rows seq_bench, seq_reset, seq_setup, seq_hold, seq_route).
+`python3 scripts/seq_sim.py bench` of 2026-12-26 on the present RTL and the parameter files above
+(RTL, model's wake-up): 0 failures in 679617 checks at each of the three parameter files. The same
+script on a copy of the tree with each planted fault applied (tests/faults/, run the same day):
+
+| Fault | Slip | seq_bench failures |
+|---|---|---|
+| boost_count_short | N_BOOST = 12: KICK and BOOST end 1 us early | 822 |
+| ready_one_early | READY at 47 cycles | 255 |
+| ready_count_long | N_READY = 56 | 246 |
+| ready_count_slip | the counter sized for N_BOOST, so READY rises as BOOST ends | 727 |
+
+The flow's figures come from flow/run.sh's run of 2026-12-25 in build/flow (routed layout; its log
+sources only the platform's own scripts, and rtl/nr_seq.sv has not changed since), read with
+`python3 scripts/flow_figures.py build/flow/check`: setup slack 24.171 ns (slow) and 24.655 ns
+(fast), hold slack 0.378 ns (slow) and 0.131 ns (fast), 0 DRC markers, 0 antenna violations, 0 of 48
+nets unrouted. The flow was not rerun for this datasheet.
 
 ## Area
 
 | Part | Area | Source |
 |---|---|---|
-| nr_core | 58312 um2 (248.9 by 234.3 um) | drawn layout (nr_core.area_um2) |
-| nr_prereg, nr_startup, nr_buffer, 3 x nr_ls | 60096 um2 | estimate, scripts/area_estimate.py |
-| nr_seq | 9025 um2 (95 by 95 um die, 60 um core) | routed by the stock flow (flow/config.mk) |
-| whole macro | about 127,400 um2 | sum; an estimate until every block is drawn |
+| nr_core | 68153 um2 (268.5 by 253.8 um) | drawn layout (nr_core.area_um2; build/gds/nr_core.gds read with klayout) |
+| nr_prereg, nr_startup, nr_buffer, 3 x nr_ls | 65315 um2 | estimate, scripts/area_estimate.py |
+| nr_seq | 9025 um2 die (95 by 95 um), 3375 um2 core (59.5 by 56.7 um), 831 um2 of cells (46) | routed by the stock flow, read from its final database (build/flow/check/checks.log) |
+| whole macro | about 142,500 um2 | sum; an estimate until every block is drawn |
 
-The estimate sums each device's footprint from its schematic (a MOS finger w/ng + 1 um by l + 1 um, a
-cap_cmim or rppd unit its size plus 1 um, an npn13G2 unit at the drawn array's pitch of 6.3 by
-6.71 um) and scales it by the drawn core's ratio of drawn area to its own device sum (2.39).
-Wire loads of the schematics are not devices and are left out. The 10 pF load is the ADC's and is
-not counted.
+The estimate (`python3 scripts/area_estimate.py --drawn 68153 --block nr_prereg --block nr_startup
+--block nr_buffer --block "nr_ls*3"` on circuits/*.sp, 2026-12-26) sums each device's footprint from
+its schematic (a MOS finger w/ng + 1 um by l + 1 um, a cap_cmim or rppd unit its size plus 1 um, an
+npn13G2 unit at the drawn array's pitch of 6.3 by 6.71 um) and scales it by the drawn core's ratio
+of drawn area to its own device sum (68153 against 24459 um2, 2.786): nr_prereg 11160 um2,
+nr_startup 1292 um2, nr_buffer 50897 um2, the three nr_ls 1965 um2. Wire loads of the schematics are
+not devices and are left out. The 10 pF load is the ADC's and is not counted.
 
 ![The drawn core](nr_core_layout.png)
 
-`make layout-plot`: the drawn nr_core, 248.9 by 234.3 um.
+`make layout-plot`: the drawn nr_core, 268.5 by 253.8 um, the layout that the rows simulate.
 
 ## Limits of this datasheet
 
-- Every figure is from simulation; the core alone is drawn and extracted (capacitance only). The
-  buffer, start-up, pre-regulator, level shifters and the sequencer's placement in the macro are
-  not drawn.
+- Every figure is from simulation. The core alone is drawn; every configuration simulates its
+  extraction with wire resistance (parasitics "rc") and the npn13G2 feeds added by
+  scripts/pex_feeds.py. The buffer, start-up, pre-regulator, level shifters and the sequencer's
+  placement in the macro are not drawn, so the macro's area is an estimate.
+- The project's goal of 60 dB of supply rejection from 1 Hz to 10 MHz (row psrr_min) is not met:
+  51.5 to 52.6 dB near 140 to 220 kHz. It stays on the pending list.
+- The model restarts after a short power-down up to 0.31 us later than the transistors (ss_cold);
+  row model_pulse holds it to 0.25 us at tt only.
 - Corners and mismatch: three locked corners, six crossings outside CI, and 30 fixed-seed mismatch
   samples at tt for the rows that name samples.
 - The noise figures are estimates from `.noise`, without the clock.
 - The model's wake-up is a shape fitted at each corner, not a simulation of the start-up.
+- Not rerun for this datasheet: the Electrical characteristics table, which is from the CI run that
+  it names (of its benches, only wake at tt and psrr at the three corners ran again here, for the
+  plots), the crossings (doc/crossings.md), the sequencer's flow (run of 2026-12-25), the
+  layout plot, and the benches behind rows pd_clamp_low, pd_clamp_float and dip_recovery.
