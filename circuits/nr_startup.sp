@@ -20,8 +20,11 @@ xmli DI VSSA VDDA VDDA sg13_hv_pmos w=1u l=30u
 xmkp X KICK_HV KX VSSA sg13_hv_nmos w=0.5u l=0.5u
 xmkd KX KICKB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
 xmk DK KX NG VSSA sg13_hv_nmos w=4u l=1u
-* its own supply, so KICK doubles the injection
-xmlk DK VSSA VDDA VDDA sg13_hv_pmos w=1u l=30u
+* its own supply, twice the always-on one, so KICK triples the injection: the injectors charge
+* NG's 6 pF or so to a VBE and a threshold, and at 1u/30u that took 3 us of the wake at ss, 3.0 v,
+* 85 c (9.54 against 11.01 us to vref within 0.5 %, READY 2.81 against 1.34 us after); at ff,
+* 3.6 v, -40 c VREF then peaks at 1.242 v against 1.226 v
+xmlk DK VSSA VDDA VDDA sg13_hv_pmos w=2u l=30u
 
 * sense: 1/10 of a leg through a cascode, an nmos diode and a bipolar unit
 xmsp S1 PG VDDA VDDA sg13_hv_pmos w=2u l=12.5u

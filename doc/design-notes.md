@@ -732,3 +732,19 @@ model settles up to 0.18 us (tt), 0.31 us (ss_cold) and 0.29 us (ff_hot) after t
 pulse runs. That error is on the safe side for seq_bench (the model gives READY less margin than the
 circuit has). Row model_pulse, judged at tt, reads at most 0.18 us against its 0.25 us; at ss_cold and
 ff_hot the same figure is over 0.25 us and is printed only by `make model-params`.
+
+## READY's margin at the hot, low-supply crossing
+
+`make crossings` with the wake bench at every crossing (2026-12-26, drawn core with its rc
+extraction) read READY 1.34 us after VREF was within 0.5 % at ss_hot_lo (ss, 3.0 V, 85 C; VREF
+settled 11.01 us after EN), against the 2 us kept at every crossing; ff_hot_lo read 2.88 us and
+ff_passives_wcs 3.33 us, the cold crossings 5.1 to 5.3 us. A copy of the run's deck that saved the
+start-up's nodes showed where the time went: the two injectors (1.3 uA each) took NG from 0.1 to
+1.31 V between 1.5 and 4 us after EN, about 6 pF of gates (the pair, the pre-regulator's bias device
+and the cascode bias), and the core conducted only from 4.5 us; VREF then rose with the leg current
+and VQ together until 11 us. Fix: the kick injector's supply xmlk twice as wide (2u/30u), so KICK's
+16 cycles put twice the current into NG. Runs of the same deck with the change: ss_hot_lo 9.54 us,
+READY 2.81 us after; ff_cold_hi 7.32 us (7.02 before) with VREF peaking at 1.242 V (1.226 V before;
+row vref_peak_wake allows 1.30 V). xmlk carries no current once the kick injector is off, so the
+active current does not change. The start device's early release (U7) still slows the tail at this
+crossing: VQ fell to 2.02 V after the start device let go, and recovered over about 5 us.
