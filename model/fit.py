@@ -11,7 +11,8 @@ then chosen for the least squared error of the waveform after EN.
 Power-down: EN low drives x to -pd_depth m, where m holds the highest x of the last run and decays
 with tau_recover. A restart from x = -D settles tau ln(1 + D) later than one from zero, so D of each
 EN-pulse run follows from its extra settling time, and pd_depth and tau_recover from two such runs
-with different EN-low times.
+with different EN-low times. Where the longer run restarts no faster than the shorter, no recovery
+is seen: one depth serves both, that of their mean settling time and not below zero.
 """
 
 import argparse
@@ -253,9 +254,12 @@ def fit_power_down(t_cold, tau_wake, x_fall, pulses):
     # a restart no slower than from zero: nothing to hold
     if depth_short <= 0 and depth_long <= 0:
         return {"pd_depth": 0.0, "tau_recover": t_short}
-    # no recovery seen between the two runs: the slower restart is kept for every EN-low time
+    # no recovery seen between the two runs: one depth for every EN-low time, that of the two runs'
+    # mean settling time, so that neither run's error exceeds half their spread; the form holds no
+    # restart faster than from zero, so the depth is not negative
     if depth_long >= depth_short:
-        return {"pd_depth": depth_long / x_fall, "tau_recover": TAU_RECOVER_MAX}
+        middle = restart_depth(0.5 * (settle_short + settle_long) - t_cold, tau_wake)
+        return {"pd_depth": max(middle, 0.0) / x_fall, "tau_recover": TAU_RECOVER_MAX}
     # a full recovery by the longer run bounds tau_recover from above at a hundredth of the depth
     depth_long = max(depth_long, 0.01 * depth_short)
     tau = min((t_long - t_short) / math.log(depth_short / depth_long), TAU_RECOVER_MAX)

@@ -212,9 +212,14 @@ def test_power_down_fit_without_recovery_or_hold():
     got = fit.fit_power_down(t_cold, tau, 1.0, [(0.5e-6, 7.3e-6), (2e-6, 7.3e-6)])
     assert got["tau_recover"] == fit.TAU_RECOVER_MAX
     assert got["pd_depth"] == pytest.approx(math.expm1(0.7 / 0.6), rel=1e-9)
-    # the longer one slower: its depth is kept, never the smaller
-    got = fit.fit_power_down(t_cold, tau, 1.0, [(0.5e-6, 7.2e-6), (2e-6, 7.3e-6)])
-    assert got["pd_depth"] == pytest.approx(math.expm1(0.7 / 0.6), rel=1e-9)
+    # the longer one slower: the depth of their mean settling time, 0.05 us from each, in either order
+    for runs in ([(0.5e-6, 7.2e-6), (2e-6, 7.3e-6)], [(2e-6, 7.3e-6), (0.5e-6, 7.2e-6)]):
+        got = fit.fit_power_down(t_cold, tau, 1.0, runs)
+        assert got["pd_depth"] == pytest.approx(math.expm1(0.65 / 0.6), rel=1e-9)
+        assert got["tau_recover"] == fit.TAU_RECOVER_MAX
+    # the shorter one faster than the cold start and the longer one slower, their mean faster: the
+    # model restarts as from zero, 0.2 us after the one and 0.1 us before the other
+    assert fit.fit_power_down(t_cold, tau, 1.0, [(0.5e-6, 6.4e-6), (2e-6, 6.7e-6)])["pd_depth"] == 0.0
     # restarts as fast as the cold one hold nothing
     assert fit.fit_power_down(t_cold, tau, 1.0, [(0.5e-6, 6.6e-6), (2e-6, 6.5e-6)])["pd_depth"] == 0.0
 

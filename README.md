@@ -44,55 +44,68 @@ overshoot when EN rises with the supply already up.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit 514add8 (`.ci/run`, 13.3 min on 8
-cores, 56.4 min of CPU), in which `signoff run` ended SIGNOFF PASS on both configurations. The
+Figures from the CI run CI_RUN, in which `signoff run` ended SIGNOFF_VERDICT. The
 Source column says what each figure comes from: "schematic, core extracted" runs the whole macro
-(or nr_analog) with the drawn core's extracted netlist (capacitance only, see Layout) and the other
-blocks as schematics, which signoff's row lines call "met on the schematic"; "schematic" alone marks
-benches without the core. doc/datasheet.md lists every row at every corner; signoff/pending lists
-what is not met or not built.
+(or nr_analog) with the drawn core's extracted netlist (with wire resistance, see Layout) and the
+other blocks as schematics, which signoff's row lines call "met on the schematic"; "schematic" alone
+marks benches without the core. doc/datasheet.md lists every row at every corner; signoff/pending
+lists what is not met or not built.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.2215 V | 1.2260 V | 1.2151 V | schematic, core extracted |
-| Active VDDA current | at most 60 uA at tt | 43.98 uA | | | schematic, core extracted |
-| EN to VREF within 0.5 % | at most 20 us | 6.88 us | 8.16 us | 7.87 us | schematic, core extracted |
-| EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us | schematic, core extracted |
-| READY after VREF settles | at least 0 us | 5.47 us | 4.19 us | 4.48 us | schematic, core extracted |
-| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 10.25 ppm/C | 14.03 ppm/C | 18.87 ppm/C | schematic, core extracted |
-| VREF sigma, 30 mismatch samples | at most 10 mV | 4.67 mV | | | schematic, core extracted |
-| 100 mV supply step | at most 5 mV | 0.215 mV | 0.240 mV | 0.226 mV | schematic, core extracted |
-| Power-down VDDA current | at most 100 nA at ff_hot | | | 4.36 nA | schematic, core extracted |
-| Supply ramp, 3.0 V to VREF within 0.5 % (1 us ramp; slower ramps are faster) | at most 20 us | 9.82 us | 12.75 us | 10.68 us | schematic, core extracted |
-| Buffer phase margin, normal / boost | at least 60 deg | 88.6 / 108.1 deg | 89.2 / 109.7 deg | 86.6 / 104.4 deg | schematic, core extracted |
-| PSRR at 1 kHz (stretch) | at least 50 dB | 87.06 dB | 82.55 dB | 85.55 dB | schematic, core extracted |
-| Start-up kill margin after wake (own row) | at least 4 | 157.2 | 149.5 | 163.5 | schematic, core extracted |
-| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | 120.3 (least) | | | schematic, core extracted |
-| VREF after starting from the false states, -40 and 85 C (own row) | 1.15 to 1.30 V | 1.2201 to 1.2210 V | 1.2260 to 1.2279 V | 1.2151 to 1.2179 V | schematic, core extracted |
-| VREF after wake at ff, 3.6 V, -40 C (own row) | 1.15 to 1.30 V | | | 1.2179 V | schematic, core extracted |
-| Highest VREF after EN (own row) | at most 1.30 V | 1.2244 V | 1.2285 V | 1.2151 V | schematic, core extracted |
-| Highest VREF on supply ramps, four ramp times (own row) | at most 1.30 V | 1.2248 V | 1.2286 V | 1.2153 V | schematic, core extracted |
-| Level shifter outputs low after VDDD is lost, falls of 1 us to 1 ms (own row) | within 1 us | 0 us | 0 us | 0 us | schematic (level shifters alone) |
-| Model against the transistors, VREF every 5 C (model_vref) | at most 3 mV at tt | 0.011 mV | | | model beside schematic, core extracted |
-| Committed wake-up parameters against CI's fit (own row) | within 5 % at tt | 0.0 % | | | model fit beside schematic, core extracted |
-| Sequencer bench failures (seq_bench) | 0 | 0 | | | RTL with the model's wake-up |
-| Unknown outputs after reset (seq_reset) | 0 | 0 | | | RTL and gate netlist |
-| Setup and hold slack, slow and fast, 5 % derate (seq_setup, seq_hold) | at least 0 ns | 24.158 / 0.131 ns | | | routed layout |
-| Routing and DRC violations (seq_route) | 0 | 0 | | | routed layout |
+| VREF (vref_typ, vref) | 1.15 to 1.30 V | {{needref/vref:tt}} V | {{needref/vref:ss_cold}} V | {{needref/vref:ff_hot}} V | schematic, core extracted |
+| Active VDDA current | at most 60 uA at tt | {{needref/active_current:tt}} uA |  |  | schematic, core extracted |
+| EN to VREF within 0.5 % | at most 20 us | {{needref/wake_vref:tt}} us | {{needref/wake_vref:ss_cold}} us | {{needref/wake_vref:ff_hot}} us | schematic, core extracted |
+| EN to READY | at most 20 us | {{needref/wake_ready:tt}} us | {{needref/wake_ready:ss_cold}} us | {{needref/wake_ready:ff_hot}} us | schematic, core extracted |
+| READY after VREF settles | at least 0 us | {{needref/ready_order:tt}} us | {{needref/ready_order:ss_cold}} us | {{needref/ready_order:ff_hot}} us | schematic, core extracted |
+| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | {{needref/tempco:tt}} ppm/C | {{needref/tempco:ss_cold}} ppm/C | {{needref/tempco:ff_hot}} ppm/C | schematic, core extracted |
+| VREF sigma, 30 mismatch samples | at most 10 mV | {{needref/vref_sigma:tt}} mV |  |  | schematic, core extracted |
+| 100 mV supply step | at most 5 mV | {{needref/supply_step:tt}} mV | {{needref/supply_step:ss_cold}} mV | {{needref/supply_step:ff_hot}} mV | schematic, core extracted |
+| Power-down VDDA current | at most 100 nA at ff_hot |  |  | {{needref/pd_current:ff_hot}} nA | schematic, core extracted |
+| Supply ramp, 3.0 V to VREF within 0.5 % (1 us to 1 ms ramps) | at most 20 us | {{needref/ramp_startup:tt}} us | {{needref/ramp_startup:ss_cold}} us | {{needref/ramp_startup:ff_hot}} us | schematic, core extracted |
+| Buffer phase margin, normal and boost | at least 60 deg | {{needref/buffer_pm:tt}} deg | {{needref/buffer_pm:ss_cold}} deg | {{needref/buffer_pm:ff_hot}} deg | schematic, core extracted |
+| PSRR at 1 kHz (stretch) | at least 50 dB | {{needref/psrr_1k:tt}} dB | {{needref/psrr_1k:ss_cold}} dB | {{needref/psrr_1k:ff_hot}} dB | schematic, core extracted |
+| Least PSRR, 1 Hz to 10 MHz (own row, pending) | at least 60 dB | {{needref/psrr_min:tt}} dB | {{needref/psrr_min:ss_cold}} dB | {{needref/psrr_min:ff_hot}} dB | schematic, core extracted |
+| Supply dip to 0.9 and 1.2 V for 20 us, 3.0 V to VREF within 0.5 % (own row) | at most 20 us | {{needref/dip_recovery:tt}} us | {{needref/dip_recovery:ss_cold}} us | {{needref/dip_recovery:ff_hot}} us | schematic, core extracted |
+| Power-down after a wake: least clamped node (own row) | at least -0.1 V | {{needref/pd_clamp_low:tt}} V | {{needref/pd_clamp_low:ss_cold}} V | {{needref/pd_clamp_low:ff_hot}} V | schematic, core extracted |
+| Power-down after a wake: clamped node off its rail 10 to 15 us after (own row) | at most 10 mV | {{needref/pd_clamp_float:tt}} mV | {{needref/pd_clamp_float:ss_cold}} mV | {{needref/pd_clamp_float:ff_hot}} mV | schematic, core extracted |
+| Start-up kill margin after wake (own row) | at least 4 | {{needref/startup_margin:tt}} | {{needref/startup_margin:ss_cold}} | {{needref/startup_margin:ff_hot}} | schematic, core extracted |
+| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | {{needref/startup_margin_mc:tt}} |  |  | schematic, core extracted |
+| VREF after starting from the false states, -40 and 85 C (own row) | 1.15 to 1.30 V | {{needref/false_states:tt}} V | {{needref/false_states:ss_cold}} V | {{needref/false_states:ff_hot}} V | schematic, core extracted |
+| VREF after wake at ff, 3.6 V, -40 C (own row) | 1.15 to 1.30 V |  |  | {{needref/vref_ff_cold:ff_hot}} V | schematic, core extracted |
+| Highest VREF after EN (own row) | at most 1.30 V | {{needref/vref_peak_wake:tt}} V | {{needref/vref_peak_wake:ss_cold}} V | {{needref/vref_peak_wake:ff_hot}} V | schematic, core extracted |
+| Highest VREF on supply ramps, four ramp times (own row) | at most 1.30 V | {{needref/vref_peak_ramp:tt}} V | {{needref/vref_peak_ramp:ss_cold}} V | {{needref/vref_peak_ramp:ff_hot}} V | schematic, core extracted |
+| Level shifter outputs low after VDDD is lost, falls of 1 us to 1 ms (own row) | within 1 us | {{needref/ls_vddd_loss_time:tt}} us | {{needref/ls_vddd_loss_time:ss_cold}} us | {{needref/ls_vddd_loss_time:ff_hot}} us | schematic (level shifters alone) |
+| Model against the transistors, VREF every 5 C (model_vref) | at most 3 mV at tt | {{needref/model_vref:tt}} mV |  |  | model beside schematic, core extracted |
+| Model after EN pulses, settling time (own row) | within 0.25 us at tt | {{needref/model_pulse:tt}} us |  |  | model beside schematic, core extracted |
+| Committed tt parameters against the transistors: VREF (own row) | at most 3 mV | {{needref/model_params_current:tt}} mV |  |  | committed model beside schematic, core extracted |
+| Committed tt parameters: box TC, PSRR at 1 kHz, settling after EN and after pulses (own rows) | 2 ppm/C, 1 dB, 0.25 us | {{needref/model_params_tc:tt}} ppm/C, {{needref/model_params_psrr:tt}} dB, {{needref/model_params_wake:tt}} us, {{needref/model_params_pulse:tt}} us |  |  | committed model beside schematic, core extracted |
+| Sequencer bench failures (seq_bench) | 0 | {{needref/seq_bench:tt}} |  |  | RTL with the model's wake-up |
+| Unknown outputs after reset (seq_reset) | 0 | {{needref/seq_reset:tt}} |  |  | RTL and gate netlist |
+| Setup and hold slack, slow and fast, 5 % derate (seq_setup, seq_hold) | at least 0 ns | {{needref/seq_setup:tt}} / {{needref/seq_hold:tt}} ns |  |  | routed layout |
+| Routing and DRC violations (seq_route) | 0 | {{needref/seq_route:tt}} |  |  | routed layout |
+
+The noise configuration (`signoff run signoff/needref_noise.toml`, same CI run): VREF at the noise
+analysis's operating point {{needref_noise/noise_vref_op:tt}}, {{needref_noise/noise_vref_op:ss_cold}} and {{needref_noise/noise_vref_op:ff_hot}} V; ngspice's
+thermal noise of the rppd units and fully-on switches within {{needref_noise/noise_rppd_core:min}} to {{needref_noise/noise_nmos_switch:max}} of 4kTR
+(rows noise_vref_op, noise_rppd_core, noise_rppd_divider, noise_nmos_switch, noise_pmos_switch).
 
 Planted faults, each a patch that signoff applies to a copy (tests/faults/), all caught in the same
 CI run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| pullup_short | the start-up's pull-up on X drawn 0.6 um long instead of 60 um | startup_margin_op, 1.70 to 1.79 against at least 4 |
-| clamp_lv_nmos | the pre-regulator clamp's nMOS diode drawn as the low-voltage device at 0.5 um | model_vref, 18.66 mV against at most 3: VREF bends down as the core loses headroom when warm |
-| ready_count_slip | the sequencer's counter sized for N_BOOST, so READY rises as BOOST ends | seq_bench, 354 failures |
+| pullup_short | the start-up's pull-up on X drawn 0.6 um long instead of 60 um | startup_margin_op |
+| clamp_lv_nmos | the pre-regulator clamp's nMOS diode drawn as the low-voltage device at 0.5 um | model_vref: VREF bends down as the core loses headroom when warm |
+| buffer_gain_unit | one more rppd unit in the buffer's gain (VREF about 1.2475 V) | model_params_current: the committed model is stale |
+| ready_count_slip | the sequencer's counter sized for N_BOOST, so READY rises as BOOST ends | seq_bench |
+| boost_count_short | N_BOOST = 12 | seq_bench |
+| ready_one_early | READY at 47 cycles | seq_bench |
+| ready_count_long | N_READY = 56 | seq_bench |
 | layout_track_short (nr_core.toml) | a track of the drawn core shorted | LVS |
 
 The extracted core alone (`signoff run signoff/nr_core.toml`, same CI run): VBG's box TC over -40 to
-85 C is 9.43 ppm/C at tt, 14.68 at ss_cold and 17.66 at ff_hot (row core_tempco, limit 60), with
-VBG at 27 C of 1.0398, 1.0453 and 1.0363 V.
+85 C is {{nr_core/core_tempco:tt}} ppm/C at tt, {{nr_core/core_tempco:ss_cold}} at ss_cold and {{nr_core/core_tempco:ff_hot}} at ff_hot (row core_tempco, limit 60).
 
 The benches tempco, loop, psrr and core take their operating points from a start-up from zero
 (ngspice's transient operating point, `optran`), because Newton, gmin and source stepping fail on
@@ -123,7 +136,13 @@ extracted core with the schematic pre-regulator, level shifters, start-up and bu
 (benches/core.sp). In the CI run named under Results it ended in SIGNOFF PASS, and the planted fault
 tests/faults/layout_track_short.patch was caught by LVS. Figures, all from the extracted layout:
 
-CORE_TABLE
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VBG box TC, -40 to 85 C (row core_tempco; the specification's limit is 60) | {{nr_core/core_tempco:tt}} ppm/C | {{nr_core/core_tempco:ss_cold}} ppm/C | {{nr_core/core_tempco:ff_hot}} ppm/C |
+
+The same bench on the capacitance-only extraction of the same layout read 9.42, 14.68 and
+17.64 ppm/C (design notes, scratch configuration): the wires now move the box TC by less than
+2 ppm/C.
 
 `make rules` measures two of the kit's rules on the same GDS with the project's own script
 (scripts/layout_rules.py): every N+ area outside a well lies within 20 um of a contacted substrate
@@ -146,7 +165,8 @@ on the wake bench at tt (427 against 393 s, design notes). `make pex-max` writes
 kit's high-end resistance for a run outside CI; the core bench on them stays within 3.3 ppm/C of
 the typical figure at every corner (design notes).
 
-CORE_AREA
+The core measures 268.5 by 253.8 um (nr_core.area_um2 = 68153 in the lvs check of the CI run).
+`doc/nr_core_layout.png` shows the drawn core (`make layout-plot`).
 
 ## Noise
 

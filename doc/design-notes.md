@@ -748,3 +748,16 @@ READY 2.81 us after; ff_cold_hi 7.32 us (7.02 before) with VREF peaking at 1.242
 row vref_peak_wake allows 1.30 V). xmlk carries no current once the kick injector is off, so the
 active current does not change. The start device's early release (U7) still slows the tail at this
 crossing: VQ fell to 2.02 V after the start device let go, and recovered over about 5 us.
+
+## The wake-up model's restart after the kick injector's change
+
+With the kick injector's supply doubled, the refit at tt (`make model-params`, 2026-12-26) read the
+transistors settling 6.16 us after EN from a cold supply, 5.97 us after EN was low for 0.5 us and
+6.25 us after 2 us low. The fit kept the slower restart's depth for every EN-low time, so the model
+settled 0.28 us after the transistors on the short pulse, over row model_pulse's 0.25 us (one clock
+cycle either way). Fix (model/fit.py): where the longer run restarts no faster than the shorter, the
+one depth is that of the two runs' mean settling time, not below zero, so neither run's error exceeds
+half their spread (tests/test_model_fit.py: known runs in both orders, and a mean below the cold
+start). The model then restarts as from zero at tt, 0.19 us after the transistors on the short
+pulse and 0.09 us before them on the long one. The earlier design note's figures (up to 0.18, 0.31
+and 0.29 us late) are from before the injector's change.
