@@ -761,3 +761,26 @@ half their spread (tests/test_model_fit.py: known runs in both orders, and a mea
 start). The model then restarts as from zero at tt, 0.19 us after the transistors on the short
 pulse and 0.09 us before them on the long one. The earlier design note's figures (up to 0.18, 0.31
 and 0.29 us late) are from before the injector's change.
+
+## Supply rejection: scratch attempts on the core's loop, VBG and the buffer
+
+Runs of a copy of the psrr deck at tt with the core's schematic and the pre-regulator as it was
+before its source was halved (least 52.3 dB at 200 kHz, 53.9 dB at 10 MHz), each with one change in
+the copy's cell netlist:
+1. VBG's capacitor xcvbg four times larger (60u by 60u): 55.6 dB at 200 kHz, the least then 53.9 dB
+   at 10 MHz. PG's and PC's capacitors four times larger: 53.8 dB. A resistor of 20 k to 300 k in
+   series with xcpg (a zero in the core's loop): no change. Together with the halved source and the
+   buffer change of attempt 3: 57.4 dB at 100 kHz, 59.9 dB at 200 kHz, 58.0 dB at 10 MHz.
+2. With VDDA's ac source moved in series with one block's supply at a time: the core's own supply
+   reaches VREF at -44.5 dB at 1 Hz rising to -28.3 dB at 141 kHz and falling again above (the core's
+   loop gain falls from a few kHz, and VBG's node, L R with xcvbg and the buffer's input capacitor,
+   filters from about 200 kHz); the start-up's supply at -41.8 dB at 250 kHz; the buffer's VDDA only
+   near 10 MHz (-53.9 dB); the pre-regulator's VDDA -52.6 dB at 200 kHz. VQ follows VDDA through the
+   error of PB against VDDA (-45.5 dB at 200 kHz) times the source's gm and the clamp's impedance
+   (about +20 dB); xcq and xcpb barely move it, since xmpd's gm, not xcpb, holds PB below a few MHz.
+3. The buffer's pMOS unit at 2u/2u instead of 8u/8u (xmpb, the tail and the output source): 54.7 to
+   55.0 dB at 10 MHz, phase margin unchanged (88.6 deg). Not kept: the least value stays near
+   200 kHz, and the short units mirror less precisely.
+None reaches 60 dB at every frequency; the least value needs both a core whose loop holds VBG
+against VQ above 10 kHz and a buffer output stage that couples less of VDDA near 10 MHz. Row
+psrr_min stays pending with its best figure.
