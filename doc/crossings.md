@@ -4,7 +4,7 @@ The locked corners hold the macro at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C
 wcs) and ff_hot (ff, 3.6 V, 85 C, passives and HBT bcs). The six crossings below pair the other ends
 of the specification's ranges; the level shifters also run at sf and fs. Each block's shortest bench
 was run once at each of them, outside CI, by `make crossings` on 2026-12-26: the wake runs on the
-circuits of commit fb2e234, the others on those of b3e1d9b, which differ only in the kick injector's
+circuits of commit fb2e234, the others on those of f3e6354, which differ only in the kick injector's
 supply and hold KICK low or no start-up (the drawn core with its extraction with wire resistance, the start-up's kill at twice
 the sense leg and its kick supply doubled, the pre-regulator's halved source and power-down clamps).
 The wake bench ran at every crossing of the whole macro, with a row judged only here: READY at least
