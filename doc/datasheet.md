@@ -87,10 +87,10 @@ for this datasheet.
   holds VREF's return within 0.5 % to 20 us after VDDA recrosses 3.0 V from a dip to 0.9 or 1.2 V
   for 20 us with EN high (benches/dip.sp; not rerun for this datasheet, figures in the table below).
 - A restart soon after a power-down settles about as fast as a wake-up from a cold supply: with EN
-  low for 0.5 or 2 us, VREF settled 7.48 to 7.66 us after EN returned at tt (7.64 us from cold),
-  8.47 to 8.78 us at ss_cold (8.78 us) and 7.93 to 8.22 us at ff_hot (8.20 us). These are the model
+  low for 0.5 or 2 us, VREF settled 5.97 to 6.25 us after EN returned at tt (6.16 us from cold),
+  6.99 to 7.17 us at ss_cold (7.00 us) and 6.42 to 6.76 us at ff_hot (6.74 us). These are the model
   bench's EN-pulse runs of 2026-12-26 (nr_analog, core extracted, KICK and BOOST driven as the
-  sequencer drives them, `make model-params`).
+  sequencer drives them, `make model-params` after the kick injector's change).
 - While CLK is stopped the sequencer holds its outputs; READY's count resumes with the clock. EN low
   clears every output at once, with or without a clock.
 - If VDDD is lost while EN is high, the level shifters pull EN_HV, KICK_HV and BOOST_HV low within
@@ -196,18 +196,18 @@ build/model/runs/CORNER; each file equals its run's params.txt):
 | v0 | VREF at T0 | V | 1.221060 | 1.227611 | 1.216955 |
 | a1 | linear temperature term | V/K | -1.257e-05 | 1.035e-05 | -2.699e-05 |
 | a2 | curvature term | V/K | 0.0001536 | 0.0001514 | 0.0001556 |
-| k0 | supply gain at low frequency | V/V | 4.639e-05 | 8.591e-05 | 5.316e-05 |
-| fz | real zero | Hz | 1745 | 2232 | 2256 |
-| fp3 | real pole | Hz | 2.993e+06 | 2.444e+06 | 3.177e+06 |
-| fz2 | zero pair | Hz | 1.176e+06 | 1.023e+06 | 1.320e+06 |
-| qz | zero pair quality (bounded at 50) |  | 5.543 | 3.142 | 50 |
-| fp2 | pole pair | Hz | 1.797e+05 | 1.385e+05 | 2.136e+05 |
-| qp | pole pair quality |  | 0.5219 | 0.5241 | 0.5257 |
-| tau_wake | wake-up time constant | s | 8.045e-07 | 8.988e-07 | 9.607e-07 |
-| n_wake | wake-up shape exponent |  | 66.42 | 87.53 | 25.62 |
-| pd_depth | depth of the wake state after a power-down, per unit of m |  | 0.03374 | 0.004815 | 0.01344 |
+| k0 | supply gain at low frequency | V/V | 4.671e-05 | 8.637e-05 | 5.354e-05 |
+| fz | real zero | Hz | 1749 | 2235 | 2258 |
+| fp3 | real pole | Hz | 2.845e+06 | 2.315e+06 | 3.125e+06 |
+| fz2 | zero pair | Hz | 1.155e+06 | 1.004e+06 | 1.315e+06 |
+| qz | zero pair quality (bounded at 50) |  | 6.811 | 3.571 | 50 |
+| fp2 | pole pair | Hz | 1.793e+05 | 1.386e+05 | 2.127e+05 |
+| qp | pole pair quality |  | 0.5234 | 0.5242 | 0.5324 |
+| tau_wake | wake-up time constant | s | 6.351e-07 | 7.177e-07 | 7.83e-07 |
+| n_wake | wake-up shape exponent |  | 81.64 | 86.59 | 27.39 |
+| pd_depth | depth of the wake state after a power-down, per unit of m |  | 0 | 0.1172 | 0 |
 | tau_recover | decay of the held state m (bounded at 1 ms) | s | 0.001 | 0.001 | 0.001 |
-| idda | active VDDA current | A | 4.368e-05 | 3.107e-05 | 5.750e-05 |
+| idda | active VDDA current | A | 4.368e-05 | 3.107e-05 | 5.75e-05 |
 
 The model bench then runs the compiled model beside the transistors at the same corner. From the
 same `make model-params` runs of 2026-12-26 (build/model/runs/CORNER/sim.log; their model_params_*
@@ -215,32 +215,33 @@ figures compared the files committed before this refit and are not quoted here):
 
 | Figure | What | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| model.vref_err_mv | VREF error, every 5 C from -40 to 85 C | mV | 0.01078 | 0.00929 | 0.01241 |
+| model.vref_err_mv | VREF error, every 5 C from -40 to 85 C | mV | 0.01078 | 0.009287 | 0.01241 |
 | model.vdd_err_mv | VREF error at 3.0 and 3.6 V | mV | 0.002 | 0.024 | 0.001 |
-| model.vref_v | model VREF at the corner | V | 1.2211 | 1.2257 | 1.2146 |
+| model.vref_v | model VREF at the corner | V | 1.221 | 1.226 | 1.215 |
 | model.tc_ppm | model box TC, -40 to 85 C | ppm/C | 11.07 | 13.23 | 20.06 |
-| model.psrr_1k_db | model PSRR at 1 kHz | dB | 85.44 | 80.53 | 84.71 |
-| model.psrr_1k_err_db | model less transistors, PSRR at 1 kHz | dB | 0.0374 | 0.0202 | 0.0276 |
-| model.psrr_err_1m_db | largest gain error, 1 Hz to 1 MHz | dB | 1.130 | 1.315 | 1.301 |
-| model.t_vref_us | model: EN to VREF within 0.5 % | us | 7.637 | 8.779 | 8.204 |
-| model.t_vref_err_us | model less transistors, same | us | -2.7e-05 | 1.5e-05 | -4.6e-05 |
-| model.wake_rms_mv | wake waveform error after EN, rms | mV | 28.67 | 27.83 | 42.76 |
-| model.pulse_t_vref_us | transistors: EN's return to VREF within 0.5 %, EN low 0.5 and 2 us | us | 7.484 to 7.663 | 8.470 to 8.783 | 7.926 to 8.216 |
-| model.pulse_err_us | model less transistors, same | us | -0.0001 to 0.179 | 0.000003 to 0.313 | -0.0001 to 0.290 |
+| model.psrr_1k_db | model PSRR at 1 kHz | dB | 85.38 | 80.48 | 84.65 |
+| model.psrr_1k_err_db | model less transistors, PSRR at 1 kHz | dB | 0.03854 | 0.02054 | 0.02499 |
+| model.psrr_err_1m_db | largest gain error, 1 Hz to 1 MHz | dB | 1.163 | 1.326 | 1.22 |
+| model.t_vref_us | model: EN to VREF within 0.5 % | us | 6.16 | 7.003 | 6.738 |
+| model.t_vref_err_us | model less transistors, same | us | -3.323e-05 | 1.094e-05 | -4.924e-05 |
+| model.wake_rms_mv | wake waveform error after EN, rms | mV | 22.22 | 25.05 | 35.77 |
+| model.pulse_t_vref_us | transistors: EN's return to VREF within 0.5 %, EN low 0.5 and 2 us | us | 5.966 to 6.249 | 6.99 to 7.172 | 6.416 to 6.759 |
+| model.pulse_err_us | model less transistors, same | us | -0.08908 to 0.1936 | -0.09129 to 0.09096 | -0.02133 to 0.3224 |
 | model.ileg_min_ua | least leg current of the transistor points | uA | 2.333 | 2.129 | 2.581 |
 
 The model follows VREF over temperature and supply to some uV. Its supply path is within 0.04 dB of
 the transistors at 1 kHz and within 1.4 dB up to 1 MHz. The wake-up keeps the 0.5 % settling time
-and follows the waveform to 28 to 43 mV rms.
+and follows the waveform to 22 to 36 mV rms.
 
 On the present circuits the transistors restart after a short power-down a little faster than from a
-cold supply, or up to 0.03 us slower (table above). The model's power-down drives its state to zero
-or below, so it cannot restart faster than from cold: the fit leaves pd_depth near zero with
-tau_recover at its 1 ms bound, and the model settles up to 0.18 us (tt), 0.31 us (ss_cold) and
-0.29 us (ff_hot) after the transistors on the pulse runs. That error is on the safe side for
-seq_bench, whose READY then has less margin in the model than in the circuit. Row model_pulse is
-judged at tt, where these runs read 0.179 us against its limit of 0.25 us; at ss_cold and ff_hot the
-same figure is over 0.25 us, and only `make model-params` prints it there.
+cold supply after 0.5 us low, and a little slower after 2 us low (table above). The model's power-down
+drives its state to zero or below, so it cannot restart faster than from cold; with no recovery
+between the two runs the fit takes one depth, that of their mean settling time and not below zero
+(model/fit.py). The model then settles 0.09 us before to 0.19 us after the transistors at tt, 0.09 us
+either way at ss_cold and 0.02 us before to 0.32 us after at ff_hot. Row model_pulse (one 250 ns clock
+cycle either way) is judged at tt; at ff_hot the same figure is over 0.25 us, on the safe side for
+seq_bench (READY has less margin in the model than in the circuit), and only `make model-params`
+prints it there.
 
 The model has no dc load dependence, no power-down current, no mismatch and no noise.
 
@@ -433,8 +434,8 @@ not devices and are left out. The 10 pF load is the ADC's and is not counted.
   placement in the macro are not drawn, so the macro's area is an estimate.
 - The project's goal of 60 dB of supply rejection from 1 Hz to 10 MHz (row psrr_min) is not met:
   51.5 to 52.6 dB near 140 to 220 kHz. It stays on the pending list.
-- The model restarts after a short power-down up to 0.31 us later than the transistors (ss_cold);
-  row model_pulse holds it to 0.25 us at tt only.
+- The model restarts after a short power-down up to 0.32 us later than the transistors (ff_hot);
+  row model_pulse holds it to 0.25 us either way at tt only.
 - Corners and mismatch: three locked corners, six crossings outside CI, and 30 fixed-seed mismatch
   samples at tt for the rows that name samples.
 - The noise figures are estimates from `.noise`, without the clock.
