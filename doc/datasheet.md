@@ -266,9 +266,9 @@ source model:
 
 | corner | VREF -40 to 85 C (V) | VREF -40 to 125 C (V) | box TC -40 to 125 C (ppm/C) | PSRR 1 Hz (dB) | PSRR 1 kHz (dB) | least PSRR to 100 MHz | least PSRR above 10 MHz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.21952 to 1.22121 | 1.21760 to 1.22121 | 17.9 | 86.7 | 85.4 | 52.3 at 1.74e+05 Hz | 54.6 |
-| ss_cold | 1.22569 to 1.22772 | 1.22569 to 1.22772 | 10.0 | 81.3 | 80.5 | 51.2 at 1.32e+05 Hz | 55.3 |
-| ff_hot | 1.21457 to 1.21762 | 1.21205 to 1.21762 | 27.8 | 85.5 | 84.7 | 51.8 at 2e+05 Hz | 54.2 |
+| tt | 1.21952 to 1.22121 | 1.21760 to 1.22121 | 17.9 | 86.6 | 85.4 | 52.2 at 1.74e+05 Hz | 54.7 |
+| ss_cold | 1.22569 to 1.22772 | 1.22569 to 1.22772 | 10.0 | 81.3 | 80.5 | 51.2 at 1.32e+05 Hz | 55.4 |
+| ff_hot | 1.21457 to 1.21762 | 1.21205 to 1.21762 | 27.8 | 85.4 | 84.6 | 51.7 at 2e+05 Hz | 54.2 |
 
 The fit was made on transistor runs from -40 to 85 C and from 1 Hz to 10 MHz: the figures above
 85 C and above 10 MHz are the model's extrapolation, not transistor results. Above about 2 MHz the
