@@ -176,8 +176,8 @@ clock and switching are not part of it. CI runs it at the three locked corners t
 signoff/needref_noise.toml, which simulates the cells and netlists of needref.toml
 (tests/test_configs.py compares them) and holds the noise benches with rows of the project's own: the
 noise analysis runs at a started operating point, and ngspice gives the kit's rppd units and fully-on
-switches 4kTR within 2 %. Its noise figures are recorded with no bound, as the specification sets
-none. `make noise` adds a run with the schematic core and the summary with each device's share.
+switches 4kTR within 2 %. Its noise figures are printed in each run's log and carry no row, as the
+specification sets no bound on them. `make noise` adds a run with the schematic core and the summary with each device's share.
 benches/noise.sp sets the macro up as the PSRR bench does (EN high, KICK and BOOST low through
 1 kOhm, the 10 pF cap_cmim load, the operating point of a start-up from zero) and writes VREF's
 density from 0.01 Hz to 10 MHz at 20 points a decade. scripts/noise.py integrates its square with a
