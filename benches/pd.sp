@@ -2,10 +2,10 @@ pd: whole macro with EN low and the clock running, then woken without the clock 
 .include circuits/nr_analog.sp
 .include circuits/nr_top.sp
 
-* EN low from the start for the power-down current, high at 10 us, low again at 30 us
+* EN low from the start for the power-down current, high at 10 us, low again at 22 us
 vdda VDDA 0 pwl(0 0 200n {vdd})
 vddd VDDD 0 pwl(0 0 200n {vddd})
-ven en_src 0 pwl(0 0 10u 0 10.001u {vddd} 30u {vddd} 30.001u 0)
+ven en_src 0 pwl(0 0 10u 0 10.001u {vddd} 22u {vddd} 22.001u 0)
 ren en_src EN 1k
 * 1 ns edges in four segments, as in the wake bench; the clock stops in a low phase before EN
 * rises, so the wake-up rests on the always-on start-up as after a supply ramp, and the run is short
@@ -26,7 +26,7 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
 .control
 set num_threads=1
-tran 5n 45u
+tran 5n 34u
 
 * power-down current with EN low from the start
 meas tran idda avg i(vdda) from=5u to=10u
@@ -34,30 +34,30 @@ let idda_na = -1e9*idda
 meas tran vref_v avg v(VREF) from=5u to=10u
 let ileg = 1e6*abs(@n.xtop.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 meas tran ileg_ua avg ileg from=5u to=10u
-meas tran ileg_on_ua avg ileg from=28u to=30u
+meas tran ileg_on_ua avg ileg from=20u to=22u
 echo "idda_na = $&idda_na"
 echo "vref_pd_v = $&vref_v"
 echo "ileg_ua = $&ileg_ua"
 echo "ileg_on_ua = $&ileg_on_ua"
 
 * clamped nodes after EN falls: the least value from the fall on, and the largest distance from
-* the clamp's rail from 10 to 15 us after the fall (a node not within 10 mV of its rail by then
+* the clamp's rail from 7 to 12 us after the fall (a node not within 10 mV of its rail by then
 * is counted as floating)
 let rail_vssa = v(VREF)*0
 let rail_vdda = v(VDDA)
 foreach node xtop.xana.VQ xtop.xana.NG xtop.xana.PG xtop.xana.PC xtop.xana.VBG xtop.xana.xcore.A xtop.xana.xcore.B xtop.xana.xcore.E5 xtop.xana.xpre.M1 xtop.xana.xpre.M2 xtop.xana.xpre.EB xtop.xana.xpre.GL xtop.xana.xstart.X xtop.xana.xstart.S2 xtop.xana.xstart.S3 xtop.xana.xstart.S4 xtop.xana.xstart.DI xtop.xana.xstart.DK xtop.xana.xstart.KX xtop.xana.xstart.W1 xtop.xana.xstart.S1 VREF
-  meas tran node_min min v($node) from=30u to=45u
+  meas tran node_min min v($node) from=22u to=34u
   let node_off = abs(v($node) - rail_vssa)
-  meas tran node_far max node_off from=40u to=45u
+  meas tran node_far max node_off from=29u to=34u
   let node_far_mv = 1e3*node_far
   echo "pd_min_v = $&node_min"
   echo "pd_off_mv = $&node_far_mv"
   echo "$node: least $&node_min V, $&node_far_mv mV off its rail"
 end
 foreach node xtop.xana.xpre.PB xtop.xana.xpre.G
-  meas tran node_min min v($node) from=30u to=45u
+  meas tran node_min min v($node) from=22u to=34u
   let node_off = abs(v($node) - rail_vdda)
-  meas tran node_far max node_off from=40u to=45u
+  meas tran node_far max node_off from=29u to=34u
   let node_far_mv = 1e3*node_far
   echo "pd_min_v = $&node_min"
   echo "pd_off_mv = $&node_far_mv"

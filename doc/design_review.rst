@@ -275,7 +275,7 @@ circuits and are listed with them. The figures of the fixes are from the runs th
      - nMOS clamps to VSSA on ENB_HV on PG, PC, A, B, E5 (core), M1, M2, EB (pre-regulator) and the
        start-up's inner nodes; VQ's clamp slowed so PG and PC stay above -0.1 V.
      - benches/pd.sp, rows pd_clamp_low (at least -0.1 V) and pd_clamp_float (within 10 mV of the
-       rail 10 to 15 us after EN falls), every corner
+       rail 7 to 12 us after EN falls), every corner
    * - U9
      - With the buffer's gain changed (VREF 1.2215 to 1.2475 V), both model rows stayed met and the
        committed parameters stayed 26 mV stale.

@@ -68,7 +68,7 @@ lists what is not met or not built.
 | Least PSRR, 1 Hz to 10 MHz (own row, pending) | at least 60 dB | {{needref/psrr_min:tt}} dB | {{needref/psrr_min:ss_cold}} dB | {{needref/psrr_min:ff_hot}} dB | schematic, core extracted |
 | Supply dip to 0.9 and 1.2 V for 20 us, 3.0 V to VREF within 0.5 % (own row) | at most 20 us | {{needref/dip_recovery:tt}} us | {{needref/dip_recovery:ss_cold}} us | {{needref/dip_recovery:ff_hot}} us | schematic, core extracted |
 | Power-down after a wake: least clamped node (own row) | at least -0.1 V | {{needref/pd_clamp_low:tt}} V | {{needref/pd_clamp_low:ss_cold}} V | {{needref/pd_clamp_low:ff_hot}} V | schematic, core extracted |
-| Power-down after a wake: clamped node off its rail 10 to 15 us after (own row) | at most 10 mV | {{needref/pd_clamp_float:tt}} mV | {{needref/pd_clamp_float:ss_cold}} mV | {{needref/pd_clamp_float:ff_hot}} mV | schematic, core extracted |
+| Power-down after a wake: clamped node off its rail 7 to 12 us after (own row) | at most 10 mV | {{needref/pd_clamp_float:tt}} mV | {{needref/pd_clamp_float:ss_cold}} mV | {{needref/pd_clamp_float:ff_hot}} mV | schematic, core extracted |
 | Start-up kill margin after wake (own row) | at least 4 | {{needref/startup_margin:tt}} | {{needref/startup_margin:ss_cold}} | {{needref/startup_margin:ff_hot}} | schematic, core extracted |
 | Start-up kill margin, 30 mismatch samples (own row) | at least 4 | {{needref/startup_margin_mc:tt}} |  |  | schematic, core extracted |
 | VREF after starting from the false states, -40 and 85 C (own row) | 1.15 to 1.30 V | {{needref/false_states:tt}} V | {{needref/false_states:ss_cold}} V | {{needref/false_states:ff_hot}} V | schematic, core extracted |

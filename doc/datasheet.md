@@ -99,7 +99,7 @@ for this datasheet.
 - EN falling clamps the inner nodes of the core, the pre-regulator and the start-up, and VREF.
   benches/pd.sp wakes the macro, powers it down again and prints each clamped node's least value
   after the fall (row pd_clamp_low, at least -0.1 V) and its largest distance from its clamp's rail
-  10 to 15 us after the fall (row pd_clamp_float, at most 10 mV). The buffer's inner nodes are not
+  7 to 12 us after the fall (row pd_clamp_float, at most 10 mV). The buffer's inner nodes are not
   in that list. These rows were not rerun for this datasheet; their figures are in the table below.
 
 ## Electrical characteristics

@@ -784,3 +784,18 @@ the copy's cell netlist:
 None reaches 60 dB at every frequency; the least value needs both a core whose loop holds VBG
 against VQ above 10 kHz and a buffer output stage that couples less of VDDA near 10 MHz. Row
 psrr_min stays pending with its best figure.
+
+## CI's CPU time with the repairs
+
+The first whole `.ci/run` on a clean clone with the repairs (commit b7eaf04, 2026-12-26) took 19.4 min
+on 8 cores and 91.5 min of CPU (user and system), over the 90 min budget. Its time per run: the
+wake bench 221 to 226 s a deck (four decks), pd 211 to 240 s a corner (it now wakes the macro and
+powers it down again, 45 us of transient with the transistor-level sequencer), the model bench 258 s
+at tt, twice more in the planted faults clamp_lv_nmos and buffer_gain_unit, seq_por 124 s a corner,
+mc 14 to 19 s a sample (30 samples), the ramp runs 38 to 48 s each (12), dip 36 to 46 s each (6),
+tempco and step about 100 s a corner. Fix: pd lets EN fall at 22 us instead of 30 us and ends at
+34 us instead of 45 us, with the floating check 7 to 12 us after the fall instead of 10 to 15 us (a
+shorter wait, so no easier to meet); the macro is awake by then (leg current 3.01, 2.09 and
+3.97 uA just before the fall). Runs at tt, ss_cold and ff_hot (`signoff sim signoff/needref.toml
+pd`): pd_clamp_low -0.078, -0.074 and -0.083 V; pd_clamp_float 0.0036, 0.0022 and 0.098 mV;
+pd_current 0.040, 0.56 and 3.06 nA. The model rows were already limited to tt for the same budget.

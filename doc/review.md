@@ -45,7 +45,7 @@ nr_core's. "crossings" names `make crossings` of 2026-12-26 on the same circuits
 | U5 uncontacted latch-up ties | contacted p+ rings; scripts/layout_rules.py with tests/test_layout_rules.py | `make rules`: worst 19.6 um, 0 violations (CI) |
 | U6 supply dip | benches/dip.sp, row dip_recovery (0.9 and 1.2 V) | {{needref/dip_recovery:tt}} us at tt, {{needref/dip_recovery:ss_cold}} us at ss_cold, {{needref/dip_recovery:ff_hot}} us at ff_hot (CI) |
 | U7 start path hands over early | wake, ramp and dip print vq_min_v | not met: the start device still lets go at 21 to 34 % of the source's final current (four attempts in the design notes); no row |
-| U8 floating gates in power-down | nMOS clamps; benches/pd.sp, rows pd_clamp_low and pd_clamp_float | least clamped node {{needref/pd_clamp_low:min}} V, largest distance from its rail {{needref/pd_clamp_float:max}} mV 10 to 15 us after EN falls (CI) |
+| U8 floating gates in power-down | nMOS clamps; benches/pd.sp, rows pd_clamp_low and pd_clamp_float | least clamped node {{needref/pd_clamp_low:min}} V, largest distance from its rail {{needref/pd_clamp_float:max}} mV 7 to 12 us after EN falls (CI) |
 | U9 stale model | rows model_params_current, model_params_tc, model_params_psrr, model_params_wake, model_params_pulse at tt; fault buffer_gain_unit | {{needref/model_params_current:tt}} mV, {{needref/model_params_tc:tt}} ppm/C, {{needref/model_params_psrr:tt}} dB, {{needref/model_params_wake:tt}} us, {{needref/model_params_pulse:tt}} us (CI); the fault is caught (CI) |
 | U10 wake-up model after an EN pulse | power-down reset in model/needref.va, row model_pulse; seq_bench's EN-pulse cases | {{needref/model_pulse:tt}} us at tt (CI); the model settles later than the transistors after a pulse, on the safe side (design notes) |
 | U11 seq_bench's counts | seq_bench's own constants; faults boost_count_short, ready_one_early, ready_count_long, ready_count_slip; tests/test_seq_sim.py | 0 failures on the RTL, each fault caught (CI) |
