@@ -44,7 +44,10 @@ overshoot when EN rises with the supply already up.
 
 ## Results
 
-Figures from the CI run CI_RUN, in which `signoff run` ended SIGNOFF_VERDICT. The
+Figures from the CI run of 2026-12-26 on a clean clone of commit f18d7f4 (`.ci/run`, 18.3 min on 8
+cores, 88.5 min of CPU), in which `signoff run` ended SIGNOFF OPEN on signoff/needref.toml, with only
+row psrr_min failing, which the pending list holds, and SIGNOFF PASS on signoff/needref_noise.toml and
+signoff/nr_core.toml. The
 Source column says what each figure comes from: "schematic, core extracted" runs the whole macro
 (or nr_analog) with the drawn core's extracted netlist (with wire resistance, see Layout) and the
 other blocks as schematics, which signoff's row lines call "met on the schematic"; "schematic" alone
@@ -53,41 +56,41 @@ lists what is not met or not built.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| VREF (vref_typ, vref) | 1.15 to 1.30 V | {{needref/vref:tt}} V | {{needref/vref:ss_cold}} V | {{needref/vref:ff_hot}} V | schematic, core extracted |
-| Active VDDA current | at most 60 uA at tt | {{needref/active_current:tt}} uA |  |  | schematic, core extracted |
-| EN to VREF within 0.5 % | at most 20 us | {{needref/wake_vref:tt}} us | {{needref/wake_vref:ss_cold}} us | {{needref/wake_vref:ff_hot}} us | schematic, core extracted |
-| EN to READY | at most 20 us | {{needref/wake_ready:tt}} us | {{needref/wake_ready:ss_cold}} us | {{needref/wake_ready:ff_hot}} us | schematic, core extracted |
-| READY after VREF settles | at least 0 us | {{needref/ready_order:tt}} us | {{needref/ready_order:ss_cold}} us | {{needref/ready_order:ff_hot}} us | schematic, core extracted |
-| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | {{needref/tempco:tt}} ppm/C | {{needref/tempco:ss_cold}} ppm/C | {{needref/tempco:ff_hot}} ppm/C | schematic, core extracted |
-| VREF sigma, 30 mismatch samples | at most 10 mV | {{needref/vref_sigma:tt}} mV |  |  | schematic, core extracted |
-| 100 mV supply step | at most 5 mV | {{needref/supply_step:tt}} mV | {{needref/supply_step:ss_cold}} mV | {{needref/supply_step:ff_hot}} mV | schematic, core extracted |
-| Power-down VDDA current | at most 100 nA at ff_hot |  |  | {{needref/pd_current:ff_hot}} nA | schematic, core extracted |
-| Supply ramp, 3.0 V to VREF within 0.5 % (1 us to 1 ms ramps) | at most 20 us | {{needref/ramp_startup:tt}} us | {{needref/ramp_startup:ss_cold}} us | {{needref/ramp_startup:ff_hot}} us | schematic, core extracted |
-| Buffer phase margin, normal and boost | at least 60 deg | {{needref/buffer_pm:tt}} deg | {{needref/buffer_pm:ss_cold}} deg | {{needref/buffer_pm:ff_hot}} deg | schematic, core extracted |
-| PSRR at 1 kHz (stretch) | at least 50 dB | {{needref/psrr_1k:tt}} dB | {{needref/psrr_1k:ss_cold}} dB | {{needref/psrr_1k:ff_hot}} dB | schematic, core extracted |
-| Least PSRR, 1 Hz to 10 MHz (own row, pending) | at least 60 dB | {{needref/psrr_min:tt}} dB | {{needref/psrr_min:ss_cold}} dB | {{needref/psrr_min:ff_hot}} dB | schematic, core extracted |
-| Supply dip to 0.9 and 1.2 V for 20 us, 3.0 V to VREF within 0.5 % (own row) | at most 20 us | {{needref/dip_recovery:tt}} us | {{needref/dip_recovery:ss_cold}} us | {{needref/dip_recovery:ff_hot}} us | schematic, core extracted |
-| Power-down after a wake: least clamped node (own row) | at least -0.1 V | {{needref/pd_clamp_low:tt}} V | {{needref/pd_clamp_low:ss_cold}} V | {{needref/pd_clamp_low:ff_hot}} V | schematic, core extracted |
-| Power-down after a wake: clamped node off its rail 7 to 12 us after (own row) | at most 10 mV | {{needref/pd_clamp_float:tt}} mV | {{needref/pd_clamp_float:ss_cold}} mV | {{needref/pd_clamp_float:ff_hot}} mV | schematic, core extracted |
-| Start-up kill margin after wake (own row) | at least 4 | {{needref/startup_margin:tt}} | {{needref/startup_margin:ss_cold}} | {{needref/startup_margin:ff_hot}} | schematic, core extracted |
-| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | {{needref/startup_margin_mc:tt}} |  |  | schematic, core extracted |
-| VREF after starting from the false states, -40 and 85 C (own row) | 1.15 to 1.30 V | {{needref/false_states:tt}} V | {{needref/false_states:ss_cold}} V | {{needref/false_states:ff_hot}} V | schematic, core extracted |
-| VREF after wake at ff, 3.6 V, -40 C (own row) | 1.15 to 1.30 V |  |  | {{needref/vref_ff_cold:ff_hot}} V | schematic, core extracted |
-| Highest VREF after EN (own row) | at most 1.30 V | {{needref/vref_peak_wake:tt}} V | {{needref/vref_peak_wake:ss_cold}} V | {{needref/vref_peak_wake:ff_hot}} V | schematic, core extracted |
-| Highest VREF on supply ramps, four ramp times (own row) | at most 1.30 V | {{needref/vref_peak_ramp:tt}} V | {{needref/vref_peak_ramp:ss_cold}} V | {{needref/vref_peak_ramp:ff_hot}} V | schematic, core extracted |
-| Level shifter outputs low after VDDD is lost, falls of 1 us to 1 ms (own row) | within 1 us | {{needref/ls_vddd_loss_time:tt}} us | {{needref/ls_vddd_loss_time:ss_cold}} us | {{needref/ls_vddd_loss_time:ff_hot}} us | schematic (level shifters alone) |
-| Model against the transistors, VREF every 5 C (model_vref) | at most 3 mV at tt | {{needref/model_vref:tt}} mV |  |  | model beside schematic, core extracted |
-| Model after EN pulses, settling time (own row) | within 0.25 us at tt | {{needref/model_pulse:tt}} us |  |  | model beside schematic, core extracted |
-| Committed tt parameters against the transistors: VREF (own row) | at most 3 mV | {{needref/model_params_current:tt}} mV |  |  | committed model beside schematic, core extracted |
-| Committed tt parameters: box TC, PSRR at 1 kHz, settling after EN and after pulses (own rows) | 2 ppm/C, 1 dB, 0.25 us | {{needref/model_params_tc:tt}} ppm/C, {{needref/model_params_psrr:tt}} dB, {{needref/model_params_wake:tt}} us, {{needref/model_params_pulse:tt}} us |  |  | committed model beside schematic, core extracted |
-| Sequencer bench failures (seq_bench) | 0 | {{needref/seq_bench:tt}} |  |  | RTL with the model's wake-up |
-| Unknown outputs after reset (seq_reset) | 0 | {{needref/seq_reset:tt}} |  |  | RTL and gate netlist |
-| Setup and hold slack, slow and fast, 5 % derate (seq_setup, seq_hold) | at least 0 ns | {{needref/seq_setup:tt}} / {{needref/seq_hold:tt}} ns |  |  | routed layout |
-| Routing and DRC violations (seq_route) | 0 | {{needref/seq_route:tt}} |  |  | routed layout |
+| VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.221 V | 1.226 V | 1.215 V | schematic, core extracted |
+| Active VDDA current | at most 60 uA at tt | 43.68 uA |  |  | schematic, core extracted |
+| EN to VREF within 0.5 % | at most 20 us | 6.159 us | 7.002 us | 6.737 us | schematic, core extracted |
+| EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us | schematic, core extracted |
+| READY after VREF settles | at least 0 us | 6.191 us | 5.348 us | 5.613 us | schematic, core extracted |
+| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 11.01 ppm/C | 13.23 ppm/C | 19.99 ppm/C | schematic, core extracted |
+| VREF sigma, 30 mismatch samples | at most 10 mV | 5.857 mV |  |  | schematic, core extracted |
+| 100 mV supply step | at most 5 mV | 0.1862 mV | 0.1957 mV | 0.2001 mV | schematic, core extracted |
+| Power-down VDDA current | at most 100 nA at ff_hot |  |  | 3.064 nA | schematic, core extracted |
+| Supply ramp, 3.0 V to VREF within 0.5 % (1 us to 1 ms ramps) | at most 20 us | 0 to 10.61 us | 0 to 13.12 us | 0 to 10.84 us | schematic, core extracted |
+| Buffer phase margin, normal and boost | at least 60 deg | 88.48 to 107.9 deg | 89.14 to 109.6 deg | 86.52 to 104.3 deg | schematic, core extracted |
+| PSRR at 1 kHz (stretch) | at least 50 dB | 85.35 dB | 80.46 dB | 84.62 dB | schematic, core extracted |
+| Least PSRR, 1 Hz to 10 MHz (own row, pending) | at least 60 dB | 52.53 dB | 51.47 dB | 52.2 dB | schematic, core extracted |
+| Supply dip to 0.9 and 1.2 V for 20 us, 3.0 V to VREF within 0.5 % (own row) | at most 20 us | 10.05 to 11.14 us | 13.72 to 14.24 us | 9.004 to 9.564 us | schematic, core extracted |
+| Power-down after a wake: least clamped node (own row) | at least -0.1 V | -0.0778 V | -0.0735 V | -0.0833 V | schematic, core extracted |
+| Power-down after a wake: clamped node off its rail 7 to 12 us after (own row) | at most 10 mV | 0.0036 mV | 0.0022 mV | 0.098 mV | schematic, core extracted |
+| Start-up kill margin after wake (own row) | at least 4 | 39.56 | 38.07 | 40.9 | schematic, core extracted |
+| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | 30.57 to 60.06 |  |  | schematic, core extracted |
+| VREF after starting from the false states, -40 and 85 C (own row) | 1.15 to 1.30 V | 1.22 to 1.221 V | 1.226 to 1.227 V | 1.215 to 1.218 V | schematic, core extracted |
+| VREF after wake at ff, 3.6 V, -40 C (own row) | 1.15 to 1.30 V |  |  | 1.218 V | schematic, core extracted |
+| Highest VREF after EN (own row) | at most 1.30 V | 1.223 V | 1.228 V | 1.215 V | schematic, core extracted |
+| Highest VREF on supply ramps, four ramp times (own row) | at most 1.30 V | 1.223 V | 1.229 V | 1.215 V | schematic, core extracted |
+| Level shifter outputs low after VDDD is lost, falls of 1 us to 1 ms (own row) | within 1 us | 0 us | 0 us | 0 us | schematic (level shifters alone) |
+| Model against the transistors, VREF every 5 C (model_vref) | at most 3 mV at tt | 0.01078 mV |  |  | model beside schematic, core extracted |
+| Model after EN pulses, settling time (own row) | within 0.25 us at tt | -0.08909 to 0.1936 us |  |  | model beside schematic, core extracted |
+| Committed tt parameters against the transistors: VREF (own row) | at most 3 mV | 0.01078 mV |  |  | committed model beside schematic, core extracted |
+| Committed tt parameters: box TC, PSRR at 1 kHz, settling after EN and after pulses (own rows) | 2 ppm/C, 1 dB, 0.25 us | 0.04855 ppm/C, 0.03854 dB, -3.30e-05 us, -0.08908 to 0.1936 us |  |  | committed model beside schematic, core extracted |
+| Sequencer bench failures (seq_bench) | 0 | 0 |  |  | RTL with the model's wake-up |
+| Unknown outputs after reset (seq_reset) | 0 | 0 |  |  | RTL and gate netlist |
+| Setup and hold slack, slow and fast, 5 % derate (seq_setup, seq_hold) | at least 0 ns | 24.17 / 0.131 ns |  |  | routed layout |
+| Routing and DRC violations (seq_route) | 0 | 0 |  |  | routed layout |
 
 The noise configuration (`signoff run signoff/needref_noise.toml`, same CI run): VREF at the noise
-analysis's operating point {{needref_noise/noise_vref_op:tt}}, {{needref_noise/noise_vref_op:ss_cold}} and {{needref_noise/noise_vref_op:ff_hot}} V; ngspice's
-thermal noise of the rppd units and fully-on switches within {{needref_noise/noise_rppd_core:min}} to {{needref_noise/noise_nmos_switch:max}} of 4kTR
+analysis's operating point 1.221, 1.226 and 1.215 V; ngspice's
+thermal noise of the rppd units and fully-on switches within 1 to 1.007 of 4kTR
 (rows noise_vref_op, noise_rppd_core, noise_rppd_divider, noise_nmos_switch, noise_pmos_switch).
 
 Planted faults, each a patch that signoff applies to a copy (tests/faults/), all caught in the same
@@ -105,7 +108,7 @@ CI run:
 | layout_track_short (nr_core.toml) | a track of the drawn core shorted | LVS |
 
 The extracted core alone (`signoff run signoff/nr_core.toml`, same CI run): VBG's box TC over -40 to
-85 C is {{nr_core/core_tempco:tt}} ppm/C at tt, {{nr_core/core_tempco:ss_cold}} at ss_cold and {{nr_core/core_tempco:ff_hot}} at ff_hot (row core_tempco, limit 60).
+85 C is 10.18 ppm/C at tt, 13.87 at ss_cold and 18.79 at ff_hot (row core_tempco, limit 60).
 
 The benches tempco, loop, psrr and core take their operating points from a start-up from zero
 (ngspice's transient operating point, `optran`), because Newton, gmin and source stepping fail on
@@ -138,7 +141,7 @@ tests/faults/layout_track_short.patch was caught by LVS. Figures, all from the e
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VBG box TC, -40 to 85 C (row core_tempco; the specification's limit is 60) | {{nr_core/core_tempco:tt}} ppm/C | {{nr_core/core_tempco:ss_cold}} ppm/C | {{nr_core/core_tempco:ff_hot}} ppm/C |
+| VBG box TC, -40 to 85 C (row core_tempco; the specification's limit is 60) | 10.18 ppm/C | 13.87 ppm/C | 18.79 ppm/C |
 
 The same bench on the capacitance-only extraction of the same layout read 9.42, 14.68 and
 17.64 ppm/C (design notes, scratch configuration): the wires now move the box TC by less than
@@ -165,7 +168,7 @@ on the wake bench at tt (427 against 393 s, design notes). `make pex-max` writes
 kit's high-end resistance for a run outside CI; the core bench on them stays within 3.3 ppm/C of
 the typical figure at every corner (design notes).
 
-The core measures 268.5 by 253.8 um (nr_core.area_um2 = 68153 in the lvs check of the CI run).
+The core measures 268.5 by 253.8 um (nr_core.area_um2 = 68153 in the CI run).
 `doc/nr_core_layout.png` shows the drawn core (`make layout-plot`).
 
 ## Noise

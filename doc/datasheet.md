@@ -78,14 +78,14 @@ for this datasheet.
   has reached 90 % of its value (row seq_por checks this on the gate netlist at transistor level).
   EN low is the sequencer's only reset.
 - After EN rises, the sequencer synchronizes it in two flops, then holds KICK and BOOST high for 16
-  clock cycles (4 us) and raises READY at 48 cycles: 12.35 us after EN at 4 MHz (wake bench at
-  tt, 2026-12-26, schematic, core extracted).
+  clock cycles (4 us) and raises READY at 48 cycles: 12.35 us after EN at 4 MHz (wake bench of
+  the CI run of 2026-12-26, schematic, core extracted).
 - READY counts clock cycles and does not watch VDDA. With VDDA in range before EN rises, VREF is
-  within 0.5 % of its final value before READY rises: 4.71 us before it in the same run, and
+  within 0.5 % of its final value before READY rises: 5.35 to 6.19 us before it in the same run, and
   row ready_order in the table below holds it at every corner. If VDDA dips or ramps while EN is
   high, READY stays high although VREF is not valid: drop EN for such events. Row dip_recovery
   holds VREF's return within 0.5 % to 20 us after VDDA recrosses 3.0 V from a dip to 0.9 or 1.2 V
-  for 20 us with EN high (benches/dip.sp; not rerun for this datasheet, figures in the table below).
+  for 20 us with EN high (benches/dip.sp; figures in the table below).
 - A restart soon after a power-down settles about as fast as a wake-up from a cold supply: with EN
   low for 0.5 or 2 us, VREF settled 5.97 to 6.25 us after EN returned at tt (6.16 us from cold),
   6.99 to 7.17 us at ss_cold (7.00 us) and 6.42 to 6.76 us at ff_hot (6.74 us). These are the model
@@ -100,34 +100,34 @@ for this datasheet.
   benches/pd.sp wakes the macro, powers it down again and prints each clamped node's least value
   after the fall (row pd_clamp_low, at least -0.1 V) and its largest distance from its clamp's rail
   7 to 12 us after the fall (row pd_clamp_float, at most 10 mV). The buffer's inner nodes are not
-  in that list. These rows were not rerun for this datasheet; their figures are in the table below.
+  in that list. Their figures are in the table below.
 
 ## Electrical characteristics
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit 514add8 (`.ci/run`: `signoff run` on signoff/needref.toml and signoff/nr_core.toml, both SIGNOFF PASS).
+Figures from the CI run of 2026-12-26 on a clean clone of commit f18d7f4 (`.ci/run`: `signoff run` on signoff/needref.toml, SIGNOFF OPEN with only psrr_min failing, and on signoff/needref_noise.toml and signoff/nr_core.toml, both SIGNOFF PASS).
 
 | Row | What | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| vref_typ | Vref after wake-up, whole macro, typical corner | at least 1.15 and at most 1.3 V | 1.2215 |  |  | schematic, core extracted |
-| vref | Vref after wake-up, whole macro, every corner | at least 1.15 and at most 1.3 V | 1.2215 | 1.2261 | 1.2151 | schematic, core extracted |
-| tempco | box-method temperature coefficient of Vref, -40 to 85 C | at most 60 ppm/C | 10.253 | 14.033 | 18.865 | schematic, core extracted |
-| vref_sigma | sigma of Vref, fixed-seed mismatch run of core and buffer | at most 10 mV | 4.6689 |  |  | schematic, core extracted |
-| supply_step | peak Vref movement for a 100 mV analog-supply step with 1 ns edges | at most 5 mV | 0.21522 | 0.23962 | 0.22581 | schematic, core extracted |
-| active_current | active analog supply current | at most 60 uA | 43.979 |  |  | schematic, core extracted |
-| pd_current | power-down analog supply current | at most 100 nA |  |  | 4.3575 | schematic, core extracted |
-| wake_vref | EN rising to Vref within 0.5 % of final, supply in range | at most 20 us | 6.8839 | 8.1563 | 7.8695 | schematic, core extracted |
+| vref_typ | Vref after wake-up, whole macro, typical corner | at least 1.15 and at most 1.3 V | 1.2211 |  |  | schematic, core extracted |
+| vref | Vref after wake-up, whole macro, every corner | at least 1.15 and at most 1.3 V | 1.2211 | 1.2257 | 1.2146 | schematic, core extracted |
+| tempco | box-method temperature coefficient of Vref, -40 to 85 C | at most 60 ppm/C | 11.008 | 13.232 | 19.986 | schematic, core extracted |
+| vref_sigma | sigma of Vref, fixed-seed mismatch run of core and buffer | at most 10 mV | 5.8569 |  |  | schematic, core extracted |
+| supply_step | peak Vref movement for a 100 mV analog-supply step with 1 ns edges | at most 5 mV | 0.18622 | 0.19573 | 0.20015 | schematic, core extracted |
+| active_current | active analog supply current | at most 60 uA | 43.68 |  |  | schematic, core extracted |
+| pd_current | power-down analog supply current | at most 100 nA |  |  | 3.0644 | schematic, core extracted |
+| wake_vref | EN rising to Vref within 0.5 % of final, supply in range | at most 20 us | 6.1593 | 7.0022 | 6.7373 | schematic, core extracted |
 | wake_ready | EN rising to READY high, supply in range | at most 20 us | 12.35 | 12.35 | 12.35 | schematic, core extracted |
-| ready_order | READY rises no earlier than Vref is within 0.5 % (t_ready - t_vref) | at least 0 us | 5.4664 | 4.1941 | 4.4807 | schematic, core extracted |
-| ramp_startup | EN high, supply ramped from a zero state: supply crossing 3.0 V to Vref within 0.5 % | at most 20 us | 0 to 9.823 | 0 to 12.745 | 0 to 10.684 | schematic, core extracted |
-| buffer_pm | buffer loop phase margin with the 10 pF cap_cmim load, normal and boost bias | at least 60 deg | 88.586 to 108.09 | 89.239 to 109.74 | 86.623 to 104.42 | schematic, core extracted |
-| model_vref | Verilog-A model against the transistors, Vref from -40 to 85 C (model) | at most 3 mV | 0.01092 |  |  | model against schematic, core extracted |
+| ready_order | READY rises no earlier than Vref is within 0.5 % (t_ready - t_vref) | at least 0 us | 6.191 | 5.3482 | 5.6129 | schematic, core extracted |
+| ramp_startup | EN high, supply ramped from a zero state: supply crossing 3.0 V to Vref within 0.5 % | at most 20 us | 0 to 10.61 | 0 to 13.116 | 0 to 10.844 | schematic, core extracted |
+| buffer_pm | buffer loop phase margin with the 10 pF cap_cmim load, normal and boost bias | at least 60 deg | 88.483 to 107.94 | 89.143 to 109.61 | 86.516 to 104.27 | schematic, core extracted |
+| model_vref | Verilog-A model against the transistors, Vref from -40 to 85 C (model) | at most 3 mV | 0.010782 |  |  | model against schematic, core extracted |
 | seq_bench | self-checking bench of the sequencer around the model: failures | at most 0 | 0 |  |  | RTL, model's wake-up |
 | seq_reset | outputs unknown after reset | at most 0 | 0 |  |  | RTL and gate netlist |
-| seq_setup | routed sequencer: setup slack at slow and fast corners | at least 0 ns | 24.158 |  |  | routed layout (OpenROAD) |
+| seq_setup | routed sequencer: setup slack at slow and fast corners | at least 0 ns | 24.171 |  |  | routed layout (OpenROAD) |
 | seq_hold | routed sequencer: hold slack at slow and fast corners | at least 0 ns | 0.131 |  |  | routed layout (OpenROAD) |
 | seq_route | routed sequencer: routing and DRC violations | at most 0 | 0 |  |  | routed layout (OpenROAD) |
-| psrr_1k | PSRR at 1 kHz, every corner (stretch) | at least 50 dB (stretch) | 87.06 | 82.55 | 85.549 | schematic, core extracted |
-| tempco_typ | box-method temperature coefficient at typical (stretch) | at most 30 ppm/C (stretch) | 10.253 |  |  | schematic, core extracted |
+| psrr_1k | PSRR at 1 kHz, every corner (stretch) | at least 50 dB (stretch) | 85.345 | 80.461 | 84.623 | schematic, core extracted |
+| tempco_typ | box-method temperature coefficient at typical (stretch) | at most 30 ppm/C (stretch) | 11.008 |  |  | schematic, core extracted |
 | ls_flip | level shifter follows its input through 1 kOhm with 1 ns edges (1 if it flips both ways) | at least 1 | 1 | 1 | 1 | schematic (no core in the bench) |
 | ls_vddd_off | VDDA ramped with VDDD at 0: highest of EN_HV, KICK_HV and BOOST_HV after the ramp | at most 0.1 V | 4.2187e-07 to 0.00042105 | 3.1084e-07 to 0.00031128 | 5.4678e-07 to 0.00051446 | schematic (no core in the bench) |
 | ls_vddd_off_current | VDDA ramped with VDDD at 0: level shifters' VDDA current after the ramp | at most 100 nA | 0.0046291 to 0.0067757 | 0.29404 to 0.29405 | 0.781 to 0.81721 | schematic (no core in the bench) |
@@ -135,15 +135,29 @@ Figures from the CI run of 2026-12-25 on a clean clone of commit 514add8 (`.ci/r
 | ls_vddd_loss_time | VDDD falls to 0 while EN, KICK and BOOST are high: VDDD at 0 to every output below 10 % of VDDA (0 if earlier) | at most 1 us | 0 | 0 | 0 | schematic (no core in the bench) |
 | ls_vddd_loss_current | VDDD falls to 0 while EN, KICK and BOOST are high: level shifters' VDDA current 10 to 20 us after VDDD reaches 0 | at most 100 nA | 0.0052569 to 0.024412 | 0.29651 to 0.31055 | 0.79286 to 0.87078 | schematic (no core in the bench) |
 | seq_por | VDDD ramped with EN low, EN raised 1 us after VDDD reaches 90 %: any output early or wrong (gate netlist at transistor level) | at most 0 | 0 | 0 | 0 | schematic (no core in the bench) |
-| startup_margin | start-up off after wake-up: eight times the sense current against the pull-up on X | at least 4 | 157.15 | 149.54 | 163.48 | schematic, core extracted |
-| startup_margin_op | start-up off at the operating point of the PSRR run: eight times the sense current against the pull-up on X | at least 4 | 157.15 | 149.51 | 163.48 | schematic, core extracted |
-| startup_margin_mc | start-up off after a ramp from zero, every mismatch sample: eight times the sense current against the pull-up on X | at least 4 | 120.29 to 241.42 |  |  | schematic, core extracted |
-| false_states | macro started from the two false states once reported by an operating point: VREF at the end of each run | at least 1.15 and at most 1.3 V | 1.2201 to 1.221 | 1.226 to 1.2279 | 1.2151 to 1.2179 | schematic, core extracted |
-| vref_ff_cold | VREF after wake-up at ff, 3.6 V, -40 C, the crossing where the wake run once stopped on the start-up's sense npn | at least 1.15 and at most 1.3 V |  |  | 1.2179 | schematic, core extracted |
-| vref_peak_wake | highest VREF after EN rises, whole macro | at most 1.3 V | 1.2244 | 1.2285 | 1.2151 | schematic, core extracted |
-| vref_peak_ramp | highest VREF on a supply ramp with EN high, and in its started reference run | at most 1.3 V | 1.2248 | 1.2286 | 1.2151 to 1.2153 | schematic, core extracted |
-| model_params_current | 0.5 % settling time of the wake-up in the committed model/params/tt.txt, which seq_bench reads, against this run's fit | at least -5 and at most 5 % | -1.4891e-09 |  |  | model against schematic, core extracted |
-| core_tempco | box-method temperature coefficient of VBG, -40 to 85 C, the extracted core with its start-up, loaded by the buffer's input | at most 60 ppm/C | 9.4269 | 14.68 | 17.664 | extracted core, other blocks schematic |
+| startup_margin | start-up off after wake-up: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 39.562 | 38.074 | 40.897 | schematic, core extracted |
+| startup_margin_op | start-up off at the operating point of the PSRR run: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 39.562 | 38.059 | 40.897 | schematic, core extracted |
+| startup_margin_mc | start-up off after a ramp from zero, every mismatch sample: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 30.57 to 60.057 |  |  | schematic, core extracted |
+| false_states | macro started from the two false states once reported by an operating point: VREF at the end of each run | at least 1.15 and at most 1.3 V | 1.2195 to 1.2207 | 1.2257 to 1.2274 | 1.2146 to 1.2175 | schematic, core extracted |
+| vref_ff_cold | VREF after wake-up at ff, 3.6 V, -40 C, the crossing where the wake run once stopped on the start-up's sense npn | at least 1.15 and at most 1.3 V |  |  | 1.2175 | schematic, core extracted |
+| vref_peak_wake | highest VREF after EN rises, whole macro | at most 1.3 V | 1.2226 | 1.2282 | 1.2146 | schematic, core extracted |
+| vref_peak_ramp | highest VREF on a supply ramp with EN high, and in its started reference run | at most 1.3 V | 1.2234 | 1.2285 | 1.2146 to 1.2154 | schematic, core extracted |
+| dip_recovery | EN high, started macro, VDDA down to vdip in 1 us, held 20 us, back in 1 us: VDDA recrossing 3.0 V to VREF within 0.5 % of its value before the dip | at most 20 us | 10.045 to 11.144 | 13.72 to 14.244 | 9.0037 to 9.564 | schematic, core extracted |
+| pd_clamp_low | EN falls after a wake-up: least value of each clamped node from the fall on (core, pre-regulator and start-up nodes, VREF) | at least -0.1 V | -0.077755 to 3.2787 | -0.07351 to 2.9807 | -0.08329 to 3.5757 | schematic, core extracted |
+| pd_clamp_float | EN falls after a wake-up: largest distance of each clamped node from its clamp's rail 7 to 12 us after the fall (above 10 mV counts as floating) | at most 10 mV | 4.5354e-10 to 0.0036199 | 3.5526e-10 to 0.0021753 | 4.8876e-10 to 0.098283 | schematic, core extracted |
+| psrr_min | least rejection from VDDA to VREF from 1 Hz to 10 MHz, 10 pF load (psrr_min_khz prints where) | at least 60 dB | 52.533 | 51.467 | 52.197 | schematic, core extracted |
+| model_params_current | committed model parameters against the transistors: largest VREF error, -40 to 85 C every 5 C | at most 3 mV | 0.010782 |  |  | committed model parameters against schematic, core extracted |
+| model_params_tc | committed model parameters against the transistors: box TC, -40 to 85 C, model less transistors | at least -2 and at most 2 ppm/C | 0.048553 |  |  | committed model parameters against schematic, core extracted |
+| model_params_psrr | committed model parameters against the transistors: PSRR at 1 kHz, model less transistors | at least -1 and at most 1 dB | 0.038536 |  |  | committed model parameters against schematic, core extracted |
+| model_params_wake | committed model parameters against the transistors: 0.5 % settling time after EN rises, model less transistors | at least -0.25 and at most 0.25 us | -3.2999e-05 |  |  | committed model parameters against schematic, core extracted |
+| model_params_pulse | committed model parameters against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.089085 to 0.19357 |  |  | committed model parameters against schematic, core extracted |
+| model_pulse | this run's fit against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.089085 to 0.19357 |  |  | model against schematic, core extracted |
+| noise_vref_op | VREF at the operating point of the noise analysis | at least 1.15 and at most 1.3 V | 1.2211 | 1.2257 | 1.2146 | schematic, core extracted |
+| noise_rppd_core | core rppd unit's noise density squared over 4kTR, no current | at least 0.98 and at most 1.02 | 1 | 1 | 1 | kit devices alone |
+| noise_rppd_divider | divider rppd unit's noise density squared over 4kTR, no current | at least 0.98 and at most 1.02 | 1 | 1 | 1 | kit devices alone |
+| noise_nmos_switch | fully-on hv nMOS switch's noise density squared over 4kT/Ron | at least 0.98 and at most 1.02 | 1.0067 | 1.0059 | 1.0072 | kit devices alone |
+| noise_pmos_switch | fully-on hv pMOS switch's noise density squared over 4kT/Ron | at least 0.98 and at most 1.02 | 1.0034 | 1.0028 | 1.0037 | kit devices alone |
+| core_tempco | box-method temperature coefficient of VBG, -40 to 85 C, the extracted core with its start-up, loaded by the buffer's input | at most 60 ppm/C | 10.185 | 13.868 | 18.785 | extracted core, other blocks schematic |
 
 Rows whose limit says "(stretch)" are printed and gate nothing. A row with several values at one
 corner (normal and boost bias, ramp times, dip depths, VDDD falls, mismatch samples, the two false
@@ -280,20 +294,20 @@ than the transistors' (55.1 dB at 10 MHz at tt in the sweep).
 
 ![PSRR against frequency](plots/psrr.png)
 
-The psrr bench at the three corners, 2026-12-26 (`signoff sim signoff/needref.toml psrr --corner
-CORNER -j 1`, as `make plot-runs` runs it; drawn by `make plots`), schematic, core extracted.
+The psrr bench of the CI run of 2026-12-26 (commit f18d7f4), schematic, core extracted; the plot
+is drawn from the same runs (`scripts/plot_psrr.py` on their folders).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PSRR at 10 Hz | 86.68 dB | 81.33 dB | 85.50 dB |
-| PSRR at 1 kHz (row psrr_1k, stretch, at least 50 dB) | 85.40 dB | 80.51 dB | 84.68 dB |
-| PSRR at 100 kHz | 54.08 dB | 52.02 dB | 54.57 dB |
-| Least PSRR, 1 Hz to 10 MHz (row psrr_min, at least 60 dB) | 52.56 dB at 200 kHz | 51.49 dB at 141 kHz | 52.22 dB at 224 kHz |
+| PSRR at 10 Hz | 86.62 dB | 81.28 dB | 85.44 dB |
+| PSRR at 1 kHz (row psrr_1k, stretch, at least 50 dB) | 85.35 dB | 80.46 dB | 84.62 dB |
+| PSRR at 100 kHz | 54.04 dB | 51.99 dB | 54.53 dB |
+| Least PSRR, 1 Hz to 10 MHz (row psrr_min, at least 60 dB) | 52.53 dB at 200 kHz | 51.47 dB at 141 kHz | 52.20 dB at 224 kHz |
 | Start-up kill margin at the operating point (row startup_margin_op) | 39.6 | 38.1 | 40.9 |
-| Core leg current at the operating point | 3.02 uA | 2.13 uA | 3.98 uA |
+| Core leg current at the operating point | 3.01 uA | 2.13 uA | 3.98 uA |
 
 The least rejection lies near the model's fitted pole pair (fp2, 139 to 214 kHz); the design notes
-place it on the pre-regulated supply VQ, through which VDDA reaches VBG. It is 7.4 to 8.5 dB short
+place it on the pre-regulated supply VQ, through which VDDA reaches VBG. It is 7.5 to 8.5 dB short
 of the project's 60 dB goal (row psrr_min, on the pending list with its best figure);
 doc/design-notes.md records the attempts.
 
@@ -301,25 +315,23 @@ doc/design-notes.md records the attempts.
 
 ![Wake-up waveform](plots/wake.png)
 
-The wake bench at tt, 2026-12-26 (`signoff sim signoff/needref.toml wake --corner tt -j 1`, as `make
-plot-runs` runs it; drawn by `make plots`), schematic, core extracted, with the transistor-level
-sequencer. The bench raises the supplies by 0.2 us and EN at 1 us, with a 4 MHz clock:
+The wake bench of the CI run of 2026-12-26 (commit f18d7f4), schematic, core extracted, with the
+transistor-level sequencer; the plot is its run at tt (`scripts/plot_wake.py` on the run's folder).
+The bench raises the supplies by 0.2 us and EN at 1 us, with a 4 MHz clock:
 
-| Figure | tt, 27 C | tt, -40 C |
-|---|---|---|
-| VREF after wake-up | 1.2211 V | 1.2207 V |
-| Highest VREF after EN | 1.2211 V | 1.2227 V |
-| EN to VREF within 0.5 % | 7.64 us | 6.45 us |
-| EN to READY | 12.35 us | 12.35 us |
-| READY after VREF settles | 4.71 us | 5.90 us |
-| Active VDDA current | 43.68 uA | 34.67 uA |
-| Start-up kill margin after wake-up | 39.6 | 37.4 |
-| VQ at the end, and its least value after it first reaches 90 % | 2.477 V, 2.251 V | 2.612 V, 2.367 V |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VREF after wake-up | 1.2211 V | 1.2257 V | 1.2146 V |
+| Highest VREF after EN | 1.2226 V | 1.2282 V | 1.2146 V |
+| EN to VREF within 0.5 % | 6.16 us | 7.00 us | 6.74 us |
+| EN to READY | 12.35 us | 12.35 us | 12.35 us |
+| READY after VREF settles | 6.19 us | 5.35 us | 5.61 us |
+| Active VDDA current | 43.68 uA | 31.08 uA | 57.50 uA |
+| Start-up kill margin after wake-up | 39.6 | 38.1 | 40.9 |
+| VQ at the end, and its least value after it first reaches 90 % | 2.477 V, 2.231 V | 2.705 V, 2.442 V | 2.264 V, 2.075 V |
 
-The -40 C run is the bench's second deck at the same corner (the one that row vref_ff_cold judges at
-ff_hot). At 27 C VREF stays near zero for about 2.9 us after EN, rises to 0.51 V 3.2 us after EN,
-falls back by 14 mV for about 0.15 us, and then settles. READY shows 0.14 V while the supplies come
-up in the first 0.2 us.
+The six crossings of doc/crossings.md add READY 2.81 to 6.98 us after VREF settles, the least at
+ss, 3.0 V, 85 C.
 
 ## Noise
 
@@ -399,11 +411,10 @@ script on a copy of the tree with each planted fault applied (tests/faults/, run
 | ready_count_long | N_READY = 56 | 246 |
 | ready_count_slip | the counter sized for N_BOOST, so READY rises as BOOST ends | 727 |
 
-The flow's figures come from flow/run.sh's run of 2026-12-25 in build/flow (routed layout; its log
-sources only the platform's own scripts, and rtl/nr_seq.sv has not changed since), read with
-`python3 scripts/flow_figures.py build/flow/check`: setup slack 24.171 ns (slow) and 24.655 ns
-(fast), hold slack 0.378 ns (slow) and 0.131 ns (fast), 0 DRC markers, 0 antenna violations, 0 of 48
-nets unrouted. The flow was not rerun for this datasheet.
+The flow's figures come from the seq_flow run of the CI run of 2026-12-26 (commit f18d7f4; routed
+layout), read with `python3 scripts/flow_figures.py build/flow/check`: setup slack 24.171 ns (slow)
+and 24.655 ns (fast), hold slack 0.378 ns (slow) and 0.131 ns (fast), 0 DRC markers, 0 antenna
+violations, 0 of 48 nets unrouted; die 9025 um2, core rows 3375 um2, 46 logic cells of 831 um2.
 
 ## Area
 
@@ -440,7 +451,8 @@ not devices and are left out. The 10 pF load is the ADC's and is not counted.
   samples at tt for the rows that name samples.
 - The noise figures are estimates from `.noise`, without the clock.
 - The model's wake-up is a shape fitted at each corner, not a simulation of the start-up.
-- Not rerun for this datasheet: the Electrical characteristics table, which is from the CI run that
-  it names (of its benches, only wake at tt and psrr at the three corners ran again here, for the
-  plots), the crossings (doc/crossings.md), the sequencer's flow (run of 2026-12-25), the
-  layout plot, and the benches behind rows pd_clamp_low, pd_clamp_float and dip_recovery.
+- The Electrical characteristics table, the wake-up and supply-rejection tables and their plots
+  are from the CI run of 2026-12-26 on commit f18d7f4; the crossings (doc/crossings.md) from
+  `make crossings` of the same day; the model's tables from `make model-params` after the kick
+  injector's change; the noise figures from `make noise` before that change (KICK is low in the
+  noise runs). The sequencer's flow figures are from CI's seq_flow run.
