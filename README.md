@@ -192,19 +192,20 @@ KLU. The noise decks therefore start their control block with `option sparse`, a
 "Using SPARSE 1.3 as Direct Linear Solver" before every analysis. The summary fails on a run whose
 log shows KLU.
 
-Figures from `make noise` of 2026-12-25, whole macro with the drawn core's extracted netlist
-(capacitance only) and the other blocks as schematics:
+Figures from `make noise` of 2026-12-26 (build/noise/summary.md), whole macro with the drawn core's
+extraction with wire resistance and the other blocks as schematics, before the kick injector's
+supply was doubled (KICK is low in these runs):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Density at 1 kHz | 673 nV/rtHz | 619 nV/rtHz | 749 nV/rtHz |
-| RMS, 0.1 to 10 Hz | 52.0 uV | 45.5 uV | 60.2 uV |
-| RMS, 0.1 Hz to 1 MHz | 176 uV | 155 uV | 199 uV |
-| Leg current at the operating point | 3.03 uA | 2.14 uA | 4.01 uA |
-| Run time (two runs at a time) | 34 s | 31 s | 27 s |
+| Density at 1 kHz | 669 nV/rtHz | 613 nV/rtHz | 713 nV/rtHz |
+| RMS, 0.1 to 10 Hz | 51.6 uV | 45.0 uV | 57.4 uV |
+| RMS, 0.1 Hz to 1 MHz | 176 uV | 155 uV | 193 uV |
+| Leg current at the operating point | 3.02 uA | 2.13 uA | 3.98 uA |
+| Run time (two runs at a time) | 48 s | 47 s | 44 s |
 
 Flicker noise sets the density below about 1 kHz. From 0.1 Hz to 1 MHz the core makes 93 % of the
-output power and the buffer 7 %. A run at tt with the schematic core, whose devices keep their
+output power and the buffer 7 % (tt). A run at tt with the schematic core, whose devices keep their
 names, gives 32 % to the mirror's xmp2, 14 % to xmp1, 21 % to the nMOS pair and 11 % to the 16 rppd
 units of R. All rppd units together make 16 %, the npn13G2 units 5 %.
 
