@@ -1,4 +1,4 @@
-core: VBG of the drawn core from 27 C down to -40 C and up to 85 C, EN high, KICK low
+core: the bandgap voltage of the drawn core (INP, the buffer's input, at trim code 32) from 27 C down to -40 C and up to 85 C, EN high, KICK low
 * signoff supplies nr_core, extracted from its layout; level shifters, start-up and buffer are schematics
 .include circuits/nr_analog.sp
 .include circuits/nr_ls.sp
@@ -14,11 +14,14 @@ ren en_src EN 1k
 vkick KICK 0 0
 vboost BOOST 0 0
 
-xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
+* trim code 32, the untrimmed tap; IPTAT sinks from a 1.5 V source
+vtq TQ0 0 0
+vipt IPTAT 0 1.5
+xana VDDA 0 VDDD EN KICK BOOST TQ0 TQ0 TQ0 TQ0 TQ0 VDDD VREF FB FB IPTAT nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
 * the extracted core's devices have no schematic names: its IBUF leg is read in the buffer's bias diode
-.save v(xana.vbg) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
+.save v(xana.inp) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -33,7 +36,7 @@ let i = 0
 foreach t -40 -33.3 -26.6 -19.9 -13.2 -6.5 0.2 6.9 13.6 20.3 27 32.8 38.6 44.4 50.2 56 61.8 67.6 73.4 79.2 85
   option temp=$t
   op
-  let vout[i] = v(xana.vbg)
+  let vout[i] = v(xana.inp)
   let ileg[i] = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
   let i = i + 1
 end

@@ -9,7 +9,10 @@ ren en_src EN 1k
 vkick KICK 0 0
 vboost BOOST 0 0
 
-xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
+* trim code 32, the untrimmed tap; IPTAT sinks from a 1.5 V source
+vtq TQ0 0 0
+vipt IPTAT 0 1.5
+xana VDDA 0 VDDD EN KICK BOOST TQ0 TQ0 TQ0 TQ0 TQ0 VDDD VREF FB FB IPTAT nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
 .save v(VREF) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]

@@ -30,7 +30,10 @@ rkick kick_src KICK 1k
 rboost kick_src BOOST 1k
 
 * fb and inn joined, as in nr_top
-xana VDDA 0 VDDD EN KICK BOOST VREF FB FB nr_analog
+* trim code 32, the untrimmed tap; IPTAT sinks from a 1.5 V source
+vtq TQ0 0 0
+vipt IPTAT 0 1.5
+xana VDDA 0 VDDD EN KICK BOOST TQ0 TQ0 TQ0 TQ0 TQ0 VDDD VREF FB FB IPTAT nr_analog
 
 * adc reference load, 10 pF
 xcload VREF 0 cap_cmim w=81.6u l=81.6u

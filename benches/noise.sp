@@ -15,7 +15,10 @@ vboost boost_src 0 0
 rboost boost_src BOOST 1k
 
 * fb and inn joined, as in nr_top
-xana VDDA VSSA VDDD EN KICK BOOST VREF FB FB nr_analog
+* trim code 32, the untrimmed tap; IPTAT sinks from a 1.5 V source
+vtq TQ0 0 0
+vipt IPTAT 0 1.5
+xana VDDA VSSA VDDD EN KICK BOOST TQ0 TQ0 TQ0 TQ0 TQ0 VDDD VREF FB FB IPTAT nr_analog
 
 * adc reference load, 10 pF
 xcload VREF VSSA cap_cmim w=81.6u l=81.6u

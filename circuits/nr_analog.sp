@@ -1,13 +1,22 @@
-* nr_analog: core, start-up, buffer and level shifters, wiring only
+* nr_analog: core, start-up, buffer, PTAT output and level shifters, wiring only
 * FB and INN are joined outside, so the loop bench can open them
-.subckt nr_analog VDDA VSSA VDDD EN KICK BOOST VREF FB INN
+* TQ5..TQ0: the trim code that the sequencer holds, in the logic domain
+.subckt nr_analog VDDA VSSA VDDD EN KICK BOOST TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 VREF FB INN IPTAT
 xlsen VDDA VSSA VDDD EN EN_HV ENB_HV nr_ls
 xlskick VDDA VSSA VDDD KICK KICK_HV KICKB_HV nr_ls
 xlsboost VDDA VSSA VDDD BOOST BOOST_HV BOOSTB_HV nr_ls
+* the trim code to VDDA levels for the tap tree's gates
+xlst0 VDDA VSSA VDDD TQ0 T0 TB0 nr_ls
+xlst1 VDDA VSSA VDDD TQ1 T1 TB1 nr_ls
+xlst2 VDDA VSSA VDDD TQ2 T2 TB2 nr_ls
+xlst3 VDDA VSSA VDDD TQ3 T3 TB3 nr_ls
+xlst4 VDDA VSSA VDDD TQ4 T4 TB4 nr_ls
+xlst5 VDDA VSSA VDDD TQ5 T5 TB5 nr_ls
 xpre VDDA VSSA VQ NG EN_HV ENB_HV nr_prereg
-xcore VQ VSSA EN_HV ENB_HV NG PG PC VBG IBUF nr_core
+xcore VQ VSSA EN_HV ENB_HV NG PG PC VBG IBUF INP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 nr_core
 xstart VQ VSSA ENB_HV KICK_HV KICKB_HV NG PG PC nr_startup
-xbuf VDDA VSSA VBG INN FB VREF IBUF EN_HV ENB_HV BOOST_HV nr_buffer
+xbuf VDDA VSSA INP INN FB VREF IBUF EN_HV ENB_HV BOOST_HV nr_buffer
+xptat VQ VSSA PG PC EN_HV ENB_HV IPTAT nr_ptat
 
 * wire load estimates between blocks, about 0.2 fF/um of route
 * core to start-up and buffer, about 100 um each: 20 fF

@@ -1,6 +1,7 @@
 * nr_core: self-biased bandgap core
-* legs 1 and 2 hold I = VT ln 8 / R, leg 3 makes VBG = VBE3 + L I R
-.subckt nr_core VDDA VSSA EN_HV ENB_HV NG PG PC VBG IBUF
+* legs 1 and 2 hold I = VT ln 8 / R, leg 3 makes VBE3 + k I R on the taps of its string
+* INP is the tap that T5..T0 (VDDA levels, TBn their complements) pick; code 32 is L = 127/16
+.subckt nr_core VDDA VSSA EN_HV ENB_HV NG PG PC VBG IBUF INP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5
 
 * pmos mirror, 3 uA a leg
 * w/l 1.6 keeps vsd sat near 0.4 V for 3.0 V at ss cold, 250 um2 for matching
@@ -22,7 +23,7 @@ xmn2 PG NG B VSSA sg13_hv_nmos w=60u l=20u ng=4
 
 * bipolar legs and resistors
 xq A C D VSSA nr_qarray
-xr B C VBG D VSSA nr_rarray
+xr B C VBG D VSSA INP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 nr_rarray
 
 * cascode bias: a quarter of leg 1 through its own eight units
 * the long diode sets PC about 0.4 V below PG's drain need

@@ -10,6 +10,17 @@ Q3_UNITS = Q1_UNITS
 R_UNITS = 16
 LR_UNITS = 127
 RPPD_UNIT = "w=2u l=8.5u b=0"
+# the trim: 64 taps on L R, 7/32 of a unit apart, so that code 32's tap is L R's 127th unit from D
+# and 120 whole units lie below code 0's tap; 63 segments above it end on leg 3's cascode (VBG)
+TRIM_BITS = 6
+TAPS = 2 ** TRIM_BITS
+LR_BASE = LR_UNITS - 7
+# 7/32 of a unit at the typical rppd sheet: 248 against 1133 Ohm (scratch runs at 1.7, 1.8 and 1.9 um,
+# the heads a larger share than in a unit); 7/32 of L R's 3.36 mV a unit at 27 C is 0.73 mV,
+# 0.86 mV at VREF through the buffer's 1.175
+SEGMENT = "w=2u l=1.65u b=0"
+# tap tree switches: no dc current flows in the tree, so only settling and leakage size them
+SWITCH = "w=1u l=0.5u"
 RF_UNITS = 7
 RG_UNITS = 40
 DIVIDER_UNIT = "w=1u l=50u b=0"
@@ -39,14 +50,40 @@ def series(prefix: str, top: str, bottom: str, count: int, unit: str = RPPD_UNIT
     ]
 
 
+def tap_tree() -> list[tuple[str, str, str, str]]:
+    """The tap tree's switches as (name, drain, gate, source): level n passes the lower input of each
+    pair on TBn and the upper on Tn, so bit n of the code picks between them; its last node is INP."""
+    switches = []
+    inputs = [f"tap{index}" for index in range(TAPS)]
+    for level in range(TRIM_BITS):
+        outputs = ["INP"] if len(inputs) == 2 else [f"t{level + 1}_{index}" for index in range(len(inputs) // 2)]
+        for index, node in enumerate(inputs):
+            gate = f"T{level}" if index % 2 else f"TB{level}"
+            switches.append((f"xms{level}_{index:02d}", outputs[index // 2], gate, node))
+        inputs = outputs
+    return switches
+
+
 def rarray() -> str:
+    ports = " ".join(["B", "C", "VBG", "D", "VSSA", "INP"] + [f"T{bit}" for bit in range(TRIM_BITS)]
+                     + [f"TB{bit}" for bit in range(TRIM_BITS)])
     lines = [
-        "* nr_rarray: rppd unit strings of nr_core (written by scripts/gen_arrays.py, do not edit)",
-        f"* R is {R_UNITS} units from B to C, L R is {LR_UNITS} units from VBG to D",
-        ".subckt nr_rarray B C VBG D VSSA",
+        "* nr_rarray: rppd strings of nr_core and the trim's tap tree (written by scripts/gen_arrays.py,",
+        "* do not edit)",
+        f"* R is {R_UNITS} units from B to C; L R is {LR_BASE} units from D to tap0 and {TAPS - 1} segments of",
+        f"* 7/32 of a unit from tap0 up to tap{TAPS - 1}, which is VBG, on leg 3's cascode; tap32 lies",
+        f"* {LR_UNITS} units above D",
+        "* the tree's switches join tap k to INP when T5..T0 spell k (TBn is Tn's complement)",
+        f".subckt nr_rarray {ports}",
     ]
     lines += series("r", "B", "C", R_UNITS)
-    lines += series("lr", "VBG", "D", LR_UNITS)
+    lines += series("lr", f"tap0", "D", LR_BASE)
+    nodes = ["VBG"] + [f"tap{index}" for index in range(TAPS - 2, -1, -1)]
+    lines += [f"xseg_{index:03d} {nodes[index]} {nodes[index + 1]} VSSA rppd {SEGMENT}" for index in range(TAPS - 1)]
+    lines.append("* tap tree, sg13_hv nMOS with VDDA-level gates")
+    for name, drain, gate, source in tap_tree():
+        source = "VBG" if source == f"tap{TAPS - 1}" else source
+        lines.append(f"{name} {drain} {gate} {source} VSSA sg13_hv_nmos {SWITCH}")
     lines.append(".ends nr_rarray")
     return "\n".join(lines) + "\n"
 
