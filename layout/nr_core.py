@@ -1,6 +1,12 @@
 import os
+import sys
 
 import klayout.db as db
+
+# the trim's tapped string and tap tree come from the generator of circuits/nr_rarray.sp, so that
+# schematic and drawing have one source (klayout -r runs from the repository's root)
+sys.path.insert(0, os.path.join(os.getcwd(), "scripts"))
+from gen_arrays import LR_BASE, SEGMENT, SWITCH, TAPS, TRIM_BITS, tap_tree  # noqa: E402
 
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 OUT = globals().get("out", "build/gds/nr_core.gds")
@@ -49,7 +55,8 @@ CAPS = {
     "xcpc": ("PC", "VDDA", 10, 10),
 }
 DUMMIES = {"dmp", "dmc", "dmn"}
-PORTS = ["VDDA", "VSSA", "EN_HV", "ENB_HV", "NG", "PG", "PC", "VBG", "IBUF"]
+TRIM = [f"T{bit}" for bit in range(TRIM_BITS)] + [f"TB{bit}" for bit in range(TRIM_BITS)]
+PORTS = ["VDDA", "VSSA", "EN_HV", "ENB_HV", "NG", "PG", "PC", "VBG", "IBUF", "INP"] + TRIM
 
 # each entry is one finger; a device appears ng times, and the right half of a row is mirrored
 MIRROR = ["dmp", "xmp1", "xmp2", "xmp3", "xmp4", "xmp4", "xmp3", "xmp2", "xmp1", "dmp"]
@@ -80,15 +87,21 @@ QCB_UNITS = 8
 Q_PITCH = (6.3, 6.71)
 Q_TRACK = {"A": -2.2, "C": -1.4, "D": -0.6, "E5": -2.2}
 
-# rppd units: 11 x 13 of L R, with the 16 of R in 8 adjacent pairs in point symmetry, dummies all
-# round: a pair's link is as short as L R's links
+# rppd units: 11 x 13 places for L R's 120 units and R's 16, R in 8 adjacent pairs in point
+# symmetry; below them 5 rows of 13 places for the trim's 63 segments (shorter rppd of the same width
+# on the same pitch), dummies all round; a pair's link is as short as L R's links.  L R runs from
+# VBG up the segment rows and on through the unit rows to D: its first 7 unit places (the bottom
+# unit row's left end, beside the dummy column) and the last segment row's last 2 are dummies
 R_ROWS, R_COLS = 11, 13
 R_PLACES = ({(row, col) for row in (1, 9) for col in (1, 2, 10, 11)}
             | {(row, col) for row in (3, 7) for col in (4, 5, 7, 8)})
+R_SPARE = R_ROWS * R_COLS - 16 - LR_BASE
+SEG_ROWS = -(-(TAPS - 1) // R_COLS)
 # R's B end in its top row, near the pair, and its C end in its bottom row, near Q2's bus below
 # the npn13G2 array
 R_STRINGS = {"R": ("C", "B"), "LR": ("VBG", "D")}
 R_UNIT = {"w": "2u", "l": "8.5u", "b": "0"}
+R_SEGMENT = dict(word.split("=") for word in SEGMENT.split())
 R_PITCH = 3.0
 # every link: 1 um Metal2 (0.09 Ohm a um at the kit's 88 mOhm/sq), 0.8 um Metal1 stubs and 2 x 2 cut vias
 R_LINK = 1.0
@@ -515,15 +528,46 @@ def npn_block():
 
 
 def resistor_plan():
-    """Each string's units, (row, column) in the grid with its dummy ring, in series order (rows snake)."""
-    strings = {"R": [], "LR": []}
+    """Each string's places, (row, column) in the grid with its dummy ring, in series order (rows
+    snake), and the spare places, dummies inside the grid.  Rows 1 to SEG_ROWS hold the segments,
+    L R's string runs from VBG through them and on through the unit rows to D."""
+    strings, segments, units, spare = {"R": [], "LR": []}, [], [], set()
+    for row in range(SEG_ROWS):
+        order = range(R_COLS) if row % 2 == 0 else reversed(range(R_COLS))
+        for column in order:
+            if len(segments) < TAPS - 1:
+                segments.append((row + 1, column + 1))
+            else:
+                spare.add((row + 1, column + 1))
+    spare_units = 0
     for row in range(R_ROWS):
         order = range(R_COLS) if row % 2 == 0 else reversed(range(R_COLS))
         for column in order:
-            strings["R" if (row, column) in R_PLACES else "LR"].append((row + 1, column + 1))
-    if len(strings["R"]) != 16 or len(strings["LR"]) != 127:
-        raise LayoutError(f"rppd array holds {len(strings['R'])} and {len(strings['LR'])} units")
-    return strings
+            place = (row + 1 + SEG_ROWS, column + 1)
+            if (row, column) in R_PLACES:
+                strings["R"].append(place)
+            elif spare_units < R_SPARE:
+                spare.add(place)
+                spare_units += 1
+            else:
+                units.append(place)
+    strings["LR"] = segments + units
+    if len(strings["R"]) != 16 or len(units) != LR_BASE or len(segments) != TAPS - 1:
+        raise LayoutError(f"rppd array holds {len(strings['R'])} units of R, {len(units)} of L R "
+                          f"and {len(segments)} segments")
+    return strings, spare
+
+
+def row_length(row):
+    """Drawn length of the rppd bodies in a row of the grid: segments in the dummy row below them and
+    in their own rows, units above."""
+    return float(R_SEGMENT["l"].rstrip("u")) if row <= SEG_ROWS else float(R_UNIT["l"].rstrip("u"))
+
+
+def link_net(name, index):
+    """L R's links between two segments, and between the last segment and the first unit, are taps:
+    the link after the string's element index (0 at VBG) is tap 62 - index."""
+    return f"tap{TAPS - 2 - index}" if name == "LR" and index < TAPS - 1 else f"{name}{index}"
 
 
 def pack(spans, gap):
@@ -536,12 +580,160 @@ def pack(spans, gap):
     return lanes, len(ends)
 
 
+# tap wires: Metal3 risers from the segments' links, Metal4 slots out to the tree's Metal3 spines;
+# no dc current flows in them, so they are narrow
+TAP_WIRE = 0.26
+# as wide as the vias' pads, so that no notch opens between two vias close together; at least
+# 0.5 um long, for Metal3's least area (M3.d)
+TAP_RISER = 0.29
+RISER_MIN = 0.5
+SLOT_PITCH = 0.6
+SPINE_PITCH = 0.6
+# tree: one-finger sg13_hv_nmos switches 1 um apart in rows, Metal2 lanes between the rows
+SW_W, SW_L = (float(dict(word.split("=") for word in SWITCH.split())[key].rstrip("u")) for key in ("w", "l"))
+SW_PITCH = SW_L + 0.68 + 1.0
+LANE_PITCH = 0.6
+LANE_WIRE = 0.26
+SW_RISER = 0.16
+# trim ports: Metal4 from the tree's spines across the array to its edge, between the feeds
+PORT_PITCH = 1.0
+
+
+def tree_rows():
+    """Nine rows of 14 switches: row r < 8 takes taps 8r to 8r + 7 through levels 0 to 2 to t3_r,
+    the ninth takes t3_0 to t3_7 through levels 3 to 5 to INP; each pair shares its drain."""
+    if TRIM_BITS != 6:
+        raise LayoutError(f"the tree's floorplan is drawn for 6 bits, not {TRIM_BITS}")
+    switches = {name: (drain, gate, "VBG" if source == f"tap{TAPS - 1}" else source)
+                for name, drain, gate, source in tap_tree()}
+    rows = []
+    for first in (0, 3):
+        for group in range(8 if first == 0 else 1):
+            rows.append([f"xms{level}_{index:02d}" for level in range(first, first + 3)
+                         for index in range(group * (8 >> (level - first)), (group + 1) * (8 >> (level - first)))])
+    placed = [name for row in rows for name in row]
+    if sorted(placed) != sorted(switches) or len(placed) != len(switches):
+        raise LayoutError(f"the tree's rows hold {len(placed)} switches, not its {len(switches)}")
+    return rows, switches
+
+
+def tree_block(cell, left, floor, taps, ports):
+    """The tap tree beside the array, in its own ptap ring from floor up: taps {net: (slot y, riser x)}
+    reach it on Metal4 slots and Metal3 spines left of its ring, its gates, outputs of rows and ports
+    leave on Metal3 spines right of it; ports {net: y} go on to Metal4 at y.  Returns its right edge."""
+    rows, switches = tree_rows()
+    finger = pcell("nmosHV", w=f"{SW_W:g}u", l=f"{SW_L:g}u", ng=1)
+    tap_nets = sorted(taps, key=lambda net: TAPS - 1 if net == "VBG" else int(net[3:]))
+    spine_x = {net: left + 0.5 + index * SPINE_PITCH for index, net in enumerate(tap_nets)}
+    ring_left = left + 0.5 + len(tap_nets) * SPINE_PITCH + 0.5
+    x0 = ring_left + RING + 1.5
+    width = max(len(row) for row in rows)
+
+    # pins: (net, x, channel); channel n lies under row n
+    pins = []
+    for index, row in enumerate(rows):
+        for slot, name in enumerate(row):
+            drain, gate, source = switches[name]
+            x = x0 + slot * SW_PITCH
+            left_net, right_net = (source, drain) if slot % 2 == 0 else (drain, source)
+            pins += [(left_net, x + 0.15, index + 1, "sd"), (right_net, x + SW_L + 0.53, index + 1, "sd"),
+                     (gate, x + 0.34 + SW_L / 2, index, "gate")]
+    channels_of = {}
+    for net, _, channel, _ in pins:
+        channels_of.setdefault(net, set()).add(channel)
+    ring_right = x0 + (width - 1) * SW_PITCH + SW_L + 0.68 + 1.5 + RING
+    right_nets = sorted(net for net, found in channels_of.items()
+                        if net not in taps and (len(found) > 1 or net in ports))
+    spine_x.update({net: ring_right + 1.0 + index * SPINE_PITCH for index, net in enumerate(right_nets)})
+    if missing := set(taps) - set(channels_of):
+        raise LayoutError(f"taps {sorted(missing)} reach no switch")
+
+    # lanes: each net's Metal2 in a channel spans its pins and its spine
+    lanes, counts = {}, {}
+    for channel in range(len(rows) + 1):
+        spans = {}
+        for net, x, found, _ in pins:
+            if found == channel:
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x), max(high, x))
+        for net in spans:
+            if net in spine_x:
+                low, high = spans[net]
+                spans[net] = (min(low, spine_x[net]), max(high, spine_x[net]))
+        order = sorted(spans, key=lambda net: spans[net])
+        found, counts[channel] = pack([spans[net] for net in order], 0.8)
+        lanes.update({(channel, net): (lane, spans[net]) for net, lane in zip(order, found)})
+
+    # rows bottom up: a gate head takes 0.9 um below its row
+    bottoms, bases = [], []
+    y = floor + RING + 1.0
+    for index in range(len(rows)):
+        bottoms.append(y)
+        bases.append(y + max(counts[index] - 1, 0) * LANE_PITCH + 1.6)
+        y = bases[-1] + SW_W + 0.7
+    bottoms.append(y)
+    top = y + max(counts[len(rows)] - 1, 0) * LANE_PITCH + 1.0 + RING
+
+    def lane_y(channel, net):
+        return bottoms[channel] + lanes[channel, net][0] * LANE_PITCH
+
+    for index, row in enumerate(rows):
+        base = bases[index]
+        for slot, name in enumerate(row):
+            x = x0 + slot * SW_PITCH
+            place(cell, finger, x, base)
+            cont_y = base - 0.83
+            box(cell, "poly", x + 0.34, base - 0.9, x + 0.34 + SW_L, base - 0.18)
+            first, last = contacts(cell, x + 0.46, cont_y, x + 0.22 + SW_L, cont_y + 0.16)
+            box(cell, "m1", first, cont_y - 0.05, last, cont_y + 0.21)
+    risers = []
+    for net, x, channel, kind in pins:
+        y = lane_y(channel, net)
+        start = bases[channel - 1] + SW_W if kind == "sd" else bases[channel] - 0.83 + 0.08
+        box(cell, "m1", x - SW_RISER / 2, min(start, y), x + SW_RISER / 2, max(start, y))
+        via(cell, x, y, "m1", "m2")
+        risers.append((x, min(start, y), max(start, y)))
+    for index, (x, y1, y2) in enumerate(risers):
+        for u, v1, v2 in risers[index + 1:]:
+            if abs(x - u) < 0.29 / 2 + SW_RISER / 2 + 0.18 and min(y2, v2) > max(y1, v1) - 0.35:
+                raise LayoutError(f"tree risers at x = {x:.2f} and {u:.2f} meet")
+    for (channel, net), (lane, (low, high)) in lanes.items():
+        hwire(cell, "m2", lane_y(channel, net), low, high, LANE_WIRE)
+
+    # spines: taps from their slots, the rest over their lanes and on to their ports
+    for net, x in spine_x.items():
+        ys = [lane_y(channel, net) for channel in sorted(channels_of[net])]
+        for y in ys:
+            via(cell, x, y, "m2", "m3")
+        if net in taps:
+            slot, riser = taps[net]
+            ys.append(slot)
+            via(cell, x, slot, "m3", "m4")
+            hwire(cell, "m4", slot, riser, x, TAP_WIRE)
+        if net in ports:
+            ys.append(ports[net])
+            via(cell, x, ports[net], "m3", "m4")
+        stretch = max(0.0, RISER_MIN - (max(ys) - min(ys))) / 2
+        vwire(cell, "m3", x, min(ys) - stretch, max(ys) + stretch, TAP_RISER)
+
+    ring = (ring_left, floor, ring_right, top)
+    tap_ring(cell, *ring, "p")
+    box(cell, "tgo", ring[0] + RING + 0.5, ring[1] + RING + 0.5, ring[2] - RING - 0.5, ring[3] - RING - 0.5)
+    low, high = ring[0] + RING, ring[2] - RING
+    worst = max(min(x0 + slot * SW_PITCH - low, high - x0 - slot * SW_PITCH - SW_L - 0.68) for slot in range(width))
+    print(f"tap tree: {sum(len(row) for row in rows)} switches in {len(rows)} rows, each within {worst:.2f} um "
+          f"of its tap ring's sides; {len(tap_nets)} tap spines, {len(right_nets)} spines on the right")
+    return ring, spine_x
+
+
 def resistor_block():
-    """The rppd array: Metal1 stubs from the heads to Metal2 tracks, Metal3 jumpers at the ends of the rows."""
+    """The rppd array: Metal1 stubs from the heads to Metal2 tracks, Metal3 jumpers at the ends of the
+    rows; the tap tree beside it, fed from the segments' links."""
     cell = layout.create_cell("rarray")
-    unit = pcell("rppd", **R_UNIT)
-    rows, columns = R_ROWS + 2, R_COLS + 2
-    strings = resistor_plan()
+    kinds = {"unit": pcell("rppd", **R_UNIT), "segment": pcell("rppd", **R_SEGMENT)}
+    rows, columns = R_ROWS + SEG_ROWS + 2, R_COLS + 2
+    lengths = [row_length(row) for row in range(rows)]
+    strings, spare = resistor_plan()
     width = (columns - 1) * R_PITCH + 2.0
 
     def end(place_of, side):
@@ -557,7 +749,7 @@ def resistor_block():
         links.append((last, [end(units[-1], "top" if (len(units) - 1) % 2 == 0 else "bottom")]))
         for index in range(len(units) - 1):
             side = "top" if index % 2 == 0 else "bottom"
-            links.append((f"{name}{index}", [end(units[index], side), end(units[index + 1], side)]))
+            links.append((link_net(name, index), [end(units[index], side), end(units[index + 1], side)]))
 
     # jumpers join links whose ends lie in two channels: L R's in lanes beside the rows at its row
     # ends, R's straight up over the array at one end's stub, as short as L R's turns
@@ -612,50 +804,65 @@ def resistor_block():
     for row in range(rows):
         ys.append(y)
         # 0.9 um from a head to the centre of the nearest track, for the strings' ends' 1.3 um pads
-        bottoms[row + 1] = y + 8.93 + 0.9
-        y += 8.93 + 0.43 + 1.8 + max(counts[row + 1] - 1, 0) * R_TRACK
-    ring[1], ring[3] = -0.61 - 1.5 - RING, ys[-1] + 9.11 + 1.5 + RING
+        bottoms[row + 1] = y + lengths[row] + 0.43 + 0.9
+        y += lengths[row] + 0.43 + 0.43 + 1.8 + max(counts[row + 1] - 1, 0) * R_TRACK
+    ring[1], ring[3] = -0.61 - 1.5 - RING, ys[-1] + lengths[-1] + 0.61 + 1.5 + RING
 
-    # units; dummies have their heads joined and tied to the ring
+    def head(channel, x):
+        """The y of the head that a stub at x in a channel starts from."""
+        return ys[channel - 1] + lengths[channel - 1] + 0.28 if x % R_PITCH < 1.0 else ys[channel] - 0.28
+
+    # units; dummies have their heads joined and tied to the ring, the spare places within the grid
+    # by a Metal1 line along their top heads to the ring beside them
     for row in range(rows):
+        unit = kinds["segment" if row <= SEG_ROWS else "unit"]
         for column in range(columns):
             x = column * R_PITCH
             place(cell, unit, x, ys[row])
-            if row in (0, rows - 1) or column in (0, columns - 1):
-                box(cell, "m1", x + 0.85, ys[row] - 0.43, x + 1.15, ys[row] + 8.93)
-        for y in (ys[row] - 0.28, ys[row] + 8.78):
+            if row in (0, rows - 1) or column in (0, columns - 1) or (row, column) in spare:
+                box(cell, "m1", x + 0.85, ys[row] - 0.43, x + 1.15, ys[row] + lengths[row] + 0.43)
+        for y in (ys[row] - 0.28, ys[row] + lengths[row] + 0.28):
             if row == 0 and y < ys[row] or row == rows - 1 and y > ys[row]:
                 hwire(cell, "m1", y, ring[0] + RING, ring[2] - RING)
             else:
                 hwire(cell, "m1", y, ring[0] + RING, 0.17)
                 hwire(cell, "m1", y, (columns - 1) * R_PITCH + 1.83, ring[2] - RING)
+        found = sorted(column for place_row, column in spare if place_row == row)
+        if found:
+            y = ys[row] + lengths[row] + 0.28
+            if found == list(range(1, len(found) + 1)):
+                hwire(cell, "m1", y, ring[0] + RING, found[-1] * R_PITCH + 1.83)
+            elif found == list(range(columns - 1 - len(found), columns - 1)):
+                hwire(cell, "m1", y, found[0] * R_PITCH + 0.17, ring[2] - RING)
+            else:
+                raise LayoutError(f"spare places {found} of row {row} do not meet its dummy column")
     tap_ring(cell, *ring, "p")
 
-    exposed, reach = {}, {}
+    exposed, reach, pieces = {}, {}, {}
     for channel, found in segments.items():
         for x1, x2, stubs, jumps, net in found:
             y = bottoms[channel] + tracks[channel, net] * R_TRACK
             hwire(cell, "m2", y, x1, x2, R_LINK)
+            pieces.setdefault(net, []).append((channel, x1, x2, y))
             string_end = net in R_STRINGS["R"] + R_STRINGS["LR"]
             for x in stubs:
-                head = ys[channel - 1] + 8.78 if x % R_PITCH < 1.0 else ys[channel] - 0.28
-                vwire(cell, "m1", x, head, y, R_STUB)
+                vwire(cell, "m1", x, head(channel, x), y, R_STUB)
                 via_array(cell, x, y, "m1", "m2", *(R_END if string_end else (R_VIA,)))
             for x in jumps:
                 via_array(cell, x, y, "m2", "m3", R_VIA)
                 reach.setdefault(net, []).append(y)
             if string_end:
                 x = stubs[0]
-                head = ys[channel - 1] + 8.78 if x % R_PITCH < 1.0 else ys[channel] - 0.28
                 cuts = via_array(cell, x, y, "m2", "m4", *R_END)
                 if cuts != R_END_CUTS:
                     raise LayoutError(f"a string's end has {cuts} cuts a via, not {R_END_CUTS}")
                 hwire(cell, "m4", y, x, edge, wire_width(net))
                 exposed[net] = [y]
                 # the head's contact bar, 1.86 um: six cuts of 0.16 um on the 0.34 um pitch
-                route_end("rarray", net, "poly", (x, head), "rppd", 1)
-                ROUTES.append(("rarray", net, "via", "pc", R_HEAD_CUTS, ("poly", (x, head)), ("m1", (x, head))))
-                route_wire("rarray", net, "m1", R_STUB, (x, head), (x, y))
+                route_end("rarray", net, "poly", (x, head(channel, x)), "rppd", 1)
+                ROUTES.append(("rarray", net, "via", "pc", R_HEAD_CUTS, ("poly", (x, head(channel, x))),
+                               ("m1", (x, head(channel, x)))))
+                route_wire("rarray", net, "m1", R_STUB, (x, head(channel, x)), (x, y))
                 route_via("rarray", net, "m1", "m2", cuts, (x, y))
                 route_via("rarray", net, "m2", "m4", cuts, (x, y))
                 route_line("rarray", net, "m4", wire_width(net), y, [x, edge])
@@ -666,6 +873,77 @@ def resistor_block():
     hwire(cell, "m2", y, ring[0] + RING / 2, edge)
     via(cell, edge, y, "m2", "m4", 0.4)
     exposed["VSSA"] = [y]
+
+    # the taps: a Metal3 riser from each segment link's Metal2 (a turn's lower piece, inside the
+    # columns) up or down to its own Metal4 slot, the slots in the order of the links' tracks, below
+    # the feeds of the unit rows; VBG's slot leaves its string end's via stack at its own height
+    feeds = sorted((exposed[net][0], net) for net in exposed if net in FEEDS)
+    vbg_y = exposed["VBG"][0]
+    vbg_x = pieces["VBG"][0][1] + R_END[0] / 2
+    ceiling = min(y for y, net in feeds if y > vbg_y) - FEED_W / 2 - 0.6
+    floor = ring[1]
+    taps = []
+    for net, found in pieces.items():
+        if net.startswith("tap"):
+            channel, x1, x2, y = min(found)
+            low, high = max(x1, R_PITCH - 0.5), min(x2, (columns - 1) * R_PITCH - 0.5)
+            if high - low < 0.6:
+                raise LayoutError(f"{net}'s link leaves no room for its riser")
+            taps.append((y, (low + high) / 2, net, low, high))
+    # as many slots as fit SLOT_PITCH apart, none within SLOT_PITCH of VBG's
+    count = int((ceiling - floor) / SLOT_PITCH) + 1
+    pitch = (ceiling - floor) / (count - 1)
+    free = [round((floor + n * pitch) * 100) / 100 for n in range(count)]
+    free = [y for y in free if abs(y - vbg_y) > SLOT_PITCH]
+    if len(free) < len(taps):
+        raise LayoutError(f"{len(free)} tap slots between {floor:.2f} and {ceiling:.2f} um for {len(taps)} taps")
+    # Metal3 already there: VBG's via stack; the links with least room for a riser go first, each to
+    # the free slot nearest its track where its riser meets no other
+    taken = [(vbg_x, vbg_y - R_END[1] / 2, vbg_y + R_END[1] / 2, R_END[0])]
+    feed_end = vbg_x + FEED_W / 2
+    placed = {"VBG": (vbg_y, vbg_x)}
+    longest = 0.0
+    for y, middle, net, low, high in sorted(taps, key=lambda tap: (tap[4] - tap[3], tap[0], tap[1])):
+        candidates = sorted((round(low + n * 0.05, 2) for n in range(int((high - low) / 0.05) + 1)),
+                            key=lambda x: abs(x - middle))
+        found = None
+        for slot in sorted(free, key=lambda slot: abs(slot - y)):
+            stretch = max(0.0, RISER_MIN - abs(slot - y)) / 2
+            for x in candidates:
+                y1, y2 = min(y, slot) - 0.145 - stretch, max(y, slot) + 0.145 + stretch
+                if abs(slot - vbg_y) < FEED_W / 2 + 0.6 and x - 0.145 < feed_end + 0.4:
+                    continue
+                if all(abs(x - u) >= (0.29 + w) / 2 + 0.25 or y2 + 0.25 <= v1 or v2 + 0.25 <= y1
+                       for u, v1, v2, w in taken):
+                    found = slot, x
+                    break
+            if found:
+                break
+        else:
+            raise LayoutError(f"no room for {net}'s riser: link at {y:.2f} from {low:.2f} to {high:.2f}")
+        slot, x = found
+        free.remove(slot)
+        taken.append((x, y1, y2, 0.29))
+        via(cell, x, y, "m2", "m3")
+        box(cell, "m3", x - TAP_RISER / 2, y1, x + TAP_RISER / 2, y2)
+        via(cell, x, slot, "m3", "m4")
+        placed[net] = (slot, x)
+        longest = max(longest, abs(slot - y))
+    print(f"rarray: {len(taps) + 1} tap slots {pitch:.2f} um apart, Metal3 risers up to {longest:.2f} um")
+
+    # the ports: Metal4 over the unit rows, clear of the feeds and of VSSA's via at the edge
+    ports, y = {}, ceiling + FEED_W + 0.6 + 1.0
+    for net in ["INP"] + TRIM:
+        while any(abs(y - fy) < FEED_W / 2 + 0.6 for fy, _ in feeds) or abs(y - exposed["VSSA"][0]) < 0.8:
+            y += PORT_PITCH / 2
+        ports[net] = round(y, 2)
+        y += PORT_PITCH
+    tree_ring, spine_x = tree_block(cell, ring[2] + 1.0, ring[1], placed, ports)
+    # the tree's ring joins the array's along the bottom
+    box(cell, "m1", ring[2] - RING, ring[1], tree_ring[0] + RING, ring[1] + RING)
+    for net, y in ports.items():
+        hwire(cell, "m4", y, edge, spine_x[net], WIRE)
+        exposed[net] = [y]
     return cell, exposed, edge
 
 
