@@ -123,12 +123,13 @@ TRUNK_SPACE = 0.8
 FEEDS = {"A", "B", "C", "D", "VBG"}
 FEED_W = 4.0
 # A's route copies the resistance of B's and C's (below); its Metal4 also makes up what B and C hold
-# more than the rest of A (the rppd heads' contacts, Metal1 and Metal2): 7.5 Ohm in
-# scripts/pex_feeds.py with the copy's Metal4 at B's and C's squares alone (A 19.98, B 14.81, C 12.69
-# Ohm, before R's jumpers went over the array), at Metal4's 88 mOhm a square (typical,
-# magic/ihp-sg13g2-extract.tech); with it A reads 27.40 Ohm against B's and C's 27.43
+# more than the rest of A (the rppd heads' contacts, Metal1 and Metal2, and C's longer trunk since the
+# trim's segment rows lifted R's units): 7.9 Ohm in scripts/pex_feeds.py with the copy's Metal4 at
+# B's and C's squares alone, at Metal4's 88 mOhm a square (typical, magic/ihp-sg13g2-extract.tech);
+# with it make pex reads A 28.51 Ohm against B's and C's 14.59 + 13.87 = 28.46 (7.5 Ohm gave 27.40
+# against 27.43 before the segment rows)
 COPY, COPIED = "A", ("B", "C")
-COPY_EXTRA_OHM = 7.5
+COPY_EXTRA_OHM = 7.9
 M4_SHEET_OHM = 0.088
 Q_COLUMN = 0.5
 
@@ -990,7 +991,11 @@ for cell, exposed, edge in (resistor_block(), cap_block()):
 # trunks between the columns: Metal3, one a net, the ports first
 nets = {net for exposed, *_ in left for net in exposed} | {net for _, exposed, *_ in right for net in exposed}
 trunk_x, x = {}, column_width + 2.0
-for net in [net for net in PORTS if net in nets] + sorted(nets - set(PORTS)):
+# the trim's ports last, beside the right column, so that the loop's trunks keep their places and
+# A's copy of the B and C routes holds
+TRIM_PORTS = ["INP"] + TRIM
+for net in ([net for net in PORTS if net in nets and net not in TRIM_PORTS] + sorted(nets - set(PORTS))
+            + [net for net in TRIM_PORTS if net in nets]):
     wide = trunk_width(net)
     trunk_x[net] = x + wide / 2
     x += wide + TRUNK_SPACE
