@@ -585,7 +585,7 @@ def pack(spans, gap):
 # no dc current flows in them, so they are narrow
 TAP_WIRE = 0.26
 # as wide as the vias' pads, so that no notch opens between two vias close together; at least
-# 0.5 um long, for Metal3's least area (M3.d)
+# 0.5 um long, for the least area of Metal2 and Metal3 (M2.d, M3.d)
 TAP_RISER = 0.29
 RISER_MIN = 0.5
 SLOT_PITCH = 0.6
@@ -619,14 +619,14 @@ def tree_rows():
 
 
 def tree_block(cell, left, floor, taps, ports):
-    """The tap tree beside the array, in its own ptap ring from floor up: taps {net: (slot y, riser x)}
-    reach it on Metal4 slots and Metal3 spines left of its ring, its gates, outputs of rows and ports
-    leave on Metal3 spines right of it; ports {net: y} go on to Metal4 at y.  Returns its right edge."""
+    """The tap tree beside the array, in its own ptap ring from left and floor on: taps {net: (slot y,
+    riser x)} reach it on Metal4 slots and Metal3 spines over it, and its gates, the rows' outputs and
+    its ports {net: y} leave on spines of their own, the ports on to Metal4 at y.  Returns its ring
+    and the spines' x."""
     rows, switches = tree_rows()
     finger = pcell("nmosHV", w=f"{SW_W:g}u", l=f"{SW_L:g}u", ng=1)
     tap_nets = sorted(taps, key=lambda net: TAPS - 1 if net == "VBG" else int(net[3:]))
-    spine_x = {net: left + 0.5 + index * SPINE_PITCH for index, net in enumerate(tap_nets)}
-    ring_left = left + 0.5 + len(tap_nets) * SPINE_PITCH + 0.5
+    ring_left = left
     x0 = ring_left + RING + 1.5
     width = max(len(row) for row in rows)
 
@@ -645,7 +645,8 @@ def tree_block(cell, left, floor, taps, ports):
     ring_right = x0 + (width - 1) * SW_PITCH + SW_L + 0.68 + 1.5 + RING
     right_nets = sorted(net for net, found in channels_of.items()
                         if net not in taps and (len(found) > 1 or net in ports))
-    spine_x.update({net: ring_right + 1.0 + index * SPINE_PITCH for index, net in enumerate(right_nets)})
+    # Metal3 spines over the tree (its rows use Metal1 and Metal2 alone), the taps' first
+    spine_x = {net: ring_left + 0.5 + index * SPINE_PITCH for index, net in enumerate(tap_nets + right_nets)}
     if missing := set(taps) - set(channels_of):
         raise LayoutError(f"taps {sorted(missing)} reach no switch")
 
@@ -658,9 +659,12 @@ def tree_block(cell, left, floor, taps, ports):
                 low, high = spans.get(net, (x, x))
                 spans[net] = (min(low, x), max(high, x))
         for net in spans:
+            low, high = spans[net]
             if net in spine_x:
-                low, high = spans[net]
-                spans[net] = (min(low, spine_x[net]), max(high, spine_x[net]))
+                low, high = min(low, spine_x[net]), max(high, spine_x[net])
+            # at least 0.5 um long, for Metal2's least area (M2.d)
+            stretch = max(0.0, RISER_MIN - (high - low)) / 2
+            spans[net] = (low - stretch, high + stretch)
         order = sorted(spans, key=lambda net: spans[net])
         found, counts[channel] = pack([spans[net] for net in order], 0.8)
         lanes.update({(channel, net): (lane, spans[net]) for net, lane in zip(order, found)})
