@@ -25,9 +25,15 @@ build/pex/nr_core.spice: build/gds/nr_core.gds signoff/nr_core.toml
 	$(SIGNOFF) extract signoff/nr_core.toml nr_core -D core_netlist= --to build/pex --out build/pex/signoff
 	grep -q "extracted by Magic" $@
 
+# the trim's tap wires (from the segments' links to the tree), tree nets and code carry no dc current
+# and end on switches and gates: their dangling wires are pruned (pex_rbody.py --prune), the links
+# between the segments stay; signoff sim signoff/needref.toml mc --corner tt --samples 0 took 79 s of
+# CPU without, 47 s with, VREF 1221.7 mV both (the schematic 22 s, 1221.5 mV)
+PRUNE = xr_tap[0-9]+|xr_t[0-9]_[0-9]+|INP|TB?[0-9]
+
 build/pex/nr_core_rbody.spice: build/pex/nr_core.spice build/pex/nr_core.ext scripts/pex_rbody.py
 	$(PYTHON) scripts/pex_rbody.py $< --ext build/pex/nr_core.ext --cell nr_core -o $@ \
-		--param npn13g2 selft=0
+		--param npn13g2 selft=0 --prune '$(PRUNE)'
 
 FEED_NETS = A C D E5
 

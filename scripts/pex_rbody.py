@@ -17,6 +17,17 @@ two ends become one node is dropped and counted, and so is a device with every
 terminal on one net (a dummy), which carries no current.
 --param MODEL NAME=VALUE gives every device of MODEL an instance parameter that
 the schematic gives it and Magic does not write (npn13G2's selft=0).
+--prune REGEX prunes the dangling wires of every net whose whole name matches: a
+node that is not the cell's port, touches no rppd terminal and hangs on one wire
+resistor joins the node at its other end, again until none is left, so that only
+the wires between the net's port and rppd terminals stay (a net with one of them,
+or none, becomes one node).  The joined node's device terminals and capacitors go
+to the node it joins, and capacitors between the same two nodes are summed.  It is
+meant for nets whose dangling wires carry no dc current and end on gates or on
+switches that pass none, nr_core's tap wires (from the segments' links to the tap
+tree), tree and trim code: Magic's rc extraction splits each narrow wire into many
+nodes with small couplings, which slow every transient, and their resistance is
+small beside a switch's or a driver's.
 
 With wire resistance (signoff's parasitics = "rc") Magic splits a net into nodes
 NET__SUFFIX joined by lines Rw<n> A B OHMS; those lines are kept, and a node's net
@@ -156,6 +167,110 @@ def match_bodies(floats, resistors, ext_bodies):
     if missing:
         raise RBodyError(f"{len(missing)} bodies not in the .ext, first {missing[0]}")
     return owner
+
+
+def device_terminals(fields):
+    """Index range of a device line's terminals: after its name, before its model and NAME=VALUE."""
+    params = [index for index, field in enumerate(fields) if "=" in field]
+    return 1, (params[0] if params else len(fields)) - 1
+
+
+def prune_nets(text, cell, pattern):
+    """Prune the dangling wires of each net whose name fully matches pattern: the rewritten netlist
+    and a summary {nets, nodes, wires, capacitors_in, capacitors_out}."""
+    try:
+        wanted = re.compile(pattern)
+    except re.error as err:
+        raise RBodyError(f"--prune {pattern}: {err}") from err
+    lines = text.splitlines()
+    start, end = subckt_span(lines, cell, RBodyError)
+    body = lines[start + 1:end]
+    if any(line.startswith("+") for line in body):
+        raise RBodyError("continuation lines are not read by this script")
+
+    # the wire resistors of matching nets, and their anchors: the cell's ports and nodes on an rppd terminal
+    edges, anchors = {}, set(lines[start].split()[2:])
+    for index, line in enumerate(body):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0][0] in "Rr" and WIRE.match(line):
+            a, b = WIRE.match(line).group(1, 2)
+            if wanted.fullmatch(net_of(a)) or wanted.fullmatch(net_of(b)):
+                if net_of(a) != net_of(b):
+                    raise RBodyError(f"wire resistor {fields[0]} joins nets {net_of(a)} and {net_of(b)}")
+                edges[index] = (a, b)
+        elif fields[0][0] in "Xx" and len(fields) >= 5 and fields[4].lower() == "rppd":
+            anchors.update(node for node in fields[1:3] if wanted.fullmatch(net_of(node)))
+    neighbours = collections.defaultdict(dict)
+    for index, (a, b) in edges.items():
+        neighbours[a].setdefault(b, []).append(index)
+        neighbours[b].setdefault(a, []).append(index)
+
+    # a net with one anchor or none becomes one node, its anchor or its first node; elsewhere a node
+    # that is no anchor and hangs on one neighbour (through one wire or parallel ones) joins it
+    parent, removed = {}, set()
+    nets = collections.defaultdict(set)
+    for node in neighbours:
+        nets[net_of(node)].add(node)
+    for net, nodes in nets.items():
+        held = sorted(nodes & anchors)
+        if len(held) <= 1:
+            keep = held[0] if held else min(nodes, key=lambda node: (len(node), node))
+            parent.update({node: keep for node in nodes if node != keep})
+            removed.update(index for node in nodes for found in neighbours[node].values() for index in found)
+            for node in nodes:
+                del neighbours[node]
+    leaves = [node for node, found in neighbours.items() if len(found) == 1 and node not in anchors]
+    while leaves:
+        node = leaves.pop()
+        if node in parent or len(neighbours[node]) != 1:
+            continue
+        (other, indices), = neighbours[node].items()
+        removed.update(indices)
+        parent[node] = other
+        del neighbours[node]
+        del neighbours[other][node]
+        if len(neighbours[other]) == 1 and other not in anchors:
+            leaves.append(other)
+
+    def root(node):
+        while node in parent:
+            node = parent[node]
+        return node
+
+    out, merged, order, caps_in = lines[:start + 1], {}, [], 0
+    for index, line in enumerate(body):
+        if index in removed:
+            continue
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            out.append(line)
+            continue
+        if fields[0][0] in "Cc":
+            if len(fields) < 4:
+                raise RBodyError(f"capacitor line not read: {line}")
+            a, b = root(fields[1]), root(fields[2])
+            if (a, b) != (fields[1], fields[2]):
+                caps_in += 1
+                if a == b:
+                    raise RBodyError(f"capacitor {fields[0]} joins two nodes of one net")
+                key = tuple(sorted((a, b)))
+                if key not in merged:
+                    order.append(key)
+                merged[key] = merged.get(key, 0.0) + value(fields[3])
+                continue
+        elif fields[0][0] in "Xx":
+            first, last = device_terminals(fields)
+            if any(field in parent for field in fields[first:last]):
+                line = " ".join(fields[:first] + [root(field) for field in fields[first:last]] + fields[last:])
+        out.append(line)
+    for number, key in enumerate(order):
+        out.append(f"Cprune{number} {key[0]} {key[1]} {merged[key]:.6g}")
+    out.extend(lines[end:])
+    summary = {"nets": len({net_of(node) for node in parent}), "nodes": len(parent), "wires": len(removed),
+               "capacitors_in": caps_in, "capacitors_out": len(order)}
+    return "\n".join(out) + "\n", summary
 
 
 def set_params(fields, wanted):
@@ -305,6 +420,8 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--param", nargs=2, action="append", default=[], metavar=("MODEL", "NAME=VALUE"),
                         help="instance parameter for every device of MODEL, as the schematic gives it")
+    parser.add_argument("--prune", metavar="REGEX",
+                        help="prune the dangling wires of every net whose whole name matches")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist, encoding="utf-8") as handle:
@@ -317,6 +434,11 @@ def main(argv=None):
             if not sep or not name or not setting:
                 raise RBodyError(f"--param {model} {assignment}: NAME=VALUE expected")
             settings.setdefault(model.lower(), {})[name.lower()] = setting
+        pruned = None
+        if args.prune:
+            text, pruned = prune_nets(text, args.cell, args.prune)
+            if not pruned["wires"]:
+                raise RBodyError(f"--prune {args.prune}: no dangling wire of a matching net")
         result, summary = split_bodies(text, args.cell, bodies, settings)
     except (OSError, RBodyError) as err:
         print(f"pex_rbody: {err}", file=sys.stderr)
@@ -324,6 +446,13 @@ def main(argv=None):
     header = ("* written by scripts/pex_rbody.py from " + args.netlist +
               ": rppd body-to-substrate capacitance left to the kit's model, "
               "the bodies' couplings split between each resistor's two ends\n")
+    if pruned:
+        header += (f"* dangling wires of the nets matching {args.prune} pruned: {pruned['nodes']} nodes of "
+                   f"{pruned['nets']} nets joined to their neighbours, {pruned['wires']} wire resistors gone, "
+                   f"{pruned['capacitors_in']} capacitors summed into {pruned['capacitors_out']}\n")
+        print(f"pex_rbody: dangling wires of {pruned['nets']} nets pruned ({pruned['nodes']} nodes, "
+              f"{pruned['wires']} wire resistors), {pruned['capacitors_in']} of their capacitors summed into "
+              f"{pruned['capacitors_out']}")
     with open(args.output, "w", encoding="utf-8") as handle:
         handle.write(header + result)
     print(f"pex_rbody: {summary['bodies']} bodies ({summary['dummy_bodies']} on dummies), "

@@ -176,3 +176,74 @@ def test_param_without_value_fails(tmp_path):
     code = pex_rbody.main([str(CASES / "small.spice"), "--ext", str(CASES / "small.ext"), "--cell", "small",
                            "-o", str(out), "--param", "npn13g2", "selft"])
     assert code == 1 and not out.exists()
+
+
+PRUNE = "tap[0-9]+|INP|T[0-9]"
+
+
+def prune_caps(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("C"):
+            key = tuple(sorted(fields[1:3]))
+            found[key] = found.get(key, 0.0) + float(fields[3])
+    return found
+
+
+def test_prune_keeps_the_link_between_rppd_ends_and_joins_dangling_wires():
+    text, summary = pex_rbody.prune_nets((CASES / "prune.spice").read_text(), "prune", PRUNE)
+    lines = text.splitlines()
+    # the link between the two segments stays, the wire to the switch goes, VSSA's own wire stays
+    for kept in ("Rw0 tap1__n1 tap1__n0 5", "Rw1 tap1__n0 tap1__n2 5", "Rw8 VSSA VSSA__x 1"):
+        assert kept in lines
+    assert not any(line.split()[0] in {f"Rw{n}" for n in range(2, 8)} for line in lines if line)
+    assert "X2 tap1__n0 T0 INP VSSA sg13_hv_nmos w=1u l=0.5u" in lines
+    got = prune_caps(text)
+    # C0 + C1 on the junction; C2, C3 and C4 from the junction to INP; C5 untouched
+    assert got == pytest.approx({("VSSA", "tap1__n0"): 3e-15, ("INP", "tap1__n0"): 9e-16, ("VBG", "VSSA"): 1e-15},
+                                rel=1e-6, abs=1e-21)
+    assert summary == {"nets": 3, "nodes": 5, "wires": 6, "capacitors_in": 5, "capacitors_out": 2}
+
+
+def test_prune_gives_the_same_netlist_for_wires_in_either_order():
+    text = (CASES / "prune.spice").read_text()
+    lines = text.splitlines()
+    wires = [line for line in lines if line.startswith("Rw")]
+    others = [line for line in lines if not line.startswith("Rw")]
+    swapped = "\n".join(others[:-1] + wires[::-1] + others[-1:]) + "\n"
+    first, _ = pex_rbody.prune_nets(text, "prune", PRUNE)
+    second, _ = pex_rbody.prune_nets(swapped, "prune", PRUNE)
+    assert prune_caps(first) == pytest.approx(prune_caps(second), rel=1e-9)
+    assert sorted(l for l in first.splitlines() if l.startswith(("R", "X"))) == \
+        sorted(l for l in second.splitlines() if l.startswith(("R", "X")))
+
+
+def test_prune_of_a_wire_between_two_nets_fails():
+    text = (CASES / "prune.spice").read_text().replace("Rw3 tap1__w1 tap1__w2 30", "Rw3 tap1__w1 INP__s2 30")
+    with pytest.raises(pex_rbody.RBodyError, match="joins nets"):
+        pex_rbody.prune_nets(text, "prune", PRUNE)
+
+
+def test_prune_with_a_garbled_pattern_or_nothing_to_prune_fails(tmp_path):
+    for pattern in ("tap[0-9+", "nonet"):
+        out = tmp_path / "out.spice"
+        code = pex_rbody.main([str(rc_case(tmp_path)), "--ext", str(CASES / "small.ext"), "--cell", "small",
+                               "-o", str(out), "--prune", pattern])
+        assert code == 1 and not out.exists()
+
+
+def test_prune_on_the_rc_netlist_keeps_a_wire_between_port_and_rppd_end(tmp_path):
+    netlist = rc_case(tmp_path)
+    netlist.write_text(netlist.read_text().replace(".ends small", "Rw9 a a__dangle 3.0\nC9 a__dangle VSSA 1e-15\n"
+                                                   ".ends small"))
+    out = tmp_path / "out.spice"
+    code = pex_rbody.main([str(netlist), "--ext", str(CASES / "small.ext"), "--cell", "small",
+                           "-o", str(out), "--prune", "a"])
+    assert code == 0
+    text = out.read_text()
+    # a's wire from the port to X0's end carries X0's current and stays; the dangling one goes and
+    # its capacitor joins the 1 fF that C5 puts between a and VSSA
+    assert "Rw1 a a__label0xt1 1.5" in text
+    assert "Rw9" not in text and "a__dangle" not in text
+    assert caps(out)[("VSSA", "a")] == pytest.approx(2e-15, rel=1e-6, abs=1e-21)
