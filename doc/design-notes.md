@@ -799,3 +799,60 @@ shorter wait, so no easier to meet); the macro is awake by then (leg current 3.0
 3.97 uA just before the fall). Runs at tt, ss_cold and ff_hot (`signoff sim signoff/needref.toml
 pd`): pd_clamp_low -0.078, -0.074 and -0.083 V; pd_clamp_float 0.0036, 0.0022 and 0.098 mV;
 pd_current 0.040, 0.56 and 3.06 nA. The model rows were already limited to tt for the same budget.
+
+## The trim drawn into the core: tapped string and tap tree (layout, extraction)
+
+layout/nr_core.py draws what scripts/gen_arrays.py types into circuits/nr_rarray.sp, and imports
+its tap_tree(), SEGMENT, SWITCH and LR_BASE. The 63 segments (rppd w=2u l=1.65u) fill five rows of
+13 places below L R's eleven unit rows in the same array, on the units' 3 um pitch, with rows of
+segment-length dummies below them and at both ends; L R's string runs from VBG up through the
+segment rows (each link a tap) and on through the unit rows to D. Of the unit rows' 143 places R
+keeps its 16 in the same point-symmetric pairs, L R takes 120, and the first 7 places of the bottom
+unit row (beside the dummy column) are dummies, as are the last segment row's last 2, their heads
+tied along their top heads to the ring. The 126 switches (sg13_hv_nmos w=1u l=0.5u) stand in nine
+rows of 14 beside the array, in a ptap ring of their own joined to the array's: row r < 8 takes
+taps 8r to 8r + 7 through levels 0 to 2, the ninth row levels 3 to 5; each pair shares its drain,
+Metal2 lanes run between the rows, and every net that leaves a row (the taps, t3_0 to t3_7, the code,
+INP) has a Metal3 spine over the rows. Each tap leaves its link's Metal2 on a Metal3 riser to a
+Metal4 slot of its own (0.6 um apart, below C's feed) that runs to its spine; VBG's slot leaves its
+string end's via stack. INP, T0 to T5 and TB0 to TB5 cross the unit rows on Metal4, clear of the
+feeds, to trunks of their own placed after the loop's, so that those keep their places.
+
+Attempts and failures on the way, each seen in a run of `klayout -zz -r layout/nr_core.py` or
+`signoff run signoff/nr_core.toml --only drc,lvs`:
+1. Risers placed in the order of the links' tracks, each to the next slot: LayoutError "no room for
+   tap37's riser" (the turn link at the left end, whose slot fell in VBG's 4 um Metal4 feed). Fix:
+   the links with least room go first, each to the free slot nearest its track where its riser meets
+   no other Metal3.
+2. DRC M3.d (three risers whose slot lay at their own track) and M3.b (notches between two vias on a
+   0.2 um riser); after the spines moved over the tree, M2.d on a lane of one pin at its spine. Fix:
+   risers 0.29 um wide, as the via pads, and risers and lanes at least 0.5 um long. Then DRC and LVS
+   pass (the tree's 126 switches, 199 resistors).
+3. A's copy of B's and C's route: A 27.45 Ohm against B + C 14.59 + 13.87 = 28.46 Ohm (make pex), C's
+   trunk being 35 um longer since the segment rows lifted R's units. Fix: COPY_EXTRA_OHM 7.5 to 7.9,
+   A 28.51 Ohm. With the new ports' trunks first, the loop's trunks had moved 15.6 um too; they now
+   come last.
+4. The first extraction held 14846 capacitors (2227 before) and 684 devices: `signoff sim
+   signoff/needref.toml mc --corner tt --samples 0` took 79 s of CPU against 22 s on the schematic
+   (VREF 1221.7 and 1221.5 mV), and a wake deck at tt passed 440 s of CPU unfinished (stopped). Most
+   of it is the narrow tap, tree and code wires, split by Magic into many nodes with small couplings.
+   Fix: scripts/pex_rbody.py --prune joins each dangling wire of those nets (no port, no rppd end on
+   it) to the node it hangs from; the links between segments, which carry leg 3's current, stay. A
+   first version that joined every node of the tap nets read VREF 1220.4 mV: it had taken the links'
+   resistance out of the string. Pruned: 10796 capacitors, 1881 wire resistors, 980 nodes, mc 47 s,
+   VREF 1221.7 mV.
+
+Figures of the drawn trim (make layout, make pex, typical): the cell is 337.6 x 273.5 um, 92,326 um2
+in signoff's figure (268.5 x 253.8 um before); DRC, LVS and scripts/layout_rules.py pass (LU.b worst
+19.6 um). A scratch deck that forces 3 uA into VBG of nr_core alone (VDDA 3.3 V, the mirror held
+off) and reads INP at codes 0, 1, 31, 32, 33, 62 and 63 and node D gives, on the extraction, 254.6 Ohm
+a segment and 1140.2 Ohm a unit, links included; on the schematic 247.9 Ohm a segment. So a drawn
+segment is 0.2233 of a drawn unit against the 7/32 = 0.2188 meant (+2.1 %; +2.7 % against 7/32 of
+a lone unit, 1133.4 Ohm): each segment's link (two heads' contacts, two stubs and vias, 3 um of
+Metal2) is about 6.7 Ohm, a larger share of a segment than of a unit. Code 32's tap then lies
+127.14 drawn units above D instead of 127, about 0.5 mV higher at VBG at 27 C; a segment about
+1.62 um long in scripts/gen_arrays.py would take it back. On the extraction (`signoff sim
+signoff/nr_core.toml core --corner X`, run in a copy whose benches/core.sp also includes
+circuits/nr_ptat.sp, which nr_analog now needs): core_tempco 10.97 / 13.01 / 18.87 ppm/C at tt /
+ss_cold / ff_hot (10.21 / 13.84 / 18.82 before the trim), VBG at 27 C 1.0399 / 1.0452 / 1.0368 V.
+`signoff sim signoff/needref.toml mc --corner tt --samples 0`: VREF 1221.7 mV (schematic 1221.5).
