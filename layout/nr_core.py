@@ -880,8 +880,8 @@ def resistor_block():
     exposed["VSSA"] = [y]
 
     # the taps: a Metal3 riser from each segment link's Metal2 (a turn's lower piece, inside the
-    # columns) up or down to its own Metal4 slot, the slots in the order of the links' tracks, below
-    # the feeds of the unit rows; VBG's slot leaves its string end's via stack at its own height
+    # columns) up or down to a Metal4 slot of its own, below the feeds of the unit rows; VBG's slot
+    # leaves its string end's via stack at its own height
     feeds = sorted((exposed[net][0], net) for net in exposed if net in FEEDS)
     vbg_y = exposed["VBG"][0]
     vbg_x = pieces["VBG"][0][1] + R_END[0] / 2
