@@ -856,3 +856,9 @@ signoff/nr_core.toml core --corner X`, run in a copy whose benches/core.sp also 
 circuits/nr_ptat.sp, which nr_analog now needs): core_tempco 10.97 / 13.01 / 18.87 ppm/C at tt /
 ss_cold / ff_hot (10.21 / 13.84 / 18.82 before the trim), VBG at 27 C 1.0399 / 1.0452 / 1.0368 V.
 `signoff sim signoff/needref.toml mc --corner tt --samples 0`: VREF 1221.7 mV (schematic 1221.5).
+CPU of the wake bench at tt (two decks, tt and tt at -40 C; run in a copy whose nr_top ties code 32
+and sinks IPTAT from 1.5 V as the nr_analog benches do, since nr_top does not have the new ports
+yet): 765 s with the pruned extraction (382 s a deck, against about 221 s a deck before the trim),
+491 s with the schematic core and its tree (245 s a deck); wake rows met, VREF 1.2217 V, READY at
+12.35 us. Dropping every capacitor between two tap, tree or code nets (7426 of 10796) took the mc run
+from 47 to 36 s in a scratch copy; not done, since they are drawn couplings.
