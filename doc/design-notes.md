@@ -856,6 +856,8 @@ signoff/nr_core.toml core --corner X`, run in a copy whose benches/core.sp also 
 circuits/nr_ptat.sp, which nr_analog now needs): core_tempco 10.97 / 13.01 / 18.87 ppm/C at tt /
 ss_cold / ff_hot (10.21 / 13.84 / 18.82 before the trim), VBG at 27 C 1.0399 / 1.0452 / 1.0368 V.
 `signoff sim signoff/needref.toml mc --corner tt --samples 0`: VREF 1221.7 mV (schematic 1221.5).
+The same scratch deck swept over every code 0 to 63 on the extraction: each step of INP is 0.76 to
+0.78 mV (six digits printed), mean 0.7638 mV at 3 uA, so each code reaches its own tap.
 CPU of the wake bench at tt (two decks, tt and tt at -40 C; run in a copy whose nr_top ties code 32
 and sinks IPTAT from 1.5 V as the nr_analog benches do, since nr_top does not have the new ports
 yet): 765 s with the pruned extraction (382 s a deck, against about 221 s a deck before the trim),
