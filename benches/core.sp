@@ -6,6 +6,7 @@ core: the bandgap voltage of the drawn core (INP, the buffer's input, at trim co
 .include circuits/nr_prereg.sp
 .include circuits/nr_buffer.sp
 .include circuits/nr_divider.sp
+.include circuits/nr_ptat.sp
 
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}

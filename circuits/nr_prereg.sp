@@ -37,7 +37,14 @@ xmr G PB VDDA VDDA sg13_hv_pmos w=40u l=2.5u ng=1
 * the long pull-down stays on and a short switch enables it: switched off at G, its channel charge
 * took G to -0.22 V when EN fell at ff_hot, and switched off below a short switch, GL to -0.83 V
 xmpls G EN_HV GL VSSA sg13_hv_nmos w=0.5u l=0.5u
-xmpl GL VDDA VSSA VSSA sg13_hv_nmos w=0.5u l=100u
+* 100 um of channel as five 20 um devices in series (20 um, as long as the core's pair): as one
+* 100 um device its model put GL at 6.8 V with VDDA at 0.65 V on a 5 us supply ramp (ff_hot process,
+* -26.6 C, scratch run), and the run stopped there ('timestep too small')
+xmpl1 GL VDDA GL1 VSSA sg13_hv_nmos w=0.5u l=20u
+xmpl2 GL1 VDDA GL2 VSSA sg13_hv_nmos w=0.5u l=20u
+xmpl3 GL2 VDDA GL3 VSSA sg13_hv_nmos w=0.5u l=20u
+xmpl4 GL3 VDDA GL4 VSSA sg13_hv_nmos w=0.5u l=20u
+xmpl5 GL4 VDDA VSSA VSSA sg13_hv_nmos w=0.5u l=20u
 
 * power-down clamps: VQ to ground, so every enable starts from zero
 xmdpb PB EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
