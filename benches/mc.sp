@@ -15,7 +15,7 @@ vipt IPTAT 0 1.5
 xana VDDA 0 VDDD EN KICK BOOST TQ0 TQ0 TQ0 TQ0 TQ0 VDDD VREF FB FB IPTAT nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.save v(VREF) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
+.save v(VREF) i(vipt) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 .save @n.xana.xstart.xmsp.nsg13_hv_pmos[ids] @n.xana.xstart.xmw.nsg13_hv_pmos[ids]
 .save @n.xana.xstart.xminj.nsg13_hv_nmos[ids] @n.xana.xstart.xmk.nsg13_hv_nmos[ids]
 
@@ -27,6 +27,9 @@ let vref_mv = 1e3*vref_v
 let ileg = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 meas tran ileg_ua avg ileg from=23u to=25u
 echo "vref_mv = $&vref_mv"
+let ipin = 1e6*(-i(vipt))
+meas tran iptat_ua avg ipin from=23u to=25u
+echo "iptat_ua = $&iptat_ua"
 
 * start-up off: the kill leg's sink, the sense current times the nmos size ratio read from
 * the devices, against the pull-up on X

@@ -15,7 +15,10 @@ xpre VDDA 0 VQ NG EN_HV ENB_HV nr_prereg
 xcore VQ 0 EN_HV ENB_HV NG PG PC VBG IBUF INP 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA 0 nr_core
 xstart VQ 0 ENB_HV KICK_HV KICKB_HV NG PG PC nr_startup
 xbuf VDDA 0 INP FB FB VREF IBUF EN_HV ENB_HV BOOST_HV nr_buffer
+xptat VQ 0 PG PC EN_HV ENB_HV IPTAT nr_ptat
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
+* the PTAT output sinks from 1.5 V, as in the macro's other benches
+vipt IPTAT 0 1.5
 
 * run 1: VBG at 2.0 V with the mirror wide open, as an operating point at -40 C once settled
 * run 2: VBG at 0.9 V with the legs nearly off, the branch that the same sweep then followed

@@ -10,7 +10,7 @@ xqb EB EB VSSA VSSA npn13G2 Nx=16 selft=0
 * 2.5 um long: at twice the size its drain and overlap capacitance let 1.7 dB more of VDDA into VQ
 * near 200 kHz (least PSRR of the psrr runs)
 xmpd PB PB VDDA VDDA sg13_hv_pmos w=10u l=2.5u ng=1
-xmps VQ PB VDDA VDDA sg13_hv_pmos w=120u l=2.5u ng=6
+xmps VQ PB VDDA VDDA sg13_hv_pmos w=144u l=2.5u ng=8
 * holds vsg through supply edges
 xcpb PB VDDA cap_cmim w=20u l=20u
 

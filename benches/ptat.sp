@@ -1,0 +1,108 @@
+ptat: IPTAT against temperature and its pin's voltage, and VREF with the pin shorted or open
+.include circuits/nr_analog.sp
+
+* supplies from zero in 1 us, EN high with them, KICK low
+vdda VDDA 0 pwl(0 0 1u {vdd})
+vddd VDDD 0 pwl(0 0 1u {vddd})
+ven en_src 0 pwl(0 0 1u {vddd})
+ren en_src EN 1k
+vkick KICK 0 0
+vboost BOOST 0 0
+
+* trim code 32, the untrimmed tap
+vtq TQ0 0 0
+xana VDDA 0 VDDD EN KICK BOOST TQ0 TQ0 TQ0 TQ0 TQ0 VDDD VREF FB FB IPTAT nr_analog
+xcload VREF 0 cap_cmim w=81.6u l=81.6u
+
+* the pin's source: 1.5 V until 22 us, then 0.5 V, VDDA and 0 V (shorted to VSSA), 3 us each,
+* then left open from 31 us; bpin is 1 Ohm until then
+vipt pin_src 0 pwl(0 1.5 22u 1.5 22.2u 0.5 25u 0.5 25.2u {vdd} 28u {vdd} 28.2u 0)
+bpin pin_src pin_meter I = (V(pin_src) - V(pin_meter))*pwl(time, 0, 1, 31u, 1, 31.2u, 1e-12)
+vmeter pin_meter IPTAT 0
+* the bias line to the column amplifiers, about 1 pF
+xcpin IPTAT 0 cap_cmim w=26u l=26u
+
+.save v(VREF) v(IPTAT) i(vmeter) @n.xana.xbuf.xmnb.nsg13_hv_nmos[ids] @n.xana.xpre.xmcp.nsg13_hv_pmos[ids]
+
+.control
+set num_threads=1
+
+* the pin's cases at the corner's own temperature; each figure is a 1 us average at the end of
+* its 3 us, against the pin at 1.5 V just before 22 us
+tran 50n 34u
+meas tran iref avg i(vmeter) from=21u to=22u
+meas tran vref_ref avg v(VREF) from=21u to=22u
+meas tran iearly avg i(vmeter) from=19u to=20u
+meas tran ilow avg i(vmeter) from=24u to=25u
+meas tran vref_low avg v(VREF) from=24u to=25u
+meas tran ihigh avg i(vmeter) from=27u to=28u
+meas tran vref_high avg v(VREF) from=27u to=28u
+meas tran vref_short avg v(VREF) from=30u to=31u
+meas tran vref_open avg v(VREF) from=33u to=34u
+meas tran vpin_open avg v(IPTAT) from=33u to=34u
+meas tran vpin_low avg v(IPTAT) from=24u to=25u
+let ileg = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
+let clamp = 1e6*abs(@n.xana.xpre.xmcp.nsg13_hv_pmos[ids])
+meas tran ileg_ua avg ileg from=21u to=22u
+meas tran clamp_ua avg clamp from=21u to=22u
+
+* the output's current rises with its voltage, so the two ends and 1.5 V bound its spread
+let iptat_ua = 1e6*iref
+let imax = ihigh
+let imin = ilow
+if iref gt imax
+  let imax = iref
+end
+if iref lt imin
+  let imin = iref
+end
+let iptat_comp_pct = 100*(imax - imin)/iref
+let iptat_settle_pct = 100*(iref - iearly)/iref
+let dvref_pin_mv = 1e3*(vref_high - vref_ref)
+echo "dvref_pin_mv = $&dvref_pin_mv"
+let dvref_pin_mv = 1e3*(vref_short - vref_ref)
+echo "dvref_pin_mv = $&dvref_pin_mv"
+let dvref_pin_mv = 1e3*(vref_open - vref_ref)
+echo "dvref_pin_mv = $&dvref_pin_mv"
+let dvref_low_mv = 1e3*(vref_low - vref_ref)
+echo "dvref_low_mv = $&dvref_low_mv"
+echo "iptat_ua = $&iptat_ua"
+echo "iptat_comp_pct = $&iptat_comp_pct"
+echo "iptat_settle_pct = $&iptat_settle_pct"
+echo "vpin_low_v = $&vpin_low"
+echo "vpin_open_v = $&vpin_open"
+echo "ileg_ua = $&ileg_ua"
+echo "clamp_ua = $&clamp_ua"
+
+* IPTAT from -40 to 85 C, a start-up from zero at each temperature with the pin at 1.5 V
+set temps = ( -40 0 27 85 )
+setplot const
+let kelvin = vector(4)
+let ipt = vector(4)
+let ilegs = vector(4)
+let index = 0
+foreach t $temps
+  option temp=$t
+  tran 50n 22u
+  meas tran iend avg i(vmeter) from=21u to=22u
+  let legs = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
+  meas tran legend avg legs from=21u to=22u
+  let ipt[index] = iend
+  let ilegs[index] = legend
+  let kelvin[index] = $t + 273.15
+  let index = index + 1
+end
+setplot const
+let iptat_27c_ua = 1e6*ipt[2]
+let ileg_ua = 1e6*vecmin(ilegs)
+let deviation = (ipt/ipt[2])/(kelvin/300.15) - 1
+let iptat_tdev_pct = 100*vecmax(deviation)
+if -vecmin(deviation) gt vecmax(deviation)
+  let iptat_tdev_pct = 100*vecmin(deviation)
+end
+echo "iptat_27c_ua = $&iptat_27c_ua"
+echo "iptat_tdev_pct = $&iptat_tdev_pct"
+echo "ileg_ua = $&ileg_ua"
+print kelvin ipt deviation
+.endc
+.end
