@@ -5,8 +5,9 @@
 xmb PB NG EB VSSA sg13_hv_nmos w=30u l=20u ng=2
 xqb EB EB VSSA VSSA npn13G2 Nx=16 selft=0
 
-* source: 1 to 12 off the bias, six leg currents against the core's 4.4
-* w/l 48, so 0.29 V across it keeps it saturated at 3.0 V, ss, -40 C
+* source: 1 to 14.4 off the bias, 7.2 leg currents against the core's 4.4 and nr_ptat's 1.125
+* (its copy of a leg and its cascode bias), so the clamp keeps its 1.6 to 1.8 leg currents
+* w/l 58, so 0.29 V across it keeps it saturated at 3.0 V, ss, -40 C
 * 2.5 um long: at twice the size its drain and overlap capacitance let 1.7 dB more of VDDA into VQ
 * near 200 kHz (least PSRR of the psrr runs)
 xmpd PB PB VDDA VDDA sg13_hv_pmos w=10u l=2.5u ng=1
