@@ -28,7 +28,8 @@ let ileg = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 meas tran ileg_ua avg ileg from=23u to=25u
 echo "vref_mv = $&vref_mv"
 let ipin = 1e6*(-i(vipt))
-meas tran iptat_ua avg ipin from=23u to=25u
+meas tran iptat_end avg ipin from=23u to=25u
+let iptat_ua = iptat_end
 echo "iptat_ua = $&iptat_ua"
 
 * start-up off: the kill leg's sink, the sense current times the nmos size ratio read from

@@ -33,6 +33,7 @@ tran 50n 34u
 meas tran iref avg i(vmeter) from=21u to=22u
 meas tran vref_ref avg v(VREF) from=21u to=22u
 meas tran iearly avg i(vmeter) from=19u to=20u
+meas tran vref_early avg v(VREF) from=19u to=20u
 meas tran ilow avg i(vmeter) from=24u to=25u
 meas tran vref_low avg v(VREF) from=24u to=25u
 meas tran ihigh avg i(vmeter) from=27u to=28u
@@ -43,8 +44,8 @@ meas tran vpin_open avg v(IPTAT) from=33u to=34u
 meas tran vpin_low avg v(IPTAT) from=24u to=25u
 let ileg = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 let clamp = 1e6*abs(@n.xana.xpre.xmcp.nsg13_hv_pmos[ids])
-meas tran ileg_ua avg ileg from=21u to=22u
-meas tran clamp_ua avg clamp from=21u to=22u
+meas tran ileg_avg avg ileg from=21u to=22u
+meas tran clamp_avg avg clamp from=21u to=22u
 
 * the output's current rises with its voltage, so the two ends and 1.5 V bound its spread
 let iptat_ua = 1e6*iref
@@ -57,7 +58,9 @@ if iref lt imin
   let imin = iref
 end
 let iptat_comp_pct = 100*(imax - imin)/iref
+* how far the start-up still moves the reference over 2 us, which the pin's figures include
 let iptat_settle_pct = 100*(iref - iearly)/iref
+let vref_settle_mv = 1e3*(vref_ref - vref_early)
 let dvref_pin_mv = 1e3*(vref_high - vref_ref)
 echo "dvref_pin_mv = $&dvref_pin_mv"
 let dvref_pin_mv = 1e3*(vref_short - vref_ref)
@@ -69,10 +72,11 @@ echo "dvref_low_mv = $&dvref_low_mv"
 echo "iptat_ua = $&iptat_ua"
 echo "iptat_comp_pct = $&iptat_comp_pct"
 echo "iptat_settle_pct = $&iptat_settle_pct"
+echo "vref_settle_mv = $&vref_settle_mv"
 echo "vpin_low_v = $&vpin_low"
 echo "vpin_open_v = $&vpin_open"
-echo "ileg_ua = $&ileg_ua"
-echo "clamp_ua = $&clamp_ua"
+echo "ileg_ua = $&ileg_avg"
+echo "clamp_ua = $&clamp_avg"
 
 * IPTAT from -40 to 85 C, a start-up from zero at each temperature with the pin at 1.5 V
 set temps = ( -40 0 27 85 )
@@ -94,7 +98,7 @@ foreach t $temps
 end
 setplot const
 let iptat_27c_ua = 1e6*ipt[2]
-let ileg_ua = 1e6*vecmin(ilegs)
+let ileg_min_ua = 1e6*vecmin(ilegs)
 let deviation = (ipt/ipt[2])/(kelvin/300.15) - 1
 let iptat_tdev_pct = 100*vecmax(deviation)
 if -vecmin(deviation) gt vecmax(deviation)
@@ -102,7 +106,7 @@ if -vecmin(deviation) gt vecmax(deviation)
 end
 echo "iptat_27c_ua = $&iptat_27c_ua"
 echo "iptat_tdev_pct = $&iptat_tdev_pct"
-echo "ileg_ua = $&ileg_ua"
+echo "ileg_min_ua = $&ileg_min_ua"
 print kelvin ipt deviation
 .endc
 .end

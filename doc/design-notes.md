@@ -799,3 +799,50 @@ shorter wait, so no easier to meet); the macro is awake by then (leg current 3.0
 3.97 uA just before the fall). Runs at tt, ss_cold and ff_hot (`signoff sim signoff/needref.toml
 pd`): pd_clamp_low -0.078, -0.074 and -0.083 V; pd_clamp_float 0.0036, 0.0022 and 0.098 mV;
 pd_current 0.040, 0.56 and 3.06 nA. The model rows were already limited to tt for the same budget.
+
+## PTAT output: nr_ptat and the pre-regulator's larger source
+
+nr_ptat copies one core leg (xmp and xmc sizes, on PG and PC, from VQ) into a wide-swing cascoded
+nMOS mirror whose output sinks IPTAT. Its cascode bias is an eighth of a leg into a long diode, so
+the current taken from VQ is about 1.125 legs and is set on the diode side only. Runs of the ptat
+bench on the schematic (`signoff sim signoff/needref.toml ptat --schematic`):
+
+| corner | IPTAT at 27 C | worst deviation from T / 300.15 K | spread, pin 0.5 V to VDDA | VREF, pin shorted or open | CPU |
+|---|---|---|---|---|---|
+| tt | 3.036 uA | -0.39 % (at -40 C) | 0.051 % | -0.009 to 0.048 mV | 58 s |
+| ss_cold | 2.768 uA | -0.36 % | 0.042 % | 0.162 to 0.209 mV | 55 s |
+| ff_hot | 3.362 uA | -0.41 % | 0.060 % | -0.026 to 0.070 mV | 52 s |
+
+At ss_cold the VREF figures are mostly the start-up's last settling, which the bench prints as
+vref_settle_mv. The deviation from T is the rppd's temperature coefficient, as expected.
+
+First cut with one cascode. With the mirror alone (3 uA into the diode, a scratch sweep of the
+output) the current rose by 1.08 % at tt and 2.04 % at ff, 85 C from 0.5 V to VDDA, almost all of it
+above 2.3 V: impact ionization in the 2 um cascode, whose drain took nearly the whole pin voltage.
+A longer cascode made it worse (1.30 % at tt with 8 um), since its source fell towards the bottom
+device's triode edge. Fix: a second cascode xmnt with its gate on VQ (2.2 to 2.7 V), which holds
+the lower cascode's drain near VQ less one vgs, so neither device sees more than about 1.8 V; at a
+low pin voltage it runs in triode with about 2 V of overdrive. The same sweep then moved 0.07 to
+0.09 % at the three corners, and the macro's bench 0.04 to 0.06 %.
+
+The pre-regulator's clamp. With nr_ptat in and the source unchanged, the clamp fell from 5.01 to
+1.62 uA at tt (scratch transient runs, 25 us from a zero state), since the copy takes 3.4 uA from VQ.
+xmps grew from 120 um (1 to 12 off the bias) to 144 um (1 to 14.4). Clamp current, placeholder
+block and old source against nr_ptat and the new source: tt 5.01 and 5.23 uA, ss_cold 3.44 and
+3.57 uA, ff_hot 6.73 and 7.05 uA (1.6 to 1.7 leg currents before, 1.7 to 1.8 after). xmr, the start
+path's copy of the bias, is unchanged, so the start device lets go at the same fraction of the
+source's final current as before. Dip at ss_cold (`signoff sim ... dip --corner ss_cold
+--schematic`): 13.84 to 14.21 us, against 13.72 to 14.24 us in the last recorded run. Ramp at
+ss_cold, schematic: the 1 us ramp settles 14.66 us after VDDA crosses 3.0 V, against 13.26 us for
+the same run of the circuits before nr_ptat (peak VREF 1.2298 V against 1.2282 V). nr_ptat's copy
+adds a fifth 250 um2 gate to PG, which the start-up must charge; the row's limit is 20 us.
+
+Mismatch (`signoff sim ... mc --samples 30`, tt, schematic): IPTAT sigma over mean 1.37 %, of which
+the core's own leg current (read at the buffer's copy, 1.23 %) is most; the ratio of IPTAT to that
+copy spreads by 0.56 %. With EN low at ff_hot (scratch operating point), the pin at 3.6 V sinks
+7 pA.
+
+The bench starts the macro from zero by a transient at every temperature instead of an operating
+point: with the tap tree in, `optran` with a 100 ns step stopped at once (trouble with xpre.xqb),
+with 20 ns it ran with the pin at 1.5 V but not at 0 V or at VDDA, and each such point cost about
+13 s. A 22 us transient with a 50 ns step cost about 10 s a temperature.
