@@ -14,10 +14,10 @@ vtq TQ0 0 0
 xana VDDA 0 VDDD EN KICK BOOST TQ0 TQ0 TQ0 TQ0 TQ0 VDDD VREF FB FB IPTAT nr_analog
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-* the pin's source: 1.5 V until 22 us, then 0.5 V, VDDA and 0 V (shorted to VSSA), 3 us each,
-* then left open from 31 us; bpin is 1 Ohm until then
-vipt pin_src 0 pwl(0 1.5 22u 1.5 22.2u 0.5 25u 0.5 25.2u {vdd} 28u {vdd} 28.2u 0)
-bpin pin_src pin_meter I = (V(pin_src) - V(pin_meter))*pwl(time, 0, 1, 31u, 1, 31.2u, 1e-12)
+* the pin's source: 1.5 V until 40 us, then 0.5 V, VDDA and 0 V (shorted to VSSA), 3 us each,
+* then left open from 49 us; bpin is 1 Ohm until then
+vipt pin_src 0 pwl(0 1.5 40u 1.5 40.2u 0.5 43u 0.5 43.2u {vdd} 46u {vdd} 46.2u 0)
+bpin pin_src pin_meter I = (V(pin_src) - V(pin_meter))*pwl(time, 0, 1, 49u, 1, 49.2u, 1e-12)
 vmeter pin_meter IPTAT 0
 * the bias line to the column amplifiers, about 1 pF
 xcpin IPTAT 0 cap_cmim w=26u l=26u
@@ -28,24 +28,24 @@ xcpin IPTAT 0 cap_cmim w=26u l=26u
 set num_threads=1
 
 * the pin's cases at the corner's own temperature; each figure is a 1 us average at the end of
-* its 3 us, against the pin at 1.5 V just before 22 us
-tran 50n 34u
-meas tran iref avg i(vmeter) from=21u to=22u
-meas tran vref_ref avg v(VREF) from=21u to=22u
-meas tran iearly avg i(vmeter) from=19u to=20u
-meas tran vref_early avg v(VREF) from=19u to=20u
-meas tran ilow avg i(vmeter) from=24u to=25u
-meas tran vref_low avg v(VREF) from=24u to=25u
-meas tran ihigh avg i(vmeter) from=27u to=28u
-meas tran vref_high avg v(VREF) from=27u to=28u
-meas tran vref_short avg v(VREF) from=30u to=31u
-meas tran vref_open avg v(VREF) from=33u to=34u
-meas tran vpin_open avg v(IPTAT) from=33u to=34u
-meas tran vpin_low avg v(IPTAT) from=24u to=25u
+* its 3 us, against the pin at 1.5 V just before 40 us
+tran 50n 52u
+meas tran iref avg i(vmeter) from=39u to=40u
+meas tran vref_ref avg v(VREF) from=39u to=40u
+meas tran iearly avg i(vmeter) from=37u to=38u
+meas tran vref_early avg v(VREF) from=37u to=38u
+meas tran ilow avg i(vmeter) from=42u to=43u
+meas tran vref_low avg v(VREF) from=42u to=43u
+meas tran ihigh avg i(vmeter) from=45u to=46u
+meas tran vref_high avg v(VREF) from=45u to=46u
+meas tran vref_short avg v(VREF) from=48u to=49u
+meas tran vref_open avg v(VREF) from=51u to=52u
+meas tran vpin_open avg v(IPTAT) from=51u to=52u
+meas tran vpin_low avg v(IPTAT) from=42u to=43u
 let ileg = 1e6*abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
 let clamp = 1e6*abs(@n.xana.xpre.xmcp.nsg13_hv_pmos[ids])
-meas tran ileg_avg avg ileg from=21u to=22u
-meas tran clamp_avg avg clamp from=21u to=22u
+meas tran ileg_avg avg ileg from=39u to=40u
+meas tran clamp_avg avg clamp from=39u to=40u
 
 * the output's current rises with its voltage, so the two ends and 1.5 V bound its spread
 let iptat_ua = 1e6*iref

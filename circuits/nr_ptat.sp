@@ -9,7 +9,7 @@ xmp P PG VQ VQ sg13_hv_pmos w=20u l=12.5u ng=2
 xmc ND PC P VQ sg13_hv_pmos w=20u l=2u ng=2
 
 * wide-swing cascoded nmos mirror, 1 to 1
-* w/l 2 at 3 uA: vdsat about 0.15 V, 200 um2 each for matching
+* w/l 2 at 3 uA: vdsat 0.17 to 0.21 V, 200 um2 each for matching
 * the diode's gate is taken above its cascode, so both bottom devices sit at the same vds
 xmn1 S1 ND VSSA VSSA sg13_hv_nmos w=20u l=10u ng=2
 xmn2 S2 ND VSSA VSSA sg13_hv_nmos w=20u l=10u ng=2
@@ -22,9 +22,10 @@ xmnc2 D2 NC S2 VSSA sg13_hv_nmos w=20u l=2u ng=2
 xmnt IPTAT VQ D2 VSSA sg13_hv_nmos w=20u l=2u ng=2
 
 * cascode bias: an eighth of a leg into a long diode
-* NC sits one cascode vgs plus about 0.25 V above VSSA, which keeps xmn1 and xmn2 saturated
+* NC puts xmn1 and xmn2 at 0.24 to 0.27 V, 60 to 75 mV above their vdsat; at 12 um long, 20 to 30 mV
+* the pin's current moved twice as much from 0.5 V to VDDA (mirror alone, 0.07 against 0.03 %)
 xmpb NC PG VQ VQ sg13_hv_pmos w=2.5u l=12.5u ng=1
-xmnb NC NC VSSA VSSA sg13_hv_nmos w=1u l=12u ng=1
+xmnb NC NC VSSA VSSA sg13_hv_nmos w=1u l=16u ng=1
 
 * power-down clamps: the mirror's gates to VSSA, so the output stops
 xmdnd ND ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u
