@@ -809,12 +809,14 @@ bench on the schematic (`signoff sim signoff/needref.toml ptat --schematic`):
 
 | corner | IPTAT at 27 C | worst deviation from T / 300.15 K | spread, pin 0.5 V to VDDA | VREF, pin shorted or open | CPU |
 |---|---|---|---|---|---|
-| tt | 3.036 uA | -0.39 % (at -40 C) | 0.051 % | -0.009 to 0.048 mV | 58 s |
-| ss_cold | 2.768 uA | -0.36 % | 0.042 % | 0.162 to 0.209 mV | 55 s |
-| ff_hot | 3.362 uA | -0.41 % | 0.060 % | -0.026 to 0.070 mV | 52 s |
+| tt | 3.035 uA | -0.39 % (at -40 C) | 0.016 % | -0.021 to 0.037 mV | 52 s |
+| ss_cold | 2.767 uA | -0.36 % (at -40 C) | 0.014 % | -0.001 to 0.045 mV | 49 s |
+| ff_hot | 3.361 uA | -0.41 % (at -40 C) | 0.028 % | -0.034 to 0.062 mV | 53 s |
 
-At ss_cold the VREF figures are mostly the start-up's last settling, which the bench prints as
-vref_settle_mv. The deviation from T is the rppd's temperature coefficient, as expected.
+IPTAT at 27 C follows the rppd sheet of each corner, untrimmed. Its largest deviation from T is at
+-40 C, where it lies below T / 300.15 K; at 85 C it lies 0.04 to 0.08 % above. The pin's cases are taken from 40 us on: a first version moved the
+pin from 22 us, where VREF at ss_cold was still settling by 0.4 mV in 2 us and the three VREF
+figures read 0.16 to 0.21 mV.
 
 First cut with one cascode. With the mirror alone (3 uA into the diode, a scratch sweep of the
 output) the current rose by 1.08 % at tt and 2.04 % at ff, 85 C from 0.5 V to VDDA, almost all of it
@@ -823,7 +825,9 @@ A longer cascode made it worse (1.30 % at tt with 8 um), since its source fell t
 device's triode edge. Fix: a second cascode xmnt with its gate on VQ (2.2 to 2.7 V), which holds
 the lower cascode's drain near VQ less one vgs, so neither device sees more than about 1.8 V; at a
 low pin voltage it runs in triode with about 2 V of overdrive. The same sweep then moved 0.07 to
-0.09 % at the three corners, and the macro's bench 0.04 to 0.06 %.
+0.09 % at the three corners. The bias diode xmnb then went from 12 to 16 um long, which puts the
+bottom devices 60 to 75 mV above their vdsat instead of 20 to 30 mV (0.03 to 0.04 % in the same
+sweep).
 
 The pre-regulator's clamp. With nr_ptat in and the source unchanged, the clamp fell from 5.01 to
 1.62 uA at tt (scratch transient runs, 25 us from a zero state), since the copy takes 3.4 uA from VQ.
@@ -832,17 +836,19 @@ block and old source against nr_ptat and the new source: tt 5.01 and 5.23 uA, ss
 3.57 uA, ff_hot 6.73 and 7.05 uA (1.6 to 1.7 leg currents before, 1.7 to 1.8 after). xmr, the start
 path's copy of the bias, is unchanged, so the start device lets go at the same fraction of the
 source's final current as before. Dip at ss_cold (`signoff sim ... dip --corner ss_cold
---schematic`): 13.84 to 14.21 us, against 13.72 to 14.24 us in the last recorded run. Ramp at
+--schematic`): 13.84 to 14.21 us, against 13.72 to 14.24 us in the README's CI figures (core
+extracted). Ramp at
 ss_cold, schematic: the 1 us ramp settles 14.66 us after VDDA crosses 3.0 V, against 13.26 us for
 the same run of the circuits before nr_ptat (peak VREF 1.2298 V against 1.2282 V). nr_ptat's copy
 adds a fifth 250 um2 gate to PG, which the start-up must charge; the row's limit is 20 us.
 
 Mismatch (`signoff sim ... mc --samples 30`, tt, schematic): IPTAT sigma over mean 1.37 %, of which
 the core's own leg current (read at the buffer's copy, 1.23 %) is most; the ratio of IPTAT to that
-copy spreads by 0.56 %. With EN low at ff_hot (scratch operating point), the pin at 3.6 V sinks
+copy spreads by 0.56 % (run before the bias diode's change). VREF's sigma in the same run is
+7.661 mV, against 7.657 mV for the same seeds on the circuits before nr_ptat. With EN low at ff_hot (scratch operating point), the pin at 3.6 V sinks
 7 pA.
 
 The bench starts the macro from zero by a transient at every temperature instead of an operating
 point: with the tap tree in, `optran` with a 100 ns step stopped at once (trouble with xpre.xqb),
-with 20 ns it ran with the pin at 1.5 V but not at 0 V or at VDDA, and each such point cost about
-13 s. A 22 us transient with a 50 ns step cost about 10 s a temperature.
+with 20 ns it ran with the pin at 1.5 V but stopped the same way with the pin at 0 V or at VDDA,
+and each such point cost about 13 s. A 22 us transient with a 50 ns step cost about 10 s a temperature.
