@@ -852,3 +852,11 @@ The bench starts the macro from zero by a transient at every temperature instead
 point: with the tap tree in, `optran` with a 100 ns step stopped at once (trouble with xpre.xqb),
 with 20 ns it ran with the pin at 1.5 V but stopped the same way with the pin at 0 V or at VDDA,
 and each such point cost about 13 s. A 22 us transient with a 50 ns step cost about 10 s a temperature.
+
+The ptat bench at the crossings, schematic (`signoff sim benches/crossings/needref_crossings.toml
+ptat --corner ...`, outside CI): IPTAT at 27 C 2.77 to 3.36 uA, worst deviation from T -0.35 to
+-0.41 %, spread with the pin 0.014 to 0.028 %, VREF with the pin shorted or open -0.040 to
+0.070 mV, and the clamp 3.70 to 6.92 uA at ss_cold_hi, ss_hot_lo, ff_cold_hi, ff_hot_lo,
+ss_passives_bcs and ff_passives_wcs. VDDA current at tt (scratch transient, 25 us from zero, pin at
+1.5 V): 47.58 uA, against 43.92 uA with the placeholder block and the old source; the pin's 3.04 uA
+comes from the bench's source, not VDDA.
