@@ -860,3 +860,7 @@ ptat --corner ...`, outside CI): IPTAT at 27 C 2.77 to 3.36 uA, worst deviation 
 ss_passives_bcs and ff_passives_wcs. VDDA current at tt (scratch transient, 25 us from zero, pin at
 1.5 V): 47.58 uA, against 43.92 uA with the placeholder block and the old source; the pin's 3.04 uA
 comes from the bench's source, not VDDA.
+Supply rejection with the larger source (scratch copy of the psrr deck at tt on the schematic, its
+`optran` step at 20 ns): 73.02 dB at 1 kHz and a least 31.74 dB at 282 kHz, against 73.19 and
+31.75 dB for the circuits before nr_ptat. The least value, far below the last recorded 52.5 dB, is
+the same with and without this change.
