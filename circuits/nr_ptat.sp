@@ -18,7 +18,7 @@ xmnc1 ND NC S1 VSSA sg13_hv_nmos w=20u l=2u ng=2
 xmnc2 D2 NC S2 VSSA sg13_hv_nmos w=20u l=2u ng=2
 * second cascode on VQ shares the pin's voltage with xmnc2: with one cascode, impact ionization
 * above about 2.3 V across it raised IPTAT by 1.6 % at 3.5 V (ff, 85 C); at a low pin it runs in
-* triode with about 2 V of overdrive and drops a few mV
+* triode with 1.8 to 2.2 V of vgs and drops 1 to 2 mV
 xmnt IPTAT VQ D2 VSSA sg13_hv_nmos w=20u l=2u ng=2
 
 * cascode bias: an eighth of a leg into a long diode
