@@ -820,14 +820,14 @@ figures read 0.16 to 0.21 mV.
 
 First cut with one cascode. With the mirror alone (3 uA into the diode, a scratch sweep of the
 output) the current rose by 1.08 % at tt and 2.04 % at ff, 85 C from 0.5 V to VDDA, almost all of it
-above 2.3 V: impact ionization in the 2 um cascode, whose drain took nearly the whole pin voltage.
-A longer cascode made it worse (1.30 % at tt with 8 um), since its source fell towards the bottom
-device's triode edge. Fix: a second cascode xmnt with its gate on VQ (2.2 to 2.7 V), which holds
-the lower cascode's drain near VQ less one vgs, so the lower cascode sees about 1.1 V and xmnt at most 2.2 V (ff, 3.6 V); at a
-low pin voltage it runs in triode and drops 1 to 2 mV at 0.5 V. The same sweep then moved 0.07 to
-0.09 % at the three corners. The bias diode xmnb then went from 12 to 16 um long, which puts the
-bottom devices 60 to 75 mV above their vdsat instead of 20 to 30 mV (0.03 to 0.04 % in the same
-sweep).
+above 2.3 V: impact ionization in the 2 um cascode, whose drain took nearly the whole pin voltage. A
+longer cascode made it worse (1.30 % at tt with 8 um), since its source fell towards the bottom
+device's triode edge. Fix: a second cascode xmnt with its gate on VQ (2.2 to 2.7 V), which holds the
+lower cascode's drain near VQ less one vgs, so the lower cascode sees about 1.1 V and xmnt at most
+2.2 V (ff, 3.6 V); at a low pin voltage it runs in triode and drops 1 to 2 mV at 0.5 V. The same
+sweep then moved 0.07 to 0.09 % at the three corners. The bias diode xmnb then went from 12 to 16 um
+long, which puts the bottom devices 60 to 75 mV above their vdsat instead of 20 to 30 mV (0.03 to
+0.04 % in the same sweep).
 
 The pre-regulator's clamp. With nr_ptat in and the source unchanged, the clamp fell from 5.01 to
 1.62 uA at tt (scratch transient runs, 25 us from a zero state), since the copy takes 3.4 uA from VQ.
