@@ -842,9 +842,9 @@ ss_cold, schematic: the 1 us ramp settles 14.66 us after VDDA crosses 3.0 V, aga
 the same run of the circuits before nr_ptat (peak VREF 1.2298 V against 1.2282 V). nr_ptat's copy
 adds a fifth 250 um2 gate to PG, which the start-up must charge; the row's limit is 20 us.
 
-Mismatch (`signoff sim ... mc --samples 30`, tt, schematic): IPTAT sigma over mean 1.37 %, of which
+Mismatch (`signoff sim ... mc --samples 30`, tt, schematic): IPTAT sigma over mean 1.375 %, of which
 the core's own leg current (read at the buffer's copy, 1.23 %) is most; the ratio of IPTAT to that
-copy spreads by 0.56 % (run before the bias diode's change). VREF's sigma in the same run is
+copy spreads by 0.56 % (a run before the bias diode's change, 1.370 % then). VREF's sigma in the same run is
 7.661 mV, against 7.657 mV for the same seeds on the circuits before nr_ptat. With EN low at ff_hot (scratch operating point), the pin at 3.6 V sinks
 7 pA.
 
