@@ -864,3 +864,68 @@ yet): 765 s with the pruned extraction (382 s a deck, against about 221 s a deck
 491 s with the schematic core and its tree (245 s a deck); wake rows met, VREF 1.2217 V, READY at
 12.35 us. Dropping every capacitor between two tap, tree or code nets (7426 of 10796) took the mc run
 from 47 to 36 s in a scratch copy; not done, since they are drawn couplings.
+
+## PTAT output: nr_ptat and the pre-regulator's larger source
+
+nr_ptat copies one core leg (xmp and xmc sizes, on PG and PC, from VQ) into a wide-swing cascoded
+nMOS mirror whose output sinks IPTAT. Its cascode bias is an eighth of a leg into a long diode, so
+the current taken from VQ is about 1.125 legs and is set on the diode side only. Runs of the ptat
+bench on the schematic (`signoff sim signoff/needref.toml ptat --schematic`):
+
+| corner | IPTAT at 27 C | worst deviation from T / 300.15 K | spread, pin 0.5 V to VDDA | VREF, pin shorted or open | CPU |
+|---|---|---|---|---|---|
+| tt | 3.035 uA | -0.39 % (at -40 C) | 0.016 % | -0.021 to 0.037 mV | 52 s |
+| ss_cold | 2.767 uA | -0.36 % (at -40 C) | 0.014 % | -0.001 to 0.045 mV | 49 s |
+| ff_hot | 3.361 uA | -0.41 % (at -40 C) | 0.028 % | -0.034 to 0.062 mV | 53 s |
+
+IPTAT at 27 C follows the rppd sheet of each corner, untrimmed. Its largest deviation from T is at
+-40 C, where it lies below T / 300.15 K; at 85 C it lies 0.04 to 0.08 % above. The pin's cases are taken from 40 us on: a first version moved the
+pin from 22 us, where VREF at ss_cold was still settling by 0.4 mV in 2 us and the three VREF
+figures read 0.16 to 0.21 mV.
+
+First cut with one cascode. With the mirror alone (3 uA into the diode, a scratch sweep of the
+output) the current rose by 1.08 % at tt and 2.04 % at ff, 85 C from 0.5 V to VDDA, almost all of it
+above 2.3 V: impact ionization in the 2 um cascode, whose drain took nearly the whole pin voltage. A
+longer cascode made it worse (1.30 % at tt with 8 um), since its source fell towards the bottom
+device's triode edge. Fix: a second cascode xmnt with its gate on VQ (2.2 to 2.7 V), which holds the
+lower cascode's drain near VQ less one vgs, so the lower cascode sees about 1.1 V and xmnt at most
+2.2 V (ff, 3.6 V); at a low pin voltage it runs in triode and drops 1 to 2 mV at 0.5 V. The same
+sweep then moved 0.07 to 0.09 % at the three corners. The bias diode xmnb then went from 12 to 16 um
+long, which puts the bottom devices 60 to 75 mV above their vdsat instead of 20 to 30 mV (0.03 to
+0.04 % in the same sweep).
+
+The pre-regulator's clamp. With nr_ptat in and the source unchanged, the clamp fell from 5.01 to
+1.62 uA at tt (scratch transient runs, 25 us from a zero state), since the copy takes 3.4 uA from VQ.
+xmps grew from 120 um (1 to 12 off the bias) to 144 um (1 to 14.4). Clamp current, placeholder
+block and old source against nr_ptat and the new source: tt 5.01 and 5.23 uA, ss_cold 3.44 and
+3.57 uA, ff_hot 6.73 and 7.05 uA (1.6 to 1.7 leg currents before, 1.7 to 1.8 after). xmr, the start
+path's copy of the bias, is unchanged, so the start device lets go at the same fraction of the
+source's final current as before. Dip at ss_cold (`signoff sim ... dip --corner ss_cold
+--schematic`): 13.84 to 14.21 us, against 13.72 to 14.24 us in the README's CI figures (core
+extracted). Ramp at
+ss_cold, schematic: the 1 us ramp settles 14.66 us after VDDA crosses 3.0 V, against 13.26 us for
+the same run of the circuits before nr_ptat (peak VREF 1.2298 V against 1.2282 V). nr_ptat's copy
+adds a fifth 250 um2 gate to PG, which the start-up must charge; the row's limit is 20 us.
+
+Mismatch (`signoff sim ... mc --samples 30`, tt, schematic): IPTAT sigma over mean 1.375 %, of which
+the core's own leg current (read at the buffer's copy, 1.23 %) is most; the ratio of IPTAT to that
+copy spreads by 0.56 % (a run before the bias diode's change, 1.370 % then). VREF's sigma in the same run is
+7.661 mV, against 7.657 mV for the same seeds on the circuits before nr_ptat. With EN low at ff_hot (scratch operating point), the pin at 3.6 V sinks
+7 pA.
+
+The bench starts the macro from zero by a transient at every temperature instead of an operating
+point: with the tap tree in, `optran` with a 100 ns step stopped at once (trouble with xpre.xqb),
+with 20 ns it ran with the pin at 1.5 V but stopped the same way with the pin at 0 V or at VDDA,
+and each such point cost about 13 s. A 22 us transient with a 50 ns step cost about 10 s a temperature.
+
+The ptat bench at the crossings, schematic (`signoff sim benches/crossings/needref_crossings.toml
+ptat --corner ...`, outside CI): IPTAT at 27 C 2.77 to 3.36 uA, worst deviation from T -0.35 to
+-0.41 %, spread with the pin 0.014 to 0.028 %, VREF with the pin shorted or open -0.040 to
+0.070 mV, and the clamp 3.70 to 6.92 uA at ss_cold_hi, ss_hot_lo, ff_cold_hi, ff_hot_lo,
+ss_passives_bcs and ff_passives_wcs. VDDA current at tt (scratch transient, 25 us from zero, pin at
+1.5 V): 47.58 uA, against 43.92 uA with the placeholder block and the old source; the pin's 3.04 uA
+comes from the bench's source, not VDDA.
+Supply rejection with the larger source (scratch copy of the psrr deck at tt on the schematic, its
+`optran` step at 20 ns): 73.02 dB at 1 kHz and a least 31.74 dB at 282 kHz, against 73.19 and
+31.75 dB for the circuits before nr_ptat. The least value, far below the last recorded 52.5 dB, is
+the same with and without this change.
