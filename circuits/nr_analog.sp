@@ -6,12 +6,12 @@ xlsen VDDA VSSA VDDD EN EN_HV ENB_HV nr_ls
 xlskick VDDA VSSA VDDD KICK KICK_HV KICKB_HV nr_ls
 xlsboost VDDA VSSA VDDD BOOST BOOST_HV BOOSTB_HV nr_ls
 * the trim code to VDDA levels for the tap tree's gates
-xlst0 VDDA VSSA VDDD TQ0 T0 TB0 nr_ls
-xlst1 VDDA VSSA VDDD TQ1 T1 TB1 nr_ls
-xlst2 VDDA VSSA VDDD TQ2 T2 TB2 nr_ls
-xlst3 VDDA VSSA VDDD TQ3 T3 TB3 nr_ls
-xlst4 VDDA VSSA VDDD TQ4 T4 TB4 nr_ls
-xlst5 VDDA VSSA VDDD TQ5 T5 TB5 nr_ls
+xlst0 VQ VSSA VDDD TQ0 T0 TB0 nr_ls
+xlst1 VQ VSSA VDDD TQ1 T1 TB1 nr_ls
+xlst2 VQ VSSA VDDD TQ2 T2 TB2 nr_ls
+xlst3 VQ VSSA VDDD TQ3 T3 TB3 nr_ls
+xlst4 VQ VSSA VDDD TQ4 T4 TB4 nr_ls
+xlst5 VQ VSSA VDDD TQ5 T5 TB5 nr_ls
 xpre VDDA VSSA VQ NG EN_HV ENB_HV nr_prereg
 xcore VQ VSSA EN_HV ENB_HV NG PG PC VBG IBUF INP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 nr_core
 xstart VQ VSSA ENB_HV KICK_HV KICKB_HV NG PG PC nr_startup
