@@ -1,6 +1,6 @@
 * nr_core: self-biased bandgap core
 * legs 1 and 2 hold I = VT ln 8 / R, leg 3 makes VBE3 + k I R on the taps of its string
-* INP is the tap that T5..T0 (VDDA levels, TBn their complements) pick; code 32 is L = 127/16
+* INP is the tap that T5..T0 (at VQ's level, TBn their complements) pick; code 32 is L = 127/16
 .subckt nr_core VDDA VSSA EN_HV ENB_HV NG PG PC VBG IBUF INP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5
 
 * pmos mirror, 3 uA a leg

@@ -204,7 +204,7 @@ xseg_059 tap4 tap3 VSSA rppd w=2u l=1.65u b=0
 xseg_060 tap3 tap2 VSSA rppd w=2u l=1.65u b=0
 xseg_061 tap2 tap1 VSSA rppd w=2u l=1.65u b=0
 xseg_062 tap1 tap0 VSSA rppd w=2u l=1.65u b=0
-* tap tree, sg13_hv nMOS with VDDA-level gates
+* tap tree, sg13_hv nMOS; their gates swing to VQ, the level shifters' supply
 xms0_00 t1_0 TB0 tap0 VSSA sg13_hv_nmos w=1u l=0.5u
 xms0_01 t1_0 T0 tap1 VSSA sg13_hv_nmos w=1u l=0.5u
 xms0_02 t1_1 TB0 tap2 VSSA sg13_hv_nmos w=1u l=0.5u

@@ -80,7 +80,7 @@ def rarray() -> str:
     lines += series("lr", f"tap0", "D", LR_BASE)
     nodes = ["VBG"] + [f"tap{index}" for index in range(TAPS - 2, -1, -1)]
     lines += [f"xseg_{index:03d} {nodes[index]} {nodes[index + 1]} VSSA rppd {SEGMENT}" for index in range(TAPS - 1)]
-    lines.append("* tap tree, sg13_hv nMOS with VDDA-level gates")
+    lines.append("* tap tree, sg13_hv nMOS; their gates swing to VQ, the level shifters' supply")
     for name, drain, gate, source in tap_tree():
         source = "VBG" if source == f"tap{TAPS - 1}" else source
         lines.append(f"{name} {drain} {gate} {source} VSSA sg13_hv_nmos {SWITCH}")
