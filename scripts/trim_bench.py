@@ -2,14 +2,22 @@
 """The trim bench: VREF at every trim code, the trim procedure and the trimmed VREF over temperature.
 
 Run by signoff as a command bench, once a corner and once a mismatch sample (SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP). Its decks (benches/trim_codes.sp and
-benches/trim_temps.sp) include the header and the cell netlist that signoff writes.
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDDD). Its decks include the header and the
+cell netlist that signoff writes:
+  benches/trim_op.sp    the whole macro's operating point at one code and temperature
+  benches/trim_tree.sp  the core alone, held at an operating point of the macro, INP at all 64 codes
 
-A corner run: VREF at all 64 codes at the trim temperature, 27 C, and again at the corner's own
-temperature; the code nearest the target at 27 C; VREF at that code from -40 to 85 C.
-A mismatch sample (the header loads the kit's mismatch libraries): VREF at code 32 at 27 C, the code
-that the procedure picks from it, the operating point at that code (the check), and VREF at that
-code at -40 and 85 C.
+A corner run, at 27 C (the trim temperature) and again at the corner's own temperature:
+  - the macro at code 32; the core held there gives INP at every code through the drawn tap tree
+    (the tree carries no dc current, so INP at a code is that code's tap in the macro);
+  - the macro at codes 0 and 63 (27 C): the range, the buffer's gain from INP to VREF, and a check
+    that the held core gives the macro's INP at both codes;
+  - VREF at every code = VREF(0) + gain (INP(code) - INP(0)); its 63 steps;
+  - the code whose VREF lies nearest the target at 27 C, and the macro at that code at 27 C and at
+    -40, -15, 10, 35, 60 and 85 C.
+A mismatch sample (the header loads the kit's mismatch libraries), the trim procedure: the macro at
+code 32 at 27 C, the code that the nominal step gives from it, and the macro at that code at 27 C
+(the check), -40 and 85 C.
 
 Prints figures as "name = value"; each simulation's log stays in the run folder. Exits non-zero,
 printing no figure, when a run fails or its output is incomplete.
@@ -19,8 +27,6 @@ import os
 import shutil
 import subprocess
 import sys
-
-import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -33,15 +39,10 @@ TARGET_V = 1.2200
 # steps on the extracted core
 STEP_NOMINAL_V = 0.86e-3
 SAMPLE_TEMPS_C = (-40.0, 85.0)
-# the code staircase of benches/trim_codes.sp: code 32 from the operating point until CODES_START,
-# then code k from CODES_START + k CODE_HOLD on; bits change in CODE_EDGE; VREF is read as its
-# mean over the last CODE_READ of each code (INP settles through the string's 140 kOhm into its
-# 3.75 pF, about 0.5 us, and the tree)
-CODES_START = 4e-6
-CODE_HOLD = 1.5e-6
-CODE_EDGE = 10e-9
-CODE_READ = 0.3e-6
-CORNER_TEMPS_C = (-40.0, -27.5, -15.0, -2.5, 10.0, 22.5, 35.0, 47.5, 60.0, 72.5, 85.0)
+CORNER_TEMPS_C = (-40.0, -15.0, 10.0, 35.0, 60.0, 85.0)
+# the held core must give the macro's INP at codes 0 and 63 within this
+TREE_CHECK_V = 20e-6
+OP_FIELDS = ("vref", "inp", "vq", "ng", "pg", "pc", "ibuf")
 RUN_TIMEOUT_S = 1200
 
 
@@ -68,110 +69,56 @@ def run_ngspice(deck, folder, log):
 
 
 def tagged(text, tag):
-    """(key, value) pairs of the lines 'trim TAG KEY VALUE'."""
-    pairs = []
+    """(key, value in volts) of the lines 'trim TAG KEY MV UV': whole mV and the uV beyond them."""
+    rows = []
     for line in text.splitlines():
         parts = line.split()
         if len(parts) < 2 or parts[0] != "trim" or parts[1] != tag:
             continue
-        if len(parts) != 4:
+        if len(parts) != 5:
             raise BenchError(f"unparsed line: {line.strip()}")
         try:
-            key, value = float(parts[2]), float(parts[3])
+            millivolts, microvolts = float(parts[3]), float(parts[4])
         except ValueError as error:
             raise BenchError(f"unparsed line: {line.strip()}") from error
-        if not (math.isfinite(key) and math.isfinite(value)):
-            raise BenchError(f"a value is not finite: {line.strip()}")
-        pairs.append((key, value))
-    return pairs
+        if not (math.isfinite(millivolts) and math.isfinite(microvolts)) or not -1e-6 <= microvolts < 1e3 + 1e-6:
+            raise BenchError(f"a value is not finite or not whole mV and uV: {line.strip()}")
+        rows.append((parts[2], 1e-3 * millivolts + 1e-6 * microvolts))
+    return rows
 
 
-def code_at(time):
-    """The code that the staircase holds at a time."""
-    if time < CODES_START:
-        return MID_CODE
-    return min(CODES - 1, int((time - CODES_START) // CODE_HOLD))
+def op_values(text):
+    """The operating point's voltages, one 'trim op NODE MV UV' line for each field."""
+    rows = tagged(text, "op")
+    nodes = [node.lower().split(".")[-1] for node, _ in rows]
+    if nodes != list(OP_FIELDS):
+        raise BenchError(f"expected the operating point's {list(OP_FIELDS)}, read {nodes}")
+    return {field: value for field, (_, value) in zip(OP_FIELDS, rows)}
 
 
-def staircase_pwl(vddd):
-    """The six bit sources of the staircase as ngspice lines (vtq0 to vtq5)."""
-    bounds = [CODES_START + code * CODE_HOLD for code in range(CODES)]
-    lines = []
-    for bit in range(6):
-        level = [vddd * ((code >> bit) & 1) for code in range(CODES)]
-        points = [(0.0, level[MID_CODE])]
-        previous = MID_CODE
-        for code, start in enumerate(bounds):
-            if level[code] != level[previous]:
-                points += [(start, level[previous]), (start + CODE_EDGE, level[code])]
-            previous = code
-        text = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-        lines.append(f"vtq{bit} TQ{bit} 0 pwl({text})")
-    return lines
-
-
-def read_columns(path, names):
-    """A wrdata table written with wr_singlescale and wr_vecnames, as {name: column}."""
+def tree_table(text):
+    """INP at codes 0 to 63, in code order, from 'trim tree K MV UV' lines."""
+    rows = tagged(text, "tree")
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from error
-    if not rows or any(len(row) != len(header) for row in rows):
-        raise BenchError(f"{path}: expected {len(header)} columns in every row")
-    try:
-        table = np.array(rows, dtype=float)
+        codes = [float(code) for code, _ in rows]
     except ValueError as error:
-        raise BenchError(f"{path}: {error}") from error
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: a value is not finite")
-    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
-    missing = [name for name in names if name.lower() not in columns]
-    if missing:
-        raise BenchError(f"{path}: no column {missing}")
-    return {name: columns[name.lower()] for name in names}
+        raise BenchError(f"a code is not a number: {error}") from error
+    if codes != list(range(CODES)):
+        raise BenchError(f"expected codes 0 to {CODES - 1} once each, in order; read {len(rows)} lines")
+    return [value for _, value in rows]
 
 
-def code_table(time, vref, bits, vddd):
-    """VREF at the operating point (code 32) and at codes 0 to 63 from the staircase's waveforms,
-    each the mean over the last CODE_READ of its hold; the code is read back from the bits there."""
-    time, vref = np.asarray(time, dtype=float), np.asarray(vref, dtype=float)
-    bits = [np.asarray(bit, dtype=float) for bit in bits]
-    if len(bits) != 6 or any(bit.shape != time.shape for bit in bits) or vref.shape != time.shape:
-        raise BenchError("the waveforms differ in length")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise BenchError("the time column does not rise")
-    if time[-1] < CODES_START + CODES * CODE_HOLD - 1e-12:
-        raise BenchError(f"the run ends at {time[-1]:.3g} s, before the last code's hold")
-
-    def window(end):
-        mask = (time > end - CODE_READ) & (time <= end)
-        if np.count_nonzero(mask) < 2:
-            raise BenchError(f"fewer than two points in the window ending at {end:.3g} s")
-        read = sum(int(np.all(bits[bit][mask] > vddd / 2)) << bit for bit in range(6))
-        if any(np.any(bits[bit][mask] > vddd / 2) != np.all(bits[bit][mask] > vddd / 2) for bit in range(6)):
-            raise BenchError(f"a code bit moves in the window ending at {end:.3g} s")
-        return float(np.mean(vref[mask])), read
-
-    start, start_code = window(CODES_START)
-    if start_code != MID_CODE:
-        raise BenchError(f"the operating point's code reads {start_code}, not {MID_CODE}")
-    values = []
-    for code in range(CODES):
-        value, read = window(CODES_START + (code + 1) * CODE_HOLD)
-        if read != code:
-            raise BenchError(f"code {code} reads {read} from its bits")
-        values.append(value)
-    return start, values
-
-
-def temp_table(text, temps):
-    """VREF at each temperature of temps, from 'trim temp T V' lines."""
-    pairs = tagged(text, "temp")
-    if len(pairs) != len(temps) or any(abs(key - temp) > 1e-6 for (key, _), temp in zip(pairs, temps)):
-        raise BenchError(f"expected the temperatures {list(temps)}; read {[key for key, _ in pairs]}")
-    return [value for _, value in pairs]
+def code_vref(inp, vref0, vref63, inp0, inp63, check=TREE_CHECK_V):
+    """VREF at every code from INP at every code and the macro at codes 0 and 63.
+    The held core's INP must agree with the macro's at both codes."""
+    for code, macro in ((0, inp0), (CODES - 1, inp63)):
+        if abs(inp[code] - macro) > check:
+            raise BenchError(f"the held core's INP at code {code} is {1e6 * (inp[code] - macro):.1f} uV "
+                             f"from the macro's")
+    if inp63 == inp0:
+        raise BenchError("INP does not move from code 0 to code 63")
+    gain = (vref63 - vref0) / (inp63 - inp0)
+    return gain, [vref0 + gain * (value - inp0) for value in inp]
 
 
 def steps(vref):
@@ -213,51 +160,82 @@ def deck_copy(folder, deck, name, replace):
     return name
 
 
-def codes_run(folder, temp, vddd):
-    pwl = staircase_pwl(vddd)
-    replace = {"option temp=": f"option temp={temp:g}"}
-    replace.update({f"vtq{bit} ": line for bit, line in enumerate(pwl)})
-    replace["tran "] = f"tran 100n {CODES_START + CODES * CODE_HOLD:.6g}"
-    deck = deck_copy(folder, "trim_codes.sp", f"trim_codes_{temp:g}.sp", replace)
-    table = f"trim_codes_{temp:g}.dat"
-    with open(os.path.join(folder, deck)) as handle:
-        text = handle.read()
-    if text.count("trim_codes.dat") != 1:
-        raise BenchError(f"{deck}: no single trim_codes.dat")
-    with open(os.path.join(folder, deck), "w") as handle:
-        handle.write(text.replace("trim_codes.dat", table))
-    run_ngspice(deck, folder, f"trim_codes_{temp:g}.log")
-    names = ["v(vref)"] + [f"v(tq{bit})" for bit in range(6)]
-    columns = read_columns(os.path.join(folder, table), ["time"] + names)
-    return code_table(columns["time"], columns["v(vref)"], [columns[f"v(tq{bit})"] for bit in range(6)], vddd)
-
-
-def temps_run(folder, code, temps, name):
-    deck = deck_copy(folder, "trim_temps.sp", f"{name}.sp", {
+def op_run(folder, temp, code):
+    name = f"trim_op_{temp:g}C_{code}"
+    deck = deck_copy(folder, "trim_op.sp", f"{name}.sp", {
         ".param trim_code=": f".param trim_code={code}",
-        "foreach t ": "foreach t " + " ".join(f"{temp:g}" for temp in temps),
+        "option temp=": f"option temp={temp:g}",
     })
-    return temp_table(run_ngspice(deck, folder, f"{name}.log"), temps)
+    return op_values(run_ngspice(deck, folder, f"{name}.log"))
 
 
-def corner_figures(codes_trim, codes_corner, trimmed):
-    """Figures of a corner run, from the code tables at 27 C and at the corner's temperature."""
-    all_steps = steps(codes_trim) + (steps(codes_corner) if codes_corner is not None else [])
+def tree_run(folder, temp, state):
+    name = f"trim_tree_{temp:g}C"
+    params = " ".join(f"{key}={state[key]:.9g}" for key in ("vq", "ng", "pg", "pc", "ibuf"))
+    deck = deck_copy(folder, "trim_tree.sp", f"{name}.sp", {
+        ".param vq=": f".param {params}",
+        "option temp=": f"option temp={temp:g}",
+    })
+    return tree_table(run_ngspice(deck, folder, f"{name}.log"))
+
+
+def corner_run(folder, corner_temp):
+    mid = op_run(folder, TRIM_TEMP_C, MID_CODE)
+    low = op_run(folder, TRIM_TEMP_C, 0)
+    high = op_run(folder, TRIM_TEMP_C, CODES - 1)
+    gain, vref = code_vref(tree_run(folder, TRIM_TEMP_C, mid), low["vref"], high["vref"],
+                           low["inp"], high["inp"])
+    all_steps = steps(vref)
+    figures = {
+        "range_low_mv": 1e3 * (mid["vref"] - low["vref"]),
+        "range_high_mv": 1e3 * (high["vref"] - mid["vref"]),
+        "vref32_mv": 1e3 * mid["vref"],
+        "buffer_gain": gain,
+        "step_mean_27c_mv": 1e3 * (vref[-1] - vref[0]) / (CODES - 1),
+    }
+    if abs(corner_temp - TRIM_TEMP_C) > 1e-6:
+        # at the corner's own temperature: the same buffer gain (a resistor ratio), INP through the
+        # core held at the macro's code-32 point there
+        mid_t = op_run(folder, corner_temp, MID_CODE)
+        inp_t = tree_run(folder, corner_temp, mid_t)
+        vref_t = [mid_t["vref"] + gain * (value - inp_t[MID_CODE]) for value in inp_t]
+        if abs(inp_t[MID_CODE] - mid_t["inp"]) > TREE_CHECK_V:
+            raise BenchError(f"the held core's INP at code 32 and {corner_temp:g} C is "
+                             f"{1e6 * (inp_t[MID_CODE] - mid_t['inp']):.1f} uV from the macro's")
+        all_steps += steps(vref_t)
+    figures["step_min_mv"] = 1e3 * min(all_steps)
+    figures["step_max_mv"] = 1e3 * max(all_steps)
+    code = nearest_code(vref)
+    trimmed = op_run(folder, TRIM_TEMP_C, code)["vref"]
+    values = [trimmed] + [op_run(folder, temp, code)["vref"] for temp in CORNER_TEMPS_C]
+    figures.update({
+        "trim_code": code,
+        "trimmed_mv": 1e3 * trimmed,
+        "trimmed_err_mv": 1e3 * (trimmed - TARGET_V),
+        "trimmed_dev_pct": deviation_pct(values),
+    })
+    return figures
+
+
+def sample_run(folder):
+    # the procedure: a measurement at code 32, the code from the nominal step, one check
+    mid = op_run(folder, TRIM_TEMP_C, MID_CODE)["vref"]
+    code = procedure_code(mid)
+    check = op_run(folder, TRIM_TEMP_C, code)["vref"]
+    ends = [op_run(folder, temp, code)["vref"] for temp in SAMPLE_TEMPS_C]
     return {
-        "range_low_mv": 1e3 * (codes_trim[MID_CODE] - codes_trim[0]),
-        "range_high_mv": 1e3 * (codes_trim[CODES - 1] - codes_trim[MID_CODE]),
-        "step_min_mv": 1e3 * min(all_steps),
-        "step_max_mv": 1e3 * max(all_steps),
-        "step_mean_27c_mv": 1e3 * (codes_trim[-1] - codes_trim[0]) / (CODES - 1),
-        "vref32_mv": 1e3 * codes_trim[MID_CODE],
-    } | trimmed
+        "vref32_mv": 1e3 * mid,
+        "trim_code": code,
+        "trimmed_mv": 1e3 * check,
+        "trimmed_err_mv": 1e3 * (check - TARGET_V),
+        "trimmed_dev_pct": deviation_pct([check] + ends),
+    }
 
 
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
         corner_temp = float(os.environ["SIGNOFF_TEMP"])
-        vddd = float(os.environ["SIGNOFF_VDDD"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
     except (KeyError, ValueError) as error:
@@ -275,32 +253,9 @@ def main():
         if os.path.abspath(netlist) != os.path.join(os.path.abspath(folder), "cells.spice"):
             shutil.copy(netlist, os.path.join(folder, "cells.spice"))
         shutil.copy(os.path.join(ROOT, "circuits", "nr_analog.sp"), folder)
-        for deck in ("trim_codes.sp", "trim_temps.sp"):
+        for deck in ("trim_op.sp", "trim_tree.sp"):
             shutil.copy(os.path.join(ROOT, "benches", deck), folder)
-
-        op_trim, codes_trim = codes_run(folder, TRIM_TEMP_C, vddd)
-        if sample:
-            # the procedure: a measurement at code 32 (the operating point), the code from the
-            # nominal step, and one check: the staircase's value at that code
-            code = procedure_code(op_trim)
-            check = codes_trim[code]
-            ends = temps_run(folder, code, SAMPLE_TEMPS_C, "trim_temps_sample")
-            figures = corner_figures(codes_trim, None, {
-                "trim_code": code,
-                "trimmed_mv": 1e3 * check,
-                "trimmed_err_mv": 1e3 * (check - TARGET_V),
-                "trimmed_dev_pct": deviation_pct(ends + [check]),
-            })
-        else:
-            codes_corner = None if abs(corner_temp - TRIM_TEMP_C) < 1e-6 else codes_run(folder, corner_temp, vddd)[1]
-            code = nearest_code(codes_trim)
-            values = temps_run(folder, code, CORNER_TEMPS_C, "trim_temps_corner")
-            figures = corner_figures(codes_trim, codes_corner, {
-                "trim_code": code,
-                "trimmed_mv": 1e3 * codes_trim[code],
-                "trimmed_err_mv": 1e3 * (codes_trim[code] - TARGET_V),
-                "trimmed_dev_pct": deviation_pct(values + [codes_trim[code]]),
-            })
+        figures = sample_run(folder) if sample else corner_run(folder, corner_temp)
     except BenchError as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1

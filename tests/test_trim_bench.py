@@ -1,116 +1,85 @@
 import os
 import sys
 
-import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
 import trim_bench as tb  # noqa: E402
 
 
-def staircase(values, op=None, vddd=1.2, swap=None):
-    """Synthetic waveforms of the staircase: VREF and the six bits, 20 points a hold."""
-    op = values[tb.MID_CODE] if op is None else op
-    time, vref, bits = [], [], [[] for _ in range(6)]
-    segments = [(0.0, tb.CODES_START, tb.MID_CODE, op)]
-    for code in range(tb.CODES):
-        start = tb.CODES_START + code * tb.CODE_HOLD
-        segments.append((start, start + tb.CODE_HOLD, code, values[code]))
-    for start, end, code, value in segments:
-        shown = swap.get(code, code) if swap else code
-        for step in range(1, 21):
-            time.append(start + (end - start) * step / 20)
-            vref.append(value)
-            for bit in range(6):
-                bits[bit].append(vddd * ((shown >> bit) & 1))
-    return time, vref, bits
+def mv_uv(value):
+    millivolts = int(value * 1e3 // 1)
+    return f"{millivolts} {(value * 1e3 - millivolts) * 1e3:.6f}"
 
 
-def ramp(start=1.193, step=0.86e-3):
+def tree_lines(values):
+    return "\n".join(f"trim tree {code} {mv_uv(value)}" for code, value in enumerate(values))
+
+
+def inp_ramp(start=1.0194, step=0.7354e-3):
     return [start + step * code for code in range(tb.CODES)]
 
 
-def test_code_table_and_steps_known_ramp():
-    values = ramp()
-    op, table = tb.code_table(*staircase(values, op=1.2345), 1.2)
-    assert op == pytest.approx(1.2345)
-    assert table == pytest.approx(values)
-    steps = tb.steps(table)
+def test_tree_table_and_code_vref_known_ramp():
+    inp = tb.tree_table("noise\n" + tree_lines(inp_ramp()) + "\nmore\n")
+    assert inp == pytest.approx(inp_ramp())
+    # the macro at codes 0 and 63 with a gain of 1.175 and an offset of 2 mV
+    vref0 = 1.175 * inp[0] + 2e-3
+    vref63 = 1.175 * inp[63] + 2e-3
+    gain, vref = tb.code_vref(inp, vref0, vref63, inp[0], inp[63])
+    assert gain == pytest.approx(1.175, rel=1e-9)
+    steps = tb.steps(vref)
     assert len(steps) == 63
-    assert min(steps) == pytest.approx(0.86e-3, rel=1e-6)
-    assert max(steps) == pytest.approx(0.86e-3, rel=1e-6)
+    assert min(steps) == pytest.approx(1.175 * 0.7354e-3, rel=1e-6)
+    assert max(steps) == pytest.approx(1.175 * 0.7354e-3, rel=1e-6)
+    assert vref[32] == pytest.approx(1.175 * inp[32] + 2e-3, rel=1e-9)
 
 
-def test_code_table_reads_the_code_back():
-    # bits that spell another code in a hold fail the run
+def test_held_core_must_agree_with_the_macro():
+    inp = inp_ramp()
     with pytest.raises(tb.BenchError):
-        tb.code_table(*staircase(ramp(), swap={5: 6}), 1.2)
-
-
-def test_code_table_short_or_garbled_runs_fail():
-    time, vref, bits = staircase(ramp())
-    cut = len(time) - 30
+        tb.code_vref(inp, 1.19, 1.25, inp[0] + 50e-6, inp[63])
     with pytest.raises(tb.BenchError):
-        tb.code_table(time[:cut], vref[:cut], [bit[:cut] for bit in bits], 1.2)
-    backwards = list(time)
-    backwards[100], backwards[101] = backwards[101], backwards[100]
+        tb.code_vref(inp, 1.19, 1.25, inp[0], inp[63] - 50e-6)
+    flat = [1.0] * tb.CODES
     with pytest.raises(tb.BenchError):
-        tb.code_table(backwards, vref, bits, 1.2)
+        tb.code_vref(flat, 1.19, 1.25, 1.0, 1.0)
 
 
-def test_staircase_pwl_matches_code_at():
-    lines = tb.staircase_pwl(1.2)
-    assert len(lines) == 6
-    for bit, line in enumerate(lines):
-        assert line.startswith(f"vtq{bit} TQ{bit} 0 pwl(")
-        numbers = [float(x) for x in line[line.index("(") + 1:-1].split()]
-        points = list(zip(numbers[::2], numbers[1::2]))
-        for code in (0, 1, 31, 32, 33, 62, 63):
-            middle = tb.CODES_START + (code + 0.5) * tb.CODE_HOLD
-            level = np.interp(middle, [p[0] for p in points], [p[1] for p in points])
-            assert level == pytest.approx(1.2 * ((code >> bit) & 1))
-            assert tb.code_at(middle) == code
-        assert np.interp(1e-6, [p[0] for p in points], [p[1] for p in points]) == pytest.approx(1.2 * ((32 >> bit) & 1))
-
-
-def test_read_columns(tmp_path):
-    path = tmp_path / "t.dat"
-    path.write_text("time v(vref)\n0 1.2\n1e-6 1.21\n")
-    columns = tb.read_columns(str(path), ["time", "v(vref)"])
-    assert columns["v(vref)"] == pytest.approx([1.2, 1.21])
-    with pytest.raises(tb.BenchError):
-        tb.read_columns(str(path), ["time", "v(tq0)"])
-    path.write_text("time v(vref)\n0 1.2\n1e-6\n")
-    with pytest.raises(tb.BenchError):
-        tb.read_columns(str(path), ["time", "v(vref)"])
-    path.write_text("time v(vref)\n0 nan\n")
-    with pytest.raises(tb.BenchError):
-        tb.read_columns(str(path), ["time", "v(vref)"])
-    with pytest.raises(tb.BenchError):
-        tb.read_columns(str(tmp_path / "missing.dat"), ["time"])
-
-
-def test_swapped_codes_give_a_negative_step():
-    # codes 1 and 2 exchanged, as two swapped tree levels do to every pair
-    values = ramp()
-    values[1], values[2] = values[2], values[1]
-    steps = tb.steps(values)
+def test_reversed_tree_levels_give_a_negative_step():
+    # the fault: the code's bits reversed on the tree, so code k reaches the tap of reversed(k)
+    taps = inp_ramp()
+    reverse = [int(f"{code:06b}"[::-1], 2) for code in range(tb.CODES)]
+    inp = [taps[reverse[code]] for code in range(tb.CODES)]
+    _, vref = tb.code_vref(inp, 1.175 * inp[0], 1.175 * inp[63], inp[0], inp[63])
+    steps = tb.steps(vref)
     assert min(steps) < 0
-    assert max(steps) == pytest.approx(2 * 0.86e-3, rel=1e-6)
+    assert max(steps) > 10 * 1.175 * 0.7354e-3
 
 
-def test_corner_figures_range_and_steps():
-    values = ramp()
-    figures = tb.corner_figures(values, None, {})
-    assert figures["range_low_mv"] == pytest.approx(32 * 0.86, rel=1e-6)
-    assert figures["range_high_mv"] == pytest.approx(31 * 0.86, rel=1e-6)
-    # the corner's own table joins the step extremes, in either order of size
-    hot = ramp(step=1.0e-3)
-    cold = ramp(step=0.7e-3)
-    for first, second in ((hot, cold), (cold, hot)):
-        both = tb.corner_figures(first, second, {})
-        assert both["step_min_mv"] == pytest.approx(0.7, rel=1e-6)
-        assert both["step_max_mv"] == pytest.approx(1.0, rel=1e-6)
+def op_text(values):
+    nodes = ("VREF", "xana.INP", "xana.VQ", "xana.NG", "xana.PG", "xana.PC", "xana.IBUF")
+    return "".join(f"trim op {node} {mv_uv(value)}\n" for node, value in zip(nodes, values))
+
+
+def test_op_values():
+    numbers = [1.2217201327, 1.0399612, 2.489460, 1.475461, 1.458642, 1.085563, 0.7807253]
+    values = tb.op_values("x\n" + op_text(numbers))
+    assert values["vref"] == pytest.approx(1.2217201327, abs=1e-9)
+    assert values["ibuf"] == pytest.approx(0.7807253, abs=1e-9)
+    assert values["inp"] == pytest.approx(1.0399612, abs=1e-9)
+    with pytest.raises(tb.BenchError):
+        tb.op_values("")
+    with pytest.raises(tb.BenchError):
+        tb.op_values(op_text(numbers) + op_text(numbers))
+    with pytest.raises(tb.BenchError):
+        tb.op_values(op_text(numbers[:6]))
+    with pytest.raises(tb.BenchError):
+        tb.op_values(op_text(numbers).replace("1221 720", "1221 nan"))
+    # a fraction outside 0 to 1000 uV is not what the deck prints
+    with pytest.raises(tb.BenchError):
+        tb.op_values(op_text(numbers).replace("trim op VREF 1221 ", "trim op VREF 1221 1")
+                     .replace("trim op VREF 1221 1720", "trim op VREF 1221 1720"))
 
 
 def test_procedure_code_both_directions_and_clipping():
@@ -125,12 +94,10 @@ def test_procedure_code_both_directions_and_clipping():
 
 
 def test_nearest_code():
-    values = ramp(start=tb.TARGET_V - 10 * 0.86e-3)
-    assert tb.nearest_code(values) == 10
-    values = ramp(start=tb.TARGET_V - 10.4 * 0.86e-3)
-    assert tb.nearest_code(values) == 10
-    values = ramp(start=tb.TARGET_V - 10.6 * 0.86e-3)
-    assert tb.nearest_code(values) == 11
+    step = 0.86e-3
+    for offset, code in ((10.0, 10), (10.4, 10), (10.6, 11)):
+        values = [tb.TARGET_V - offset * step + step * k for k in range(tb.CODES)]
+        assert tb.nearest_code(values) == code
 
 
 def test_deviation_worst_of_either_sign():
@@ -142,14 +109,17 @@ def test_deviation_worst_of_either_sign():
         tb.deviation_pct([])
 
 
-def test_temp_table():
-    temps = (-40.0, 85.0)
-    text = "trim temp -40 1.2201\ntrim temp 85 1.2195\n"
-    assert tb.temp_table(text, temps) == pytest.approx([1.2201, 1.2195])
+@pytest.mark.parametrize("text", [
+    "",
+    tree_lines(inp_ramp()[:63]),
+    tree_lines(inp_ramp()).replace("trim tree 5 ", "trim tree 6 "),
+    tree_lines(inp_ramp()).replace("trim tree 7 1", "trim tree 7 x"),
+    tree_lines(inp_ramp()).replace("trim tree 9 ", "trim tree 9 nan "),
+    tree_lines(inp_ramp()) + "\ntrim tree 64 1300 0.0",
+])
+def test_garbled_or_missing_tree_tables_fail(text):
     with pytest.raises(tb.BenchError):
-        tb.temp_table("trim temp -40 1.2201\n", temps)
-    with pytest.raises(tb.BenchError):
-        tb.temp_table("trim temp -40 1.2201\ntrim temp 27 1.2195\n", temps)
+        tb.tree_table(text)
 
 
 def test_deck_copy_needs_a_single_line(tmp_path):
