@@ -61,21 +61,26 @@ def bit_names(module, ports, power):
     names = {}
     taken = {name.lower() for name in power}
 
-    module_ports = module.get("ports", {})
-    if sorted(name.upper() for name in module_ports) != sorted(ports):
-        raise Gate2SpiceError(
-            f"ports {ports} do not match the module's ports {list(module_ports)}")
-    for port_name, port in module_ports.items():
+    # bit i of a vector port is NAMEi, the least significant bit first as yosys lists it
+    port_bits = []
+    for port_name, port in module.get("ports", {}).items():
         bits = port["bits"]
-        if len(bits) != 1:
-            raise Gate2SpiceError(f"port {port_name} has {len(bits)} bits; only single bits are handled")
-        bit = bits[0]
+        if not bits:
+            raise Gate2SpiceError(f"port {port_name} has no bits")
+        if len(bits) == 1:
+            port_bits.append((port_name.upper(), bits[0]))
+        else:
+            port_bits.extend((f"{port_name.upper()}{index}", bit) for index, bit in enumerate(bits))
+    if sorted(name for name, _ in port_bits) != sorted(ports):
+        raise Gate2SpiceError(
+            f"ports {ports} do not match the module's ports {[name for name, _ in port_bits]}")
+    for port_name, bit in port_bits:
         if isinstance(bit, str):
             raise Gate2SpiceError(f"port {port_name} is tied to constant {bit!r}; map it to a tie cell")
         if bit in names:
             raise Gate2SpiceError(
-                f"ports {names[bit]} and {port_name.upper()} share one net; insert a buffer")
-        names[bit] = port_name.upper()
+                f"ports {names[bit]} and {port_name} share one net; insert a buffer")
+        names[bit] = port_name
         taken.add(port_name.lower())
 
     for net_name, net in sorted(module.get("netnames", {}).items()):

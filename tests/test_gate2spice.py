@@ -180,3 +180,37 @@ def test_wire_load_must_be_positive(tmp_path, kit_cells, netlist):
                               "--wire-ff", "-1", "-o", str(tmp_path / "out.sp")])
     assert status == 1
     assert not (tmp_path / "out.sp").exists()
+
+
+def vector_netlist(netlist):
+    # a two-bit input bus in place of a, its bit 1 on the inverter and bit 0 on the nand's B
+    wide = copy.deepcopy(netlist)
+    module = wide["modules"]["tiny"]
+    del module["ports"]["a"]
+    module["ports"]["code"] = {"direction": "input", "bits": [8, 4]}
+    module["cells"]["$abc$1$nand"]["connections"]["B"] = [8]
+    module["netnames"]["code"] = {"hide_name": 0, "bits": [8, 4]}
+    del module["netnames"]["a"]
+    return wide
+
+
+def test_vector_port_bits_by_index(kit_cells, netlist):
+    text = gate2spice.convert(vector_netlist(netlist), kit_cells, "tiny", ["CLK", "RST_N", "CODE0", "CODE1", "Q"],
+                              ["VDDD", "VSSD"])
+    lines = text.splitlines()
+    assert lines[1] == ".subckt tiny CLK RST_N CODE0 CODE1 Q VDDD VSSD"
+    assert "X1 a_inv CODE1 VDDD VSSD sg13g2_inv_1" in lines
+    assert "X2 n7 a_inv CODE0 VDDD VSSD sg13g2_nand2_1" in lines
+
+
+def test_vector_port_must_be_listed_by_bit(kit_cells, netlist):
+    with pytest.raises(gate2spice.Gate2SpiceError, match="do not match"):
+        gate2spice.convert(vector_netlist(netlist), kit_cells, "tiny", ["CLK", "RST_N", "CODE", "Q"],
+                           ["VDDD", "VSSD"])
+
+
+def test_vector_port_constant_bit_fails(kit_cells, netlist):
+    wide = vector_netlist(netlist)
+    wide["modules"]["tiny"]["ports"]["code"]["bits"] = [8, "0"]
+    with pytest.raises(gate2spice.Gate2SpiceError, match="CODE1 is tied"):
+        gate2spice.convert(wide, kit_cells, "tiny", ["CLK", "RST_N", "CODE0", "CODE1", "Q"], ["VDDD", "VSSD"])
