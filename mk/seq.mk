@@ -13,7 +13,7 @@ build/nr_seq.json: rtl/nr_seq.sv scripts/synth_seq.sh
 
 build/nr_seq.sp: build/nr_seq.json scripts/gate2spice.py
 	$(PYTHON) scripts/gate2spice.py build/nr_seq.json --cells $(SEQ_CELLS) --top nr_seq \
-		--ports "CLK EN KICK BOOST READY" --power VDDD VSSD --wire-ff $(SEQ_WIRE_FF) -o $@
+		--ports "CLK EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 KICK BOOST READY TQ0 TQ1 TQ2 TQ3 TQ4 TQ5" --power VDDD VSSD --wire-ff $(SEQ_WIRE_FF) -o $@
 
 .PHONY: seq
 seq: build/nr_seq.sp
