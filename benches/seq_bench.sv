@@ -13,6 +13,9 @@ module seq_bench;
   localparam int N_READY = 48;
   localparam int RANDOM_PULSES = 200;
   localparam int SEED = 7;
+  localparam int TRIM_SEED = 11;
+  // the held code while EN is low and until the latch: the untrimmed tap
+  localparam logic [5:0] TRIM_IDLE = 6'd32;
 
   localparam int LATE = 0;
   localparam int UNSETTLED = 1;
@@ -23,12 +26,16 @@ module seq_bench;
   localparam int X_BOOST = 6;
   localparam int X_READY = 7;
   localparam int READY_WRONG = 8;
-  localparam int KINDS = 9;
+  localparam int X_TQ = 9;
+  localparam int TQ_WRONG = 10;
+  localparam int KINDS = 11;
 
   logic clk, en, clk_run;
+  logic [5:0] trim;
   wire kick, boost, ready;
+  wire [5:0] tq;
 
-  nr_seq dut (.clk(clk), .en(en), .kick(kick), .boost(boost), .ready(ready));
+  nr_seq dut (.clk(clk), .en(en), .trim(trim), .kick(kick), .boost(boost), .ready(ready), .tq(tq));
 
   string case_name = "power-up";
   int failures, case_failures, checks;
@@ -85,9 +92,13 @@ module seq_bench;
       if (en === 1'b1) run_ticks++;
     end
 
+  // the code on TRIM at the edge where the synchronizer passes EN
+  logic [5:0] latched;
+
   always @(posedge clk) begin
     last_edge = $realtime;
     if (en === 1'b1) edges++;
+    if (en === 1'b1 && edges == SYNC_EDGES) latched = trim;
   end
 
   always @(posedge en) begin
@@ -115,13 +126,19 @@ module seq_bench;
     return value === 1'b0 || value === 1'b1;
   endfunction
 
+  function automatic bit known_code(input logic [5:0] value);
+    return !$isunknown(value);
+  endfunction
+
   task automatic check_outputs;
     real x;
     logic expect_boost, expect_ready;
+    logic [5:0] expect_tq;
     if (!en_fell) return;
     x = wake($realtime);
     expect_boost = en === 1'b1 && edges >= SYNC_EDGES && edges < SYNC_EDGES + N_BOOST;
     expect_ready = en === 1'b1 && edges >= SYNC_EDGES + N_READY;
+    expect_tq = (en === 1'b1 && edges >= SYNC_EDGES) ? latched : TRIM_IDLE;
 
     if (judge(X_KICK, !known(kick))) fail($sformatf("KICK is %b", kick));
     if (judge(X_BOOST, !known(boost))) fail($sformatf("BOOST is %b", boost));
@@ -137,6 +154,9 @@ module seq_bench;
       fail($sformatf("BOOST %b after %0d clock edges", boost, edges));
     if (judge(READY_WRONG, known(ready) && ready !== expect_ready))
       fail($sformatf("READY %b after %0d clock edges", ready, edges));
+    if (judge(X_TQ, !known_code(tq))) fail($sformatf("TQ is %b with TRIM %b", tq, trim));
+    if (judge(TQ_WRONG, known_code(tq) && tq !== expect_tq))
+      fail($sformatf("TQ %0d after %0d clock edges, expected %0d (TRIM %b)", tq, edges, expect_tq, trim));
   endtask
 
   initial begin
@@ -158,7 +178,7 @@ module seq_bench;
   end
 
   // outputs move only on a rising clock edge or on EN falling, so they hold while CLK is stopped
-  always @(kick or boost or ready)
+  always @(kick or boost or ready or tq)
     if (en_fell && en === 1'b1 && $realtime != last_edge)
       fail("an output moved without a clock edge");
 
@@ -262,14 +282,44 @@ module seq_bench;
     #(draw(20, 6000));
   endtask
 
+  // TRIM in the random case: a new code or unknown at random half-ns times, away from every
+  // clock edge. It is left unknown only while EN is low or after the latch, and EN's rise gives
+  // it a code, since TRIM must hold a code from EN's rise until the latch
+  bit trim_random;
+  bit [31:0] trim_state = TRIM_SEED;
+  int trim_moves;
+
+  function automatic int draw_trim(input int low, input int high);
+    trim_state ^= trim_state << 13;
+    trim_state ^= trim_state >> 17;
+    trim_state ^= trim_state << 5;
+    return low + int'(trim_state % (high - low + 1));
+  endfunction
+
+  initial begin
+    #0.5;
+    forever begin
+      #(draw_trim(100, 3000));
+      if (trim_random) begin
+        trim_moves++;
+        if (draw_trim(0, 3) == 0 && (en !== 1'b1 || edges >= SYNC_EDGES)) trim = 6'bx;
+        else trim = 6'(draw_trim(0, 63));
+      end
+    end
+  end
+
+  always @(posedge en)
+    if (trim_random && $isunknown(trim)) trim = 6'(draw_trim(0, 63));
+
   initial begin
     read_params();
 
-    // power-up: EN goes from unknown to low, the clock runs
+    // power-up: EN goes from unknown to low, the clock runs, TRIM stays unknown
     clk <= 1'b0;
     en <= 1'b0;
     clk_run <= 1'b1;
     #5000.5;
+    trim = 6'd45;
 
     start_case("normal");
     pulse(40000);
@@ -305,9 +355,36 @@ module seq_bench;
     #40000;
     end_case();
 
+    // TRIM moved during a wake, then left unknown and open: the held code stays 5 until EN falls,
+    // and the next enable takes 17
+    start_case("trim_hold");
+    trim = 6'd5;
+    #1000 en = 1'b1;
+    #1000 trim = 6'd58;
+    #14000 trim = 6'bx;
+    #5000 trim = 6'bz;
+    #5000 trim = 6'd17;
+    #5000 $display("case trim_hold: TQ %0d after TRIM moved to 58, x, z and 17 with EN high", tq);
+    en = 1'b0;
+    #2000 $display("case trim_hold: TQ %0d with EN low", tq);
+    en = 1'b1;
+    #16000 $display("case trim_hold: TQ %0d after the next enable", tq);
+    end_case();
+
+    start_case("trim_unknown");
+    trim = 6'bx;
+    #10000 trim = 6'bz;
+    #10000 $display("case trim_unknown: TQ %0d after 20 us of TRIM unknown, then open, with EN low", tq);
+    trim = 6'd40;
+    pulse(20000);
+    end_case();
+
     start_case("random");
+    trim_random = 1;
     repeat (RANDOM_PULSES) random_pulse();
-    $display("case random: %0d EN pulses, %0d of them with the clock stopped", RANDOM_PULSES, clock_stops);
+    trim_random = 0;
+    $display("case random: %0d EN pulses, %0d of them with the clock stopped, %0d TRIM moves",
+             RANDOM_PULSES, clock_stops, trim_moves);
     end_case();
 
     $display("SEQ_BENCH checks=%0d failures=%0d", checks, failures);

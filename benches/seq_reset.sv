@@ -12,12 +12,20 @@ module seq_reset;
   logic clk_running, clk_low, clk_high;
   wire clk_open;
   wire [CLOCKS-1:0] kick, boost, ready;
+  wire [5:0] tq[CLOCKS];
+
+  // TRIM unknown through the whole run: EN is low, so no code is taken
+  logic [5:0] trim;
 
   // one sequencer for each clock: running, stopped low, stopped high, undriven
-  nr_seq running (.clk(clk_running), .en(en), .kick(kick[0]), .boost(boost[0]), .ready(ready[0]));
-  nr_seq low (.clk(clk_low), .en(en), .kick(kick[1]), .boost(boost[1]), .ready(ready[1]));
-  nr_seq high (.clk(clk_high), .en(en), .kick(kick[2]), .boost(boost[2]), .ready(ready[2]));
-  nr_seq open (.clk(clk_open), .en(en), .kick(kick[3]), .boost(boost[3]), .ready(ready[3]));
+  nr_seq running (.clk(clk_running), .en(en), .trim(trim), .kick(kick[0]), .boost(boost[0]),
+                  .ready(ready[0]), .tq(tq[0]));
+  nr_seq low (.clk(clk_low), .en(en), .trim(trim), .kick(kick[1]), .boost(boost[1]), .ready(ready[1]),
+              .tq(tq[1]));
+  nr_seq high (.clk(clk_high), .en(en), .trim(trim), .kick(kick[2]), .boost(boost[2]), .ready(ready[2]),
+               .tq(tq[2]));
+  nr_seq open (.clk(clk_open), .en(en), .trim(trim), .kick(kick[3]), .boost(boost[3]), .ready(ready[3]),
+               .tq(tq[3]));
 
   always #(T_CLK / 2) clk_running = ~clk_running;
 
@@ -41,6 +49,7 @@ module seq_reset;
     clk_running <= 1'b0;
     clk_low <= 1'b0;
     clk_high <= 1'b1;
+    trim <= 6'bx;
   end
 
   initial begin
@@ -50,6 +59,8 @@ module seq_reset;
         sample("KICK", clock, kick[clock]);
         sample("BOOST", clock, boost[clock]);
         sample("READY", clock, ready[clock]);
+        for (int bit_index = 0; bit_index < 6; bit_index++)
+          sample($sformatf("TQ%0d", bit_index), clock, tq[clock][bit_index]);
       end
       #(T_STEP);
     end

@@ -197,7 +197,8 @@ def test_power_down_recovers(tmp_path, capsys):
     assert count == 0
 
 
-@pytest.mark.parametrize("slip", ["boost_count_short", "ready_one_early", "ready_count_long", "ready_count_slip"])
+@pytest.mark.parametrize("slip", ["boost_count_short", "ready_one_early", "ready_count_long", "ready_count_slip",
+                                  "trim_follows"])
 def test_count_slips_fail(tmp_path, capsys, monkeypatch, slip):
     # each planted count slip, applied to a copy of the RTL, fails the bench with the tt parameters
     copy = tmp_path / "copy"
@@ -208,3 +209,26 @@ def test_count_slips_fail(tmp_path, capsys, monkeypatch, slip):
     monkeypatch.setattr(seq_sim, "RTL", copy / "rtl" / "nr_seq.sv")
     count, _ = bench_run(tmp_path, capsys, ROOT / "model" / "params" / "tt.txt")
     assert count > 0
+
+
+def test_trim_is_held(tmp_path, capsys):
+    # TRIM moved during a wake, then unknown and open, leaves the code taken at the latch; EN low
+    # brings back the untrimmed code 32 whatever TRIM is
+    count, output = bench_run(tmp_path, capsys, TYPICAL)
+    assert count == 0
+    assert "case trim_hold: TQ 5 after TRIM moved to 58, x, z and 17 with EN high" in output
+    assert "case trim_hold: TQ 32 with EN low" in output
+    assert "case trim_hold: TQ 17 after the next enable" in output
+    assert "case trim_unknown: TQ 32 after 20 us of TRIM unknown, then open, with EN low" in output
+
+
+def test_trim_idle_code_is_judged(tmp_path, capsys, monkeypatch):
+    # an idle code of 0 instead of 32 fails the bench
+    rtl = tmp_path / "nr_seq.sv"
+    text = seq_sim.RTL.read_text()
+    assert "TRIM_IDLE = 6'd32" in text
+    rtl.write_text(text.replace("TRIM_IDLE = 6'd32", "TRIM_IDLE = 6'd0"))
+    monkeypatch.setattr(seq_sim, "RTL", rtl)
+    count, output = bench_run(tmp_path, capsys, TYPICAL)
+    assert count > 0
+    assert "TQ 0 after 0 clock edges, expected 32" in output
