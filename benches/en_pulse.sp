@@ -1,4 +1,4 @@
-en_pulse: whole macro wakes, EN drops for 0.5 us during the count and rises again
+en_pulse: whole macro wakes with the TRIM pins open, EN drops for 0.5 us during the count and rises again
 .include circuits/nr_analog.sp
 .include circuits/nr_top.sp
 .param t_on1=1u
@@ -24,12 +24,17 @@ vclk clk_src 0 pwl(0 0 0.25n {e1} 0.5n {e5} 0.75n {e9} 1n {vddd}
 + 125n {vddd} 125.25n {e9} 125.5n {e5} 125.75n {e1} 126n 0 250n 0) r=0 td=100n
 rclk clk_src CLK 1k
 
-xtop VDDA 0 VDDD 0 EN CLK READY VREF nr_top
+* TRIM pins left open: the pins' own pulls must give code 32 at each enable
+* IPTAT sinks its nominal from a 1.5 V source
+vipt IPTAT 0 1.5
+
+xtop VDDA 0 VDDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 READY VREF IPTAT nr_top
 
 * adc reference load, 10 pF
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
 .save v(VREF) v(EN) v(READY) v(VDDD) v(VDDA) v(xtop.xana.en_hv) v(xtop.xana.kick_hv) v(xtop.xana.boost_hv)
+.save v(xtop.TQ0) v(xtop.TQ1) v(xtop.TQ2) v(xtop.TQ3) v(xtop.TQ4) v(xtop.TQ5)
 
 .control
 set num_threads=1
@@ -64,6 +69,27 @@ if ready_end gt vd/2
   let t_ready_us = (t_ready - t_en2)*1e6
   echo "t_ready_us = $&t_ready_us"
 end
+* code held after each enable from the open pins, read over the last 0.2 us before EN falls
+* and before the run ends
+let t_first = t_off - 0.2u
+let trim_code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  meas tran tq_held avg v(xtop.TQ$bit) from=t_first to=t_off
+  let trim_code = trim_code + weight*(tq_held gt vd/2)
+  let weight = 2*weight
+end
+echo "trim_open_code = $&trim_code"
+let t_last_code = tend - 0.2u
+let trim_code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  meas tran tq_held avg v(xtop.TQ$bit) from=t_last_code to=tend
+  let trim_code = trim_code + weight*(tq_held gt vd/2)
+  let weight = 2*weight
+end
+echo "trim_open_code = $&trim_code"
+
 let t_vref = tend - 1u
 meas tran vref_v avg v(VREF) from=t_vref to=tend
 echo "vref_v = $&vref_v"

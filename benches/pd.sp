@@ -14,10 +14,22 @@ vclk clk_run 0 pwl(0 0 0.25n {0.1*vddd} 0.5n {0.5*vddd} 0.75n {0.9*vddd} 1n {vdd
 bclk clk_src 0 v = v(clk_run)*(time < 9.8u ? 1 : 0)
 rclk clk_src CLK 1k
 
-xtop VDDA 0 VDDD 0 EN CLK READY VREF nr_top
+* TRIM at code 32 (100000) from the logic supply through 1 kOhm
+vtrimhi trim_hi 0 pwl(0 0 200n {vddd})
+rtrim5 trim_hi TRIM5 1k
+rtrim4 0 TRIM4 1k
+rtrim3 0 TRIM3 1k
+rtrim2 0 TRIM2 1k
+rtrim1 0 TRIM1 1k
+rtrim0 0 TRIM0 1k
+
+* IPTAT sinks its nominal from a 1.5 V source
+vipt IPTAT 0 1.5
+
+xtop VDDA 0 VDDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 READY VREF IPTAT nr_top
 xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.save v(VREF) v(VDDA) i(vdda) @n.xtop.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
+.save v(VREF) v(VDDA) i(vdda) i(vipt) @n.xtop.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 .save v(xtop.xana.VQ) v(xtop.xana.NG) v(xtop.xana.PG) v(xtop.xana.PC) v(xtop.xana.VBG)
 .save v(xtop.xana.xcore.A) v(xtop.xana.xcore.B) v(xtop.xana.xcore.E5)
 .save v(xtop.xana.xpre.M1) v(xtop.xana.xpre.M2) v(xtop.xana.xpre.EB) v(xtop.xana.xpre.GL) v(xtop.xana.xpre.PB) v(xtop.xana.xpre.G)
@@ -39,6 +51,11 @@ echo "idda_na = $&idda_na"
 echo "vref_pd_v = $&vref_v"
 echo "ileg_ua = $&ileg_ua"
 echo "ileg_on_ua = $&ileg_on_ua"
+
+* IPTAT's pin current with EN low from the start, either way
+meas tran iptat_pd avg i(vipt) from=5u to=10u
+let iptat_pd_na = 1e9*abs(iptat_pd)
+echo "iptat_pd_na = $&iptat_pd_na"
 
 * clamped nodes after EN falls: the least value from the fall on, and the largest distance from
 * the clamp's rail from 7 to 12 us after the fall (a node not within 10 mV of its rail by then
