@@ -25,7 +25,7 @@ vclk clk_src 0 pwl(0 0 0.25n {e1} 0.5n {e5} 0.75n {e9} 1n {vddd}
 rclk clk_src CLK 1k
 
 * TRIM pins left open: the pins' own pulls must give code 32 at each enable
-* IPTAT sinks its nominal from a 1.5 V source
+* IPTAT held at 1.5 V, inside its compliance
 vipt IPTAT 0 1.5
 
 xtop VDDA 0 VDDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 READY VREF IPTAT nr_top

@@ -23,7 +23,7 @@ rtrim2 0 TRIM2 1k
 rtrim1 0 TRIM1 1k
 rtrim0 0 TRIM0 1k
 
-* IPTAT sinks its nominal from a 1.5 V source
+* IPTAT held at 1.5 V, inside its compliance
 vipt IPTAT 0 1.5
 
 xtop VDDA 0 VDDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 READY VREF IPTAT nr_top

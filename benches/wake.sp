@@ -30,7 +30,7 @@ rtrim2 trim_lo TRIM2 1k
 rtrim1 trim_lo TRIM1 1k
 rtrim0 trim_lo TRIM0 1k
 
-* IPTAT sinks its nominal from a 1.5 V source
+* IPTAT held at 1.5 V, inside its compliance
 vipt IPTAT 0 1.5
 
 xtop VDDA 0 VDDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 READY VREF IPTAT nr_top
@@ -40,7 +40,7 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
 .save v(VREF) v(EN) v(READY) i(vdda) @n.xtop.xana.xbuf.xmnb.nsg13_hv_nmos[ids]
 .save @n.xtop.xana.xstart.xmsp.nsg13_hv_pmos[ids] @n.xtop.xana.xstart.xmw.nsg13_hv_pmos[ids]
-.save v(xtop.xana.VQ) v(VDDD) v(TRIM5) v(TRIM0)
+.save v(xtop.xana.VQ) v(VDDD)
 .save v(xtop.TQ0) v(xtop.TQ1) v(xtop.TQ2) v(xtop.TQ3) v(xtop.TQ4) v(xtop.TQ5)
 
 .control

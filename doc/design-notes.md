@@ -799,3 +799,81 @@ shorter wait, so no easier to meet); the macro is awake by then (leg current 3.0
 3.97 uA just before the fall). Runs at tt, ss_cold and ff_hot (`signoff sim signoff/needref.toml
 pd`): pd_clamp_low -0.078, -0.074 and -0.083 V; pd_clamp_float 0.0036, 0.0022 and 0.098 mV;
 pd_current 0.040, 0.56 and 3.06 nA. The model rows were already limited to tt for the same budget.
+
+## The trim code's latch and the TRIM pins
+
+nr_seq takes trim[5:0] at the clock edge where its synchronizer first passes EN, which is the edge
+at which KICK and BOOST rise, and holds it on tq[5:0] until EN falls. While EN is low, and from EN's
+rise to that edge, tq is 32 (100000), so that the tap tree starts at the untrimmed tap when EN_HV
+powers the analog part up. Every output is a flip-flop's output. The kit has reset flip-flops only,
+so yosys stores tq[5]'s complement in one and inverts it (51 cells from yosys, 76 placed by the flow);
+a lone inverter after a flip-flop cannot glitch. gate2spice.py names bit i of a vector port NAMEi, so
+build/nr_seq.sp has the ports TRIM0 to TRIM5 and TQ0 to TQ5. The flow constrains TRIM like EN, with a
+bound of a tenth of a period and no hold check, because the code must be steady from EN's rise to
+the latch, at least one period later. flow/run.sh: setup slack 24.141 ns (slow), hold slack
+0.124 ns (fast), no DRC, antenna or routing violation.
+
+nr_trimin holds an open bus at code 32 with long hv devices on VDDD: TRIM5 up through a
+sg13_hv_pmos 0.3/20 and TRIM4 to TRIM0 down through sg13_hv_nmos 0.3/40, gates at the other rail.
+A pin driven against its pull draws 75 nA (up) and 109 nA (down) at tt, 27 C, 1.2 V, and at most
+121 and 193 nA at ff, -40 and 85 C, 1.32 V; at ss, -40 C, 1.08 V they still give 35 and 42 nA (a
+scratch dc deck of the two devices). The lv devices at 0.15/10 drew 0.6 and 2.3 uA at tt, so the hv
+devices were kept.
+
+Runs of the latch: seq_bench with failures = 0 over the three model/params files, with the cases
+trim_hold (TRIM moved to 58, unknown, open and 17 during a wake: TQ stays 5, is 32 with EN low and
+17 after the next enable), trim_unknown (20 us of TRIM unknown and open with EN low: TQ 32) and the
+random case, which moves TRIM 2182 times. seq_reset: 0 unknown outputs in RTL and gates with TRIM
+unknown throughout. The planted bug tests/faults/trim_follows.patch (the code loaded at every edge)
+fails seq_bench, and an idle code of 0 fails it too (tests/test_seq_sim.py).
+
+Runs of the macro (`signoff sim signoff/needref.toml BENCH --corner C --schematic`, the core's
+schematic, since the drawn core does not have the tap ports yet):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| wake.trim_code, TRIM 32 at enable, 31 from 18 us | 32 | 32 | 32 |
+| wake.trim_move_mv, VREF after the TRIM edge | 0.0068 | 0.040 | 0.00053 |
+| wake.idda_ua, IPTAT at 1.5 V | 43.92 | 31.23 | 57.87 |
+| pd.iptat_pd_na, EN low | 1.50 | 1.50 | 1.50 |
+| seq_por.trim_idle_code | 32 | 32 | 32 |
+| seq_por.trim_code, TRIM4, 2, 0 high, TRIM5, 3, 1 open | 53 | 53 | 53 |
+
+The runs at -40 C beside tt and ff_hot read trim_move_mv 0.017 and 0.0072 with trim_code 32. Every
+other wake, pd and seq_por row of those runs was met. IPTAT's 1.5 nA with EN low is nr_ptat's
+placeholder, a 1 GOhm resistor at 1.5 V, so row trim_iptat_pd is missed until that block is
+designed. The active current does not hold the PTAT leg yet for the same reason.
+
+trim_move_mv is the largest distance of VREF from its mean over 17 to 18 us, taken from 18 to
+26 us, so it holds VREF's own settling as well as anything the TRIM edge does. At ss_cold VREF
+still falls from +0.007 to -0.033 mV (against 1.2260 V) over that time, smoothly and with no step
+at 18 us, which is the whole 0.040 mV. A held code that followed TRIM would move VREF by a trim
+step (0.75 to 0.95 mV in the architecture's plan) within the window.
+
+The whole macro with every TRIM pin open (benches/en_pulse.sp, run outside CI from a scratch
+configuration that lists the deck as a bench, tt): the code held before EN falls at 3.05 us and
+at the end of the run is 32 both times, READY rose 12.30 us after EN returned, and VREF ended at
+1.22167 V. The run took 309 s.
+
+VDDD rising with EN already high (review case M5) is not reset by the logic. With EN high from
+power-up no edge clears the flip-flops, and no logic can bring a register to a known state when
+every one of its states can persist under constant inputs. The port rule that holds EN low until
+VDDD is in range stands. seq_reset covers the case that rule allows (EN from unknown to low at
+power-up, TRIM unknown throughout), and seq_por covers it at transistor level.
+
+CPU of the changed benches at tt on the core's schematic (`signoff sim ... --schematic`, user time),
+against the same benches at commit 8404bd5, before the tap tree, its six shifters and the TRIM pins:
+
+| bench | before, 8404bd5 | 9de78c4, code 32 tied in nr_top | this change |
+|---|---|---|---|
+| wake, tt and tt at -40 C (two decks) | 361 s | 480 s | 607 s |
+| pd | 160 s | 219 s | 296 s |
+| seq_por | 115 s | 115 s | 240 s |
+| en_pulse, outside CI | not run | not run | 309 s |
+
+The middle column is commit 9de78c4 (the tap tree and its six shifters, whose benches could not run
+with the old nr_top) with a scratch nr_top that ties TQ to code 32 and brings out IPTAT, so the step
+to the last column is this change alone: the sequencer grows from 36 to 51 cells (six more
+flip-flops and the hold multiplexers), the TRIM pins gain their pulls and wire loads, and seq_por
+loads TQ with six more level shifters. The extracted core, which CI simulates, was not available
+for these runs (its layout has no tap ports yet).
