@@ -33,8 +33,8 @@ module nr_seq #(
   assign ready_next = sync[0] && (count_next >= WIDTH'(N_READY));
 
   // the trim code is taken once, at the edge where the synchronizer first passes EN, and held
-  // until EN falls; the analog part starts on EN before that edge, so the idle code is the
-  // untrimmed tap
+  // until EN falls. The analog part starts on EN before that edge, so the idle code is the
+  // untrimmed tap.
   assign latch = sync[0] && !sync[1];
 
   always_ff @(posedge clk or negedge en) begin
