@@ -878,8 +878,8 @@ flip-flops and the hold multiplexers), the TRIM pins gain their pulls and wire l
 loads TQ with six more level shifters. The extracted core, which CI simulates, was not available
 for these runs (its layout has no tap ports yet).
 
-The same wake bench on the drawn core (main's commit efdb0be, with its pruned rc extraction, and
+The same wake bench on the drawn core (commit efdb0be, with its pruned rc extraction, and
 this change applied in a scratch copy; `signoff sim signoff/needref.toml wake --corner tt`): every
 wake row met, VREF 1.22166 V, trim_code 32, trim_move_mv 0.0072 (0.021 at -40 C), idda_ua 43.68,
-READY at 12.35 us, 965 s of CPU for the two decks against 765 s for main's own copy with code 32
+READY at 12.35 us, 965 s of CPU for the two decks against 765 s for that commit's copy with code 32
 tied in nr_top.
