@@ -6,6 +6,10 @@ trim tree: the core alone at the macro's operating point, INP at every trim code
 * tree carries no dc current, so INP at a code is that code's tap in the macro
 .include header.spice
 .include cells.spice
+* 1 TOhm from every node to ground: with the gates' sources stepping from code to code the tree's
+* inner nodes start each point cut off, and without it each point fell back to a transient
+* operating point (3 s each); 1 pA a volt moves INP by far less than 1 nV through the tree
+.option rshunt=1e12
 .param vq=2.5 ng=1.5 pg=1.4 pc=1.0 ibuf=0.8
 
 vvq VQ 0 {vq}

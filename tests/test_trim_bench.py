@@ -41,6 +41,9 @@ def test_held_core_must_agree_with_the_macro():
         tb.code_vref(inp, 1.19, 1.25, inp[0] + 50e-6, inp[63])
     with pytest.raises(tb.BenchError):
         tb.code_vref(inp, 1.19, 1.25, inp[0], inp[63] - 50e-6)
+    # an offset the same at every code is allowed
+    gain, vref = tb.code_vref(inp, 1.19, 1.25, inp[0] + 100e-6, inp[63] + 100e-6)
+    assert vref[0] == pytest.approx(1.19) and vref[63] == pytest.approx(1.25)
     flat = [1.0] * tb.CODES
     with pytest.raises(tb.BenchError):
         tb.code_vref(flat, 1.19, 1.25, 1.0, 1.0)
