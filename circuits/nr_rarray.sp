@@ -1,8 +1,8 @@
 * nr_rarray: rppd strings of nr_core and the trim's tap tree (written by scripts/gen_arrays.py,
 * do not edit)
 * R is 16 units from B to C; L R is 120 units from D to tap0 and 63 segments of
-* 7/32 of a unit from tap0 up to tap63, which is VBG, on leg 3's cascode; tap32 lies
-* 127 units above D
+* about 7/32 of a unit from tap0 up to tap63, which is VBG, on leg 3's cascode; tap32
+* lies about 127 units above D
 * the tree's switches join tap k to INP when T5..T0 spell k (TBn is Tn's complement)
 .subckt nr_rarray B C VBG D VSSA INP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5
 xr_000 B r1 VSSA rppd w=2u l=8.5u b=0
@@ -141,69 +141,69 @@ xlr_116 lr116 lr117 VSSA rppd w=2u l=8.5u b=0
 xlr_117 lr117 lr118 VSSA rppd w=2u l=8.5u b=0
 xlr_118 lr118 lr119 VSSA rppd w=2u l=8.5u b=0
 xlr_119 lr119 D VSSA rppd w=2u l=8.5u b=0
-xseg_000 VBG tap62 VSSA rppd w=2u l=1.65u b=0
-xseg_001 tap62 tap61 VSSA rppd w=2u l=1.65u b=0
-xseg_002 tap61 tap60 VSSA rppd w=2u l=1.65u b=0
-xseg_003 tap60 tap59 VSSA rppd w=2u l=1.65u b=0
-xseg_004 tap59 tap58 VSSA rppd w=2u l=1.65u b=0
-xseg_005 tap58 tap57 VSSA rppd w=2u l=1.65u b=0
-xseg_006 tap57 tap56 VSSA rppd w=2u l=1.65u b=0
-xseg_007 tap56 tap55 VSSA rppd w=2u l=1.65u b=0
-xseg_008 tap55 tap54 VSSA rppd w=2u l=1.65u b=0
-xseg_009 tap54 tap53 VSSA rppd w=2u l=1.65u b=0
-xseg_010 tap53 tap52 VSSA rppd w=2u l=1.65u b=0
-xseg_011 tap52 tap51 VSSA rppd w=2u l=1.65u b=0
-xseg_012 tap51 tap50 VSSA rppd w=2u l=1.65u b=0
-xseg_013 tap50 tap49 VSSA rppd w=2u l=1.65u b=0
-xseg_014 tap49 tap48 VSSA rppd w=2u l=1.65u b=0
-xseg_015 tap48 tap47 VSSA rppd w=2u l=1.65u b=0
-xseg_016 tap47 tap46 VSSA rppd w=2u l=1.65u b=0
-xseg_017 tap46 tap45 VSSA rppd w=2u l=1.65u b=0
-xseg_018 tap45 tap44 VSSA rppd w=2u l=1.65u b=0
-xseg_019 tap44 tap43 VSSA rppd w=2u l=1.65u b=0
-xseg_020 tap43 tap42 VSSA rppd w=2u l=1.65u b=0
-xseg_021 tap42 tap41 VSSA rppd w=2u l=1.65u b=0
-xseg_022 tap41 tap40 VSSA rppd w=2u l=1.65u b=0
-xseg_023 tap40 tap39 VSSA rppd w=2u l=1.65u b=0
-xseg_024 tap39 tap38 VSSA rppd w=2u l=1.65u b=0
-xseg_025 tap38 tap37 VSSA rppd w=2u l=1.65u b=0
-xseg_026 tap37 tap36 VSSA rppd w=2u l=1.65u b=0
-xseg_027 tap36 tap35 VSSA rppd w=2u l=1.65u b=0
-xseg_028 tap35 tap34 VSSA rppd w=2u l=1.65u b=0
-xseg_029 tap34 tap33 VSSA rppd w=2u l=1.65u b=0
-xseg_030 tap33 tap32 VSSA rppd w=2u l=1.65u b=0
-xseg_031 tap32 tap31 VSSA rppd w=2u l=1.65u b=0
-xseg_032 tap31 tap30 VSSA rppd w=2u l=1.65u b=0
-xseg_033 tap30 tap29 VSSA rppd w=2u l=1.65u b=0
-xseg_034 tap29 tap28 VSSA rppd w=2u l=1.65u b=0
-xseg_035 tap28 tap27 VSSA rppd w=2u l=1.65u b=0
-xseg_036 tap27 tap26 VSSA rppd w=2u l=1.65u b=0
-xseg_037 tap26 tap25 VSSA rppd w=2u l=1.65u b=0
-xseg_038 tap25 tap24 VSSA rppd w=2u l=1.65u b=0
-xseg_039 tap24 tap23 VSSA rppd w=2u l=1.65u b=0
-xseg_040 tap23 tap22 VSSA rppd w=2u l=1.65u b=0
-xseg_041 tap22 tap21 VSSA rppd w=2u l=1.65u b=0
-xseg_042 tap21 tap20 VSSA rppd w=2u l=1.65u b=0
-xseg_043 tap20 tap19 VSSA rppd w=2u l=1.65u b=0
-xseg_044 tap19 tap18 VSSA rppd w=2u l=1.65u b=0
-xseg_045 tap18 tap17 VSSA rppd w=2u l=1.65u b=0
-xseg_046 tap17 tap16 VSSA rppd w=2u l=1.65u b=0
-xseg_047 tap16 tap15 VSSA rppd w=2u l=1.65u b=0
-xseg_048 tap15 tap14 VSSA rppd w=2u l=1.65u b=0
-xseg_049 tap14 tap13 VSSA rppd w=2u l=1.65u b=0
-xseg_050 tap13 tap12 VSSA rppd w=2u l=1.65u b=0
-xseg_051 tap12 tap11 VSSA rppd w=2u l=1.65u b=0
-xseg_052 tap11 tap10 VSSA rppd w=2u l=1.65u b=0
-xseg_053 tap10 tap9 VSSA rppd w=2u l=1.65u b=0
-xseg_054 tap9 tap8 VSSA rppd w=2u l=1.65u b=0
-xseg_055 tap8 tap7 VSSA rppd w=2u l=1.65u b=0
-xseg_056 tap7 tap6 VSSA rppd w=2u l=1.65u b=0
-xseg_057 tap6 tap5 VSSA rppd w=2u l=1.65u b=0
-xseg_058 tap5 tap4 VSSA rppd w=2u l=1.65u b=0
-xseg_059 tap4 tap3 VSSA rppd w=2u l=1.65u b=0
-xseg_060 tap3 tap2 VSSA rppd w=2u l=1.65u b=0
-xseg_061 tap2 tap1 VSSA rppd w=2u l=1.65u b=0
-xseg_062 tap1 tap0 VSSA rppd w=2u l=1.65u b=0
+xseg_000 VBG tap62 VSSA rppd w=2u l=1.57u b=0
+xseg_001 tap62 tap61 VSSA rppd w=2u l=1.57u b=0
+xseg_002 tap61 tap60 VSSA rppd w=2u l=1.57u b=0
+xseg_003 tap60 tap59 VSSA rppd w=2u l=1.57u b=0
+xseg_004 tap59 tap58 VSSA rppd w=2u l=1.57u b=0
+xseg_005 tap58 tap57 VSSA rppd w=2u l=1.57u b=0
+xseg_006 tap57 tap56 VSSA rppd w=2u l=1.57u b=0
+xseg_007 tap56 tap55 VSSA rppd w=2u l=1.57u b=0
+xseg_008 tap55 tap54 VSSA rppd w=2u l=1.57u b=0
+xseg_009 tap54 tap53 VSSA rppd w=2u l=1.57u b=0
+xseg_010 tap53 tap52 VSSA rppd w=2u l=1.57u b=0
+xseg_011 tap52 tap51 VSSA rppd w=2u l=1.57u b=0
+xseg_012 tap51 tap50 VSSA rppd w=2u l=1.57u b=0
+xseg_013 tap50 tap49 VSSA rppd w=2u l=1.57u b=0
+xseg_014 tap49 tap48 VSSA rppd w=2u l=1.57u b=0
+xseg_015 tap48 tap47 VSSA rppd w=2u l=1.57u b=0
+xseg_016 tap47 tap46 VSSA rppd w=2u l=1.57u b=0
+xseg_017 tap46 tap45 VSSA rppd w=2u l=1.57u b=0
+xseg_018 tap45 tap44 VSSA rppd w=2u l=1.57u b=0
+xseg_019 tap44 tap43 VSSA rppd w=2u l=1.57u b=0
+xseg_020 tap43 tap42 VSSA rppd w=2u l=1.57u b=0
+xseg_021 tap42 tap41 VSSA rppd w=2u l=1.57u b=0
+xseg_022 tap41 tap40 VSSA rppd w=2u l=1.57u b=0
+xseg_023 tap40 tap39 VSSA rppd w=2u l=1.57u b=0
+xseg_024 tap39 tap38 VSSA rppd w=2u l=1.57u b=0
+xseg_025 tap38 tap37 VSSA rppd w=2u l=1.57u b=0
+xseg_026 tap37 tap36 VSSA rppd w=2u l=1.57u b=0
+xseg_027 tap36 tap35 VSSA rppd w=2u l=1.57u b=0
+xseg_028 tap35 tap34 VSSA rppd w=2u l=1.57u b=0
+xseg_029 tap34 tap33 VSSA rppd w=2u l=1.57u b=0
+xseg_030 tap33 tap32 VSSA rppd w=2u l=1.57u b=0
+xseg_031 tap32 tap31 VSSA rppd w=2u l=1.57u b=0
+xseg_032 tap31 tap30 VSSA rppd w=2u l=1.57u b=0
+xseg_033 tap30 tap29 VSSA rppd w=2u l=1.57u b=0
+xseg_034 tap29 tap28 VSSA rppd w=2u l=1.57u b=0
+xseg_035 tap28 tap27 VSSA rppd w=2u l=1.57u b=0
+xseg_036 tap27 tap26 VSSA rppd w=2u l=1.57u b=0
+xseg_037 tap26 tap25 VSSA rppd w=2u l=1.57u b=0
+xseg_038 tap25 tap24 VSSA rppd w=2u l=1.57u b=0
+xseg_039 tap24 tap23 VSSA rppd w=2u l=1.57u b=0
+xseg_040 tap23 tap22 VSSA rppd w=2u l=1.57u b=0
+xseg_041 tap22 tap21 VSSA rppd w=2u l=1.57u b=0
+xseg_042 tap21 tap20 VSSA rppd w=2u l=1.57u b=0
+xseg_043 tap20 tap19 VSSA rppd w=2u l=1.57u b=0
+xseg_044 tap19 tap18 VSSA rppd w=2u l=1.57u b=0
+xseg_045 tap18 tap17 VSSA rppd w=2u l=1.57u b=0
+xseg_046 tap17 tap16 VSSA rppd w=2u l=1.57u b=0
+xseg_047 tap16 tap15 VSSA rppd w=2u l=1.57u b=0
+xseg_048 tap15 tap14 VSSA rppd w=2u l=1.57u b=0
+xseg_049 tap14 tap13 VSSA rppd w=2u l=1.57u b=0
+xseg_050 tap13 tap12 VSSA rppd w=2u l=1.57u b=0
+xseg_051 tap12 tap11 VSSA rppd w=2u l=1.57u b=0
+xseg_052 tap11 tap10 VSSA rppd w=2u l=1.57u b=0
+xseg_053 tap10 tap9 VSSA rppd w=2u l=1.57u b=0
+xseg_054 tap9 tap8 VSSA rppd w=2u l=1.57u b=0
+xseg_055 tap8 tap7 VSSA rppd w=2u l=1.57u b=0
+xseg_056 tap7 tap6 VSSA rppd w=2u l=1.57u b=0
+xseg_057 tap6 tap5 VSSA rppd w=2u l=1.57u b=0
+xseg_058 tap5 tap4 VSSA rppd w=2u l=1.57u b=0
+xseg_059 tap4 tap3 VSSA rppd w=2u l=1.57u b=0
+xseg_060 tap3 tap2 VSSA rppd w=2u l=1.57u b=0
+xseg_061 tap2 tap1 VSSA rppd w=2u l=1.57u b=0
+xseg_062 tap1 tap0 VSSA rppd w=2u l=1.57u b=0
 * tap tree, sg13_hv nMOS; their gates swing to VQ, the level shifters' supply
 xms0_00 t1_0 TB0 tap0 VSSA sg13_hv_nmos w=1u l=0.5u
 xms0_01 t1_0 T0 tap1 VSSA sg13_hv_nmos w=1u l=0.5u

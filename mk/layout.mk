@@ -3,7 +3,8 @@
 KLAYOUT ?= klayout
 KLAYOUT_TECH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-build/gds/nr_core.gds: layout/nr_core.py
+# the drawing takes the trim's segment, switch and tree from scripts/gen_arrays.py
+build/gds/nr_core.gds: layout/nr_core.py scripts/gen_arrays.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd out=$@ -r layout/nr_core.py
 

@@ -10,15 +10,17 @@ Q3_UNITS = Q1_UNITS
 R_UNITS = 16
 LR_UNITS = 127
 RPPD_UNIT = "w=2u l=8.5u b=0"
-# the trim: 64 taps on L R, 7/32 of a unit apart, so that code 32's tap is L R's 127th unit from D
-# and 120 whole units lie below code 0's tap; 63 segments above it end on leg 3's cascode (VBG)
+# the trim: 64 taps on L R, about 7/32 of a unit apart, so that code 32's tap lies near L R's 127th
+# unit from D; 120 whole units lie below code 0's tap; 63 segments above it end on leg 3's cascode (VBG)
 TRIM_BITS = 6
 TAPS = 2 ** TRIM_BITS
 LR_BASE = LR_UNITS - 7
-# 7/32 of a unit at the typical rppd sheet: 248 against 1133 Ohm (scratch runs at 1.7, 1.8 and 1.9 um,
-# the heads a larger share than in a unit); 7/32 of L R's 3.36 mV a unit at 27 C is 0.73 mV,
-# 0.86 mV at VREF through the buffer's 1.175
-SEGMENT = "w=2u l=1.65u b=0"
+# a segment and its drawn link read 254.6 Ohm at 1.65 um (extraction, 7/32 of a drawn unit is
+# 249.4); the step is VT ln 8 / 16 a unit through the buffer's 1.175, so it grows with T: at
+# 1.65 um the trim bench read a largest step of 1.120 mV at ff_hot (85 C) against 1.1, and a least
+# range of 27.65 mV at ss_cold (27 C) against 26. 1.57 um takes both by 0.96, which leaves each
+# about 2 % of margin; code 32's tap lies 0.28 of a unit below L R's 127 units, about 1.1 mV of VREF
+SEGMENT = "w=2u l=1.57u b=0"
 # tap tree switches: no dc current flows in the tree, so only settling and leakage size them
 SWITCH = "w=1u l=0.5u"
 RF_UNITS = 7
@@ -71,8 +73,8 @@ def rarray() -> str:
         "* nr_rarray: rppd strings of nr_core and the trim's tap tree (written by scripts/gen_arrays.py,",
         "* do not edit)",
         f"* R is {R_UNITS} units from B to C; L R is {LR_BASE} units from D to tap0 and {TAPS - 1} segments of",
-        f"* 7/32 of a unit from tap0 up to tap{TAPS - 1}, which is VBG, on leg 3's cascode; tap32 lies",
-        f"* {LR_UNITS} units above D",
+        f"* about 7/32 of a unit from tap0 up to tap{TAPS - 1}, which is VBG, on leg 3's cascode; tap32",
+        f"* lies about {LR_UNITS} units above D",
         "* the tree's switches join tap k to INP when T5..T0 spell k (TBn is Tn's complement)",
         f".subckt nr_rarray {ports}",
     ]
