@@ -35,9 +35,9 @@ MID_CODE = 32
 TRIM_TEMP_C = 27.0
 # the trimmed value: the specification's 1.22 V
 TARGET_V = 1.2200
-# the step the procedure divides by: the nominal step at 27 C, the mean of the tt corner run's 63
-# steps on the extracted core
-STEP_NOMINAL_V = 0.86e-3
+# the step the procedure divides by: the nominal step at 27 C, the mean of the 63 steps of
+# `signoff sim signoff/needref.toml trim --corner tt` on the extracted core (2026-12-26, 0.8652 mV)
+STEP_NOMINAL_V = 0.865e-3
 SAMPLE_TEMPS_C = (-40.0, 85.0)
 CORNER_TEMPS_C = (-40.0, -15.0, 10.0, 35.0, 60.0, 85.0)
 # the held core's INP must move from code 0 to 63 as the macro's does within this (it sits about
