@@ -12,11 +12,13 @@ sequencer on the 1.2 V logic supply kicks the start-up, boosts the buffer and ra
    EN ----+---------------------> nr_ls ---- EN_HV/ENB_HV ---> every analog block (power-down)
           v                       :
    CLK -> nr_seq -- KICK -------> nr_ls ---- KICK_HV --> nr_startup --(into NG)--+
-  (4 MHz)  |    -- BOOST ------> nr_ls ---- BOOST_HV -----------------------+   |
-           +--> READY             :                                         v   v
-                                  :         nr_core -- VBG (1.04 V) ------> nr_buffer --> VREF
-                                  :            ^    -- IBUF (3 uA) -------> (gain 1.175)  |
-                                  :            | VQ (about 2.5 V), also to nr_startup  10 pF cap_cmim
+  (4 MHz)  |  ^ -- BOOST ------> nr_ls ---- BOOST_HV -----------------------+   |
+           |  |                   :                                         v   v
+   TRIM[5:0] -+ (nr_trimin: pulls):         nr_core -- INP (tap of L R) --> nr_buffer --> VREF
+           |    -- TQ[5:0] ---> 6 x nr_ls on VQT --> tap tree ^ (gain 1.175)          |
+           +--> READY             :          -- IBUF (3 uA) -------^               10 pF cap_cmim
+                                  :          -- PG, PC --> nr_ptat --> IPTAT (sinks about 3 uA)
+                                  :            ^ VQ (about 2.5 V), also to nr_startup, nr_ptat, VQT
                                   :  VDDA -> nr_prereg <-- NG (leg current copy)
 ```
 
@@ -24,7 +26,9 @@ The core is an op-amp-free self-biased bandgap: a cascoded pMOS mirror forces eq
 32-unit and a 256-unit npn13G2 leg, a matched nMOS pair equalizes their upper nodes so that
 VT ln 8 stands across R (16 rppd units), and a third leg drives L R (127 units) over a 32-unit diode.
 Because the kit's SiGe HBT puts the zero-TC point near 1.04 V, a Miller two-stage buffer with a gain
-of 1 + 7/40 from rppd units lifts VBG to VREF.
+of 1 + 7/40 from rppd units lifts the bandgap voltage to VREF. The buffer takes it from a tap of the
+L R string that a 6-bit trim code picks (section Trim and PTAT output); code 32, the default, is the
+127-unit point.
 
 The core and its start-up run from VQ, a quiet supply made by nr_prereg: a pMOS current source from
 VDDA, biased by a copy of the core's leg current, feeds six leg currents into a clamp of a pMOS, an
@@ -301,6 +305,8 @@ bears on them:
 | CLK | input | logic | 4 MHz clock |
 | READY | output | logic | high 48 clock cycles after EN is synchronized, low whenever EN is low |
 | VREF | output | analog | about 1.22 V into a 10 pF cap_cmim load |
+| TRIM0 to TRIM5 | input | logic | the trim code (TRIM5 its most significant bit), taken at EN's synchronized rise and held until EN falls; open pins read as code 32 (TRIM5 pulled up, TRIM0 to TRIM4 pulled down, about 0.1 uA against a driver) |
+| IPTAT | output | analog | sinks a current proportional to absolute temperature, about 3 uA at 27 C, from 0.5 V to VDDA; none with EN low |
 
 EN may rise only once VDDA is within range, and must be held low until at least 1 us after VDDD
 has reached 90 % of its value. EN low is the sequencer's only reset: a sequencer powered up with EN already

@@ -1013,3 +1013,69 @@ this change applied in a scratch copy; `signoff sim signoff/needref.toml wake --
 wake row met, VREF 1.22166 V, trim_code 32, trim_move_mv 0.0072 (0.021 at -40 C), idda_ua 43.68,
 READY at 12.35 us, 965 s of CPU for the two decks against 765 s for that commit's copy with code 32
 tied in nr_top.
+
+## Operating points with the tap tree: the pre-regulator's 100 um pull-down
+
+After the tap tree and its six shifters went in, `optran` operating points (tempco, core, psrr,
+loop, noise, the model's block runs) stopped with "timestep too small, trouble with xpre.xqb" at some
+temperatures of every corner, on the schematic and on the extraction, and so did supply ramps with
+100 ns steps. Scratch runs tried shorter optran steps (30 ns passed at tt, failed at ff_hot),
+`rshunt` (worse), other tree switch sizes (passed at one corner, failed at another) and a filtered
+gate drive (no change). A supply ramp stopped at 0.905 us (ff_hot process, -26.6 C, 5 us ramp)
+printed GL, the node between the pre-regulator's enable switch and its 100 um pull-down, at 6.8 V
+with VDDA at 0.65 V: the single 100 um sg13_hv_nmos's model, not the tree. With the pull-down as five
+20 um devices in series the ramp ran, and tempco on the extraction passed all 21 temperatures at
+tt, ss_cold and ff_hot with 100 ns optran steps (11.8, 12.4 and 20.1 ppm/C; 266, 270 and 255 s of
+CPU a corner, against about 96 s before the trim). The tree's inner nodes still make plain Newton
+iterations singular when every switch starts off, so every operating point is a transient one.
+
+## Supply rejection with the tap tree
+
+With the trim shifters on VDDA (as architecture.md first drew them) the tree's high gates carried
+VDDA into INP through the switches' gate capacitance: least PSRR 31.7 dB at 282 kHz (psrr at tt,
+schematic core). Shifters on VQ: 49.2 dB at 398 kHz (tt, extracted core). Shifters on VQT, VQ through
+100 kOhm into 5 pF (two rppd lines and a 58 um MIM capacitor): 50.7 dB at 200 kHz, against 52.5 dB
+before the trim (CI of f18d7f4). The filter also keeps the shifters' switching charge off VQ. The
+gates then swing to VQ's level, not VDDA's; the switches' gate drive is VQ less the tap, 1.2 V or
+more at every corner. A 1 MOhm series resistor in each gate line instead gave 48.9 dB. psrr_min
+stays pending.
+
+## The trim bench: how the codes are measured
+
+A dc sweep of the code after a good operating point failed in its own transient operating point at
+every start code tried (30, 50 and 100 ns optran steps, with and without gmin and source stepping,
+and with 103 node sets from the operating point), while `op` at the same code passed. A staircase of
+codes in one transient (each held 1.5 us) read steps from -5.9 to +3.6 mV: every code change kicks
+the core through the tree's gate charge and the shifters' supply, and the macro takes several us
+to settle, so a staircase needs about 10 us a code. The bench therefore runs the macro's operating
+point at codes 0, 32 and 63, and the core alone held at the macro's code-32 point (PG, PC, NG, VQ
+and IBUF as the macro has them), whose INP at every code comes from one dc sweep through the drawn
+tree (the tree carries no dc current). The held core's INP lies about 0.1 mV below the macro's at
+every code; its move from code 0 to 63 matches the macro's to 4 uV at tt, and the bench fails above
+20 uV. VREF at a code is VREF(0) plus the buffer's gain from the two macro points times INP's move.
+
+The range is judged at 27 C, where the trim is set, with each corner's process, models and supply:
+the step is VT ln 8 / 16 of a unit times 7/32 and the buffer's 1.175, proportional to absolute
+temperature, so 26 mV over 31 steps at -40 C would need 0.84 mV steps there and 1.29 mV at 85 C,
+against the 1.1 mV limit. The steps are judged at 27 C and at the corner's own temperature.
+
+## Trim segment length: three runs
+
+1. l = 1.65 um (7/32 of a schematic unit): trim bench on the extraction, largest step 1.120 mV at
+   ff_hot (85 C) against 1.1; least range 27.65 mV at ss_cold. The drawn segment with its link reads
+   254.6 Ohm, 2 % over 7/32 of a drawn unit.
+2. Scaling both by 0.96 leaves about 2 % of margin on each: l = 1.57 um.
+3. l = 1.57 um: range 27.69 / 26.83 mV (tt), 27.36 / 26.51 (ss_cold), 28.09 / 27.22 (ff_hot); steps
+   0.862 to 0.884 (tt), 0.656 to 0.872 (ss_cold, -40 C and 27 C), 0.874 to 1.076 mV (ff_hot, 27 C and
+   85 C); trimmed VREF within 0.193, 0.164 and 0.131 % of 1.220 V from -40 to 85 C; code 32 gives
+   1.2205 V at tt. Two mismatch samples: codes 35 and 24, 1219.6 and 1220.1 mV, within 0.22 %.
+
+## CPU of the trim bench
+
+One operating point of the macro on the extraction takes about 15 s of CPU whatever the optran
+step or length (a 30 us optran at 100 or 200 ns steps, 20 or 15 us: 14.5 to 15.1 s; 20 and 15 us
+were not settled, 28 uV and 1 mV low): 2542 Newton iterations, 8.3 s of device loading and 5.0 s of
+factoring (ngspice's rusage). A corner run takes 10 to 12 of them and a mismatch sample 4, so the
+bench as the specification's procedure asks for takes about 40 min of CPU against its 15 min
+budget (`signoff sim signoff/needref.toml trim --corner tt --samples 2`: 305 s for the tt corner
+and two samples).
