@@ -38,9 +38,21 @@ build/pex/nr_core_rbody.spice: build/pex/nr_core.spice build/pex/nr_core.ext scr
 FEED_NETS = A C D E5
 
 # the routes file is written with the GDS
-build/extracted/nr_core_rbody.spice: build/pex/nr_core_rbody.spice build/gds/nr_core.gds scripts/pex_feeds.py
-	mkdir -p $(dir $@)
+build/pex/nr_core_feeds.spice: build/pex/nr_core_rbody.spice build/gds/nr_core.gds scripts/pex_feeds.py
 	$(PYTHON) scripts/pex_feeds.py $< --routes build/gds/nr_core.routes --cell nr_core --nets $(FEED_NETS) -o $@
+
+# the reduction (scripts/pex_reduce.py, whose docstring gives each option's reason): every net's
+# couplings lumped on one node of it where its wire resistance to that node times the capacitance
+# moved stays within 1 ps (a pole above 150 GHz); couplings below 1 fF between two tap, tree or
+# code nets, which hold still in every bench once the code is set, given to VSSA at both ends
+# (each net keeps its load; a 3.6 V step of one would have pushed at most 3.6 fC into the other);
+# then every wire node left without charge, device or port and with at most 10 wire neighbours
+# taken out by star-mesh elimination, which is exact
+REDUCE = --lump-couplings --max-rc 1e-12 --ground-couplings 1e-15 --among '$(PRUNE)' --ground VSSA --eliminate 10
+
+build/extracted/nr_core_rbody.spice: build/pex/nr_core_feeds.spice scripts/pex_reduce.py
+	mkdir -p $(dir $@)
+	$(PYTHON) scripts/pex_reduce.py $< --cell nr_core -o $@ $(REDUCE)
 
 # outside CI: the feeds at the kit's high-end sheet and cut resistance, Magic's wires scaled by
 # the largest ratio of any cut or layer (max) or of the metals alone (max_metal), for
