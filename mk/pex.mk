@@ -3,7 +3,7 @@
 # the kit's model, its couplings given to its resistor's ends and the npn13G2 units without
 # self-heating, as in the schematic (scripts/pex_rbody.py); then the drawn resistance of the
 # npn13G2 feeds A, C, D and E5, which Magic leaves out (scripts/pex_feeds.py, from the routes
-# that layout/nr_core.py writes beside the GDS)
+# that layout/nr_core.py writes beside the GDS); then the reduction of scripts/pex_reduce.py
 
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -42,13 +42,12 @@ build/pex/nr_core_feeds.spice: build/pex/nr_core_rbody.spice build/gds/nr_core.g
 	$(PYTHON) scripts/pex_feeds.py $< --routes build/gds/nr_core.routes --cell nr_core --nets $(FEED_NETS) -o $@
 
 # the reduction (scripts/pex_reduce.py, whose docstring gives each option's reason): every net's
-# couplings lumped on one node of it where its wire resistance to that node times the capacitance
-# moved stays within 1 ps (a pole above 150 GHz); couplings below 1 fF between two tap, tree or
-# code nets, which hold still in every bench once the code is set, given to VSSA at both ends
-# (each net keeps its load; a 3.6 V step of one would have pushed at most 3.6 fC into the other);
-# then every wire node left without charge, device or port and with at most 10 wire neighbours
-# taken out by star-mesh elimination, which is exact
-REDUCE = --lump-couplings --max-rc 1e-12 --ground-couplings 1e-15 --among '$(PRUNE)' --ground VSSA --eliminate 10
+# couplings lumped on one node of it (its port where it fits) where its wire resistance to that
+# node times the capacitance moved stays within 1 ps, a pole above 150 GHz; then every wire node
+# left without charge, device or port and with at most 10 wire neighbours taken out by star-mesh
+# elimination, which is exact. Giving the tap, tree and code nets' couplings below 1 fF to VSSA
+# was tried and left out: it raised psrr_min by 2.1 dB (doc/design-notes.md)
+REDUCE = --lump-couplings --max-rc 1e-12 --eliminate 10
 
 build/extracted/nr_core_rbody.spice: build/pex/nr_core_feeds.spice scripts/pex_reduce.py
 	mkdir -p $(dir $@)

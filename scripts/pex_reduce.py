@@ -31,13 +31,6 @@ CPU grows with the count of capacitors and nodes.  The options:
     with 9 digits).  Parallel wires are summed (exact).  A star of 3 becomes a
     triangle of 3; a larger DEG may add resistors where the drawn mesh does not
     already join the neighbours (mk/pex.mk's 10 leaves fewer on nr_core).
---ground-couplings FARADS --among REGEX  After lumping, a net pair whose total
-    coupling is below FARADS, both nets matching REGEX (neither the --ground net),
-    has its coupling replaced by the same capacitance from each of the two nets to
-    --ground NET, a port of the cell: each net keeps its load, and only the charge
-    C dV that a step of one net would push into the other is lost.  Meant for nets
-    that hold still once set (nr_core's taps, tree and trim code); off unless given.
-
 The device lines, the port list and every resistor that is not a Magic wire (the
 feeds' Rfeed_N from scripts/pex_feeds.py) are copied as they are, and their nodes
 are never eliminated.  A line not read, a wire joining two nets, a non-positive
@@ -200,22 +193,6 @@ def lump(caps, wires, max_rc, ports=()):
     return summed, same, worst, left
 
 
-def ground_couplings(summed, threshold, among, ground):
-    """Couplings below threshold between two nets that among matches, given to ground at both ends."""
-    target = ground
-    out = collections.defaultdict(float)
-    count = 0
-    for (a, b), c in summed.items():
-        na, nb = net_of(a), net_of(b)
-        if c < threshold and ground not in (na, nb) and among.fullmatch(na) and among.fullmatch(nb):
-            count += 1
-            out[tuple(sorted((a, target)))] += c
-            out[tuple(sorted((b, target)))] += c
-        else:
-            out[(a, b)] += c
-    return out, count
-
-
 def eliminate(wires, fixed, degree):
     """Star-mesh elimination of every node outside fixed with at most degree wire neighbours."""
     adjacent = collections.defaultdict(dict)
@@ -256,8 +233,7 @@ def eliminate(wires, fixed, degree):
     return result, gone
 
 
-def reduce_netlist(text, cell, lump_couplings=False, max_rc=1e-12, degree=0,
-                   ground_below=None, among=None, ground="VSSA"):
+def reduce_netlist(text, cell, lump_couplings=False, max_rc=1e-12, degree=0):
     """The reduced netlist and a summary dict."""
     lines = text.splitlines()
     start, end = subckt_span(lines, cell, ReduceError)
@@ -265,7 +241,7 @@ def reduce_netlist(text, cell, lump_couplings=False, max_rc=1e-12, degree=0,
     nodes_in = set(held) | {n for pair in wires for n in pair} | {n for c in caps for n in c[:2]}
     summary = {"caps_in": len(caps), "wires_in": len(wires), "nodes_in": len(nodes_in),
                "cap_in_f": sum(c[2] for c in caps), "same_net_f": 0.0, "worst_rc": (0.0, None, 0.0),
-               "grounded": 0, "eliminated": 0, "left": []}
+               "eliminated": 0, "left": []}
     if lump_couplings:
         summed, summary["same_net_f"], summary["worst_rc"], summary["left"] = lump(caps, wires, max_rc, set(ports))
     else:
@@ -275,10 +251,6 @@ def reduce_netlist(text, cell, lump_couplings=False, max_rc=1e-12, degree=0,
                 summed[tuple(sorted((a, b)))] += c
             else:
                 summary["same_net_f"] += c
-    if ground_below is not None:
-        if ground not in ports:
-            raise ReduceError(f"--ground {ground} is not a port of {cell}")
-        summed, summary["grounded"] = ground_couplings(summed, ground_below, among, ground)
     if degree:
         fixed = set(held) | {n for pair in summed for n in pair}
         wires, summary["eliminated"] = eliminate(wires, fixed, degree)
@@ -308,30 +280,15 @@ def main(argv=None):
                         help="largest wire resistance to a hub times the net's moved capacitance (1e-12)")
     parser.add_argument("--eliminate", type=int, default=0, metavar="DEG",
                         help="star-mesh elimination of charge-free wire nodes with at most DEG neighbours")
-    parser.add_argument("--ground-couplings", type=float, metavar="FARADS",
-                        help="couplings below FARADS between two nets --among matches go to --ground")
-    parser.add_argument("--among", metavar="REGEX", help="the nets whose couplings --ground-couplings may ground")
-    parser.add_argument("--ground", default="VSSA", metavar="NET")
     args = parser.parse_args(argv)
     try:
         if args.eliminate < 0:
             raise ReduceError(f"--eliminate {args.eliminate}: a count of neighbours expected")
         if not args.max_rc > 0:
             raise ReduceError(f"--max-rc {args.max_rc}: a positive time expected")
-        if args.ground_couplings is not None and not args.ground_couplings > 0:
-            raise ReduceError(f"--ground-couplings {args.ground_couplings}: a positive capacitance expected")
-        among = None
-        if args.ground_couplings is not None:
-            if not args.among:
-                raise ReduceError("--ground-couplings needs --among REGEX")
-            try:
-                among = re.compile(args.among)
-            except re.error as err:
-                raise ReduceError(f"--among {args.among}: {err}") from None
         with open(args.netlist, encoding="utf-8") as handle:
             text = handle.read()
-        result, summary = reduce_netlist(text, args.cell, args.lump_couplings, args.max_rc, args.eliminate,
-                                         args.ground_couplings, among, args.ground)
+        result, summary = reduce_netlist(text, args.cell, args.lump_couplings, args.max_rc, args.eliminate)
     except (OSError, ReduceError) as err:
         print(f"pex_reduce: {err}", file=sys.stderr)
         return 1
@@ -342,9 +299,6 @@ def main(argv=None):
         steps.append(f"capacitors lumped a net pair on each net's hub, nets whose wire to the hub times their moved "
                      f"capacitance exceeds {args.max_rc:g} s left as drawn ({len(left)}: {' '.join(left) or 'none'}); "
                      f"worst lumped {rc:.3g} s (net {net}, {r:.4g} Ohm)")
-    if args.ground_couplings is not None:
-        steps.append(f"{summary['grounded']} net pairs' couplings below {args.ground_couplings:g} F between nets "
-                     f"matching '{args.among}' given to {args.ground}")
     if args.eliminate:
         steps.append(f"{summary['eliminated']} charge-free wire nodes of at most {args.eliminate} neighbours "
                      "eliminated (star-mesh)")

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import pex_reduce  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "pex_reduce" / "small.spice"
-ALL = ["--lump-couplings", "--ground-couplings", "1e-15", "--among", "T[0-9]", "--ground", "VSSA"]
+ALL = ["--lump-couplings"]
 
 
 def run(tmp_path, *options, text=None):
@@ -60,17 +60,18 @@ def resistance(found, first, second):
     return inverse[i, i] + inverse[j, j] - 2 * inverse[i, j]
 
 
-def test_couplings_lumped_a_net_pair_on_ports_and_small_code_couplings_grounded(tmp_path):
+def test_couplings_lumped_a_net_pair_on_ports(tmp_path):
     code, out = run(tmp_path, *ALL)
     assert code == 0
     got = caps(out)
-    # C0 + C1 between A and T0; C2 within A dropped; T0-T1's 0.5 fF below 1 fF to VSSA at both
-    # ends; T1-A (A is no code net) and T2-T1 (2 fF) stay; m's hub is m__2, which holds 2 fF
-    want = {("A", "T0"): 1.0e-15, ("B", "VSSA"): 2e-15, ("T0", "VSSA"): 0.5e-15, ("T1", "VSSA"): 0.5e-15,
-            ("A", "T1"): 0.5e-15, ("T1", "T2"): 2e-15, ("VSSA", "m__2"): 1e-15, ("A", "m__2"): 2e-15}
+    # C0 + C1 between A and T0 on their ports; C2 within A dropped; every other coupling keeps its
+    # two nets; m, which has no port, has its hub on m__2, which holds 2 fF
+    want = {("A", "T0"): 1.0e-15, ("B", "VSSA"): 2e-15, ("T0", "T1"): 0.5e-15, ("A", "T1"): 0.5e-15,
+            ("T1", "T2"): 2e-15, ("VSSA", "m__2"): 1e-15, ("A", "m__2"): 2e-15}
     assert set(got) == set(want)
     for key, value in want.items():
         assert got[key] == pytest.approx(value, rel=1e-6), key
+    assert "0.10 fF within one net dropped" in out.read_text()
 
 
 def test_devices_and_feeds_copied_and_their_nodes_kept(tmp_path):
@@ -136,14 +137,6 @@ def test_hub_is_the_node_with_most_capacitance_in_either_order(tmp_path, first, 
     assert ("VSSA", hub) in got and ("A", hub) in got
 
 
-def test_small_coupling_to_a_net_outside_among_stays(tmp_path):
-    code, out = run(tmp_path, *ALL[:-4], "--among", "T0|T1")
-    assert code == 0
-    got = caps(out)
-    # T1-T2 is 2 fF and T2 is outside: it stays; T0-T1 goes to ground
-    assert ("T1", "T2") in got and ("T0", "T1") not in got
-
-
 @pytest.mark.parametrize("old,new,message", [
     ("Rw1 A__n1 A__n2 2", "Rw1 A__n1 A__n2 two", "not a number"),
     ("Rw1 A__n1 A__n2 2", "Rw1 A__n1 A__n2 -2", "not positive"),
@@ -167,10 +160,6 @@ def test_garbled_input_fails(tmp_path, capsys, old, new, message):
 
 
 @pytest.mark.parametrize("options,message", [
-    (["--ground-couplings", "1e-15"], "needs --among"),
-    (["--ground-couplings", "1e-15", "--among", "T[0-9]", "--ground", "VDDA"], "not a port"),
-    (["--ground-couplings", "1e-15", "--among", "T["], "--among"),
-    (["--ground-couplings=-1e-15", "--among", "T[0-9]"], "positive"),
     (["--max-rc", "0"], "positive"),
     (["--eliminate", "-1"], "count"),
 ])
