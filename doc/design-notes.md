@@ -864,3 +864,50 @@ yet): 765 s with the pruned extraction (382 s a deck, against about 221 s a deck
 491 s with the schematic core and its tree (245 s a deck); wake rows met, VREF 1.2217 V, READY at
 12.35 us. Dropping every capacitor between two tap, tree or code nets (7426 of 10796) took the mc run
 from 47 to 36 s in a scratch copy; not done, since they are drawn couplings.
+
+## A leaner extracted core: scripts/pex_reduce.py
+
+Every bench simulates build/extracted/nr_core_rbody.spice, and the drawn trim had made it 980 nodes,
+10545 capacitors and 1876 wire resistors (as scripts/pex_reduce.py counts them, with the four
+feeds' Rfeed_N beside them). make pex now writes pex_feeds.py's output to build/pex/nr_core_feeds.spice
+and scripts/pex_reduce.py reduces it (mk/pex.mk, REDUCE): each net's couplings lumped on one node of
+it (its port where it fits, else the node with the least product) wherever the net's largest wire
+resistance to that node times the capacitance moved stays within 1 ps; then star-mesh elimination of
+every wire node left with no charge, no device, no port and at most 10 wire neighbours (exact).
+Result: 786 nodes, 4822 capacitors (one a net pair), 1364 wires; NG, PC, PG and VBG stay as drawn
+(their products exceed 1 ps), the worst lumped net is ENB_HV (51.7 Ohm, 0.87 ps); 15.8 fF of
+capacitors between two nodes of one lumped net dropped.
+
+Rows before (the netlist as make pex wrote it on efdb0be) and after, each run once (CPU from
+`/usr/bin/time`, user seconds, on a machine shared with other runs: paired runs were started together):
+- `signoff sim signoff/nr_core.toml core --corner X` (run in a copy whose benches/core.sp also
+  includes circuits/nr_ptat.sp, with -D core_netlist=): core_tempco 10.9668 / 13.0063 / 18.8727
+  ppm/C at tt / ss_cold / ff_hot before, 10.9668 / 13.0062 / 18.8722 after; VBG at 27 C 1.0399 /
+  1.0452 / 1.0368 V both; CPU 269 / 271 / 320 s before, 214 / 211 / 216 s after.
+- `signoff sim signoff/needref.toml psrr --corner tt` (paired): psrr_min 27.828 dB at 281.84 kHz
+  before, 27.819 dB after; psrr_1k 69.209 / 69.189 dB; psrr_10 84.838 / 85.156 dB; CPU 33.2 / 27.1 s.
+  The reduction with no option at all (parallel capacitors summed, lines reordered, nothing moved)
+  gives the same figures as the full one to the last printed digit (85.156, 69.189, 27.819): the
+  0.3 dB at 10 Hz comes from the order of the lines, not from the lumping.
+- `signoff sim signoff/needref.toml mc --corner tt --samples 0`: VREF 1221.66 mV before and after
+  (the schematic 1221.5 mV). Its deck run straight in ngspice with `rusage all`, two pairs started
+  together: 41.8 and 40.8 s before, 32.6 and 32.1 s after; transient factor time 12.9 / 8.0 s, load
+  time 21 / 18 s, the same 2758 time points. The schematic core's deck: 22.0 s, factor 2.0 s.
+- The wake bench was not rerun (nr_top does not have the trim's ports on this branch). At the mc and
+  psrr runs' 18 to 22 % less, the 382 s a wake deck would come near 300 s, not the 250 s aimed at.
+
+Attempts on the way:
+1. Lumping every net on the node that held most of its capacitance failed its own check: NG, 150.8
+   Ohm to that node times its moved capacitance, 46 ps. Fix: a net whose product exceeds the limit
+   keeps its capacitors where they are.
+2. Couplings below 1 fF between two tap, tree or code nets given to VSSA at both ends (2936 net pairs,
+   1886 capacitors left): mc's deck 24 to 28 s, but psrr_min read 29.923 dB against 27.819 and
+   psrr_10 86.6 against 85.2. The code nets T0 to T5 and TB0 to TB5 are driven from VDDA and carry
+   its ripple, which their couplings bring onto the tree's nodes behind open switches; the same
+   grounding without the code nets (2194 pairs) still read psrr_min 28.067 dB and psrr_10 86.6 dB.
+   Fix: none of these couplings is grounded; the option was taken out.
+3. Elimination alone, without lumping (185 nodes gone): mc's deck 36.5 s, factor time 12.4 s, no
+   gain. The deck with every capacitor of the core taken out (a diagnosis, not a netlist) still
+   spends 3.5 s factoring, against 8.0 s with the lumped capacitors: what is left of the extraction's
+   cost is mostly the dense web of couplings between the tap, tree and code nets, which attempt 2
+   shows is not the project's to drop.
