@@ -901,11 +901,13 @@ Attempts on the way:
    Ohm to that node times its moved capacitance, 46 ps. Fix: a net whose product exceeds the limit
    keeps its capacitors where they are.
 2. Couplings below 1 fF between two tap, tree or code nets given to VSSA at both ends (2936 net pairs,
-   1886 capacitors left): mc's deck 24 to 28 s, but psrr_min read 29.923 dB against 27.819 and
-   psrr_10 86.6 against 85.2. The code nets T0 to T5 and TB0 to TB5 are driven from VDDA and carry
-   its ripple, which their couplings bring onto the tree's nodes behind open switches; the same
-   grounding without the code nets (2194 pairs) still read psrr_min 28.067 dB and psrr_10 86.6 dB.
-   Fix: none of these couplings is grounded; the option was taken out.
+   1886 capacitors left): mc's deck 24 to 28 s (with elimination up to 3 neighbours), but psrr_min
+   read 29.923 dB against 27.819 and psrr_10 86.6 against 85.2 dB. The code nets T0 to T5 and TB0 to
+   TB5 come from level shifters on VDDA (nr_analog's xlst0 to xlst5), so the high ones carry its
+   ripple; the same grounding without the code nets (2194 pairs) still read psrr_min 28.067 dB and
+   psrr_10 86.6 dB, so the couplings among the tap and tree nets are on the supply's path too
+   (likely through the tree's nodes behind open switches, which nothing else holds). Fix: none of
+   these couplings is grounded; the option was taken out.
 3. Elimination alone, without lumping (185 nodes gone): mc's deck 36.5 s, factor time 12.4 s, no
    gain. The deck with every capacitor of the core taken out (a diagnosis, not a netlist) still
    spends 3.5 s factoring, against 8.0 s with the lumped capacitors: what is left of the extraction's
