@@ -31,6 +31,7 @@ CPU grows with the count of capacitors and nodes.  The options:
     with 9 digits).  Parallel wires are summed (exact).  A star of 3 becomes a
     triangle of 3; a larger DEG may add resistors where the drawn mesh does not
     already join the neighbours (mk/pex.mk's 10 leaves fewer on nr_core).
+
 The device lines, the port list and every resistor that is not a Magic wire (the
 feeds' Rfeed_N from scripts/pex_feeds.py) are copied as they are, and their nodes
 are never eliminated.  A line not read, a wire joining two nets, a non-positive
