@@ -13,6 +13,11 @@ with tau_recover. A restart from x = -D settles tau ln(1 + D) later than one fro
 EN-pulse run follows from its extra settling time, and pd_depth and tau_recover from two such runs
 with different EN-low times. Where the longer run restarts no faster than the shorter, no recovery
 is seen: one depth serves both, that of their mean settling time and not below zero.
+
+Trim: VREF gains s_code (T/T0) (code - 32), the code's share of L I R with I R = VT ln 8, so s_code
+is VREF(63) - VREF(0) over 63 codes, run at temperature T and referred to T0. IPTAT(T) =
+i0 (T/T0) (1 + c1 (T - T0)): IPTAT T0/T is a straight line in T - T0, fitted by least squares on
+its relative error.
 """
 
 import argparse
@@ -29,8 +34,12 @@ BAND = 0.005
 SUPPLY_NAMES = ("k0", "fz", "fp3", "fz2", "qz", "fp2", "qp")
 # order of the parameter file, as model/needref.va names them
 PARAM_NAMES = ("vdd0", "t0", "v0", "a1", "a2") + SUPPLY_NAMES + ("tau_wake", "n_wake", "pd_depth",
-                                                                 "tau_recover", "idda")
+                                                                 "tau_recover", "idda", "s_code",
+                                                                 "i0", "c1")
 N_WAKE_MAX = 1000.0
+# the trim code's ends and its untrimmed middle, as model/needref.va takes them
+TRIM_CODES = (0, 63)
+TRIM_MID = 32
 # the longest recovery a fit gives: no EN-pulse run sees one slower than a millisecond
 TAU_RECOVER_MAX = 1e-3
 
@@ -75,6 +84,65 @@ def fit_temperature(temp_c, vref, fit_temps=FIT_TEMPS_C, t0_c=T0_C):
 def box_tc_ppm(vref, span_c):
     vref = np.asarray(vref, dtype=float)
     return float((vref.max() - vref.min()) / ((vref.max() + vref.min()) / 2) / span_c * 1e6)
+
+
+# ---- trim and IPTAT ----
+
+def trim_offset(code, temp_c, s_code, t0_c=T0_C):
+    """VREF's move from code 32 at code and temp_c: s_code (T/T0) (code - 32)."""
+    tk = np.asarray(temp_c, dtype=float) + KELVIN
+    return s_code * tk / (t0_c + KELVIN) * (np.asarray(code, dtype=float) - TRIM_MID)
+
+
+def fit_trim(codes, vref, temp_c, t0_c=T0_C):
+    """s_code from VREF at codes 0 and 63 (in either order), both run at temp_c."""
+    codes = [float(code) for code in codes]
+    vref = np.asarray(vref, dtype=float)
+    if sorted(codes) != [float(code) for code in TRIM_CODES] or vref.shape != (2,):
+        raise FitError(f"the trim fit needs VREF at codes {TRIM_CODES[0]} and {TRIM_CODES[1]} once each")
+    if not np.all(np.isfinite(vref)) or not math.isfinite(temp_c) or temp_c + KELVIN <= 0:
+        raise FitError("a trim code's VREF or its temperature is not finite")
+    low, high = (vref[0], vref[1]) if codes[0] < codes[1] else (vref[1], vref[0])
+    if high == low:
+        raise FitError("VREF is the same at codes 0 and 63: the code does not reach the tap")
+    step = (high - low) / (TRIM_CODES[1] - TRIM_CODES[0])
+    return {"s_code": float(step * (t0_c + KELVIN) / (temp_c + KELVIN))}
+
+
+def iptat_of_temp(temp_c, i0, c1, t0_c=T0_C):
+    """i0 (T/T0) (1 + c1 (T - T0)), T in kelvin."""
+    tk = np.asarray(temp_c, dtype=float) + KELVIN
+    tk0 = t0_c + KELVIN
+    return i0 * tk / tk0 * (1 + c1 * (tk - tk0))
+
+
+def fit_iptat(temp_c, iptat, t0_c=T0_C):
+    """i0 and c1 from the current the IPTAT pin sinks at each temperature."""
+    temp_c = np.asarray(temp_c, dtype=float)
+    iptat = np.asarray(iptat, dtype=float)
+    if temp_c.ndim != 1 or temp_c.shape != iptat.shape or len(np.unique(temp_c)) < 3:
+        raise FitError("the IPTAT fit needs three or more temperatures, one current each")
+    if not (np.all(np.isfinite(temp_c)) and np.all(np.isfinite(iptat))):
+        raise FitError("an IPTAT value or its temperature is not finite")
+    if np.any(iptat <= 0):
+        raise FitError("the IPTAT pin does not sink current at every temperature")
+    tk = temp_c + KELVIN
+    tk0 = t0_c + KELVIN
+    scaled = iptat * tk0 / tk
+    # weights 1/scaled: each point's residual relative to its own current
+    slope, i0 = np.polyfit(tk - tk0, scaled, 1, w=1 / scaled)
+    if i0 <= 0:
+        raise FitError("the fitted IPTAT at T0 is not positive")
+    return {"i0": float(i0), "c1": float(slope / i0)}
+
+
+def relative_error_pct(model, reference):
+    """Largest |model / reference - 1| in per cent, point by point."""
+    model = np.asarray(model, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if model.shape != reference.shape or model.size == 0 or np.any(reference == 0):
+        raise FitError("the currents to compare differ in length or one is zero")
+    return float(100 * np.max(np.abs(model / reference - 1)))
 
 
 # ---- supply path ----

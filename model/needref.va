@@ -1,31 +1,38 @@
-// NeedRef behavioural model: VREF against temperature and VDDA, the supply path with the poles and
-// zeros of the psrr run, and wake-up from EN as one time constant. Continuous time only: OpenVAF
-// compiles cross, timer, transition, idtmod and absdelay wrongly, so none is used.
+// NeedRef behavioural model: VREF against temperature, VDDA and the trim code, the supply path with
+// the poles and zeros of the psrr run, the IPTAT sink, and wake-up from EN as one time constant.
+// Continuous time only: OpenVAF compiles cross, timer, transition, idtmod and absdelay wrongly, so
+// none is used.
 //
-//   VREF = x^n_wake * ( VS(T) + VSUP )
+//   VREF = x^n_wake * ( VS(T) + VTRIM(T) + VSUP )
 //   VS(T) = v0 + a1 (T - T0) - a2 (T ln(T/T0) - (T - T0))          T in kelvin
+//   VTRIM(T) = s_code (T/T0) (trim_code - 32)
 //   VSUP  = k0 * H(s) * (VDDA - vdd0)
 //   H(s)  = (1 + s/wz) / (1 + s/wp3) * (1 + s/(qz wz2) + s^2/wz2^2) / (1 + s/(qp wp2) + s^2/wp2^2)
 //   EN high (en = 1):  tau_wake dx/dt = 1 - x
 //   EN low  (en = 0):  tau_pd dx/dt = -pd_depth m - x
 //   tau_recover dm/dt = -m + en max(x - m, 0) tau_recover / tau_pd
 //   VREF uses max(x, 0)^n_wake, I(VDDA) = max(x, 0) * idda
+//   I(IPTAT -> VSSA) = max(x, 0) * i0 (T/T0) (1 + c1 (T - T0))
 //
+// The trim moves the PTAT term L I R of VREF, and I R = VT ln 8, so a code's step s_code (volts at
+// T0) grows with absolute temperature. The IPTAT pin copies the core's leg current VT ln 8 / R:
+// T/T0 over rppd's resistance, whose temperature coefficient c1 stands for 1 / R(T) to first
+// order. The sink has no compliance limit: it holds its current at any pin voltage.
 // x^n_wake gives the transistors' wake-up shape from one state: near zero while the start-up
 // works, then a fast rise; and a fast fall when EN drops, as the power-down clamps do.
 // A restart soon after a power-down is slower than the first one from a cold supply: m holds the
 // highest x of the last run and decays with tau_recover, and power-down drives x to -pd_depth m,
 // from which the restart settles tau_wake ln(1 + pd_depth m) later.
 //
-// Every parameter but the EN threshold and tau_pd is written by model/fit.py from block runs at
-// one corner.
+// Every parameter but the EN threshold, tau_pd and trim_code is written by model/fit.py from block
+// runs at one corner; trim_code is an instance parameter, the code the sequencer latched.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module needref(VDDA, VSSA, EN, VREF);
-    inout VDDA, VSSA, EN, VREF;
-    electrical VDDA, VSSA, EN, VREF;
+module needref(VDDA, VSSA, EN, VREF, IPTAT);
+    inout VDDA, VSSA, EN, VREF, IPTAT;
+    electrical VDDA, VSSA, EN, VREF, IPTAT;
     electrical xw, mw, z1, p1, p2;
 
     // operating point at which the fit was made
@@ -35,6 +42,12 @@ module needref(VDDA, VSSA, EN, VREF);
     parameter real v0 = 1.2215;
     parameter real a1 = 0.0;
     parameter real a2 = 0.0;
+    // trim: the code's step at T0 (V), and the code (32 is the untrimmed tap)
+    parameter real s_code = 0.0;
+    (* type="instance" *) parameter integer trim_code = 32 from [0:63];
+    // IPTAT at T0 (A) and its temperature coefficient beyond T/T0 (1/K)
+    parameter real i0 = 0.0 from [0:inf);
+    parameter real c1 = 0.0;
     // supply path: low-frequency gain, real zero and pole, complex zero and pole pairs (Hz)
     parameter real k0 = 0.0;
     parameter real fz = 1e3 from (0:inf);
@@ -55,12 +68,14 @@ module needref(VDDA, VSSA, EN, VREF);
     parameter real ven_th = 0.6;
     parameter real ven_w = 0.02 from (0:inf);
 
-    real tk, tk0, vs, u, en, wz, wp3, wz2, wp2, x, m, y1, d1, vsup, wake;
+    real tk, tk0, vs, vtrim, iptat, u, en, wz, wp3, wz2, wp2, x, m, y1, d1, vsup, wake;
 
     analog begin
         tk = $temperature;
         tk0 = t0 + `P_CELSIUS0;
         vs = v0 + a1 * (tk - tk0) - a2 * (tk * ln(tk / tk0) - (tk - tk0));
+        vtrim = s_code * (tk / tk0) * (trim_code - 32);
+        iptat = i0 * (tk / tk0) * (1 + c1 * (tk - tk0));
 
         wz = `M_TWO_PI * fz;
         wp3 = `M_TWO_PI * fp3;
@@ -91,7 +106,8 @@ module needref(VDDA, VSSA, EN, VREF);
         I(mw) <+ m - en * max(x - m, 0.0) * tau_recover / tau_pd;
         wake = pow(max(x, 0.0), n_wake);
 
-        V(VREF, VSSA) <+ wake * (vs + vsup);
+        V(VREF, VSSA) <+ wake * (vs + vtrim + vsup);
         I(VDDA, VSSA) <+ max(x, 0.0) * idda;
+        I(IPTAT, VSSA) <+ max(x, 0.0) * iptat;
     end
 endmodule

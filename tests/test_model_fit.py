@@ -284,12 +284,14 @@ def test_committed_params_missing_or_garbled(tmp_path, monkeypatch, capsys):
     assert model_bench.committed_params("tt") == params
 
 
-def run_of(temp_vref, psrr_db, t_wake, t_pulses, vddd=1.2):
+def run_of(temp_vref, psrr_db, t_wake, t_pulses, vddd=1.2, codes=(1.1935, 1.2475), i0=3e-6):
     freq = np.logspace(0, 7, 141)
     h = np.full(len(freq), 10 ** (-psrr_db / 20), dtype=complex)
     time = np.linspace(0, 26e-6, 26001)
     wake = fit.wake_response(time, 1e-6, fit.tau_for(t_wake, 1.0), 1.22)
     return {"temp": np.asarray(temp_vref), "freq": freq, "h": h, "time": time, "vref": wake,
+            "code": np.array([[0.0, codes[0]], [63.0, codes[1]]]),
+            "iptat": fit.iptat_of_temp(TEMPS, i0, -1.7e-4),
             "en": np.where(time >= 1e-6, vddd, 0.0),
             "pulses": [pulse_table(t_again=4e-6 + t_low, settle=t) for t_low, t in zip((0.5e-6, 2e-6), t_pulses)]}
 
@@ -302,9 +304,13 @@ def test_committed_figures_known_errors():
     extra = {"t_vref": 6.6e-6, "pulses": [model_bench.pulse_settle(t, 1.2) for t in block["pulses"]]}
     # the committed model: 26 mV high (the buffer-gain case), twice the bow, 84 dB, 0.3 us early
     # after EN and 0.5 us early after the short pulse, 0.1 us late after the long one
-    model = run_of(bow + 0.026 + (bow - 1.22), 84.0, 6.3e-6, (6.8e-6, 7.3e-6))
+    # its code 0 0.4 mV low and code 63 0.1 mV high, IPTAT 3 % high
+    model = run_of(bow + 0.026 + (bow - 1.22), 84.0, 6.3e-6, (6.8e-6, 7.3e-6), codes=(1.1931, 1.2476),
+                   i0=3.09e-6)
     got = model_bench.committed_figures(block, extra, model, 1.2)
     assert got["params_vref_err_mv"] == pytest.approx(27.5, rel=1e-3)
+    assert got["params_trim_err_mv"] == pytest.approx(0.4, rel=1e-6)
+    assert got["params_iptat_err_pct"] == pytest.approx(3.0, rel=1e-6)
     tc_block = fit.box_tc_ppm(bow, 125.0)
     assert got["params_tc_err_ppm"] == pytest.approx(fit.box_tc_ppm(model["temp"], 125.0) - tc_block)
     # twice the bow over a 2 % higher mean: 2 / 1.02 - 1 of the transistors' TC
@@ -333,3 +339,98 @@ def test_plot_model_counts_from_the_last_rise(tmp_path):
         plot_model.from_last_rise(str(path), 0.6)
     with pytest.raises(model_bench.BenchError):
         plot_model.from_last_rise(str(tmp_path / "none.dat"), 0.6)
+
+
+# ---- trim and IPTAT ----
+
+def test_trim_fit_refers_the_step_to_t0():
+    # 0.85 mV a code at 27 C: at -40 C the step is 233.15/300.15 of that
+    for temp in (27.0, -40.0, 85.0):
+        vref = 1.22 + fit.trim_offset(np.array([0, 63]), temp, 0.85e-3)
+        got = fit.fit_trim([0, 63], vref, temp)["s_code"]
+        assert got == pytest.approx(0.85e-3, rel=1e-9)
+    vref = 1.22 + fit.trim_offset(np.array([0, 63]), -40.0, 0.85e-3)
+    assert vref[1] - vref[0] == pytest.approx(63 * 0.85e-3 * 233.15 / 300.15, rel=1e-9)
+    # either order of the two codes, and a falling tap keeps its sign
+    assert fit.fit_trim([63, 0], vref[::-1], -40.0)["s_code"] == pytest.approx(0.85e-3, rel=1e-9)
+    assert fit.fit_trim([0, 63], vref[::-1], -40.0)["s_code"] == pytest.approx(-0.85e-3, rel=1e-9)
+    # code 32 is the untrimmed tap: no move there, a step a code either side
+    assert fit.trim_offset(32, 85.0, 1e-3) == 0.0
+    assert fit.trim_offset(31, 27.0, 1e-3) == pytest.approx(-1e-3)
+
+
+def test_trim_fit_rejects_garbled_codes():
+    with pytest.raises(fit.FitError):
+        fit.fit_trim([0], [1.19], 27.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_trim([1, 63], [1.19, 1.25], 27.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_trim([0, 0], [1.19, 1.25], 27.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_trim([0, 63], [1.19, np.nan], 27.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_trim([0, 63], [1.22, 1.22], 27.0)
+
+
+def test_iptat_fit_recovers_known_current():
+    for c1 in (-1.7e-4, 2e-4, 0.0):
+        current = fit.iptat_of_temp(TEMPS, 3e-6, c1)
+        got = fit.fit_iptat(TEMPS, current)
+        assert got["i0"] == pytest.approx(3e-6, rel=1e-9)
+        assert got["c1"] == pytest.approx(c1, abs=1e-12)
+    # plain T/T0: 85 C gives 358.15/300.15 of the current at 27 C
+    assert fit.iptat_of_temp(85.0, 3e-6, 0.0) == pytest.approx(3e-6 * 358.15 / 300.15, rel=1e-12)
+    # the order of the points does not matter
+    current = fit.iptat_of_temp(TEMPS, 3e-6, -1.7e-4)
+    got = fit.fit_iptat(TEMPS[::-1], current[::-1])
+    assert got["i0"] == pytest.approx(3e-6, rel=1e-9)
+
+
+def test_iptat_fit_rejects_garbled_runs():
+    current = fit.iptat_of_temp(TEMPS, 3e-6, -1.7e-4)
+    with pytest.raises(fit.FitError):
+        fit.fit_iptat(TEMPS, -current)
+    with pytest.raises(fit.FitError):
+        fit.fit_iptat(TEMPS[:2], current[:2])
+    with pytest.raises(fit.FitError):
+        fit.fit_iptat(TEMPS, current[1:])
+    bad = current.copy()
+    bad[4] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_iptat(TEMPS, bad)
+
+
+def test_relative_error_takes_the_worst_point_either_way():
+    reference = np.array([2.5e-6, 3e-6, 3.5e-6])
+    assert fit.relative_error_pct(reference * [1.0, 1.0, 1.02], reference) == pytest.approx(2.0)
+    assert fit.relative_error_pct(reference * [0.98, 1.0, 1.0], reference) == pytest.approx(2.0)
+    assert fit.relative_error_pct(reference * [0.99, 1.0, 1.04], reference) == pytest.approx(4.0)
+    assert fit.relative_error_pct(reference * [1.04, 1.0, 0.99], reference) == pytest.approx(4.0)
+    with pytest.raises(fit.FitError):
+        fit.relative_error_pct(reference[:2], reference)
+    with pytest.raises(fit.FitError):
+        fit.relative_error_pct(reference, np.zeros(3))
+
+
+def test_trim_and_iptat_errors_of_the_bench():
+    block = {"code": np.array([[0.0, 1.1935], [63.0, 1.2475]]), "iptat": np.array([2.5e-6, 3e-6])}
+    # 0.3 mV low at code 0, 0.5 mV high at code 63, and the other way round
+    for low, high, worst in ((-0.3e-3, 0.5e-3, 0.5), (0.5e-3, -0.3e-3, 0.5), (0.0, -0.2e-3, 0.2)):
+        model = {"code": block["code"] + [[0.0, low], [0.0, high]], "iptat": block["iptat"] * 1.01}
+        assert model_bench.trim_error_mv(block, model) == pytest.approx(worst, rel=1e-6)
+        assert model_bench.iptat_error_pct(block, model) == pytest.approx(1.0, rel=1e-9)
+    model = {"code": block["code"][::-1], "iptat": block["iptat"]}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.trim_error_mv(block, model)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.iptat_error_pct(block, {"iptat": block["iptat"][:1]})
+
+
+def test_bench_reads_the_trim_codes():
+    rows = model_bench.tagged_lines("blk code 0 193.5\nblk code 63 247.5\n", "blk")
+    got = model_bench.code_rows(rows, "block run")
+    assert got[:, 0].tolist() == [0.0, 63.0]
+    assert got[:, 1] == pytest.approx([1.1935, 1.2475], abs=1e-12)
+    for text in ("blk code 0 193.5\n", "blk code 63 247.5\nblk code 0 193.5\n", "blk code 0 193.5 1\nblk code 63 247.5\n"):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.code_rows(model_bench.tagged_lines(text, "blk"), "block run")
