@@ -5,7 +5,9 @@ model sweeps: the compiled Verilog-A model, EN high: VREF from -40 to 125 C, PSR
 
 vdda VDDA 0 dc {vdd} ac 1
 ven EN 0 {vddd}
-n1 VDDA 0 EN VREF nrmodel
+* IPTAT sinks from a 1.5 V source, as in benches/model_block.sp
+vipt IPTAT 0 1.5
+n1 VDDA 0 EN VREF IPTAT nrmodel
 
 .control
 set num_threads=1

@@ -12,7 +12,9 @@ ven en_src 0 pwl(0 0 1u 0 1.00025u {e1} 1.0005u {e5} 1.00075u {e9} 1.001u {vddd}
 + {t_fall} {vddd} {t_fall+0.25n} {e9} {t_fall+0.5n} {e5} {t_fall+0.75n} {e1} {t_fall+1n} 0
 + {t_rise} 0 {t_rise+0.25n} {e1} {t_rise+0.5n} {e5} {t_rise+0.75n} {e9} {t_rise+1n} {vddd})
 ren en_src EN 1k
-n1 VDDA 0 EN VREF nrmodel
+* IPTAT sinks from a 1.5 V source, as in benches/model_block.sp
+vipt IPTAT 0 1.5
+n1 VDDA 0 EN VREF IPTAT nrmodel
 
 .control
 set num_threads=1

@@ -5,7 +5,9 @@ model run: the compiled Verilog-A model wakes from power-down, EN at 1 us as in 
 vdda VDDA 0 dc {vdd}
 ven en_src 0 pwl(0 0 1u 0 1.00025u {0.1*vddd} 1.0005u {0.5*vddd} 1.00075u {0.9*vddd} 1.001u {vddd})
 ren en_src EN 1k
-n1 VDDA 0 EN VREF nrmodel
+* IPTAT sinks from a 1.5 V source, as in benches/model_block.sp
+vipt IPTAT 0 1.5
+n1 VDDA 0 EN VREF IPTAT nrmodel
 
 .control
 set num_threads=1

@@ -97,7 +97,8 @@ def read_table(path, columns):
 
 
 def block_runs(folder):
-    """Transistor runs: operating points, supply ends, every 5 C, ac and wake."""
+    """Transistor runs: operating points, supply ends, trim codes 0 and 63, every 5 C (VREF and
+    IPTAT), ac and wake."""
     text = run_ngspice("model_block.sp", folder, "block.log")
     rows = tagged_lines(text, "blk")
     op = rows.get("op", [])
@@ -107,7 +108,9 @@ def block_runs(folder):
     temp = rows.get("temp", [])
     if [row[0] for row in vdd] != list(SUPPLY_ENDS) or any(len(row) != 3 for row in vdd):
         raise BenchError("block run: the supply ends are missing")
-    if len(temp) != len(TEMPS_C) or any(len(row) != 3 for row in temp) \
+    code = code_rows(rows, "block run")
+    # each temperature point: VREF, the buffer's leg current and IPTAT (uA)
+    if len(temp) != len(TEMPS_C) or any(len(row) != 4 for row in temp) \
             or not np.allclose([row[0] for row in temp], TEMPS_C):
         raise BenchError("block run: the temperature points are missing")
     op, vdd, temp = vref_rows(op), vref_rows(vdd), vref_rows(temp)
@@ -122,11 +125,20 @@ def block_runs(folder):
         pulses.append(read_table(os.path.join(folder, f"block_pulse_{index}.dat"), 3))
     return {
         "vdd0": op[0][0], "vref0": op[0][1], "ileg0": op[0][2], "idda0": op[0][3],
-        "vdd": np.array(vdd), "temp": np.array(temp),
+        "vdd": np.array(vdd), "temp": np.array(temp), "code": code,
+        "iptat": 1e-6 * np.array(temp)[:, 3],
         "freq": ac[:, 0], "h": ac[:, 1] + 1j * ac[:, 2],
         "time": wake[:, 0], "vref": wake[:, 1], "en": wake[:, 2],
         "pulses": pulses,
     }
+
+
+def code_rows(rows, run):
+    """VREF at trim codes 0 and 63 from 'code K VREF' rows: an array of (code, VREF) in that order."""
+    code = rows.get("code", [])
+    if [row[0] for row in code] != [float(c) for c in fit.TRIM_CODES] or any(len(row) != 2 for row in code):
+        raise BenchError(f"{run}: VREF at trim codes {fit.TRIM_CODES[0]} and {fit.TRIM_CODES[1]} is missing")
+    return np.array(vref_rows(code))
 
 
 def pulse_deck(folder, deck, index, table, param_line):
@@ -156,9 +168,12 @@ def pulse_settle(table, vddd):
     return {"t_rise": t_rise, "t_fall": t_fall, "t_low": t_again - t_fall, "t_vref": t_vref}
 
 
-def fit_all(block, vddd, corner):
+def fit_all(block, vddd, corner_temp):
     params = {"vdd0": block["vdd0"]}
     params.update(fit.fit_temperature(block["temp"][:, 0], block["temp"][:, 1]))
+    # the codes were run at the corner's temperature and supply
+    params.update(fit.fit_trim(block["code"][:, 0], block["code"][:, 1], corner_temp))
+    params.update(fit.fit_iptat(block["temp"][:, 0], block["iptat"]))
     supply, supply_err_db = fit.fit_supply(block["freq"], block["h"])
     params.update(supply)
     wake, t_vref, t_en, final = fit.fit_wake(block["time"], block["vref"], block["en"], 0.5 * vddd)
@@ -190,7 +205,9 @@ def model_runs(folder):
     if len(op) != 1 or [row[0] for row in vdd] != list(SUPPLY_ENDS):
         raise BenchError("model run: operating point or supply ends missing")
     op, vdd = vref_rows(op), vref_rows(vdd)
-    temp = read_table(os.path.join(folder, "model_temp.dat"), 2)
+    code = code_rows(rows, "model run")
+    # VREF and the current IPTAT sinks
+    temp = read_table(os.path.join(folder, "model_temp.dat"), 3)
     if len(temp) != len(TEMPS_C) or not np.allclose(temp[:, 0], TEMPS_C):
         raise BenchError("model run: the temperature sweep is not -40 to 85 C by 5 C")
     ac = read_table(os.path.join(folder, "model_ac.dat"), 3)
@@ -202,11 +219,26 @@ def model_runs(folder):
         run_ngspice(deck, folder, f"model_pulse_{index}.log")
         pulses.append(read_table(os.path.join(folder, f"model_pulse_{index}.dat"), 3))
     return {
-        "vref0": op[0][1], "vdd": np.array(vdd), "temp": temp[:, 1],
+        "vref0": op[0][1], "vdd": np.array(vdd), "temp": temp[:, 1], "code": code, "iptat": temp[:, 2],
         "freq": ac[:, 0], "h": ac[:, 1] + 1j * ac[:, 2],
         "time": wake[:, 0], "vref": wake[:, 1], "en": wake[:, 2],
         "pulses": pulses,
     }
+
+
+def trim_error_mv(block, model):
+    """Largest |model - transistors| of VREF at trim codes 0 and 63 (mV)."""
+    if not np.array_equal(block["code"][:, 0], model["code"][:, 0]):
+        raise BenchError("the model's trim codes differ from the transistors'")
+    return 1e3 * float(np.max(np.abs(model["code"][:, 1] - block["code"][:, 1])))
+
+
+def iptat_error_pct(block, model):
+    """Largest relative IPTAT error of the model against the transistors, -40 to 85 C (%)."""
+    try:
+        return fit.relative_error_pct(model["iptat"], block["iptat"])
+    except fit.FitError as error:
+        raise BenchError(f"IPTAT: {error}") from error
 
 
 def compare(block, model, params, extra, vddd):
@@ -216,6 +248,8 @@ def compare(block, model, params, extra, vddd):
     figures = {}
     figures["vref_err_mv"] = 1e3 * float(np.max(np.abs(model["temp"] - block["temp"][:, 1])))
     figures["vdd_err_mv"] = 1e3 * float(np.max(np.abs(model["vdd"][:, 1] - block["vdd"][:, 1])))
+    figures["trim_err_mv"] = trim_error_mv(block, model)
+    figures["iptat_err_pct"] = iptat_error_pct(block, model)
     figures["vref_v"] = model["vref0"]
     figures["tc_ppm"] = fit.box_tc_ppm(model["temp"], 125.0)
     figures["psrr_1k_db"] = fit.psrr_db(model["freq"], model["h"], 1e3)
@@ -250,9 +284,12 @@ def pulse_errors(model, extra, vddd):
 
 def committed_figures(block, extra, model, vddd):
     """A model run from a committed parameter file against the transistors: VREF every 5 C, box TC,
-    PSRR at 1 kHz and the settling times of the wake and EN-pulse runs."""
+    PSRR at 1 kHz, the settling times of the wake and EN-pulse runs, VREF at trim codes 0 and 63 and
+    IPTAT every 5 C."""
     figures = {}
     figures["params_vref_err_mv"] = 1e3 * float(np.max(np.abs(model["temp"] - block["temp"][:, 1])))
+    figures["params_trim_err_mv"] = trim_error_mv(block, model)
+    figures["params_iptat_err_pct"] = iptat_error_pct(block, model)
     figures["params_tc_err_ppm"] = fit.box_tc_ppm(model["temp"], 125.0) - fit.box_tc_ppm(block["temp"][:, 1], 125.0)
     figures["params_psrr_err_db"] = fit.psrr_db(model["freq"], model["h"], 1e3) - \
         fit.psrr_db(block["freq"], block["h"], 1e3)
@@ -310,7 +347,7 @@ def main(argv=None):
             shutil.copy(os.path.join(ROOT, "benches", deck), folder)
 
         block = block_runs(folder)
-        params, extra = fit_all(block, vddd, corner)
+        params, extra = fit_all(block, vddd, corner_temp)
         source = (f"fitted at corner {corner} ({corner_temp:g} C, {vdd:g} V) by scripts/model_bench.py "
                   f"from its block runs of nr_analog")
         fit.write_params(os.path.join(folder, "params.txt"), params, source)
