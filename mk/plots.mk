@@ -43,3 +43,9 @@ plot-model:
 	$(PYTHON) scripts/plot_model.py $(foreach corner,$(PLOT_CORNERS),$(corner)=$(call MODEL_RUN,$(corner))) \
 		--sweeps build/sweeps -o doc/plots/vref_temp.png --wake-output doc/plots/model_wake.png
 .PHONY: plot-model
+
+# IPTAT against temperature at tt from make model-params' run of the model bench: transistors,
+# the model of that run's fit and a line proportional to T
+plot-iptat:
+	$(PYTHON) scripts/plot_iptat.py $(call MODEL_RUN,tt) --corner tt -o doc/iptat.png
+.PHONY: plot-iptat
