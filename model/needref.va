@@ -16,8 +16,8 @@
 //
 // The trim moves the PTAT term L I R of VREF, and I R = VT ln 8, so a code's step s_code (volts at
 // T0) grows with absolute temperature. The IPTAT pin copies the core's leg current VT ln 8 / R:
-// T/T0 over rppd's resistance, whose temperature coefficient c1 stands for 1 / R(T) to first
-// order. The sink has no compliance limit: it holds its current at any pin voltage.
+// T/T0, and c1 for its departure from T/T0 to first order (rppd's resistance against temperature,
+// the mirrors'). The sink has no compliance limit: it holds its current at any pin voltage.
 // x^n_wake gives the transistors' wake-up shape from one state: near zero while the start-up
 // works, then a fast rise; and a fast fall when EN drops, as the power-down clamps do.
 // A restart soon after a power-down is slower than the first one from a cold supply: m holds the

@@ -357,6 +357,10 @@ def main(argv=None):
         figures["supply_fit_db"] = extra["supply_fit_db"]
         figures["pd_depth"] = params["pd_depth"]
         figures["tau_recover_us"] = 1e6 * params["tau_recover"]
+        # the fitted trim step and IPTAT at T0, and IPTAT's departure from T/T0
+        figures["s_code_mv"] = 1e3 * params["s_code"]
+        figures["iptat_t0_ua"] = 1e6 * params["i0"]
+        figures["iptat_c1_ppm"] = 1e6 * params["c1"]
 
     except (BenchError, fit.FitError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
