@@ -929,3 +929,31 @@ Supply rejection with the larger source (scratch copy of the psrr deck at tt on 
 `optran` step at 20 ns): 73.02 dB at 1 kHz and a least 31.74 dB at 282 kHz, against 73.19 and
 31.75 dB for the circuits before nr_ptat. The least value, far below the last recorded 52.5 dB, is
 the same with and without this change.
+
+## The model's trim code and IPTAT
+
+model/needref.va gained the instance parameter trim_code (0 to 63) and the fitted step s_code, VREF
+moving by s_code (T/T0) (trim_code - 32), and pin IPTAT after VREF, sinking i0 (T/T0) (1 + c1 (T - T0))
+into VSSA times the wake state. benches/model_block.sp drives the six code bits from their own
+sources and runs two more operating points, every bit low and every bit high, at the corner's
+temperature and supply, and prints the current the IPTAT pin sinks from its 1.5 V source at every
+5 C; model/fit.py takes s_code from codes 0 and 63 referred to 27 C, and i0, c1 from a straight line
+through IPTAT T0/T weighted for relative error.
+
+Model bench at tt (`signoff sim signoff/needref.toml model --corner tt`, extracted core, 760 s of
+CPU against about 740 s before the two operating points were added): the transistors read 1.192862 V
+at code 0, 1.221720 V at code 32 and 1.249684 V at code 63, so s_code = 0.902 mV a code; IPTAT 2.337
+uA at -40 C, 3.018 uA fitted at 27 C, 3.605 uA at 85 C, c1 = +32 ppm/K (slightly faster than T/T0).
+The model of this run's fit: trim_err_mv 0.005 (row model_trim, at most 0.5), iptat_err_pct 0.097
+(row model_iptat, at most 2). The committed model/params/tt.txt has no s_code, i0 or c1, so the
+model_params_* rows give no figure until `make model-params` refits; the same comparison run offline
+with this run's params.txt as the committed file gave params_trim_err_mv 0.005 and
+params_iptat_err_pct 0.097. doc/iptat.png is drawn from this run (`make plot-iptat` draws it from
+make model-params' run).
+
+Not fixed: the same run misses row model_pulse, 1.07 us late on both EN pulses. The transistors now
+settle 7.02 us after EN from a cold supply but 5.95 us after EN was low for 0.5 or 2 us; the earlier
+refit read 6.16 us cold. A restart faster than the cold start has no form in the model (pd_depth is
+not below zero, in model/needref.va and in benches/seq_bench.sv's range check), so the fit restarts
+it as from zero. Which change slowed the cold start (the trim level shifters on VQ or the tap tree)
+was not run apart.
