@@ -941,7 +941,7 @@ temperature and supply, and prints the current the IPTAT pin sinks from its 1.5 
 through IPTAT T0/T weighted for relative error.
 
 Model bench at tt (`signoff sim signoff/needref.toml model --corner tt`, extracted core, 760 s of
-CPU against about 740 s before the two operating points were added): the transistors read 1.192862 V
+CPU with the two operating points added; the earlier run's time was not measured here): the transistors read 1.192862 V
 at code 0, 1.221720 V at code 32 and 1.249684 V at code 63, so s_code = 0.902 mV a code; IPTAT 2.337
 uA at -40 C, 3.018 uA fitted at 27 C, 3.605 uA at 85 C, c1 = +32 ppm/K (slightly faster than T/T0).
 The model of this run's fit: trim_err_mv 0.005 (row model_trim, at most 0.5), iptat_err_pct 0.097
