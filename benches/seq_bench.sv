@@ -45,7 +45,8 @@ module seq_bench;
 
   // wake-up model of model/needref.va, solved exactly between edges of en, with the power-down
   // clamps taken as instant: EN high, tau_wake dx/dt = 1 - x and m holds the highest x, decaying
-  // with tau_recover; EN low, x = -pd_depth m; VREF over its final value is max(x, 0)^n_wake
+  // with tau_recover; EN low, x = -pd_depth m (a negative pd_depth keeps part of the wake-up);
+  // VREF over its final value is max(x, 0)^n_wake while EN is high and 0 while it is low
   real tau_ns, n_wake, pd_depth, recover_ns;
   real x_start = 0.0, m_start = 0.0, t_start = 0.0;
   bit on;
@@ -68,7 +69,7 @@ module seq_bench;
   function automatic real wake(input real t);
     real x;
     x = wake_state(t);
-    return (x > 0.0) ? x ** n_wake : 0.0;
+    return (on && x > 0.0) ? x ** n_wake : 0.0;
   endfunction
 
   always @(en) begin : edge_of_en
@@ -214,7 +215,7 @@ module seq_bench;
     recover_ns = values[3] * 1.0e9;
     if (!(tau_ns > 0.0 && tau_ns < 1.0e12)) $fatal(1, "%s: tau_wake out of range", path);
     if (!(n_wake >= 1.0 && n_wake < 1.0e4)) $fatal(1, "%s: n_wake out of range", path);
-    if (!(pd_depth >= 0.0 && pd_depth < 1.0e3)) $fatal(1, "%s: pd_depth out of range", path);
+    if (!(pd_depth > -1.0 && pd_depth < 1.0e3)) $fatal(1, "%s: pd_depth out of range", path);
     if (!(recover_ns > 0.0 && recover_ns < 1.0e12)) $fatal(1, "%s: tau_recover out of range", path);
     $display("params %s: tau_wake %.4g us, n_wake %.4g, pd_depth %.4g, tau_recover %.4g us",
              path, tau_ns / 1000.0, n_wake, pd_depth, recover_ns / 1000.0);

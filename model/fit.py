@@ -12,7 +12,9 @@ Power-down: EN low drives x to -pd_depth m, where m holds the highest x of the l
 with tau_recover. A restart from x = -D settles tau ln(1 + D) later than one from zero, so D of each
 EN-pulse run follows from its extra settling time, and pd_depth and tau_recover from two such runs
 with different EN-low times. Where the longer run restarts no faster than the shorter, no recovery
-is seen: one depth serves both, that of their mean settling time and not below zero.
+is seen: one depth serves both, that of their mean settling time. A negative depth (above -1) is a
+restart faster than the cold start: the state that EN's fall leaves holds part of the wake-up while
+the clamps keep VREF, the supply current and IPTAT at zero.
 
 Trim: VREF gains s_code (T/T0) (code - 32), the code's share of L I R with I R = VT ln 8, so s_code
 is VREF(63) - VREF(0) over 63 codes, run at temperature T and referred to T0. IPTAT(T) =
@@ -319,15 +321,12 @@ def fit_power_down(t_cold, tau_wake, x_fall, pulses):
         raise FitError("an EN-pulse run has no EN-low time or no settling time")
     depth_short = restart_depth(settle_short - t_cold, tau_wake)
     depth_long = restart_depth(settle_long - t_cold, tau_wake)
-    # a restart no slower than from zero: nothing to hold
-    if depth_short <= 0 and depth_long <= 0:
-        return {"pd_depth": 0.0, "tau_recover": t_short}
-    # no recovery seen between the two runs: one depth for every EN-low time, that of the two runs'
-    # mean settling time, so that neither run's error exceeds half their spread; the form holds no
-    # restart faster than from zero, so the depth is not negative
-    if depth_long >= depth_short:
+    # no recovery seen between the two runs, or a restart faster than from zero: one depth for every
+    # EN-low time, that of the two runs' mean settling time, so that neither run's error exceeds
+    # half their spread
+    if depth_long >= depth_short or min(depth_short, depth_long) <= 0:
         middle = restart_depth(0.5 * (settle_short + settle_long) - t_cold, tau_wake)
-        return {"pd_depth": max(middle, 0.0) / x_fall, "tau_recover": TAU_RECOVER_MAX}
+        return {"pd_depth": middle / x_fall, "tau_recover": TAU_RECOVER_MAX}
     # a full recovery by the longer run bounds tau_recover from above at a hundredth of the depth
     depth_long = max(depth_long, 0.01 * depth_short)
     tau = min((t_long - t_short) / math.log(depth_short / depth_long), TAU_RECOVER_MAX)

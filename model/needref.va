@@ -59,7 +59,7 @@ module needref(VDDA, VSSA, EN, VREF, IPTAT);
     // wake-up and supply current
     parameter real tau_wake = 1e-6 from (0:inf);
     parameter real n_wake = 1.0 from [1:inf);
-    parameter real pd_depth = 0.0 from [0:inf);
+    parameter real pd_depth = 0.0 from (-1:inf);
     parameter real tau_recover = 1e-6 from (0:inf);
     parameter real idda = 0.0 from [0:inf);
     // the power-down clamps act within tens of ns
@@ -104,10 +104,12 @@ module needref(VDDA, VSSA, EN, VREF, IPTAT);
         I(xw) <+ -en * (1 - x) - (1 - en) * (-pd_depth * m - x) * tau_wake / tau_pd;
         I(mw) <+ tau_recover * ddt(V(mw));
         I(mw) <+ m - en * max(x - m, 0.0) * tau_recover / tau_pd;
-        wake = pow(max(x, 0.0), n_wake);
+        // the clamps hold VREF, the supply current and IPTAT at zero while EN is low, whatever
+        // part of the wake-up the state keeps (a negative pd_depth)
+        wake = en * pow(max(x, 0.0), n_wake);
 
         V(VREF, VSSA) <+ wake * (vs + vtrim + vsup);
-        I(VDDA, VSSA) <+ max(x, 0.0) * idda;
-        I(IPTAT, VSSA) <+ max(x, 0.0) * iptat;
+        I(VDDA, VSSA) <+ en * max(x, 0.0) * idda;
+        I(IPTAT, VSSA) <+ en * max(x, 0.0) * iptat;
     end
 endmodule

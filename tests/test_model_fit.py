@@ -217,11 +217,19 @@ def test_power_down_fit_without_recovery_or_hold():
         got = fit.fit_power_down(t_cold, tau, 1.0, runs)
         assert got["pd_depth"] == pytest.approx(math.expm1(0.65 / 0.6), rel=1e-9)
         assert got["tau_recover"] == fit.TAU_RECOVER_MAX
-    # the shorter one faster than the cold start and the longer one slower, their mean faster: the
-    # model restarts as from zero, 0.2 us after the one and 0.1 us before the other
-    assert fit.fit_power_down(t_cold, tau, 1.0, [(0.5e-6, 6.4e-6), (2e-6, 6.7e-6)])["pd_depth"] == 0.0
-    # restarts as fast as the cold one hold nothing
-    assert fit.fit_power_down(t_cold, tau, 1.0, [(0.5e-6, 6.6e-6), (2e-6, 6.5e-6)])["pd_depth"] == 0.0
+    # the shorter one faster than the cold start and the longer one slower: the depth of their mean,
+    # 6.55 us, 0.05 us faster than from zero, so a negative depth
+    got = fit.fit_power_down(t_cold, tau, 1.0, [(0.5e-6, 6.4e-6), (2e-6, 6.7e-6)])
+    assert got["pd_depth"] == pytest.approx(math.expm1(-0.05 / 0.6), rel=1e-9)
+    assert got["pd_depth"] < 0
+    # both faster than the cold one, in either order: the depth of their mean, 1.05 us faster
+    for runs in ([(0.5e-6, 5.5e-6), (2e-6, 5.6e-6)], [(0.5e-6, 5.6e-6), (2e-6, 5.5e-6)]):
+        got = fit.fit_power_down(t_cold, tau, 1.0, runs)
+        assert got["pd_depth"] == pytest.approx(math.expm1(-1.05 / 0.6), rel=1e-9)
+        assert got["tau_recover"] == fit.TAU_RECOVER_MAX
+        # the model restarts 1.05 us faster than from zero after either EN-low time
+        assert fit.restart_settle_time(t_cold, tau, got["pd_depth"], got["tau_recover"], 1.0, 0.5e-6) \
+            == pytest.approx(5.55e-6, rel=1e-3)
 
 
 def test_power_down_fit_rejects_garbled_runs():
