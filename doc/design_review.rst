@@ -196,8 +196,8 @@ Review of the drawn core, the model and the logic
 The drawn core, the model and the logic were reviewed by reading every circuit, bench and the layout
 script, by measuring the drawn core's wiring from its GDS, and by rerunning benches at corners,
 crossings and supply dips, the model bench on changed circuits and the sequencer's bench on slips
-of its RTL. Cases U1 to U13 are its findings; M1 and M2 of the modes plan's review bear on the same
-circuits and are listed with them. The figures of the fixes are from the runs that the design notes
+of its RTL. Cases U1 to U13 are its findings; M1 to M5 of the modes plan's review (M3 to M5 on the
+trim, built since) are listed with them. The figures of the fixes are from the runs that the design notes
 (``doc/design-notes.md``) name; ``doc/review.md`` gives what covers each case today.
 
 .. list-table::
@@ -329,3 +329,27 @@ circuits and are listed with them. The figures of the fixes are from the runs th
      - High
      - pMOS clamps to VQ and nMOS clamps to VSSA (U8).
      - pd prints VQ, PG and PC; rows pd_clamp_low and pd_clamp_float
+   * - M3
+     - A gain trim at 27 C cannot correct an error that grows with absolute temperature: with
+       hbt_wcs's 8 mV of PTAT error VREF stays 0.25 % off at -40 C after a perfect gain trim.
+     - High
+     - The trim moves the PTAT term: the buffer's INP is a tap of L R (VBE3 + k I R), 64 taps about
+       7/32 of a unit apart, chosen by a tree of sg13_hv nMOS switches that carries no dc current.
+     - trim bench: rows trim_tempco (every corner, trimmed at 27 C, -40 to 85 C) and trim_tempco_mc
+       (30 mismatch samples trimmed by the procedure, -40, 27 and 85 C)
+   * - M4
+     - Five bits cannot reach the range and the trimmed sigma together: 1.6 mV steps reach 24 mV,
+       and a 30-sample trimmed sigma exceeds 0.5 mV in 16 % of draws.
+     - High
+     - Six bits; segments of 1.57 um (about 7/32 of a unit): 0.86 to 0.88 mV steps at 27 C, codes
+       0 and 63 at least 26 mV from code 32.
+     - trim bench: rows trim_range_low, trim_range_high, trim_step_min, trim_step_max (every corner),
+       trim_sigma (30 samples); fault tree_levels_reversed on trim_step_min
+   * - M5
+     - VDDD rising with EN already high never latches TRIM.
+     - Medium
+     - The port rule of S2 (EN low until VDDD is in range) stands; the latch is cleared to code 32
+       while EN is low and takes TRIM at EN's synchronized rise. No logic can reset registers whose
+       every state persists under constant inputs, so a power-on reset would be the only other way.
+     - seq_reset (TRIM unknown throughout, every output known), seq_bench (trim_hold, trim_unknown),
+       seq_por (rows trim_idle, trim_open); fault trim_follows on seq_bench

@@ -158,7 +158,7 @@ neighbour closer than its spacing rule (no violation on any metal).
 
 Every configuration simulates the drawn core from the project's own netlist
 (build/extracted/nr_core_rbody.spice, `make pex`): signoff's extraction by Magic with wire resistance
-(`parasitics = "rc"`), then two steps of the project's. scripts/pex_feeds.py adds the resistance of
+(`parasitics = "rc"`), then three steps of the project's. scripts/pex_feeds.py adds the resistance of
 the npn13G2 feeds A, C, D and E5, which Magic's extraction leaves as single nodes: layout/nr_core.py
 writes every wire piece, via and device terminal of those nets as it draws them
 (build/gds/nr_core.routes), and the script solves each route's resistor network with the kit's sheet
@@ -166,7 +166,13 @@ and cut resistances (typed in from the kit's magic/ihp-sg13g2-extract.tech) and 
 each feed. scripts/pex_rbody.py leaves each rppd body's capacitance to the substrate to the kit's
 model, which already holds it, moves the body's couplings to other nets to its resistor's ends,
 drops the devices with every terminal on one net (dummies), and gives the npn13G2 units the
-schematic's selft=0. Magic's bodies, tied off through 1e15 Ohm, made the wake run about five times
+schematic's selft=0; with --prune it merges the trim's dangling tap, tree and code wires into the
+nodes they hang from, keeping the links between the segments, which carry leg 3's current.
+scripts/pex_reduce.py then moves each net's capacitors to one node of the net where the wire
+resistance to it times the moved capacitance stays below 1 ps, sums them per pair of nets, and
+removes wire nodes that hold nothing but wires by star-mesh elimination, which is exact: 786 nodes
+and 4,822 capacitors against 980 and 10,545, with the core bench's TC the same to 0.0005 ppm/C and
+20 % less CPU (design notes). Magic's bodies, tied off through 1e15 Ohm, made the wake run about five times
 slower (doc/design-notes.md). The rc netlist costs about 9 % more CPU than the capacitance-only one
 on the wake bench at tt (427 against 393 s, design notes). `make pex-max` writes two netlists at the
 kit's high-end resistance for a run outside CI; the core bench on them stays within 3.3 ppm/C of
@@ -232,11 +238,13 @@ printed line and no measurable time.
 ## Model
 
 model/needref.va is the macro's Verilog-A model, compiled by OpenVAF (`make model`), with pins VDDA,
-VSSA, EN and VREF:
+VSSA, EN, VREF and IPTAT and an instance parameter trim_code (0 to 63, default 32):
 
 ```
-VREF   = max(x, 0)^n_wake (VS(T) + VSUP)
+VREF   = en max(x, 0)^n_wake (VS(T) + VTRIM + VSUP)
 VS(T)  = v0 + a1 (T - T0) - a2 (T ln(T/T0) - (T - T0))                 T in kelvin, T0 = 27 C
+VTRIM  = s_code (T/T0) (trim_code - 32)
+IPTAT  = en max(x, 0) i0 (T/T0) (1 + c1 (T - T0))                      sunk from the pin into VSSA
 VSUP   = k0 H(s) (VDDA - vdd0),   H(s) = (1 + s/wz)/(1 + s/wp3) (1 + s/(qz wz2) + s^2/wz2^2)/(1 + s/(qp wp2) + s^2/wp2^2)
 EN high (en = 1):  tau_wake dx/dt = 1 - x
 EN low  (en = 0):  tau_pd dx/dt = -pd_depth m - x
@@ -245,9 +253,13 @@ tau_recover dm/dt = -m + en max(x - m, 0) tau_recover/tau_pd
 
 It is continuous in time: OpenVAF compiles cross, timer, transition, idtmod and absdelay wrongly, so
 the wake-up is one state with a fitted shape, x^n_wake, which stays near zero while the start-up
-works and then rises fast, as the transistors do. A restart soon after a power-down is slower than a
-start from a cold supply: m holds the highest x of the last run and decays with tau_recover, and
-EN low drives x to -pd_depth m, from which the restart settles tau_wake ln(1 + pd_depth m) later.
+works and then rises fast, as the transistors do. m holds the highest x of the last run and decays
+with tau_recover, and EN low drives x to -pd_depth m, from which the restart settles
+tau_wake ln(1 + pd_depth m) later than a start from a cold supply. With the trim and nr_ptat in the
+macro a restart after 0.5 or 2 us of EN low is faster than the cold start (5.95 against 7.02 us at
+tt, model bench on the extracted core), so pd_depth is negative: the state keeps part of the
+wake-up while EN is low, and the factor en holds VREF, the supply current and IPTAT at zero then.
+The trim's step s_code comes from VREF at codes 0 and 63, i0 and c1 from IPTAT every 5 C.
 
 The model bench (`model`, a command bench, scripts/model_bench.py) runs nr_analog with the extracted
 core at one corner: VREF every 5 C from -40 to 85 C, at 3.0 and 3.6 V, an ac run from VDDA, a
@@ -255,15 +267,16 @@ wake-up, and two EN pulses (EN low for 0.5 and 2 us after a wake-up, benches/mod
 model/fit.py fits the parameters (VS(T) through -40, 25 and 85 C, H(s) by least squares on the
 complex response, tau_wake keeping the 0.5 % settling time and n_wake fitted to the waveform,
 pd_depth and tau_recover keeping both pulses' settling times); then the compiled model runs beside
-the transistors and the bench prints its errors: row model_vref (at most 3 mV, the specification's)
-and row model_pulse (the settling time after the pulses within one 250 ns clock cycle). It also runs
+the transistors and the bench prints its errors: row model_vref (at most 3 mV, the specification's),
+row model_pulse (the settling time after the pulses within one 250 ns clock cycle), row model_trim
+(VREF at codes 0 and 63 within 0.5 mV) and row model_iptat (IPTAT within 2 % from -40 to 85 C). It also runs
 the compiled model with the committed model/params/tt.txt, which seq_bench and the sweeps use,
 against the same transistor runs: rows model_params_current (VREF every 5 C within 3 mV),
 model_params_tc (box TC within 2 ppm/C), model_params_psrr (PSRR at 1 kHz within 1 dB),
-model_params_wake and model_params_pulse (settling times within one clock cycle) fail on a stale
-file; the planted fault buffer_gain_unit (one more rppd unit in the buffer's gain) is caught by
+model_params_wake and model_params_pulse (settling times within one clock cycle),
+model_params_trim and model_params_iptat fail on a stale file; the planted fault buffer_gain_unit (one more rppd unit in the buffer's gain) is caught by
 model_params_current. These rows run at tt, as the specification's model row does: the bench takes
-about 3 min of CPU a corner. `make model-params` runs it at the three corners and writes each
+about 13 min of CPU a corner on the present extraction. `make model-params` runs it at the three corners and writes each
 corner's file. `make sweeps` runs the model from -40 to 125 C and from 1 Hz to 100 MHz;
 doc/datasheet.md records those sweeps and marks what lies past the transistor runs the fit was made
 on.
@@ -294,6 +307,60 @@ bears on them:
   layout at each corner alone with the flow's extracted parasitics and counts the router's DRC
   markers, antenna violations and unrouted nets, and reads the die, core and placed cells' area from
   the routed database, 6_final.odb (flow/checks.tcl, scripts/flow_figures.py).
+
+## Trim and PTAT output
+
+**Trim.** Most of VREF's untrimmed error grows with absolute temperature (the npn13G2 saturation
+currents, the ratio of R to L R, the mirror), so the trim moves the PTAT term, not the buffer's gain:
+the buffer's input INP is a tap of the L R string, VBE3 + k I R. L R is 120 rppd units from Q3's
+diode to tap 0 and 63 segments (rppd 2 by 1.57 um, about 7/32 of a unit each, in the same array)
+from tap 0 up to tap 63, which is leg 3's cascode drain. A binary tree of 126 sg13_hv nMOS switches,
+one level a bit, joins the tap that the code names to INP; it feeds only INP's gate, so no dc current
+flows in it and its resistance does not enter VREF. Six level shifters carry the held code TQ[5:0]
+to the tree's gates on VQT, VQ through 100 kOhm into 5 pF: on VDDA the gates carried VDDA's ripple
+into INP (least PSRR 31.7 dB), on VQT it is 50.7 dB (doc/design-notes.md).
+
+The sequencer takes TRIM[5:0] at the clock edge at which EN's synchronizer first passes EN (the edge
+that raises KICK and BOOST) and holds the code until EN falls; while EN is low the held code is 32.
+A TRIM pin that moves or floats while EN is high changes nothing until the next enable (row
+trim_move: all six bits flipped 18 us after EN rises, with READY high, move VREF by 0.0068 mV at tt
+on the core's schematic; the same run on the extracted core read 0.0072 mV). An open TRIM bus reads
+code 32 at the next enable: TRIM5 has a weak pull-up and TRIM0 to TRIM4 weak pull-downs (nr_trimin,
+about 0.1 uA against a driver); rows trim_idle and trim_open (seq_por, gate netlist at transistor
+level: TRIM4, 2 and 0 driven high and the rest open are held as code 53) and the en_pulse bench with
+every TRIM pin open (code 32 at both enables) show it.
+
+Procedure: with the macro awake at 27 C and the code at 32, measure VREF; set
+code = 32 + round((1.2200 V - VREF) / 0.865 mV), clipped to 0 to 63; enable again and check.
+The trim bench (scripts/trim_bench.py; `signoff sim signoff/needref.toml trim`) runs it on 30
+mismatch samples at tt and checks each corner, all on the extracted core:
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Range, code 32 less code 0 (27 C) | at least 26 mV | 27.69 mV | 27.36 mV | 28.09 mV |
+| Range, code 63 less code 32 (27 C) | at least 26 mV | 26.83 mV | 26.51 mV | 27.22 mV |
+| Least step, 27 C and the corner's temperature | at least 0.6 mV | 0.862 mV | 0.656 mV | 0.874 mV |
+| Largest step, 27 C and the corner's temperature | at most 1.1 mV | 0.884 mV | 0.872 mV | 1.076 mV |
+| VREF at code 32, 27 C | | 1.2205 V | 1.2268 V | 1.2169 V |
+| Code nearest 1.220 V at 27 C | | 31 | 24 | 36 |
+| Trimmed VREF, largest distance from 1.220 V, -40 to 85 C | at most 0.25 % | 0.193 % | 0.164 % | 0.131 % |
+
+(`signoff sim signoff/needref.toml trim --corner X`, 2026-12-26, commit 87bba8e with 1.57 um
+segments.) The range is judged at 27 C, where the trim is set: the step is proportional to absolute
+temperature, so no step size meets 26 mV at -40 C and 1.1 mV at 85 C together (doc/design-notes.md).
+The steps are judged at 27 C and at the corner's own temperature. Every code's VREF comes from the
+macro's operating points at codes 0, 32 and 63 and the core held at the code-32 point, whose INP at
+each code is swept through the drawn tree; a planted slip that wires the tree's levels in reverse
+order (tests/faults/tree_levels_reversed.patch, drawn and extracted as the schematic says, so LVS
+passes) is caught by the step row.
+
+**PTAT output.** nr_ptat copies one core leg: a pMOS pair of the mirror's and cascode's sizes on PG
+and PC from VQ into an nMOS diode, and a cascoded nMOS mirror (with a second cascode on VQ against
+impact ionization) sinks IPTAT from its pin: about 3 uA at 27 C, proportional to T / R(T). The
+current taken from VQ is set on the diode side, so a shorted or open pin moves neither the core nor
+VREF. The pre-regulator's source grew from 12 to 14.4 times its bias so that its clamp keeps its
+share. With EN low the core's clamps hold PG and PC and nr_ptat's clamps its nMOS gates, and IPTAT
+stops. Figures: doc/datasheet.md and the Results table.
 
 ## Ports
 

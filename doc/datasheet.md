@@ -55,6 +55,8 @@ gain of 1 + 7/40; nr_ls are three level shifters from VDDD to VDDA; nr_seq is th
 | CLK | input | logic | 4 MHz clock |
 | READY | output | logic | high 48 clock cycles after EN is synchronized, low whenever EN is low |
 | VREF | output | analog | about 1.22 V into a 10 pF cap_cmim load |
+| TRIM0 to TRIM5 | input | logic | trim code, TRIM5 its most significant bit; taken at EN's synchronized rise, held until EN falls; open pins read as code 32 (TRIM5 pulled up, TRIM0 to TRIM4 pulled down, about 0.1 uA against a driver at tt) |
+| IPTAT | output | analog | sinks about 3 uA at 27 C, proportional to absolute temperature, from 0.5 V to VDDA; none with EN low |
 
 ## Operating conditions
 
@@ -101,6 +103,51 @@ for this datasheet.
   after the fall (row pd_clamp_low, at least -0.1 V) and its largest distance from its clamp's rail
   7 to 12 us after the fall (row pd_clamp_float, at most 10 mV). The buffer's inner nodes are not
   in that list. Their figures are in the table below.
+
+## Trim
+
+The trim takes the buffer's input from one of 64 taps of the core's L R string (VBE3 + k I R), so it
+moves the PTAT term and corrects VREF's value and its slope together. Code 32 is the untrimmed tap.
+The code is read from TRIM[5:0] at the clock edge at which EN's synchronizer first passes EN and held
+until EN falls; a TRIM pin that moves or floats while EN is high changes nothing. Open pins give
+code 32 at the next enable.
+
+Procedure, at 27 C with the macro awake at code 32: measure VREF; program
+code = 32 + round((1.2200 V - VREF) / 0.865 mV), clipped to 0 to 63; enable again and check VREF.
+
+Code table at tt, 27 C (trim bench, `signoff sim signoff/needref.toml trim --corner tt`,
+2026-12-26, commit 87bba8e; whole macro with the core extracted; VREF at every code from the
+macro at codes 0, 32 and 63 and the held core's INP through the drawn tree):
+
+| Code | 0 | 8 | 16 | 24 | 31 | 32 | 40 | 48 | 56 | 63 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| VREF, mV | 1192.86 | 1199.77 | 1206.70 | 1213.63 | 1219.68 | 1220.54 | 1227.48 | 1234.39 | 1241.32 | 1247.37 |
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Range, code 32 less code 0, 27 C | at least 26 mV | 27.69 mV | 27.36 mV | 28.09 mV | trim bench, core extracted |
+| Range, code 63 less code 32, 27 C | at least 26 mV | 26.83 mV | 26.51 mV | 27.22 mV | trim bench, core extracted |
+| Step, every code, 27 C and the corner's temperature | 0.6 to 1.1 mV | 0.862 to 0.884 mV | 0.656 to 0.872 mV | 0.874 to 1.076 mV | trim bench, core extracted |
+| Trimmed VREF from -40 to 85 C, largest distance from 1.220 V | at most 0.25 % | 0.193 % | 0.164 % | 0.131 % | trim bench, core extracted |
+
+The range is judged at 27 C, where the trim is set: the step is proportional to absolute
+temperature (0.656 mV at -40 C, 1.076 mV at 85 C), so no step size meets 26 mV at -40 C and 1.1 mV at
+85 C together. Mismatch (30 fixed-seed samples at tt, each trimmed by the procedure; rows trim_sigma
+and trim_tempco_mc) and the TRIM-pin figures are in Electrical characteristics.
+
+## PTAT output
+
+IPTAT sinks a copy of the core's leg current, VT ln 8 / R, through a cascoded nMOS mirror, for the
+column amplifiers' bias. With the pin at 1.5 V, EN high (ptat bench, `signoff sim
+signoff/needref.toml ptat --corner tt`, 2026-12-26, core extracted): 3.020 uA at 27 C; IPTAT(T) /
+IPTAT(27 C) within -0.37 % of T / 300.15 K from -40 to 85 C; 0.013 % change with the pin from 0.5 V
+to VDDA; VREF moves -0.043 to +0.081 mV with the pin shorted to VSSA, shorted to VDDA or open. The
+corners and the mismatch figures are in Electrical characteristics.
+
+![IPTAT against temperature](iptat.png)
+
+`make plot-iptat`: IPTAT against temperature at tt from the model bench's block runs (whole macro,
+core extracted) with the model's fit and T / 300.15 K scaled to 27 C.
 
 ## Electrical characteristics
 
