@@ -5,21 +5,17 @@
 xlsen VDDA VSSA VDDD EN EN_HV ENB_HV nr_ls
 xlskick VDDA VSSA VDDD KICK KICK_HV KICKB_HV nr_ls
 xlsboost VDDA VSSA VDDD BOOST BOOST_HV BOOSTB_HV nr_ls
-* the trim code to the tap tree's gates, on VQT: VQ through 100 kOhm into 5 pF. On VDDA the gates
-* carried VDDA's ripple into INP through the switches' gate capacitance (least PSRR 31.7 dB, tt,
-* schematic core); on VQ itself 49.2 dB, and each flip of a shifter drew its charge from VQ; through
-* the filter 50.8 dB (psrr at tt, extracted core, scratch runs). No dc current flows, so VQT = VQ
-xlst0 VQT VSSA VDDD TQ0 T0 TB0 nr_ls
-xlst1 VQT VSSA VDDD TQ1 T1 TB1 nr_ls
-xlst2 VQT VSSA VDDD TQ2 T2 TB2 nr_ls
-xlst3 VQT VSSA VDDD TQ3 T3 TB3 nr_ls
-xlst4 VQT VSSA VDDD TQ4 T4 TB4 nr_ls
-xlst5 VQT VSSA VDDD TQ5 T5 TB5 nr_ls
-* two 50 kOhm rppd lines and a 58 um square MIM capacitor: a corner near 300 kHz, where the least
-* PSRR lies, and 0.5 us for VQT to follow VQ at enable
-xrqt1 VQ VQT1 VSSA rppd w=0.5u l=96u b=0
-xrqt2 VQT1 VQT VSSA rppd w=0.5u l=96u b=0
-xcqt VQT VSSA cap_cmim w=58u l=58u
+* the trim code to the tap tree's gates, on VQ: on VDDA the gates carried VDDA's ripple into INP
+* through the switches' gate capacitance (least PSRR 31.7 dB, tt, schematic core); on VQ 49.2 dB
+* (psrr at tt, extracted core, scratch run). Through a 100 kOhm, 5 pF filter from VQ it read 50.7 dB,
+* but the shifters' slow supply at the transient operating points stopped the model's block run
+* at -5 C (tt). No dc current flows; the gates swing to VQ's level
+xlst0 VQ VSSA VDDD TQ0 T0 TB0 nr_ls
+xlst1 VQ VSSA VDDD TQ1 T1 TB1 nr_ls
+xlst2 VQ VSSA VDDD TQ2 T2 TB2 nr_ls
+xlst3 VQ VSSA VDDD TQ3 T3 TB3 nr_ls
+xlst4 VQ VSSA VDDD TQ4 T4 TB4 nr_ls
+xlst5 VQ VSSA VDDD TQ5 T5 TB5 nr_ls
 xpre VDDA VSSA VQ NG EN_HV ENB_HV nr_prereg
 xcore VQ VSSA EN_HV ENB_HV NG PG PC VBG IBUF INP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 nr_core
 xstart VQ VSSA ENB_HV KICK_HV KICKB_HV NG PG PC nr_startup
