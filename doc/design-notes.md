@@ -1037,8 +1037,11 @@ schematic core). Shifters on VQ: 49.2 dB at 398 kHz (tt, extracted core). Shifte
 100 kOhm into 5 pF (two rppd lines and a 58 um MIM capacitor): 50.7 dB at 200 kHz, against 52.5 dB
 before the trim (CI of f18d7f4). The filter also keeps the shifters' switching charge off VQ. The
 gates then swing to VQ's level, not VDDA's; the switches' gate drive is VQ less the tap, 1.2 V or
-more at every corner. A 1 MOhm series resistor in each gate line instead gave 48.9 dB. psrr_min
-stays pending.
+more at every corner. A 1 MOhm series resistor in each gate line instead gave 48.9 dB. With VQT the
+model's block run (`make model-params`, tt, reduced extraction) stopped in the transient operating
+point at -5 C, with a singular matrix at the bit-5 shifter's pull-up, and at its first point; the
+same deck with the shifters on VQ ran (scratch run of -10 and -5 C). The shifters went back on VQ
+(49.2 dB). psrr_min stays pending.
 
 ## The trim bench: how the codes are measured
 
