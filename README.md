@@ -15,10 +15,10 @@ sequencer on the 1.2 V logic supply kicks the start-up, boosts the buffer and ra
   (4 MHz)  |  ^ -- BOOST ------> nr_ls ---- BOOST_HV -----------------------+   |
            |  |                   :                                         v   v
    TRIM[5:0] -+ (nr_trimin: pulls):         nr_core -- INP (tap of L R) --> nr_buffer --> VREF
-           |    -- TQ[5:0] ---> 6 x nr_ls on VQT --> tap tree ^ (gain 1.175)          |
+           |    -- TQ[5:0] ---> 6 x nr_ls on VQ ---> tap tree ^ (gain 1.175)          |
            +--> READY             :          -- IBUF (3 uA) -------^               10 pF cap_cmim
                                   :          -- PG, PC --> nr_ptat --> IPTAT (sinks about 3 uA)
-                                  :            ^ VQ (about 2.5 V), also to nr_startup, nr_ptat, VQT
+                                  :            ^ VQ (about 2.5 V), also to nr_startup, nr_ptat, 6 x nr_ls
                                   :  VDDA -> nr_prereg <-- NG (leg current copy)
 ```
 
@@ -316,9 +316,10 @@ the buffer's input INP is a tap of the L R string, VBE3 + k I R. L R is 120 rppd
 diode to tap 0 and 63 segments (rppd 2 by 1.57 um, about 7/32 of a unit each, in the same array)
 from tap 0 up to tap 63, which is leg 3's cascode drain. A binary tree of 126 sg13_hv nMOS switches,
 one level a bit, joins the tap that the code names to INP; it feeds only INP's gate, so no dc current
-flows in it and its resistance does not enter VREF. Six level shifters carry the held code TQ[5:0]
-to the tree's gates on VQT, VQ through 100 kOhm into 5 pF: on VDDA the gates carried VDDA's ripple
-into INP (least PSRR 31.7 dB), on VQT it is 50.7 dB (doc/design-notes.md).
+flows in it and its resistance does not enter VREF. Six level shifters on VQ carry the held code
+TQ[5:0] to the tree's gates: on VDDA the gates carried VDDA's ripple into INP through the switches'
+gate capacitance (least PSRR 31.7 dB against 52.5 dB before the trim), on VQ it is 49.2 dB
+(doc/design-notes.md; psrr_min stays pending).
 
 The sequencer takes TRIM[5:0] at the clock edge at which EN's synchronizer first passes EN (the edge
 that raises KICK and BOOST) and holds the code until EN falls; while EN is low the held code is 32.
