@@ -81,14 +81,5 @@ alter vtq2 dc = 0
 alter vtq3 dc = 0
 alter vtq4 dc = 0
 
-* every 5 C, at the corner's supply
-foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
-  option temp=$t
-  op
-  let ileg = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
-  let vr_mv = (v(VREF) - 1)*1e3
-  let ipt_ua = -i(vipt)*1e6
-  echo "blk temp $t $&vr_mv $&ileg $&ipt_ua"
-end
 .endc
 .end

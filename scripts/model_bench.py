@@ -27,7 +27,11 @@ SUPPLY_ENDS = (3.0, 3.6)
 # EN-pulse runs: EN low at 4 us for this long, and the second KICK edge of the 4 MHz clock after
 # EN returns (benches/model_pulse.sp)
 PULSES = ((0.5e-6, 4.85e-6), (2e-6, 6.35e-6))
-BLOCK_DECKS = ("model_block.sp", "model_wake.sp", "model_pulse.sp")
+BLOCK_DECKS = ("model_block.sp", "model_temp.sp", "model_wake.sp", "model_pulse.sp")
+# the transient operating point stops ('timestep too small') at a few temperatures, and which ones
+# changes with the step and with the points run before it in the same process; each temperature
+# runs alone, and a run that stops is run again with the next step (each attempt's log stays)
+OPTRAN = ("optran 0 0 0 100n 30u 0", "optran 0 0 0 30n 30u 0", "optran 0 0 0 10n 50u 0")
 MODEL_DECKS = ("model_va.sp", "model_va_wake.sp", "model_va_pulse.sp")
 # one ngspice run may take this long before the bench fails
 RUN_TIMEOUT_S = 1200
@@ -99,7 +103,9 @@ def read_table(path, columns):
 def block_runs(folder):
     """Transistor runs: operating points, supply ends, trim codes 0 and 63, every 5 C (VREF and
     IPTAT), ac and wake."""
-    text = run_ngspice("model_block.sp", folder, "block.log")
+    text = run_with_retries(folder, "model_block.sp", "block", {})
+    for temp_c in TEMPS_C:
+        text += run_with_retries(folder, "model_temp.sp", f"temp_{temp_c:g}", {"set tc =": f"set tc = {temp_c:g}"})
     rows = tagged_lines(text, "blk")
     op = rows.get("op", [])
     if len(op) != 1 or len(op[0]) != 4:
@@ -139,6 +145,29 @@ def code_rows(rows, run):
     if [row[0] for row in code] != [float(c) for c in fit.TRIM_CODES] or any(len(row) != 2 for row in code):
         raise BenchError(f"{run}: VREF at trim codes {fit.TRIM_CODES[0]} and {fit.TRIM_CODES[1]} is missing")
     return np.array(vref_rows(code))
+
+
+def run_with_retries(folder, deck, name, replace):
+    """A copy of a deck run with each optran line of OPTRAN in turn until one converges; its output.
+    replace sets the copy's lines that start with each key."""
+    with open(os.path.join(folder, deck)) as handle:
+        lines = handle.read().splitlines()
+    failures = []
+    for attempt, optran in enumerate(OPTRAN):
+        edited = list(lines)
+        for start, line in {**replace, "optran ": optran}.items():
+            hits = [number for number, text in enumerate(edited) if text.strip().startswith(start)]
+            if len(hits) != 1:
+                raise BenchError(f"{deck}: no single line starting with '{start}'")
+            edited[hits[0]] = line
+        copy = f"{name}_{attempt}.sp"
+        with open(os.path.join(folder, copy), "w") as handle:
+            handle.write("\n".join(edited) + "\n")
+        try:
+            return run_ngspice(copy, folder, f"{name}_{attempt}.log")
+        except BenchError as error:
+            failures.append(str(error))
+    raise BenchError(f"{deck}: no run converged: " + "; ".join(failures))
 
 
 def pulse_deck(folder, deck, index, table, param_line):

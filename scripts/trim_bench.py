@@ -44,6 +44,10 @@ CORNER_TEMPS_C = (-40.0, -15.0, 10.0, 35.0, 60.0, 85.0)
 # 0.1 mV below the macro's at every code at tt, the same at each code to 4 uV)
 TREE_CHECK_V = 20e-6
 OP_FIELDS = ("vref", "inp", "vq", "ng", "pg", "pc", "ibuf")
+# the transient operating point stops ('timestep too small') at a few temperatures and codes, and
+# which ones changes with the step; a run that stops is run again with the next step, and the
+# operating point is the first that converges (each attempt's log stays in the run folder)
+OPTRAN = ("optran 0 0 0 100n 30u 0", "optran 0 0 0 30n 30u 0", "optran 0 0 0 10n 50u 0")
 RUN_TIMEOUT_S = 1200
 
 
@@ -162,11 +166,18 @@ def deck_copy(folder, deck, name, replace):
 
 def op_run(folder, temp, code):
     name = f"trim_op_{temp:g}C_{code}"
-    deck = deck_copy(folder, "trim_op.sp", f"{name}.sp", {
-        ".param trim_code=": f".param trim_code={code}",
-        "option temp=": f"option temp={temp:g}",
-    })
-    return op_values(run_ngspice(deck, folder, f"{name}.log"))
+    failures = []
+    for attempt, optran in enumerate(OPTRAN):
+        deck = deck_copy(folder, "trim_op.sp", f"{name}_{attempt}.sp", {
+            ".param trim_code=": f".param trim_code={code}",
+            "option temp=": f"option temp={temp:g}",
+            "optran ": optran,
+        })
+        try:
+            return op_values(run_ngspice(deck, folder, f"{name}_{attempt}.log"))
+        except BenchError as error:
+            failures.append(str(error))
+    raise BenchError(f"no operating point at code {code}, {temp:g} C: " + "; ".join(failures))
 
 
 def tree_run(folder, temp, state):
