@@ -1028,6 +1028,14 @@ with VDDA at 0.65 V: the single 100 um sg13_hv_nmos's model, not the tree. With 
 tt, ss_cold and ff_hot with 100 ns optran steps (11.8, 12.4 and 20.1 ppm/C; 266, 270 and 255 s of
 CPU a corner, against about 96 s before the trim). The tree's inner nodes still make plain Newton
 iterations singular when every switch starts off, so every operating point is a transient one.
+Later, with the reduced extraction, the model's block run stopped at 60 C at ff_hot (75 C when
+each point was preceded by `reset`) while the same deck with four temperatures ran: which point
+stops depends on the points run before it in the process and on the step. The model bench and the
+trim bench, which are commands, now run each temperature in its own ngspice process and run a point
+that stops again with a 30 ns and then a 10 ns, 50 us optran step; the operating point is the first
+that converges, and every attempt's log stays in the run folder. The deck benches (tempco, core,
+psrr, loop, noise) cannot run a point again, since any error voids a run: they ran at every
+corner on the final circuits before CI (`signoff sim`, 2026-12-26).
 
 ## Supply rejection with the tap tree
 
