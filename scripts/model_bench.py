@@ -106,6 +106,9 @@ def block_runs(folder):
     text = run_with_retries(folder, "model_block.sp", "block", {})
     for temp_c in TEMPS_C:
         text += run_with_retries(folder, "model_temp.sp", f"temp_{temp_c:g}", {"set tc =": f"set tc = {temp_c:g}"})
+    # the runs that converged, in one file, for the plots (scripts/plot_model.py, plot_iptat.py)
+    with open(os.path.join(folder, "block.log"), "w") as handle:
+        handle.write(text)
     rows = tagged_lines(text, "blk")
     op = rows.get("op", [])
     if len(op) != 1 or len(op[0]) != 4:
