@@ -9,13 +9,14 @@ xlsboost VDDA VSSA VDDD BOOST BOOST_HV BOOSTB_HV nr_ls
 * through the switches' gate capacitance (least PSRR 31.7 dB, tt, schematic core); on VQ 49.2 dB
 * (psrr at tt, extracted core, scratch run). Through a 100 kOhm, 5 pF filter from VQ it read 50.7 dB,
 * but the shifters' slow supply at the transient operating points stopped the model's block run
-* at -5 C (tt). No dc current flows; the gates swing to VQ's level
-xlst0 VQ VSSA VDDD TQ0 T0 TB0 nr_ls
-xlst1 VQ VSSA VDDD TQ1 T1 TB1 nr_ls
-xlst2 VQ VSSA VDDD TQ2 T2 TB2 nr_ls
-xlst3 VQ VSSA VDDD TQ3 T3 TB3 nr_ls
-xlst4 VQ VSSA VDDD TQ4 T4 TB4 nr_ls
-xlst5 VQ VSSA VDDD TQ5 T5 TB5 nr_ls
+* at -5 C (tt). No dc current flows; the gates swing to VQ's level. nr_lsq, not nr_ls, whose
+* vddd-loss detector has a pmos source on vddd over a well on the supply (circuits/nr_lsq.sp)
+xlst0 VQ VSSA VDDD TQ0 T0 TB0 nr_lsq
+xlst1 VQ VSSA VDDD TQ1 T1 TB1 nr_lsq
+xlst2 VQ VSSA VDDD TQ2 T2 TB2 nr_lsq
+xlst3 VQ VSSA VDDD TQ3 T3 TB3 nr_lsq
+xlst4 VQ VSSA VDDD TQ4 T4 TB4 nr_lsq
+xlst5 VQ VSSA VDDD TQ5 T5 TB5 nr_lsq
 xpre VDDA VSSA VQ NG EN_HV ENB_HV nr_prereg
 xcore VQ VSSA EN_HV ENB_HV NG PG PC VBG IBUF INP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 nr_core
 xstart VQ VSSA ENB_HV KICK_HV KICKB_HV NG PG PC nr_startup
