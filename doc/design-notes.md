@@ -1167,3 +1167,31 @@ refit read 6.16 us cold. A restart faster than the cold start has no form in the
 not below zero, in model/needref.va and in benches/seq_bench.sv's range check), so the fit restarts
 it as from zero. Which change slowed the cold start (the trim level shifters on VQ or the tap tree)
 was not run apart.
+
+## The trim's shifters on VQ: a well diode from VDDD
+
+The CI run of commit 26bae58 (stopped in its faults stage, 2026-12-26) failed pd_clamp_float at
+ff_hot with VQ at 0.653 V 7 to 12 us after EN fell (xpre.M1 24 mV), and the operating points at the
+start of four ramp runs and two dip runs at tt, and of one tempco point at ff_hot. nr_ls's VDDD-loss
+detector has a pMOS (xsw) with its source on VDDD and its well on the shifter's supply; with that
+supply on VQ, which the pre-regulator takes to 0 V in power-down, the source-well diode fed VQ from
+VDDD (1.32 - 0.67 V). The trim code needs no loss detector of its own, since EN's shifter powers the
+macro down when VDDD is lost, so the six trim shifters are now nr_lsq, nr_ls's latch without the
+detector, every well on VQ or VDDD. Runs on commit a90cc71 (`signoff sim signoff/needref.toml
+BENCH --corner C`): pd at ff_hot pd_clamp_float 0.262 mV, pd_clamp_low -0.078 V, pd_current
+3.34 nA, trim_iptat_pd 0.0066 nA; ramp at tt 0 to 12.21 us, VREF peak 1.2208 V; dip at tt 11.26 and
+11.75 us; tempco at ff_hot 22.78 ppm/C; psrr at tt 49.07 dB least, 83.76 dB at 1 kHz.
+
+## Trimmed VREF of the mismatch samples over temperature (attempt 1)
+
+In the same CI run the 30 mismatch samples, each trimmed by the procedure at 27 C, read 1219.18 to
+1220.44 mV at 27 C, and 5 of them lie more than 0.25 % from 1.220 V at -40 or 85 C: samples 16
+(code 16, 0.360 %), 7 (code 9, 0.311 %), 5 (code 21, 0.277 %) and two more. The worst are those
+trimmed furthest from code 32, and their error is largest at 85 C (1215.6 and 1216.2 mV). The trim
+moves the PTAT term; an error that is not PTAT, such as the nMOS pair's threshold offset (about
+constant in T, multiplied by L), is cancelled at 27 C and comes back as (1 - T/T0) of itself at the
+ends: 22 % at -40 C and -19 % at 85 C, on top of the curve's own droop of about 2 mV at 85 C.
+Aiming the 27 C point 0.5 or 1 mV above 1.220 V (so that -40 to 85 C centres on it), estimated
+from the same runs with each sample's code moved by the step times T/T0, leaves 1 of 21 samples
+over 0.25 % (0.275 %). Not yet tried: a larger pair (less offset to trim), and a two-point
+procedure. Row trim_tempco_mc is pending.
