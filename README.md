@@ -15,10 +15,10 @@ sequencer on the 1.2 V logic supply kicks the start-up, boosts the buffer and ra
   (4 MHz)  |  ^ -- BOOST ------> nr_ls ---- BOOST_HV -----------------------+   |
            |  |                   :                                         v   v
    TRIM[5:0] -+ (nr_trimin: pulls):         nr_core -- INP (tap of L R) --> nr_buffer --> VREF
-           |    -- TQ[5:0] ---> 6 x nr_ls on VQ ---> tap tree ^ (gain 1.175)          |
+           |    -- TQ[5:0] ---> 6 x nr_lsq on VQ --> tap tree ^ (gain 1.175)          |
            +--> READY             :          -- IBUF (3 uA) -------^               10 pF cap_cmim
                                   :          -- PG, PC --> nr_ptat --> IPTAT (sinks about 3 uA)
-                                  :            ^ VQ (about 2.5 V), also to nr_startup, nr_ptat, 6 x nr_ls
+                                  :            ^ VQ (about 2.5 V), also to nr_startup, nr_ptat, 6 x nr_lsq
                                   :  VDDA -> nr_prereg <-- NG (leg current copy)
 ```
 
@@ -316,8 +316,9 @@ the buffer's input INP is a tap of the L R string, VBE3 + k I R. L R is 120 rppd
 diode to tap 0 and 63 segments (rppd 2 by 1.57 um, about 7/32 of a unit each, in the same array)
 from tap 0 up to tap 63, which is leg 3's cascode drain. A binary tree of 126 sg13_hv nMOS switches,
 one level a bit, joins the tap that the code names to INP; it feeds only INP's gate, so no dc current
-flows in it and its resistance does not enter VREF. Six level shifters on VQ carry the held code
-TQ[5:0] to the tree's gates: on VDDA the gates carried VDDA's ripple into INP through the switches'
+flows in it and its resistance does not enter VREF. Six level shifters on VQ (nr_lsq: nr_ls's latch
+without its VDDD-loss detector, whose VDDD-sourced pMOS would sit over a well on VQ, which is 0 V in
+power-down) carry the held code TQ[5:0] to the tree's gates: on VDDA the gates carried VDDA's ripple into INP through the switches'
 gate capacitance (least PSRR 31.7 dB against 52.5 dB before the trim), on VQ it is 49.2 dB
 (doc/design-notes.md; psrr_min stays pending).
 
@@ -411,7 +412,7 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 
 | Path | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block (nr_core, nr_prereg, nr_startup, nr_buffer, nr_ls, nr_analog, nr_top); nr_qarray, nr_rarray and nr_divider are written by scripts/gen_arrays.py |
+| circuits/ | one SPICE subcircuit a block (nr_core, nr_prereg, nr_startup, nr_buffer, nr_ls, nr_lsq, nr_ptat, nr_trimin, nr_analog, nr_top); nr_qarray, nr_rarray (with the trim's segments and tap tree) and nr_divider are written by scripts/gen_arrays.py |
 | rtl/ | nr_seq.sv, the wake-up sequencer |
 | model/ | needref.va, the Verilog-A model; fit.py, its fit; params/, each corner's fitted parameters (written by `make model-params`) |
 | flow/ | run.sh, the sequencer's stock OpenROAD flow, with its config.mk, SDC and timing scripts |

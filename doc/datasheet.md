@@ -32,18 +32,22 @@ present circuits; a figure from an earlier run says so.
    EN ----+---------------------> nr_ls ---- EN_HV/ENB_HV ---> every analog block (power-down)
           v                       :
    CLK -> nr_seq -- KICK -------> nr_ls ---- KICK_HV --> nr_startup --(into NG)--+
-  (4 MHz)  |    -- BOOST ------> nr_ls ---- BOOST_HV -----------------------+   |
-           +--> READY             :                                         v   v
-                                  :         nr_core -- VBG (1.04 V) ------> nr_buffer --> VREF
-                                  :            ^    -- IBUF (3 uA) -------> (gain 1.175)  |
-                                  :            | VQ (about 2.5 V), also to nr_startup  10 pF cap_cmim
+  (4 MHz)  |  ^ -- BOOST ------> nr_ls ---- BOOST_HV -----------------------+   |
+           |  |                   :                                         v   v
+   TRIM[5:0] -+ (nr_trimin: pulls):         nr_core -- INP (tap of L R) --> nr_buffer --> VREF
+           |    -- TQ[5:0] ---> 6 x nr_lsq on VQ --> tap tree ^ (gain 1.175)          |
+           +--> READY             :          -- IBUF (3 uA) -------^               10 pF cap_cmim
+                                  :          -- PG, PC --> nr_ptat --> IPTAT (sinks about 3 uA)
+                                  :            ^ VQ (about 2.5 V), also to nr_startup, nr_ptat, 6 x nr_lsq
                                   :  VDDA -> nr_prereg <-- NG (leg current copy)
 ```
 
-nr_core is an op-amp-free self-biased bandgap of npn13G2 units and rppd resistors; nr_prereg makes
-the quiet supply VQ for the core and its start-up; nr_buffer is a Miller two-stage amplifier with a
-gain of 1 + 7/40; nr_ls are three level shifters from VDDD to VDDA; nr_seq is the sequencer
-(rtl/nr_seq.sv). README.md describes each block.
+nr_core is an op-amp-free self-biased bandgap of npn13G2 units and rppd resistors, with the trim's
+64 taps on its L R string and their switch tree; nr_prereg makes the quiet supply VQ for the core,
+its start-up, nr_ptat and the trim's shifters; nr_buffer is a Miller two-stage amplifier with a gain
+of 1 + 7/40; nr_ls are three level shifters from VDDD to VDDA and nr_lsq six from VDDD to VQ;
+nr_ptat is the PTAT current output; nr_trimin holds the TRIM pins' pulls; nr_seq is the sequencer
+(rtl/nr_seq.sv), which also holds the trim code. README.md describes each block.
 
 ## Ports
 
