@@ -1195,3 +1195,14 @@ Aiming the 27 C point 0.5 or 1 mV above 1.220 V (so that -40 to 85 C centres on 
 from the same runs with each sample's code moved by the step times T/T0, leaves 1 of 21 samples
 over 0.25 % (0.275 %). Not yet tried: a larger pair (less offset to trim), and a two-point
 procedure. Row trim_tempco_mc is pending.
+
+## CI of commit a90cc71: what failed
+
+`.ci/run` on a clean clone of a90cc71 (2026-12-26): spec 59 of 64 items passed. Failed: tempco at
+tt gave no value (the transient operating point at -40 C, the loop's first point, stopped; at
+26bae58 the same bench had stopped at one ff_hot point instead and run whole at tt), and
+model_params_wake (-0.38 us) and model_params_pulse (-0.72 and -0.34 us), because nr_lsq changed the
+wake-up after the committed parameters were fitted. psrr_min and trim_tempco_mc (3 of 30 samples
+over 0.25 %, worst 0.314 %) are on the pending list. An operating point at the corner's temperature
+before tempco's loop (scratch runs at the three corners) still stopped at tt and put the loop's
+vectors in another plot; it was taken out. `make model-params` was run again after the CI run.
