@@ -325,8 +325,9 @@ gate capacitance (least PSRR 31.7 dB against 52.5 dB before the trim), on VQ it 
 The sequencer takes TRIM[5:0] at the clock edge at which EN's synchronizer first passes EN (the edge
 that raises KICK and BOOST) and holds the code until EN falls; while EN is low the held code is 32.
 A TRIM pin that moves or floats while EN is high changes nothing until the next enable (row
-trim_move: all six bits flipped 18 us after EN rises, with READY high, move VREF by 0.0068 mV at tt
-on the core's schematic; the same run on the extracted core read 0.0072 mV). An open TRIM bus reads
+trim_move: all six bits flipped 18 us after EN rises, with READY high, move VREF by 0.010, 0.083 and
+0.013 mV at tt, ss_cold and ff_hot, an upper bound that holds VREF's own last settling; CI run of
+commit a90cc71, core extracted). An open TRIM bus reads
 code 32 at the next enable: TRIM5 has a weak pull-up and TRIM0 to TRIM4 weak pull-downs (nr_trimin,
 about 0.1 uA against a driver); rows trim_idle and trim_open (seq_por, gate netlist at transistor
 level: TRIM4, 2 and 0 driven high and the rest open are held as code 53) and the en_pulse bench with
@@ -362,7 +363,12 @@ impact ionization) sinks IPTAT from its pin: about 3 uA at 27 C, proportional to
 current taken from VQ is set on the diode side, so a shorted or open pin moves neither the core nor
 VREF. The pre-regulator's source grew from 12 to 14.4 times its bias so that its clamp keeps its
 share. With EN low the core's clamps hold PG and PC and nr_ptat's clamps its nMOS gates, and IPTAT
-stops. Figures: doc/datasheet.md and the Results table.
+stops. CI run of commit a90cc71 (core extracted): IPTAT 3.020 uA at 27 C, tt; IPTAT(T)/IPTAT(27 C)
+within -0.37, -0.34 and -0.39 % of T/300.15 K from -40 to 85 C at tt, ss_cold and ff_hot; 0.007 to
+0.018 % change with the pin from 0.5 V to VDDA; VREF moves -0.104 to +0.194 mV with the pin shorted
+to VSSA, shorted to VDDA or open; mismatch sigma/mean 0.97 % (30 samples); 0.0066 nA with EN low at
+ff_hot; active VDDA current at tt 47.36 uA with the pin sinking from 1.5 V (row trim_active_current,
+at most 55 uA).
 
 ## Ports
 

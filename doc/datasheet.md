@@ -137,16 +137,25 @@ macro at codes 0, 32 and 63 and the held core's INP through the drawn tree):
 The range is judged at 27 C, where the trim is set: the step is proportional to absolute
 temperature (0.656 mV at -40 C, 1.076 mV at 85 C), so no step size meets 26 mV at -40 C and 1.1 mV at
 85 C together. Mismatch (30 fixed-seed samples at tt, each trimmed by the procedure; rows trim_sigma
-and trim_tempco_mc) and the TRIM-pin figures are in Electrical characteristics.
+and trim_tempco_mc): trimmed sigma 0.271 mV (at most 0.5); trimmed VREF from -40 to 85 C within 0.090 to
+0.314 % of 1.220 V, 3 of 30 samples over 0.25 % (row pending; doc/design-notes.md). TRIM edge while
+EN is high (trim_move): VREF moves 0.010, 0.083 and 0.013 mV at tt, ss_cold and ff_hot. (CI run of
+commit a90cc71.)
 
 ## PTAT output
 
 IPTAT sinks a copy of the core's leg current, VT ln 8 / R, through a cascoded nMOS mirror, for the
-column amplifiers' bias. With the pin at 1.5 V, EN high (ptat bench, `signoff sim
-signoff/needref.toml ptat --corner tt`, 2026-12-26, core extracted): 3.020 uA at 27 C; IPTAT(T) /
-IPTAT(27 C) within -0.37 % of T / 300.15 K from -40 to 85 C; 0.013 % change with the pin from 0.5 V
-to VDDA; VREF moves -0.043 to +0.081 mV with the pin shorted to VSSA, shorted to VDDA or open. The
-corners and the mismatch figures are in Electrical characteristics.
+column amplifiers' bias (CI run of commit a90cc71, whole macro, core extracted, pin at 1.5 V):
+
+| Figure | Limit | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|---|
+| IPTAT at 27 C | 2.5 to 3.5 uA at tt | 3.020 uA | | | iptat_typ |
+| IPTAT(T)/IPTAT(27 C) against T/300.15 K, -40 to 85 C | within 5 % | -0.367 % | -0.338 % | -0.386 % | iptat_ptat |
+| Change with the pin from 0.5 V to VDDA | at most 1 % | 0.0072 % | 0.0005 % | 0.0176 % | iptat_compliance |
+| VREF move, pin shorted to VSSA or VDDA or open | within 1 mV | -0.102 to 0.192 mV | -0.084 to 0.165 mV | -0.104 to 0.194 mV | iptat_pin_vref |
+| Mismatch, sigma/mean of 30 samples | at most 2 % | 0.97 % | | | iptat_mismatch |
+| IPTAT with EN low | at most 1 nA | 0.00005 nA | 0.0015 nA | 0.0066 nA | trim_iptat_pd |
+| Active VDDA current, IPTAT sinking | at most 55 uA at tt | 47.36 uA | | | trim_active_current |
 
 ![IPTAT against temperature](iptat.png)
 

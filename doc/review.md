@@ -2,7 +2,7 @@
 
 The design review's findings (R1 to R13), the two later cases (S1, S2), the review of the first
 landing (T1 to T11), the review of the drawn core, the model and the logic (U1 to U13) and the two
-cases of the modes plan's review that bear on the present circuits (M1, M2) are described in
+cases of the modes plan's review (M1 to M5) are described in
 `doc/design_review.rst`. This table gives what covers each of them in the project today, rerun on
 the present circuits. "CI" names the `signoff run` of `.ci/run` on a clean clone named in README.md's
 Results (2026-12-26, commit f18d7f4); its figures come from the whole macro with the drawn core's extraction with wire
@@ -54,3 +54,6 @@ nr_core's. "crossings" names `make crossings` of 2026-12-26 on the same circuits
 | Crossings (U13's companion item) | wake at all six crossings, row ready_margin_crossings | READY 2.8 us or more after VREF settles at every crossing (crossings) |
 | M1 pre-regulator zero state | start path xmst; ramp from zero and dip rows | ramp and dip rows at every corner (CI) |
 | M2 power-down clamps at VQ's level or below | pMOS clamps to VQ, nMOS clamps to VSSA; pd prints VQ, PG, PC | rows pd_clamp_low and pd_clamp_float (CI) |
+| M3 a gain trim leaves a PTAT error | INP from taps of L R (the PTAT term), trim bench (scripts/trim_bench.py) | rows trim_tempco (every corner) and trim_tempco_mc (30 samples): 0.193, 0.164 and 0.131 % at tt, ss_cold and ff_hot; samples 0.090 to 0.314 %, 3 of 30 over 0.25 %, pending (CI of commit a90cc71) |
+| M4 five bits cannot reach range and sigma together | six bits, 1.57 um segments; fault tree_levels_reversed | rows trim_range_low, trim_range_high, trim_step_min, trim_step_max, trim_sigma: range 27.69 / 26.83, 27.36 / 26.51, 28.09 / 27.22 mV; steps 0.862 to 0.884, 0.656 to 0.872, 0.874 to 1.076 mV; trimmed sigma 0.271 mV (CI of commit a90cc71); fault tree_levels_reversed caught (same run) |
+| M5 VDDD rising with EN high never latches TRIM | S2's port rule; the latch holds 32 while EN is low and takes TRIM at EN's synchronized rise | seq_reset with TRIM unknown, seq_bench's trim_hold and trim_unknown cases, seq_por rows trim_idle and trim_open, fault trim_follows: seq_bench 0 failures, seq_reset 0 unknown outputs, trim_idle 32 and trim_open 53 at every corner (CI of commit a90cc71) |
