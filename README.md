@@ -48,6 +48,17 @@ overshoot when EN rises with the supply already up.
 
 ## Results
 
+The trim and PTAT output are in, and `.ci/run` on a clean clone of commit a90cc71 (2026-12-26, the
+trim, nr_ptat, nr_lsq and the refitted model before its last refit) ended SIGNOFF FAIL on
+signoff/needref.toml: spec 59 of 64 items passed, with tempco at tt giving no value (a transient
+operating point stopped at -40 C), model_params_wake and model_params_pulse failing on model
+parameters fitted before nr_lsq (refitted after the run, commit ed4af75, not rerun in CI),
+psrr_min and trim_tempco_mc failing as the pending list holds them; faults 8 of 9 passed
+(clamp_lv_nmos: the faulted model bench stopped on a wake run that still drifted instead of
+failing model_vref). Its figures for the trim and PTAT output are in the section below and in
+doc/datasheet.md; doc/design-notes.md records what failed. The table below is from the earlier CI
+run, before the trim, and was not remade.
+
 Figures from the CI run of 2026-12-26 on a clean clone of commit f18d7f4 (`.ci/run`, 18.3 min on 8
 cores, 88.5 min of CPU), in which `signoff run` ended SIGNOFF OPEN on signoff/needref.toml, with only
 row psrr_min failing, which the pending list holds, and SIGNOFF PASS on signoff/needref_noise.toml and
