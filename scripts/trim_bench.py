@@ -25,8 +25,10 @@ printing no figure, when a run fails or its output is incomplete.
 import math
 import os
 import shutil
-import subprocess
 import sys
+
+# ngspice runs and their errors as the model bench has them
+from model_bench import BenchError, run_ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -48,29 +50,6 @@ OP_FIELDS = ("vref", "inp", "vq", "ng", "pg", "pc", "ibuf")
 # which ones changes with the step; a run that stops is run again with the next step, and the
 # operating point is the first that converges (each attempt's log stays in the run folder)
 OPTRAN = ("optran 0 0 0 100n 30u 0", "optran 0 0 0 30n 30u 0", "optran 0 0 0 10n 50u 0")
-RUN_TIMEOUT_S = 1200
-
-
-class BenchError(Exception):
-    pass
-
-
-def run_ngspice(deck, folder, log):
-    with open(os.path.join(folder, log), "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT_S)
-        except subprocess.TimeoutExpired as error:
-            raise BenchError(f"{deck}: no end after {RUN_TIMEOUT_S} s") from error
-    with open(os.path.join(folder, log)) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise BenchError(f"{deck}: ngspice exit status {result.returncode} (see {log})")
-    for line in text.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "simulation interrupted" in low or "timestep too small" in low:
-            raise BenchError(f"{deck}: {line.strip()} (see {log})")
-    return text
 
 
 def tagged(text, tag):
