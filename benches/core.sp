@@ -2,6 +2,7 @@ core: the bandgap voltage of the drawn core (INP, the buffer's input, at trim co
 * signoff supplies nr_core, extracted from its layout; level shifters, start-up and buffer are schematics
 .include circuits/nr_analog.sp
 .include circuits/nr_ls.sp
+.include circuits/nr_lsq.sp
 .include circuits/nr_startup.sp
 .include circuits/nr_prereg.sp
 .include circuits/nr_buffer.sp

@@ -1206,3 +1206,16 @@ wake-up after the committed parameters were fitted. psrr_min and trim_tempco_mc 
 over 0.25 %, worst 0.314 %) are on the pending list. An operating point at the corner's temperature
 before tempco's loop (scratch runs at the three corners) still stopped at tt and put the loop's
 vectors in another plot; it was taken out. `make model-params` was run again after the CI run.
+
+## CI's time and CPU with the trim and PTAT output
+
+`.ci/run` on a clean clone of commit a90cc71 took 39.1 min on 8 cores and 220 min of CPU (user;
+1.2 min system), against 30 min and 100 min. Per run (the script's table): the mc samples 29 to
+34 s each (15.5 s before the trim), dip 70 to 79 s, loop 78 to 88 s; the model bench about 13 min
+of CPU at tt and twice more in its faults; the trim bench's corners about 4 min each and its 30
+samples about 1 min each. One operating point of the macro on the extraction costs about 15 s of
+CPU (tempco 21 of them a corner), against 4.5 s before the trim. Attempts so far: the reduced
+extraction (20 % less), the optran step and length (no gain), one process for several points (parse
+is 1 s of the 15). Not met; the next attempts are the operating point's cost (the tree's 126
+switches and the 321 npn13G2 units dominate the device loading) and the faults that run the model
+bench again.
