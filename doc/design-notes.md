@@ -1206,6 +1206,9 @@ wake-up after the committed parameters were fitted. psrr_min and trim_tempco_mc 
 over 0.25 %, worst 0.314 %) are on the pending list. An operating point at the corner's temperature
 before tempco's loop (scratch runs at the three corners) still stopped at tt and put the loop's
 vectors in another plot; it was taken out. `make model-params` was run again after the CI run.
+The nr_core configuration's core bench had no nr_lsq include; with it (`signoff sim
+signoff/nr_core.toml core --corner tt`, after the CI run) it stops at the same -40 C operating point
+as tempco at tt, its deck being the same.
 
 ## CI's time and CPU with the trim and PTAT output
 
