@@ -56,7 +56,8 @@ parameters fitted before nr_lsq (refitted after the run, commit ed4af75, not rer
 psrr_min and trim_tempco_mc failing as the pending list holds them; faults 8 of 9 passed
 (clamp_lv_nmos: the faulted model bench stopped on a wake run that still drifted instead of
 failing model_vref); SIGNOFF PASS on signoff/needref_noise.toml; SIGNOFF FAIL on signoff/nr_core.toml,
-whose core bench did not include nr_lsq (fixed after the run, not rerun in CI). The run took 39.1
+whose core bench did not include nr_lsq (fixed after the run; with it the bench stops at tt on the
+same -40 C operating point as tempco, `signoff sim signoff/nr_core.toml core --corner tt`). The run took 39.1
 min on 8 cores and 220 min of CPU, against the budget of 30 min and 100 min (doc/design-notes.md).
 Its figures for the trim and PTAT output are in the section below and in
 doc/datasheet.md; doc/design-notes.md records what failed. The table below is from the earlier CI
