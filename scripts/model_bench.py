@@ -150,6 +150,18 @@ def code_rows(rows, run):
     return np.array(vref_rows(code))
 
 
+def stage_inputs(folder, header, netlist):
+    """signoff's header and cell netlist into the run folder as header.spice and cells.spice, which
+    the decks include."""
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"{path}: missing")
+    if os.path.abspath(header) != os.path.join(os.path.abspath(folder), "header.spice"):
+        shutil.copy(header, os.path.join(folder, "header.spice"))
+    if os.path.abspath(netlist) != os.path.join(os.path.abspath(folder), "cells.spice"):
+        shutil.copy(netlist, os.path.join(folder, "cells.spice"))
+
+
 def run_with_retries(folder, deck, name, replace):
     """A copy of a deck run with each optran line of OPTRAN in turn until one converges; its output.
     replace sets the copy's lines that start with each key."""
@@ -367,13 +379,7 @@ def main(argv=None):
         print(f"model_bench: environment: {error}", file=sys.stderr)
         return 2
     try:
-        for path in (header, netlist):
-            if not os.path.isfile(path):
-                raise BenchError(f"{path}: missing")
-        if os.path.abspath(header) != os.path.join(os.path.abspath(folder), "header.spice"):
-            shutil.copy(header, os.path.join(folder, "header.spice"))
-        if os.path.abspath(netlist) != os.path.join(os.path.abspath(folder), "cells.spice"):
-            shutil.copy(netlist, os.path.join(folder, "cells.spice"))
+        stage_inputs(folder, header, netlist)
         shutil.copy(os.path.join(ROOT, "circuits", "nr_analog.sp"), folder)
         for deck in BLOCK_DECKS + MODEL_DECKS:
             shutil.copy(os.path.join(ROOT, "benches", deck), folder)

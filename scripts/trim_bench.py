@@ -28,7 +28,7 @@ import shutil
 import sys
 
 # ngspice runs and their errors as the model bench has them
-from model_bench import BenchError, run_ngspice
+from model_bench import BenchError, run_ngspice, run_with_retries, stage_inputs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -46,10 +46,6 @@ CORNER_TEMPS_C = (-40.0, -15.0, 10.0, 35.0, 60.0, 85.0)
 # 0.1 mV below the macro's at every code at tt, the same at each code to 4 uV)
 TREE_CHECK_V = 20e-6
 OP_FIELDS = ("vref", "inp", "vq", "ng", "pg", "pc", "ibuf")
-# the transient operating point stops ('timestep too small') at a few temperatures and codes, and
-# which ones changes with the step; a run that stops is run again with the next step, and the
-# operating point is the first that converges (each attempt's log stays in the run folder)
-OPTRAN = ("optran 0 0 0 100n 30u 0", "optran 0 0 0 30n 30u 0", "optran 0 0 0 10n 50u 0")
 
 
 def tagged(text, tag):
@@ -144,19 +140,13 @@ def deck_copy(folder, deck, name, replace):
 
 
 def op_run(folder, temp, code):
-    name = f"trim_op_{temp:g}C_{code}"
-    failures = []
-    for attempt, optran in enumerate(OPTRAN):
-        deck = deck_copy(folder, "trim_op.sp", f"{name}_{attempt}.sp", {
-            ".param trim_code=": f".param trim_code={code}",
-            "option temp=": f"option temp={temp:g}",
-            "optran ": optran,
-        })
-        try:
-            return op_values(run_ngspice(deck, folder, f"{name}_{attempt}.log"))
-        except BenchError as error:
-            failures.append(str(error))
-    raise BenchError(f"no operating point at code {code}, {temp:g} C: " + "; ".join(failures))
+    # a run that stops in its transient operating point runs again with a shorter optran step
+    # (the model bench's OPTRAN); each attempt's log stays in the run folder
+    text = run_with_retries(folder, "trim_op.sp", f"trim_op_{temp:g}C_{code}", {
+        ".param trim_code=": f".param trim_code={code}",
+        "option temp=": f"option temp={temp:g}",
+    })
+    return op_values(text)
 
 
 def tree_run(folder, temp, state):
@@ -229,16 +219,10 @@ def main():
         print(f"trim_bench: environment: {error}", file=sys.stderr)
         return 2
     try:
-        for path in (header, netlist):
-            if not os.path.isfile(path):
-                raise BenchError(f"{path}: missing")
+        stage_inputs(folder, header, netlist)
         with open(header) as handle:
             # the kit's mismatch libraries are what make a run a mismatch sample
             sample = "_mismatch" in handle.read()
-        if os.path.abspath(header) != os.path.join(os.path.abspath(folder), "header.spice"):
-            shutil.copy(header, os.path.join(folder, "header.spice"))
-        if os.path.abspath(netlist) != os.path.join(os.path.abspath(folder), "cells.spice"):
-            shutil.copy(netlist, os.path.join(folder, "cells.spice"))
         shutil.copy(os.path.join(ROOT, "circuits", "nr_analog.sp"), folder)
         for deck in ("trim_op.sp", "trim_tree.sp"):
             shutil.copy(os.path.join(ROOT, "benches", deck), folder)
