@@ -212,7 +212,14 @@ def pulse_settle(table, vddd):
     return {"t_rise": t_rise, "t_fall": t_fall, "t_low": t_again - t_fall, "t_vref": t_vref}
 
 
+# the parameters of the wake and EN-pulse runs
+DYNAMIC_NAMES = ("tau_wake", "n_wake", "pd_depth", "tau_recover")
+
+
 def fit_all(block, vddd, corner_temp):
+    """The model's parameters from the block runs. A wake or EN-pulse run that gives no settling time
+    (a run that still drifts at its end, say) leaves the static fits standing: extra["dynamic_error"]
+    then says why, and the dynamic parameters are missing from params."""
     params = {"vdd0": block["vdd0"]}
     params.update(fit.fit_temperature(block["temp"][:, 0], block["temp"][:, 1]))
     # the codes were run at the corner's temperature and supply
@@ -220,17 +227,22 @@ def fit_all(block, vddd, corner_temp):
     params.update(fit.fit_iptat(block["temp"][:, 0], block["iptat"]))
     supply, supply_err_db = fit.fit_supply(block["freq"], block["h"])
     params.update(supply)
-    wake, t_vref, t_en, final = fit.fit_wake(block["time"], block["vref"], block["en"], 0.5 * vddd)
-    params.update(wake)
-    pulses = [pulse_settle(table, vddd) for table in block["pulses"]]
-    # the wake state when EN fell, the same in both runs, which fall 3 us after the first rise
-    on_time = pulses[0]["t_fall"] - pulses[0]["t_rise"]
-    x_fall = -math.expm1(-on_time / params["tau_wake"])
-    params.update(fit.fit_power_down(t_vref, params["tau_wake"], x_fall,
-                                     [(pulse["t_low"], pulse["t_vref"]) for pulse in pulses]))
     params["idda"] = block["idda0"]
-    extra = {"supply_fit_db": supply_err_db, "t_vref": t_vref, "t_en": t_en, "wake_final": final,
-             "pulses": pulses}
+    extra = {"supply_fit_db": supply_err_db, "dynamic_error": None}
+    try:
+        wake, t_vref, t_en, final = fit.fit_wake(block["time"], block["vref"], block["en"], 0.5 * vddd)
+        pulses = [pulse_settle(table, vddd) for table in block["pulses"]]
+        # the wake state when EN fell, the same in both runs, which fall 3 us after the first rise
+        on_time = pulses[0]["t_fall"] - pulses[0]["t_rise"]
+        x_fall = -math.expm1(-on_time / wake["tau_wake"])
+        power_down = fit.fit_power_down(t_vref, wake["tau_wake"], x_fall,
+                                        [(pulse["t_low"], pulse["t_vref"]) for pulse in pulses])
+    except fit.FitError as error:
+        extra["dynamic_error"] = str(error)
+        return params, extra
+    params.update(wake)
+    params.update(power_down)
+    extra.update({"t_vref": t_vref, "t_en": t_en, "wake_final": final, "pulses": pulses})
     return params, extra
 
 
@@ -301,6 +313,10 @@ def compare(block, model, params, extra, vddd):
     band = model["freq"] <= 1e6
     gain_err = 20 * np.log10(np.abs(model["h"][band]) / np.abs(block["h"][band]))
     figures["psrr_err_1m_db"] = float(np.max(np.abs(gain_err)))
+    figures["ileg_min_ua"] = 1e6 * float(min(block["temp"][:, 2].min(), block["vdd"][:, 2].min(),
+                                             block["ileg0"]))
+    if extra["dynamic_error"] is not None:
+        return figures
     t_en = fit.edge_time(model["time"], model["en"], 0.5 * vddd)
     t_model, _ = fit.settle_time(model["time"], model["vref"], t_en)
     figures["t_vref_us"] = 1e6 * t_model
@@ -310,8 +326,6 @@ def compare(block, model, params, extra, vddd):
     resampled = np.interp(block["time"], model["time"], model["vref"])
     after = block["time"] >= extra["t_en"]
     figures["wake_rms_mv"] = 1e3 * float(np.sqrt(np.mean((resampled[after] - block["vref"][after]) ** 2)))
-    figures["ileg_min_ua"] = 1e6 * float(min(block["temp"][:, 2].min(), block["vdd"][:, 2].min(),
-                                             block["ileg0"]))
     # each EN-pulse run, shortest EN-low time first; a figure printed twice is judged twice
     figures["pulse_t_vref_us"] = [1e6 * pulse["t_vref"] for pulse in extra["pulses"]]
     figures["pulse_err_us"] = pulse_errors(model, extra, vddd)
@@ -337,6 +351,8 @@ def committed_figures(block, extra, model, vddd):
     figures["params_tc_err_ppm"] = fit.box_tc_ppm(model["temp"], 125.0) - fit.box_tc_ppm(block["temp"][:, 1], 125.0)
     figures["params_psrr_err_db"] = fit.psrr_db(model["freq"], model["h"], 1e3) - \
         fit.psrr_db(block["freq"], block["h"], 1e3)
+    if extra["dynamic_error"] is not None:
+        return figures
     t_en = fit.edge_time(model["time"], model["en"], 0.5 * vddd)
     t_model, _ = fit.settle_time(model["time"], model["vref"], t_en)
     figures["params_wake_err_us"] = 1e6 * (t_model - extra["t_vref"])
@@ -386,15 +402,27 @@ def main(argv=None):
 
         block = block_runs(folder)
         params, extra = fit_all(block, vddd, corner_temp)
-        source = (f"fitted at corner {corner} ({corner_temp:g} C, {vdd:g} V) by scripts/model_bench.py "
-                  f"from its block runs of nr_analog")
-        fit.write_params(os.path.join(folder, "params.txt"), params, source)
+        committed = committed_params(corner)
+        if extra["dynamic_error"] is None:
+            source = (f"fitted at corner {corner} ({corner_temp:g} C, {vdd:g} V) by scripts/model_bench.py "
+                      f"from its block runs of nr_analog")
+            fit.write_params(os.path.join(folder, "params.txt"), params, source)
+        else:
+            # the static figures still compare the model with the transistors; the wake and pulse
+            # rows get no figure and fail, and no parameter file is written
+            print(f"model_bench: {extra['dynamic_error']}: no wake, pulse or power-down figure, and "
+                  f"no params.txt; the model's static runs take those parameters from the committed "
+                  f"model/params/{corner}.txt", file=sys.stderr)
+            if committed is None:
+                raise BenchError("no committed parameters stand in for the unfitted dynamic ones")
+            params.update({name: committed[name] for name in DYNAMIC_NAMES})
         write_card(folder, params, corner_temp, vdd, vddd)
         model = model_runs(folder)
         figures = compare(block, model, params, extra, vddd)
         figures["supply_fit_db"] = extra["supply_fit_db"]
-        figures["pd_depth"] = params["pd_depth"]
-        figures["tau_recover_us"] = 1e6 * params["tau_recover"]
+        if extra["dynamic_error"] is None:
+            figures["pd_depth"] = params["pd_depth"]
+            figures["tau_recover_us"] = 1e6 * params["tau_recover"]
         # the fitted trim step and IPTAT at T0, and IPTAT's departure from T/T0
         figures["s_code_mv"] = 1e3 * params["s_code"]
         figures["iptat_t0_ua"] = 1e6 * params["i0"]
@@ -405,7 +433,6 @@ def main(argv=None):
         return 1
 
     # a committed file that is missing or fails its runs leaves out only its own figures
-    committed = committed_params(corner)
     if committed is not None:
         try:
             check = os.path.join(folder, "committed")

@@ -309,7 +309,8 @@ def test_committed_figures_known_errors():
     bow = 1.22 + 1.5e-3 * (1 - ((TEMPS - 22.5) / 62.5) ** 2)
     block = run_of(bow, 85.0, 6.6e-6, (7.3e-6, 7.2e-6))
     block["temp"] = np.column_stack([TEMPS, bow, np.full(len(TEMPS), 3e-6)])
-    extra = {"t_vref": 6.6e-6, "pulses": [model_bench.pulse_settle(t, 1.2) for t in block["pulses"]]}
+    extra = {"t_vref": 6.6e-6, "pulses": [model_bench.pulse_settle(t, 1.2) for t in block["pulses"]],
+             "dynamic_error": None}
     # the committed model: 26 mV high (the buffer-gain case), twice the bow, 84 dB, 0.3 us early
     # after EN and 0.5 us early after the short pulse, 0.1 us late after the long one
     # its code 0 0.4 mV low and code 63 0.1 mV high, IPTAT 3 % high
@@ -442,3 +443,46 @@ def test_bench_reads_the_trim_codes():
     for text in ("blk code 0 193.5\n", "blk code 63 247.5\nblk code 0 193.5\n", "blk code 0 193.5 1\nblk code 63 247.5\n"):
         with pytest.raises(model_bench.BenchError):
             model_bench.code_rows(model_bench.tagged_lines(text, "blk"), "block run")
+
+
+def block_of(wake_vref=None):
+    """A transistor run as block_runs returns it: a 1.22 V bow, the SUPPLY response, a 6.6 us wake."""
+    bow = 1.22 + 1.5e-3 * (1 - ((TEMPS - 22.5) / 62.5) ** 2)
+    block = run_of(bow, 85.0, 6.6e-6, (7.3e-6, 7.2e-6))
+    block["h"] = fit.supply_response(block["freq"], *SUPPLY.values())
+    block["temp"] = np.column_stack([TEMPS, bow, np.full(len(TEMPS), 3e-6)])
+    block.update({"vdd0": 3.3, "idda0": 4.5e-5})
+    if wake_vref is not None:
+        block["vref"] = wake_vref
+    return block
+
+
+def test_fit_all_keeps_the_static_fits_when_the_wake_drifts():
+    settled = block_of()
+    params, extra = model_bench.fit_all(settled, 1.2, 27.0)
+    assert extra["dynamic_error"] is None
+    assert params["tau_wake"] == pytest.approx(fit.tau_for(6.6e-6, 1.0), rel=0.01)
+    assert set(model_bench.DYNAMIC_NAMES) <= set(params)
+    # the clamp fault's wake: still rising by 0.5 mV/us at its end
+    drifting = block_of(settled["vref"] + 0.5e3 * settled["time"])
+    params, extra = model_bench.fit_all(drifting, 1.2, 27.0)
+    assert "drifts" in extra["dynamic_error"]
+    assert not set(model_bench.DYNAMIC_NAMES) & set(params)
+    assert params["v0"] == pytest.approx(fit.fit_temperature(TEMPS, settled["temp"][:, 1])["v0"], rel=1e-12)
+    assert params["idda"] == 4.5e-5
+
+
+def test_compare_gives_only_static_figures_without_a_wake_fit():
+    block = block_of()
+    params, extra = model_bench.fit_all(block, 1.2, 27.0)
+    block["vdd"] = np.array([[3.0, 1.2199, 3e-6], [3.6, 1.2201, 3e-6]])
+    block["ileg0"] = 3e-6
+    model = dict(block, temp=block["temp"][:, 1] + 2e-3, vdd=block["vdd"], vref0=1.22,
+                 iptat=block["iptat"])
+    extra_static = {"supply_fit_db": 0.0, "dynamic_error": "the wake run still drifts"}
+    got = model_bench.compare(block, model, params, extra_static, 1.2)
+    assert got["vref_err_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert "t_vref_us" not in got and "pulse_err_us" not in got
+    full = model_bench.compare(block, model, params, extra, 1.2)
+    assert full["t_vref_err_us"] == pytest.approx(0.0, abs=0.01)
+    assert full["vref_err_mv"] == pytest.approx(2.0, rel=1e-6)
