@@ -1,5 +1,9 @@
-tempco: VREF from 27 C down to -40 C and up to 85 C, EN high, KICK low
-.include circuits/nr_analog.sp
+tempco point: the whole macro's VREF at one temperature, EN high, KICK low
+* run by scripts/tempco_bench.py in its run folder, beside the signoff header and cell netlist, once
+* for each temperature of its list (the script sets the temperature line)
+.include header.spice
+.include cells.spice
+.include nr_analog.sp
 
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -18,30 +22,16 @@ xcload VREF 0 cap_cmim w=81.6u l=81.6u
 
 .control
 set num_threads=1
-
-* each point is the operating point that a start-up from zero reaches at that temperature, KICK
-* low: a .dc temp sweep from a guessed point failed to converge with the core on its
-* pre-regulated supply, and a sweep can follow a false branch
+* the operating point that a start-up from zero reaches at this temperature, KICK low: a .dc temp
+* sweep from a converged point stepped onto a state with VBG 20 mV high and flat in temperature
+* (doc/design-notes.md); the line "tc point ..." is read by scripts/tempco_bench.py, VREF as mV
+* above 1 V and the buffer's bias leg as uA
 optran 0 0 0 100n 30u 0
-let vout = vector(21)
-let ileg = vector(21)
-let i = 0
-foreach t -40 -33.3 -26.6 -19.9 -13.2 -6.5 0.2 6.9 13.6 20.3 27 32.8 38.6 44.4 50.2 56 61.8 67.6 73.4 79.2 85
-  option temp=$t
-  op
-  let vout[i] = v(VREF)
-  let ileg[i] = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])
-  let i = i + 1
-end
-let vmax = vecmax(vout)
-let vmin = vecmin(vout)
-let tc_ppm = (vmax - vmin)/((vmax + vmin)/2)/125*1e6
-let ileg_min_ua = 1e6*vecmin(ileg)
-let vref_27 = vout[10]
-echo "tc_ppm = $&tc_ppm"
-echo "vref_27c_v = $&vref_27"
-echo "vref_min_v = $&vmin"
-echo "vref_max_v = $&vmax"
-echo "ileg_min_ua = $&ileg_min_ua"
+set tc = 27
+option temp=$tc
+op
+let v_mv = (v(VREF) - 1)*1e3
+let ileg_ua = abs(@n.xana.xbuf.xmnb.nsg13_hv_nmos[ids])*1e6
+echo "tc point $tc $&v_mv $&ileg_ua"
 .endc
 .end
