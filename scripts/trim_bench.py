@@ -13,11 +13,13 @@ A corner run, at 27 C (the trim temperature) and again at the corner's own tempe
   - the macro at codes 0 and 63 (27 C): the range, the buffer's gain from INP to VREF, and a check
     that the held core gives the macro's INP at both codes;
   - VREF at every code = VREF(0) + gain (INP(code) - INP(0)); its 63 steps;
-  - the code whose VREF lies nearest the target at 27 C, and the macro at that code at 27 C and at
-    -40, -15, 10, 35, 60 and 85 C.
+  - the code whose VREF lies nearest the procedure's aim at 27 C (AIM_V), and the macro at that
+    code at 27 C and at -40, -15, 10, 35, 60 and 85 C.
 A mismatch sample (the header loads the kit's mismatch libraries), the trim procedure: the macro at
-code 32 at 27 C, the code that the nominal step gives from it, and the macro at that code at 27 C
-(the check), -40 and 85 C.
+code 32 at 27 C, the code that the nominal step gives from it towards the aim, the macro at that
+code at 27 C (the check), which moves the code by whole steps where it lies more than half a step
+from the aim; then the macro at the final code at 27 C (where the check moved it), -40 and 85 C.
+Every distance is judged from the target, 1.220 V.
 
 Prints figures as "name = value"; each simulation's log stays in the run folder. Exits non-zero,
 printing no figure, when a run fails or its output is incomplete.
@@ -37,6 +39,10 @@ MID_CODE = 32
 TRIM_TEMP_C = 27.0
 # the trimmed value: the specification's 1.22 V
 TARGET_V = 1.2200
+# the procedure's aim at 27 C: 0.80 mV above the target, so that the typical curve from -40 to
+# 85 C centres on it (the tempco bench at tt, untrimmed code 32 on the extracted core, 2026-12-26:
+# 1218.68 to 1220.81 mV, 1220.55 mV at 27 C); the curve droops about 2 mV from 27 to 85 C
+AIM_V = 1.2208
 # the step the procedure divides by: the nominal step at 27 C, the mean of the 63 steps of
 # `signoff sim signoff/needref.toml trim --corner tt` on the extracted core (2026-12-26, 0.8652 mV)
 STEP_NOMINAL_V = 0.865e-3
@@ -105,15 +111,27 @@ def steps(vref):
     return [high - low for low, high in zip(vref, vref[1:])]
 
 
-def procedure_code(vref_mid, target=TARGET_V, step=STEP_NOMINAL_V):
+def procedure_code(vref_mid, aim=AIM_V, step=STEP_NOMINAL_V):
     """The code that the trim procedure picks from a measurement at code 32."""
     if step <= 0:
         raise BenchError("the nominal step must be positive")
-    code = MID_CODE + int(math.floor((target - vref_mid) / step + 0.5))
+    code = MID_CODE + int(math.floor((aim - vref_mid) / step + 0.5))
     return min(CODES - 1, max(0, code))
 
 
-def nearest_code(vref, target=TARGET_V):
+def checked_code(code, vref_check, aim=AIM_V, step=STEP_NOMINAL_V):
+    """The procedure's last step: the code moved by the whole nominal steps that the check run at
+    code lies from the aim, where it lies more than half a step away (a sample whose step differs
+    from the nominal one lands off the aim after a long trim)."""
+    if step <= 0:
+        raise BenchError("the nominal step must be positive")
+    if abs(aim - vref_check) <= step / 2:
+        return code
+    moved = code + int(math.floor((aim - vref_check) / step + 0.5))
+    return min(CODES - 1, max(0, moved))
+
+
+def nearest_code(vref, target=AIM_V):
     """The code whose VREF lies nearest the target (the lower on a tie)."""
     return min(range(len(vref)), key=lambda code: (abs(vref[code] - target), code))
 
@@ -195,17 +213,21 @@ def corner_run(folder, corner_temp):
 
 
 def sample_run(folder):
-    # the procedure: a measurement at code 32, the code from the nominal step, one check
+    # the procedure: a measurement at code 32, the code from the nominal step, one check run that
+    # moves the code where it lies more than half a step from the aim; then the trimmed VREF
     mid = op_run(folder, TRIM_TEMP_C, MID_CODE)["vref"]
-    code = procedure_code(mid)
-    check = op_run(folder, TRIM_TEMP_C, code)["vref"]
+    first = procedure_code(mid)
+    check = op_run(folder, TRIM_TEMP_C, first)["vref"]
+    code = checked_code(first, check)
+    trimmed = check if code == first else op_run(folder, TRIM_TEMP_C, code)["vref"]
     ends = [op_run(folder, temp, code)["vref"] for temp in SAMPLE_TEMPS_C]
     return {
         "vref32_mv": 1e3 * mid,
         "trim_code": code,
-        "trimmed_mv": 1e3 * check,
-        "trimmed_err_mv": 1e3 * (check - TARGET_V),
-        "trimmed_dev_pct": deviation_pct([check] + ends),
+        "check_move": code - first,
+        "trimmed_mv": 1e3 * trimmed,
+        "trimmed_err_mv": 1e3 * (trimmed - TARGET_V),
+        "trimmed_dev_pct": deviation_pct([trimmed] + ends),
     }
 
 

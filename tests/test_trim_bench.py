@@ -87,19 +87,38 @@ def test_op_values():
 
 def test_procedure_code_both_directions_and_clipping():
     # 2 mV low at code 32 asks for about 2.3 steps up; 2 mV high for as many down
-    assert tb.procedure_code(tb.TARGET_V - 2e-3, step=0.86e-3) == 34
-    assert tb.procedure_code(tb.TARGET_V + 2e-3, step=0.86e-3) == 30
-    assert tb.procedure_code(tb.TARGET_V, step=0.86e-3) == 32
-    assert tb.procedure_code(tb.TARGET_V - 0.1, step=0.86e-3) == 63
-    assert tb.procedure_code(tb.TARGET_V + 0.1, step=0.86e-3) == 0
+    assert tb.procedure_code(tb.AIM_V - 2e-3, step=0.86e-3) == 34
+    assert tb.procedure_code(tb.AIM_V + 2e-3, step=0.86e-3) == 30
+    assert tb.procedure_code(tb.AIM_V, step=0.86e-3) == 32
+    assert tb.procedure_code(tb.AIM_V - 0.1, step=0.86e-3) == 63
+    assert tb.procedure_code(tb.AIM_V + 0.1, step=0.86e-3) == 0
+    # the aim, not the target: 0.8 mV above it, one step from 1.220 V at a 0.8 mV step
+    assert tb.AIM_V - tb.TARGET_V == pytest.approx(0.8e-3, abs=1e-9)
+    assert tb.procedure_code(tb.TARGET_V, step=0.8e-3) == 33
     with pytest.raises(tb.BenchError):
         tb.procedure_code(tb.TARGET_V, step=0)
+
+
+def test_checked_code_moves_only_beyond_half_a_step():
+    step = 0.86e-3
+    # within half a step either side: the code stays
+    assert tb.checked_code(20, tb.AIM_V + 0.4e-3, step=step) == 20
+    assert tb.checked_code(20, tb.AIM_V - 0.4e-3, step=step) == 20
+    # 0.5 and 1.9 steps low: one and two codes up; as far high: as many down
+    assert tb.checked_code(20, tb.AIM_V - 0.5 * step - 1e-6, step=step) == 21
+    assert tb.checked_code(20, tb.AIM_V - 1.9 * step, step=step) == 22
+    assert tb.checked_code(20, tb.AIM_V + 1.9 * step, step=step) == 18
+    # clipped at the ends
+    assert tb.checked_code(63, tb.AIM_V - 5 * step, step=step) == 63
+    assert tb.checked_code(0, tb.AIM_V + 5 * step, step=step) == 0
+    with pytest.raises(tb.BenchError):
+        tb.checked_code(20, tb.AIM_V, step=-step)
 
 
 def test_nearest_code():
     step = 0.86e-3
     for offset, code in ((10.0, 10), (10.4, 10), (10.6, 11)):
-        values = [tb.TARGET_V - offset * step + step * k for k in range(tb.CODES)]
+        values = [tb.AIM_V - offset * step + step * k for k in range(tb.CODES)]
         assert tb.nearest_code(values) == code
 
 
