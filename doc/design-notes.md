@@ -1222,3 +1222,67 @@ extraction (20 % less), the optran step and length (no gain), one process for se
 is 1 s of the 15). Not met; the next attempts are the operating point's cost (the tree's 126
 switches and the 321 npn13G2 units dominate the device loading) and the faults that run the model
 bench again.
+
+## tempco and core: each temperature alone, with retries (the stopped -40 C point)
+
+Failure: in the CI run of a90cc71 tempco at tt gave no value (the loop's first transient operating
+point, at -40 C, stopped), and the nr_core configuration's core bench, the same deck, stopped there
+too after its include fix; run again on 2026-12-26 (`signoff sim signoff/needref.toml tempco --corner
+tt`, `signoff sim signoff/nr_core.toml core --corner tt`) both ran whole (13.98 and 13.09 ppm/C).
+
+Cause, from scratch runs of the tempco deck's netlist (2026-12-26):
+- The extracted netlist differs from one build to the next. The GDS is the same shape for shape
+  (compared per cell and layer with KLayout), and scripts/magic_ext.tcl's nr_core.ext is the same
+  but for its timestamp, but `signoff extract` (Magic's extraction with wire resistance) wrote, in a
+  fresh clone, 13833 capacitors in place of 14236 and other node names; after mk/pex.mk's
+  reduction 4835 against 4827 capacitors. VREF at 27 C differs by 30 nV between the two, but the
+  transient operating point, which is chaotic, need not stop at the same points.
+- ngspice's Newton iteration alone diverges from every start tried (node voltages of 1e7 V, then
+  NaN, in the level shifters): gmin and source stepping fail, and only the transient operating
+  point (optran) converges. With 9 or 35 `.nodeset` lines of the converged 27 C point it still
+  failed; a `.nodeset` on some nodes inside the buffer's divider (xdiv.rf1) stopped ngspice with
+  'doAnalyses: out of memory', so a full set of 1840 nodesets could not be tried.
+- A `.dc temp` sweep from the converged 27 C point stepped at 20.3 C onto a state with VBG 20 mV
+  high (1.0817 against 1.0618 V) and flat in temperature; the trim code's latches kept their state.
+- Single operating points in fresh processes converged at -40, 0.2, 27 and 85 C on both netlists
+  with the optran step of 100 ns and of 50 ns; with a 5 us supply ramp or without the Newton
+  attempt before the transient (`optran 1 ...`) every one stopped within 2 s.
+- `option rshunt=1e12` did not make Newton converge; it moved VREF by 37 uV (1e9 Ohm: 34 mV).
+
+Fix: tempco and core are command benches of scripts/tempco_bench.py, which runs benches/tempco.sp
+or benches/core.sp once a temperature (21 points, -40 to 85 C) in its own ngspice process, and runs
+a point that stops again with the model bench's next optran step (model_bench.run_with_retries), as
+the model and trim benches do. Rows and figures are unchanged; at tt on this build: tc 13.98 ppm/C,
+1220.6 mV at 27 C (the deck: 13.98 ppm/C), 4 min 9 s of CPU against 3 min 43 s for the deck, the
+difference being the 21 parses.
+
+## The model bench on a wake run that does not settle (fault clamp_lv_nmos)
+
+Failure: in the CI run of a90cc71 the planted fault clamp_lv_nmos was not caught. Its transistors'
+wake run still drifted by 0.581 mV/us at its end, fit.settle_time raised, and scripts/model_bench.py
+exited 1 with no figure, so model_vref had no value instead of failing.
+
+Fix: fit_all fits the static parameters (temperature, trim, IPTAT, supply) first; a wake or
+EN-pulse fit that fails leaves them standing and says why (extra["dynamic_error"]). The bench then
+writes no params.txt, runs the model's decks with the committed model/params/CORNER.txt's four
+dynamic parameters in place of the unfitted ones, prints the static figures and no wake, pulse or
+power-down figure (those rows get no value and fail), and says so on stderr. With the fault applied
+to a copy (`signoff sim signoff/needref.toml model --corner tt`, 2026-12-26): model_vref 18.38 mV
+against its 3 mV, model_trim 1.22 mV, model_iptat 4.90 %; model_wake, model_pulse and the two
+committed-parameter rows on them not measured. Tests: tests/test_model_fit.py (fit_all with a
+drifting wake, compare with and without the dynamic fit).
+
+## Trimmed VREF of the mismatch samples over temperature (attempt 2: aim and check)
+
+Attempt 2 changes the procedure, not the circuit. (a) The 27 C aim is 1.2208 V, 0.80 mV above the
+target, so that the typical curve from -40 to 85 C centres on 1.220 V: at tt, untrimmed (tempco
+bench on the extracted core, 2026-12-26) VREF runs from 1218.68 to 1220.81 mV with 1220.55 mV at
+27 C. It comes from the typical curve alone, not from the samples. (b) The check run at the chosen
+code moves the code by whole nominal steps where it lies more than half a step from the aim. Result
+(`signoff sim signoff/needref.toml trim --corner tt --samples 30 -j 3`, 2026-12-26, extracted core):
+trim_tempco_mc 0.230 % at worst (sample 28, code 27: 1221.80, 1220.40 and 1217.19 mV at -40, 27 and
+85 C), 30 values from 0.056 to 0.230 %; the check moved one sample's code (sample 8, by one);
+trim_sigma 0.266 mV; the tt corner's trimmed VREF 0.108 % (0.193 % aimed at 1.220 V). The margin
+is 0.24 mV at 85 C for sample 28; a larger nMOS pair (less offset times L to leave as
+(1 - T/T0)) stays the next step should it be needed. 28 min of CPU for the 30 samples and the tt
+corner.
