@@ -1286,3 +1286,32 @@ trim_sigma 0.266 mV; the tt corner's trimmed VREF 0.108 % (0.193 % aimed at 1.22
 is 0.24 mV at 85 C for sample 28; a larger nMOS pair (less offset times L to leave as
 (1 - T/T0)) stays the next step should it be needed. 28 min of CPU for the 30 samples and the tt
 corner.
+
+## CPU of an operating point and of the wake run: attempts of 2026-12-26
+
+All scratch runs on the tempco deck's netlist at tt (one ngspice process each, `rusage`):
+- Where the transient operating point spends its time: a `tran 100n 30u uic` of the same circuit
+  takes 621 time points and 2695 iterations and ends on the optran's VREF to 30 nV; VREF stays near
+  zero to 5 us (KICK low), is 1.189 V at 10 us and 1220.51 mV at 20 us. A 15 us optran ends 0.5 to
+  3.4 mV low (so the optran's end is not refined by a later Newton solve), 50 us adds 400
+  iterations and moves VREF by 40 nV.
+- Device loading: merging the 256, 32 and 32 npn13G2 units that share their feed nodes into one
+  device each (m=256, 32, 32) cut an operating point from 12.5 to 8.3 s at the same iteration count,
+  so the units are about a third of it and the psp103 MOS most of the rest. Not usable: the kit's
+  npn13G2 mismatch draws one area factor (sigma 10 %) per instance whatever its size, so a merged
+  device would carry one draw for 256 units; VREF also moved by 31 to 37 uV.
+- A `.dc temp` sweep from the converged 27 C point (1 C steps): VREF 1.2244 V at 21 C against
+  1.2205 V at 27 C. A single npn13G2 unit at 1 uA swept by `.dc temp` from -40 C reads 0.35 mV
+  above an `op` at 22.5 C (0.07 mV at 85 C), while rppd and sg13_hv_nmos agree: ngspice's
+  temperature sweep does not bring the bipolar model to the same state as an operating point at
+  that temperature. A sweep is no substitute for one operating point a temperature.
+- `.nodeset` of the key nodes: the transient operating point stopped at every temperature.
+- `option trtol=30`: 1739 to 2083 iterations against 2330 to 2777 (-25 %), VREF the same to 1 nV at
+  -40, 27 and 85 C; trtol=100 stopped at 85 C. optran steps of 300 ns and 1 us: -13 and -16 %,
+  VREF within 0.1 uV. `option reltol=1e-3`: stopped at -40 and 85 C.
+- The wake deck (26 us of the whole macro with the transistor-level sequencer, 4 MHz clock): about
+  6.5 min a run, 39000 iterations; `tran 20n 26u` took 5 min 30 s and `tran 5n 26u 0 50n` (a 50 ns
+  largest step) 5 min 21 s, -19 and -21 %, ileg 3.0151 uA, kill margin 37.12 and trim_move
+  0.00996 mV in both.
+None of these halves the CPU; none is taken into the benches yet (each would need every row on its
+benches run again at every corner). CI's 100 min of CPU stays unmet.
