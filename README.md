@@ -48,67 +48,57 @@ overshoot when EN rises with the supply already up.
 
 ## Results
 
-The trim and PTAT output are in, and `.ci/run` on a clean clone of commit a90cc71 (2026-12-26, the
-trim, nr_ptat, nr_lsq and the refitted model before its last refit) ended SIGNOFF FAIL on
-signoff/needref.toml: spec 59 of 64 items passed, with tempco at tt giving no value (a transient
-operating point stopped at -40 C), model_params_wake and model_params_pulse failing on model
-parameters fitted before nr_lsq (refitted after the run, commit ed4af75, not rerun in CI),
-psrr_min and trim_tempco_mc failing as the pending list holds them; faults 8 of 9 passed
-(clamp_lv_nmos: the faulted model bench stopped on a wake run that still drifted instead of
-failing model_vref); SIGNOFF PASS on signoff/needref_noise.toml; SIGNOFF FAIL on signoff/nr_core.toml,
-whose core bench did not include nr_lsq (fixed after the run; with it the bench stops at tt on the
-same -40 C operating point as tempco, `signoff sim signoff/nr_core.toml core --corner tt`). The run took 39.1
-min on 8 cores and 220 min of CPU, against the budget of 30 min and 100 min (doc/design-notes.md).
-Its figures for the trim and PTAT output are in the section below and in
-doc/datasheet.md; doc/design-notes.md records what failed. The table below is from the earlier CI
-run, before the trim, and was not remade.
-
-Figures from the CI run of 2026-12-26 on a clean clone of commit f18d7f4 (`.ci/run`, 18.3 min on 8
-cores, 88.5 min of CPU), in which `signoff run` ended SIGNOFF OPEN on signoff/needref.toml, with only
-row psrr_min failing, which the pending list holds, and SIGNOFF PASS on signoff/needref_noise.toml and
-signoff/nr_core.toml. The
-Source column says what each figure comes from: "schematic, core extracted" runs the whole macro
-(or nr_analog) with the drawn core's extracted netlist (with wire resistance, see Layout) and the
-other blocks as schematics, which signoff's row lines call "met on the schematic"; "schematic" alone
-marks benches without the core. doc/datasheet.md lists every row at every corner; signoff/pending
-lists what is not met or not built.
+Figures from the CI run of 2026-12-26 on a clean clone of commit 5d0955c (`.ci/run`, 41.2 min on 8
+cores, 224 min of CPU against the budget of 30 min and 100 min, which is not met; doc/design-notes.md
+records what was tried), in which `signoff run` ended SIGNOFF OPEN on signoff/needref.toml, with only
+row psrr_min failing, which the pending list holds (spec 63 of 64 items, faults 9 of 9), and SIGNOFF
+PASS on signoff/needref_noise.toml and signoff/nr_core.toml. The Source column says what each figure
+comes from: "schematic, core extracted" runs the whole macro (or nr_analog) with the drawn core's
+extracted netlist (with wire resistance, see Layout) and the other blocks as schematics, which
+signoff's row lines call "met on the schematic"; "schematic" alone marks benches without the core.
+doc/datasheet.md lists every row at every corner; signoff/pending lists what is not met or not
+built.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.221 V | 1.226 V | 1.215 V | schematic, core extracted |
-| Active VDDA current | at most 60 uA at tt | 43.68 uA |  |  | schematic, core extracted |
-| EN to VREF within 0.5 % | at most 20 us | 6.159 us | 7.002 us | 6.737 us | schematic, core extracted |
+| VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.221 V | 1.225 V | 1.214 V | schematic, core extracted |
+| Active VDDA current | at most 60 uA at tt | 47.36 uA |  |  | schematic, core extracted |
+| EN to VREF within 0.5 % | at most 20 us | 7.385 us | 7.811 us | 8.225 us | schematic, core extracted |
 | EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us | schematic, core extracted |
-| READY after VREF settles | at least 0 us | 6.191 us | 5.348 us | 5.613 us | schematic, core extracted |
-| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 11.01 ppm/C | 13.23 ppm/C | 19.99 ppm/C | schematic, core extracted |
-| VREF sigma, 30 mismatch samples | at most 10 mV | 5.857 mV |  |  | schematic, core extracted |
-| 100 mV supply step | at most 5 mV | 0.1862 mV | 0.1957 mV | 0.2001 mV | schematic, core extracted |
-| Power-down VDDA current | at most 100 nA at ff_hot |  |  | 3.064 nA | schematic, core extracted |
-| Supply ramp, 3.0 V to VREF within 0.5 % (1 us to 1 ms ramps) | at most 20 us | 0 to 10.61 us | 0 to 13.12 us | 0 to 10.84 us | schematic, core extracted |
-| Buffer phase margin, normal and boost | at least 60 deg | 88.48 to 107.9 deg | 89.14 to 109.6 deg | 86.52 to 104.3 deg | schematic, core extracted |
-| PSRR at 1 kHz (stretch) | at least 50 dB | 85.35 dB | 80.46 dB | 84.62 dB | schematic, core extracted |
-| Least PSRR, 1 Hz to 10 MHz (own row, pending) | at least 60 dB | 52.53 dB | 51.47 dB | 52.2 dB | schematic, core extracted |
-| Supply dip to 0.9 and 1.2 V for 20 us, 3.0 V to VREF within 0.5 % (own row) | at most 20 us | 10.05 to 11.14 us | 13.72 to 14.24 us | 9.004 to 9.564 us | schematic, core extracted |
-| Power-down after a wake: least clamped node (own row) | at least -0.1 V | -0.0778 V | -0.0735 V | -0.0833 V | schematic, core extracted |
-| Power-down after a wake: clamped node off its rail 7 to 12 us after (own row) | at most 10 mV | 0.0036 mV | 0.0022 mV | 0.098 mV | schematic, core extracted |
-| Start-up kill margin after wake (own row) | at least 4 | 39.56 | 38.07 | 40.9 | schematic, core extracted |
-| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | 30.57 to 60.06 |  |  | schematic, core extracted |
-| VREF after starting from the false states, -40 and 85 C (own row) | 1.15 to 1.30 V | 1.22 to 1.221 V | 1.226 to 1.227 V | 1.215 to 1.218 V | schematic, core extracted |
+| READY after VREF settles | at least 0 us | 4.966 us | 4.539 us | 4.125 us | schematic, core extracted |
+| Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 13.98 ppm/C | 10.41 ppm/C | 22.78 ppm/C | schematic, core extracted |
+| VREF sigma, 30 mismatch samples | at most 10 mV | 5.276 mV |  |  | schematic, core extracted |
+| 100 mV supply step | at most 5 mV | 0.293 mV | 0.3246 mV | 0.3097 mV | schematic, core extracted |
+| Power-down VDDA current | at most 100 nA at ff_hot |  |  | 3.342 nA | schematic, core extracted |
+| Supply ramp, 3.0 V to VREF within 0.5 % (1 us to 1 ms ramps) | at most 20 us | 0 to 12.21 us | 0 to 15.08 us | 0 to 12.36 us | schematic, core extracted |
+| Buffer phase margin, normal and boost | at least 60 deg | 88.41 to 107.5 deg | 89.13 to 109.3 deg | 86.39 to 103.6 deg | schematic, core extracted |
+| PSRR at 1 kHz (stretch) | at least 50 dB | 83.75 dB | 78.82 dB | 83.15 dB | schematic, core extracted |
+| Least PSRR, 1 Hz to 10 MHz (own row, pending) | at least 60 dB | 49.07 dB | 48.93 dB | 48.51 dB | schematic, core extracted |
+| Supply dip to 0.9 and 1.2 V for 20 us, 3.0 V to VREF within 0.5 % (own row) | at most 20 us | 11.26 to 11.75 us | 15.00 to 15.34 us | 10.15 to 10.80 us | schematic, core extracted |
+| Power-down after a wake: least clamped node (own row) | at least -0.1 V | -0.0709 V | -0.0725 V | -0.0780 V | schematic, core extracted |
+| Power-down after a wake: clamped node off its rail 7 to 12 us after (own row) | at most 10 mV | 0.123 mV | 0.075 mV | 0.262 mV | schematic, core extracted |
+| Start-up kill margin after wake (own row) | at least 4 | 37.12 | 35.97 | 38.24 | schematic, core extracted |
+| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | 30.04 to 49.34 |  |  | schematic, core extracted |
+| VREF after starting from the false states, -40 and 85 C (own row) | 1.15 to 1.30 V | 1.219 to 1.220 V | 1.225 to 1.226 V | 1.214 to 1.218 V | schematic, core extracted |
 | VREF after wake at ff, 3.6 V, -40 C (own row) | 1.15 to 1.30 V |  |  | 1.218 V | schematic, core extracted |
-| Highest VREF after EN (own row) | at most 1.30 V | 1.223 V | 1.228 V | 1.215 V | schematic, core extracted |
-| Highest VREF on supply ramps, four ramp times (own row) | at most 1.30 V | 1.223 V | 1.229 V | 1.215 V | schematic, core extracted |
+| Highest VREF after EN (own row) | at most 1.30 V | 1.221 V | 1.227 V | 1.214 V | schematic, core extracted |
+| Highest VREF on supply ramps, four ramp times (own row) | at most 1.30 V | 1.221 V | 1.227 V | 1.214 V | schematic, core extracted |
 | Level shifter outputs low after VDDD is lost, falls of 1 us to 1 ms (own row) | within 1 us | 0 us | 0 us | 0 us | schematic (level shifters alone) |
-| Model against the transistors, VREF every 5 C (model_vref) | at most 3 mV at tt | 0.01078 mV |  |  | model beside schematic, core extracted |
-| Model after EN pulses, settling time (own row) | within 0.25 us at tt | -0.08909 to 0.1936 us |  |  | model beside schematic, core extracted |
-| Committed tt parameters against the transistors: VREF (own row) | at most 3 mV | 0.01078 mV |  |  | committed model beside schematic, core extracted |
-| Committed tt parameters: box TC, PSRR at 1 kHz, settling after EN and after pulses (own rows) | 2 ppm/C, 1 dB, 0.25 us | 0.04855 ppm/C, 0.03854 dB, -3.30e-05 us, -0.08908 to 0.1936 us |  |  | committed model beside schematic, core extracted |
+| Model against the transistors, VREF every 5 C (model_vref) | at most 3 mV at tt | 0.01198 mV |  |  | model beside schematic, core extracted |
+| Model after EN pulses, settling time (own row) | within 0.25 us at tt | -0.1848 to 0.1912 us |  |  | model beside schematic, core extracted |
+| Model against the transistors at trim codes 0 and 63, and IPTAT every 5 C (own rows) | 0.5 mV, 2 % at tt | 0.005 mV, 0.097 % |  |  | model beside schematic, core extracted |
+| Committed tt parameters against the transistors: VREF (own row) | at most 3 mV | 0.01198 mV |  |  | committed model beside schematic, core extracted |
+| Committed tt parameters: box TC, PSRR at 1 kHz, settling after EN and after pulses (own rows) | 2 ppm/C, 1 dB, 0.25 us | 0.07299 ppm/C, 0.4041 dB, -1.10e-05 us, -0.1846 to 0.1914 us |  |  | committed model beside schematic, core extracted |
 | Sequencer bench failures (seq_bench) | 0 | 0 |  |  | RTL with the model's wake-up |
 | Unknown outputs after reset (seq_reset) | 0 | 0 |  |  | RTL and gate netlist |
-| Setup and hold slack, slow and fast, 5 % derate (seq_setup, seq_hold) | at least 0 ns | 24.17 / 0.131 ns |  |  | routed layout |
+| Setup and hold slack, slow and fast, 5 % derate (seq_setup, seq_hold) | at least 0 ns | 24.14 / 0.124 ns |  |  | routed layout |
 | Routing and DRC violations (seq_route) | 0 | 0 |  |  | routed layout |
 
+The trim's and the PTAT output's rows, all met in the same run, are in the section Trim and PTAT
+output below.
+
 The noise configuration (`signoff run signoff/needref_noise.toml`, same CI run): VREF at the noise
-analysis's operating point 1.221, 1.226 and 1.215 V; ngspice's
+analysis's operating point 1.221, 1.225 and 1.214 V; ngspice's
 thermal noise of the rppd units and fully-on switches within 1 to 1.007 of 4kTR
 (rows noise_vref_op, noise_rppd_core, noise_rppd_divider, noise_nmos_switch, noise_pmos_switch).
 
@@ -124,16 +114,27 @@ CI run:
 | boost_count_short | N_BOOST = 12 | seq_bench |
 | ready_one_early | READY at 47 cycles | seq_bench |
 | ready_count_long | N_READY = 56 | seq_bench |
+| trim_follows | the held trim code loaded at every clock edge once EN is synchronized, so it follows TRIM | seq_bench |
+| tree_levels_reversed | the tap tree's levels wired in reverse order (drawn and extracted so, LVS passes) | trim_step_min |
 | layout_track_short (nr_core.toml) | a track of the drawn core shorted | LVS |
 
+clamp_lv_nmos: its transistors' wake run still drifts at its end, so the model bench gives no wake
+figure; it prints the static ones, and model_vref fails (18.4 mV against 3 mV in a copy run of
+2026-12-26, `signoff sim signoff/needref.toml model --corner tt`).
+
 The extracted core alone (`signoff run signoff/nr_core.toml`, same CI run): VBG's box TC over -40 to
-85 C is 10.18 ppm/C at tt, 13.87 at ss_cold and 18.79 at ff_hot (row core_tempco, limit 60).
+85 C is 13.09 ppm/C at tt, 10.95 at ss_cold and 21.54 at ff_hot (row core_tempco, limit 60).
 
 The benches tempco, loop, psrr and core take their operating points from a start-up from zero
 (ngspice's transient operating point, `optran`), because Newton, gmin and source stepping fail on
 the macro with its pre-regulated supply; signoff notes this for each of them, and each prints the
 core's leg current beside its figures. The whole-macro box TC is taken from 21 such points from -40
-to 85 C.
+to 85 C, each in its own ngspice run, and a point whose transient stops runs again with a shorter
+step (scripts/tempco_bench.py, as the model and trim benches do): which points stop changes with the
+step, with the points run before in the same process and with the extracted netlist's order, which
+Magic's wire extraction does not keep from one build to the next (doc/design-notes.md). A `.dc temp`
+sweep is not used: it leaves the npn13G2 model 0.35 mV off an operating point at the same
+temperature.
 
 ## Layout
 
@@ -155,16 +156,17 @@ ring, and the blocks are joined by Metal3 and Metal4 trunks.
 `signoff run signoff/nr_core.toml` checks the drawn core alone. It runs the kit's DRC deck, LVS
 against circuits/nr_core.sp, an extraction with wire resistance, and the row core_tempco on the
 extracted core with the schematic pre-regulator, level shifters, start-up and buffer
-(benches/core.sp). In the CI run named under Results it ended in SIGNOFF PASS, and the planted fault
+(benches/core.sp, one operating point a temperature run by scripts/tempco_bench.py). In the CI run named under Results it ended in SIGNOFF PASS, and the planted fault
 tests/faults/layout_track_short.patch was caught by LVS. Figures, all from the extracted layout:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VBG box TC, -40 to 85 C (row core_tempco; the specification's limit is 60) | 10.18 ppm/C | 13.87 ppm/C | 18.79 ppm/C |
+| VBG box TC, -40 to 85 C (row core_tempco; the specification's limit is 60) | 13.09 ppm/C | 10.95 ppm/C | 21.54 ppm/C |
 
-The same bench on the capacitance-only extraction of the same layout read 9.42, 14.68 and
-17.64 ppm/C (design notes, scratch configuration): the wires now move the box TC by less than
-2 ppm/C.
+These are with the trim's tapped string and tap tree (INP at code 32); before the trim the same row
+read 10.18, 13.87 and 18.79 ppm/C, and the bench on the capacitance-only extraction of that layout
+9.42, 14.68 and 17.64 ppm/C (design notes, scratch configuration): the wires moved the box TC by
+less than 2 ppm/C.
 
 `make rules` measures two of the kit's rules on the same GDS with the project's own script
 (scripts/layout_rules.py): every N+ area outside a well lies within 20 um of a contacted substrate
@@ -334,37 +336,43 @@ one level a bit, joins the tap that the code names to INP; it feeds only INP's g
 flows in it and its resistance does not enter VREF. Six level shifters on VQ (nr_lsq: nr_ls's latch
 without its VDDD-loss detector, whose VDDD-sourced pMOS would sit over a well on VQ, which is 0 V in
 power-down) carry the held code TQ[5:0] to the tree's gates: on VDDA the gates carried VDDA's ripple into INP through the switches'
-gate capacitance (least PSRR 31.7 dB against 52.5 dB before the trim), on VQ it is 49.2 dB
-(doc/design-notes.md; psrr_min stays pending).
+gate capacitance (least PSRR 31.7 dB against 52.5 dB before the trim), on VQ it is 48.5 to 49.1 dB
+(CI run of commit 5d0955c; doc/design-notes.md; psrr_min stays pending).
 
 The sequencer takes TRIM[5:0] at the clock edge at which EN's synchronizer first passes EN (the edge
 that raises KICK and BOOST) and holds the code until EN falls; while EN is low the held code is 32.
 A TRIM pin that moves or floats while EN is high changes nothing until the next enable (row
 trim_move: all six bits flipped 18 us after EN rises, with READY high, move VREF by 0.010, 0.083 and
 0.013 mV at tt, ss_cold and ff_hot, an upper bound that holds VREF's own last settling; CI run of
-commit a90cc71, core extracted). An open TRIM bus reads
+commit 5d0955c, core extracted). An open TRIM bus reads
 code 32 at the next enable: TRIM5 has a weak pull-up and TRIM0 to TRIM4 weak pull-downs (nr_trimin,
 about 0.1 uA against a driver); rows trim_idle and trim_open (seq_por, gate netlist at transistor
 level: TRIM4, 2 and 0 driven high and the rest open are held as code 53) and the en_pulse bench with
 every TRIM pin open (code 32 at both enables) show it.
 
 Procedure: with the macro awake at 27 C and the code at 32, measure VREF; set
-code = 32 + round((1.2200 V - VREF) / 0.865 mV), clipped to 0 to 63; enable again and check.
+code = 32 + round((1.2208 V - VREF) / 0.865 mV), clipped to 0 to 63; enable again and measure VREF
+(the check): where it lies more than half a step (0.43 mV) from 1.2208 V, move the code by
+round((1.2208 V - VREF) / 0.865 mV). The 27 C aim, 1.2208 V, lies 0.80 mV above 1.220 V so that the
+typical curve from -40 to 85 C centres on 1.220 V (untrimmed at tt, 1218.68 to 1220.81 mV with
+1220.55 mV at 27 C; tempco bench on the extracted core, 2026-12-26); it is taken from that typical
+curve alone.
 The trim bench (scripts/trim_bench.py; `signoff sim signoff/needref.toml trim`) runs it on 30
-mismatch samples at tt and checks each corner, all on the extracted core:
+mismatch samples at tt and checks each corner, all on the extracted core (CI run of commit 5d0955c):
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Range, code 32 less code 0 (27 C) | at least 26 mV | 27.69 mV | 27.36 mV | 28.09 mV |
+| Range, code 32 less code 0 (27 C) | at least 26 mV | 27.69 mV | 27.35 mV | 28.09 mV |
 | Range, code 63 less code 32 (27 C) | at least 26 mV | 26.83 mV | 26.51 mV | 27.22 mV |
 | Least step, 27 C and the corner's temperature | at least 0.6 mV | 0.862 mV | 0.656 mV | 0.874 mV |
 | Largest step, 27 C and the corner's temperature | at most 1.1 mV | 0.884 mV | 0.872 mV | 1.076 mV |
-| VREF at code 32, 27 C | | 1.2205 V | 1.2268 V | 1.2169 V |
-| Code nearest 1.220 V at 27 C | | 31 | 24 | 36 |
-| Trimmed VREF, largest distance from 1.220 V, -40 to 85 C | at most 0.25 % | 0.193 % | 0.164 % | 0.131 % |
+| VREF at code 32, 27 C | | 1.2206 V | 1.2268 V | 1.2169 V |
+| Code nearest the aim, 1.2208 V, at 27 C | | 32 | 25 | 36 |
+| Trimmed VREF, largest distance from 1.220 V, -40 to 85 C | at most 0.25 % | 0.108 % | 0.080 % | 0.131 % |
+| 30 mismatch samples by the procedure: largest distance from 1.220 V at -40, 27 and 85 C | at most 0.25 % | 0.056 to 0.230 % | | |
+| 30 mismatch samples by the procedure: sigma of VREF at 27 C | at most 0.5 mV | 0.266 mV | | |
 
-(`signoff sim signoff/needref.toml trim --corner X`, 2026-12-26, commit 87bba8e with 1.57 um
-segments.) The range is judged at 27 C, where the trim is set: the step is proportional to absolute
+The range is judged at 27 C, where the trim is set: the step is proportional to absolute
 temperature, so no step size meets 26 mV at -40 C and 1.1 mV at 85 C together (doc/design-notes.md).
 The steps are judged at 27 C and at the corner's own temperature. Every code's VREF comes from the
 macro's operating points at codes 0, 32 and 63 and the core held at the code-32 point, whose INP at
@@ -378,7 +386,7 @@ impact ionization) sinks IPTAT from its pin: about 3 uA at 27 C, proportional to
 current taken from VQ is set on the diode side, so a shorted or open pin moves neither the core nor
 VREF. The pre-regulator's source grew from 12 to 14.4 times its bias so that its clamp keeps its
 share. With EN low the core's clamps hold PG and PC and nr_ptat's clamps its nMOS gates, and IPTAT
-stops. CI run of commit a90cc71 (core extracted): IPTAT 3.020 uA at 27 C, tt; IPTAT(T)/IPTAT(27 C)
+stops. CI run of commit 5d0955c (core extracted): IPTAT 3.020 uA at 27 C, tt; IPTAT(T)/IPTAT(27 C)
 within -0.37, -0.34 and -0.39 % of T/300.15 K from -40 to 85 C at tt, ss_cold and ff_hot; 0.007 to
 0.018 % change with the pin from 0.5 V to VDDA; VREF moves -0.104 to +0.194 mV with the pin shorted
 to VSSA, shorted to VDDA or open; mismatch sigma/mean 0.97 % (30 samples); 0.0066 nA with EN low at

@@ -117,7 +117,11 @@ until EN falls; a TRIM pin that moves or floats while EN is high changes nothing
 code 32 at the next enable.
 
 Procedure, at 27 C with the macro awake at code 32: measure VREF; program
-code = 32 + round((1.2200 V - VREF) / 0.865 mV), clipped to 0 to 63; enable again and check VREF.
+code = 32 + round((1.2208 V - VREF) / 0.865 mV), clipped to 0 to 63; enable again and measure VREF
+(the check): where it lies more than half a step (0.43 mV) from 1.2208 V, move the code by
+round((1.2208 V - VREF) / 0.865 mV). The 27 C aim lies 0.80 mV above 1.220 V so that the typical
+curve from -40 to 85 C (untrimmed at tt 1218.68 to 1220.81 mV, 1220.55 mV at 27 C; tempco bench,
+extracted core, 2026-12-26) centres on 1.220 V.
 
 Code table at tt, 27 C (trim bench, `signoff sim signoff/needref.toml trim --corner tt`,
 2026-12-26, commit 87bba8e; whole macro with the core extracted; VREF at every code from the
@@ -129,30 +133,34 @@ macro at codes 0, 32 and 63 and the held core's INP through the drawn tree):
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Range, code 32 less code 0, 27 C | at least 26 mV | 27.69 mV | 27.36 mV | 28.09 mV | trim bench, core extracted |
+| Range, code 32 less code 0, 27 C | at least 26 mV | 27.69 mV | 27.35 mV | 28.09 mV | trim bench, core extracted |
 | Range, code 63 less code 32, 27 C | at least 26 mV | 26.83 mV | 26.51 mV | 27.22 mV | trim bench, core extracted |
 | Step, every code, 27 C and the corner's temperature | 0.6 to 1.1 mV | 0.862 to 0.884 mV | 0.656 to 0.872 mV | 0.874 to 1.076 mV | trim bench, core extracted |
-| Trimmed VREF from -40 to 85 C, largest distance from 1.220 V | at most 0.25 % | 0.193 % | 0.164 % | 0.131 % | trim bench, core extracted |
+| VREF at code 32, 27 C | | 1220.55 mV | 1226.75 mV | 1216.86 mV | trim bench, core extracted |
+| Code nearest the aim (1.2208 V), 27 C, and VREF there | | 32, 1220.55 mV | 25, 1220.78 mV | 36, 1220.37 mV | trim bench, core extracted |
+| Trimmed VREF from -40 to 85 C, largest distance from 1.220 V | at most 0.25 % | 0.108 % | 0.080 % | 0.131 % | trim bench, core extracted |
 
 The range is judged at 27 C, where the trim is set: the step is proportional to absolute
 temperature (0.656 mV at -40 C, 1.076 mV at 85 C), so no step size meets 26 mV at -40 C and 1.1 mV at
 85 C together. Mismatch (30 fixed-seed samples at tt, each trimmed by the procedure; rows trim_sigma
-and trim_tempco_mc): trimmed sigma 0.271 mV (at most 0.5); trimmed VREF from -40 to 85 C within 0.090 to
-0.314 % of 1.220 V, 3 of 30 samples over 0.25 % (row pending; doc/design-notes.md). TRIM edge while
-EN is high (trim_move): VREF moves 0.010, 0.083 and 0.013 mV at tt, ss_cold and ff_hot. (CI run of
-commit a90cc71.)
+and trim_tempco_mc): trimmed VREF at 27 C 1220.38 to 1221.26 mV, sigma 0.266 mV (at most 0.5); the
+check moved the code of 4 of the 30 samples by one; trimmed VREF at -40, 27 and 85 C within 0.056
+to 0.230 % of 1.220 V (sample 28 the worst: code 27, 1221.80, 1220.40 and 1217.19 mV at -40, 27
+and 85 C). TRIM edge while EN is high (trim_move): VREF moves 0.010, 0.083 and 0.013 mV at
+tt, ss_cold and ff_hot. (CI run of commit 5d0955c, 2026-12-26.)
 
 ## PTAT output
 
 IPTAT sinks a copy of the core's leg current, VT ln 8 / R, through a cascoded nMOS mirror, for the
-column amplifiers' bias (CI run of commit a90cc71, whole macro, core extracted, pin at 1.5 V):
+column amplifiers' bias (CI run of commit 5d0955c, whole macro, core extracted, pin at 1.5 V; the
+same figures as the CI run of a90cc71):
 
 | Figure | Limit | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|---|
 | IPTAT at 27 C | 2.5 to 3.5 uA at tt | 3.020 uA | | | iptat_typ |
 | IPTAT(T)/IPTAT(27 C) against T/300.15 K, -40 to 85 C | within 5 % | -0.367 % | -0.338 % | -0.386 % | iptat_ptat |
 | Change with the pin from 0.5 V to VDDA | at most 1 % | 0.0072 % | 0.0005 % | 0.0176 % | iptat_compliance |
-| VREF move, pin shorted to VSSA or VDDA or open | within 1 mV | -0.102 to 0.192 mV | -0.084 to 0.165 mV | -0.104 to 0.194 mV | iptat_pin_vref |
+| VREF move, pin shorted to VSSA or VDDA or open | within 1 mV | -0.102 to 0.191 mV | -0.083 to 0.161 mV | -0.104 to 0.194 mV | iptat_pin_vref |
 | Mismatch, sigma/mean of 30 samples | at most 2 % | 0.97 % | | | iptat_mismatch |
 | IPTAT with EN low | at most 1 nA | 0.00005 nA | 0.0015 nA | 0.0066 nA | trim_iptat_pd |
 | Active VDDA current, IPTAT sinking | at most 55 uA at tt | 47.36 uA | | | trim_active_current |
@@ -164,30 +172,30 @@ core extracted) with the model's fit and T / 300.15 K scaled to 27 C.
 
 ## Electrical characteristics
 
-Figures from the CI run of 2026-12-26 on a clean clone of commit f18d7f4 (`.ci/run`: `signoff run` on signoff/needref.toml, SIGNOFF OPEN with only psrr_min failing, and on signoff/needref_noise.toml and signoff/nr_core.toml, both SIGNOFF PASS).
+Figures from the CI run of 2026-12-26 on a clean clone of commit 5d0955c (`.ci/run`: `signoff run` on signoff/needref.toml, SIGNOFF OPEN with only psrr_min failing, which the pending list holds; on signoff/needref_noise.toml and signoff/nr_core.toml, both SIGNOFF PASS).
 
 | Row | What | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| vref_typ | Vref after wake-up, whole macro, typical corner | at least 1.15 and at most 1.3 V | 1.2211 |  |  | schematic, core extracted |
-| vref | Vref after wake-up, whole macro, every corner | at least 1.15 and at most 1.3 V | 1.2211 | 1.2257 | 1.2146 | schematic, core extracted |
-| tempco | box-method temperature coefficient of Vref, -40 to 85 C | at most 60 ppm/C | 11.008 | 13.232 | 19.986 | schematic, core extracted |
-| vref_sigma | sigma of Vref, fixed-seed mismatch run of core and buffer | at most 10 mV | 5.8569 |  |  | schematic, core extracted |
-| supply_step | peak Vref movement for a 100 mV analog-supply step with 1 ns edges | at most 5 mV | 0.18622 | 0.19573 | 0.20015 | schematic, core extracted |
-| active_current | active analog supply current | at most 60 uA | 43.68 |  |  | schematic, core extracted |
-| pd_current | power-down analog supply current | at most 100 nA |  |  | 3.0644 | schematic, core extracted |
-| wake_vref | EN rising to Vref within 0.5 % of final, supply in range | at most 20 us | 6.1593 | 7.0022 | 6.7373 | schematic, core extracted |
+| vref_typ | Vref after wake-up, whole macro, typical corner | at least 1.15 and at most 1.3 V | 1.2206 |  |  | schematic, core extracted |
+| vref | Vref after wake-up, whole macro, every corner | at least 1.15 and at most 1.3 V | 1.2206 | 1.2251 | 1.2142 | schematic, core extracted |
+| tempco | box-method temperature coefficient of Vref, -40 to 85 C | at most 60 ppm/C | 13.983 | 10.408 | 22.784 | schematic, core extracted |
+| vref_sigma | sigma of Vref, fixed-seed mismatch run of core and buffer | at most 10 mV | 5.2756 |  |  | schematic, core extracted |
+| supply_step | peak Vref movement for a 100 mV analog-supply step with 1 ns edges | at most 5 mV | 0.29302 | 0.32461 | 0.30973 | schematic, core extracted |
+| active_current | active analog supply current | at most 60 uA | 47.356 |  |  | schematic, core extracted |
+| pd_current | power-down analog supply current | at most 100 nA |  |  | 3.3422 | schematic, core extracted |
+| wake_vref | EN rising to Vref within 0.5 % of final, supply in range | at most 20 us | 7.3846 | 7.8113 | 8.2255 | schematic, core extracted |
 | wake_ready | EN rising to READY high, supply in range | at most 20 us | 12.35 | 12.35 | 12.35 | schematic, core extracted |
-| ready_order | READY rises no earlier than Vref is within 0.5 % (t_ready - t_vref) | at least 0 us | 6.191 | 5.3482 | 5.6129 | schematic, core extracted |
-| ramp_startup | EN high, supply ramped from a zero state: supply crossing 3.0 V to Vref within 0.5 % | at most 20 us | 0 to 10.61 | 0 to 13.116 | 0 to 10.844 | schematic, core extracted |
-| buffer_pm | buffer loop phase margin with the 10 pF cap_cmim load, normal and boost bias | at least 60 deg | 88.483 to 107.94 | 89.143 to 109.61 | 86.516 to 104.27 | schematic, core extracted |
-| model_vref | Verilog-A model against the transistors, Vref from -40 to 85 C (model) | at most 3 mV | 0.010782 |  |  | model against schematic, core extracted |
+| ready_order | READY rises no earlier than Vref is within 0.5 % (t_ready - t_vref) | at least 0 us | 4.9656 | 4.5391 | 4.1247 | schematic, core extracted |
+| ramp_startup | EN high, supply ramped from a zero state: supply crossing 3.0 V to Vref within 0.5 % | at most 20 us | 0 to 12.212 | 0 to 15.08 | 0 to 12.36 | schematic, core extracted |
+| buffer_pm | buffer loop phase margin with the 10 pF cap_cmim load, normal and boost bias | at least 60 deg | 88.413 to 107.46 | 89.131 to 109.31 | 86.39 to 103.64 | schematic, core extracted |
+| model_vref | Verilog-A model against the transistors, Vref from -40 to 85 C (model) | at most 3 mV | 0.011984 |  |  | model against schematic, core extracted |
 | seq_bench | self-checking bench of the sequencer around the model: failures | at most 0 | 0 |  |  | RTL, model's wake-up |
 | seq_reset | outputs unknown after reset | at most 0 | 0 |  |  | RTL and gate netlist |
-| seq_setup | routed sequencer: setup slack at slow and fast corners | at least 0 ns | 24.171 |  |  | routed layout (OpenROAD) |
-| seq_hold | routed sequencer: hold slack at slow and fast corners | at least 0 ns | 0.131 |  |  | routed layout (OpenROAD) |
+| seq_setup | routed sequencer: setup slack at slow and fast corners | at least 0 ns | 24.141 |  |  | routed layout (OpenROAD) |
+| seq_hold | routed sequencer: hold slack at slow and fast corners | at least 0 ns | 0.124 |  |  | routed layout (OpenROAD) |
 | seq_route | routed sequencer: routing and DRC violations | at most 0 | 0 |  |  | routed layout (OpenROAD) |
-| psrr_1k | PSRR at 1 kHz, every corner (stretch) | at least 50 dB (stretch) | 85.345 | 80.461 | 84.623 | schematic, core extracted |
-| tempco_typ | box-method temperature coefficient at typical (stretch) | at most 30 ppm/C (stretch) | 11.008 |  |  | schematic, core extracted |
+| psrr_1k | PSRR at 1 kHz, every corner (stretch) | at least 50 dB (stretch) | 83.754 | 78.817 | 83.147 | schematic, core extracted |
+| tempco_typ | box-method temperature coefficient at typical (stretch) | at most 30 ppm/C (stretch) | 13.983 |  |  | schematic, core extracted |
 | ls_flip | level shifter follows its input through 1 kOhm with 1 ns edges (1 if it flips both ways) | at least 1 | 1 | 1 | 1 | schematic (no core in the bench) |
 | ls_vddd_off | VDDA ramped with VDDD at 0: highest of EN_HV, KICK_HV and BOOST_HV after the ramp | at most 0.1 V | 4.2187e-07 to 0.00042105 | 3.1084e-07 to 0.00031128 | 5.4678e-07 to 0.00051446 | schematic (no core in the bench) |
 | ls_vddd_off_current | VDDA ramped with VDDD at 0: level shifters' VDDA current after the ramp | at most 100 nA | 0.0046291 to 0.0067757 | 0.29404 to 0.29405 | 0.781 to 0.81721 | schematic (no core in the bench) |
@@ -195,29 +203,51 @@ Figures from the CI run of 2026-12-26 on a clean clone of commit f18d7f4 (`.ci/r
 | ls_vddd_loss_time | VDDD falls to 0 while EN, KICK and BOOST are high: VDDD at 0 to every output below 10 % of VDDA (0 if earlier) | at most 1 us | 0 | 0 | 0 | schematic (no core in the bench) |
 | ls_vddd_loss_current | VDDD falls to 0 while EN, KICK and BOOST are high: level shifters' VDDA current 10 to 20 us after VDDD reaches 0 | at most 100 nA | 0.0052569 to 0.024412 | 0.29651 to 0.31055 | 0.79286 to 0.87078 | schematic (no core in the bench) |
 | seq_por | VDDD ramped with EN low, EN raised 1 us after VDDD reaches 90 %: any output early or wrong (gate netlist at transistor level) | at most 0 | 0 | 0 | 0 | schematic (no core in the bench) |
-| startup_margin | start-up off after wake-up: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 39.562 | 38.074 | 40.897 | schematic, core extracted |
-| startup_margin_op | start-up off at the operating point of the PSRR run: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 39.562 | 38.059 | 40.897 | schematic, core extracted |
-| startup_margin_mc | start-up off after a ramp from zero, every mismatch sample: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 30.57 to 60.057 |  |  | schematic, core extracted |
-| false_states | macro started from the two false states once reported by an operating point: VREF at the end of each run | at least 1.15 and at most 1.3 V | 1.2195 to 1.2207 | 1.2257 to 1.2274 | 1.2146 to 1.2175 | schematic, core extracted |
-| vref_ff_cold | VREF after wake-up at ff, 3.6 V, -40 C, the crossing where the wake run once stopped on the start-up's sense npn | at least 1.15 and at most 1.3 V |  |  | 1.2175 | schematic, core extracted |
-| vref_peak_wake | highest VREF after EN rises, whole macro | at most 1.3 V | 1.2226 | 1.2282 | 1.2146 | schematic, core extracted |
-| vref_peak_ramp | highest VREF on a supply ramp with EN high, and in its started reference run | at most 1.3 V | 1.2234 | 1.2285 | 1.2146 to 1.2154 | schematic, core extracted |
-| dip_recovery | EN high, started macro, VDDA down to vdip in 1 us, held 20 us, back in 1 us: VDDA recrossing 3.0 V to VREF within 0.5 % of its value before the dip | at most 20 us | 10.045 to 11.144 | 13.72 to 14.244 | 9.0037 to 9.564 | schematic, core extracted |
-| pd_clamp_low | EN falls after a wake-up: least value of each clamped node from the fall on (core, pre-regulator and start-up nodes, VREF) | at least -0.1 V | -0.077755 to 3.2787 | -0.07351 to 2.9807 | -0.08329 to 3.5757 | schematic, core extracted |
-| pd_clamp_float | EN falls after a wake-up: largest distance of each clamped node from its clamp's rail 7 to 12 us after the fall (above 10 mV counts as floating) | at most 10 mV | 4.5354e-10 to 0.0036199 | 3.5526e-10 to 0.0021753 | 4.8876e-10 to 0.098283 | schematic, core extracted |
-| psrr_min | least rejection from VDDA to VREF from 1 Hz to 10 MHz, 10 pF load (psrr_min_khz prints where) | at least 60 dB | 52.533 | 51.467 | 52.197 | schematic, core extracted |
-| model_params_current | committed model parameters against the transistors: largest VREF error, -40 to 85 C every 5 C | at most 3 mV | 0.010782 |  |  | committed model parameters against schematic, core extracted |
-| model_params_tc | committed model parameters against the transistors: box TC, -40 to 85 C, model less transistors | at least -2 and at most 2 ppm/C | 0.048553 |  |  | committed model parameters against schematic, core extracted |
-| model_params_psrr | committed model parameters against the transistors: PSRR at 1 kHz, model less transistors | at least -1 and at most 1 dB | 0.038536 |  |  | committed model parameters against schematic, core extracted |
-| model_params_wake | committed model parameters against the transistors: 0.5 % settling time after EN rises, model less transistors | at least -0.25 and at most 0.25 us | -3.2999e-05 |  |  | committed model parameters against schematic, core extracted |
-| model_params_pulse | committed model parameters against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.089085 to 0.19357 |  |  | committed model parameters against schematic, core extracted |
-| model_pulse | this run's fit against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.089085 to 0.19357 |  |  | model against schematic, core extracted |
-| noise_vref_op | VREF at the operating point of the noise analysis | at least 1.15 and at most 1.3 V | 1.2211 | 1.2257 | 1.2146 | schematic, core extracted |
-| noise_rppd_core | core rppd unit's noise density squared over 4kTR, no current | at least 0.98 and at most 1.02 | 1 | 1 | 1 | kit devices alone |
-| noise_rppd_divider | divider rppd unit's noise density squared over 4kTR, no current | at least 0.98 and at most 1.02 | 1 | 1 | 1 | kit devices alone |
-| noise_nmos_switch | fully-on hv nMOS switch's noise density squared over 4kT/Ron | at least 0.98 and at most 1.02 | 1.0067 | 1.0059 | 1.0072 | kit devices alone |
-| noise_pmos_switch | fully-on hv pMOS switch's noise density squared over 4kT/Ron | at least 0.98 and at most 1.02 | 1.0034 | 1.0028 | 1.0037 | kit devices alone |
-| core_tempco | box-method temperature coefficient of VBG, -40 to 85 C, the extracted core with its start-up, loaded by the buffer's input | at most 60 ppm/C | 10.185 | 13.868 | 18.785 | extracted core, other blocks schematic |
+| startup_margin | start-up off after wake-up: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 37.124 | 35.975 | 38.244 | schematic, core extracted |
+| startup_margin_op | start-up off at the operating point of the PSRR run: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 37.124 | 35.954 | 38.244 | schematic, core extracted |
+| startup_margin_mc | start-up off after a ramp from zero, every mismatch sample: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 30.037 to 49.344 |  |  | schematic, core extracted |
+| false_states | macro started from the two false states once reported by an operating point: VREF at the end of each run | at least 1.15 and at most 1.3 V | 1.2187 to 1.2204 | 1.2252 to 1.2262 | 1.2142 to 1.2176 | schematic, core extracted |
+| vref_ff_cold | VREF after wake-up at ff, 3.6 V, -40 C, the crossing where the wake run once stopped on the start-up's sense npn | at least 1.15 and at most 1.3 V |  |  | 1.2176 | schematic, core extracted |
+| vref_peak_wake | highest VREF after EN rises, whole macro | at most 1.3 V | 1.2207 | 1.2266 | 1.2142 | schematic, core extracted |
+| vref_peak_ramp | highest VREF on a supply ramp with EN high, and in its started reference run | at most 1.3 V | 1.2208 | 1.2268 | 1.2142 to 1.2144 | schematic, core extracted |
+| dip_recovery | EN high, started macro, VDDA down to vdip in 1 us, held 20 us, back in 1 us: VDDA recrossing 3.0 V to VREF within 0.5 % of its value before the dip | at most 20 us | 11.258 to 11.747 | 14.997 to 15.337 | 10.149 to 10.8 | schematic, core extracted |
+| pd_clamp_low | EN falls after a wake-up: least value of each clamped node from the fall on (core, pre-regulator and start-up nodes, VREF) | at least -0.1 V | -0.070865 to 3.2782 | -0.07251 to 2.9796 | -0.078031 to 3.5751 | schematic, core extracted |
+| pd_clamp_float | EN falls after a wake-up: largest distance of each clamped node from its clamp's rail 7 to 12 us after the fall (above 10 mV counts as floating) | at most 10 mV | 4.7831e-10 to 0.12273 | 3.1903e-10 to 0.075351 | 6.2932e-10 to 0.26228 | schematic, core extracted |
+| psrr_min | least rejection from VDDA to VREF from 1 Hz to 10 MHz, 10 pF load (psrr_min_khz prints where) | at least 60 dB | 49.075 | 48.927 | 48.509 | schematic, core extracted |
+| model_params_current | committed model parameters against the transistors: largest VREF error, -40 to 85 C every 5 C | at most 3 mV | 0.011984 |  |  | committed model parameters against schematic, core extracted |
+| model_params_tc | committed model parameters against the transistors: box TC, -40 to 85 C, model less transistors | at least -2 and at most 2 ppm/C | 0.072989 |  |  | committed model parameters against schematic, core extracted |
+| model_params_psrr | committed model parameters against the transistors: PSRR at 1 kHz, model less transistors | at least -1 and at most 1 dB | 0.40405 |  |  | committed model parameters against schematic, core extracted |
+| model_params_wake | committed model parameters against the transistors: 0.5 % settling time after EN rises, model less transistors | at least -0.25 and at most 0.25 us | -1.101e-05 |  |  | committed model parameters against schematic, core extracted |
+| model_params_pulse | committed model parameters against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.18459 to 0.19138 |  |  | committed model parameters against schematic, core extracted |
+| model_pulse | this run's fit against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.1848 to 0.19117 |  |  | model against schematic, core extracted |
+| trim_active_current | active VDDA current after wake-up at code 32, with IPTAT held at 1.5 V, where nr_ptat sinks its nominal current | at most 55 uA | 47.356 |  |  | schematic, core extracted |
+| trim_iptat_pd | IPTAT's pin current at 1.5 V with EN low from the start, 5 to 10 us | at most 1 nA | 4.5129e-05 | 0.0015029 | 0.006573 | schematic, core extracted |
+| trim_move | every TRIM bit flipped (code 32 to 31) 4 us after READY: largest VREF distance over the 8 us after the edge from its mean over the 1 us before | at most 0.1 mV | 0.0099994 | 0.082657 | 0.012646 | schematic, core extracted |
+| trim_held | held code at the end of the wake run, TRIM at 32 at enable and at 31 from 4 us after READY | at least 32 and at most 32 | 32 | 32 | 32 | schematic, core extracted |
+| trim_idle | held code from VDDD at 90 % until a clock edge after EN rises, TRIM half driven and half open (gate netlist at transistor level) | at least 32 and at most 32 | 32 | 32 | 32 | schematic (no core in the bench) |
+| trim_open | held code from the synchronizer's edge on, TRIM4, 2 and 0 driven high and TRIM5, 3 and 1 open on the pins' pulls (gate netlist at transistor level) | at least 53 and at most 53 | 53 | 53 | 53 | schematic (no core in the bench) |
+| model_trim | this run's fit against the transistors: VREF at trim codes 0 and 63 at the corner's temperature and supply, largest /model - transistors/ | at most 0.5 mV | 0.005 |  |  | model against schematic, core extracted |
+| model_iptat | this run's fit against the transistors: current sunk by IPTAT at 1.5 V, -40 to 85 C every 5 C, largest relative error | at most 2 % | 0.096829 |  |  | model against schematic, core extracted |
+| model_params_trim | committed model parameters against the transistors: VREF at trim codes 0 and 63, largest /model - transistors/ | at most 0.5 mV | 0.005 |  |  | committed model parameters against schematic, core extracted |
+| model_params_iptat | committed model parameters against the transistors: IPTAT at 1.5 V, -40 to 85 C every 5 C, largest relative error | at most 2 % | 0.096829 |  |  | committed model parameters against schematic, core extracted |
+| iptat_typ | IPTAT at 27 C, pin at 1.5 V | at least 2.5 and at most 3.5 uA | 3.02 |  |  | schematic, core extracted |
+| iptat_ptat | IPTAT(T) / IPTAT(27 C) against T / 300.15 K, -40 to 85 C: largest deviation | at least -5 and at most 5 % | -0.36689 | -0.33797 | -0.3863 | schematic, core extracted |
+| iptat_compliance | IPTAT's spread with the pin from 0.5 V to VDDA, against its value at 1.5 V | at most 1 % | 0.0074171 | 0.00051576 | 0.017568 | schematic, core extracted |
+| iptat_pin_vref | VREF with the IPTAT pin shorted to VDDA, shorted to VSSA and left open, each against the pin at 1.5 V | at least -1 and at most 1 mV | -0.102 to 0.191 | -0.083 to 0.161 | -0.104 to 0.194 | schematic, core extracted |
+| iptat_mismatch | IPTAT mismatch after a start-up from zero, pin at 1.5 V: sigma over mean of the samples | at most 0.02 | 0.0097211 |  |  | schematic, core extracted |
+| trim_range_low | VREF at code 32 less VREF at code 0, 27 C | at least 26 mV | 27.686 | 27.355 | 28.089 | schematic, core extracted |
+| trim_range_high | VREF at code 63 less VREF at code 32, 27 C | at least 26 mV | 26.828 | 26.507 | 27.219 | schematic, core extracted |
+| trim_step_min | least step of VREF from one code to the next, all 63 steps, at 27 C and at the corner's temperature | at least 0.6 mV | 0.86193 | 0.65555 | 0.87427 | schematic, core extracted |
+| trim_step_max | largest step of VREF from one code to the next, all 63 steps, at 27 C and at the corner's temperature | at most 1.1 mV | 0.88443 | 0.87238 | 1.0758 | schematic, core extracted |
+| trim_tempco | VREF at the code nearest the procedure's aim (1.2208 V) at 27 C, from -40 to 85 C: largest distance from 1.220 V | at most 0.25 % | 0.10811 | 0.080437 | 0.13101 | schematic, core extracted |
+| trim_tempco_mc | each mismatch sample trimmed by the procedure from its VREF at code 32 at 27 C and one check run: largest distance from 1.220 V at -40, 27 and 85 C | at most 0.25 % | 0.055749 to 0.23 |  |  | schematic, core extracted |
+| trim_sigma | VREF of the 30 mismatch samples, each at the code the procedure picks from its VREF at code 32, 27 C | at most 0.5 mV | 0.26621 |  |  | schematic, core extracted |
+| noise_vref_op | VREF at the operating point of the noise analysis | at least 1.15 and at most 1.3 V | 1.2206 | 1.2252 | 1.2142 | schematic |
+| noise_rppd_core | core rppd unit's noise density squared over 4kTR, no current | at least 0.98 and at most 1.02 | 1 | 1 | 1 | configured |
+| noise_rppd_divider | divider rppd unit's noise density squared over 4kTR, no current | at least 0.98 and at most 1.02 | 1 | 1 | 1 | configured |
+| noise_nmos_switch | fully-on hv nMOS switch's noise density squared over 4kT/Ron | at least 0.98 and at most 1.02 | 1.0067 | 1.0059 | 1.0072 | configured |
+| noise_pmos_switch | fully-on hv pMOS switch's noise density squared over 4kT/Ron | at least 0.98 and at most 1.02 | 1.0034 | 1.0028 | 1.0037 | configured |
+| core_tempco | box-method temperature coefficient of VBG, -40 to 85 C, the extracted core with its start-up, loaded by the buffer's input | at most 60 ppm/C | 13.093 | 10.945 | 21.535 | extracted core, other blocks schematic |
 
 Rows whose limit says "(stretch)" are printed and gate nothing. A row with several values at one
 corner (normal and boost bias, ramp times, dip depths, VDDD falls, mismatch samples, the two false
@@ -227,7 +257,9 @@ corner at which the specification, or the project's configuration, does not ask 
 model bench's rows (model_vref, model_params_current, model_params_tc, model_params_psrr,
 model_params_wake, model_params_pulse and model_pulse) are judged at tt. The rows from ls_flip on
 are the project's own, from the design reviews (doc/design_review.rst); psrr_min (60 dB from 1 Hz
-to 10 MHz) is among them and is not met (see Supply rejection). The noise configuration,
+to 10 MHz) is among them and is not met (see Supply rejection). The rows from trim_active_current
+on are the trim's and the PTAT output's (sections Trim and PTAT output); model_trim, model_iptat,
+model_params_trim and model_params_iptat are judged at tt like the other model rows. The noise configuration,
 signoff/needref_noise.toml, adds rows of its own (noise_vref_op and the single-device checks
 noise_rppd_core, noise_rppd_divider, noise_nmos_switch and noise_pmos_switch). core_tempco is the
 drawn core's own configuration, signoff/nr_core.toml, which also runs its DRC, LVS and layout fault.
@@ -354,41 +386,43 @@ than the transistors' (55.1 dB at 10 MHz at tt in the sweep).
 
 ![PSRR against frequency](plots/psrr.png)
 
-The psrr bench of the CI run of 2026-12-26 (commit f18d7f4), schematic, core extracted; the plot
+The psrr bench of the CI run of 2026-12-26 (commit 5d0955c), schematic, core extracted; the plot
 is drawn from the same runs (`scripts/plot_psrr.py` on their folders).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PSRR at 10 Hz | 86.62 dB | 81.28 dB | 85.44 dB |
-| PSRR at 1 kHz (row psrr_1k, stretch, at least 50 dB) | 85.35 dB | 80.46 dB | 84.62 dB |
-| PSRR at 100 kHz | 54.04 dB | 51.99 dB | 54.53 dB |
-| Least PSRR, 1 Hz to 10 MHz (row psrr_min, at least 60 dB) | 52.53 dB at 200 kHz | 51.47 dB at 141 kHz | 52.20 dB at 224 kHz |
-| Start-up kill margin at the operating point (row startup_margin_op) | 39.6 | 38.1 | 40.9 |
-| Core leg current at the operating point | 3.01 uA | 2.13 uA | 3.98 uA |
+| PSRR at 10 Hz | 85.00 dB | 79.70 dB | 83.98 dB |
+| PSRR at 1 kHz (row psrr_1k, stretch, at least 50 dB) | 83.75 dB | 78.82 dB | 83.15 dB |
+| PSRR at 100 kHz | 52.78 dB | 50.35 dB | 53.28 dB |
+| Least PSRR, 1 Hz to 10 MHz (row psrr_min, at least 60 dB) | 49.07 dB at 447 kHz | 48.93 dB at 316 kHz | 48.51 dB at 501 kHz |
+| Start-up kill margin at the operating point (row startup_margin_op) | 37.1 | 36.0 | 38.2 |
+| Core leg current at the operating point | 3.02 uA | 2.13 uA | 3.98 uA |
 
-The least rejection lies near the model's fitted pole pair (fp2, 139 to 214 kHz); the design notes
-place it on the pre-regulated supply VQ, through which VDDA reaches VBG. It is 7.5 to 8.5 dB short
-of the project's 60 dB goal (row psrr_min, on the pending list with its best figure);
+Before the trim the least rejection was 52.5, 51.5 and 52.2 dB near 140 to 220 kHz (CI run of
+commit f18d7f4); the design notes place it on the pre-regulated supply VQ, through which VDDA
+reaches VBG, and the trim's tap tree, whose switch gates swing to VQ's level, adds a path from VQ
+into the string and INP that moves the least value up to 300 to 500 kHz. It is 10.9 to 11.5 dB
+short of the project's 60 dB goal (row psrr_min, on the pending list with its best figure);
 doc/design-notes.md records the attempts.
 
 ## Wake-up
 
 ![Wake-up waveform](plots/wake.png)
 
-The wake bench of the CI run of 2026-12-26 (commit f18d7f4), schematic, core extracted, with the
+The wake bench of the CI run of 2026-12-26 (commit 5d0955c), schematic, core extracted, with the
 transistor-level sequencer; the plot is its run at tt (`scripts/plot_wake.py` on the run's folder).
 The bench raises the supplies by 0.2 us and EN at 1 us, with a 4 MHz clock:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VREF after wake-up | 1.2211 V | 1.2257 V | 1.2146 V |
-| Highest VREF after EN | 1.2226 V | 1.2282 V | 1.2146 V |
-| EN to VREF within 0.5 % | 6.16 us | 7.00 us | 6.74 us |
+| VREF after wake-up | 1.2206 V | 1.2252 V | 1.2142 V |
+| Highest VREF after EN | 1.2207 V | 1.2266 V | 1.2142 V |
+| EN to VREF within 0.5 % | 7.38 us | 7.81 us | 8.23 us |
 | EN to READY | 12.35 us | 12.35 us | 12.35 us |
-| READY after VREF settles | 6.19 us | 5.35 us | 5.61 us |
-| Active VDDA current | 43.68 uA | 31.08 uA | 57.50 uA |
-| Start-up kill margin after wake-up | 39.6 | 38.1 | 40.9 |
-| VQ at the end, and its least value after it first reaches 90 % | 2.477 V, 2.231 V | 2.705 V, 2.442 V | 2.264 V, 2.075 V |
+| READY after VREF settles | 4.97 us | 4.54 us | 4.12 us |
+| Active VDDA current | 47.36 uA | 33.68 uA | 62.38 uA |
+| Start-up kill margin after wake-up | 37.1 | 36.0 | 38.2 |
+| VQ at the end, and its least value after it first reaches 90 % | 2.489 V, 2.241 V | 2.713 V, 2.459 V | 2.280 V, 2.055 V |
 
 The six crossings of doc/crossings.md add READY 2.81 to 6.98 us after VREF settles, the least at
 ss, 3.0 V, 85 C.
@@ -471,10 +505,11 @@ script on a copy of the tree with each planted fault applied (tests/faults/, run
 | ready_count_long | N_READY = 56 | 246 |
 | ready_count_slip | the counter sized for N_BOOST, so READY rises as BOOST ends | 727 |
 
-The flow's figures come from the seq_flow run of the CI run of 2026-12-26 (commit f18d7f4; routed
-layout), read with `python3 scripts/flow_figures.py build/flow/check`: setup slack 24.171 ns (slow)
-and 24.655 ns (fast), hold slack 0.378 ns (slow) and 0.131 ns (fast), 0 DRC markers, 0 antenna
-violations, 0 of 48 nets unrouted; die 9025 um2, core rows 3375 um2, 46 logic cells of 831 um2.
+The flow's figures come from the seq_flow run of the CI run of 2026-12-26 (commit 5d0955c; routed
+layout), read with `python3 scripts/flow_figures.py build/flow/check`: setup slack 24.141 ns (slow)
+and 24.642 ns (fast), hold slack 0.364 ns (slow) and 0.124 ns (fast), 0 DRC markers, 0 antenna
+violations, 0 unrouted nets; die 9025 um2, core rows 3375 um2, 76 cells of 1366 um2 (with the TRIM
+latch; 46 cells of 831 um2 before it).
 
 ## Area
 
@@ -504,15 +539,17 @@ not devices and are left out. The 10 pF load is the ADC's and is not counted.
   scripts/pex_feeds.py. The buffer, start-up, pre-regulator, level shifters and the sequencer's
   placement in the macro are not drawn, so the macro's area is an estimate.
 - The project's goal of 60 dB of supply rejection from 1 Hz to 10 MHz (row psrr_min) is not met:
-  51.5 to 52.6 dB near 140 to 220 kHz. It stays on the pending list.
+  48.5 to 49.1 dB near 300 to 500 kHz (51.5 to 52.6 dB before the trim). It stays on the pending
+  list.
 - The model restarts after a short power-down up to 0.32 us later than the transistors (ff_hot);
   row model_pulse holds it to 0.25 us either way at tt only.
 - Corners and mismatch: three locked corners, six crossings outside CI, and 30 fixed-seed mismatch
   samples at tt for the rows that name samples.
 - The noise figures are estimates from `.noise`, without the clock.
 - The model's wake-up is a shape fitted at each corner, not a simulation of the start-up.
-- The Electrical characteristics table, the wake-up and supply-rejection tables and their plots
-  are from the CI run of 2026-12-26 on commit f18d7f4; the crossings (doc/crossings.md) from
+- The Electrical characteristics table, the wake-up and supply-rejection tables and their plots,
+  and the trim's and PTAT output's figures are from the CI run of 2026-12-26 on commit 5d0955c
+  (the code table from a trim run of commit 87bba8e); the crossings (doc/crossings.md) from
   `make crossings` of the same day; the model's tables from `make model-params` after the kick
   injector's change; the noise figures from `make noise` before that change (KICK is low in the
   noise runs). The sequencer's flow figures are from CI's seq_flow run.

@@ -1315,3 +1315,16 @@ All scratch runs on the tempco deck's netlist at tt (one ngspice process each, `
   0.00996 mV in both.
 None of these halves the CPU; none is taken into the benches yet (each would need every row on its
 benches run again at every corner). CI's 100 min of CPU stays unmet.
+
+## CI of commit 5d0955c
+
+`.ci/run` on a clean clone of 5d0955c (2026-12-26): 41.2 min on 8 cores, 224 min of CPU (user; 0.7
+min system). signoff/needref.toml SIGNOFF OPEN: spec 63 of 64 items, only psrr_min failing (49.07,
+48.93 and 48.51 dB, pending); faults 9 of 9, clamp_lv_nmos among them. signoff/needref_noise.toml
+and signoff/nr_core.toml SIGNOFF PASS (core_tempco 13.09, 10.95 and 21.54 ppm/C). tempco ran whole
+at every corner (13.98, 10.41 and 22.78 ppm/C; 248 to 257 s a corner, no point rerun). Every trim and
+PTAT row met at every corner: trim_tempco 0.108, 0.080 and 0.131 %, trim_tempco_mc 0.056 to
+0.230 % (sample 28), trim_sigma 0.266 mV, the check moving 4 of the 30 samples' codes by one.
+Per run (the script's table): wake 400 to 414 s a deck, trim 4 to 5 min a corner and about 55 s a
+sample, tempco and core about 250 s a corner, step 183 to 191 s, seq_por about 220 s, dip 72 to
+80 s, loop 74 to 77 s. The CPU and time budgets stay unmet (the section on CPU attempts above).
