@@ -3,13 +3,12 @@
 The locked corners hold the macro at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives and HBT
 wcs) and ff_hot (ff, 3.6 V, 85 C, passives and HBT bcs). The six crossings below pair the other ends
 of the specification's ranges; the level shifters also run at sf and fs. Each block's shortest bench
-was run once at each of them, outside CI, by `make crossings` on 2026-12-26: the wake runs on the
-circuits of commit fb2e234, the others on those of f3e6354, which differ only in the kick injector's
-supply and hold KICK low or no start-up (the drawn core with its extraction with wire resistance, the start-up's kill at twice
-the sense leg and its kick supply doubled, the pre-regulator's halved source and power-down clamps).
-The wake bench ran at every crossing of the whole macro, with a row judged only here: READY at least
-2 us after VREF is within 0.5 %. All 38 runs ended and met their rows; the first pass of the wake
-runs, before the kick supply was doubled, missed that row at ss_hot_lo (1.34 us, doc/design-notes.md).
+was run once at each of them, outside CI, by `make crossings-runs -j6` on 2026-12-26 on the circuits
+of commit 5d0955c, with the trim's tap tree and shifters and the PTAT output (the drawn core with
+its extraction with wire resistance, trim code 32, KICK low or no start-up). The wake bench ran at
+every crossing of the whole macro, with a row judged only here: READY at least 2 us after VREF is
+within 0.5 %. 36 of the 38 runs met their rows; wake at ss_hot_lo missed two rows and wake at
+ff_hot_lo two, both on its VDDA current (section Misses), and they stay in as listed misses (signoff/pending).
 
 | Crossing | MOS | VDDA | Temperature | res, cap, hbt | VDDD |
 |---|---|---|---|---|---|
@@ -35,7 +34,8 @@ run it. Each run is
 signoff sim benches/crossings/needref_crossings.toml BENCH --corner NAME --out build/crossings/BENCH_NAME
 ```
 
-with `--samples 0` added for mc; the wake runs first, four runs at a time (`make -j4 crossings-runs`). Each run leaves what `signoff sim` printed, and
+with `--samples 0` added for mc; the wake runs first, two runs at a time with `make crossings` (six at a
+time, `make crossings-runs -j6`, for the runs below). Each run leaves what `signoff sim` printed, and
 its exit status, in build/crossings/BENCH_NAME/sim.log. scripts/crossings_summary.py collects these
 into build/crossings/summary.md and exits non-zero when a run failed or missed a row. A run is made
 again only after its folder is removed.
@@ -53,58 +53,58 @@ Every figure below is from build/crossings/BENCH_CROSSING/sim.log of that run.
 
 ### Whole macro (wake)
 
-| Crossing | VREF | EN to VREF within 0.5 % | READY after that (at least 2 us) | Highest VREF | Kill margin | VQ least after start | VDDA current |
-|---|---|---|---|---|---|---|---|
-| ss_cold_hi | 1.2258 V | 7.78 us | 4.57 us | 1.2323 V | 36.5 | 2.44 V | 32.0 uA |
-| ss_hot_lo | 1.2274 V | 9.54 us | 2.81 us | 1.2274 V | 41.1 | 2.09 V | 46.6 uA |
-| ff_cold_hi | 1.2175 V | 7.32 us | 5.03 us | 1.2421 V | 37.3 | 2.28 V | 39.1 uA |
-| ff_hot_lo | 1.2145 V | 8.10 us | 4.25 us | 1.2145 V | 41.9 | 1.95 V | 56.7 uA |
-| ss_passives_bcs | 1.2175 V | 5.37 us | 6.98 us | 1.2232 V | 39.8 | 2.49 V | 37.3 uA |
-| ff_passives_wcs | 1.2274 V | 7.63 us | 4.72 us | 1.2274 V | 39.3 | 2.06 V | 47.8 uA |
+| Crossing | VREF | EN to VREF within 0.5 % | READY after that (at least 2 us) | Highest VREF | Kill margin | VQ least after start | VDDA current | VREF move at the TRIM edge (at most 0.1 mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_hi | 1.2252 V | 6.24 us | 6.11 us | 1.2311 V | 34.3 | 2.46 V | 34.6 uA | 0.096 mV |
+| ss_hot_lo | 1.2262 V | 11.41 us | 0.94 us | 1.2262 V | 38.6 | 2.20 V | 50.6 uA | 0.223 mV |
+| ff_cold_hi | 1.2176 V | 7.97 us | 4.38 us | 1.2357 V | 35.0 | 2.31 V | 42.3 uA | 0.024 mV |
+| ff_hot_lo | 1.2142 V | 9.62 us | 2.73 us | 1.2142 V | 39.3 | 2.07 V | 61.5 uA | 0.044 mV |
+| ss_passives_bcs | 1.2175 V | 6.14 us | 6.21 us | 1.2206 V | 37.7 | 2.48 V | 40.5 uA | 0.020 mV |
+| ff_passives_wcs | 1.2262 V | 9.30 us | 3.05 us | 1.2262 V | 36.7 | 2.03 V | 51.8 uA | 0.028 mV |
 
 ### Start-up from zero (mc, KICK low, one run)
 
 | Crossing | VREF | kill_margin (at least 4) | Leg current | Injection after start |
 |---|---|---|---|---|
-| ss_cold_hi | 1.2258 V | 36.5 | 2.130 uA | 1.8e-35 nA |
-| ss_hot_lo | 1.2274 V | 41.1 | 3.283 uA | 8.1e-20 nA |
-| ff_cold_hi | 1.2175 V | 37.3 | 2.581 uA | 8.3e-32 nA |
-| ff_hot_lo | 1.2145 V | 41.9 | 3.983 uA | 1.3e-17 nA |
-| ss_passives_bcs | 1.2175 V | 39.8 | 2.581 uA | 9.6e-36 nA |
-| ff_passives_wcs | 1.2274 V | 39.3 | 3.283 uA | 2.2e-17 nA |
+| ss_cold_hi | 1.2252 V | 34.3 | 2.130 uA | 1.9e-35 nA |
+| ss_hot_lo | 1.2261 V | 38.6 | 3.283 uA | 8.5e-20 nA |
+| ff_cold_hi | 1.2176 V | 35.0 | 2.581 uA | 8.8e-32 nA |
+| ff_hot_lo | 1.2142 V | 39.3 | 3.983 uA | 1.4e-17 nA |
+| ss_passives_bcs | 1.2175 V | 37.7 | 2.581 uA | 1.0e-35 nA |
+| ff_passives_wcs | 1.2262 V | 36.7 | 3.283 uA | 2.4e-17 nA |
 
 ### Buffer phase margin (loop)
 
 | Crossing | Margin, normal / boost | Unity-gain frequency, normal / boost | VREF at the operating point |
 |---|---|---|---|
-| ss_cold_hi | 89.3 / 109.8 deg | 0.527 / 1.376 MHz | 1.2256 to 1.2257 V |
-| ss_hot_lo | 90.6 / 110.5 deg | 0.513 / 1.331 MHz | 1.2270 to 1.2274 V |
-| ff_cold_hi | 85.0 / 103.7 deg | 0.723 / 1.744 MHz | 1.2174 to 1.2175 V |
-| ff_hot_lo | 86.4 / 104.2 deg | 0.704 / 1.673 MHz | 1.2139 to 1.2145 V |
-| ss_passives_bcs | 85.0 / 103.1 deg | 0.695 / 1.648 MHz | 1.2173 to 1.2175 V |
-| ff_passives_wcs | 90.8 / 111.2 deg | 0.533 / 1.416 MHz | 1.2269 to 1.2274 V |
+| ss_cold_hi | 89.2 / 109.5 deg | 0.527 / 1.378 MHz | 1.2251 to 1.2252 V |
+| ss_hot_lo | 90.5 / 110.0 deg | 0.511 / 1.319 MHz | 1.2258 to 1.2262 V |
+| ff_cold_hi | 85.0 / 103.3 deg | 0.725 / 1.748 MHz | 1.2175 to 1.2176 V |
+| ff_hot_lo | 86.3 / 103.5 deg | 0.702 / 1.655 MHz | 1.2135 to 1.2142 V |
+| ss_passives_bcs | 85.0 / 102.8 deg | 0.696 / 1.652 MHz | 1.2174 to 1.2176 V |
+| ff_passives_wcs | 90.6 / 110.6 deg | 0.532 / 1.399 MHz | 1.2257 to 1.2262 V |
 
 ### False states (states)
 
 | Crossing | VREF at -40 C and 85 C, from both start states |
 |---|---|
-| ss_cold_hi | 1.2257 to 1.2257 V |
-| ss_hot_lo | 1.2257 to 1.2257 V |
-| ff_cold_hi | 1.2175 to 1.2175 V |
-| ff_hot_lo | 1.2175 to 1.2175 V |
-| ss_passives_bcs | 1.2175 to 1.2175 V |
-| ff_passives_wcs | 1.2257 to 1.2257 V |
+| ss_cold_hi | 1.2252 to 1.2262 V |
+| ss_hot_lo | 1.2252 to 1.2262 V |
+| ff_cold_hi | 1.2142 to 1.2176 V |
+| ff_hot_lo | 1.2142 to 1.2176 V |
+| ss_passives_bcs | 1.2142 to 1.2176 V |
+| ff_passives_wcs | 1.2252 to 1.2262 V |
 
 ### Sequencer power-on (seq_por)
 
-| Crossing | ready_early | READY after EN |
-|---|---|---|
-| ss_cold_hi | 0 | 12.50 us |
-| ss_hot_lo | 0 | 12.50 us |
-| ff_cold_hi | 0 | 12.50 us |
-| ff_hot_lo | 0 | 12.50 us |
-| ss_passives_bcs | 0 | 12.50 us |
-| ff_passives_wcs | 0 | 12.50 us |
+| Crossing | ready_early | READY after EN | trim_idle / trim_open |
+|---|---|---|---|
+| ss_cold_hi | 0 | 12.50 us | 32 / 53 |
+| ss_hot_lo | 0 | 12.50 us | 32 / 53 |
+| ff_cold_hi | 0 | 12.50 us | 32 / 53 |
+| ff_hot_lo | 0 | 12.50 us | 32 / 53 |
+| ss_passives_bcs | 0 | 12.50 us | 32 / 53 |
+| ff_passives_wcs | 0 | 12.50 us | 32 / 53 |
 
 ### Level shifter (ls_cross)
 
@@ -119,7 +119,29 @@ Every figure below is from build/crossings/BENCH_CROSSING/sim.log of that run.
 | sf_cold_hi | 15.6 ns | 0.97 ns |
 | fs_cold_hi | 16.5 ns | 0.86 ns |
 
+## Misses
+
+- wake at ss_hot_lo (ss, 3.0 V, 85 C): READY 0.94 us after VREF is within 0.5 % (row
+  ready_margin_crossings, at least 2 us; 2.81 us in the runs of fb2e234, before the trim), with
+  EN to VREF 11.41 us against 9.54 us then; the specification's own row ready_order (at least 0)
+  holds. A copy of the run that also wrote INP, VBG, VQ and NG (2026-12-26) shows INP following VBG
+  27 mV below it all the way, so the tap tree does not hold VREF back: VBG itself stays near 0.1 V
+  until the start-up has NG up at about 4 us, and then approaches its end with a time constant of
+  about 1.7 us (1.0539 V at 10 us, 1.0663 V at 12 us, 1.0708 V at 18 us), with VQ creeping alike.
+  Not repaired.
+- wake at ss_hot_lo: trim_move 0.223 mV (at most 0.1). The held code stays 32 (trim_held), and VREF
+  still moves by 0.16 mV on its own from 18 to 26 us: the row's figure is the largest distance over
+  the 8 us after the TRIM edge from VREF's mean over the 1 us before, so it holds VREF's own last
+  settling, which at this crossing exceeds the limit.
+- wake at ff_hot_lo (ff, 3.0 V, 85 C): VDDA current 61.5 uA after the wake-up. The specification
+  bounds it at 60 uA at tt (47.4 uA there) and the trim plan's row at 55 uA at tt, and the
+  crossings configuration judges both rows at every crossing; the locked ff_hot corner (3.6 V,
+  85 C) reads 62.4 uA in the CI run of 5d0955c, where neither row is judged.
+
 ## Earlier state
+
+The runs of 2026-12-26 on commits fb2e234 (wake) and f3e6354 (the others), before the trim and the
+PTAT output, met all 38 of their rows; among them READY 2.81 us after VREF at ss_hot_lo.
 
 The runs of 2026-12-25 on commit c26c380 (capacitance-only core, before the repairs) met all 33
 of their rows; wake then ran at ff_cold_hi only.

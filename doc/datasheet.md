@@ -75,8 +75,9 @@ nr_ptat is the PTAT current output; nr_trimin holds the TRIM pins' pulls; nr_seq
 
 Six further crossings of these ranges (ss and ff at both temperatures and both supplies, and the
 passives against the MOS corner), and sf and fs for the level shifters, are run outside CI by
-`make crossings`; doc/crossings.md records them with the run that made them. They were not rerun
-for this datasheet.
+`make crossings`; doc/crossings.md records them with the run that made them (2026-12-26, commit
+5d0955c). At ss, 3.0 V, 85 C READY comes 0.94 us after VREF settles, short of the project's 2 us
+margin (the specification asks for no margin), and at ff, 3.0 V, 85 C the VDDA current is 61.5 uA.
 
 ## EN and READY
 
@@ -424,8 +425,8 @@ The bench raises the supplies by 0.2 us and EN at 1 us, with a 4 MHz clock:
 | Start-up kill margin after wake-up | 37.1 | 36.0 | 38.2 |
 | VQ at the end, and its least value after it first reaches 90 % | 2.489 V, 2.241 V | 2.713 V, 2.459 V | 2.280 V, 2.055 V |
 
-The six crossings of doc/crossings.md add READY 2.81 to 6.98 us after VREF settles, the least at
-ss, 3.0 V, 85 C.
+The six crossings of doc/crossings.md add READY 0.94 to 6.21 us after VREF settles, the least at
+ss, 3.0 V, 85 C, where VREF takes 11.41 us.
 
 ## Noise
 
@@ -550,6 +551,6 @@ not devices and are left out. The 10 pF load is the ADC's and is not counted.
 - The Electrical characteristics table, the wake-up and supply-rejection tables and their plots,
   and the trim's and PTAT output's figures are from the CI run of 2026-12-26 on commit 5d0955c
   (the code table from a trim run of commit 87bba8e); the crossings (doc/crossings.md) from
-  `make crossings` of the same day; the model's tables from `make model-params` after the kick
+  the crossing runs of the same day on the same commit; the model's tables from `make model-params` after the kick
   injector's change; the noise figures from `make noise` before that change (KICK is low in the
   noise runs). The sequencer's flow figures are from CI's seq_flow run.

@@ -1328,3 +1328,47 @@ PTAT row met at every corner: trim_tempco 0.108, 0.080 and 0.131 %, trim_tempco_
 Per run (the script's table): wake 400 to 414 s a deck, trim 4 to 5 min a corner and about 55 s a
 sample, tempco and core about 250 s a corner, step 183 to 191 s, seq_por about 220 s, dip 72 to
 80 s, loop 74 to 77 s. The CPU and time budgets stay unmet (the section on CPU attempts above).
+
+## Supply rejection with the tap tree: how much is the gates' path
+
+Scratch runs of the psrr deck of the CI run of 5d0955c at tt (extracted core), by superposition, so
+that the operating point stays the circuit's own: a 0 V source in series with each of the twelve
+trim lines between its shifter and the core; run 1 with VDDA's ac source (VREF and VQ against VDDA),
+run 2 with VDDA's ac source at 0 and 1 V of ac on the six lines that sit at VQ's level at code 32
+(T5, TB0 to TB4). The gates' path is VQ/VDDA times VREF per volt on those lines:
+
+| Frequency | Total | VQ/VDDA | VREF per volt on the lines | The gates' path | Total without it |
+|---|---|---|---|---|---|
+| 10 kHz | 69.7 dB | -39.5 dB | -50.3 dB | 89.8 dB | 70.6 dB |
+| 100 kHz | 52.8 dB | -31.5 dB | -32.0 dB | 63.6 dB | 53.9 dB |
+| 200 kHz | 50.4 dB | -26.6 dB | -29.3 dB | 55.9 dB | 53.0 dB |
+| 447 kHz | 49.1 dB | -21.4 dB | -29.6 dB | 51.1 dB | 57.7 dB |
+| 1 MHz | 52.8 dB | -19.3 dB | -33.8 dB | 53.1 dB | 77.4 dB |
+| 10 MHz | 54.0 dB | -29.6 dB | -63.4 dB | 93.0 dB | 53.9 dB |
+
+Without the gates' path the least rejection is 52.9 dB at 178 kHz, where it was before the trim:
+the whole loss of the trim (52.5 to 49.1 dB) is the high lines carrying VQ's ripple into the string
+and INP, from 200 kHz to 3 MHz. Two scratch decks that fed the shifters from a quiet node (an ideal
+2.489 V source; VQ through 1 kH into 1 F) were void: the first stopped in its transient operating
+point, and in the second the shifters' supply never rose within the 30 us optran, every switch
+stayed off, INP floated and VREF read 3.4 mV at the operating point (its 72 dB figure means
+nothing). The repair this points to, not built: the shifters on their own supply, VQ through an RC
+of a few us (about 20 dB from 200 kHz up) with a pMOS across the resistor while BOOST is high and
+while EN is low, so that the gates follow VQ during the wake-up (a plain 8 us RC leaves the tree
+off until about 13 us after EN at tt) and the supply falls with VQ in power-down; the 100 kOhm, 5 pF
+filter tried before (design notes above) had its corner at 320 kHz and stopped an operating point.
+
+## The crossings with the trim and the PTAT output
+
+`make crossings-runs -j6` on the circuits of commit 5d0955c (2026-12-26), 38 runs (doc/crossings.md):
+36 met their rows. Wake at ss_hot_lo (ss, 3.0 V, 85 C): READY 0.94 us after VREF settles (project
+row ready_margin_crossings, at least 2 us; 2.81 us before the trim), EN to VREF 11.41 us (9.54 us
+before), and trim_move 0.223 mV, which is VREF's own settling after the TRIM edge (held code 32).
+A copy of that run with INP, VBG, VQ and NG written out: INP follows VBG 27 mV below it throughout,
+so the tree is not in the way; VBG stays near 0.1 V until NG is up at about 4 us and then settles
+with a time constant of about 1.7 us, VQ creeping with it. The hot crossings all slowed by 1.5 to
+1.9 us (ff_hot_lo 9.62 against 8.10 us, ff_passives_wcs 9.30 against 7.63 us) and so did ff_hot in
+CI (8.23 against 6.74 us); the trim's and the PTAT output's loads on the core (the tree on the
+string, nr_ptat on PG and PC, the shifters on VQ) are the changes since, but which of them sets
+the tail was not run. Wake at ff_hot_lo: VDDA current 61.5 uA, above the 60 and 55 uA that the
+specification and the trim plan set at tt. Each stays as a listed miss in signoff/pending.

@@ -7,7 +7,7 @@ cases of the modes plan's review (M1 to M5) are described in
 the present circuits. "CI" names the `signoff run` of `.ci/run` on a clean clone named in README.md's
 Results (2026-12-26, commit 5d0955c, with the trim and the PTAT output); its figures come from the whole macro with the drawn core's extraction with wire
 resistance and the other blocks as schematics, or from the extracted core alone where the row is
-nr_core's. "crossings" names `make crossings` of 2026-12-26 on the circuits before the trim (doc/crossings.md; not rerun since),
+nr_core's. "crossings" names the crossing runs of 2026-12-26 on the circuits of commit 5d0955c (doc/crossings.md),
 "design notes" a run that doc/design-notes.md names.
 
 | Finding | Covered by | State |
@@ -27,12 +27,12 @@ nr_core's. "crossings" names `make crossings` of 2026-12-26 on the circuits befo
 | R13 mismatch | mc at tt, 30 samples, row vref_sigma | sigma 5.276 mV over 30 samples (CI) |
 | S1 ramp against a started run | ramp bench's reference run and settle.py's checks | a stuck core fails the bench (tests/test_settle.py) |
 | S2 VDDD up with EN high | port table: EN low until 1 us after VDDD reaches 90 %; benches/seq_por.sp, project row seq_por | ready_early 0 at every corner (CI) and at the six crossings (crossings) |
-| T1 start-up margin and X kicked below ground | rows startup_margin (wake), startup_margin_op (psrr), startup_margin_mc (mc); fault pullup_short | kill margin (kill twice the sense leg) 35.97 to 38.24 in wake, 35.95 to 38.24 in psrr, least 30.04 over 30 mismatch samples (CI); 35.8 to 41.9 at the crossings (before the trim); fault pullup_short caught (CI) |
+| T1 start-up margin and X kicked below ground | rows startup_margin (wake), startup_margin_op (psrr), startup_margin_mc (mc); fault pullup_short | kill margin (kill twice the sense leg) 35.97 to 38.24 in wake, 35.95 to 38.24 in psrr, least 30.04 over 30 mismatch samples (CI); 34.3 to 39.3 at the crossings; fault pullup_short caught (CI) |
 | T2 wake against its own end | wake runs to EN + 25 us; settle.py slope and READY checks with tests | creeping waveforms both ways fail (tests/test_settle.py) |
-| T3 false DC states | benches/states.sp, row false_states | from VBG = 2.0 V and 0.9 V the macro ends at 1.214 to 1.226 V at every corner, -40 and 85 C (CI), and at every crossing (crossings, before the trim) |
+| T3 false DC states | benches/states.sp, row false_states | from VBG = 2.0 V and 0.9 V the macro ends at 1.214 to 1.226 V at every corner, -40 and 85 C (CI), and 1.214 to 1.226 V at every crossing (crossings) |
 | T4 ff, -40 C, 3.6 V | row vref_ff_cold (wake at ff_hot, temp = -40) | VREF 1.218 V (CI); wake at ff_cold_hi in the crossings |
 | T5 EN moving | EN and CLK wire loads, four-segment edges; seq_por with the EN shifter; EN-pulse runs in the model bench (row model_pulse) | seq_por ready_early 0 at every corner (CI); model_pulse -0.1848 to 0.1912 us at tt (CI) |
-| T6 VREF overshoot | current-limited injectors, rows vref_peak_wake, vref_peak_ramp | highest VREF 1.227 V after EN and 1.227 V on the ramps (CI); 1.242 V at ff_cold_hi (crossings, before the trim) |
+| T6 VREF overshoot | current-limited injectors, rows vref_peak_wake, vref_peak_ramp | highest VREF 1.227 V after EN and 1.227 V on the ramps (CI); 1.236 V at ff_cold_hi (crossings) |
 | T7 VDDD lost with EN high | nr_ls VDDD-loss reset; rows ls_vddd_loss, ls_vddd_loss_time, ls_vddd_loss_current | outputs low before VDDD reaches 0 at every corner for 1 us, 100 us and 1 ms falls, at most 0.8708 nA after (CI) |
 | T8 wire loads and comments | nr_analog, nr_top, nr_startup, nr_prereg, nr_ls | comments remeasured (U12) |
 | T9 CI time | clock stops after READY; the extracted core's rppd bodies on their resistors' ends; KLU | README's Results (CI) |
@@ -51,7 +51,7 @@ nr_core's. "crossings" names `make crossings` of 2026-12-26 on the circuits befo
 | U11 seq_bench's counts | seq_bench's own constants; faults boost_count_short, ready_one_early, ready_count_long, ready_count_slip; tests/test_seq_sim.py | 0 failures on the RTL, each fault caught (CI) |
 | U12 smaller points | stock flow; area from the routed database; review.md rerun; comments; noise configuration in CI | seq_flow 0 violations, setup slack 24.14 ns (CI); noise rows met at every corner (CI) |
 | U13 PSRR above 100 kHz | row psrr_min (pending) | least 49.07 dB at tt, 48.93 dB at ss_cold, 48.51 dB at ff_hot against 60 (CI; 52.53, 51.47 and 52.2 dB before the trim, CI of f18d7f4); attempts in the design notes |
-| Crossings (U13's companion item) | wake at all six crossings, row ready_margin_crossings | READY 2.8 us or more after VREF settles at every crossing (crossings) |
+| Crossings (U13's companion item) | wake at all six crossings, row ready_margin_crossings | READY 2.7 us or more after VREF settles at five crossings, 0.94 us at ss_hot_lo (ss, 3.0 V, 85 C): missed, a listed miss in signoff/pending; 2.81 us there before the trim (crossings; doc/crossings.md, Misses) |
 | M1 pre-regulator zero state | start path xmst; ramp from zero and dip rows | ramp and dip rows at every corner (CI) |
 | M2 power-down clamps at VQ's level or below | pMOS clamps to VQ, nMOS clamps to VSSA; pd prints VQ, PG, PC | rows pd_clamp_low and pd_clamp_float (CI) |
 | M3 a gain trim leaves a PTAT error | INP from taps of L R (the PTAT term), trim bench (scripts/trim_bench.py) | rows trim_tempco (every corner) and trim_tempco_mc (30 samples), with the procedure's 27 C aim 0.80 mV above 1.220 V and its check run (design notes, attempt 2): 0.108, 0.080 and 0.131 % at tt, ss_cold and ff_hot; samples 0.056 to 0.230 % (CI); 0.090 to 0.314 % aimed at 1.220 V without the check (CI of a90cc71) |
