@@ -1372,3 +1372,30 @@ CI (8.23 against 6.74 us); the trim's and the PTAT output's loads on the core (t
 string, nr_ptat on PG and PC, the shifters on VQ) are the changes since, but which of them sets
 the tail was not run. Wake at ff_hot_lo: VDDA current 61.5 uA, above the 60 and 55 uA that the
 specification and the trim plan set at tt. Each stays as a listed miss in signoff/pending.
+
+## Supply rejection: the trim shifters on a filtered supply (nr_vqf, tried and taken out)
+
+The six nr_lsq on VQF, VQ through a low-pass (a block nr_vqf of rhigh, a MIM capacitor and
+switches), scratch runs on the circuits of 39c303b at tt (`signoff sim signoff/needref.toml BENCH
+--corner tt`, 2026-12-26, extracted core):
+1. 1 MOhm into 5 pF (5 us), with pMOS switches across R while EN was low and while BOOST was high:
+   psrr min 52.05 dB at 178 kHz; tempco's operating points 0.24 to 0.39 mV high (220.792 against
+   220.548 mV at 27 C), since at the end of the 30 us optran VQF still rose; with a 60 us optran
+   220.551 mV. The wake: the BOOST switch closed on a VQF still near 0.5 V and shared its charge
+   with VQ, which fell from 2.24 to 1.42 V; pd: VQF drained into VQ through R and held VQ 10.8 mV
+   off VSSA 7 us after EN fell (row pd_clamp_float, at most 10 mV).
+2. 600 kOhm into 5 pF (3 us), the same switches: psrr min 52.02 dB at 178 kHz, 83.89 dB at 1 kHz.
+3. 600 kOhm into 2.5 pF (1.5 us), no switch across R, an nMOS clamp from VQF to VSSA while EN is
+   low: psrr min 51.30 dB at 178 kHz (49.07 without the filter), pd met (1.6 uV off the rail),
+   tempco 13.98 ppm/C, wake at tt VREF 7.44 us after EN. But VREF's last settling slowed: VQF
+   lags VQ while VQ creeps after the start-up (36 mV behind at 10 us, 7 mV at 14 us, tt, -40 C),
+   the high lines' slope injects into the string (VBG 0.28 mV high at 14 us), and trim_move, which
+   holds VREF's own settling after the TRIM edge at 18 us, read 0.053 mV at tt, 0.137 mV at tt,
+   -40 C and 0.595 mV at ss_cold (0.083 mV without the filter; at most 0.1). The model's committed
+   parameters also went stale (model_params_pulse -0.263 us against 0.25).
+Taken out: the filter trades the supply rejection against VREF's settling through the same gate
+capacitance. What it would need: the lines at VQ's level through the whole start-up and a filter
+only after it, with no charge step into VQ when the filter takes over; a switch across R from EN's
+fall to BOOST's end leaves the synchronizer's two cycles between EN's rise and BOOST's open, in
+which VQ rises and VQF does not (so the BOOST switch dumps VQF's capacitor into VQ, as in 1), and a
+signal over that gap needs the sequencer. psrr_min stays pending at 49.07 dB.
