@@ -111,24 +111,25 @@ def steps(vref):
     return [high - low for low, high in zip(vref, vref[1:])]
 
 
-def procedure_code(vref_mid, aim=AIM_V, step=STEP_NOMINAL_V):
-    """The code that the trim procedure picks from a measurement at code 32."""
+def code_towards(code, vref, aim=AIM_V, step=STEP_NOMINAL_V):
+    """code moved by the whole nominal steps (rounded) that VREF at it lies from the aim, clipped."""
     if step <= 0:
         raise BenchError("the nominal step must be positive")
-    code = MID_CODE + int(math.floor((aim - vref_mid) / step + 0.5))
-    return min(CODES - 1, max(0, code))
+    return min(CODES - 1, max(0, code + int(math.floor((aim - vref) / step + 0.5))))
+
+
+def procedure_code(vref_mid, aim=AIM_V, step=STEP_NOMINAL_V):
+    """The code that the trim procedure picks from a measurement at code 32."""
+    return code_towards(MID_CODE, vref_mid, aim, step)
 
 
 def checked_code(code, vref_check, aim=AIM_V, step=STEP_NOMINAL_V):
-    """The procedure's last step: the code moved by the whole nominal steps that the check run at
-    code lies from the aim, where it lies more than half a step away (a sample whose step differs
-    from the nominal one lands off the aim after a long trim)."""
-    if step <= 0:
-        raise BenchError("the nominal step must be positive")
-    if abs(aim - vref_check) <= step / 2:
+    """The procedure's last step: the code moved towards the aim where the check run at code lies
+    more than half a step from it (a sample whose step differs from the nominal one lands off the
+    aim after a long trim)."""
+    if step > 0 and abs(aim - vref_check) <= step / 2:
         return code
-    moved = code + int(math.floor((aim - vref_check) / step + 0.5))
-    return min(CODES - 1, max(0, moved))
+    return code_towards(code, vref_check, aim, step)
 
 
 def nearest_code(vref, target=AIM_V):
