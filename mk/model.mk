@@ -25,6 +25,9 @@ build/model/runs/%/params.txt: build/model/needref.osdi
 	mv build/model/runs-$*.log build/model/runs/$*/sim.log
 	cp build/model/runs/$*/spec/model/$*/params.txt $@
 
+# model/params/tt.txt's supply path was then refitted to the mean response of four model-bench runs
+# at tt (scripts/model_supply_mean.py; its header names them), since the transistors' rejection at
+# 1 kHz moves by 1.4 dB from run to run (doc/design-notes.md); this target writes single-run fits
 .PHONY: model-params
 model-params: $(foreach corner,$(MODEL_CORNERS),build/model/runs/$(corner)/params.txt)
 	mkdir -p model/params

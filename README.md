@@ -294,7 +294,10 @@ model_params_wake and model_params_pulse (settling times within one clock cycle)
 model_params_trim and model_params_iptat fail on a stale file; the planted fault buffer_gain_unit (one more rppd unit in the buffer's gain) is caught by
 model_params_current. These rows run at tt, as the specification's model row does: the bench takes
 about 13 min of CPU a corner on the present extraction. `make model-params` runs it at the three corners and writes each
-corner's file. `make sweeps` runs the model from -40 to 125 C and from 1 Hz to 100 MHz;
+corner's file. The transistors' rejection at 1 kHz differs by up to 1.4 dB from run to run (the
+extraction differs from build to build, and the transient operating points end in slightly
+different states), so tt.txt's supply path is then refitted to the mean response of four runs at tt
+(scripts/model_supply_mean.py, 83.30 dB at 1 kHz; doc/design-notes.md). `make sweeps` runs the model from -40 to 125 C and from 1 Hz to 100 MHz;
 doc/datasheet.md records those sweeps and marks what lies past the transistor runs the fit was made
 on.
 

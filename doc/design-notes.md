@@ -1399,3 +1399,29 @@ only after it, with no charge step into VQ when the filter takes over; a switch 
 fall to BOOST's end leaves the synchronizer's two cycles between EN's rise and BOOST's open, in
 which VQ rises and VQF does not (so the BOOST switch dumps VQF's capacitor into VQ, as in 1), and a
 signal over that gap needs the sequencer. psrr_min stays pending at 49.07 dB.
+
+## The committed model's rejection at 1 kHz against runs that differ (model_params_psrr)
+
+Failure: `.ci/run` on a clean clone of commit 537ad44 (2026-12-26), whose circuits are those of
+5d0955c, ended SIGNOFF FAIL on signoff/needref.toml: model_params_psrr read 1.015 dB against its
+1 dB (0.404 dB in the CI run of 5d0955c); every other figure matched that run to the printed digits
+except the rejection (psrr_min 49.21 against 49.07 dB at tt).
+
+Cause: the transistors' rejection at 1 kHz is not the same from one run to the next. The psrr bench
+at tt on six builds of one commit read 83.75, 82.48, 83.82, 82.59, 84.07 and 83.82 dB (builds differ
+because `signoff extract` writes a different RC network for the same GDS each time: 9387 to 10982
+capacitors into scripts/pex_reduce.py; with ASLR off, `setarch -R`, two runs in one environment
+matched and a run in another environment did not, so the order comes from memory addresses), and
+the model bench's own ac run on the same builds read 83.85, 82.80, 84.03 and 82.60 dB, with the
+two benches of one build up to 1.5 dB apart (82.59 and 84.03 dB on one, 84.07 and 82.60 on another):
+the operating points, which are transient ones, end in slightly different states, and VREF is the
+same to 1 uV in all of them. The committed tt.txt had been fitted on one run at 83.82 dB, the top
+of that spread, so two of the four runs read more than 1 dB from it.
+
+Fix: scripts/model_supply_mean.py refits the seven supply-path parameters of model/params/tt.txt to
+the complex mean of the four model-bench runs' VREF/VDDA (83.30 dB at 1 kHz; the fit's largest error
+to 1 MHz 2.77 dB against about 1 dB for one run) and keeps every other parameter; its header names
+the runs' figures. Against the four runs the committed model now reads -0.50, +0.54, -0.69 and
++0.75 dB at 1 kHz (computed from the parameters and each run's block_ac.dat, which reproduces the
+bench's figure for the old file: -0.031, +1.015, -0.214, +1.220 dB). The 1 dB row is unchanged.
+Tests: tests/test_model_supply_mean.py. The rejection's spread itself is not mended.
