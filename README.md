@@ -48,11 +48,14 @@ overshoot when EN rises with the supply already up.
 
 ## Results
 
-Figures from the CI run of 2026-12-26 on a clean clone of commit 5d0955c (`.ci/run`, 41.2 min on 8
-cores, 224 min of CPU against the budget of 30 min and 100 min, which is not met; doc/design-notes.md
+Figures from the CI run of 2026-12-26 on a clean clone of commit 5a4443f (`.ci/run`, 40.2 min on 8
+cores, 220 min of CPU against the budget of 30 min and 100 min, which is not met; doc/design-notes.md
 records what was tried), in which `signoff run` ended SIGNOFF OPEN on signoff/needref.toml, with only
 row psrr_min failing, which the pending list holds (spec 63 of 64 items, faults 9 of 9), and SIGNOFF
-PASS on signoff/needref_noise.toml and signoff/nr_core.toml. The Source column says what each figure
+PASS on signoff/needref_noise.toml and signoff/nr_core.toml. Its circuits are those of commit 5d0955c,
+whose CI run gave the same figures but for the rejection (PSRR at 1 kHz at tt 83.75 dB there, 82.87 dB
+here; see Model on that spread).
+The Source column says what each figure
 comes from: "schematic, core extracted" runs the whole macro (or nr_analog) with the drawn core's
 extracted netlist (with wire resistance, see Layout) and the other blocks as schematics, which
 signoff's row lines call "met on the schematic"; "schematic" alone marks benches without the core.
@@ -72,8 +75,8 @@ built.
 | Power-down VDDA current | at most 100 nA at ff_hot |  |  | 3.342 nA | schematic, core extracted |
 | Supply ramp, 3.0 V to VREF within 0.5 % (1 us to 1 ms ramps) | at most 20 us | 0 to 12.21 us | 0 to 15.08 us | 0 to 12.36 us | schematic, core extracted |
 | Buffer phase margin, normal and boost | at least 60 deg | 88.41 to 107.5 deg | 89.13 to 109.3 deg | 86.39 to 103.6 deg | schematic, core extracted |
-| PSRR at 1 kHz (stretch) | at least 50 dB | 83.75 dB | 78.82 dB | 83.15 dB | schematic, core extracted |
-| Least PSRR, 1 Hz to 10 MHz (own row, pending) | at least 60 dB | 49.07 dB | 48.93 dB | 48.51 dB | schematic, core extracted |
+| PSRR at 1 kHz (stretch) | at least 50 dB | 82.87 dB | 78.67 dB | 83.15 dB | schematic, core extracted |
+| Least PSRR, 1 Hz to 10 MHz (own row, pending) | at least 60 dB | 49.17 dB | 48.92 dB | 48.51 dB | schematic, core extracted |
 | Supply dip to 0.9 and 1.2 V for 20 us, 3.0 V to VREF within 0.5 % (own row) | at most 20 us | 11.26 to 11.75 us | 15.00 to 15.34 us | 10.15 to 10.80 us | schematic, core extracted |
 | Power-down after a wake: least clamped node (own row) | at least -0.1 V | -0.0709 V | -0.0725 V | -0.0780 V | schematic, core extracted |
 | Power-down after a wake: clamped node off its rail 7 to 12 us after (own row) | at most 10 mV | 0.123 mV | 0.075 mV | 0.262 mV | schematic, core extracted |
@@ -85,10 +88,10 @@ built.
 | Highest VREF on supply ramps, four ramp times (own row) | at most 1.30 V | 1.221 V | 1.227 V | 1.214 V | schematic, core extracted |
 | Level shifter outputs low after VDDD is lost, falls of 1 us to 1 ms (own row) | within 1 us | 0 us | 0 us | 0 us | schematic (level shifters alone) |
 | Model against the transistors, VREF every 5 C (model_vref) | at most 3 mV at tt | 0.01198 mV |  |  | model beside schematic, core extracted |
-| Model after EN pulses, settling time (own row) | within 0.25 us at tt | -0.1848 to 0.1912 us |  |  | model beside schematic, core extracted |
+| Model after EN pulses, settling time (own row) | within 0.25 us at tt | -0.1846 to 0.1910 us |  |  | model beside schematic, core extracted |
 | Model against the transistors at trim codes 0 and 63, and IPTAT every 5 C (own rows) | 0.5 mV, 2 % at tt | 0.005 mV, 0.097 % |  |  | model beside schematic, core extracted |
 | Committed tt parameters against the transistors: VREF (own row) | at most 3 mV | 0.01198 mV |  |  | committed model beside schematic, core extracted |
-| Committed tt parameters: box TC, PSRR at 1 kHz, settling after EN and after pulses (own rows) | 2 ppm/C, 1 dB, 0.25 us | 0.07299 ppm/C, 0.4041 dB, -1.10e-05 us, -0.1846 to 0.1914 us |  |  | committed model beside schematic, core extracted |
+| Committed tt parameters: box TC, PSRR at 1 kHz, settling after EN and after pulses (own rows) | 2 ppm/C, 1 dB, 0.25 us | 0.07299 ppm/C, -0.413 dB, -8.62e-06 us, -0.1846 to 0.1910 us |  |  | committed model beside schematic, core extracted |
 | Sequencer bench failures (seq_bench) | 0 | 0 |  |  | RTL with the model's wake-up |
 | Unknown outputs after reset (seq_reset) | 0 | 0 |  |  | RTL and gate netlist |
 | Setup and hold slack, slow and fast, 5 % derate (seq_setup, seq_hold) | at least 0 ns | 24.14 / 0.124 ns |  |  | routed layout |
@@ -339,15 +342,15 @@ one level a bit, joins the tap that the code names to INP; it feeds only INP's g
 flows in it and its resistance does not enter VREF. Six level shifters on VQ (nr_lsq: nr_ls's latch
 without its VDDD-loss detector, whose VDDD-sourced pMOS would sit over a well on VQ, which is 0 V in
 power-down) carry the held code TQ[5:0] to the tree's gates: on VDDA the gates carried VDDA's ripple into INP through the switches'
-gate capacitance (least PSRR 31.7 dB against 52.5 dB before the trim), on VQ it is 48.5 to 49.1 dB
-(CI run of commit 5d0955c; doc/design-notes.md; psrr_min stays pending).
+gate capacitance (least PSRR 31.7 dB against 52.5 dB before the trim), on VQ it is 48.5 to 49.2 dB
+(CI run of commit 5a4443f; doc/design-notes.md; psrr_min stays pending).
 
 The sequencer takes TRIM[5:0] at the clock edge at which EN's synchronizer first passes EN (the edge
 that raises KICK and BOOST) and holds the code until EN falls; while EN is low the held code is 32.
 A TRIM pin that moves or floats while EN is high changes nothing until the next enable (row
 trim_move: all six bits flipped 18 us after EN rises, with READY high, move VREF by 0.010, 0.083 and
 0.013 mV at tt, ss_cold and ff_hot, an upper bound that holds VREF's own last settling; CI run of
-commit 5d0955c, core extracted). An open TRIM bus reads
+commit 5a4443f, core extracted). An open TRIM bus reads
 code 32 at the next enable: TRIM5 has a weak pull-up and TRIM0 to TRIM4 weak pull-downs (nr_trimin,
 about 0.1 uA against a driver); rows trim_idle and trim_open (seq_por, gate netlist at transistor
 level: TRIM4, 2 and 0 driven high and the rest open are held as code 53) and the en_pulse bench with
@@ -361,7 +364,8 @@ typical curve from -40 to 85 C centres on 1.220 V (untrimmed at tt, 1218.68 to 1
 1220.55 mV at 27 C; tempco bench on the extracted core, 2026-12-26); it is taken from that typical
 curve alone.
 The trim bench (scripts/trim_bench.py; `signoff sim signoff/needref.toml trim`) runs it on 30
-mismatch samples at tt and checks each corner, all on the extracted core (CI run of commit 5d0955c):
+mismatch samples at tt and checks each corner, all on the extracted core (CI run of commit 5a4443f,
+the same figures as that of 5d0955c):
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -389,7 +393,7 @@ impact ionization) sinks IPTAT from its pin: about 3 uA at 27 C, proportional to
 current taken from VQ is set on the diode side, so a shorted or open pin moves neither the core nor
 VREF. The pre-regulator's source grew from 12 to 14.4 times its bias so that its clamp keeps its
 share. With EN low the core's clamps hold PG and PC and nr_ptat's clamps its nMOS gates, and IPTAT
-stops. CI run of commit 5d0955c (core extracted): IPTAT 3.020 uA at 27 C, tt; IPTAT(T)/IPTAT(27 C)
+stops. CI run of commit 5a4443f (core extracted): IPTAT 3.020 uA at 27 C, tt; IPTAT(T)/IPTAT(27 C)
 within -0.37, -0.34 and -0.39 % of T/300.15 K from -40 to 85 C at tt, ss_cold and ff_hot; 0.007 to
 0.018 % change with the pin from 0.5 V to VDDA; VREF moves -0.104 to +0.194 mV with the pin shorted
 to VSSA, shorted to VDDA or open; mismatch sigma/mean 0.97 % (30 samples); 0.0066 nA with EN low at

@@ -148,13 +148,14 @@ and trim_tempco_mc): trimmed VREF at 27 C 1220.38 to 1221.26 mV, sigma 0.266 mV 
 check moved the code of 4 of the 30 samples by one; trimmed VREF at -40, 27 and 85 C within 0.056
 to 0.230 % of 1.220 V (sample 28 the worst: code 27, 1221.80, 1220.40 and 1217.19 mV at -40, 27
 and 85 C). TRIM edge while EN is high (trim_move): VREF moves 0.010, 0.083 and 0.013 mV at
-tt, ss_cold and ff_hot. (CI run of commit 5d0955c, 2026-12-26.)
+tt, ss_cold and ff_hot. (CI run of commit 5a4443f, 2026-12-26, with the same figures as that of
+5d0955c.)
 
 ## PTAT output
 
 IPTAT sinks a copy of the core's leg current, VT ln 8 / R, through a cascoded nMOS mirror, for the
-column amplifiers' bias (CI run of commit 5d0955c, whole macro, core extracted, pin at 1.5 V; the
-same figures as the CI run of a90cc71):
+column amplifiers' bias (CI run of commit 5a4443f, whole macro, core extracted, pin at 1.5 V; the
+same figures as the CI runs of a90cc71 and 5d0955c):
 
 | Figure | Limit | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|---|
@@ -173,7 +174,7 @@ core extracted) with the model's fit and T / 300.15 K scaled to 27 C.
 
 ## Electrical characteristics
 
-Figures from the CI run of 2026-12-26 on a clean clone of commit 5d0955c (`.ci/run`: `signoff run` on signoff/needref.toml, SIGNOFF OPEN with only psrr_min failing, which the pending list holds; on signoff/needref_noise.toml and signoff/nr_core.toml, both SIGNOFF PASS).
+Figures from the CI run of 2026-12-26 on a clean clone of commit 5a4443f (`.ci/run`: `signoff run` on signoff/needref.toml, SIGNOFF OPEN with only psrr_min failing, which the pending list holds; on signoff/needref_noise.toml and signoff/nr_core.toml, both SIGNOFF PASS).
 
 | Row | What | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -181,21 +182,21 @@ Figures from the CI run of 2026-12-26 on a clean clone of commit 5d0955c (`.ci/r
 | vref | Vref after wake-up, whole macro, every corner | at least 1.15 and at most 1.3 V | 1.2206 | 1.2251 | 1.2142 | schematic, core extracted |
 | tempco | box-method temperature coefficient of Vref, -40 to 85 C | at most 60 ppm/C | 13.983 | 10.408 | 22.784 | schematic, core extracted |
 | vref_sigma | sigma of Vref, fixed-seed mismatch run of core and buffer | at most 10 mV | 5.2756 |  |  | schematic, core extracted |
-| supply_step | peak Vref movement for a 100 mV analog-supply step with 1 ns edges | at most 5 mV | 0.29302 | 0.32461 | 0.30973 | schematic, core extracted |
+| supply_step | peak Vref movement for a 100 mV analog-supply step with 1 ns edges | at most 5 mV | 0.29303 | 0.32462 | 0.30974 | schematic, core extracted |
 | active_current | active analog supply current | at most 60 uA | 47.356 |  |  | schematic, core extracted |
 | pd_current | power-down analog supply current | at most 100 nA |  |  | 3.3422 | schematic, core extracted |
 | wake_vref | EN rising to Vref within 0.5 % of final, supply in range | at most 20 us | 7.3846 | 7.8113 | 8.2255 | schematic, core extracted |
 | wake_ready | EN rising to READY high, supply in range | at most 20 us | 12.35 | 12.35 | 12.35 | schematic, core extracted |
 | ready_order | READY rises no earlier than Vref is within 0.5 % (t_ready - t_vref) | at least 0 us | 4.9656 | 4.5391 | 4.1247 | schematic, core extracted |
 | ramp_startup | EN high, supply ramped from a zero state: supply crossing 3.0 V to Vref within 0.5 % | at most 20 us | 0 to 12.212 | 0 to 15.08 | 0 to 12.36 | schematic, core extracted |
-| buffer_pm | buffer loop phase margin with the 10 pF cap_cmim load, normal and boost bias | at least 60 deg | 88.413 to 107.46 | 89.131 to 109.31 | 86.39 to 103.64 | schematic, core extracted |
+| buffer_pm | buffer loop phase margin with the 10 pF cap_cmim load, normal and boost bias | at least 60 deg | 88.414 to 107.46 | 89.131 to 109.31 | 86.39 to 103.64 | schematic, core extracted |
 | model_vref | Verilog-A model against the transistors, Vref from -40 to 85 C (model) | at most 3 mV | 0.011984 |  |  | model against schematic, core extracted |
 | seq_bench | self-checking bench of the sequencer around the model: failures | at most 0 | 0 |  |  | RTL, model's wake-up |
 | seq_reset | outputs unknown after reset | at most 0 | 0 |  |  | RTL and gate netlist |
 | seq_setup | routed sequencer: setup slack at slow and fast corners | at least 0 ns | 24.141 |  |  | routed layout (OpenROAD) |
 | seq_hold | routed sequencer: hold slack at slow and fast corners | at least 0 ns | 0.124 |  |  | routed layout (OpenROAD) |
 | seq_route | routed sequencer: routing and DRC violations | at most 0 | 0 |  |  | routed layout (OpenROAD) |
-| psrr_1k | PSRR at 1 kHz, every corner (stretch) | at least 50 dB (stretch) | 83.754 | 78.817 | 83.147 | schematic, core extracted |
+| psrr_1k | PSRR at 1 kHz, every corner (stretch) | at least 50 dB (stretch) | 82.865 | 78.673 | 83.146 | schematic, core extracted |
 | tempco_typ | box-method temperature coefficient at typical (stretch) | at most 30 ppm/C (stretch) | 13.983 |  |  | schematic, core extracted |
 | ls_flip | level shifter follows its input through 1 kOhm with 1 ns edges (1 if it flips both ways) | at least 1 | 1 | 1 | 1 | schematic (no core in the bench) |
 | ls_vddd_off | VDDA ramped with VDDD at 0: highest of EN_HV, KICK_HV and BOOST_HV after the ramp | at most 0.1 V | 4.2187e-07 to 0.00042105 | 3.1084e-07 to 0.00031128 | 5.4678e-07 to 0.00051446 | schematic (no core in the bench) |
@@ -212,18 +213,18 @@ Figures from the CI run of 2026-12-26 on a clean clone of commit 5d0955c (`.ci/r
 | vref_peak_wake | highest VREF after EN rises, whole macro | at most 1.3 V | 1.2207 | 1.2266 | 1.2142 | schematic, core extracted |
 | vref_peak_ramp | highest VREF on a supply ramp with EN high, and in its started reference run | at most 1.3 V | 1.2208 | 1.2268 | 1.2142 to 1.2144 | schematic, core extracted |
 | dip_recovery | EN high, started macro, VDDA down to vdip in 1 us, held 20 us, back in 1 us: VDDA recrossing 3.0 V to VREF within 0.5 % of its value before the dip | at most 20 us | 11.258 to 11.747 | 14.997 to 15.337 | 10.149 to 10.8 | schematic, core extracted |
-| pd_clamp_low | EN falls after a wake-up: least value of each clamped node from the fall on (core, pre-regulator and start-up nodes, VREF) | at least -0.1 V | -0.070865 to 3.2782 | -0.07251 to 2.9796 | -0.078031 to 3.5751 | schematic, core extracted |
-| pd_clamp_float | EN falls after a wake-up: largest distance of each clamped node from its clamp's rail 7 to 12 us after the fall (above 10 mV counts as floating) | at most 10 mV | 4.7831e-10 to 0.12273 | 3.1903e-10 to 0.075351 | 6.2932e-10 to 0.26228 | schematic, core extracted |
-| psrr_min | least rejection from VDDA to VREF from 1 Hz to 10 MHz, 10 pF load (psrr_min_khz prints where) | at least 60 dB | 49.075 | 48.927 | 48.509 | schematic, core extracted |
+| pd_clamp_low | EN falls after a wake-up: least value of each clamped node from the fall on (core, pre-regulator and start-up nodes, VREF) | at least -0.1 V | -0.070868 to 3.2782 | -0.072516 to 2.9796 | -0.078032 to 3.5751 | schematic, core extracted |
+| pd_clamp_float | EN falls after a wake-up: largest distance of each clamped node from its clamp's rail 7 to 12 us after the fall (above 10 mV counts as floating) | at most 10 mV | 4.8127e-10 to 0.12273 | 3.2282e-10 to 0.075351 | 6.6552e-10 to 0.26228 | schematic, core extracted |
+| psrr_min | least rejection from VDDA to VREF from 1 Hz to 10 MHz, 10 pF load (psrr_min_khz prints where) | at least 60 dB | 49.174 | 48.919 | 48.509 | schematic, core extracted |
 | model_params_current | committed model parameters against the transistors: largest VREF error, -40 to 85 C every 5 C | at most 3 mV | 0.011984 |  |  | committed model parameters against schematic, core extracted |
 | model_params_tc | committed model parameters against the transistors: box TC, -40 to 85 C, model less transistors | at least -2 and at most 2 ppm/C | 0.072989 |  |  | committed model parameters against schematic, core extracted |
-| model_params_psrr | committed model parameters against the transistors: PSRR at 1 kHz, model less transistors | at least -1 and at most 1 dB | 0.40405 |  |  | committed model parameters against schematic, core extracted |
-| model_params_wake | committed model parameters against the transistors: 0.5 % settling time after EN rises, model less transistors | at least -0.25 and at most 0.25 us | -1.101e-05 |  |  | committed model parameters against schematic, core extracted |
-| model_params_pulse | committed model parameters against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.18459 to 0.19138 |  |  | committed model parameters against schematic, core extracted |
-| model_pulse | this run's fit against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.1848 to 0.19117 |  |  | model against schematic, core extracted |
+| model_params_psrr | committed model parameters against the transistors: PSRR at 1 kHz, model less transistors | at least -1 and at most 1 dB | -0.413 |  |  | committed model parameters against schematic, core extracted |
+| model_params_wake | committed model parameters against the transistors: 0.5 % settling time after EN rises, model less transistors | at least -0.25 and at most 0.25 us | -8.6178e-06 |  |  | committed model parameters against schematic, core extracted |
+| model_params_pulse | committed model parameters against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.18459 to 0.19097 |  |  | committed model parameters against schematic, core extracted |
+| model_pulse | this run's fit against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.1846 to 0.19097 |  |  | model against schematic, core extracted |
 | trim_active_current | active VDDA current after wake-up at code 32, with IPTAT held at 1.5 V, where nr_ptat sinks its nominal current | at most 55 uA | 47.356 |  |  | schematic, core extracted |
 | trim_iptat_pd | IPTAT's pin current at 1.5 V with EN low from the start, 5 to 10 us | at most 1 nA | 4.5129e-05 | 0.0015029 | 0.006573 | schematic, core extracted |
-| trim_move | every TRIM bit flipped (code 32 to 31) 4 us after READY: largest VREF distance over the 8 us after the edge from its mean over the 1 us before | at most 0.1 mV | 0.0099994 | 0.082657 | 0.012646 | schematic, core extracted |
+| trim_move | every TRIM bit flipped (code 32 to 31) 4 us after READY: largest VREF distance over the 8 us after the edge from its mean over the 1 us before | at most 0.1 mV | 0.010003 | 0.08266 | 0.01264 | schematic, core extracted |
 | trim_held | held code at the end of the wake run, TRIM at 32 at enable and at 31 from 4 us after READY | at least 32 and at most 32 | 32 | 32 | 32 | schematic, core extracted |
 | trim_idle | held code from VDDD at 90 % until a clock edge after EN rises, TRIM half driven and half open (gate netlist at transistor level) | at least 32 and at most 32 | 32 | 32 | 32 | schematic (no core in the bench) |
 | trim_open | held code from the synchronizer's edge on, TRIM4, 2 and 0 driven high and TRIM5, 3 and 1 open on the pins' pulls (gate netlist at transistor level) | at least 53 and at most 53 | 53 | 53 | 53 | schematic (no core in the bench) |
@@ -232,16 +233,16 @@ Figures from the CI run of 2026-12-26 on a clean clone of commit 5d0955c (`.ci/r
 | model_params_trim | committed model parameters against the transistors: VREF at trim codes 0 and 63, largest /model - transistors/ | at most 0.5 mV | 0.005 |  |  | committed model parameters against schematic, core extracted |
 | model_params_iptat | committed model parameters against the transistors: IPTAT at 1.5 V, -40 to 85 C every 5 C, largest relative error | at most 2 % | 0.096829 |  |  | committed model parameters against schematic, core extracted |
 | iptat_typ | IPTAT at 27 C, pin at 1.5 V | at least 2.5 and at most 3.5 uA | 3.02 |  |  | schematic, core extracted |
-| iptat_ptat | IPTAT(T) / IPTAT(27 C) against T / 300.15 K, -40 to 85 C: largest deviation | at least -5 and at most 5 % | -0.36689 | -0.33797 | -0.3863 | schematic, core extracted |
-| iptat_compliance | IPTAT's spread with the pin from 0.5 V to VDDA, against its value at 1.5 V | at most 1 % | 0.0074171 | 0.00051576 | 0.017568 | schematic, core extracted |
-| iptat_pin_vref | VREF with the IPTAT pin shorted to VDDA, shorted to VSSA and left open, each against the pin at 1.5 V | at least -1 and at most 1 mV | -0.102 to 0.191 | -0.083 to 0.161 | -0.104 to 0.194 | schematic, core extracted |
+| iptat_ptat | IPTAT(T) / IPTAT(27 C) against T / 300.15 K, -40 to 85 C: largest deviation | at least -5 and at most 5 % | -0.36689 | -0.33787 | -0.3863 | schematic, core extracted |
+| iptat_compliance | IPTAT's spread with the pin from 0.5 V to VDDA, against its value at 1.5 V | at most 1 % | 0.0074171 | 0.00084398 | 0.017593 | schematic, core extracted |
+| iptat_pin_vref | VREF with the IPTAT pin shorted to VDDA, shorted to VSSA and left open, each against the pin at 1.5 V | at least -1 and at most 1 mV | -0.102 to 0.191 | -0.084 to 0.166 | -0.104 to 0.195 | schematic, core extracted |
 | iptat_mismatch | IPTAT mismatch after a start-up from zero, pin at 1.5 V: sigma over mean of the samples | at most 0.02 | 0.0097211 |  |  | schematic, core extracted |
 | trim_range_low | VREF at code 32 less VREF at code 0, 27 C | at least 26 mV | 27.686 | 27.355 | 28.089 | schematic, core extracted |
 | trim_range_high | VREF at code 63 less VREF at code 32, 27 C | at least 26 mV | 26.828 | 26.507 | 27.219 | schematic, core extracted |
 | trim_step_min | least step of VREF from one code to the next, all 63 steps, at 27 C and at the corner's temperature | at least 0.6 mV | 0.86193 | 0.65555 | 0.87427 | schematic, core extracted |
 | trim_step_max | largest step of VREF from one code to the next, all 63 steps, at 27 C and at the corner's temperature | at most 1.1 mV | 0.88443 | 0.87238 | 1.0758 | schematic, core extracted |
 | trim_tempco | VREF at the code nearest the procedure's aim (1.2208 V) at 27 C, from -40 to 85 C: largest distance from 1.220 V | at most 0.25 % | 0.10811 | 0.080437 | 0.13101 | schematic, core extracted |
-| trim_tempco_mc | each mismatch sample trimmed by the procedure from its VREF at code 32 at 27 C and one check run: largest distance from 1.220 V at -40, 27 and 85 C | at most 0.25 % | 0.055749 to 0.23 |  |  | schematic, core extracted |
+| trim_tempco_mc | each mismatch sample trimmed by the procedure from its VREF at code 32 at 27 C and one check run: largest distance from 1.220 V at -40, 27 and 85 C | at most 0.25 % | 0.05575 to 0.23 |  |  | schematic, core extracted |
 | trim_sigma | VREF of the 30 mismatch samples, each at the code the procedure picks from its VREF at code 32, 27 C | at most 0.5 mV | 0.26621 |  |  | schematic, core extracted |
 | noise_vref_op | VREF at the operating point of the noise analysis | at least 1.15 and at most 1.3 V | 1.2206 | 1.2252 | 1.2142 | schematic |
 | noise_rppd_core | core rppd unit's noise density squared over 4kTR, no current | at least 0.98 and at most 1.02 | 1 | 1 | 1 | configured |
@@ -387,15 +388,15 @@ than the transistors' (55.1 dB at 10 MHz at tt in the sweep).
 
 ![PSRR against frequency](plots/psrr.png)
 
-The psrr bench of the CI run of 2026-12-26 (commit 5d0955c), schematic, core extracted; the plot
+The psrr bench of the CI run of 2026-12-26 (commit 5a4443f), schematic, core extracted; the plot
 is drawn from the same runs (`scripts/plot_psrr.py` on their folders).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PSRR at 10 Hz | 85.00 dB | 79.70 dB | 83.98 dB |
-| PSRR at 1 kHz (row psrr_1k, stretch, at least 50 dB) | 83.75 dB | 78.82 dB | 83.15 dB |
-| PSRR at 100 kHz | 52.78 dB | 50.35 dB | 53.28 dB |
-| Least PSRR, 1 Hz to 10 MHz (row psrr_min, at least 60 dB) | 49.07 dB at 447 kHz | 48.93 dB at 316 kHz | 48.51 dB at 501 kHz |
+| PSRR at 10 Hz | 84.04 dB | 79.34 dB | 83.98 dB |
+| PSRR at 1 kHz (row psrr_1k, stretch, at least 50 dB) | 82.87 dB | 78.67 dB | 83.15 dB |
+| PSRR at 100 kHz | 52.55 dB | 50.69 dB | 53.28 dB |
+| Least PSRR, 1 Hz to 10 MHz (row psrr_min, at least 60 dB) | 49.17 dB at 447 kHz | 48.92 dB at 316 kHz | 48.51 dB at 501 kHz |
 | Start-up kill margin at the operating point (row startup_margin_op) | 37.1 | 36.0 | 38.2 |
 | Core leg current at the operating point | 3.02 uA | 2.13 uA | 3.98 uA |
 
@@ -404,13 +405,16 @@ commit f18d7f4); the design notes place it on the pre-regulated supply VQ, throu
 reaches VBG, and the trim's tap tree, whose switch gates swing to VQ's level, adds a path from VQ
 into the string and INP that moves the least value up to 300 to 500 kHz. It is 10.9 to 11.5 dB
 short of the project's 60 dB goal (row psrr_min, on the pending list with its best figure);
-doc/design-notes.md records the attempts.
+doc/design-notes.md records the attempts. The figures at 10 Hz to 100 kHz move by up to 1.4 dB
+from run to run of the same circuits (the CI run of 5d0955c read 83.75 dB at 1 kHz at tt): the
+extraction differs from build to build and the transient operating points end in slightly different
+states (doc/design-notes.md).
 
 ## Wake-up
 
 ![Wake-up waveform](plots/wake.png)
 
-The wake bench of the CI run of 2026-12-26 (commit 5d0955c), schematic, core extracted, with the
+The wake bench of the CI run of 2026-12-26 (commit 5a4443f), schematic, core extracted, with the
 transistor-level sequencer; the plot is its run at tt (`scripts/plot_wake.py` on the run's folder).
 The bench raises the supplies by 0.2 us and EN at 1 us, with a 4 MHz clock:
 
@@ -506,7 +510,8 @@ script on a copy of the tree with each planted fault applied (tests/faults/, run
 | ready_count_long | N_READY = 56 | 246 |
 | ready_count_slip | the counter sized for N_BOOST, so READY rises as BOOST ends | 727 |
 
-The flow's figures come from the seq_flow run of the CI run of 2026-12-26 (commit 5d0955c; routed
+The flow's figures come from the seq_flow run of the CI run of 2026-12-26 (commit 5d0955c, and the
+same in that of 5a4443f; routed
 layout), read with `python3 scripts/flow_figures.py build/flow/check`: setup slack 24.141 ns (slow)
 and 24.642 ns (fast), hold slack 0.364 ns (slow) and 0.124 ns (fast), 0 DRC markers, 0 antenna
 violations, 0 unrouted nets; die 9025 um2, core rows 3375 um2, 76 cells of 1366 um2 (with the TRIM
@@ -540,7 +545,7 @@ not devices and are left out. The 10 pF load is the ADC's and is not counted.
   scripts/pex_feeds.py. The buffer, start-up, pre-regulator, level shifters and the sequencer's
   placement in the macro are not drawn, so the macro's area is an estimate.
 - The project's goal of 60 dB of supply rejection from 1 Hz to 10 MHz (row psrr_min) is not met:
-  48.5 to 49.1 dB near 300 to 500 kHz (51.5 to 52.6 dB before the trim). It stays on the pending
+  48.5 to 49.2 dB near 300 to 500 kHz (51.5 to 52.6 dB before the trim). It stays on the pending
   list.
 - The model restarts after a short power-down up to 0.32 us later than the transistors (ff_hot);
   row model_pulse holds it to 0.25 us either way at tt only.
@@ -549,7 +554,7 @@ not devices and are left out. The 10 pF load is the ADC's and is not counted.
 - The noise figures are estimates from `.noise`, without the clock.
 - The model's wake-up is a shape fitted at each corner, not a simulation of the start-up.
 - The Electrical characteristics table, the wake-up and supply-rejection tables and their plots,
-  and the trim's and PTAT output's figures are from the CI run of 2026-12-26 on commit 5d0955c
+  and the trim's and PTAT output's figures are from the CI run of 2026-12-26 on commit 5a4443f
   (the code table from a trim run of commit 87bba8e); the crossings (doc/crossings.md) from
   the crossing runs of the same day on the same commit; the model's tables from `make model-params` after the kick
   injector's change; the noise figures from `make noise` before that change (KICK is low in the

@@ -1425,3 +1425,12 @@ the runs' figures. Against the four runs the committed model now reads -0.50, +0
 +0.75 dB at 1 kHz (computed from the parameters and each run's block_ac.dat, which reproduces the
 bench's figure for the old file: -0.031, +1.015, -0.214, +1.220 dB). The 1 dB row is unchanged.
 Tests: tests/test_model_supply_mean.py. The rejection's spread itself is not mended.
+
+## CI of commit 5a4443f
+
+`.ci/run` on a clean clone of 5a4443f (2026-12-26): 40.2 min on 8 cores, 220 min of CPU (user; 0.7
+min system). signoff/needref.toml SIGNOFF OPEN: spec 63 of 64 items, only psrr_min failing (49.17,
+48.92 and 48.51 dB, pending); model_params_psrr -0.413 dB with tt's supply path from the mean of four
+runs; faults 9 of 9. signoff/needref_noise.toml and signoff/nr_core.toml SIGNOFF PASS. Every other
+figure as in the CI run of 5d0955c, whose circuits it has. The README, datasheet, review coverage,
+the psrr and wake plots and signoff/pending name this run.
