@@ -21,7 +21,10 @@ import os
 import shutil
 import sys
 
+# model_bench puts model/ on the path, where fit.py is
 from model_bench import BenchError, run_with_retries, stage_inputs
+
+import fit  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -68,12 +71,11 @@ def figures(temps, volts, legs, prefix):
         raise BenchError("the points and their values differ in number")
     if REF_TEMP_C not in temps:
         raise BenchError(f"no point at {REF_TEMP_C:g} C")
-    vmax, vmin = max(volts), min(volts)
     return {
-        "tc_ppm": (vmax - vmin) / ((vmax + vmin) / 2) / SPAN_C * 1e6,
+        "tc_ppm": fit.box_tc_ppm(volts, SPAN_C),
         f"{prefix}_27c_v": volts[temps.index(REF_TEMP_C)],
-        f"{prefix}_min_v": vmin,
-        f"{prefix}_max_v": vmax,
+        f"{prefix}_min_v": min(volts),
+        f"{prefix}_max_v": max(volts),
         "ileg_min_ua": 1e6 * min(legs),
     }
 
