@@ -417,6 +417,10 @@ EN may rise only once VDDA is within range, and must be held low until at least 
 has reached 90 % of its value. EN low is the sequencer's only reset: a sequencer powered up with EN already
 high starts from an unknown count and may raise READY early.
 
+Power-down draws a few nA only with VDDA in range. With VDDD up and VDDA off, the VDDD-loss
+detector of each VDDA level shifter (nr_ls) conducts from VDDD into VDDA through its pMOS's
+source-well diode and lifts an unpowered VDDA rail.
+
 If VDDD is lost while EN is high, the level shifters pull EN_HV, KICK_HV and BOOST_HV low within
 1 us of VDDD reaching 0 V, and the macro returns to its power-down current (project rows
 ls_vddd_loss, ls_vddd_loss_time and ls_vddd_loss_current, VDDD falling in 1 us, 0.1 ms and 1 ms).

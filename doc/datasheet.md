@@ -5,7 +5,9 @@ an image sensor. From a 3.0 to 3.6 V analog supply it drives about 1.22 V into t
 reference load, untrimmed, over -40 to 85 C, and keeps the readout logic's supply noise out of VREF.
 A pin, EN, powers it down to a few nA and wakes it to a known state; a small sequencer on the 1.2 V
 logic supply kicks the start-up, boosts the buffer while VREF settles, and raises READY a fixed
-count of clock cycles later.
+count of clock cycles later. Power-down draws a few nA only with VDDA in range. With VDDD up and
+VDDA off, the VDDD-loss detector of each VDDA level shifter conducts from VDDD into VDDA through its
+pMOS's source-well diode and lifts an unpowered VDDA rail.
 
 Every figure below names the run that made it and its source:
 
@@ -84,6 +86,11 @@ margin (the specification asks for no margin), and at ff, 3.0 V, 85 C the VDDA c
 - EN may rise only once VDDA is within range, and must be held low until at least 1 us after VDDD
   has reached 90 % of its value (row seq_por checks this on the gate netlist at transistor level).
   EN low is the sequencer's only reset.
+- Power-down draws a few nA only with VDDA in range (row pd_current). VDDD may come up before
+  VDDA, but with VDDD up and VDDA off, the VDDD-loss detector of each of the three VDDA level
+  shifters (nr_ls) conducts from VDDD into VDDA through its pMOS's source-well diode and lifts an
+  unpowered VDDA rail. The six shifters of the trim code (nr_lsq) have no such detector. The
+  project's benches run only the other order, VDDA up with VDDD at 0 or falling.
 - After EN rises, the sequencer synchronizes it in two flops, then holds KICK and BOOST high for 16
   clock cycles (4 us) and raises READY at 48 cycles: 12.35 us after EN at 4 MHz (wake bench of
   the CI run of 2026-12-26, schematic, core extracted).
