@@ -10,7 +10,7 @@ vddd VDDD 0 pwl(0 0 200n {vddd})
 xlsen VDDA 0 VDDD VDDD EN_HV ENB_HV nr_ls
 xlskick VDDA 0 VDDD 0 KICK_HV KICKB_HV nr_ls
 xlsboost VDDA 0 VDDD 0 BOOST_HV BOOSTB_HV nr_ls
-xpre VDDA 0 VQ NG EN_HV ENB_HV nr_prereg
+xpre VDDA 0 VQ NG PG PC EN_HV ENB_HV nr_prereg
 * trim code 32: T5 high, the rest low; the high lines at VDDA, above the VQ level that the
 * shifters drive them to in the macro (the tree only needs them on)
 xcore VQ 0 EN_HV ENB_HV NG PG PC VBG IBUF INP 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA 0 nr_core

@@ -17,7 +17,7 @@ xlst2 VQ VSSA VDDD TQ2 T2 TB2 nr_lsq
 xlst3 VQ VSSA VDDD TQ3 T3 TB3 nr_lsq
 xlst4 VQ VSSA VDDD TQ4 T4 TB4 nr_lsq
 xlst5 VQ VSSA VDDD TQ5 T5 TB5 nr_lsq
-xpre VDDA VSSA VQ NG EN_HV ENB_HV nr_prereg
+xpre VDDA VSSA VQ NG PG PC EN_HV ENB_HV nr_prereg
 xcore VQ VSSA EN_HV ENB_HV NG PG PC VBG IBUF INP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 nr_core
 xstart VQ VSSA ENB_HV KICK_HV KICKB_HV NG PG PC nr_startup
 xbuf VDDA VSSA INP INN FB VREF IBUF EN_HV ENB_HV BOOST_HV nr_buffer

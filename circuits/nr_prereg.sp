@@ -1,5 +1,5 @@
 * nr_prereg: quiet supply VQ for the core and the start-up
-.subckt nr_prereg VDDA VSSA VQ NG EN_HV ENB_HV
+.subckt nr_prereg VDDA VSSA VQ NG PG PC EN_HV ENB_HV
 
 * bias: half of leg 1 at the same nmos and npn density, so it follows the core's current
 xmb PB NG EB VSSA sg13_hv_nmos w=30u l=20u ng=2
@@ -50,10 +50,14 @@ xmpl5 GL4 VDDA VSSA VSSA sg13_hv_nmos w=0.5u l=20u
 * power-down clamps: VQ to ground, so every enable starts from zero
 xmdpb PB EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xmdg G EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
-* VQ falls to 0.1 V in 0.7 us, so the core's nmos clamps hold PG and PC, which follow VQ through
-* the mirror's gate capacitance; PG fell to -0.27 V at tt with a 1u/0.5u clamp, -0.099 V at ff_hot
-* with 1u/10u
-xmdq VQ ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=20u
+* VQ drains through the core's clamps on PG and PC and through M1's, so the nodes that hang on VQ
+* by pmos gates follow it down and a restart at any time finds the mirror off. clamped to ground
+* apart from VQ, PG was dragged below ground through the mirror's gate capacitance, and after a
+* short EN low pulse VQ came back with the mirror's gates 1 V below it: the sense tripped the kill
+* before the core ran
+xmdqg VQ ENB_HV PG VSSA sg13_hv_nmos w=2u l=0.5u
+xmdqc VQ ENB_HV PC VSSA sg13_hv_nmos w=2u l=0.5u
+xmdqm VQ ENB_HV M1 VSSA sg13_hv_nmos w=2u l=0.5u
 * the clamp's and the bias's inner nodes lose their drive with VQ and NG at 0 V
 xmdm1 M1 ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=5u
 xmdm2 M2 ENB_HV VSSA VSSA sg13_hv_nmos w=1u l=0.5u

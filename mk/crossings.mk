@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CROSSINGS_CONFIG = benches/crossings/needref_crossings.toml
 CROSSINGS_CORNERS = ss_cold_hi ss_hot_lo ff_cold_hi ff_hot_lo ss_passives_bcs ff_passives_wcs
 LS_CORNERS = sf_cold_hi fs_cold_hi
-CROSSINGS_BENCHES = states mc loop seq_por ls_cross
+CROSSINGS_BENCHES = states mc loop seq_por ls_cross restart
 # the long wake runs go first, at every crossing of the whole macro
 CROSSINGS_RUNS = $(foreach corner,$(CROSSINGS_CORNERS),wake_$(corner)) \
 	$(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(bench)_$(corner))) \

@@ -22,8 +22,9 @@ def load_transistors(folder):
     return table[:, 0], table[:, 1]
 
 
-def load_model(path):
-    table = read_table(path, 2)
+def load_model(path, columns=2):
+    """Temperature and VREF, the first two of a table's columns."""
+    table = read_table(path, columns)
     return table[:, 0], table[:, 1]
 
 
@@ -69,7 +70,8 @@ def main(argv=None):
             colour = f"C{index}"
             temp, vref = load_transistors(folder)
             curves.append(plotpng.Curve(temp, 1e3 * vref, corner, colour + "o"))
-            mtemp, mvref = load_model(os.path.join(folder, "model_temp.dat"))
+            # the model bench's sweep also holds IPTAT
+            mtemp, mvref = load_model(os.path.join(folder, "model_temp.dat"), 3)
             curves.append(plotpng.Curve(mtemp, 1e3 * mvref, "", colour + "-"))
             if args.sweeps:
                 stemp, svref = load_model(os.path.join(args.sweeps, corner, "sweep_temp.dat"))

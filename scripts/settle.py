@@ -4,7 +4,9 @@
 wake FILE: VREF's last entry into +-0.5 % of its final value after EN rises, READY's edge and the
 active supply current. ramp REF RAMP: the same last entry on a supply ramp, against the final value
 of a started, settled run at the same corner. dip FILE: the same last entry after a supply dip and
-its return, against the settled value before the dip.
+its return, against the settled value before the dip. restart FILE: the same last entry after EN
+falls and returns, against the settled value before the fall, and READY's margin at a fixed count
+after the return.
 """
 
 import argparse
@@ -203,6 +205,35 @@ def dip(path):
     }
 
 
+def restart(path, ready_after):
+    time, data = load(path, ["v(vref)", "v(en)"])
+    vref, enable = data["v(vref)"], data["v(en)"]
+    logic_high = float(np.max(enable))
+    if logic_high < 0.5:
+        raise MeasureError("EN never rises")
+    if enable[0] > logic_high / 2:
+        raise MeasureError("EN starts high")
+    t_enable = rising_edge(time, enable, logic_high / 2)
+    t_fall = falling_edge(time, enable, logic_high / 2, after=t_enable)
+    t_back = rising_edge(time, enable, logic_high / 2, after=t_fall)
+    if enable[-1] < logic_high / 2:
+        raise MeasureError("EN is low at the end of the run")
+    before = time <= t_fall
+    reference = final_value(time[before], vref[before])
+    check_settled(time[before], vref[before], reference)
+    if not VREF_RANGE[0] <= reference <= VREF_RANGE[1]:
+        raise MeasureError(f"VREF before EN falls is {reference:.4f} V, outside {VREF_RANGE}")
+    after = time >= t_fall
+    t_settled = last_entry(time[after], vref[after], reference)
+    return {
+        "vref_before_v": reference,
+        "t_low_us": (t_back - t_fall) * 1e6,
+        "vref_least_v": float(np.min(vref[after & (time <= t_back + ready_after)])),
+        "t_vref_us": max(0.0, t_settled - t_back) * 1e6,
+        "ready_margin_us": (t_back + ready_after - t_settled) * 1e6,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="mode", required=True)
@@ -211,12 +242,18 @@ def main(argv=None):
     ramp_parser.add_argument("reference")
     ramp_parser.add_argument("table")
     sub.add_parser("dip").add_argument("table")
+    restart_parser = sub.add_parser("restart")
+    restart_parser.add_argument("table")
+    restart_parser.add_argument("--ready-after", type=float, required=True,
+                                help="READY's shortest delay after EN returns, in seconds")
     args = parser.parse_args(argv)
     try:
         if args.mode == "wake":
             figures = wake(args.table)
         elif args.mode == "ramp":
             figures = ramp(args.reference, args.table)
+        elif args.mode == "restart":
+            figures = restart(args.table, args.ready_after)
         else:
             figures = dip(args.table)
     except MeasureError as error:

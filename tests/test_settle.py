@@ -257,3 +257,99 @@ def test_dip_missing_column_fails(tmp_path):
     time = np.linspace(0, 67e-6, 671)
     path = write(tmp_path / "dip.dat", {"time": time, "v(vref)": np.full_like(time, FINAL)})
     assert settle.main(["dip", path]) == 1
+
+
+READY_AFTER = 12.25e-6
+
+
+def restart_table(tmp_path, tau=TAU, t_low=50e-9, before=FINAL, t_fall=21e-6, end_high=True, tau_wake=TAU):
+    time = np.linspace(0, 37e-6, 37001)
+    t_back = t_fall + t_low
+    rise = np.clip(time - T_EN, 0, None)
+    again = np.clip(time - t_back, 0, None)
+    vref = np.where(time < t_fall, before * (1 - np.exp(-rise / tau_wake)), FINAL * (1 - np.exp(-again / tau)))
+    enable = np.where((time >= T_EN) & ((time < t_fall) | (time >= t_back)), 1.2, 0.0)
+    if not end_high:
+        enable[time >= 30e-6] = 0.0
+    path = write(tmp_path / "restart.dat", {"time": time, "v(vref)": vref, "v(en)": enable})
+    return path, t_back
+
+
+def test_restart_exponential(tmp_path):
+    path, _ = restart_table(tmp_path)
+    figures = settle.restart(path, READY_AFTER)
+    expected = TAU * np.log(1 / settle.BAND) * 1e6
+    assert figures["t_vref_us"] == pytest.approx(expected, rel=2e-3)
+    assert figures["ready_margin_us"] == pytest.approx(12.25 - expected, abs=5e-3)
+    assert figures["t_low_us"] == pytest.approx(0.05, abs=2e-3)
+    assert figures["vref_before_v"] == pytest.approx(FINAL, rel=1e-6)
+    assert figures["vref_least_v"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_restart_doubled_tau_doubles_time(tmp_path):
+    single = settle.restart(restart_table(tmp_path, tau=TAU)[0], READY_AFTER)["t_vref_us"]
+    double = settle.restart(restart_table(tmp_path, tau=2 * TAU)[0], READY_AFTER)["t_vref_us"]
+    assert double == pytest.approx(2 * single, rel=2e-3)
+
+
+def test_restart_slow_recovery_gives_negative_margin(tmp_path):
+    figures = settle.restart(restart_table(tmp_path, tau=3 * TAU)[0], 12.25e-6 / 2)
+    assert figures["ready_margin_us"] < 0
+
+
+def test_restart_time_counts_from_the_return(tmp_path):
+    short = settle.restart(restart_table(tmp_path, t_low=20e-9)[0], READY_AFTER)["t_vref_us"]
+    long = settle.restart(restart_table(tmp_path, t_low=1e-6)[0], READY_AFTER)["t_vref_us"]
+    assert short == pytest.approx(long, abs=2e-3)
+
+
+@pytest.mark.parametrize("first,second", [(0.02, 0.05), (0.05, 0.02)])
+def test_restart_takes_the_later_excursion(tmp_path, first, second):
+    path, t_back = restart_table(tmp_path, tau=0.2 * TAU)
+    table = np.genfromtxt(path, names=True)
+    time, vref = table["time"], table["vvref"]
+    vref[(time > t_back + 4e-6) & (time < t_back + 5e-6)] += first
+    vref[(time > t_back + 8e-6) & (time < t_back + 9e-6)] -= second
+    write(tmp_path / "restart.dat", {"time": time, "v(vref)": vref, "v(en)": table["ven"]})
+    figures = settle.restart(str(tmp_path / "restart.dat"), READY_AFTER)
+    assert figures["t_vref_us"] == pytest.approx(9.0, abs=0.01)
+
+
+def test_restart_unsettled_before_the_fall_fails(tmp_path):
+    path, _ = restart_table(tmp_path, tau_wake=4 * TAU, t_fall=10e-6)
+    with pytest.raises(settle.MeasureError, match="drift"):
+        settle.restart(path, READY_AFTER)
+
+
+def test_restart_value_before_out_of_range_fails(tmp_path):
+    path, _ = restart_table(tmp_path, before=1.0)
+    with pytest.raises(settle.MeasureError, match="outside"):
+        settle.restart(path, READY_AFTER)
+
+
+def test_restart_en_low_at_the_end_fails(tmp_path):
+    path, _ = restart_table(tmp_path, end_high=False)
+    with pytest.raises(settle.MeasureError, match="EN is low"):
+        settle.restart(path, READY_AFTER)
+
+
+def test_restart_without_a_fall_fails(tmp_path):
+    time = np.linspace(0, 37e-6, 3701)
+    path = write(tmp_path / "restart.dat", {"time": time, "v(vref)": FINAL * (1 - np.exp(-np.clip(time - T_EN, 0, None) / TAU)),
+                                            "v(en)": np.where(time >= T_EN, 1.2, 0.0)})
+    with pytest.raises(settle.MeasureError, match="falling"):
+        settle.restart(path, READY_AFTER)
+
+
+def test_restart_missing_column_fails(tmp_path):
+    time = np.linspace(0, 37e-6, 371)
+    path = write(tmp_path / "restart.dat", {"time": time, "v(vref)": np.full_like(time, FINAL)})
+    assert settle.main(["restart", path, "--ready-after", "12.25e-6"]) == 1
+
+
+def test_restart_garbled_number_fails(tmp_path):
+    path, _ = restart_table(tmp_path)
+    text = Path(path).read_text().splitlines()
+    text[500] = text[500].replace("e", "x", 1)
+    Path(path).write_text("\n".join(text) + "\n")
+    assert settle.main(["restart", path, "--ready-after", "12.25e-6"]) == 1
