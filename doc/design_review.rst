@@ -273,7 +273,8 @@ trim, built since) are listed with them. The figures of the fixes are from the r
      - Power-down left PG and PC at -0.46 to -0.64 V and E5, A, EB and the clamp gate M1 floating.
      - Medium
      - nMOS clamps to VSSA on ENB_HV on PG, PC, A, B, E5 (core), M1, M2, EB (pre-regulator) and the
-       start-up's inner nodes; VQ's clamp slowed so PG and PC stay above -0.1 V.
+       start-up's inner nodes; VQ drains through the clamps of PG, PC and M1, so they stay above
+       -0.1 V.
      - benches/pd.sp, rows pd_clamp_low (at least -0.1 V) and pd_clamp_float (within 10 mV of the
        rail 7 to 12 us after EN falls), every corner
    * - U9
@@ -319,6 +320,12 @@ trim, built since) are listed with them. The figures of the fixes are from the r
      - The wake bench runs at all six crossings of the whole macro, with READY at least 2 us after
        VREF settles as a row judged there.
      - ``make crossings`` (outside CI, doc/crossings.md), row ready_margin_crossings
+   * - Restart
+     - EN low 5 to 50 ns at ss, 3.0 V, 85 C: PG fell below VQ, the kill tripped early, READY led
+       VREF by 1.4 us.
+     - High
+     - VQ drains through the clamps of PG, PC and M1.
+     - rows restart_ready_order, restart_ready_order_widths
    * - M1
      - The pre-regulator has a zero state that its copy alone cannot leave.
      - High

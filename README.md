@@ -35,7 +35,9 @@ VDDA, biased by a copy of the core's leg current, feeds six leg currents into a 
 nMOS and an npn diode, which holds VQ near NG plus the mirror's gate-source voltage. A start device
 charges VQ from zero and lets go once a copy of the bias outruns a fixed pull-down on its gate. VDDA's ripple
 reaches the core only through the source's output resistance; with the core on VDDA, the pair's
-unequal drain voltages let VREF move 2.6 mV per volt of VDDA (doc/design-notes.md).
+unequal drain voltages let VREF move 2.6 mV per volt of VDDA (doc/design-notes.md). With EN low, VQ
+drains to VSSA through the clamps of the mirror's gates PG and PC and of the clamp's pMOS gate, so
+those nodes follow it down and a restart, however soon after EN falls, finds the mirror off.
 
 The start-up injects into NG through a follower whose gate X is pulled up by a weak pMOS. Its sense
 leg copies a tenth of a core leg through a cascode, an nMOS diode and a bipolar unit, and a kill leg
@@ -276,8 +278,8 @@ the wake-up is one state with a fitted shape, x^n_wake, which stays near zero wh
 works and then rises fast, as the transistors do. m holds the highest x of the last run and decays
 with tau_recover, and EN low drives x to -pd_depth m, from which the restart settles
 tau_wake ln(1 + pd_depth m) later than a start from a cold supply. With the trim and nr_ptat in the
-macro a restart after 0.5 or 2 us of EN low is faster than the cold start (5.95 against 7.02 us at
-tt, model bench on the extracted core), so pd_depth is negative: the state keeps part of the
+macro a restart after 0.5 or 2 us of EN low is faster than the cold start (6.50 against 7.38 us at
+tt, model bench on the extracted core, 2026-12-27), so pd_depth is negative: the state keeps part of the
 wake-up while EN is low, and the factor en holds VREF, the supply current and IPTAT at zero then.
 The trim's step s_code comes from VREF at codes 0 and 63, i0 and c1 from IPTAT every 5 C.
 

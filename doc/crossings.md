@@ -9,6 +9,8 @@ its extraction with wire resistance, trim code 32, KICK low or no start-up). The
 every crossing of the whole macro, with a row judged only here: READY at least 2 us after VREF is
 within 0.5 %. 36 of the 38 runs met their rows; wake at ss_hot_lo missed two rows and wake at
 ff_hot_lo two, both on its VDDA current (section Misses), and they stay in as listed misses (signoff/pending).
+The restart bench, added after a short EN low pulse at ss_hot_lo let READY rise before VREF had
+settled, ran at the six crossings on 2026-12-27 and met both of its rows in all six runs.
 
 | Crossing | MOS | VDDA | Temperature | res, cap, hbt | VDDD |
 |---|---|---|---|---|---|
@@ -26,8 +28,9 @@ The four MOS crossings keep the passives and HBT of the locked corner with the s
 ## How the runs are made
 
 benches/crossings/needref_crossings.toml includes signoff/needref.toml and adds the eight corners and
-two rows that are judged only here: kill_margin (mc.kill_margin at least 4, for mc's single run) and
-ready_margin_crossings (wake.ready_margin_us at least 2 us). It lies outside signoff/, so CI does not
+three rows that are judged only here: kill_margin (mc.kill_margin at least 4, for mc's single run),
+ready_margin_crossings (wake.ready_margin_us at least 2 us) and restart_ready_order_widths
+(restart.ready_margin_us at least 0 with EN low for 5 ns, 50 ns, 0.2 us and 1 us). It lies outside signoff/, so CI does not
 run it. Each run is
 
 ```
@@ -118,6 +121,28 @@ Every figure below is from build/crossings/BENCH_CROSSING/sim.log of that run.
 | ff_passives_wcs | 23.3 ns | 0.50 ns |
 | sf_cold_hi | 15.6 ns | 0.97 ns |
 | fs_cold_hi | 16.5 ns | 0.86 ns |
+
+### Restart after a short power-down (restart)
+
+Run on 2026-12-27 on the circuits of commit ed1b200, with VQ drained through the clamps of PG, PC
+and M1 (`signoff sim benches/crossings/needref_crossings.toml restart --corner NAME -j 1`, one run
+for each EN-low time of rows restart_ready_order and restart_ready_order_widths: 5 ns, 20 ns, 50 ns,
+0.2 us and 1 us). nr_analog wakes, EN falls 20 us later and returns 20 ns before a clock edge, and
+READY's shortest count lies 12.25 us after EN's return. The last column comes from the same runs'
+first wake-up, read by the same rule against the value before the fall (scratch script).
+
+| Crossing | VREF before the fall | EN's return to VREF within 0.5 % | READY after that, least (at least 0) | EN to VREF within 0.5 % from a cold supply |
+|---|---|---|---|---|
+| ss_cold_hi | 1.2252 V | 9.64 to 9.85 us | 2.40 us | 6.25 us |
+| ss_hot_lo | 1.2261 V | 11.00 to 11.11 us | 1.14 us | 11.40 us |
+| ff_cold_hi | 1.2176 V | 8.14 to 8.20 us | 4.05 us | 7.96 us |
+| ff_hot_lo | 1.2142 V | 9.47 to 9.50 us | 2.75 us | 9.62 us |
+| ss_passives_bcs | 1.2175 V | 7.78 to 8.10 us | 4.15 us | 6.14 us |
+| ff_passives_wcs | 1.2262 V | 8.22 to 8.35 us | 3.90 us | 9.30 us |
+
+Before that change the same bench at ss_hot_lo read 13.66, 13.40, 12.82, 11.24 and 10.61 us after
+5 ns, 20 ns, 50 ns, 0.2 us and 1 us low, READY up to 1.41 us before VREF (design notes). The other
+benches above never let EN fall after a run, where the change acts, so they were not run again.
 
 ## Misses
 

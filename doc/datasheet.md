@@ -100,11 +100,20 @@ margin (the specification asks for no margin), and at ff, 3.0 V, 85 C the VDDA c
   high, READY stays high although VREF is not valid: drop EN for such events. Row dip_recovery
   holds VREF's return within 0.5 % to 20 us after VDDA recrosses 3.0 V from a dip to 0.9 or 1.2 V
   for 20 us with EN high (benches/dip.sp; figures in the table below).
-- A restart soon after a power-down settles about as fast as a wake-up from a cold supply: with EN
-  low for 0.5 or 2 us, VREF settled 5.97 to 6.25 us after EN returned at tt (6.16 us from cold),
-  6.99 to 7.17 us at ss_cold (7.00 us) and 6.42 to 6.76 us at ff_hot (6.74 us). These are the model
-  bench's EN-pulse runs of 2026-12-26 (nr_analog, core extracted, KICK and BOOST driven as the
-  sequencer drives them, `make model-params` after the kick injector's change).
+- After a power-down of any length the mirror is off when EN returns, as after a cold supply: with
+  EN low, VQ drains through the clamps of the mirror's gates, which follow it down. Row
+  restart_ready_order holds READY at its shortest count (49 clock periods, 12.25 us after EN
+  returns just before a clock edge) after VREF is within 0.5 % of its value before the fall, with EN
+  low for 20 ns after a settled wake-up (benches/restart.sp, nr_analog with KICK and BOOST driven as
+  the sequencer drives them; figures in the table below). With EN low for 5 ns to 1 us, VREF settled
+  7.78 to 11.11 us after EN returned at the six crossings and READY came 1.14 us or more after it,
+  least at ss, 3.0 V, 85 C, where a wake-up from a cold supply takes 11.40 us (crossing runs of
+  2026-12-27, doc/crossings.md). At -40 C a restart after a settled run takes longer than a wake-up
+  from a cold supply (9.64 to 9.85 against 6.25 us at ss, 3.6 V, -40 C): part of VBG's level stays
+  on the buffer's input capacitor through power-down, returns to the string at the next enable and
+  makes VREF overshoot. The model bench's EN pulses, EN low for 0.5 and 2 us during the kick,
+  settled 6.50 us after EN returned at tt (7.38 us from cold), 6.84 us at ss_cold (7.81 us) and
+  8.03 us at ff_hot (8.22 us) (`make model-params` of 2026-12-27, nr_analog, core extracted).
 - While CLK is stopped the sequencer holds its outputs; READY's count resumes with the clock. EN low
   clears every output at once, with or without a clock.
 - If VDDD is lost while EN is high, the level shifters pull EN_HV, KICK_HV and BOOST_HV low within
@@ -301,69 +310,72 @@ wake-up, benches/model_pulse.sp). VS(T) goes through the points at -40, 25 and 8
 least-squares fit to the complex ac response; tau_wake keeps the transistors' 0.5 % settling time
 and n_wake fits the waveform after EN; pd_depth and tau_recover are fitted to both pulses' settling
 times, as far as the model's form allows (below). The files model/params/CORNER.txt come from
-`make model-params` of 2026-12-26 (`signoff sim signoff/needref.toml model --corner CORNER`, runs in
-build/model/runs/CORNER; each file equals its run's params.txt):
+`make model-params` of 2026-12-27 (`signoff sim signoff/needref.toml model --corner CORNER`, runs in
+build/model/runs/CORNER); each file equals its run's params.txt but for tt's supply path (k0, fz,
+fp3, fz2, qz, fp2, qp), which scripts/model_supply_mean.py then fitted to the mean response of four
+model-bench runs at tt, each on its own build of the extraction (83.344 to 83.351 dB at 1 kHz):
 
 | Parameter | What | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | vdd0 | supply of the fit | V | 3.3 | 3 | 3.6 |
 | t0 | reference temperature | C | 27 | 27 | 27 |
-| v0 | VREF at T0 | V | 1.221060 | 1.227611 | 1.216955 |
-| a1 | linear temperature term | V/K | -1.257e-05 | 1.035e-05 | -2.699e-05 |
-| a2 | curvature term | V/K | 0.0001536 | 0.0001514 | 0.0001556 |
-| k0 | supply gain at low frequency | V/V | 4.671e-05 | 8.637e-05 | 5.354e-05 |
-| fz | real zero | Hz | 1749 | 2235 | 2258 |
-| fp3 | real pole | Hz | 2.845e+06 | 2.315e+06 | 3.125e+06 |
-| fz2 | zero pair | Hz | 1.155e+06 | 1.004e+06 | 1.315e+06 |
-| qz | zero pair quality (bounded at 50) |  | 6.811 | 3.571 | 50 |
-| fp2 | pole pair | Hz | 1.793e+05 | 1.386e+05 | 2.127e+05 |
-| qp | pole pair quality |  | 0.5234 | 0.5242 | 0.5324 |
-| tau_wake | wake-up time constant | s | 6.351e-07 | 7.177e-07 | 7.83e-07 |
-| n_wake | wake-up shape exponent |  | 81.64 | 86.59 | 27.39 |
-| pd_depth | depth of the wake state after a power-down, per unit of m |  | 0 | 0.1172 | 0 |
+| v0 | VREF at T0 | V | 1.220547 | 1.226753 | 1.216859 |
+| a1 | linear temperature term | V/K | -1.757e-05 | 4.414e-06 | -3.087e-05 |
+| a2 | curvature term | V/K | 0.0001605 | 0.0001579 | 0.0001632 |
+| k0 | supply gain at low frequency | V/V | 5.951e-05 | 0.0001027 | 6.179e-05 |
+| fz | real zero | Hz | 1807 | 2105 | 2209 |
+| fp3 | real pole | Hz | 2.689e+06 | 2.301e+06 | 1.081e+06 |
+| fz2 | zero pair | Hz | 2.157e+06 | 2.089e+06 | 2.364e+06 |
+| qz | zero pair quality (bounded at 50) |  | 50 | 12.62 | 50 |
+| fp2 | pole pair | Hz | 3.364e+05 | 2.696e+05 | 6.307e+05 |
+| qp | pole pair quality |  | 0.3187 | 0.2837 | 0.2504 |
+| tau_wake | wake-up time constant | s | 8.407e-07 | 8.373e-07 | 1.042e-06 |
+| n_wake | wake-up shape exponent |  | 32.72 | 56.28 | 13.38 |
+| pd_depth | depth of the wake state after a power-down, per unit of m |  | -0.6695 | -0.7046 | -0.1715 |
 | tau_recover | decay of the held state m (bounded at 1 ms) | s | 0.001 | 0.001 | 0.001 |
-| idda | active VDDA current | A | 4.368e-05 | 3.107e-05 | 5.75e-05 |
+| idda | active VDDA current | A | 4.736e-05 | 3.367e-05 | 6.238e-05 |
+| s_code | trim step at T0, per code | V | 0.0008653 | 0.0008512 | 0.0008799 |
+| i0 | IPTAT at T0 | A | 3.018e-06 | 2.753e-06 | 3.34e-06 |
+| c1 | IPTAT's linear temperature term | 1/K | 3.244e-05 | 3.014e-05 | 3.553e-05 |
 
 The model bench then runs the compiled model beside the transistors at the same corner. From the
-same `make model-params` runs of 2026-12-26 (build/model/runs/CORNER/sim.log; their model_params_*
-figures compared the files committed before this refit and are not quoted here):
+same `make model-params` runs of 2026-12-27 (build/model/runs/CORNER/sim.log; the model's figures
+here are those of each run's own fit):
 
 | Figure | What | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| model.vref_err_mv | VREF error, every 5 C from -40 to 85 C | mV | 0.01078 | 0.009287 | 0.01241 |
-| model.vdd_err_mv | VREF error at 3.0 and 3.6 V | mV | 0.002 | 0.024 | 0.001 |
-| model.vref_v | model VREF at the corner | V | 1.221 | 1.226 | 1.215 |
-| model.tc_ppm | model box TC, -40 to 85 C | ppm/C | 11.07 | 13.23 | 20.06 |
-| model.psrr_1k_db | model PSRR at 1 kHz | dB | 85.38 | 80.48 | 84.65 |
-| model.psrr_1k_err_db | model less transistors, PSRR at 1 kHz | dB | 0.03854 | 0.02054 | 0.02499 |
-| model.psrr_err_1m_db | largest gain error, 1 Hz to 1 MHz | dB | 1.163 | 1.326 | 1.22 |
-| model.t_vref_us | model: EN to VREF within 0.5 % | us | 6.16 | 7.003 | 6.738 |
-| model.t_vref_err_us | model less transistors, same | us | -3.323e-05 | 1.094e-05 | -4.924e-05 |
-| model.wake_rms_mv | wake waveform error after EN, rms | mV | 22.22 | 25.05 | 35.77 |
-| model.pulse_t_vref_us | transistors: EN's return to VREF within 0.5 %, EN low 0.5 and 2 us | us | 5.966 to 6.249 | 6.99 to 7.172 | 6.416 to 6.759 |
-| model.pulse_err_us | model less transistors, same | us | -0.08908 to 0.1936 | -0.09129 to 0.09096 | -0.02133 to 0.3224 |
+| model.vref_err_mv | VREF error, every 5 C from -40 to 85 C | mV | 0.01198 | 0.01114 | 0.01441 |
+| model.vdd_err_mv | VREF error at 3.0 and 3.6 V | mV | 0.003 | 0.028 | 0.001 |
+| model.vref_v | model VREF at the corner | V | 1.221 | 1.225 | 1.214 |
+| model.tc_ppm | model box TC, -40 to 85 C | ppm/C | 14.06 | 10.4 | 22.86 |
+| model.psrr_1k_db | model PSRR at 1 kHz | dB | 83.34 | 78.88 | 83.37 |
+| model.psrr_1k_err_db | model less transistors, PSRR at 1 kHz | dB | 0.04559 | 0.005302 | 0.01975 |
+| model.psrr_err_1m_db | largest gain error, 1 Hz to 1 MHz | dB | 1.188 | 0.5877 | 1.367 |
+| model.t_vref_us | model: EN to VREF within 0.5 % | us | 7.385 | 7.809 | 8.219 |
+| model.t_vref_err_us | model less transistors, same | us | -2.393e-05 | 1.558e-05 | -4.373e-05 |
+| model.wake_rms_mv | wake waveform error after EN, rms | mV | 33.26 | 29.78 | 45.46 |
+| model.pulse_t_vref_us | transistors: EN's return to VREF within 0.5 %, EN low 0.5 and 2 us | us | 6.498 to 6.503 | 6.84 to 6.843 | 8.034 to 8.035 |
+| model.pulse_err_us | model less transistors, same | us | -0.0001478 to 0.006177 | 0.0004508 to 0.006668 | -0.0005683 to 0.001401 |
 | model.ileg_min_ua | least leg current of the transistor points | uA | 2.333 | 2.129 | 2.581 |
 
-The model follows VREF over temperature and supply to some uV. Its supply path is within 0.04 dB of
+The model follows VREF over temperature and supply to some uV. Its supply path is within 0.05 dB of
 the transistors at 1 kHz and within 1.4 dB up to 1 MHz. The wake-up keeps the 0.5 % settling time
-and follows the waveform to 22 to 36 mV rms.
+and follows the waveform to 30 to 46 mV rms.
 
-On the present circuits the transistors restart after a short power-down a little faster than from a
-cold supply after 0.5 us low, and a little slower after 2 us low (table above). The model's power-down
-drives its state to zero or below, so it cannot restart faster than from cold; with no recovery
-between the two runs the fit takes one depth, that of their mean settling time and not below zero
-(model/fit.py). The model then settles 0.09 us before to 0.19 us after the transistors at tt, 0.09 us
-either way at ss_cold and 0.02 us before to 0.32 us after at ff_hot. Row model_pulse (one 250 ns clock
-cycle either way) is judged at tt; at ff_hot the same figure is over 0.25 us, on the safe side for
-seq_bench (READY has less margin in the model than in the circuit), and only `make model-params`
-prints it there.
+The transistors restart after EN low for 0.5 or 2 us during the kick 0.88 us (tt), 0.97 us (ss_cold)
+and 0.19 us (ff_hot) sooner than they wake from a cold supply, and alike after both pulses, since a
+power-down of any length drains VQ and the mirror's gates together (section EN and READY). The fit
+makes pd_depth negative, so the model's state keeps part of the wake-up through the power-down, and
+with tau_recover at its 1 ms bound the model restarts alike after both pulses too, within 0.007 us
+of the transistors at every corner. Row model_pulse (one 250 ns clock cycle either way) is judged
+at tt.
 
 The model has no dc load dependence, no power-down current, no mismatch and no noise.
 
 ![VREF against temperature](plots/vref_temp.png)
 
-`make plot-model` of 2026-12-26: VREF at each corner's supply from the `make model-params` runs of
-2026-12-26 (nr_analog, core extracted), the transistors every 5 C beside the model, and the model's
+`make plot-model` of 2026-12-27: VREF at each corner's supply from the `make model-params` runs of
+2026-12-27 (nr_analog, core extracted), the transistors every 5 C beside the model, and the model's
 sweep past 85 C from `make sweeps` of the same day.
 
 ![Wake-up, transistors and model](plots/model_wake.png)
@@ -371,25 +383,26 @@ sweep past 85 C from `make sweeps` of the same day.
 The same `make plot-model`: the three wake-up runs at tt (from a cold supply, and after EN low for
 0.5 and 2 us) of the transistors (nr_analog, core extracted) and of the model. The transistors
 show a short step near 3 us after EN rises or returns, which the model's single state does not
-follow; only the settling time is fitted.
+follow; only the settling time is fitted. After both pulses the transistors' curves lie on each
+other, and so do the model's.
 
 ### Long sweeps on the model
 
 `make sweeps` runs the model with the committed parameters of each corner from -40 to 125 C and
-from 1 Hz to 100 MHz (scripts/model_sweeps.py); run of 2026-12-26, on the parameter files above,
+from 1 Hz to 100 MHz (scripts/model_sweeps.py); run of 2026-12-27, on the parameter files above,
 source model:
 
 | corner | VREF -40 to 85 C (V) | VREF -40 to 125 C (V) | box TC -40 to 125 C (ppm/C) | PSRR 1 Hz (dB) | PSRR 1 kHz (dB) | least PSRR to 100 MHz | least PSRR above 10 MHz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.21952 to 1.22121 | 1.21760 to 1.22121 | 17.9 | 86.6 | 85.4 | 52.2 at 1.74e+05 Hz | 54.7 |
-| ss_cold | 1.22569 to 1.22772 | 1.22569 to 1.22772 | 10.0 | 81.3 | 80.5 | 51.2 at 1.32e+05 Hz | 55.4 |
-| ff_hot | 1.21457 to 1.21762 | 1.21205 to 1.21762 | 27.8 | 85.4 | 84.6 | 51.7 at 2e+05 Hz | 54.2 |
+| tt | 1.21868 to 1.22083 | 1.21650 to 1.22083 | 21.5 | 84.5 | 83.3 | 49.3 at 3.02e+05 Hz | 53.3 |
+| ss_cold | 1.22518 to 1.22677 | 1.22490 to 1.22677 | 9.3 | 79.8 | 78.9 | 48.7 at 2.4e+05 Hz | 54.6 |
+| ff_hot | 1.21421 to 1.21768 | 1.21147 to 1.21768 | 31.0 | 84.2 | 83.4 | 48.1 at 3.63e+05 Hz | 53.3 |
 
 The fit was made on transistor runs from -40 to 85 C and from 1 Hz to 10 MHz: the figures above
 85 C and above 10 MHz are the model's extrapolation, not transistor results. Above about 2 MHz the
-transistors' gain from VDDA rises again (-53.95 dB at 10 MHz at tt in the model bench's ac run of
-2026-12-26), which the model's fitted poles do not follow, so the model's PSRR there reads higher
-than the transistors' (55.1 dB at 10 MHz at tt in the sweep).
+transistors' gain from VDDA rises again (-54.00 dB at 10 MHz at tt in the model bench's ac run of
+2026-12-27), which the model's fitted poles do not follow, so the model's PSRR there reads higher
+than the transistors' (54.1 dB at 10 MHz at tt in the sweep).
 
 ## Supply rejection
 
@@ -506,16 +519,16 @@ Three command benches judge it, each at one corner since no corner of the analog
   unrouted nets are counted, and the die, core and placed cells' area are read from the routed
   database (flow/checks.tcl).
 
-`python3 scripts/seq_sim.py bench` of 2026-12-26 on the present RTL and the parameter files above
-(RTL, model's wake-up): 0 failures in 679617 checks at each of the three parameter files. The same
+`python3 scripts/seq_sim.py bench` of 2026-12-27 on the present RTL and the parameter files above
+(RTL, model's wake-up): 0 failures in 863489 checks at each of the three parameter files. The same
 script on a copy of the tree with each planted fault applied (tests/faults/, run the same day):
 
 | Fault | Slip | seq_bench failures |
 |---|---|---|
-| boost_count_short | N_BOOST = 12: KICK and BOOST end 1 us early | 822 |
-| ready_one_early | READY at 47 cycles | 255 |
-| ready_count_long | N_READY = 56 | 246 |
-| ready_count_slip | the counter sized for N_BOOST, so READY rises as BOOST ends | 727 |
+| boost_count_short | N_BOOST = 12: KICK and BOOST end 1 us early | 840 |
+| ready_one_early | READY at 47 cycles | 264 |
+| ready_count_long | N_READY = 56 | 255 |
+| ready_count_slip | the counter sized for N_BOOST, so READY rises as BOOST ends | 740 |
 
 The flow's figures come from the seq_flow run of the CI run of 2026-12-26 (commit 5d0955c, and the
 same in that of 5a4443f; routed
@@ -554,8 +567,8 @@ not devices and are left out. The 10 pF load is the ADC's and is not counted.
 - The project's goal of 60 dB of supply rejection from 1 Hz to 10 MHz (row psrr_min) is not met:
   48.5 to 49.2 dB near 300 to 500 kHz (51.5 to 52.6 dB before the trim). It stays on the pending
   list.
-- The model restarts after a short power-down up to 0.32 us later than the transistors (ff_hot);
-  row model_pulse holds it to 0.25 us either way at tt only.
+- Row model_pulse holds the model's restart after EN pulses to 0.25 us either way at tt only;
+  `make model-params` of 2026-12-27 read at most 0.007 us at the three corners.
 - Corners and mismatch: three locked corners, six crossings outside CI, and 30 fixed-seed mismatch
   samples at tt for the rows that name samples.
 - The noise figures are estimates from `.noise`, without the clock.

@@ -1434,3 +1434,61 @@ min system). signoff/needref.toml SIGNOFF OPEN: spec 63 of 64 items, only psrr_m
 runs; faults 9 of 9. signoff/needref_noise.toml and signoff/nr_core.toml SIGNOFF PASS. Every other
 figure as in the CI run of 5d0955c, whose circuits it has. The README, datasheet, review coverage,
 the psrr and wake plots and signoff/pending name this run.
+
+## READY before VREF after a short EN low pulse: the mirror's gates left below VQ
+
+Failure: nr_analog at ss, 3.0 V, 85 C (the crossing ss_hot_lo), woken and settled, EN low for a
+short time 20 us after EN rose and back 20 ns before a clock edge, READY at its shortest count 12.25
+us after EN's return (benches/restart.sp; `signoff sim benches/crossings/needref_crossings.toml
+restart --corner ss_hot_lo --at t_low=...` on copies of the circuits, 2026-12-27, core extracted).
+VREF entered +-0.5 % of its value before the fall 13.66, 13.54, 13.40, 12.82, 11.24 and 10.61 us
+after EN returned from 5 ns, 10 ns, 20 ns, 50 ns, 0.2 us and 1 us low, against 11.40 us after EN
+in the same runs' wake from a cold supply: READY rose up to 1.41 us early for every width up to
+50 ns. EN low for 20 ns during the kick (4.08 us after EN) gave 13.20 us.
+
+Cause, from the same runs with the start-up's and pre-regulator's nodes written out: power-down
+clamped NG, X and the start-up's sense within some 10 ns and PG and PC to VSSA through the core's
+nMOS clamps, while VQ's own clamp (1u/20u) needed 0.7 us to take VQ to 0.1 V. After a short pulse
+VQ was still at 0.8 to 2.3 V with PG near or below 0 V; the start device then charged VQ back and
+PG followed it through the mirror's gate capacitance, about 1 V below VQ. The mirror conducted at
+once, its sense copy pulled S2 up (1.3 V 0.4 us after the return) and the kill held X low, so the
+injectors stopped before NG was up (0.33 V 0.4 us after the return, 0.93 V after 1.9 us) and the
+core crawled up on its own loop. From a cold supply PG rises with VQ and the mirror stays off until
+the injectors have started the core. EN_HV falls within a few ns of EN but rises about 0.1 us after
+it there, so even 5 ns of EN low powers the analog part down for about 0.1 us.
+
+Attempts, each in the same bench at ss_hot_lo and in benches/pd.sp (row pd_clamp_low, at least
+-0.1 V):
+1. VQ's clamp 4u/1u (VQ below 0.03 V 50 ns after EN fell): 10.97 and 11.04 us after 20 and 50 ns
+   low, but PG fell to -0.36 V (10u/0.5u: -0.46 V). PG, clamped to VSSA first, is dragged below it
+   through its capacitance to VQ as VQ falls, as the old comment on xmdq said.
+2. pMOS clamps from PG and PC to VQ four times as wide, VQ's clamp as before: 12.14 and 11.73 us;
+   the nMOS clamps to VSSA still won and PG returned 0.8 V below VQ.
+3. Both (VQ's clamp 2u/1u or 4u/1u, pMOS clamps 4u or 8u wide): 10.76 to 11.05 us from 5 to 50 ns,
+   but PG at -0.25 and -0.27 V (pd, ff_hot).
+4. Kept: VQ drains through the clamps of the nodes that hang on it. nMOS switches on ENB_HV (2u/0.5u)
+   join VQ to PG and PC, whose core clamps take VQ's charge to VSSA, so PG and PC stay between VQ
+   and VSSA as all three fall; xmdq is gone. With PG and PC alone, M1, the pre-regulator clamp's
+   pMOS gate, fell to -0.30, -0.31 and -0.27 V (pd at tt, ss_cold and ff_hot), so a third switch
+   joins VQ to M1. The nMOS switch passes down to 0 V, which the pMOS clamps to VQ cannot.
+
+Runs with the switches (2026-12-27, core extracted): benches/pd.sp read pd_clamp_low -0.0717,
+-0.0735 and -0.0662 V at tt, ss_cold and ff_hot (least on the core's A and the start-up's KX and S4,
+as before), pd_clamp_float at most 0.0055 mV and pd_current 0.0435, 0.574 and 3.342 nA. At
+ss_hot_lo VREF settled 11.11, 11.11, 11.06, 11.03, 11.01, 11.00 and 10.98 us after EN returned from
+5 ns, 20 ns, 50 ns, 0.1 us, 0.2 us, 1 us and 2 us low, and 11.41 and 11.34 us after 20 ns and 0.5 us
+low during the kick; the whole macro of the failing case (nr_top, EN low for 50 ns 20 us after EN,
+back 20 ns before a clock edge) settled 11.07 us after EN returned and READY rose at 12.27 us. The
+restart bench at every crossing, EN low for 5 ns to 1 us: READY 1.14 us or more after VREF, least
+at ss_hot_lo (doc/crossings.md). The model bench's pulse runs now settle alike after 0.5 and 2 us
+low (6.50, 6.84 and 8.03 us at tt, ss_cold and ff_hot, against 7.38, 7.81 and 8.22 us from a cold
+supply), and `make model-params` refitted the three files; tt's supply path is fitted to four runs
+on four builds of the extraction, which read 83.344 to 83.351 dB at 1 kHz this time.
+
+The same runs at -40 C restart later than a cold wake-up: 9.69 us after 20 ns low at ss_cold against
+7.81 us (9.51 us before the switches), 9.64 to 9.85 us at ss_cold_hi against 6.25 us. The tap tree's
+switches open as VQ falls, and the buffer's 3.75 pF on INP (xcin) keeps VBG's level through power-down
+and pours it back into the string at the next enable: VBG stood at 0.65 V 0.5 us after EN returned
+(0.11 V from cold) and VREF overshot to 1.246 V. An nMOS clamp on INP (1u/0.45u on ENB_HV) gave 7.74 us
+at ss_cold and 8.87 us at ss_cold_hi, but 11.48 us at ss_hot_lo, where the kept charge had sped the
+restart up (READY 0.77 us after VREF against 1.14 us): taken out, since ss_hot_lo sets READY's margin.
