@@ -122,15 +122,30 @@ def falling_edge(time, value, level, after=None):
     return float(time[index - 1] + share * (time[index] - time[index - 1]))
 
 
-def wake(path):
-    time, data = load(path, ["v(vref)", "v(en)", "v(ready)", "i(vdda)"])
-    vref, enable, ready = data["v(vref)"], data["v(en)"], data["v(ready)"]
+def enable_rise(time, enable):
+    """EN's logic-high level and its first rise, from a run that starts with EN low."""
     logic_high = float(np.max(enable))
     if logic_high < 0.5:
         raise MeasureError("EN never rises")
     if enable[0] > logic_high / 2:
         raise MeasureError("EN starts high")
-    t_enable = rising_edge(time, enable, logic_high / 2)
+    return logic_high, rising_edge(time, enable, logic_high / 2)
+
+
+def value_before(time, vref, t_event, event):
+    """VREF's settled value up to an event, which must lie in VREF_RANGE."""
+    before = time <= t_event
+    reference = final_value(time[before], vref[before])
+    check_settled(time[before], vref[before], reference)
+    if not VREF_RANGE[0] <= reference <= VREF_RANGE[1]:
+        raise MeasureError(f"VREF before {event} is {reference:.4f} V, outside {VREF_RANGE}")
+    return reference
+
+
+def wake(path):
+    time, data = load(path, ["v(vref)", "v(en)", "v(ready)", "i(vdda)"])
+    vref, enable, ready = data["v(vref)"], data["v(en)"], data["v(ready)"]
+    logic_high, t_enable = enable_rise(time, enable)
     final = final_value(time, vref)
     check_settled(time, vref, final)
     t_settled = last_entry(time, vref, final)
@@ -182,11 +197,7 @@ def dip(path):
     t_down = falling_edge(time, supply, top - 1e-3, after=t_up)
     if float(np.min(supply[time >= t_down])) >= 3.0:
         raise MeasureError("the supply never dips below 3.0 V")
-    before = time <= t_down
-    reference = final_value(time[before], vref[before])
-    check_settled(time[before], vref[before], reference)
-    if not VREF_RANGE[0] <= reference <= VREF_RANGE[1]:
-        raise MeasureError(f"VREF before the dip is {reference:.4f} V, outside {VREF_RANGE}")
+    reference = value_before(time, vref, t_down, "the dip")
     low = np.flatnonzero(supply < crossing)
     if low[-1] == len(supply) - 1:
         raise MeasureError(f"the supply ends below {crossing:g} V")
@@ -208,21 +219,12 @@ def dip(path):
 def restart(path, ready_after):
     time, data = load(path, ["v(vref)", "v(en)"])
     vref, enable = data["v(vref)"], data["v(en)"]
-    logic_high = float(np.max(enable))
-    if logic_high < 0.5:
-        raise MeasureError("EN never rises")
-    if enable[0] > logic_high / 2:
-        raise MeasureError("EN starts high")
-    t_enable = rising_edge(time, enable, logic_high / 2)
+    logic_high, t_enable = enable_rise(time, enable)
     t_fall = falling_edge(time, enable, logic_high / 2, after=t_enable)
     t_back = rising_edge(time, enable, logic_high / 2, after=t_fall)
     if enable[-1] < logic_high / 2:
         raise MeasureError("EN is low at the end of the run")
-    before = time <= t_fall
-    reference = final_value(time[before], vref[before])
-    check_settled(time[before], vref[before], reference)
-    if not VREF_RANGE[0] <= reference <= VREF_RANGE[1]:
-        raise MeasureError(f"VREF before EN falls is {reference:.4f} V, outside {VREF_RANGE}")
+    reference = value_before(time, vref, t_fall, "EN falls")
     after = time >= t_fall
     t_settled = last_entry(time[after], vref[after], reference)
     return {
