@@ -52,9 +52,9 @@ xmdpb PB EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xmdg G EN_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 * VQ drains through the core's clamps on PG and PC and through M1's, so the nodes that hang on VQ
 * by pmos gates follow it down and a restart at any time finds the mirror off. clamped to ground
-* apart from VQ, PG was dragged below ground through the mirror's gate capacitance, and after a
-* short EN low pulse VQ came back with the mirror's gates 1 V below it: the sense tripped the kill
-* before the core ran
+* apart from VQ, PG is dragged below ground through the mirror's gate capacitance as VQ falls, and
+* after a short EN low pulse VQ comes back with the gates 1 V below it, so the sense trips the kill
+* before the core runs
 xmdqg VQ ENB_HV PG VSSA sg13_hv_nmos w=2u l=0.5u
 xmdqc VQ ENB_HV PC VSSA sg13_hv_nmos w=2u l=0.5u
 xmdqm VQ ENB_HV M1 VSSA sg13_hv_nmos w=2u l=0.5u
