@@ -23,7 +23,7 @@ Every figure below names the run that made it and its source:
 - **RTL**, **gate netlist**, **routed layout**: the sequencer in Icarus, and through the kit's stock
   OpenROAD flow.
 
-No figure here is measured on silicon. Runs dated 2026-12-26 were made for this datasheet from the
+No figure here is measured on silicon. Runs dated 2026-12-27 were made for this datasheet from the
 present circuits; a figure from an earlier run says so.
 
 ## Block diagram
@@ -78,7 +78,7 @@ nr_ptat is the PTAT current output; nr_trimin holds the TRIM pins' pulls; nr_seq
 Six further crossings of these ranges (ss and ff at both temperatures and both supplies, and the
 passives against the MOS corner), and sf and fs for the level shifters, are run outside CI by
 `make crossings`; doc/crossings.md records them with the run that made them (2026-12-26, commit
-5d0955c). At ss, 3.0 V, 85 C READY comes 0.94 us after VREF settles, short of the project's 2 us
+5d0955c; the restart bench 2026-12-27, commit ed1b200). At ss, 3.0 V, 85 C READY comes 0.94 us after VREF settles, short of the project's 2 us
 margin (the specification asks for no margin), and at ff, 3.0 V, 85 C the VDDA current is 61.5 uA.
 
 ## EN and READY
@@ -93,9 +93,9 @@ margin (the specification asks for no margin), and at ff, 3.0 V, 85 C the VDDA c
   project's benches run only the other order, VDDA up with VDDD at 0 or falling.
 - After EN rises, the sequencer synchronizes it in two flops, then holds KICK and BOOST high for 16
   clock cycles (4 us) and raises READY at 48 cycles: 12.35 us after EN at 4 MHz (wake bench of
-  the CI run of 2026-12-26, schematic, core extracted).
+  the CI run of 2026-12-27, schematic, core extracted).
 - READY counts clock cycles and does not watch VDDA. With VDDA in range before EN rises, VREF is
-  within 0.5 % of its final value before READY rises: 5.35 to 6.19 us before it in the same run, and
+  within 0.5 % of its final value before READY rises: 4.13 to 4.97 us before it in the same run, and
   row ready_order in the table below holds it at every corner. If VDDA dips or ramps while EN is
   high, READY stays high although VREF is not valid: drop EN for such events. Row dip_recovery
   holds VREF's return within 0.5 % to 20 us after VDDA recrosses 3.0 V from a dip to 0.9 or 1.2 V
@@ -160,26 +160,26 @@ macro at codes 0, 32 and 63 and the held core's INP through the drawn tree):
 The range is judged at 27 C, where the trim is set: the step is proportional to absolute
 temperature (0.656 mV at -40 C, 1.076 mV at 85 C), so no step size meets 26 mV at -40 C and 1.1 mV at
 85 C together. Mismatch (30 fixed-seed samples at tt, each trimmed by the procedure; rows trim_sigma
-and trim_tempco_mc): trimmed VREF at 27 C 1220.38 to 1221.26 mV, sigma 0.266 mV (at most 0.5); the
-check moved the code of 4 of the 30 samples by one; trimmed VREF at -40, 27 and 85 C within 0.056
-to 0.230 % of 1.220 V (sample 28 the worst: code 27, 1221.80, 1220.40 and 1217.19 mV at -40, 27
-and 85 C). TRIM edge while EN is high (trim_move): VREF moves 0.010, 0.083 and 0.013 mV at
-tt, ss_cold and ff_hot. (CI run of commit 5a4443f, 2026-12-26, with the same figures as that of
-5d0955c.)
+and trim_tempco_mc): trimmed VREF at 27 C 1220.37 to 1221.20 mV, sigma 0.239 mV (at most 0.5); the
+check moved the code of 1 of the 30 samples by one; trimmed VREF at -40, 27 and 85 C within 0.052
+to 0.200 % of 1.220 V (sample 18 the worst: code 27, 1221.41, 1220.37 and 1217.56 mV at -40, 27
+and 85 C). TRIM edge while EN is high (trim_move): VREF moves 0.010, 0.082 and 0.013 mV at
+tt, ss_cold and ff_hot. (CI run of commit 9717d91, 2026-12-27. The mismatch samples are drawn in the
+order of the netlist's devices, so they differ from those of earlier runs since the pre-regulator's
+devices changed.)
 
 ## PTAT output
 
 IPTAT sinks a copy of the core's leg current, VT ln 8 / R, through a cascoded nMOS mirror, for the
-column amplifiers' bias (CI run of commit 5a4443f, whole macro, core extracted, pin at 1.5 V; the
-same figures as the CI runs of a90cc71 and 5d0955c):
+column amplifiers' bias (CI run of commit 9717d91, whole macro, core extracted, pin at 1.5 V):
 
 | Figure | Limit | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|---|
 | IPTAT at 27 C | 2.5 to 3.5 uA at tt | 3.020 uA | | | iptat_typ |
-| IPTAT(T)/IPTAT(27 C) against T/300.15 K, -40 to 85 C | within 5 % | -0.367 % | -0.338 % | -0.386 % | iptat_ptat |
-| Change with the pin from 0.5 V to VDDA | at most 1 % | 0.0072 % | 0.0005 % | 0.0176 % | iptat_compliance |
-| VREF move, pin shorted to VSSA or VDDA or open | within 1 mV | -0.102 to 0.191 mV | -0.083 to 0.161 mV | -0.104 to 0.194 mV | iptat_pin_vref |
-| Mismatch, sigma/mean of 30 samples | at most 2 % | 0.97 % | | | iptat_mismatch |
+| IPTAT(T)/IPTAT(27 C) against T/300.15 K, -40 to 85 C | within 5 % | -0.367 % | -0.339 % | -0.386 % | iptat_ptat |
+| Change with the pin from 0.5 V to VDDA | at most 1 % | 0.0072 % | 0.0005 % | 0.0173 % | iptat_compliance |
+| VREF move, pin shorted to VSSA or VDDA or open | within 1 mV | -0.102 to 0.192 mV | -0.085 to 0.164 mV | -0.104 to 0.196 mV | iptat_pin_vref |
+| Mismatch, sigma/mean of 30 samples | at most 2 % | 1.25 % | | | iptat_mismatch |
 | IPTAT with EN low | at most 1 nA | 0.00005 nA | 0.0015 nA | 0.0066 nA | trim_iptat_pd |
 | Active VDDA current, IPTAT sinking | at most 55 uA at tt | 47.36 uA | | | trim_active_current |
 
@@ -190,29 +190,29 @@ core extracted) with the model's fit and T / 300.15 K scaled to 27 C.
 
 ## Electrical characteristics
 
-Figures from the CI run of 2026-12-26 on a clean clone of commit 5a4443f (`.ci/run`: `signoff run` on signoff/needref.toml, SIGNOFF OPEN with only psrr_min failing, which the pending list holds; on signoff/needref_noise.toml and signoff/nr_core.toml, both SIGNOFF PASS).
+Figures from the CI run of 2026-12-27 on a clean clone of commit 9717d91 (`.ci/run`: `signoff run` on signoff/needref.toml, SIGNOFF OPEN with only psrr_min failing, which the pending list holds; on signoff/needref_noise.toml and signoff/nr_core.toml, both SIGNOFF PASS).
 
 | Row | What | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | vref_typ | Vref after wake-up, whole macro, typical corner | at least 1.15 and at most 1.3 V | 1.2206 |  |  | schematic, core extracted |
 | vref | Vref after wake-up, whole macro, every corner | at least 1.15 and at most 1.3 V | 1.2206 | 1.2251 | 1.2142 | schematic, core extracted |
 | tempco | box-method temperature coefficient of Vref, -40 to 85 C | at most 60 ppm/C | 13.983 | 10.408 | 22.784 | schematic, core extracted |
-| vref_sigma | sigma of Vref, fixed-seed mismatch run of core and buffer | at most 10 mV | 5.2756 |  |  | schematic, core extracted |
-| supply_step | peak Vref movement for a 100 mV analog-supply step with 1 ns edges | at most 5 mV | 0.29303 | 0.32462 | 0.30974 | schematic, core extracted |
+| vref_sigma | sigma of Vref, fixed-seed mismatch run of core and buffer | at most 10 mV | 6.0432 |  |  | schematic, core extracted |
+| supply_step | peak Vref movement for a 100 mV analog-supply step with 1 ns edges | at most 5 mV | 0.29335 | 0.32503 | 0.31005 | schematic, core extracted |
 | active_current | active analog supply current | at most 60 uA | 47.356 |  |  | schematic, core extracted |
-| pd_current | power-down analog supply current | at most 100 nA |  |  | 3.3422 | schematic, core extracted |
-| wake_vref | EN rising to Vref within 0.5 % of final, supply in range | at most 20 us | 7.3846 | 7.8113 | 8.2255 | schematic, core extracted |
+| pd_current | power-down analog supply current | at most 100 nA |  |  | 3.3424 | schematic, core extracted |
+| wake_vref | EN rising to Vref within 0.5 % of final, supply in range | at most 20 us | 7.3847 | 7.8093 | 8.2194 | schematic, core extracted |
 | wake_ready | EN rising to READY high, supply in range | at most 20 us | 12.35 | 12.35 | 12.35 | schematic, core extracted |
-| ready_order | READY rises no earlier than Vref is within 0.5 % (t_ready - t_vref) | at least 0 us | 4.9656 | 4.5391 | 4.1247 | schematic, core extracted |
-| ramp_startup | EN high, supply ramped from a zero state: supply crossing 3.0 V to Vref within 0.5 % | at most 20 us | 0 to 12.212 | 0 to 15.08 | 0 to 12.36 | schematic, core extracted |
-| buffer_pm | buffer loop phase margin with the 10 pF cap_cmim load, normal and boost bias | at least 60 deg | 88.414 to 107.46 | 89.131 to 109.31 | 86.39 to 103.64 | schematic, core extracted |
+| ready_order | READY rises no earlier than Vref is within 0.5 % (t_ready - t_vref) | at least 0 us | 4.9656 | 4.5411 | 4.1308 | schematic, core extracted |
+| ramp_startup | EN high, supply ramped from a zero state: supply crossing 3.0 V to Vref within 0.5 % | at most 20 us | 0 to 12.242 | 0 to 15.154 | 0 to 12.386 | schematic, core extracted |
+| buffer_pm | buffer loop phase margin with the 10 pF cap_cmim load, normal and boost bias | at least 60 deg | 88.414 to 107.46 | 89.13 to 109.31 | 86.391 to 103.64 | schematic, core extracted |
 | model_vref | Verilog-A model against the transistors, Vref from -40 to 85 C (model) | at most 3 mV | 0.011984 |  |  | model against schematic, core extracted |
 | seq_bench | self-checking bench of the sequencer around the model: failures | at most 0 | 0 |  |  | RTL, model's wake-up |
 | seq_reset | outputs unknown after reset | at most 0 | 0 |  |  | RTL and gate netlist |
 | seq_setup | routed sequencer: setup slack at slow and fast corners | at least 0 ns | 24.141 |  |  | routed layout (OpenROAD) |
 | seq_hold | routed sequencer: hold slack at slow and fast corners | at least 0 ns | 0.124 |  |  | routed layout (OpenROAD) |
 | seq_route | routed sequencer: routing and DRC violations | at most 0 | 0 |  |  | routed layout (OpenROAD) |
-| psrr_1k | PSRR at 1 kHz, every corner (stretch) | at least 50 dB (stretch) | 82.865 | 78.673 | 83.146 | schematic, core extracted |
+| psrr_1k | PSRR at 1 kHz, every corner (stretch) | at least 50 dB (stretch) | 84.043 | 78.633 | 83.359 | schematic, core extracted |
 | tempco_typ | box-method temperature coefficient at typical (stretch) | at most 30 ppm/C (stretch) | 13.983 |  |  | schematic, core extracted |
 | ls_flip | level shifter follows its input through 1 kOhm with 1 ns edges (1 if it flips both ways) | at least 1 | 1 | 1 | 1 | schematic (no core in the bench) |
 | ls_vddd_off | VDDA ramped with VDDD at 0: highest of EN_HV, KICK_HV and BOOST_HV after the ramp | at most 0.1 V | 4.2187e-07 to 0.00042105 | 3.1084e-07 to 0.00031128 | 5.4678e-07 to 0.00051446 | schematic (no core in the bench) |
@@ -223,49 +223,50 @@ Figures from the CI run of 2026-12-26 on a clean clone of commit 5a4443f (`.ci/r
 | seq_por | VDDD ramped with EN low, EN raised 1 us after VDDD reaches 90 %: any output early or wrong (gate netlist at transistor level) | at most 0 | 0 | 0 | 0 | schematic (no core in the bench) |
 | startup_margin | start-up off after wake-up: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 37.124 | 35.975 | 38.244 | schematic, core extracted |
 | startup_margin_op | start-up off at the operating point of the PSRR run: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 37.124 | 35.954 | 38.244 | schematic, core extracted |
-| startup_margin_mc | start-up off after a ramp from zero, every mismatch sample: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 30.037 to 49.344 |  |  | schematic, core extracted |
+| startup_margin_mc | start-up off after a ramp from zero, every mismatch sample: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 30.574 to 48.605 |  |  | schematic, core extracted |
 | false_states | macro started from the two false states once reported by an operating point: VREF at the end of each run | at least 1.15 and at most 1.3 V | 1.2187 to 1.2204 | 1.2252 to 1.2262 | 1.2142 to 1.2176 | schematic, core extracted |
 | vref_ff_cold | VREF after wake-up at ff, 3.6 V, -40 C, the crossing where the wake run once stopped on the start-up's sense npn | at least 1.15 and at most 1.3 V |  |  | 1.2176 | schematic, core extracted |
 | vref_peak_wake | highest VREF after EN rises, whole macro | at most 1.3 V | 1.2207 | 1.2266 | 1.2142 | schematic, core extracted |
 | vref_peak_ramp | highest VREF on a supply ramp with EN high, and in its started reference run | at most 1.3 V | 1.2208 | 1.2268 | 1.2142 to 1.2144 | schematic, core extracted |
-| dip_recovery | EN high, started macro, VDDA down to vdip in 1 us, held 20 us, back in 1 us: VDDA recrossing 3.0 V to VREF within 0.5 % of its value before the dip | at most 20 us | 11.258 to 11.747 | 14.997 to 15.337 | 10.149 to 10.8 | schematic, core extracted |
-| pd_clamp_low | EN falls after a wake-up: least value of each clamped node from the fall on (core, pre-regulator and start-up nodes, VREF) | at least -0.1 V | -0.070868 to 3.2782 | -0.072516 to 2.9796 | -0.078032 to 3.5751 | schematic, core extracted |
-| pd_clamp_float | EN falls after a wake-up: largest distance of each clamped node from its clamp's rail 7 to 12 us after the fall (above 10 mV counts as floating) | at most 10 mV | 4.8127e-10 to 0.12273 | 3.2282e-10 to 0.075351 | 6.6552e-10 to 0.26228 | schematic, core extracted |
-| psrr_min | least rejection from VDDA to VREF from 1 Hz to 10 MHz, 10 pF load (psrr_min_khz prints where) | at least 60 dB | 49.174 | 48.919 | 48.509 | schematic, core extracted |
+| dip_recovery | EN high, started macro, VDDA down to vdip in 1 us, held 20 us, back in 1 us: VDDA recrossing 3.0 V to VREF within 0.5 % of its value before the dip | at most 20 us | 11.26 to 11.755 | 15.004 to 15.351 | 10.146 to 10.8 | schematic, core extracted |
+| restart_ready_order | EN low for t_low 20 us after a wake-up, back 20 ns before a clock edge: READY at its shortest count (12.25 us after EN's return) less the time at which VREF is within 0.5 % of its value before the fall | at least 0 us | 6.5848 | 2.556 | 4.3018 | schematic, core extracted |
+| pd_clamp_low | EN falls after a wake-up: least value of each clamped node from the fall on (core, pre-regulator and start-up nodes, VREF) | at least -0.1 V | -0.071738 to 3.2782 | -0.073543 to 2.9795 | -0.066158 to 3.5751 | schematic, core extracted |
+| pd_clamp_float | EN falls after a wake-up: largest distance of each clamped node from its clamp's rail 7 to 12 us after the fall (above 10 mV counts as floating) | at most 10 mV | 5.9349e-10 to 0.0013541 | 4.8624e-10 to 0.00072249 | 8.4317e-10 to 0.0054761 | schematic, core extracted |
+| psrr_min | least rejection from VDDA to VREF from 1 Hz to 10 MHz, 10 pF load (psrr_min_khz prints where) | at least 60 dB | 49.03 | 48.931 | 48.476 | schematic, core extracted |
 | model_params_current | committed model parameters against the transistors: largest VREF error, -40 to 85 C every 5 C | at most 3 mV | 0.011984 |  |  | committed model parameters against schematic, core extracted |
-| model_params_tc | committed model parameters against the transistors: box TC, -40 to 85 C, model less transistors | at least -2 and at most 2 ppm/C | 0.072989 |  |  | committed model parameters against schematic, core extracted |
-| model_params_psrr | committed model parameters against the transistors: PSRR at 1 kHz, model less transistors | at least -1 and at most 1 dB | -0.413 |  |  | committed model parameters against schematic, core extracted |
-| model_params_wake | committed model parameters against the transistors: 0.5 % settling time after EN rises, model less transistors | at least -0.25 and at most 0.25 us | -8.6178e-06 |  |  | committed model parameters against schematic, core extracted |
-| model_params_pulse | committed model parameters against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.18459 to 0.19097 |  |  | committed model parameters against schematic, core extracted |
-| model_pulse | this run's fit against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.1846 to 0.19097 |  |  | model against schematic, core extracted |
+| model_params_tc | committed model parameters against the transistors: box TC, -40 to 85 C, model less transistors | at least -2 and at most 2 ppm/C | 0.066436 |  |  | committed model parameters against schematic, core extracted |
+| model_params_psrr | committed model parameters against the transistors: PSRR at 1 kHz, model less transistors | at least -1 and at most 1 dB | -0.69931 |  |  | committed model parameters against schematic, core extracted |
+| model_params_wake | committed model parameters against the transistors: 0.5 % settling time after EN rises, model less transistors | at least -0.25 and at most 0.25 us | -0.00029088 |  |  | committed model parameters against schematic, core extracted |
+| model_params_pulse | committed model parameters against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.00018263 to 0.0062092 |  |  | committed model parameters against schematic, core extracted |
+| model_pulse | this run's fit against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.00018008 to 0.0062128 |  |  | model against schematic, core extracted |
 | trim_active_current | active VDDA current after wake-up at code 32, with IPTAT held at 1.5 V, where nr_ptat sinks its nominal current | at most 55 uA | 47.356 |  |  | schematic, core extracted |
-| trim_iptat_pd | IPTAT's pin current at 1.5 V with EN low from the start, 5 to 10 us | at most 1 nA | 4.5129e-05 | 0.0015029 | 0.006573 | schematic, core extracted |
-| trim_move | every TRIM bit flipped (code 32 to 31) 4 us after READY: largest VREF distance over the 8 us after the edge from its mean over the 1 us before | at most 0.1 mV | 0.010003 | 0.08266 | 0.01264 | schematic, core extracted |
+| trim_iptat_pd | IPTAT's pin current at 1.5 V with EN low from the start, 5 to 10 us | at most 1 nA | 4.4947e-05 | 0.0015029 | 0.0065719 | schematic, core extracted |
+| trim_move | every TRIM bit flipped (code 32 to 31) 4 us after READY: largest VREF distance over the 8 us after the edge from its mean over the 1 us before | at most 0.1 mV | 0.0099517 | 0.081627 | 0.012717 | schematic, core extracted |
 | trim_held | held code at the end of the wake run, TRIM at 32 at enable and at 31 from 4 us after READY | at least 32 and at most 32 | 32 | 32 | 32 | schematic, core extracted |
 | trim_idle | held code from VDDD at 90 % until a clock edge after EN rises, TRIM half driven and half open (gate netlist at transistor level) | at least 32 and at most 32 | 32 | 32 | 32 | schematic (no core in the bench) |
 | trim_open | held code from the synchronizer's edge on, TRIM4, 2 and 0 driven high and TRIM5, 3 and 1 open on the pins' pulls (gate netlist at transistor level) | at least 53 and at most 53 | 53 | 53 | 53 | schematic (no core in the bench) |
 | model_trim | this run's fit against the transistors: VREF at trim codes 0 and 63 at the corner's temperature and supply, largest /model - transistors/ | at most 0.5 mV | 0.005 |  |  | model against schematic, core extracted |
-| model_iptat | this run's fit against the transistors: current sunk by IPTAT at 1.5 V, -40 to 85 C every 5 C, largest relative error | at most 2 % | 0.096829 |  |  | model against schematic, core extracted |
+| model_iptat | this run's fit against the transistors: current sunk by IPTAT at 1.5 V, -40 to 85 C every 5 C, largest relative error | at most 2 % | 0.096886 |  |  | model against schematic, core extracted |
 | model_params_trim | committed model parameters against the transistors: VREF at trim codes 0 and 63, largest /model - transistors/ | at most 0.5 mV | 0.005 |  |  | committed model parameters against schematic, core extracted |
 | model_params_iptat | committed model parameters against the transistors: IPTAT at 1.5 V, -40 to 85 C every 5 C, largest relative error | at most 2 % | 0.096829 |  |  | committed model parameters against schematic, core extracted |
 | iptat_typ | IPTAT at 27 C, pin at 1.5 V | at least 2.5 and at most 3.5 uA | 3.02 |  |  | schematic, core extracted |
-| iptat_ptat | IPTAT(T) / IPTAT(27 C) against T / 300.15 K, -40 to 85 C: largest deviation | at least -5 and at most 5 % | -0.36689 | -0.33787 | -0.3863 | schematic, core extracted |
-| iptat_compliance | IPTAT's spread with the pin from 0.5 V to VDDA, against its value at 1.5 V | at most 1 % | 0.0074171 | 0.00084398 | 0.017593 | schematic, core extracted |
-| iptat_pin_vref | VREF with the IPTAT pin shorted to VDDA, shorted to VSSA and left open, each against the pin at 1.5 V | at least -1 and at most 1 mV | -0.102 to 0.191 | -0.084 to 0.166 | -0.104 to 0.195 | schematic, core extracted |
-| iptat_mismatch | IPTAT mismatch after a start-up from zero, pin at 1.5 V: sigma over mean of the samples | at most 0.02 | 0.0097211 |  |  | schematic, core extracted |
+| iptat_ptat | IPTAT(T) / IPTAT(27 C) against T / 300.15 K, -40 to 85 C: largest deviation | at least -5 and at most 5 % | -0.3669 | -0.33864 | -0.3863 | schematic, core extracted |
+| iptat_compliance | IPTAT's spread with the pin from 0.5 V to VDDA, against its value at 1.5 V | at most 1 % | 0.0072184 | 0.00051576 | 0.017317 | schematic, core extracted |
+| iptat_pin_vref | VREF with the IPTAT pin shorted to VDDA, shorted to VSSA and left open, each against the pin at 1.5 V | at least -1 and at most 1 mV | -0.102 to 0.192 | -0.085 to 0.164 | -0.104 to 0.196 | schematic, core extracted |
+| iptat_mismatch | IPTAT mismatch after a start-up from zero, pin at 1.5 V: sigma over mean of the samples | at most 0.02 | 0.012516 |  |  | schematic, core extracted |
 | trim_range_low | VREF at code 32 less VREF at code 0, 27 C | at least 26 mV | 27.686 | 27.355 | 28.089 | schematic, core extracted |
 | trim_range_high | VREF at code 63 less VREF at code 32, 27 C | at least 26 mV | 26.828 | 26.507 | 27.219 | schematic, core extracted |
 | trim_step_min | least step of VREF from one code to the next, all 63 steps, at 27 C and at the corner's temperature | at least 0.6 mV | 0.86193 | 0.65555 | 0.87427 | schematic, core extracted |
 | trim_step_max | largest step of VREF from one code to the next, all 63 steps, at 27 C and at the corner's temperature | at most 1.1 mV | 0.88443 | 0.87238 | 1.0758 | schematic, core extracted |
-| trim_tempco | VREF at the code nearest the procedure's aim (1.2208 V) at 27 C, from -40 to 85 C: largest distance from 1.220 V | at most 0.25 % | 0.10811 | 0.080437 | 0.13101 | schematic, core extracted |
-| trim_tempco_mc | each mismatch sample trimmed by the procedure from its VREF at code 32 at 27 C and one check run: largest distance from 1.220 V at -40, 27 and 85 C | at most 0.25 % | 0.05575 to 0.23 |  |  | schematic, core extracted |
-| trim_sigma | VREF of the 30 mismatch samples, each at the code the procedure picks from its VREF at code 32, 27 C | at most 0.5 mV | 0.26621 |  |  | schematic, core extracted |
+| trim_tempco | VREF at the code nearest the procedure's aim (1.2208 V) at 27 C, from -40 to 85 C: largest distance from 1.220 V | at most 0.25 % | 0.10811 | 0.080435 | 0.131 | schematic, core extracted |
+| trim_tempco_mc | each mismatch sample trimmed by the procedure from its VREF at code 32 at 27 C and one check run: largest distance from 1.220 V at -40, 27 and 85 C | at most 0.25 % | 0.051967 to 0.20013 |  |  | schematic, core extracted |
+| trim_sigma | VREF of the 30 mismatch samples, each at the code the procedure picks from its VREF at code 32, 27 C | at most 0.5 mV | 0.23904 |  |  | schematic, core extracted |
 | noise_vref_op | VREF at the operating point of the noise analysis | at least 1.15 and at most 1.3 V | 1.2206 | 1.2252 | 1.2142 | schematic |
 | noise_rppd_core | core rppd unit's noise density squared over 4kTR, no current | at least 0.98 and at most 1.02 | 1 | 1 | 1 | configured |
 | noise_rppd_divider | divider rppd unit's noise density squared over 4kTR, no current | at least 0.98 and at most 1.02 | 1 | 1 | 1 | configured |
 | noise_nmos_switch | fully-on hv nMOS switch's noise density squared over 4kT/Ron | at least 0.98 and at most 1.02 | 1.0067 | 1.0059 | 1.0072 | configured |
 | noise_pmos_switch | fully-on hv pMOS switch's noise density squared over 4kT/Ron | at least 0.98 and at most 1.02 | 1.0034 | 1.0028 | 1.0037 | configured |
-| core_tempco | box-method temperature coefficient of VBG, -40 to 85 C, the extracted core with its start-up, loaded by the buffer's input | at most 60 ppm/C | 13.093 | 10.945 | 21.535 | extracted core, other blocks schematic |
+| core_tempco | box-method temperature coefficient of VBG, -40 to 85 C, the extracted core with its start-up, loaded by the buffer's input | at most 60 ppm/C | 13.092 | 10.945 | 21.534 | extracted core, other blocks schematic |
 
 Rows whose limit says "(stretch)" are printed and gate nothing. A row with several values at one
 corner (normal and boost bias, ramp times, dip depths, VDDD falls, mismatch samples, the two false
@@ -408,25 +409,26 @@ than the transistors' (54.1 dB at 10 MHz at tt in the sweep).
 
 ![PSRR against frequency](plots/psrr.png)
 
-The psrr bench of the CI run of 2026-12-26 (commit 5a4443f), schematic, core extracted; the plot
+The psrr bench of the CI run of 2026-12-27 (commit 9717d91), schematic, core extracted; the plot
 is drawn from the same runs (`scripts/plot_psrr.py` on their folders).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PSRR at 10 Hz | 84.04 dB | 79.34 dB | 83.98 dB |
-| PSRR at 1 kHz (row psrr_1k, stretch, at least 50 dB) | 82.87 dB | 78.67 dB | 83.15 dB |
-| PSRR at 100 kHz | 52.55 dB | 50.69 dB | 53.28 dB |
-| Least PSRR, 1 Hz to 10 MHz (row psrr_min, at least 60 dB) | 49.17 dB at 447 kHz | 48.92 dB at 316 kHz | 48.51 dB at 501 kHz |
+| PSRR at 10 Hz | 85.32 dB | 79.51 dB | 84.21 dB |
+| PSRR at 1 kHz (row psrr_1k, stretch, at least 50 dB) | 84.04 dB | 78.63 dB | 83.36 dB |
+| PSRR at 100 kHz | 52.83 dB | 50.28 dB | 53.32 dB |
+| Least PSRR, 1 Hz to 10 MHz (row psrr_min, at least 60 dB) | 49.03 dB at 447 kHz | 48.93 dB at 316 kHz | 48.48 dB at 501 kHz |
 | Start-up kill margin at the operating point (row startup_margin_op) | 37.1 | 36.0 | 38.2 |
 | Core leg current at the operating point | 3.02 uA | 2.13 uA | 3.98 uA |
 
 Before the trim the least rejection was 52.5, 51.5 and 52.2 dB near 140 to 220 kHz (CI run of
 commit f18d7f4); the design notes place it on the pre-regulated supply VQ, through which VDDA
 reaches VBG, and the trim's tap tree, whose switch gates swing to VQ's level, adds a path from VQ
-into the string and INP that moves the least value up to 300 to 500 kHz. It is 10.9 to 11.5 dB
+into the string and INP that moves the least value up to 300 to 500 kHz. It is 11.0 to 11.5 dB
 short of the project's 60 dB goal (row psrr_min, on the pending list with its best figure);
 doc/design-notes.md records the attempts. The figures at 10 Hz to 100 kHz move by up to 1.4 dB
-from run to run of the same circuits (the CI run of 5d0955c read 83.75 dB at 1 kHz at tt): the
+from run to run of the same circuits (the CI run of 5a4443f read 82.87 dB at 1 kHz at tt, on
+circuits whose active state is that of the present ones): the
 extraction differs from build to build and the transient operating points end in slightly different
 states (doc/design-notes.md).
 
@@ -434,7 +436,7 @@ states (doc/design-notes.md).
 
 ![Wake-up waveform](plots/wake.png)
 
-The wake bench of the CI run of 2026-12-26 (commit 5a4443f), schematic, core extracted, with the
+The wake bench of the CI run of 2026-12-27 (commit 9717d91), schematic, core extracted, with the
 transistor-level sequencer; the plot is its run at tt (`scripts/plot_wake.py` on the run's folder).
 The bench raises the supplies by 0.2 us and EN at 1 us, with a 4 MHz clock:
 
@@ -442,12 +444,12 @@ The bench raises the supplies by 0.2 us and EN at 1 us, with a 4 MHz clock:
 |---|---|---|---|
 | VREF after wake-up | 1.2206 V | 1.2252 V | 1.2142 V |
 | Highest VREF after EN | 1.2207 V | 1.2266 V | 1.2142 V |
-| EN to VREF within 0.5 % | 7.38 us | 7.81 us | 8.23 us |
+| EN to VREF within 0.5 % | 7.38 us | 7.81 us | 8.22 us |
 | EN to READY | 12.35 us | 12.35 us | 12.35 us |
-| READY after VREF settles | 4.97 us | 4.54 us | 4.12 us |
+| READY after VREF settles | 4.97 us | 4.54 us | 4.13 us |
 | Active VDDA current | 47.36 uA | 33.68 uA | 62.38 uA |
 | Start-up kill margin after wake-up | 37.1 | 36.0 | 38.2 |
-| VQ at the end, and its least value after it first reaches 90 % | 2.489 V, 2.241 V | 2.713 V, 2.459 V | 2.280 V, 2.055 V |
+| VQ at the end, and its least value after it first reaches 90 % | 2.489 V, 2.246 V | 2.713 V, 2.454 V | 2.280 V, 2.058 V |
 
 The six crossings of doc/crossings.md add READY 0.94 to 6.21 us after VREF settles, the least at
 ss, 3.0 V, 85 C, where VREF takes 11.41 us.
@@ -461,38 +463,44 @@ Sparse solver, since ngspice aborts `.noise` under KLU. CI runs the same benches
 corners through signoff/needref_noise.toml, whose rows bound the operating point's VREF and the
 single-device checks below; the specification sets no bound on the noise itself.
 
-Figures from the runs of `make noise` of 2026-12-26 (its targets build/noise/RUN.log, `signoff sim
-signoff/needref_noise.toml noise --corner CORNER -j 1`; summary by `python3 scripts/noise.py
-summary`, build/noise/summary.md; plot by `make plots`), whole macro, schematic, core extracted:
+Figures from the noise configuration's runs in the CI run of 2026-12-27 on a clean clone of commit
+9717d91 (`signoff run signoff/needref_noise.toml`, run folders
+build/signoff/needref_noise/spec/noise/CORNER; the density at 1 kHz and both bands are ngspice's, as
+benches/noise.sp prints them), whole macro, schematic, core extracted:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Density at 1 kHz | 669 nV/rtHz | 613 nV/rtHz | 713 nV/rtHz |
-| RMS, 0.1 to 10 Hz | 51.6 uV | 45.0 uV | 57.4 uV |
-| RMS, 0.1 Hz to 1 MHz | 176 uV | 155 uV | 193 uV |
-| VREF at the operating point (row noise_vref_op) | 1.2211 V | 1.2257 V | 1.2146 V |
+| Density at 1 kHz | 671 nV/rtHz | 626 nV/rtHz | 715 nV/rtHz |
+| RMS, 0.1 to 10 Hz | 51.7 uV | 45.9 uV | 57.5 uV |
+| RMS, 0.1 Hz to 1 MHz | 170 uV | 152 uV | 185 uV |
+| VREF at the operating point (row noise_vref_op) | 1.2206 V | 1.2252 V | 1.2142 V |
 | Core leg current at the operating point | 3.02 uA | 2.13 uA | 3.98 uA |
 
 scripts/noise.py integrates the density that the deck writes (0.01 Hz to 10 MHz, 20 points a decade)
-with a power law between points; ngspice's own integral over each band, from a separate run, agrees
+with a power law between points; ngspice's own integral over each band, in the same runs, agrees
 within 0.02 %. Flicker noise of the core's pMOS mirror and nMOS pair sets the density below about
-1 kHz. From 0.1 Hz to 1 MHz the core makes 92.4 to 93.1 % of the output power, the buffer 6.5 to
-7.1 % and the pre-regulator 0.4 to 0.5 %; by kind, MOS 78.5 to 80.0 %, rppd units 15.3 to 16.1 % and
-npn13G2 units 4.6 to 5.2 %. The same run at tt with the schematic core, whose devices keep their
-names (682.6 nV/rtHz at 1 kHz, 180 uV from 0.1 Hz to 1 MHz), gives 32.4 % to the mirror's xmp2,
-14.2 % to xmp1, 21.8 % to the nMOS pair (xmn1, xmn2), 6.4 % to xmp3, and 11.6 % to the 16 rppd units
-of R (0.73 % each; noise.py's device shares of that run).
+1 kHz. From 0.1 Hz to 1 MHz the core makes 90.8 to 92.0 % of the output power, the buffer 6.7 to
+7.7 % and the pre-regulator 1.2 to 1.5 %; by kind, MOS 79.1 to 80.5 %, rppd units 15.2 to 15.8 % and
+npn13G2 units 4.1 to 5.0 % (noise.py's shares of the same runs). The extracted core's devices lose
+their names; a `make noise` run at tt with the schematic core, made on 2026-12-26 before the trim and
+the PTAT output (682.6 nV/rtHz at 1 kHz, 180 uV from 0.1 Hz to 1 MHz), gave 32.4 % to the mirror's
+xmp2, 14.2 % to xmp1, 21.8 % to the nMOS pair (xmn1, xmn2), 6.4 % to xmp3, and 11.6 % to the 16 rppd
+units of R (0.73 % each). That split has not been run on the present circuits.
 
-Two checks stand behind these figures, from the same runs. benches/noise_units.sp puts one
+Two checks stand behind these figures, from the same CI run. benches/noise_units.sp puts one
 rppd unit of the core and one of the divider, and one fully-on hv nMOS and pMOS switch, each alone
 on a node with no dc current, and compares the density at 1 kHz with 4kTR, R taken from the ac
 transfer: at all three corners the ratio is 1.0000 for both rppd units and 1.003 to 1.007 for the
 switches (rows noise_rppd_core, noise_rppd_divider, noise_nmos_switch and noise_pmos_switch, 0.98
 to 1.02), and the core's unit with 3 uA shows 6.5 to 11.1 times 4kTR at 1 Hz (its flicker noise).
 In the macro, noise.py lists every MOS in its linear region with more than 0.1 V of gate overdrive
-at the operating point: 27 or 28 devices in the level shifters, the start-up's idle injector
-supplies and kill device, the buffer's boost sink and, at tt and ff_hot, the pre-regulator's bias
-copy xmr. Together they make at most 4.2e-7 of the output power, so none is in VREF's path.
+at the operating point: 124 devices, the 63 switches of the tap tree that are on at code 32, the
+level shifters, the start-up's idle injector supplies, kick-gate clamp and kill, the buffer's boost
+sink, the pre-regulator's start pull-down (and its bias copy at tt and ff_hot) and, at ss_cold, one
+device of nr_ptat. Together they make 0.29 % (ss_cold) to 0.98 % (ff_hot) of the output
+power from 0.1 Hz to 1 MHz, nearly all of it from the six switches on the path from the selected tap
+to INP (0.09 to 0.16 % each), which carry no dc current; the noise_units check above covers such a
+switch.
 
 ![VREF noise density](plots/noise.png)
 
@@ -530,9 +538,8 @@ script on a copy of the tree with each planted fault applied (tests/faults/, run
 | ready_count_long | N_READY = 56 | 255 |
 | ready_count_slip | the counter sized for N_BOOST, so READY rises as BOOST ends | 740 |
 
-The flow's figures come from the seq_flow run of the CI run of 2026-12-26 (commit 5d0955c, and the
-same in that of 5a4443f; routed
-layout), read with `python3 scripts/flow_figures.py build/flow/check`: setup slack 24.141 ns (slow)
+The flow's figures come from the seq_flow run of the CI run of 2026-12-27 (commit 9717d91, the same
+as in those of 5d0955c and 5a4443f; routed layout), read with `python3 scripts/flow_figures.py build/flow/check`: setup slack 24.141 ns (slow)
 and 24.642 ns (fast), hold slack 0.364 ns (slow) and 0.124 ns (fast), 0 DRC markers, 0 antenna
 violations, 0 unrouted nets; die 9025 um2, core rows 3375 um2, 76 cells of 1366 um2 (with the TRIM
 latch; 46 cells of 831 um2 before it).
@@ -541,22 +548,23 @@ latch; 46 cells of 831 um2 before it).
 
 | Part | Area | Source |
 |---|---|---|
-| nr_core | 68153 um2 (268.5 by 253.8 um) | drawn layout (nr_core.area_um2; build/gds/nr_core.gds read with klayout) |
-| nr_prereg, nr_startup, nr_buffer, 3 x nr_ls | 65315 um2 | estimate, scripts/area_estimate.py |
-| nr_seq | 9025 um2 die (95 by 95 um), 3375 um2 core (59.5 by 56.7 um), 831 um2 of cells (46) | routed by the stock flow, read from its final database (build/flow/check/checks.log) |
-| whole macro | about 142,500 um2 | sum; an estimate until every block is drawn |
+| nr_core | 92164 um2 (337.6 by 273.0 um) | drawn layout (nr_core.area_um2 of signoff/nr_core.toml in the CI run of 2026-12-27; build/gds/nr_core.gds) |
+| nr_prereg, nr_startup, nr_buffer, 3 x nr_ls, 6 x nr_lsq, nr_ptat, nr_trimin | 93649 um2 | estimate, scripts/area_estimate.py |
+| nr_seq | 9025 um2 die (95 by 95 um), 3375 um2 core (59.5 by 56.7 um), 1366 um2 of cells (76) | routed by the stock flow, read from its final database (build/flow/check/checks.log) |
+| whole macro | about 195,000 um2 | sum; an estimate until every block is drawn |
 
-The estimate (`python3 scripts/area_estimate.py --drawn 68153 --block nr_prereg --block nr_startup
---block nr_buffer --block "nr_ls*3"` on circuits/*.sp, 2026-12-26) sums each device's footprint from
-its schematic (a MOS finger w/ng + 1 um by l + 1 um, a cap_cmim or rppd unit its size plus 1 um, an
-npn13G2 unit at the drawn array's pitch of 6.3 by 6.71 um) and scales it by the drawn core's ratio
-of drawn area to its own device sum (68153 against 24459 um2, 2.786): nr_prereg 11160 um2,
-nr_startup 1292 um2, nr_buffer 50897 um2, the three nr_ls 1965 um2. Wire loads of the schematics are
-not devices and are left out. The 10 pF load is the ADC's and is not counted.
+The estimate (`python3 scripts/area_estimate.py --drawn 92164 --block nr_prereg --block nr_startup
+--block nr_buffer --block "nr_ls*3" --block "nr_lsq*6" --block nr_ptat --block nr_trimin
+circuits/*.sp`, 2026-12-27) sums each device's footprint from its schematic (a MOS finger w/ng + 1 um
+by l + 1 um, a cap_cmim or rppd unit its size plus 1 um, an npn13G2 unit at the drawn array's pitch
+of 6.3 by 6.71 um) and scales it by the drawn core's ratio of drawn area to its own device sum (92164
+against 25291 um2, 3.644): nr_prereg 14845 um2, nr_startup 1802 um2, nr_buffer 66564 um2, the three
+nr_ls 2570 um2, the six nr_lsq 2670 um2, nr_ptat 4126 um2 and nr_trimin 1071 um2. Wire loads of the
+schematics are not devices and are left out. The 10 pF load is the ADC's and is not counted.
 
 ![The drawn core](nr_core_layout.png)
 
-`make layout-plot`: the drawn nr_core, 268.5 by 253.8 um, the layout that the rows simulate.
+`make layout-plot`: the drawn nr_core, 337.6 by 273.0 um, the layout that the rows simulate.
 
 ## Limits of this datasheet
 
@@ -565,7 +573,7 @@ not devices and are left out. The 10 pF load is the ADC's and is not counted.
   scripts/pex_feeds.py. The buffer, start-up, pre-regulator, level shifters and the sequencer's
   placement in the macro are not drawn, so the macro's area is an estimate.
 - The project's goal of 60 dB of supply rejection from 1 Hz to 10 MHz (row psrr_min) is not met:
-  48.5 to 49.2 dB near 300 to 500 kHz (51.5 to 52.6 dB before the trim). It stays on the pending
+  48.5 to 49.0 dB near 300 to 500 kHz (51.5 to 52.6 dB before the trim). It stays on the pending
   list.
 - Row model_pulse holds the model's restart after EN pulses to 0.25 us either way at tt only;
   `make model-params` of 2026-12-27 read at most 0.007 us at the three corners.
@@ -573,9 +581,11 @@ not devices and are left out. The 10 pF load is the ADC's and is not counted.
   samples at tt for the rows that name samples.
 - The noise figures are estimates from `.noise`, without the clock.
 - The model's wake-up is a shape fitted at each corner, not a simulation of the start-up.
-- The Electrical characteristics table, the wake-up and supply-rejection tables and their plots,
-  and the trim's and PTAT output's figures are from the CI run of 2026-12-26 on commit 5a4443f
-  (the code table from a trim run of commit 87bba8e); the crossings (doc/crossings.md) from
-  the crossing runs of the same day on the same commit; the model's tables from `make model-params` after the kick
-  injector's change; the noise figures from `make noise` before that change (KICK is low in the
-  noise runs). The sequencer's flow figures are from CI's seq_flow run.
+- The Electrical characteristics table, the wake-up, supply-rejection and noise tables and their
+  plots, and the trim's and PTAT output's figures are from the CI run of 2026-12-27 on commit
+  9717d91 (the code table from a trim run of commit 87bba8e, and the noise device split of the
+  schematic core from `make noise` of 2026-12-26, as the Noise section says); the crossings
+  (doc/crossings.md) from the crossing runs of 2026-12-26 on commit 5d0955c, and of 2026-12-27 on
+  commit ed1b200 for the restart bench; the model's tables and plots from `make model-params`,
+  `make sweeps` and `make plot-model` of 2026-12-27. The sequencer's flow figures are from CI's
+  seq_flow run.

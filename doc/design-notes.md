@@ -1492,3 +1492,20 @@ and pours it back into the string at the next enable: VBG stood at 0.65 V 0.5 us
 (0.11 V from cold) and VREF overshot to 1.246 V. An nMOS clamp on INP (1u/0.45u on ENB_HV) gave 7.74 us
 at ss_cold and 8.87 us at ss_cold_hi, but 11.48 us at ss_hot_lo, where the kept charge had sped the
 restart up (READY 0.77 us after VREF against 1.14 us): taken out, since ss_hot_lo sets READY's margin.
+
+## CI of commit 9717d91
+
+`.ci/run` on a clean clone of 9717d91 (2026-12-27): 54.2 min on 8 cores, 300 min of CPU (user; 1.1
+min system). signoff/needref.toml SIGNOFF OPEN: spec 64 of 65 items, only psrr_min failing (49.03,
+48.93 and 48.48 dB, pending); restart_ready_order 6.58, 2.56 and 4.30 us; pd_clamp_low -0.0717,
+-0.0735 and -0.0662 V; model_params_psrr -0.699 dB (the four model-bench builds of the refit read
+83.34 to 83.35 dB at 1 kHz at tt, this build's psrr bench 84.04 dB); faults 9 of 9.
+signoff/needref_noise.toml and signoff/nr_core.toml SIGNOFF PASS. The mismatch rows read new
+samples: the kit's mismatch draws follow the netlist's devices in order, so nr_prereg's changed
+devices moved every draw (samples 1 and 2 of mc at tt: 1.2137 and 1.2175 V before the change, 1.2190
+and 1.2238 V after; scratch runs); vref_sigma 6.04 against 5.28 mV, trim_sigma 0.239 against 0.266
+mV, iptat_mismatch 1.25 against 0.97 %. The CPU rose by 80 min: the restart bench takes 6.6 min of
+it, and benches the change did not touch ran about a quarter longer than in the run of 5a4443f (one
+psrr run at tt took 31.6 s on the circuits before the change and 32.9 s after it, in one session),
+so the rest is the host. The README, datasheet, review coverage, the psrr, wake and noise plots and
+signoff/pending name this run.
