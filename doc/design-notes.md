@@ -1444,14 +1444,14 @@ restart --corner ss_hot_lo --at t_low=...` on copies of the circuits, 2026-12-27
 VREF entered +-0.5 % of its value before the fall 13.66, 13.54, 13.40, 12.82, 11.24 and 10.61 us
 after EN returned from 5 ns, 10 ns, 20 ns, 50 ns, 0.2 us and 1 us low, against 11.40 us after EN
 in the same runs' wake from a cold supply: READY rose up to 1.41 us early for every width up to
-50 ns. EN low for 20 ns during the kick (4.08 us after EN) gave 13.20 us.
+50 ns. EN low for 20 ns during the kick (back 3.08 us after EN first rose) gave 13.20 us.
 
 Cause, from the same runs with the start-up's and pre-regulator's nodes written out: power-down
 clamped NG, X and the start-up's sense within some 10 ns and PG and PC to VSSA through the core's
-nMOS clamps, while VQ's own clamp (1u/20u) needed 0.7 us to take VQ to 0.1 V. After a short pulse
-VQ was still at 0.8 to 2.3 V with PG near or below 0 V; the start device then charged VQ back and
-PG followed it through the mirror's gate capacitance, about 1 V below VQ. The mirror conducted at
-once, its sense copy pulled S2 up (1.3 V 0.4 us after the return) and the kill held X low, so the
+nMOS clamps, while VQ's own clamp (1u/20u) needed 0.7 us to take VQ to 0.1 V. When EN_HV rose again
+after a short pulse, VQ was still at 0.8 to 1.7 V with PG near or below 0 V; the start device then
+charged VQ back and PG followed it through the mirror's gate capacitance, about 1 V below VQ. The
+mirror conducted at once, its sense copy pulled S2 up (1.3 V 0.4 us after the return) and the kill held X low, so the
 injectors stopped before NG was up (0.33 V 0.4 us after the return, 0.93 V after 1.9 us) and the
 core crawled up on its own loop. From a cold supply PG rises with VQ and the mirror stays off until
 the injectors have started the core. EN_HV falls within a few ns of EN but rises about 0.1 us after
