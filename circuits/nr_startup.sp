@@ -54,4 +54,13 @@ xmddk DK ENB_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
 * wire loads, about 10 fF each
 xcwx X VSSA cap_cmim w=2.6u l=2.6u
 xcws S2 VSSA cap_cmim w=2.6u l=2.6u
+* and about 3 fF on each inner node of the injectors, a short wire's worth: with junction charge
+* alone on them, 15 of 24 start-ups from zero at -40 C (tt, 8 extractions of the core, 3 time
+* steps) stopped with 'timestep too small' as X fell; with these loads none did
+xcww1 W1 VSSA cap_cmim w=1.4u l=1.4u
+xcwdi DI VSSA cap_cmim w=1.4u l=1.4u
+xcwkx KX VSSA cap_cmim w=1.4u l=1.4u
+xcwdk DK VSSA cap_cmim w=1.4u l=1.4u
+* the sense's S1, S3 and S4 carry none: 3 fF on each slowed the kill and raised VREF's overshoot
+* in a cold wake at ss, 3.6 V, -40 C from 0.48 to 0.65 %, past the 0.5 % band (scratch runs)
 .ends nr_startup

@@ -1509,3 +1509,47 @@ it, and benches the change did not touch ran about a quarter longer than in the 
 psrr run at tt took 31.6 s on the circuits before the change and 32.9 s after it, in one session),
 so the rest is the host. The README, datasheet, review coverage, the psrr, wake and noise plots and
 signoff/pending name this run.
+
+## The ptat bench stopped at -40 C: the start-up's inner nodes without wire load
+
+Failure: `.ci/run` on a clean clone of 5d7a620 (2026-12-27) ended SIGNOFF FAIL on
+signoff/needref.toml: the ptat bench at tt stopped with "timestep too small, trouble with xpre.xqb"
+at 4.797 us of its -40 C start-up from zero (EN with the supplies, KICK low), so iptat_typ,
+iptat_ptat, iptat_compliance and iptat_pin_vref got no value. The CI run of 9717d91, whose
+circuits are the same, had met all four.
+
+Cause, from scratch runs of 2026-12-27 (tt, core extracted):
+- Magic's extraction differs from one build to the next (see "tempco and core" above). Eight
+  extractions from `make pex` run eight times on one clone: the ptat bench (`signoff sim
+  signoff/needref.toml ptat --corner tt`) stopped on 4 of them. A copy of the bench cut to its -40 C
+  start-up (6 us) on the eight extractions with time steps of 49, 50 and 51 ns stopped in 15 of 24
+  runs, every one between 4.78 and 4.81 us, where the start-up's X falls (12 V/us) and the
+  pre-regulator's G rises to switch its start device off. The circuits before the restart's switches
+  (nr_prereg and nr_analog of 1115c93) stopped in 11 of the 24, so the trap is older than that change.
+- The named device is only the first bipolar unit that ngspice's convergence test reaches: with xqb's
+  line moved below xqc's, the same six stopping runs named xqc. Node voltages had passed their test
+  and the bipolar units' currents, which must agree within reltol, had not.
+- Trials on the 24 runs: `option cshunt=1e-17` (10 aF on every node, a probe, not a fix) left 1
+  stopping; 10 aF on each inner node of nr_prereg left 15; on each inner node of nr_startup 8 (on W1,
+  DI, KX and DK alone 4; on S1, S3 and S4 alone 9). In the one stopping run tried, the sparse solver
+  in place of KLU and `itl4=100` stopped too. xqb as two Nx=8 units in place of one Nx=16 left 8.
+  The start-up's inner nodes carried only their devices' junction charge: the schematic gave X and
+  S2 a wire load and no other node.
+
+Fix: the injectors' inner nodes W1, DI, KX and DK each carry a cap_cmim of 1.4 by 1.4 um (about
+3 fF), a short wire's load. The 24 runs: none stopped. The whole ptat bench at tt on each of the
+eight extractions met all four rows (iptat_ptat -0.367 %). At tt on one extraction on which the
+circuits before stopped (`signoff sim signoff/needref.toml BENCH --corner tt`): wake (VREF within
+0.5 % at 7.37 us, ready_order 4.98 us, startup_margin 37.1), restart (6.61 us), dip (11.87 us), ramp
+(12.24 us), pd (pd_clamp_low -0.0718 V), states, step and tempco (13.98 ppm/C) met every row.
+
+The sense's nodes are left without: the same 3 fF on S1, S3 and S4 too (also none of the 24
+stopping) slowed the kill, and the restart bench at ss_cold_hi (`signoff sim
+benches/crossings/needref_crossings.toml restart --corner ss_cold_hi --at t_low=2e-8`, one
+extraction) then read VREF's overshoot in the cold wake-up at 0.65 % against 0.48 % without them,
+so VREF entered the 0.5 % band for good 8.87 us after EN against 6.25 us; with the injectors' four
+loads alone, 6.24 us. When the start-up is drawn, the sense's wiring sets this overshoot.
+
+Found on the way, not changed: xqb's Nx=16 lies outside the npn13G2 PCell's range of 1 to 10, and
+the kit's substrate network gives it Csub = 23 fF - 16 x 1.5 fF = -1 fF. nr_prereg is not drawn;
+drawing it needs xqb as units the kit can draw.
