@@ -124,8 +124,9 @@ Every figure below is from build/crossings/BENCH_CROSSING/sim.log of that run.
 
 ### Restart after a short power-down (restart)
 
-Run on 2026-12-27 on the circuits of commit ed1b200, with VQ drained through the clamps of PG, PC
-and M1 (`signoff sim benches/crossings/needref_crossings.toml restart --corner NAME -j 1`, one run
+Run on 2026-12-27 on the circuits of commit c373daf, with VQ drained through the clamps of PG, PC
+and M1 and the start-up's injector nodes loaded (`signoff sim
+benches/crossings/needref_crossings.toml restart --corner NAME -j 8`, one run
 for each EN-low time of rows restart_ready_order and restart_ready_order_widths: 5 ns, 20 ns, 50 ns,
 0.2 us and 1 us). nr_analog wakes, EN falls 20 us later and returns 20 ns before a clock edge, and
 READY's shortest count lies 12.25 us after EN's return. The last column comes from the same runs'
@@ -133,16 +134,19 @@ first wake-up, read by the same rule against the value before the fall (scratch 
 
 | Crossing | VREF before the fall | EN's return to VREF within 0.5 % | READY after that, least (at least 0) | EN to VREF within 0.5 % from a cold supply |
 |---|---|---|---|---|
-| ss_cold_hi | 1.2252 V | 9.64 to 9.85 us | 2.40 us | 6.25 us |
-| ss_hot_lo | 1.2261 V | 11.00 to 11.11 us | 1.14 us | 11.40 us |
-| ff_cold_hi | 1.2176 V | 8.14 to 8.20 us | 4.05 us | 7.96 us |
-| ff_hot_lo | 1.2142 V | 9.47 to 9.50 us | 2.75 us | 9.62 us |
-| ss_passives_bcs | 1.2175 V | 7.78 to 8.10 us | 4.15 us | 6.14 us |
-| ff_passives_wcs | 1.2262 V | 8.22 to 8.35 us | 3.90 us | 9.30 us |
+| ss_cold_hi | 1.2252 V | 9.65 to 9.86 us | 2.39 us | 6.24 us |
+| ss_hot_lo | 1.2261 V | 11.00 to 11.12 us | 1.13 us | 11.41 us |
+| ff_cold_hi | 1.2176 V | 8.16 to 8.21 us | 4.04 us | 7.97 us |
+| ff_hot_lo | 1.2142 V | 9.48 to 9.50 us | 2.75 us | 9.61 us |
+| ss_passives_bcs | 1.2175 V | 7.78 to 8.09 us | 4.16 us | 6.16 us |
+| ff_passives_wcs | 1.2262 V | 8.16 to 8.30 us | 3.95 us | 9.27 us |
 
 Before that change the same bench at ss_hot_lo read 13.66, 13.40, 12.82, 11.24 and 10.61 us after
 5 ns, 20 ns, 50 ns, 0.2 us and 1 us low, READY up to 1.41 us before VREF (design notes). The other
-benches above never let EN fall after a run, where the change acts, so they were not run again.
+benches above never let EN fall after a run, where the switches act, so they were not run again
+after that change. Nor were they after the start-up's injector loads of c373daf, which touch every
+start-up: at tt the wake bench read VREF within 0.5 % 7.37 us after EN against 7.38 us in the CI run
+of 9717d91 (design notes).
 
 ## Misses
 

@@ -78,7 +78,7 @@ nr_ptat is the PTAT current output; nr_trimin holds the TRIM pins' pulls; nr_seq
 Six further crossings of these ranges (ss and ff at both temperatures and both supplies, and the
 passives against the MOS corner), and sf and fs for the level shifters, are run outside CI by
 `make crossings`; doc/crossings.md records them with the run that made them (2026-12-26, commit
-5d0955c; the restart bench 2026-12-27, commit ed1b200). At ss, 3.0 V, 85 C READY comes 0.94 us after VREF settles, short of the project's 2 us
+5d0955c; the restart bench 2026-12-27, commit c373daf). At ss, 3.0 V, 85 C READY comes 0.94 us after VREF settles, short of the project's 2 us
 margin (the specification asks for no margin), and at ff, 3.0 V, 85 C the VDDA current is 61.5 uA.
 
 ## EN and READY
@@ -106,10 +106,10 @@ margin (the specification asks for no margin), and at ff, 3.0 V, 85 C the VDDA c
   returns just before a clock edge) after VREF is within 0.5 % of its value before the fall, with EN
   low for 20 ns after a settled wake-up (benches/restart.sp, nr_analog with KICK and BOOST driven as
   the sequencer drives them; figures in the table below). With EN low for 5 ns to 1 us, VREF settled
-  7.78 to 11.11 us after EN returned at the six crossings and READY came 1.14 us or more after it,
-  least at ss, 3.0 V, 85 C, where a wake-up from a cold supply takes 11.40 us (crossing runs of
+  7.78 to 11.12 us after EN returned at the six crossings and READY came 1.13 us or more after it,
+  least at ss, 3.0 V, 85 C, where a wake-up from a cold supply takes 11.41 us (crossing runs of
   2026-12-27, doc/crossings.md). At -40 C a restart after a settled run takes longer than a wake-up
-  from a cold supply (9.64 to 9.85 against 6.25 us at ss, 3.6 V, -40 C): part of VBG's level stays
+  from a cold supply (9.65 to 9.86 against 6.24 us at ss, 3.6 V, -40 C): part of VBG's level stays
   on the buffer's input capacitor through power-down, returns to the string at the next enable and
   makes VREF overshoot. The model bench's EN pulses, EN low for 0.5 and 2 us during the kick,
   settled 6.50 us after EN returned at tt (7.38 us from cold), 6.84 us at ss_cold (7.81 us) and
@@ -586,6 +586,6 @@ schematics are not devices and are left out. The 10 pF load is the ADC's and is 
   9717d91 (the code table from a trim run of commit 87bba8e, and the noise device split of the
   schematic core from `make noise` of 2026-12-26, as the Noise section says); the crossings
   (doc/crossings.md) from the crossing runs of 2026-12-26 on commit 5d0955c, and of 2026-12-27 on
-  commit ed1b200 for the restart bench; the model's tables and plots from `make model-params`,
+  commit c373daf for the restart bench; the model's tables and plots from `make model-params`,
   `make sweeps` and `make plot-model` of 2026-12-27. The sequencer's flow figures are from CI's
   seq_flow run.

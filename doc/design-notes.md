@@ -1480,7 +1480,7 @@ ss_hot_lo VREF settled 11.11, 11.11, 11.06, 11.03, 11.01, 11.00 and 10.98 us aft
 low during the kick; the whole macro of the failing case (nr_top, EN low for 50 ns 20 us after EN,
 back 20 ns before a clock edge) settled 11.07 us after EN returned and READY rose at 12.27 us. The
 restart bench at every crossing, EN low for 5 ns to 1 us: READY 1.14 us or more after VREF, least
-at ss_hot_lo (doc/crossings.md). The model bench's pulse runs now settle alike after 0.5 and 2 us
+at ss_hot_lo (on ed1b200; doc/crossings.md has the runs of c373daf). The model bench's pulse runs now settle alike after 0.5 and 2 us
 low (6.50, 6.84 and 8.03 us at tt, ss_cold and ff_hot, against 7.38, 7.81 and 8.22 us from a cold
 supply), and `make model-params` refitted the three files; tt's supply path is fitted to four runs
 on four builds of the extraction, which read 83.344 to 83.351 dB at 1 kHz this time.

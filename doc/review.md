@@ -53,7 +53,7 @@ nr_core's. "crossings" names the crossing runs of 2026-12-26 on the circuits of 
 | U12 smaller points | stock flow; area from the routed database; review.md rerun; comments; noise configuration in CI | seq_flow 0 violations, setup slack 24.14 ns (CI); noise rows met at every corner (CI) |
 | U13 PSRR above 100 kHz | row psrr_min (pending) | least 49.03 dB at tt, 48.93 dB at ss_cold, 48.48 dB at ff_hot against 60 (CI; 52.53, 51.47 and 52.2 dB before the trim, CI of f18d7f4); attempts in the design notes |
 | Crossings (U13's companion item) | wake at all six crossings, row ready_margin_crossings | READY 2.7 us or more after VREF settles at five crossings, 0.94 us at ss_hot_lo (ss, 3.0 V, 85 C): missed, a listed miss in signoff/pending; 2.81 us there before the trim (crossings; doc/crossings.md, Misses) |
-| Restart after a short EN low pulse | VQ drained through the clamps of PG, PC and M1; benches/restart.sp, rows restart_ready_order (every corner) and restart_ready_order_widths (crossings) | READY at its shortest count 6.58, 2.56 and 4.30 us after VREF settles, EN low for 20 ns, at tt, ss_cold and ff_hot (CI); 1.14 us or more at the six crossings, EN low for 5 ns to 1 us (crossings of 2026-12-27, doc/crossings.md) |
+| Restart after a short EN low pulse | VQ drained through the clamps of PG, PC and M1; benches/restart.sp, rows restart_ready_order (every corner) and restart_ready_order_widths (crossings) | READY at its shortest count 6.58, 2.56 and 4.30 us after VREF settles, EN low for 20 ns, at tt, ss_cold and ff_hot (CI); 1.13 us or more at the six crossings, EN low for 5 ns to 1 us (crossings of 2026-12-27, doc/crossings.md) |
 | M1 pre-regulator zero state | start path xmst; ramp from zero and dip rows | ramp and dip rows at every corner (CI) |
 | M2 power-down clamps at VQ's level or below | pMOS clamps to VQ, nMOS clamps to VSSA; pd prints VQ, PG, PC | rows pd_clamp_low and pd_clamp_float (CI) |
 | M3 a gain trim leaves a PTAT error | INP from taps of L R (the PTAT term), trim bench (scripts/trim_bench.py) | rows trim_tempco (every corner) and trim_tempco_mc (30 samples), with the procedure's 27 C aim 0.80 mV above 1.220 V and its check run (design notes, attempt 2): 0.108, 0.080 and 0.131 % at tt, ss_cold and ff_hot; samples 0.052 to 0.200 % (CI); 0.090 to 0.314 % aimed at 1.220 V without the check (CI of a90cc71) |
