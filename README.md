@@ -50,14 +50,14 @@ overshoot when EN rises with the supply already up.
 
 ## Results
 
-Figures from the CI run of 2026-12-27 on a clean clone of commit 9717d91 (`.ci/run`, 54.2 min on 8
-cores, 300 min of CPU against the budget of 30 min and 100 min, which is not met; doc/design-notes.md
+Figures from the CI run of 2026-12-27 on a clean clone of commit 687d3cc (`.ci/run`, 88.6 min on 8
+cores, 429 min of CPU against the budget of 30 min and 100 min, which is not met; doc/design-notes.md
 records what was tried), in which `signoff run` ended SIGNOFF OPEN on signoff/needref.toml, with only
 row psrr_min failing, which the pending list holds (spec 64 of 65 items, faults 9 of 9), and SIGNOFF
 PASS on signoff/needref_noise.toml and signoff/nr_core.toml. The mismatch samples are drawn in the
-order of the netlist's devices, so the pre-regulator's changed devices drew all 30 anew: VREF's
-sigma reads 6.04 mV against 5.28 mV in the run of commit 5a4443f (the same samples 1 and 2 of the
-two circuits differ by 5 to 6 mV; scratch runs of the mc bench).
+order of the netlist's devices, which the start-up's added capacitors and each build's extraction
+of the core change, so all 30 are new draws: VREF's sigma reads 5.79 mV against 6.04 mV in the run
+of commit 9717d91 and 5.28 mV in that of 5a4443f.
 The Source column says what each figure
 comes from: "schematic, core extracted" runs the whole macro (or nr_analog) with the drawn core's
 extracted netlist (with wire resistance, see Layout) and the other blocks as schematics, which
@@ -69,33 +69,33 @@ built.
 |---|---|---|---|---|---|
 | VREF (vref_typ, vref) | 1.15 to 1.30 V | 1.221 V | 1.225 V | 1.214 V | schematic, core extracted |
 | Active VDDA current | at most 60 uA at tt | 47.36 uA |  |  | schematic, core extracted |
-| EN to VREF within 0.5 % | at most 20 us | 7.385 us | 7.809 us | 8.219 us | schematic, core extracted |
+| EN to VREF within 0.5 % | at most 20 us | 7.368 us | 7.832 us | 8.190 us | schematic, core extracted |
 | EN to READY | at most 20 us | 12.35 us | 12.35 us | 12.35 us | schematic, core extracted |
-| READY after VREF settles | at least 0 us | 4.966 us | 4.541 us | 4.131 us | schematic, core extracted |
-| READY at its shortest count after VREF settles, EN low for 20 ns after a wake-up (own row) | at least 0 us | 6.585 us | 2.556 us | 4.302 us | schematic, core extracted |
+| READY after VREF settles | at least 0 us | 4.983 us | 4.519 us | 4.160 us | schematic, core extracted |
+| READY at its shortest count after VREF settles, EN low for 20 ns after a wake-up (own row) | at least 0 us | 6.615 us | 2.559 us | 4.338 us | schematic, core extracted |
 | Box TC, -40 to 85 C | at most 60 ppm/C (30 at tt, stretch) | 13.98 ppm/C | 10.41 ppm/C | 22.78 ppm/C | schematic, core extracted |
-| VREF sigma, 30 mismatch samples | at most 10 mV | 6.043 mV |  |  | schematic, core extracted |
-| 100 mV supply step | at most 5 mV | 0.2934 mV | 0.3250 mV | 0.3101 mV | schematic, core extracted |
+| VREF sigma, 30 mismatch samples | at most 10 mV | 5.788 mV |  |  | schematic, core extracted |
+| 100 mV supply step | at most 5 mV | 0.2933 mV | 0.3249 mV | 0.3100 mV | schematic, core extracted |
 | Power-down VDDA current | at most 100 nA at ff_hot |  |  | 3.342 nA | schematic, core extracted |
-| Supply ramp, 3.0 V to VREF within 0.5 % (1 us to 1 ms ramps) | at most 20 us | 0 to 12.24 us | 0 to 15.15 us | 0 to 12.39 us | schematic, core extracted |
+| Supply ramp, 3.0 V to VREF within 0.5 % (1 us to 1 ms ramps) | at most 20 us | 0 to 12.24 us | 0 to 15.16 us | 0 to 12.39 us | schematic, core extracted |
 | Buffer phase margin, normal and boost | at least 60 deg | 88.41 to 107.5 deg | 89.13 to 109.3 deg | 86.39 to 103.6 deg | schematic, core extracted |
-| PSRR at 1 kHz (stretch) | at least 50 dB | 84.04 dB | 78.63 dB | 83.36 dB | schematic, core extracted |
-| Least PSRR, 1 Hz to 10 MHz (own row, pending) | at least 60 dB | 49.03 dB | 48.93 dB | 48.48 dB | schematic, core extracted |
-| Supply dip to 0.9 and 1.2 V for 20 us, 3.0 V to VREF within 0.5 % (own row) | at most 20 us | 11.26 to 11.76 us | 15.00 to 15.35 us | 10.15 to 10.80 us | schematic, core extracted |
-| Power-down after a wake: least clamped node (own row) | at least -0.1 V | -0.0717 V | -0.0735 V | -0.0662 V | schematic, core extracted |
+| PSRR at 1 kHz (stretch) | at least 50 dB | 83.82 dB | 78.88 dB | 83.37 dB | schematic, core extracted |
+| Least PSRR, 1 Hz to 10 MHz (own row, pending) | at least 60 dB | 49.06 dB | 48.90 dB | 48.48 dB | schematic, core extracted |
+| Supply dip to 0.9 and 1.2 V for 20 us, 3.0 V to VREF within 0.5 % (own row) | at most 20 us | 11.29 to 11.87 us | 15.12 to 15.57 us | 10.15 to 10.82 us | schematic, core extracted |
+| Power-down after a wake: least clamped node (own row) | at least -0.1 V | -0.0718 V | -0.0735 V | -0.0662 V | schematic, core extracted |
 | Power-down after a wake: clamped node off its rail 7 to 12 us after (own row) | at most 10 mV | 0.0014 mV | 0.0007 mV | 0.0055 mV | schematic, core extracted |
 | Start-up kill margin after wake (own row) | at least 4 | 37.12 | 35.97 | 38.24 | schematic, core extracted |
-| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | 30.57 to 48.61 |  |  | schematic, core extracted |
+| Start-up kill margin, 30 mismatch samples (own row) | at least 4 | 30.56 to 48.48 |  |  | schematic, core extracted |
 | VREF after starting from the false states, -40 and 85 C (own row) | 1.15 to 1.30 V | 1.219 to 1.220 V | 1.225 to 1.226 V | 1.214 to 1.218 V | schematic, core extracted |
 | VREF after wake at ff, 3.6 V, -40 C (own row) | 1.15 to 1.30 V |  |  | 1.218 V | schematic, core extracted |
 | Highest VREF after EN (own row) | at most 1.30 V | 1.221 V | 1.227 V | 1.214 V | schematic, core extracted |
 | Highest VREF on supply ramps, four ramp times (own row) | at most 1.30 V | 1.221 V | 1.227 V | 1.214 V | schematic, core extracted |
 | Level shifter outputs low after VDDD is lost, falls of 1 us to 1 ms (own row) | within 1 us | 0 us | 0 us | 0 us | schematic (level shifters alone) |
 | Model against the transistors, VREF every 5 C (model_vref) | at most 3 mV at tt | 0.01198 mV |  |  | model beside schematic, core extracted |
-| Model after EN pulses, settling time (own row) | within 0.25 us at tt | -0.0002 to 0.0062 us |  |  | model beside schematic, core extracted |
+| Model after EN pulses, settling time (own row) | within 0.25 us at tt | 0.0000 to 0.0060 us |  |  | model beside schematic, core extracted |
 | Model against the transistors at trim codes 0 and 63, and IPTAT every 5 C (own rows) | 0.5 mV, 2 % at tt | 0.005 mV, 0.097 % |  |  | model beside schematic, core extracted |
 | Committed tt parameters against the transistors: VREF (own row) | at most 3 mV | 0.01198 mV |  |  | committed model beside schematic, core extracted |
-| Committed tt parameters: box TC, PSRR at 1 kHz, settling after EN and after pulses (own rows) | 2 ppm/C, 1 dB, 0.25 us | 0.0664 ppm/C, -0.699 dB, -0.0003 us, -0.0002 to 0.0062 us |  |  | committed model beside schematic, core extracted |
+| Committed tt parameters: box TC, PSRR at 1 kHz, settling after EN and after pulses (own rows) | 2 ppm/C, 1 dB, 0.25 us | 0.0730 ppm/C, -0.474 dB, 0.0156 us, 0.0165 to 0.0225 us |  |  | committed model beside schematic, core extracted |
 | Sequencer bench failures (seq_bench) | 0 | 0 |  |  | RTL with the model's wake-up |
 | Unknown outputs after reset (seq_reset) | 0 | 0 |  |  | RTL and gate netlist |
 | Setup and hold slack, slow and fast, 5 % derate (seq_setup, seq_hold) | at least 0 ns | 24.14 / 0.124 ns |  |  | routed layout |
@@ -105,7 +105,7 @@ The trim's and the PTAT output's rows, all met in the same run, are in the secti
 output below.
 
 The noise configuration (`signoff run signoff/needref_noise.toml`, same CI run): VREF at the noise
-analysis's operating point 1.221, 1.225 and 1.214 V; 671, 626 and 715 nV/rtHz at 1 kHz and 51.7, 45.9
+analysis's operating point 1.221, 1.225 and 1.214 V; 683, 613 and 715 nV/rtHz at 1 kHz and 52.6, 45.0
 and 57.5 uV from 0.1 to 10 Hz (doc/datasheet.md, Noise); ngspice's
 thermal noise of the rppd units and fully-on switches within 1 to 1.007 of 4kTR
 (rows noise_vref_op, noise_rppd_core, noise_rppd_divider, noise_nmos_switch, noise_pmos_switch).
@@ -227,15 +227,15 @@ KLU. The noise decks therefore start their control block with `option sparse`, a
 "Using SPARSE 1.3 as Direct Linear Solver" before every analysis. The summary fails on a run whose
 log shows KLU.
 
-Figures from the noise configuration in the CI run of 2026-12-27 on commit 9717d91 (ngspice's density
+Figures from the noise configuration in the CI run of 2026-12-27 on commit 687d3cc (ngspice's density
 and integrals as benches/noise.sp prints them), whole macro with the drawn core's extraction with
 wire resistance and the other blocks as schematics:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Density at 1 kHz | 671 nV/rtHz | 626 nV/rtHz | 715 nV/rtHz |
-| RMS, 0.1 to 10 Hz | 51.7 uV | 45.9 uV | 57.5 uV |
-| RMS, 0.1 Hz to 1 MHz | 170 uV | 152 uV | 185 uV |
+| Density at 1 kHz | 683 nV/rtHz | 613 nV/rtHz | 715 nV/rtHz |
+| RMS, 0.1 to 10 Hz | 52.6 uV | 45.0 uV | 57.5 uV |
+| RMS, 0.1 Hz to 1 MHz | 172 uV | 150 uV | 185 uV |
 | Leg current at the operating point | 3.02 uA | 2.13 uA | 3.98 uA |
 
 Flicker noise sets the density below about 1 kHz. From 0.1 Hz to 1 MHz the core makes 91 % of the
@@ -253,7 +253,7 @@ every MOS in its linear region with more than 0.1 V of gate overdrive at the ope
 devices: the 63 switches of the tap tree that are on at code 32, the level shifters, the start-up's
 idle injector supplies, kick-gate clamp and kill, the buffer's boost sink, the pre-regulator's start
 pull-down (and its bias copy at tt and ff_hot) and, at ss_cold, one device of nr_ptat.
-Together they make 0.29 to 0.98 % of the output power, nearly all of it from the six switches on the
+Together they make 0.30 to 0.98 % of the output power, nearly all of it from the six switches on the
 path from the selected tap to INP, which carry no dc current (CI run above).
 
 `make plot-runs` runs the PSRR bench at the three corners, the wake bench at tt (with the extra
@@ -349,15 +349,15 @@ one level a bit, joins the tap that the code names to INP; it feeds only INP's g
 flows in it and its resistance does not enter VREF. Six level shifters on VQ (nr_lsq: nr_ls's latch
 without its VDDD-loss detector, whose VDDD-sourced pMOS would sit over a well on VQ, which is 0 V in
 power-down) carry the held code TQ[5:0] to the tree's gates: on VDDA the gates carried VDDA's ripple into INP through the switches'
-gate capacitance (least PSRR 31.7 dB against 52.5 dB before the trim), on VQ it is 48.5 to 49.0 dB
-(CI run of commit 9717d91; doc/design-notes.md; psrr_min stays pending).
+gate capacitance (least PSRR 31.7 dB against 52.5 dB before the trim), on VQ it is 48.5 to 49.1 dB
+(CI run of commit 687d3cc; doc/design-notes.md; psrr_min stays pending).
 
 The sequencer takes TRIM[5:0] at the clock edge at which EN's synchronizer first passes EN (the edge
 that raises KICK and BOOST) and holds the code until EN falls; while EN is low the held code is 32.
 A TRIM pin that moves or floats while EN is high changes nothing until the next enable (row
-trim_move: all six bits flipped 18 us after EN rises, with READY high, move VREF by 0.010, 0.082 and
+trim_move: all six bits flipped 18 us after EN rises, with READY high, move VREF by 0.010, 0.083 and
 0.013 mV at tt, ss_cold and ff_hot, an upper bound that holds VREF's own last settling; CI run of
-commit 9717d91, core extracted). An open TRIM bus reads
+commit 687d3cc, core extracted). An open TRIM bus reads
 code 32 at the next enable: TRIM5 has a weak pull-up and TRIM0 to TRIM4 weak pull-downs (nr_trimin,
 about 0.1 uA against a driver); rows trim_idle and trim_open (seq_por, gate netlist at transistor
 level: TRIM4, 2 and 0 driven high and the rest open are held as code 53) and the en_pulse bench with
@@ -371,8 +371,8 @@ typical curve from -40 to 85 C centres on 1.220 V (untrimmed at tt, 1218.68 to 1
 1220.55 mV at 27 C; tempco bench on the extracted core, 2026-12-26); it is taken from that typical
 curve alone.
 The trim bench (scripts/trim_bench.py; `signoff sim signoff/needref.toml trim`) runs it on 30
-mismatch samples at tt and checks each corner, all on the extracted core (CI run of commit 9717d91;
-the samples are new draws since the pre-regulator's devices changed, see Results):
+mismatch samples at tt and checks each corner, all on the extracted core (CI run of commit 687d3cc;
+the samples are new draws, see Results):
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -383,8 +383,8 @@ the samples are new draws since the pre-regulator's devices changed, see Results
 | VREF at code 32, 27 C | | 1.2206 V | 1.2268 V | 1.2169 V |
 | Code nearest the aim, 1.2208 V, at 27 C | | 32 | 25 | 36 |
 | Trimmed VREF, largest distance from 1.220 V, -40 to 85 C | at most 0.25 % | 0.108 % | 0.080 % | 0.131 % |
-| 30 mismatch samples by the procedure: largest distance from 1.220 V at -40, 27 and 85 C | at most 0.25 % | 0.052 to 0.200 % | | |
-| 30 mismatch samples by the procedure: sigma of VREF at 27 C | at most 0.5 mV | 0.239 mV | | |
+| 30 mismatch samples by the procedure: largest distance from 1.220 V at -40, 27 and 85 C | at most 0.25 % | 0.065 to 0.207 % | | |
+| 30 mismatch samples by the procedure: sigma of VREF at 27 C | at most 0.5 mV | 0.245 mV | | |
 
 The range is judged at 27 C, where the trim is set: the step is proportional to absolute
 temperature, so no step size meets 26 mV at -40 C and 1.1 mV at 85 C together (doc/design-notes.md).
@@ -400,10 +400,10 @@ impact ionization) sinks IPTAT from its pin: about 3 uA at 27 C, proportional to
 current taken from VQ is set on the diode side, so a shorted or open pin moves neither the core nor
 VREF. The pre-regulator's source grew from 12 to 14.4 times its bias so that its clamp keeps its
 share. With EN low the core's clamps hold PG and PC and nr_ptat's clamps its nMOS gates, and IPTAT
-stops. CI run of commit 9717d91 (core extracted): IPTAT 3.020 uA at 27 C, tt; IPTAT(T)/IPTAT(27 C)
-within -0.37, -0.34 and -0.39 % of T/300.15 K from -40 to 85 C at tt, ss_cold and ff_hot; 0.0005 to
-0.017 % change with the pin from 0.5 V to VDDA; VREF moves -0.104 to +0.196 mV with the pin shorted
-to VSSA, shorted to VDDA or open; mismatch sigma/mean 1.25 % (30 samples); 0.0066 nA with EN low at
+stops. CI run of commit 687d3cc (core extracted): IPTAT 3.020 uA at 27 C, tt; IPTAT(T)/IPTAT(27 C)
+within -0.37, -0.34 and -0.39 % of T/300.15 K from -40 to 85 C at tt, ss_cold and ff_hot; 0.0007 to
+0.017 % change with the pin from 0.5 V to VDDA; VREF moves -0.104 to +0.195 mV with the pin shorted
+to VSSA, shorted to VDDA or open; mismatch sigma/mean 1.28 % (30 samples); 0.0066 nA with EN low at
 ff_hot; active VDDA current at tt 47.36 uA with the pin sinking from 1.5 V (row trim_active_current,
 at most 55 uA).
 

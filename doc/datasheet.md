@@ -160,26 +160,26 @@ macro at codes 0, 32 and 63 and the held core's INP through the drawn tree):
 The range is judged at 27 C, where the trim is set: the step is proportional to absolute
 temperature (0.656 mV at -40 C, 1.076 mV at 85 C), so no step size meets 26 mV at -40 C and 1.1 mV at
 85 C together. Mismatch (30 fixed-seed samples at tt, each trimmed by the procedure; rows trim_sigma
-and trim_tempco_mc): trimmed VREF at 27 C 1220.37 to 1221.20 mV, sigma 0.239 mV (at most 0.5); the
-check moved the code of 1 of the 30 samples by one; trimmed VREF at -40, 27 and 85 C within 0.052
-to 0.200 % of 1.220 V (sample 18 the worst: code 27, 1221.41, 1220.37 and 1217.56 mV at -40, 27
-and 85 C). TRIM edge while EN is high (trim_move): VREF moves 0.010, 0.082 and 0.013 mV at
-tt, ss_cold and ff_hot. (CI run of commit 9717d91, 2026-12-27. The mismatch samples are drawn in the
-order of the netlist's devices, so they differ from those of earlier runs since the pre-regulator's
-devices changed.)
+and trim_tempco_mc): trimmed VREF at 27 C 1220.39 to 1221.15 mV, sigma 0.245 mV (at most 0.5); the
+check moved the code of 1 of the 30 samples by one; trimmed VREF at -40, 27 and 85 C within 0.065
+to 0.207 % of 1.220 V (sample 18 the worst: code 26, 1221.53, 1220.39 and 1217.47 mV at -40, 27
+and 85 C). TRIM edge while EN is high (trim_move): VREF moves 0.010, 0.083 and 0.013 mV at
+tt, ss_cold and ff_hot. (CI run of commit 687d3cc, 2026-12-27. The mismatch samples are drawn in the
+order of the netlist's devices, which the start-up's added capacitors and each build's extraction
+of the core change, so they differ from those of earlier runs.)
 
 ## PTAT output
 
 IPTAT sinks a copy of the core's leg current, VT ln 8 / R, through a cascoded nMOS mirror, for the
-column amplifiers' bias (CI run of commit 9717d91, whole macro, core extracted, pin at 1.5 V):
+column amplifiers' bias (CI run of commit 687d3cc, whole macro, core extracted, pin at 1.5 V):
 
 | Figure | Limit | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|---|
 | IPTAT at 27 C | 2.5 to 3.5 uA at tt | 3.020 uA | | | iptat_typ |
 | IPTAT(T)/IPTAT(27 C) against T/300.15 K, -40 to 85 C | within 5 % | -0.367 % | -0.339 % | -0.386 % | iptat_ptat |
-| Change with the pin from 0.5 V to VDDA | at most 1 % | 0.0072 % | 0.0005 % | 0.0173 % | iptat_compliance |
-| VREF move, pin shorted to VSSA or VDDA or open | within 1 mV | -0.102 to 0.192 mV | -0.085 to 0.164 mV | -0.104 to 0.196 mV | iptat_pin_vref |
-| Mismatch, sigma/mean of 30 samples | at most 2 % | 1.25 % | | | iptat_mismatch |
+| Change with the pin from 0.5 V to VDDA | at most 1 % | 0.0070 % | 0.0007 % | 0.0173 % | iptat_compliance |
+| VREF move, pin shorted to VSSA or VDDA or open | within 1 mV | -0.103 to 0.191 mV | -0.085 to 0.166 mV | -0.104 to 0.195 mV | iptat_pin_vref |
+| Mismatch, sigma/mean of 30 samples | at most 2 % | 1.28 % | | | iptat_mismatch |
 | IPTAT with EN low | at most 1 nA | 0.00005 nA | 0.0015 nA | 0.0066 nA | trim_iptat_pd |
 | Active VDDA current, IPTAT sinking | at most 55 uA at tt | 47.36 uA | | | trim_active_current |
 
@@ -190,29 +190,29 @@ core extracted) with the model's fit and T / 300.15 K scaled to 27 C.
 
 ## Electrical characteristics
 
-Figures from the CI run of 2026-12-27 on a clean clone of commit 9717d91 (`.ci/run`: `signoff run` on signoff/needref.toml, SIGNOFF OPEN with only psrr_min failing, which the pending list holds; on signoff/needref_noise.toml and signoff/nr_core.toml, both SIGNOFF PASS).
+Figures from the CI run of 2026-12-27 on a clean clone of commit 687d3cc (`.ci/run`: `signoff run` on signoff/needref.toml, SIGNOFF OPEN with only psrr_min failing, which the pending list holds; on signoff/needref_noise.toml and signoff/nr_core.toml, both SIGNOFF PASS).
 
 | Row | What | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | vref_typ | Vref after wake-up, whole macro, typical corner | at least 1.15 and at most 1.3 V | 1.2206 |  |  | schematic, core extracted |
 | vref | Vref after wake-up, whole macro, every corner | at least 1.15 and at most 1.3 V | 1.2206 | 1.2251 | 1.2142 | schematic, core extracted |
 | tempco | box-method temperature coefficient of Vref, -40 to 85 C | at most 60 ppm/C | 13.983 | 10.408 | 22.784 | schematic, core extracted |
-| vref_sigma | sigma of Vref, fixed-seed mismatch run of core and buffer | at most 10 mV | 6.0432 |  |  | schematic, core extracted |
-| supply_step | peak Vref movement for a 100 mV analog-supply step with 1 ns edges | at most 5 mV | 0.29335 | 0.32503 | 0.31005 | schematic, core extracted |
+| vref_sigma | sigma of Vref, fixed-seed mismatch run of core and buffer | at most 10 mV | 5.7877 |  |  | schematic, core extracted |
+| supply_step | peak Vref movement for a 100 mV analog-supply step with 1 ns edges | at most 5 mV | 0.29326 | 0.32493 | 0.30996 | schematic, core extracted |
 | active_current | active analog supply current | at most 60 uA | 47.356 |  |  | schematic, core extracted |
 | pd_current | power-down analog supply current | at most 100 nA |  |  | 3.3424 | schematic, core extracted |
-| wake_vref | EN rising to Vref within 0.5 % of final, supply in range | at most 20 us | 7.3847 | 7.8093 | 8.2194 | schematic, core extracted |
+| wake_vref | EN rising to Vref within 0.5 % of final, supply in range | at most 20 us | 7.3675 | 7.8315 | 8.19 | schematic, core extracted |
 | wake_ready | EN rising to READY high, supply in range | at most 20 us | 12.35 | 12.35 | 12.35 | schematic, core extracted |
-| ready_order | READY rises no earlier than Vref is within 0.5 % (t_ready - t_vref) | at least 0 us | 4.9656 | 4.5411 | 4.1308 | schematic, core extracted |
-| ramp_startup | EN high, supply ramped from a zero state: supply crossing 3.0 V to Vref within 0.5 % | at most 20 us | 0 to 12.242 | 0 to 15.154 | 0 to 12.386 | schematic, core extracted |
-| buffer_pm | buffer loop phase margin with the 10 pF cap_cmim load, normal and boost bias | at least 60 deg | 88.414 to 107.46 | 89.13 to 109.31 | 86.391 to 103.64 | schematic, core extracted |
+| ready_order | READY rises no earlier than Vref is within 0.5 % (t_ready - t_vref) | at least 0 us | 4.9827 | 4.519 | 4.1602 | schematic, core extracted |
+| ramp_startup | EN high, supply ramped from a zero state: supply crossing 3.0 V to Vref within 0.5 % | at most 20 us | 0 to 12.244 | 0 to 15.159 | 0 to 12.385 | schematic, core extracted |
+| buffer_pm | buffer loop phase margin with the 10 pF cap_cmim load, normal and boost bias | at least 60 deg | 88.414 to 107.46 | 89.131 to 109.31 | 86.391 to 103.64 | schematic, core extracted |
 | model_vref | Verilog-A model against the transistors, Vref from -40 to 85 C (model) | at most 3 mV | 0.011984 |  |  | model against schematic, core extracted |
 | seq_bench | self-checking bench of the sequencer around the model: failures | at most 0 | 0 |  |  | RTL, model's wake-up |
 | seq_reset | outputs unknown after reset | at most 0 | 0 |  |  | RTL and gate netlist |
 | seq_setup | routed sequencer: setup slack at slow and fast corners | at least 0 ns | 24.141 |  |  | routed layout (OpenROAD) |
 | seq_hold | routed sequencer: hold slack at slow and fast corners | at least 0 ns | 0.124 |  |  | routed layout (OpenROAD) |
 | seq_route | routed sequencer: routing and DRC violations | at most 0 | 0 |  |  | routed layout (OpenROAD) |
-| psrr_1k | PSRR at 1 kHz, every corner (stretch) | at least 50 dB (stretch) | 84.043 | 78.633 | 83.359 | schematic, core extracted |
+| psrr_1k | PSRR at 1 kHz, every corner (stretch) | at least 50 dB (stretch) | 83.823 | 78.879 | 83.366 | schematic, core extracted |
 | tempco_typ | box-method temperature coefficient at typical (stretch) | at most 30 ppm/C (stretch) | 13.983 |  |  | schematic, core extracted |
 | ls_flip | level shifter follows its input through 1 kOhm with 1 ns edges (1 if it flips both ways) | at least 1 | 1 | 1 | 1 | schematic (no core in the bench) |
 | ls_vddd_off | VDDA ramped with VDDD at 0: highest of EN_HV, KICK_HV and BOOST_HV after the ramp | at most 0.1 V | 4.2187e-07 to 0.00042105 | 3.1084e-07 to 0.00031128 | 5.4678e-07 to 0.00051446 | schematic (no core in the bench) |
@@ -223,50 +223,50 @@ Figures from the CI run of 2026-12-27 on a clean clone of commit 9717d91 (`.ci/r
 | seq_por | VDDD ramped with EN low, EN raised 1 us after VDDD reaches 90 %: any output early or wrong (gate netlist at transistor level) | at most 0 | 0 | 0 | 0 | schematic (no core in the bench) |
 | startup_margin | start-up off after wake-up: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 37.124 | 35.975 | 38.244 | schematic, core extracted |
 | startup_margin_op | start-up off at the operating point of the PSRR run: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 37.124 | 35.954 | 38.244 | schematic, core extracted |
-| startup_margin_mc | start-up off after a ramp from zero, every mismatch sample: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 30.574 to 48.605 |  |  | schematic, core extracted |
+| startup_margin_mc | start-up off after a ramp from zero, every mismatch sample: the sense current times the kill's size ratio (2) against the pull-up on X | at least 4 | 30.564 to 48.477 |  |  | schematic, core extracted |
 | false_states | macro started from the two false states once reported by an operating point: VREF at the end of each run | at least 1.15 and at most 1.3 V | 1.2187 to 1.2204 | 1.2252 to 1.2262 | 1.2142 to 1.2176 | schematic, core extracted |
 | vref_ff_cold | VREF after wake-up at ff, 3.6 V, -40 C, the crossing where the wake run once stopped on the start-up's sense npn | at least 1.15 and at most 1.3 V |  |  | 1.2176 | schematic, core extracted |
-| vref_peak_wake | highest VREF after EN rises, whole macro | at most 1.3 V | 1.2207 | 1.2266 | 1.2142 | schematic, core extracted |
-| vref_peak_ramp | highest VREF on a supply ramp with EN high, and in its started reference run | at most 1.3 V | 1.2208 | 1.2268 | 1.2142 to 1.2144 | schematic, core extracted |
-| dip_recovery | EN high, started macro, VDDA down to vdip in 1 us, held 20 us, back in 1 us: VDDA recrossing 3.0 V to VREF within 0.5 % of its value before the dip | at most 20 us | 11.26 to 11.755 | 15.004 to 15.351 | 10.146 to 10.8 | schematic, core extracted |
-| restart_ready_order | EN low for t_low 20 us after a wake-up, back 20 ns before a clock edge: READY at its shortest count (12.25 us after EN's return) less the time at which VREF is within 0.5 % of its value before the fall | at least 0 us | 6.5848 | 2.556 | 4.3018 | schematic, core extracted |
-| pd_clamp_low | EN falls after a wake-up: least value of each clamped node from the fall on (core, pre-regulator and start-up nodes, VREF) | at least -0.1 V | -0.071738 to 3.2782 | -0.073543 to 2.9795 | -0.066158 to 3.5751 | schematic, core extracted |
-| pd_clamp_float | EN falls after a wake-up: largest distance of each clamped node from its clamp's rail 7 to 12 us after the fall (above 10 mV counts as floating) | at most 10 mV | 5.9349e-10 to 0.0013541 | 4.8624e-10 to 0.00072249 | 8.4317e-10 to 0.0054761 | schematic, core extracted |
-| psrr_min | least rejection from VDDA to VREF from 1 Hz to 10 MHz, 10 pF load (psrr_min_khz prints where) | at least 60 dB | 49.03 | 48.931 | 48.476 | schematic, core extracted |
+| vref_peak_wake | highest VREF after EN rises, whole macro | at most 1.3 V | 1.2208 | 1.2266 | 1.2142 | schematic, core extracted |
+| vref_peak_ramp | highest VREF on a supply ramp with EN high, and in its started reference run | at most 1.3 V | 1.2209 | 1.2268 | 1.2142 to 1.2144 | schematic, core extracted |
+| dip_recovery | EN high, started macro, VDDA down to vdip in 1 us, held 20 us, back in 1 us: VDDA recrossing 3.0 V to VREF within 0.5 % of its value before the dip | at most 20 us | 11.286 to 11.869 | 15.124 to 15.565 | 10.146 to 10.818 | schematic, core extracted |
+| restart_ready_order | EN low for t_low 20 us after a wake-up, back 20 ns before a clock edge: READY at its shortest count (12.25 us after EN's return) less the time at which VREF is within 0.5 % of its value before the fall | at least 0 us | 6.6146 | 2.5587 | 4.3376 | schematic, core extracted |
+| pd_clamp_low | EN falls after a wake-up: least value of each clamped node from the fall on (core, pre-regulator and start-up nodes, VREF) | at least -0.1 V | -0.071758 to 3.2782 | -0.073539 to 2.9795 | -0.066205 to 3.5751 | schematic, core extracted |
+| pd_clamp_float | EN falls after a wake-up: largest distance of each clamped node from its clamp's rail 7 to 12 us after the fall (above 10 mV counts as floating) | at most 10 mV | 6.8711e-10 to 0.0013541 | 4.6077e-10 to 0.00072254 | 8.7932e-10 to 0.0054761 | schematic, core extracted |
+| psrr_min | least rejection from VDDA to VREF from 1 Hz to 10 MHz, 10 pF load (psrr_min_khz prints where) | at least 60 dB | 49.06 | 48.903 | 48.48 | schematic, core extracted |
 | model_params_current | committed model parameters against the transistors: largest VREF error, -40 to 85 C every 5 C | at most 3 mV | 0.011984 |  |  | committed model parameters against schematic, core extracted |
-| model_params_tc | committed model parameters against the transistors: box TC, -40 to 85 C, model less transistors | at least -2 and at most 2 ppm/C | 0.066436 |  |  | committed model parameters against schematic, core extracted |
-| model_params_psrr | committed model parameters against the transistors: PSRR at 1 kHz, model less transistors | at least -1 and at most 1 dB | -0.69931 |  |  | committed model parameters against schematic, core extracted |
-| model_params_wake | committed model parameters against the transistors: 0.5 % settling time after EN rises, model less transistors | at least -0.25 and at most 0.25 us | -0.00029088 |  |  | committed model parameters against schematic, core extracted |
-| model_params_pulse | committed model parameters against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.00018263 to 0.0062092 |  |  | committed model parameters against schematic, core extracted |
-| model_pulse | this run's fit against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | -0.00018008 to 0.0062128 |  |  | model against schematic, core extracted |
+| model_params_tc | committed model parameters against the transistors: box TC, -40 to 85 C, model less transistors | at least -2 and at most 2 ppm/C | 0.072989 |  |  | committed model parameters against schematic, core extracted |
+| model_params_psrr | committed model parameters against the transistors: PSRR at 1 kHz, model less transistors | at least -1 and at most 1 dB | -0.47403 |  |  | committed model parameters against schematic, core extracted |
+| model_params_wake | committed model parameters against the transistors: 0.5 % settling time after EN rises, model less transistors | at least -0.25 and at most 0.25 us | 0.015597 |  |  | committed model parameters against schematic, core extracted |
+| model_params_pulse | committed model parameters against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | 0.016544 to 0.022477 |  |  | committed model parameters against schematic, core extracted |
+| model_pulse | this run's fit against the transistors: 0.5 % settling time after EN returns from 0.5 and 2 us low, model less transistors | at least -0.25 and at most 0.25 us | 4.245e-05 to 0.0059847 |  |  | model against schematic, core extracted |
 | trim_active_current | active VDDA current after wake-up at code 32, with IPTAT held at 1.5 V, where nr_ptat sinks its nominal current | at most 55 uA | 47.356 |  |  | schematic, core extracted |
 | trim_iptat_pd | IPTAT's pin current at 1.5 V with EN low from the start, 5 to 10 us | at most 1 nA | 4.4947e-05 | 0.0015029 | 0.0065719 | schematic, core extracted |
-| trim_move | every TRIM bit flipped (code 32 to 31) 4 us after READY: largest VREF distance over the 8 us after the edge from its mean over the 1 us before | at most 0.1 mV | 0.0099517 | 0.081627 | 0.012717 | schematic, core extracted |
+| trim_move | every TRIM bit flipped (code 32 to 31) 4 us after READY: largest VREF distance over the 8 us after the edge from its mean over the 1 us before | at most 0.1 mV | 0.010033 | 0.082681 | 0.01261 | schematic, core extracted |
 | trim_held | held code at the end of the wake run, TRIM at 32 at enable and at 31 from 4 us after READY | at least 32 and at most 32 | 32 | 32 | 32 | schematic, core extracted |
 | trim_idle | held code from VDDD at 90 % until a clock edge after EN rises, TRIM half driven and half open (gate netlist at transistor level) | at least 32 and at most 32 | 32 | 32 | 32 | schematic (no core in the bench) |
 | trim_open | held code from the synchronizer's edge on, TRIM4, 2 and 0 driven high and TRIM5, 3 and 1 open on the pins' pulls (gate netlist at transistor level) | at least 53 and at most 53 | 53 | 53 | 53 | schematic (no core in the bench) |
 | model_trim | this run's fit against the transistors: VREF at trim codes 0 and 63 at the corner's temperature and supply, largest /model - transistors/ | at most 0.5 mV | 0.005 |  |  | model against schematic, core extracted |
-| model_iptat | this run's fit against the transistors: current sunk by IPTAT at 1.5 V, -40 to 85 C every 5 C, largest relative error | at most 2 % | 0.096886 |  |  | model against schematic, core extracted |
+| model_iptat | this run's fit against the transistors: current sunk by IPTAT at 1.5 V, -40 to 85 C every 5 C, largest relative error | at most 2 % | 0.096829 |  |  | model against schematic, core extracted |
 | model_params_trim | committed model parameters against the transistors: VREF at trim codes 0 and 63, largest /model - transistors/ | at most 0.5 mV | 0.005 |  |  | committed model parameters against schematic, core extracted |
 | model_params_iptat | committed model parameters against the transistors: IPTAT at 1.5 V, -40 to 85 C every 5 C, largest relative error | at most 2 % | 0.096829 |  |  | committed model parameters against schematic, core extracted |
 | iptat_typ | IPTAT at 27 C, pin at 1.5 V | at least 2.5 and at most 3.5 uA | 3.02 |  |  | schematic, core extracted |
-| iptat_ptat | IPTAT(T) / IPTAT(27 C) against T / 300.15 K, -40 to 85 C: largest deviation | at least -5 and at most 5 % | -0.3669 | -0.33864 | -0.3863 | schematic, core extracted |
-| iptat_compliance | IPTAT's spread with the pin from 0.5 V to VDDA, against its value at 1.5 V | at most 1 % | 0.0072184 | 0.00051576 | 0.017317 | schematic, core extracted |
-| iptat_pin_vref | VREF with the IPTAT pin shorted to VDDA, shorted to VSSA and left open, each against the pin at 1.5 V | at least -1 and at most 1 mV | -0.102 to 0.192 | -0.085 to 0.164 | -0.104 to 0.196 | schematic, core extracted |
-| iptat_mismatch | IPTAT mismatch after a start-up from zero, pin at 1.5 V: sigma over mean of the samples | at most 0.02 | 0.012516 |  |  | schematic, core extracted |
+| iptat_ptat | IPTAT(T) / IPTAT(27 C) against T / 300.15 K, -40 to 85 C: largest deviation | at least -5 and at most 5 % | -0.36687 | -0.33858 | -0.3863 | schematic, core extracted |
+| iptat_compliance | IPTAT's spread with the pin from 0.5 V to VDDA, against its value at 1.5 V | at most 1 % | 0.0070197 | 0.00065643 | 0.017317 | schematic, core extracted |
+| iptat_pin_vref | VREF with the IPTAT pin shorted to VDDA, shorted to VSSA and left open, each against the pin at 1.5 V | at least -1 and at most 1 mV | -0.103 to 0.191 | -0.085 to 0.166 | -0.104 to 0.195 | schematic, core extracted |
+| iptat_mismatch | IPTAT mismatch after a start-up from zero, pin at 1.5 V: sigma over mean of the samples | at most 0.02 | 0.012802 |  |  | schematic, core extracted |
 | trim_range_low | VREF at code 32 less VREF at code 0, 27 C | at least 26 mV | 27.686 | 27.355 | 28.089 | schematic, core extracted |
 | trim_range_high | VREF at code 63 less VREF at code 32, 27 C | at least 26 mV | 26.828 | 26.507 | 27.219 | schematic, core extracted |
 | trim_step_min | least step of VREF from one code to the next, all 63 steps, at 27 C and at the corner's temperature | at least 0.6 mV | 0.86193 | 0.65555 | 0.87427 | schematic, core extracted |
 | trim_step_max | largest step of VREF from one code to the next, all 63 steps, at 27 C and at the corner's temperature | at most 1.1 mV | 0.88443 | 0.87238 | 1.0758 | schematic, core extracted |
-| trim_tempco | VREF at the code nearest the procedure's aim (1.2208 V) at 27 C, from -40 to 85 C: largest distance from 1.220 V | at most 0.25 % | 0.10811 | 0.080435 | 0.131 | schematic, core extracted |
-| trim_tempco_mc | each mismatch sample trimmed by the procedure from its VREF at code 32 at 27 C and one check run: largest distance from 1.220 V at -40, 27 and 85 C | at most 0.25 % | 0.051967 to 0.20013 |  |  | schematic, core extracted |
-| trim_sigma | VREF of the 30 mismatch samples, each at the code the procedure picks from its VREF at code 32, 27 C | at most 0.5 mV | 0.23904 |  |  | schematic, core extracted |
+| trim_tempco | VREF at the code nearest the procedure's aim (1.2208 V) at 27 C, from -40 to 85 C: largest distance from 1.220 V | at most 0.25 % | 0.10812 | 0.080443 | 0.13101 | schematic, core extracted |
+| trim_tempco_mc | each mismatch sample trimmed by the procedure from its VREF at code 32 at 27 C and one check run: largest distance from 1.220 V at -40, 27 and 85 C | at most 0.25 % | 0.06491 to 0.20707 |  |  | schematic, core extracted |
+| trim_sigma | VREF of the 30 mismatch samples, each at the code the procedure picks from its VREF at code 32, 27 C | at most 0.5 mV | 0.24531 |  |  | schematic, core extracted |
 | noise_vref_op | VREF at the operating point of the noise analysis | at least 1.15 and at most 1.3 V | 1.2206 | 1.2252 | 1.2142 | schematic |
 | noise_rppd_core | core rppd unit's noise density squared over 4kTR, no current | at least 0.98 and at most 1.02 | 1 | 1 | 1 | configured |
 | noise_rppd_divider | divider rppd unit's noise density squared over 4kTR, no current | at least 0.98 and at most 1.02 | 1 | 1 | 1 | configured |
 | noise_nmos_switch | fully-on hv nMOS switch's noise density squared over 4kT/Ron | at least 0.98 and at most 1.02 | 1.0067 | 1.0059 | 1.0072 | configured |
 | noise_pmos_switch | fully-on hv pMOS switch's noise density squared over 4kT/Ron | at least 0.98 and at most 1.02 | 1.0034 | 1.0028 | 1.0037 | configured |
-| core_tempco | box-method temperature coefficient of VBG, -40 to 85 C, the extracted core with its start-up, loaded by the buffer's input | at most 60 ppm/C | 13.092 | 10.945 | 21.534 | extracted core, other blocks schematic |
+| core_tempco | box-method temperature coefficient of VBG, -40 to 85 C, the extracted core with its start-up, loaded by the buffer's input | at most 60 ppm/C | 13.093 | 10.945 | 21.535 | extracted core, other blocks schematic |
 
 Rows whose limit says "(stretch)" are printed and gate nothing. A row with several values at one
 corner (normal and boost bias, ramp times, dip depths, VDDD falls, mismatch samples, the two false
@@ -409,15 +409,15 @@ than the transistors' (54.1 dB at 10 MHz at tt in the sweep).
 
 ![PSRR against frequency](plots/psrr.png)
 
-The psrr bench of the CI run of 2026-12-27 (commit 9717d91), schematic, core extracted; the plot
+The psrr bench of the CI run of 2026-12-27 (commit 687d3cc), schematic, core extracted; the plot
 is drawn from the same runs (`scripts/plot_psrr.py` on their folders).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PSRR at 10 Hz | 85.32 dB | 79.51 dB | 84.21 dB |
-| PSRR at 1 kHz (row psrr_1k, stretch, at least 50 dB) | 84.04 dB | 78.63 dB | 83.36 dB |
-| PSRR at 100 kHz | 52.83 dB | 50.28 dB | 53.32 dB |
-| Least PSRR, 1 Hz to 10 MHz (row psrr_min, at least 60 dB) | 49.03 dB at 447 kHz | 48.93 dB at 316 kHz | 48.48 dB at 501 kHz |
+| PSRR at 10 Hz | 85.08 dB | 79.77 dB | 84.21 dB |
+| PSRR at 1 kHz (row psrr_1k, stretch, at least 50 dB) | 83.82 dB | 78.88 dB | 83.37 dB |
+| PSRR at 100 kHz | 52.77 dB | 50.33 dB | 53.32 dB |
+| Least PSRR, 1 Hz to 10 MHz (row psrr_min, at least 60 dB) | 49.06 dB at 447 kHz | 48.90 dB at 316 kHz | 48.48 dB at 501 kHz |
 | Start-up kill margin at the operating point (row startup_margin_op) | 37.1 | 36.0 | 38.2 |
 | Core leg current at the operating point | 3.02 uA | 2.13 uA | 3.98 uA |
 
@@ -436,20 +436,20 @@ states (doc/design-notes.md).
 
 ![Wake-up waveform](plots/wake.png)
 
-The wake bench of the CI run of 2026-12-27 (commit 9717d91), schematic, core extracted, with the
+The wake bench of the CI run of 2026-12-27 (commit 687d3cc), schematic, core extracted, with the
 transistor-level sequencer; the plot is its run at tt (`scripts/plot_wake.py` on the run's folder).
 The bench raises the supplies by 0.2 us and EN at 1 us, with a 4 MHz clock:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | VREF after wake-up | 1.2206 V | 1.2252 V | 1.2142 V |
-| Highest VREF after EN | 1.2207 V | 1.2266 V | 1.2142 V |
-| EN to VREF within 0.5 % | 7.38 us | 7.81 us | 8.22 us |
+| Highest VREF after EN | 1.2208 V | 1.2266 V | 1.2142 V |
+| EN to VREF within 0.5 % | 7.37 us | 7.83 us | 8.19 us |
 | EN to READY | 12.35 us | 12.35 us | 12.35 us |
-| READY after VREF settles | 4.97 us | 4.54 us | 4.13 us |
+| READY after VREF settles | 4.98 us | 4.52 us | 4.16 us |
 | Active VDDA current | 47.36 uA | 33.68 uA | 62.38 uA |
 | Start-up kill margin after wake-up | 37.1 | 36.0 | 38.2 |
-| VQ at the end, and its least value after it first reaches 90 % | 2.489 V, 2.246 V | 2.713 V, 2.454 V | 2.280 V, 2.058 V |
+| VQ at the end, and its least value after it first reaches 90 % | 2.489 V, 2.245 V | 2.713 V, 2.453 V | 2.280 V, 2.098 V |
 
 The six crossings of doc/crossings.md add READY 0.94 to 6.21 us after VREF settles, the least at
 ss, 3.0 V, 85 C, where VREF takes 11.41 us.
@@ -464,24 +464,24 @@ corners through signoff/needref_noise.toml, whose rows bound the operating point
 single-device checks below; the specification sets no bound on the noise itself.
 
 Figures from the noise configuration's runs in the CI run of 2026-12-27 on a clean clone of commit
-9717d91 (`signoff run signoff/needref_noise.toml`, run folders
+687d3cc (`signoff run signoff/needref_noise.toml`, run folders
 build/signoff/needref_noise/spec/noise/CORNER; the density at 1 kHz and both bands are ngspice's, as
 benches/noise.sp prints them), whole macro, schematic, core extracted:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Density at 1 kHz | 671 nV/rtHz | 626 nV/rtHz | 715 nV/rtHz |
-| RMS, 0.1 to 10 Hz | 51.7 uV | 45.9 uV | 57.5 uV |
-| RMS, 0.1 Hz to 1 MHz | 170 uV | 152 uV | 185 uV |
+| Density at 1 kHz | 683 nV/rtHz | 613 nV/rtHz | 715 nV/rtHz |
+| RMS, 0.1 to 10 Hz | 52.6 uV | 45.0 uV | 57.5 uV |
+| RMS, 0.1 Hz to 1 MHz | 172 uV | 150 uV | 185 uV |
 | VREF at the operating point (row noise_vref_op) | 1.2206 V | 1.2252 V | 1.2142 V |
 | Core leg current at the operating point | 3.02 uA | 2.13 uA | 3.98 uA |
 
 scripts/noise.py integrates the density that the deck writes (0.01 Hz to 10 MHz, 20 points a decade)
 with a power law between points; ngspice's own integral over each band, in the same runs, agrees
 within 0.02 %. Flicker noise of the core's pMOS mirror and nMOS pair sets the density below about
-1 kHz. From 0.1 Hz to 1 MHz the core makes 90.8 to 92.0 % of the output power, the buffer 6.7 to
-7.7 % and the pre-regulator 1.2 to 1.5 %; by kind, MOS 79.1 to 80.5 %, rppd units 15.2 to 15.8 % and
-npn13G2 units 4.1 to 5.0 % (noise.py's shares of the same runs). The extracted core's devices lose
+1 kHz. From 0.1 Hz to 1 MHz the core makes 90.8 to 91.8 % of the output power, the buffer 6.9 to
+7.7 % and the pre-regulator 1.3 to 1.5 %; by kind, MOS 79.1 to 80.2 %, rppd units 15.2 to 15.8 % and
+npn13G2 units 4.4 to 5.0 % (noise.py's shares of the same runs). The extracted core's devices lose
 their names; a `make noise` run at tt with the schematic core, made on 2026-12-26 before the trim and
 the PTAT output (682.6 nV/rtHz at 1 kHz, 180 uV from 0.1 Hz to 1 MHz), gave 32.4 % to the mirror's
 xmp2, 14.2 % to xmp1, 21.8 % to the nMOS pair (xmn1, xmn2), 6.4 % to xmp3, and 11.6 % to the 16 rppd
@@ -497,9 +497,9 @@ In the macro, noise.py lists every MOS in its linear region with more than 0.1 V
 at the operating point: 124 devices, the 63 switches of the tap tree that are on at code 32, the
 level shifters, the start-up's idle injector supplies, kick-gate clamp and kill, the buffer's boost
 sink, the pre-regulator's start pull-down (and its bias copy at tt and ff_hot) and, at ss_cold, one
-device of nr_ptat. Together they make 0.29 % (ss_cold) to 0.98 % (ff_hot) of the output
+device of nr_ptat. Together they make 0.30 % (ss_cold) to 0.98 % (ff_hot) of the output
 power from 0.1 Hz to 1 MHz, nearly all of it from the six switches on the path from the selected tap
-to INP (0.09 to 0.16 % each), which carry no dc current; the noise_units check above covers such a
+to INP (0.05 to 0.16 % each), which carry no dc current; the noise_units check above covers such a
 switch.
 
 ![VREF noise density](plots/noise.png)
@@ -538,8 +538,8 @@ script on a copy of the tree with each planted fault applied (tests/faults/, run
 | ready_count_long | N_READY = 56 | 255 |
 | ready_count_slip | the counter sized for N_BOOST, so READY rises as BOOST ends | 740 |
 
-The flow's figures come from the seq_flow run of the CI run of 2026-12-27 (commit 9717d91, the same
-as in those of 5d0955c and 5a4443f; routed layout), read with `python3 scripts/flow_figures.py build/flow/check`: setup slack 24.141 ns (slow)
+The flow's figures come from the seq_flow run of the CI run of 2026-12-27 (commit 687d3cc, the same
+as in those of 9717d91, 5d0955c and 5a4443f; routed layout), read with `python3 scripts/flow_figures.py build/flow/check`: setup slack 24.141 ns (slow)
 and 24.642 ns (fast), hold slack 0.364 ns (slow) and 0.124 ns (fast), 0 DRC markers, 0 antenna
 violations, 0 unrouted nets; die 9025 um2, core rows 3375 um2, 76 cells of 1366 um2 (with the TRIM
 latch; 46 cells of 831 um2 before it).
@@ -583,7 +583,7 @@ schematics are not devices and are left out. The 10 pF load is the ADC's and is 
 - The model's wake-up is a shape fitted at each corner, not a simulation of the start-up.
 - The Electrical characteristics table, the wake-up, supply-rejection and noise tables and their
   plots, and the trim's and PTAT output's figures are from the CI run of 2026-12-27 on commit
-  9717d91 (the code table from a trim run of commit 87bba8e, and the noise device split of the
+  687d3cc (the code table from a trim run of commit 87bba8e, and the noise device split of the
   schematic core from `make noise` of 2026-12-26, as the Noise section says); the crossings
   (doc/crossings.md) from the crossing runs of 2026-12-26 on commit 5d0955c, and of 2026-12-27 on
   commit c373daf for the restart bench; the model's tables and plots from `make model-params`,

@@ -1553,3 +1553,20 @@ loads alone, 6.24 us. When the start-up is drawn, the sense's wiring sets this o
 Found on the way, not changed: xqb's Nx=16 lies outside the npn13G2 PCell's range of 1 to 10, and
 the kit's substrate network gives it Csub = 23 fF - 16 x 1.5 fF = -1 fF. nr_prereg is not drawn;
 drawing it needs xqb as units the kit can draw.
+
+## CI of commit 687d3cc
+
+`.ci/run` on a clean clone of 687d3cc (2026-12-27, with the start-up's injector loads): 88.6 min on
+8 cores, 429 min of CPU (user; 1.5 min system). signoff/needref.toml SIGNOFF OPEN: spec 64 of 65
+items, only psrr_min failing (49.06, 48.90 and 48.48 dB, pending); the ptat bench ran at every
+corner (iptat_ptat -0.367, -0.339 and -0.386 %); restart_ready_order 6.61, 2.56 and 4.34 us;
+faults 9 of 9. signoff/needref_noise.toml and signoff/nr_core.toml SIGNOFF PASS. The added
+capacitors take mismatch draws and each build's extraction orders the core's devices anew, so the
+mismatch rows read new samples: vref_sigma 5.79 against 6.04 mV, trim_sigma 0.245 against 0.239 mV,
+iptat_mismatch 1.28 against 1.25 %. The noise at tt and ss_cold moved from the run of 9717d91
+(683 against 671 and 613 against 626 nV/rtHz at 1 kHz); ff_hot read the same 715 nV/rtHz. The
+committed model's rows moved within their limits (model_params_psrr -0.474 against -0.699 dB,
+model_params_wake 0.0156 against -0.0003 us). Every bench took longer than in the run of 9717d91
+(restart 271 to 288 against 129 to 137 s a run, the model bench 1510 against 994 s); how much of
+that is the host was not measured. The README, datasheet, review coverage and signoff/pending name this run,
+and the psrr, wake and noise plots are drawn from its run folders.
