@@ -48,7 +48,7 @@ nr_core's. "crossings" names the crossing runs of 2026-12-26 on the circuits of 
 | U7 start path hands over early | wake, ramp and dip print vq_min_v | not met: the start device still lets go at 21 to 34 % of the source's final current (four attempts in the design notes); no row |
 | U8 floating gates in power-down | nMOS clamps, VQ drained through those of PG, PC and M1; benches/pd.sp, rows pd_clamp_low and pd_clamp_float | least clamped node -0.07354 V, largest distance from its rail 0.005476 mV 7 to 12 us after EN falls (CI) |
 | U9 stale model | rows model_params_current, model_params_tc, model_params_psrr, model_params_wake, model_params_pulse at tt; fault buffer_gain_unit | 0.01198 mV, 0.07299 ppm/C, -0.474 dB, 0.0156 us, 0.0165 to 0.0225 us (CI; tt's supply path fitted to the mean of four runs, design notes); the fault is caught (CI) |
-| U10 wake-up model after an EN pulse | power-down reset in model/needref.va, row model_pulse; seq_bench's EN-pulse cases | -0.0002 to 0.0062 us at tt (CI); within 0.007 us at the three corners in `make model-params` of 2026-12-27 (datasheet) |
+| U10 wake-up model after an EN pulse | power-down reset in model/needref.va, row model_pulse; seq_bench's EN-pulse cases | 0.00004 to 0.0060 us at tt (CI); within 0.007 us at the three corners in `make model-params` of 2026-12-27 (datasheet) |
 | U11 seq_bench's counts | seq_bench's own constants; faults boost_count_short, ready_one_early, ready_count_long, ready_count_slip; tests/test_seq_sim.py | 0 failures on the RTL, each fault caught (CI) |
 | U12 smaller points | stock flow; area from the routed database; review.md rerun; comments; noise configuration in CI | seq_flow 0 violations, setup slack 24.14 ns (CI); noise rows met at every corner (CI) |
 | U13 PSRR above 100 kHz | row psrr_min (pending) | least 49.06 dB at tt, 48.90 dB at ss_cold, 48.48 dB at ff_hot against 60 (CI; 52.53, 51.47 and 52.2 dB before the trim, CI of f18d7f4); attempts in the design notes |
